@@ -1,0 +1,40 @@
+"""avlatch command line: `avlatch build CELLTYPE --drive N` and `avlatch pinaccess LEF...`."""
+import argparse
+import sys
+
+
+def _pinaccess(args):
+    from avlatch import pinaccess
+    try:
+        pinaccess.main(args.lef, kit_anchor=args.kit_anchor)
+    except pinaccess.PinAccessError as err:
+        print(f"avlatch pinaccess: error: {err}", file=sys.stderr)
+        return 1
+    return 0
+
+
+def _build(args):
+    from avlatch import build
+    return build.main([args.cell_type, "--drive", str(args.drive), "--build", args.build])
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="avlatch", description=__doc__)
+    sub = parser.add_subparsers(dest="command", required=True)
+    bld = sub.add_parser("build", help="write every drawn view of one cell under build/")
+    bld.add_argument("cell_type")
+    bld.add_argument("--drive", type=int, required=True)
+    bld.add_argument("--build", default="build")
+    bld.set_defaults(func=_build)
+    pin = sub.add_parser("pinaccess", help="count met1 track crossings on each signal pin's li1")
+    pin.add_argument("lef", nargs="+", metavar="LEF", help="LEF file(s) with the macros")
+    pin.add_argument("--kit-anchor", action="store_true",
+                     help="for the kit's LEF only: note macros without a signal pin and pins "
+                          "without li1 on stderr instead of failing")
+    pin.set_defaults(func=_pinaccess)
+    args = parser.parse_args(argv)
+    return args.func(args)
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,663 @@
+"""Fallback layout generator: draws a row cell from its transistor netlist and the rule table.
+
+    python -m avlatch.layout.fallback CELL -o build/gds/CELL.gds
+
+No per-cell coordinates: the nfets and pfets are ordered into diffusion chains with one gate
+sequence (avlatch.layout.chain), every gate is a straight poly column through both rows, the
+columns are spaced by the rules (series gates that share an uncontacted node at poly.2, gates
+with a contact between at 2 licon.11 + licon.1, a change of width at poly.4 + poly.7, poly
+contact pads poly.2 apart), the nets are routed in li1 with met1 jumps (avlatch.layout.route),
+and the row template (avlatch.layout.template) is drawn over it. Every candidate order is tried
+and the narrowest routed one, then the one with the least met1, is kept; ties keep the first in
+the enumeration order, so a run is deterministic. The GDS is written with zero timestamps to a
+temporary name and renamed, so a failed run leaves no file.
+"""
+import argparse
+import itertools
+import os
+import sys
+from dataclasses import dataclass, field
+
+import klayout.db as db
+
+from avlatch.catalog import CatalogError, lookup
+from avlatch.netlist import devices as netlist_devices
+from avlatch.tech import sky130a
+from avlatch.layout import template
+from avlatch.layout.chain import ChainError, chains
+from avlatch.layout.route import RouteError, Router, Rules
+
+SUPPLY = {"n": "VGND", "p": "VPWR"}
+
+
+class FallbackError(Exception):
+    """The cell cannot be placed or routed; the message names the cell and the cause."""
+
+
+def nm(um):
+    return int(round(um * 1000))
+
+
+def snap(v):
+    """Round down to the 5 nm manufacturing grid."""
+    return (v // 5) * 5
+
+
+@dataclass
+class Dims:
+    """Every spacing the placer uses, derived from RULES and TEMPLATE (nm)."""
+    rules: dict
+
+    def __post_init__(self):
+        r, t = self.rules, sky130a.TEMPLATE
+        g = lambda k: nm(r[k])
+        self.height = nm(t["height"])
+        self.contacted_gap = 2 * g("licon.11") + g("licon.1")      # gate | licon | gate
+        self.series_gap = g("poly.2")                               # gate | shared node | gate
+        self.step_gap = g("poly.4") + g("poly.7")                   # width change between gates
+        self.end = max(g("poly.7"), g("licon.11") + g("licon.1") + g("licon.5a"))
+        self.break_gap = g("difftap.3")
+        self.licon, self.licon_s = g("licon.1"), g("licon.2")
+        self.licon_y_encl = g("licon.5c")                           # licon.5c in y, licon.5a in x
+        self.li_encl = g("li.5")
+        self.poly_s, self.endcap = g("poly.2"), g("poly.8")
+        self.pad_w = g("licon.1") + 2 * g("licon.8")                # poly pad across the column
+        self.pad_h = g("licon.1") + 2 * g("licon.8a")
+        # rows: gates end poly.2/2 inside the cell, so mirrored rows keep poly.2
+        self.y_n0 = g("poly.2") // 2 + g("poly.8")
+        self.y_p1 = self.height - self.y_n0
+        # the poly contact row: licon.9 below psdm, one licon high
+        self.pc_y1 = nm(t["psdm_y"][0]) - g("licon.9")
+        self.pc_y0 = self.pc_y1 - g("licon.1")
+        self.npc = (self.pc_y0 - g("npc.4"), self.pc_y1 + g("npc.4"))
+        # a signal net's diffusion cuts stay li.3 + li.5 clear of the li1 rails
+        clear = nm(t["li_rail_half"]) + g("li.3") + g("li.5")
+        self.signal_cut_y = (clear, self.height - clear)
+        self.edge_diff = -(-g("difftap.3") // 2)
+        self.edge_poly = -(-g("poly.2") // 2)
+
+
+@dataclass
+class Column:
+    """One gate: a poly column through the nfet and the pfet that share its gate net."""
+    gate: str
+    n: object
+    p: object
+    x: int = 0
+
+
+@dataclass
+class Node:
+    """A diffusion node between two columns (or at a strip's end) in one row."""
+    row: str
+    net: str
+    left: int      # index of the column on its left, or None
+    right: int     # index of the column on its right, or None
+    contacted: bool
+
+
+@dataclass
+class Placement:
+    cell: str
+    chain: object
+    columns: list
+    strips: list                  # list of (first column index, last column index)
+    nodes: list                   # Node, in order
+    pads: list                    # (net, kind, where): kind "col" (index) or "bar" (i, i+1)
+    width: int = 0
+    shapes: dict = field(default_factory=dict)   # net -> layer -> rects (nm)
+    cost: tuple = ()
+
+
+def _contacted(net, row_devices, ports, gate_nets, strips_nodes):
+    """A node needs a contact unless it is an internal series node that its two chain
+    neighbours alone touch (no port, supply, gate or other device on it)."""
+    if net in ports or net in gate_nets or net in SUPPLY.values():
+        return True
+    touching = [d for d in row_devices if net in (d.d, d.s)]
+    places = strips_nodes.get(net, [])
+    return not (len(places) == 1 and places[0] == "inner" and len(touching) == 2)
+
+
+def _layout_nodes(chain, ports, gate_nets, devices):
+    """Nodes of both rows, with their column neighbours and whether each is contacted."""
+    nodes = []
+    for row, strips in (("n", chain.n), ("p", chain.p)):
+        row_devices = [d for d in devices if d.kind == row]
+        where = {}
+        for strip in strips:
+            where.setdefault(strip[0][1], []).append("end")
+            for _, _, right in strip[:-1]:
+                where.setdefault(right, []).append("inner")
+            where.setdefault(strip[-1][2], []).append("end")
+        col = 0
+        for strip in strips:
+            first = col
+            nodes.append(Node(row, strip[0][1], None, first, True))
+            for k in range(len(strip) - 1):
+                net = strip[k][2]
+                nodes.append(Node(row, net, col + k, col + k + 1,
+                                  _contacted(net, row_devices, ports, gate_nets, where)))
+            col += len(strip)
+            nodes.append(Node(row, strip[-1][2], col - 1, None, True))
+    return nodes
+
+
+def _poly_groups(columns, nodes, strips):
+    """Bars join neighbouring columns of one gate net whose shared node is a supply (or no
+    contact) in both rows, so the bar in the poly contact row crosses no li1."""
+    bars = []
+    for first, last in strips:
+        for i in range(first, last):
+            if columns[i].gate != columns[i + 1].gate:
+                continue
+            between = [nd for nd in nodes if nd.left == i and nd.right == i + 1]
+            if all(nd.net in SUPPLY.values() or not nd.contacted for nd in between):
+                bars.append(i)
+    groups, seen = [], set()
+    for i in range(len(columns)):
+        if i in seen:
+            continue
+        members, k = [i], i
+        while k in bars:
+            k += 1
+            members.append(k)
+        seen.update(members)
+        groups.append(members)
+    return groups
+
+
+def _pad_choices(groups, columns):
+    """For each poly group the pad places, bars first: ("bar", i) or ("col", i)."""
+    out = []
+    for members in groups:
+        opts = [("bar", i) for i in members[:-1]] + [("col", i) for i in members]
+        out.append(opts)
+    return out
+
+
+def _gaps(d, columns, nodes, strips, pads):
+    """Edge-to-edge gaps between consecutive poly columns (nm)."""
+    over = (d.pad_w - 150) // 2   # a centred pad overhangs a 0.15 um column on each side
+    has_pad = {i for _, kind, i in pads if kind == "col"}
+    gaps = []
+    ends = {last for _, last in strips}
+    for i in range(len(columns) - 1):
+        if i in ends:
+            gaps.append(2 * d.end + d.break_gap)
+            continue
+        between = [nd for nd in nodes if nd.left == i and nd.right == i + 1]
+        gap = d.contacted_gap if any(nd.contacted for nd in between) else d.series_gap
+        for row in ("n", "p"):
+            a, b = getattr(columns[i], row), getattr(columns[i + 1], row)
+            if nm(a.w) != nm(b.w):
+                gap = max(gap, d.step_gap)
+        pad_gap = (over if i in has_pad else 0) + d.poly_s + (over if i + 1 in has_pad else 0)
+        gaps.append(max(gap, pad_gap))
+    return gaps
+
+
+def _band(d, row, w):
+    w = nm(w)
+    return (d.y_n0, d.y_n0 + w) if row == "n" else (d.y_p1 - w, d.y_p1)
+
+
+def _licons(d, band, x0, toward=None, keep=None):
+    """licon1 squares stacked in a y band (licon.5c enclosure in y, as the x side has only
+    licon.11 or licon.5a), left edge at x0. toward "low"/"high" packs them against that end
+    (a supply contact next to its rail), else they are centred. keep (y0, y1) bounds the cuts
+    further: a signal contact keeps li.3 + li.5 from the li1 rail, so li.5 fits on either side."""
+    lo, hi = band[0] + d.licon_y_encl, band[1] - d.licon_y_encl
+    if keep:
+        lo, hi = max(lo, keep[0]), min(hi, keep[1])
+    pitch = d.licon + d.licon_s
+    count = (hi - lo + d.licon_s) // pitch
+    if count < 1:
+        return []
+    total = count * pitch - d.licon_s
+    if toward == "low":
+        y = lo
+    elif toward == "high":
+        y = hi - total
+    else:
+        y = lo + snap((hi - lo - total) // 2)
+    return [(x0, y + k * pitch, x0 + d.licon, y + k * pitch + d.licon) for k in range(count)]
+
+
+def _add(shapes, net, lay, rect):
+    shapes.setdefault(net, {}).setdefault(lay, []).append(tuple(int(v) for v in rect))
+
+
+def place(cell, chain, pads, rules, devices, ports, extra_sites=0):
+    """Columns, diffusion, poly, contacts and pads of one chain and pad choice (no routing)."""
+    d = Dims(rules)
+    columns, strips = [], []
+    for nstrip, pstrip in zip(chain.n, chain.p):
+        first = len(columns)
+        for (nd, _, _), (pd, _, _) in zip(nstrip, pstrip):
+            columns.append(Column(nd.g, nd, pd))
+        strips.append((first, len(columns) - 1))
+    gate_nets = {c.gate for c in columns}
+    nodes = _layout_nodes(chain, ports, gate_nets, devices)
+    gaps = _gaps(d, columns, nodes, strips, pads)
+    half = nm(columns[0].n.l) // 2
+    for c in columns:
+        if nm(c.n.l) != 2 * half or nm(c.p.l) != 2 * half:
+            raise FallbackError(f"{cell}: gate lengths differ between devices; the fallback draws one L")
+    # template limits on each row's width (nsd.5a / psd.5a / difftap.8 inside the fixed strips)
+    t = sky130a.TEMPLATE
+    n_top = nm(t["nsdm_y"][1]) - nm(rules["nsd.5a"])
+    p_bot = max(nm(t["psdm_y"][0]) + nm(rules["psd.5a"]), nm(t["nwell_y"][0]) + nm(rules["difftap.8"]))
+    for c in columns:
+        if _band(d, "n", c.n.w)[1] > n_top:
+            raise FallbackError(f"{cell}: nfet {c.n.name} (W {c.n.w} um) does not fit under nsdm "
+                                f"(nsd.5a); it needs folding, which the fallback does not draw")
+        if _band(d, "p", c.p.w)[0] < p_bot:
+            raise FallbackError(f"{cell}: pfet {c.p.name} (W {c.p.w} um) does not fit in psdm/nwell "
+                                f"(psd.5a, difftap.8); it needs folding, which the fallback does not draw")
+    n_high = max(_band(d, "n", c.n.w)[1] for c in columns)
+    p_low = min(_band(d, "p", c.p.w)[0] for c in columns)
+    if d.pc_y0 - n_high < nm(rules["licon.14"]) or \
+            p_low - d.pc_y1 < nm(rules["licon.9"]) + nm(rules["psd.5a"]):
+        raise FallbackError(f"{cell}: no room for the poly contact row (licon.14, licon.9)")
+
+    # x of every column, relative, then the cell width and a centring shift; extra sites are
+    # spread over the gaps that hold a contact (series gaps stay at poly.2)
+    if extra_sites:
+        spread = [i for i, g in enumerate(gaps) if g >= d.contacted_gap]
+        add = snap(extra_sites * nm(t["site_width"]) // (len(spread) + 2))
+        gaps = [g + add if i in spread else g for i, g in enumerate(gaps)]
+    x = 0
+    for i, c in enumerate(columns):
+        c.x = x
+        if i < len(gaps):
+            x += 2 * half + gaps[i]
+    over = (d.pad_w - 2 * half) // 2
+    col_pads = {i for _, kind, i in pads if kind == "col"}
+    left = min(columns[0].x - half - d.end - d.edge_diff,
+               columns[0].x - half - (over if 0 in col_pads else 0) - d.edge_poly)
+    last = len(columns) - 1
+    right = max(columns[-1].x + half + d.end + d.edge_diff,
+                columns[-1].x + half + (over if last in col_pads else 0) + d.edge_poly)
+    width = template.sites(right - left)
+    shift = snap(-left + (width - (right - left)) // 2)
+    for c in columns:
+        c.x += shift
+
+    shapes = {}
+    # diffusion and diffusion contacts
+    for nd in nodes:
+        row = nd.row
+        lcol = columns[nd.left] if nd.left is not None else None
+        rcol = columns[nd.right] if nd.right is not None else None
+        lband = _band(d, row, getattr(lcol, row).w) if lcol else None
+        rband = _band(d, row, getattr(rcol, row).w) if rcol else None
+        if lcol is None:
+            x1 = rcol.x - half
+            x0 = x1 - d.end
+            _add(shapes, "_diff_" + row, "diff", (x0, rband[0], x1, rband[1]))
+            band = rband
+            cx = x1 - nm(rules["licon.11"]) - d.licon
+        elif rcol is None:
+            x0 = lcol.x + half
+            x1 = x0 + d.end
+            _add(shapes, "_diff_" + row, "diff", (x0, lband[0], x1, lband[1]))
+            band = lband
+            cx = x0 + nm(rules["licon.11"])
+        else:
+            x0, x1 = lcol.x + half, rcol.x - half
+            band = (max(lband[0], rband[0]), min(lband[1], rband[1]))
+            _add(shapes, "_diff_" + row, "diff", (x0, band[0], x1, band[1]))
+            for b, near in ((lband, "l"), (rband, "r")):
+                if b != band:   # the wider device's part starts poly.4 from the narrower gate
+                    if near == "l":
+                        _add(shapes, "_diff_" + row, "diff", (x0, b[0], x1 - nm(rules["poly.4"]), b[1]))
+                    else:
+                        _add(shapes, "_diff_" + row, "diff", (x0 + nm(rules["poly.4"]), b[0], x1, b[1]))
+            cx = x0 + snap((x1 - x0 - d.licon) // 2)
+        if nd.contacted:
+            if nd.net == SUPPLY[row]:
+                cuts = _licons(d, band, cx, "low" if row == "n" else "high")
+            else:
+                cuts = _licons(d, band, cx, keep=d.signal_cut_y)
+            if not cuts:
+                raise FallbackError(f"{cell}: no licon fits the {row} diffusion of {nd.net}")
+            for cut in cuts:
+                _add(shapes, nd.net, "licon1", cut)
+    for c in columns:
+        for row in ("n", "p"):
+            b = _band(d, row, getattr(c, row).w)
+            _add(shapes, "_diff_" + row, "diff", (c.x - half, b[0], c.x + half, b[1]))
+        _add(shapes, c.gate, "poly", (c.x - half, d.y_n0 - d.endcap, c.x + half, d.y_p1 + d.endcap))
+
+    # poly contacts: one pad per group, on a column or on a bar between two columns
+    pad_y = ((d.pc_y0 + d.pc_y1) - d.pad_h) // 2
+    for net, kind, i in pads:
+        if kind == "bar":
+            a, b = columns[i], columns[i + 1]
+            _add(shapes, net, "poly", (a.x - half, pad_y, b.x + half, pad_y + d.pad_h))
+            cx = snap((a.x + b.x) // 2)
+        else:
+            cx = columns[i].x
+            _add(shapes, net, "poly", (cx - d.pad_w // 2, pad_y, cx + d.pad_w // 2, pad_y + d.pad_h))
+        lc = d.licon // 2
+        _add(shapes, net, "licon1", (cx - lc, d.pc_y0, cx + lc, d.pc_y1))
+    p = Placement(cell, chain, columns, strips, nodes, list(pads), width, shapes)
+    p.dims = d
+    return p
+
+
+def _pin_points(shapes_li, other_met1, width, rules):
+    """Pin-grid points whose mcon lies in the li1 of a net and whose met1 landing keeps met1.2
+    to every other met1 shape (architecture section 1)."""
+    r = Rules(rules)
+    hc = r.ct // 2
+    px, py = 145, 115  # L1M1_PR met1 landing, 0.29 x 0.23 um
+    reg = db.Region([db.Box(*b) for b in shapes_li])
+    reg.merge()
+    out = []
+    for (x, y) in template.pin_grid(width):
+        sq = db.Region(db.Box(x - hc, y - hc, x + hc, y + hc))
+        if not (sq - reg).is_empty():
+            continue
+        land = db.Box(x - px, y - py, x + px, y + py)
+        s = r.m1_s
+        if any(land.left - s < b[2] and b[0] < land.right + s and land.bottom - s < b[3] and b[1] < land.top + s
+               for b in other_met1):
+            continue
+        out.append((x, y))
+    return out
+
+
+def _stacks(p):
+    """The cuts of each net grouped by contact: licons of one net in one column form a stack."""
+    out = []
+    for net, by in sorted(p.shapes.items()):
+        if net.startswith("_"):
+            continue
+        cols = {}
+        for rect in by.get("licon1", ()):
+            cols.setdefault((rect[0], rect[1] < p.dims.height // 2), []).append(rect)
+        for key in sorted(cols):
+            out.append((net, sorted(cols[key], key=lambda r: r[1])))
+    return out
+
+
+def _pads(p, rules):
+    """li1 over every stack with li.5 enclosure: across (0.08 um in x) for a supply contact
+    where that keeps li.3 to the other nets' cuts, else along (0.08 um in y) the stack."""
+    e, s = nm(rules["li.5"]), nm(rules["li.3"])
+    stacks = _stacks(p)
+    pads = []
+    for net, cuts in stacks:
+        box = (cuts[0][0], cuts[0][1], cuts[-1][2], cuts[-1][3])
+        along = (box[0], box[1] - e, box[2], box[3] + e)
+        across = (box[0] - e, box[1], box[2] + e, box[3])
+        choice = along
+        if net in SUPPLY.values():
+            clear = all(across[2] + s <= o[0] or o[2] + s <= across[0] or
+                        across[3] + s <= o[1] or o[3] + s <= across[1]
+                        for n2, others in stacks if n2 != net for o in others)
+            clear = clear and all(across[2] + s <= o[0] or o[2] + s <= across[0] or
+                                  across[3] + s <= o[1] or o[3] + s <= across[1]
+                                  for n2, o in pads if n2 != net)
+            if clear:
+                choice = across
+        pads.append((net, choice))
+    return pads
+
+
+def _router(p, rules):
+    """A router holding the placement's contact pads and the rails as fixed shapes."""
+    d = p.dims
+    fixed = {}
+    for net, pad in _pads(p, rules):
+        _add(fixed, net, "li1", pad)
+    for net, by in template.rail_shapes(p.width).items():
+        for lay, rects in by.items():
+            for rect in rects:
+                _add(fixed, net, lay, rect)
+    # wire centres offered besides those the pads give: the pin grid and every poly column
+    xs = [gx for gx, _ in template.pin_grid(p.width)] + [c.x for c in p.columns]
+    ys = [gy for _, gy in template.pin_grid(p.width)]
+    return Router(p.width, d.height, fixed, xs, ys, Rules(rules))
+
+
+def _terminals(router, net):
+    """The terminals of a net: the rail first for a supply, then each contact pad."""
+    pads = router.fixed.get(net, {}).get("li1", ())
+    rails = [[rect] for rect in pads if rect[2] - rect[0] >= router.width]
+    return rails + [[rect] for rect in pads if rect[2] - rect[0] < router.width]
+
+
+def _crossings(router, net, rules):
+    """Pin-grid points where net could take a met1 crossing: the li1 square keeps li.3 from the
+    other nets' pads and the met1 landing keeps met1.2 from the rails; nearest to its pads first."""
+    r = Rules(rules)
+    hc, (lx, ly) = r.ct // 2, LANDING
+    pads = [b for b in router.fixed.get(net, {}).get("li1", ())]
+    others = [b for n2, by in router.fixed.items() if n2 != net for b in by.get("li1", ())]
+    rails = [b for n2, by in router.fixed.items() if n2 in SUPPLY.values() for b in by.get("met1", ())]
+    out = []
+    for (x, y) in template.pin_grid(router.width):
+        sq = (x - hc, y - hc, x + hc, y + hc)
+        land = (x - lx, y - ly, x + lx, y + ly)
+        if any(_near(sq, b, r.li_s) for b in others) or any(_near(land, b, r.m1_s) for b in rails):
+            continue
+        if x - hc < r.li_s // 2 or x + hc > router.width - r.li_s // 2:
+            continue
+        far = min(abs(x - (b[0] + b[2]) // 2) + abs(y - (b[1] + b[3]) // 2) for b in pads)
+        out.append((far, x, y))
+    return [(x, y) for _, x, y in sorted(out)]
+
+
+def _near(a, b, s):
+    """Whether rects a and b are closer than s (in x and in y)."""
+    return a[0] < b[2] + s and b[0] < a[2] + s and a[1] < b[3] + s and b[1] < a[3] + s
+
+
+LANDING = (145, 115)   # half sizes (nm) of the met1 landing on a pin mcon, as the kit's L1M1_PR
+
+
+def _route(p, rules, signal_pins, order, attempt=0):
+    """Route every net of a placement with two met1 crossings reserved per signal pin (each an
+    li1 square the pin must reach and a met1 landing no net may come near); returns the met1 area
+    of the signal nets (nm^2) or raises RouteError. attempt picks other crossings."""
+    router = _router(p, rules)
+    hc, (lx, ly) = Rules(rules).ct // 2, LANDING
+    taken = []
+    for k, net in enumerate(signal_pins):
+        cands = [c for c in _crossings(router, net, rules)
+                 if all(not _near((c[0] - hc, c[1] - hc, c[0] + hc, c[1] + hc),
+                                  (t[0] - hc, t[1] - hc, t[0] + hc, t[1] + hc), Rules(rules).li_s)
+                        for t in taken)]
+        pick = _two(cands, attempt)
+        if pick is None:
+            raise RouteError(f"pin {net}: fewer than two free met1 crossings")
+        for (x, y) in pick:
+            _add(router.fixed, net, "li1", (x - hc, y - hc, x + hc, y + hc))
+            _add(router.fixed, "_landing", "met1", (x - lx, y - ly, x + lx, y + ly))
+            taken.append((x, y))
+    router._hard_cache = {}
+    terms = {net: _terminals(router, net) for net in order}
+    router.route_all(terms, order)
+    shapes = {n: by for n, by in router.shapes().items() if not n.startswith("_")}
+    met1 = [b for by in shapes.values() for b in by.get("met1", ())]
+    for net in signal_pins:
+        if len(_pin_points(shapes[net]["li1"], met1, p.width, rules)) < 2:
+            raise RouteError(f"pin {net}: fewer than two met1 crossings after routing")
+    p.routed = shapes
+    return sum((b[2] - b[0]) * (b[3] - b[1]) for n2, by in shapes.items()
+               if n2 not in SUPPLY.values() for b in by.get("met1", ()))
+
+
+def _two(cands, attempt):
+    """Two crossings from a ranked list, one above the other on one met1 track x (so that their
+    landings fence off as little met1 as they can): the attempt-th such pair by rank."""
+    rank = {c: k for k, c in enumerate(cands)}
+    pairs = [(rank[a] + rank[b], a, b) for a in cands for b in cands
+             if a[0] == b[0] and 0 < b[1] - a[1] <= nm(0.34)]
+    pairs.sort()
+    if attempt >= len(pairs):
+        return None
+    return pairs[attempt][1], pairs[attempt][2]
+
+
+MAX_EXTRA_SITES = 3     # sites spread into the contact gaps when a placement does not route
+
+
+def candidates(cell, rules, devs, ports):
+    """Every placement to try (chain, poly contact choice, extra sites), narrowest first; ties
+    keep the enumeration order."""
+    out = []
+    try:
+        cands = chains(devs)
+    except ChainError as e:
+        raise FallbackError(f"{cell}: {e}") from None
+    for ci, chain in enumerate(cands):
+        columns = [nd.g for strip in chain.n for nd, _, _ in strip]
+        probe = place(cell, chain, [], rules, devs, ports)
+        groups = _poly_groups(probe.columns, probe.nodes, probe.strips)
+        for pi, choice in enumerate(itertools.product(*_pad_choices(groups, probe.columns))):
+            pads = [(columns[i], kind, i) for kind, i in choice]
+            for extra in range(MAX_EXTRA_SITES + 1):
+                p = place(cell, chain, pads, rules, devs, ports, extra_sites=extra)
+                out.append(((p.width, extra, ci, pi), p))
+    out.sort(key=lambda t: t[0])
+    return [p for _, p in out]
+
+
+def generate(cell, rules=None, log=None):
+    """The narrowest placement of cell that routes; raises FallbackError naming the cell and
+    the cause. log(str) hears each attempt."""
+    rules = sky130a.RULES if rules is None else rules
+    try:
+        ct, _ = lookup(cell)
+        devs = netlist_devices(cell)
+    except CatalogError as e:
+        raise FallbackError(f"{cell}: {e}") from None
+    kinds = sorted({dv.kind for dv in devs} - {"n", "p"})
+    if kinds:
+        raise FallbackError(f"{cell}: device kind {', '.join(map(repr, kinds))} is neither n nor p")
+    signal_pins = list(ct.inputs + ct.outputs)
+    reasons = []
+    for p in candidates(cell, rules, devs, ct.ports):
+        nets = sorted({net for net in p.shapes if not net.startswith("_")})
+        order = next(_orders(nets, p))
+        what = f"gates {' '.join(c.gate for c in p.columns)}, width {p.width / 1000:.2f} um"
+        try:
+            _route(p, rules, signal_pins, order)
+        except RouteError as e:
+            reasons.append(f"{what}: {e}")
+            if log:
+                log(f"{cell}: {what}: {e}")
+            continue
+        if log:
+            log(f"{cell}: {what}: routed")
+        p.signal_pins, p.state_node = signal_pins, ct.state_node
+        return p
+    last = reasons[-1] if reasons else "no placement"
+    raise FallbackError(f"{cell}: no placement routes ({len(reasons)} tried; last: {last})")
+
+
+def _orders(nets, p):
+    """Net orders to try: supplies first; then nets that join the two rows (they wall the
+    channel), gate-only nets and one-row nets; then the same with the signal nets reversed."""
+    def rows(net):
+        return {nd.row for nd in p.nodes if nd.net == net and nd.contacted}
+    def key(net):
+        return (-len(rows(net)), net)
+    sig = sorted([n for n in nets if n not in SUPPLY.values()], key=key)
+    sup = [n for n in ("VGND", "VPWR") if n in nets]
+    yield sup + sig
+    yield sup + sig[::-1]
+
+
+def _close(rects, r):
+    """Merged rects of one net and layer with notches narrower than the spacing filled."""
+    reg = db.Region([db.Box(*b) for b in rects])
+    reg.merge()
+    return reg.sized(r).sized(-r)
+
+
+def draw(p, rules=None):
+    """A klayout Layout holding the finished cell (placement, routes, template)."""
+    rules = sky130a.RULES if rules is None else rules
+    ly = db.Layout()
+    ly.dbu = template.DBU_UM
+    top = ly.create_cell(p.cell)
+    r = Rules(rules)
+    regions = {}
+    for net, by in p.shapes.items():
+        for lay, rects in by.items():
+            if lay not in ("li1", "met1", "mcon"):
+                regions.setdefault(lay, db.Region()).insert(db.Region([db.Box(*b) for b in rects]))
+    for net, by in p.routed.items():
+        for lay, rects in by.items():
+            grow = {"li1": r.li_s // 2, "met1": r.m1_s // 2}.get(lay, 0)
+            regions.setdefault(lay, db.Region()).insert(_close(rects, grow))
+    for lay in sorted(regions):
+        reg = regions[lay]
+        reg.merge()
+        top.shapes(template.layer(ly, lay)).insert(reg)
+    met1_all = [b for by in p.routed.values() for b in by.get("met1", ())]
+    pins = []
+    for net in p.signal_pins:
+        for (x, y) in _pin_points(p.routed[net]["li1"], met1_all, p.width, rules):
+            pins.append((net, x, y))
+    probes = []
+    if p.state_node and p.state_node in p.routed:
+        b = sorted(p.routed[p.state_node]["li1"])[0]
+        probes.append((p.state_node, (b[0] + b[2]) // 2, (b[1] + b[3]) // 2))
+    template.apply(ly, top, p.width, npc_y=p.dims.npc, pins=pins, probes=probes)
+    # the template's rails overlap the routed supply stubs: merge each routing layer once more
+    for lay in ("li1", "met1", "mcon"):
+        li = template.layer(ly, lay)
+        reg = db.Region(top.shapes(li))
+        reg.merge()
+        top.shapes(li).clear()
+        top.shapes(li).insert(reg)
+    return ly
+
+
+def write(ly, path):
+    """Write the GDS with zero timestamps to a temporary name, then rename."""
+    opts = db.SaveLayoutOptions()
+    opts.format = "GDS2"
+    opts.gds2_write_timestamps = False
+    opts.gds2_libname = "avlatch"
+    tmp = f"{path}.tmp{os.getpid()}"
+    os.makedirs(os.path.dirname(os.path.abspath(path)), exist_ok=True)
+    try:
+        ly.write(tmp, opts)
+        os.replace(tmp, path)
+    finally:
+        if os.path.exists(tmp):
+            os.remove(tmp)
+
+
+def build(cell, out, rules=None, log=None):
+    """Generate cell and write its GDS to out; returns the placement."""
+    p = generate(cell, rules, log)
+    write(draw(p, rules), out)
+    return p
+
+
+def main(argv=None):
+    ap = argparse.ArgumentParser(prog="python -m avlatch.layout.fallback", description=__doc__.split("\n")[0])
+    ap.add_argument("cell")
+    ap.add_argument("-o", "--out", required=True)
+    ap.add_argument("-v", "--verbose", action="store_true", help="print each placement tried")
+    a = ap.parse_args(argv)
+    try:
+        p = build(a.cell, a.out, log=(lambda s: print(s, file=sys.stderr)) if a.verbose else None)
+    except FallbackError as e:
+        print(f"fallback: {e}", file=sys.stderr)
+        return 1
+    print(f"fallback: {a.cell} -> {a.out}: {p.width // nm(sky130a.TEMPLATE['site_width'])} sites, "
+          f"gates {' '.join(c.gate for c in p.columns)}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

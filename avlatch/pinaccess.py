@@ -1,0 +1,221 @@
+"""Pin-access counter: met1 track crossings on each signal pin's li1 (architecture.md section 1).
+
+A crossing is a point (0.23 + 0.46 i, 0.17 + 0.34 j) um in cell coordinates where
+- an mcon square 0.17 um centred there lies inside the pin's li1 (union of its li1 PORT rects), and
+- its met1 landing, 0.29 um (x) by 0.23 um (y) centred there (as the kit's L1M1_PR), keeps
+  0.14 um (m1.2) Euclidean spacing to every other met1 shape of the macro: supply rails, OBS met1
+  and the met1 of other pins.
+The LEF is read by KLayout's LEF reader; pin shapes carry their pin name as a property.
+met1 placed by a VIA statement counts as an obstacle to every pin (the kit's hd LEF has none in
+its macros, and avlatch.lef writes none).
+"""
+import os
+import sys
+
+import klayout.db as db
+
+# Grid and shapes in LEF database units (1 nm), from architecture.md section 1.
+TRACK_X0, TRACK_PITCH_X = 230, 460      # met1 x tracks: 0.23 + 0.46 i um
+TRACK_Y0, TRACK_PITCH_Y = 170, 340      # met1 y tracks: 0.17 + 0.34 j um
+MCON = 170                              # mcon square side, 0.17 um (ct.1)
+LANDING_W, LANDING_H = 290, 230         # met1 pad of L1M1_PR, 0.29 x 0.23 um
+MET1_SPACE = 140                        # m1.2, 0.14 um
+
+# KLayout's LEF reader does not pass USE on, so supply pins go by the hd names: every
+# USE POWER/GROUND pin of sky130_fd_sc_hd.lef is one of these.
+SUPPLY_PINS = frozenset({"VPWR", "VGND", "VPB", "VNB", "KAPWR", "LOWLVPWR", "VPWRIN"})
+
+# Where the reader puts LEF layers: sky130 GDS numbers, purpose by datatype.
+LAYER_MAP = "li1 : 67\nmet1 : 68\nnwell : 64\npwell : 122"
+PIN_DT, OBS_DT, LABEL_DT, VIA_DT = 16, 20, 5, 0
+LI1, MET1 = 67, 68
+PIN_PROPERTY = "PIN"
+VIA_PREFIX = "LEFVIA__"
+
+
+class PinAccessError(Exception):
+    """A LEF that cannot be judged: missing, unreadable, or without what the rule needs."""
+
+
+def _reader_options():
+    opts = db.LoadLayoutOptions()
+    cfg = opts.lefdef_config
+    cfg.layer_map = db.LayerMap.from_string(LAYER_MAP)
+    cfg.create_other_layers = True
+    cfg.produce_lef_pins = True
+    cfg.lef_pins_datatype = PIN_DT
+    cfg.produce_obstructions = True
+    cfg.obstructions_datatype = OBS_DT
+    cfg.produce_lef_labels = True
+    cfg.lef_labels_datatype = LABEL_DT
+    cfg.via_geometry_datatype = VIA_DT
+    cfg.via_cellname_prefix = VIA_PREFIX
+    cfg.pin_property_name = PIN_PROPERTY
+    return opts
+
+
+def read_lef(path):
+    """Layout of one LEF file through KLayout's LEF reader; raises PinAccessError if it can't."""
+    if not os.path.isfile(path):
+        raise PinAccessError(f"{path}: no such LEF file")
+    layout = db.Layout()
+    try:
+        layout.read(path, _reader_options())
+    except RuntimeError as err:
+        raise PinAccessError(f"{path}: KLayout's LEF reader failed: {err}") from err
+    return layout
+
+
+def _macros(layout):
+    cells = [c for c in layout.each_cell() if not c.name.startswith(VIA_PREFIX)]
+    return sorted(cells, key=lambda c: c.name)
+
+
+def _layer(layout, layer, datatype):
+    return layout.find_layer(db.LayerInfo(layer, datatype))
+
+
+def _pin_shapes(layout, cell, layer, datatype):
+    """{pin name: Region} of the pin shapes on layer/datatype, and a Region of the unnamed ones."""
+    by_pin, unnamed = {}, db.Region()
+    index = _layer(layout, layer, datatype)
+    if index is None:
+        return by_pin, unnamed
+    for shape in cell.shapes(index).each():
+        name = shape.property(PIN_PROPERTY)
+        region = by_pin.setdefault(str(name), db.Region()) if name is not None else unnamed
+        region.insert(shape.polygon)
+    return by_pin, unnamed
+
+
+def _pin_names(layout, cell):
+    names = set()
+    for index in layout.layer_indexes():
+        for shape in cell.shapes(index).each():
+            name = shape.property(PIN_PROPERTY)
+            if name is not None:
+                names.add(str(name))
+    return names
+
+
+def _met1_obstacles(layout, cell):
+    """{pin: its own met1}, and all met1 that is not a pin's (OBS, via geometry, unnamed)."""
+    by_pin, loose = _pin_shapes(layout, cell, MET1, PIN_DT)
+    for datatype in (OBS_DT, VIA_DT):
+        index = _layer(layout, MET1, datatype)
+        if index is not None:
+            loose.insert(db.RecursiveShapeIterator(layout, cell, index))
+    return by_pin, loose
+
+
+def _landing_blocked(landing, others):
+    """True if the met1 landing box comes closer than m1.2 (Euclidean) to any shape of others."""
+    land = db.Region(landing)
+    near = others.interacting(db.Region(landing.enlarged(MET1_SPACE, MET1_SPACE)))
+    if near.is_empty():
+        return False
+    if not near.interacting(land).is_empty():
+        return True
+    check = land.separation_check(near, MET1_SPACE, metrics=db.Region.Euclidian, shielded=False)
+    return not check.is_empty()
+
+
+def _track_range(lo, hi, origin, pitch, half):
+    """Indices k with lo <= origin + pitch k - half and origin + pitch k + half <= hi."""
+    first = -((origin - half - lo) // pitch)
+    last = (hi - half - origin) // pitch
+    return range(first, last + 1)
+
+
+def count_pin(li1, others):
+    """Crossings of one pin: li1 Region of the pin, others = every other met1 of the macro."""
+    box = li1.bbox()
+    half = MCON // 2
+    count = 0
+    for i in _track_range(box.left, box.right, TRACK_X0, TRACK_PITCH_X, half):
+        for j in _track_range(box.bottom, box.top, TRACK_Y0, TRACK_PITCH_Y, half):
+            x, y = TRACK_X0 + TRACK_PITCH_X * i, TRACK_Y0 + TRACK_PITCH_Y * j
+            mcon = db.Region(db.Box(x - half, y - half, x + half, y + half))
+            if not (mcon - li1).is_empty():
+                continue
+            landing = db.Box(x - LANDING_W // 2, y - LANDING_H // 2,
+                             x + LANDING_W // 2, y + LANDING_H // 2)
+            if not _landing_blocked(landing, others):
+                count += 1
+    return count
+
+
+def count_macro(layout, cell, kit_anchor=False):
+    """{signal pin: crossings} of one macro, pins sorted by name.
+
+    kit_anchor: a macro without signal pins gives {} and a pin without li1 gives None, instead
+    of failing (the kit's taps and fills, and its met1-only pins).
+    """
+    signal = sorted(n for n in _pin_names(layout, cell) if n not in SUPPLY_PINS)
+    if not signal and not kit_anchor:
+        raise PinAccessError(f"{cell.name}: macro has no signal pin")
+    li1_by_pin, _ = _pin_shapes(layout, cell, LI1, PIN_DT)
+    met1_by_pin, loose = _met1_obstacles(layout, cell)
+    counts = {}
+    for pin in signal:
+        li1 = li1_by_pin.get(pin)
+        if li1 is None or li1.is_empty():
+            if kit_anchor:
+                counts[pin] = None
+                continue
+            raise PinAccessError(f"{cell.name} {pin}: pin has no li1 shape")
+        others = loose.dup()
+        for other, region in met1_by_pin.items():
+            if other != pin:
+                others.insert(region)
+        counts[pin] = count_pin(li1.merged(), others)
+    return counts
+
+
+def count_crossings(lef_paths, kit_anchor=False):
+    """{macro: {signal pin: crossings}} over the LEF files; macros by name within each file.
+
+    kit_anchor (for reading the kit's LEF only, never for the library check): see count_macro.
+    """
+    if not lef_paths:
+        raise PinAccessError("no LEF file given")
+    result = {}
+    for path in lef_paths:
+        layout = read_lef(path)
+        macros = _macros(layout)
+        if not macros:
+            raise PinAccessError(f"{path}: no MACRO read from this LEF")
+        for cell in macros:
+            if cell.name in result:
+                raise PinAccessError(f"{path}: macro {cell.name} read twice")
+            result[cell.name] = count_macro(layout, cell, kit_anchor)
+    return result
+
+
+def least_crossings(counts):
+    """(least count, macro, pin) over all signal pins; the first such pin in order on a tie."""
+    best = None
+    for macro, pins in counts.items():
+        for pin, n in pins.items():
+            if n is not None and (best is None or n < best[0]):
+                best = (n, macro, pin)
+    if best is None:
+        raise PinAccessError("no signal pin read")
+    return best
+
+
+def main(lef_paths, kit_anchor=False, out=None):
+    """Print `CELL PIN count` per pin and `least_crossings = N`; returns N."""
+    out = out or sys.stdout
+    counts = count_crossings(lef_paths, kit_anchor)
+    for macro, pins in counts.items():
+        if not pins:
+            print(f"note: {macro} has no signal pin; not counted", file=sys.stderr)
+        for pin, n in pins.items():
+            if n is None:
+                print(f"note: {macro} {pin} has no li1 shape; not counted", file=sys.stderr)
+            else:
+                print(f"{macro} {pin} {n}", file=out)
+    least = least_crossings(counts)[0]
+    print(f"least_crossings = {least}", file=out)
+    return least

@@ -1,0 +1,1 @@
+"""Technology data for the layout paths (lclayout and the fallback generator)."""

@@ -1,0 +1,40 @@
+# Layout paths
+
+Which layout path each cell takes, and why. The lead records the path in avlatch/catalog.py
+(`layout_path`); this table gives the finding behind it.
+
+| cell | path | reason |
+|---|---|---|
+| av_c2_1 | fallback | lclayout 0.0.18 does not lay it out at the hd template (2.72 um, unithd, li1 pins). It stops in routing: `lclayout_run: av_c2_1: lclayout exited 1: routing failed (Failed to route: reached maximum iterations (1000)); failed to create layout: Out of placement candidates.` Run: `python -m avlatch.layout.lclayout_run av_c2_1` (/tmp/lcv/bin/python, lclayout 0.0.18, klayout 0.30.12), 2026-12-19; log build/lclayout/av_c2_1/lclayout.log. |
+
+## What lclayout could not meet for av_c2_1 (runs of 2026-12-19, build/lclayout/)
+
+lclayout finds a dense placement: 6 gate columns, 7 sites, 3.22 um. Routing is the wall:
+
+- **li1 only** (the committed tech file): PathFinder does not converge in 1000 iterations. In the
+  diagnostic runs (build/lclayout/exp/diag.py, 200 to 300 iterations), the nodes still shared at the limit were
+  li1 and poly nodes in one band: the band between the diffusion rows (y 0.955 to 1.765 um)
+  must hold a poly contact for each of the 6 gates and the li1 of the drains, which cross from the
+  nfet to the pfet row (st, X). lclayout draws square pads (licon + li.5 0.08 um on all four sides, 0.33 um).
+  Two poly pads on neighbouring gates (0.46 um apart) need 0.54 um in y (poly.2). A li1 pad
+  on a gate needs 0.42 um to the li1 of the next contact column, and that column is only 0.23 um away. lclayout
+  cannot add a routing column (cell width = placement columns + 1 site) and has no one-sided pad.
+- **li1 + met1** (experiment build/lclayout/exp/tech_m1.py; not usable at this template, because
+  lclayout would route met1 where the post-process draws the 0.48 um met1 rails, and it has one rail width for all power layers):
+  it reported "Routing successful". Its own LVS then failed: nets n2 and p2 (each split over two
+  diffusion islands) and the inverter drains of X got no wire. The PathFinder's last per-net
+  pass left their trees empty. With `--ignore-lvs` and the post-process (template.py), the kit's
+  KLayout deck (`klayout -b -r .../sky130A_mr.drc -rd feol=1 -rd beol=1`) gave
+  **li.3: 12, poly.2: 5, m1.2: 1**. `signoff run build/lclayout/try.toml --only drc,lvs`: lvs fails
+  (`port X lacks 1 nfet_01v8 source/drain ...; unmatched nets of the schematic: n2, p2`); drc did
+  not run (`av_c2_1 has no lef`), so Magic's rules were not run on it.
+  With the committed tech file plus met1, routing failed as well: PathFinder again reached its limit, after 7.5 min.
+- For scale, a single inverter (learning deck build/lclayout/inv/inv.sp, W 0.65/1.0 um) lays out
+  and passes lclayout's LVS at 0.92 um. After the post-process, the KLayout deck gives **li.3: 10**
+  (the square li1 pads: 4 notches against the li1 rails, 6 pad-to-pad gaps of 0.13 um). Magic's rules
+  were not run on it.
+
+Rules behind the routing failure, as the kit's deck names them: **li.5** (lclayout can only draw it
+as a square pad) against **li.3** (pad to pad and pad to rail); **poly.2** and **licon.14**, which
+limit where poly contacts can go between the rows; **licon.11** and **poly.4**. lclayout derives
+poly.4 plus the contact's diffusion enclosure as a contact-to-poly clearance, which forced a gate end cap of 0.155 um instead of poly.8's 0.13.
