@@ -13,7 +13,7 @@ from .catalog import CatalogError, lookup
 
 BUILD = Path("build")
 VIEWS = {"cdl": ".cdl", "gds": ".gds", "mag": ".mag", "lef": ".lef", "verilog": ".v"}
-LAYOUT_PATHS = {"lclayout": "avlatch.layout.lclayout_run", "fallback": "avlatch.layout.fallback"}
+LAYOUT_PATHS = ("lclayout", "fallback")
 
 
 class BuildError(Exception):
@@ -31,6 +31,16 @@ def _preflight(cell):
         importlib.import_module("klayout.db")
     except ImportError:
         raise BuildError(f"{cell}: the Python module klayout is missing") from None
+
+
+def _draw(path, cell, out_gds):
+    """The cell's GDS from the layout path the catalog records for it (DR-2)."""
+    if path == "fallback":
+        from .layout import fallback
+        fallback.build(cell, out_gds)
+    else:
+        from .layout import lclayout_run
+        lclayout_run.run(cell, gds_dir=Path(out_gds).parent)
 
 
 def _ports(ct):
@@ -63,8 +73,7 @@ def build_cell(cell_type, drive, build=BUILD):
         out = {view: Path(tmp) / f"{cell}{ext}" for view, ext in VIEWS.items()}
         out["cdl"].write_text(netlist.cdl(cell))
         try:
-            layout = importlib.import_module(LAYOUT_PATHS[path])
-            layout.draw(cell, out["gds"])
+            _draw(path, cell, out["gds"])
             from .magic import gds_to_mag
             gds_to_mag(cell, out["gds"], out["mag"])
             from .lef import write_lef

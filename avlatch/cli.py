@@ -6,7 +6,7 @@ import sys
 def _pinaccess(args):
     from avlatch import pinaccess
     try:
-        pinaccess.main(args.lef, kit_anchor=args.kit_anchor)
+        pinaccess.main(args.lef, kit_anchor=args.kit_anchor, netlist=args.netlist)
     except pinaccess.PinAccessError as err:
         print(f"avlatch pinaccess: error: {err}", file=sys.stderr)
         return 1
@@ -31,6 +31,9 @@ def main(argv=None):
     pin.add_argument("--kit-anchor", action="store_true",
                      help="for the kit's LEF only: note macros without a signal pin and pins "
                           "without li1 on stderr instead of failing")
+    pin.add_argument("--netlist", metavar="SPICE",
+                     help="a netlist (signoff's $SIGNOFF_NETLIST) whose circuits' signal ports "
+                          "must be the LEF's counted pins")
     pin.set_defaults(func=_pinaccess)
     args = parser.parse_args(argv)
     return args.func(args)

@@ -204,10 +204,42 @@ def least_crossings(counts):
     return best
 
 
-def main(lef_paths, kit_anchor=False, out=None):
-    """Print `CELL PIN count` per pin and `least_crossings = N`; returns N."""
+def subckt_ports(netlist_path):
+    """{subckt: [ports]} of a SPICE netlist (continuation lines joined)."""
+    if not os.path.isfile(netlist_path):
+        raise PinAccessError(f"no netlist at {netlist_path}")
+    text = open(netlist_path).read().replace("\n+", " ")
+    ports = {}
+    for line in text.splitlines():
+        words = line.split()
+        if words and words[0].lower() == ".subckt":
+            if len(words) < 2:
+                raise PinAccessError(f"{netlist_path}: a .subckt line with no name")
+            ports[words[1]] = [w for w in words[2:] if "=" not in w]
+    if not ports:
+        raise PinAccessError(f"{netlist_path}: no .subckt in the netlist")
+    return ports
+
+
+def check_ports(counts, netlist_path):
+    """Each circuit of the netlist has a macro whose counted signal pins are its signal ports, so
+    the figures are those of the circuit that signoff extracted."""
+    for cell, ports in subckt_ports(netlist_path).items():
+        if cell not in counts:
+            raise PinAccessError(f"{cell} of {netlist_path} has no macro in the LEFs read")
+        signal = sorted(p for p in ports if p not in SUPPLY_PINS)
+        if signal != sorted(counts[cell]):
+            raise PinAccessError(f"{cell}: netlist signal ports {signal} differ from the LEF's "
+                                 f"signal pins {sorted(counts[cell])}")
+
+
+def main(lef_paths, kit_anchor=False, out=None, netlist=None):
+    """Print `CELL PIN count` per pin and `least_crossings = N`; returns N. With a netlist (the
+    bench's $SIGNOFF_NETLIST), its circuits' signal ports must be the counted pins."""
     out = out or sys.stdout
     counts = count_crossings(lef_paths, kit_anchor)
+    if netlist:
+        check_ports(counts, netlist)
     for macro, pins in counts.items():
         if not pins:
             print(f"note: {macro} has no signal pin; not counted", file=sys.stderr)

@@ -144,3 +144,23 @@ def test_cli_prints_pins_and_least():
     assert run.stdout.splitlines() == [
         "pa_least1 A 1", "pa_least1 Y 3", "pa_least2 A 2", "pa_least2 Y 3",
         "least_crossings = 1"]
+
+
+# --netlist: the bench passes signoff's extracted netlist; its circuits' signal ports must be
+# the LEF's counted pins.
+def test_netlist_with_the_lefs_pins_passes():
+    run = cli("--netlist", case("least2_match.spice"), case("least2.lef"))
+    assert run.returncode == 0, run.stderr
+    assert "least_crossings = 2" in run.stdout
+
+
+@pytest.mark.parametrize("netlist", ["least2_extra_port.spice", "no_subckt.spice", "missing.spice"])
+def test_netlist_that_does_not_fit_fails(netlist):
+    run = cli("--netlist", case(netlist), case("least2.lef"))
+    assert run.returncode != 0
+    assert "least_crossings" not in run.stdout
+
+
+def test_netlist_circuit_without_a_macro_fails():
+    run = cli("--netlist", case("least2_match.spice"), case("least1.lef"))
+    assert run.returncode != 0

@@ -1,15 +1,16 @@
 """Fallback layout generator: draws a row cell from its transistor netlist and the rule table.
 
-    python -m avlatch.layout.fallback CELL -o build/gds/CELL.gds
+    python -m avlatch.layout.fallback CELL -o build/gds/CELL.gds [-v]
 
 No per-cell coordinates: the nfets and pfets are ordered into diffusion chains with one gate
 sequence (avlatch.layout.chain), every gate is a straight poly column through both rows, the
 columns are spaced by the rules (series gates that share an uncontacted node at poly.2, gates
 with a contact between at 2 licon.11 + licon.1, a change of width at poly.4 + poly.7, poly
-contact pads poly.2 apart), the nets are routed in li1 with met1 jumps (avlatch.layout.route),
-and the row template (avlatch.layout.template) is drawn over it. Every candidate order is tried
-and the narrowest routed one, then the one with the least met1, is kept; ties keep the first in
-the enumeration order, so a run is deterministic. The GDS is written with zero timestamps to a
+contact pads poly.2 apart), each signal pin gets two met1 track crossings reserved, the nets are
+routed in li1 with met1 jumps (avlatch.layout.route), and the row template
+(avlatch.layout.template) is drawn over it. Placements are tried narrowest first (chain, poly
+contact places, extra sites spread into the contact gaps), in a fixed order, and the first that
+routes is kept, so a run is deterministic. The GDS is written with zero timestamps to a
 temporary name and renamed, so a failed run leaves no file.
 """
 import argparse
@@ -105,8 +106,11 @@ class Placement:
     nodes: list                   # Node, in order
     pads: list                    # (net, kind, where): kind "col" (index) or "bar" (i, i+1)
     width: int = 0
-    shapes: dict = field(default_factory=dict)   # net -> layer -> rects (nm)
-    cost: tuple = ()
+    shapes: dict = field(default_factory=dict)   # net -> layer -> rects (nm), no routing
+    dims: object = None
+    routed: dict = field(default_factory=dict)   # net -> layer -> rects of li1/met1/mcon
+    signal_pins: tuple = ()
+    state_node: str = ""
 
 
 def _contacted(net, row_devices, ports, gate_nets, strips_nodes):
@@ -176,9 +180,9 @@ def _pad_choices(groups, columns):
     return out
 
 
-def _gaps(d, columns, nodes, strips, pads):
-    """Edge-to-edge gaps between consecutive poly columns (nm)."""
-    over = (d.pad_w - 150) // 2   # a centred pad overhangs a 0.15 um column on each side
+def _gaps(d, columns, nodes, strips, pads, length):
+    """Edge-to-edge gaps between consecutive poly columns (nm); length is the gate length."""
+    over = (d.pad_w - length) // 2   # a centred pad overhangs its column on each side
     has_pad = {i for _, kind, i in pads if kind == "col"}
     gaps = []
     ends = {last for _, last in strips}
@@ -239,11 +243,12 @@ def place(cell, chain, pads, rules, devices, ports, extra_sites=0):
         strips.append((first, len(columns) - 1))
     gate_nets = {c.gate for c in columns}
     nodes = _layout_nodes(chain, ports, gate_nets, devices)
-    gaps = _gaps(d, columns, nodes, strips, pads)
     half = nm(columns[0].n.l) // 2
     for c in columns:
         if nm(c.n.l) != 2 * half or nm(c.p.l) != 2 * half:
             raise FallbackError(f"{cell}: gate lengths differ between devices; the fallback draws one L")
+    gaps = _gaps(d, columns, nodes, strips, pads, 2 * half)
+    ends = {last for _, last in strips}
     # template limits on each row's width (nsd.5a / psd.5a / difftap.8 inside the fixed strips)
     t = sky130a.TEMPLATE
     n_top = nm(t["nsdm_y"][1]) - nm(rules["nsd.5a"])
@@ -264,7 +269,8 @@ def place(cell, chain, pads, rules, devices, ports, extra_sites=0):
     # x of every column, relative, then the cell width and a centring shift; extra sites are
     # spread over the gaps that hold a contact (series gaps stay at poly.2)
     if extra_sites:
-        spread = [i for i, g in enumerate(gaps) if g >= d.contacted_gap]
+        spread = [i for i in range(len(gaps)) if i in ends or
+                  any(nd.contacted for nd in nodes if nd.left == i and nd.right == i + 1)]
         add = snap(extra_sites * nm(t["site_width"]) // (len(spread) + 2))
         gaps = [g + add if i in spread else g for i, g in enumerate(gaps)]
     x = 0
@@ -285,7 +291,17 @@ def place(cell, chain, pads, rules, devices, ports, extra_sites=0):
         c.x += shift
 
     shapes = {}
-    # diffusion and diffusion contacts
+    _draw_diffusion(shapes, cell, d, rules, columns, nodes, half)
+    _draw_poly(shapes, d, columns, pads, half)
+    return Placement(cell, chain, columns, strips, nodes, list(pads), width, shapes, d)
+
+
+LANDING = (145, 115)   # half sizes (nm) of the met1 landing on a pin mcon, as the kit's L1M1_PR
+
+
+def _draw_diffusion(shapes, cell, d, rules, columns, nodes, half):
+    """Diffusion of every node and gate, and the licon1 cuts of the contacted nodes: a supply
+    contact sits against its rail, a signal contact keeps li.3 + li.5 from the rails."""
     for nd in nodes:
         row = nd.row
         lcol = columns[nd.left] if nd.left is not None else None
@@ -328,9 +344,13 @@ def place(cell, chain, pads, rules, devices, ports, extra_sites=0):
         for row in ("n", "p"):
             b = _band(d, row, getattr(c, row).w)
             _add(shapes, "_diff_" + row, "diff", (c.x - half, b[0], c.x + half, b[1]))
-        _add(shapes, c.gate, "poly", (c.x - half, d.y_n0 - d.endcap, c.x + half, d.y_p1 + d.endcap))
 
-    # poly contacts: one pad per group, on a column or on a bar between two columns
+
+def _draw_poly(shapes, d, columns, pads, half):
+    """The poly columns (poly.8 past the outer rows) and one contact pad per poly group, on a
+    column or on a bar between two columns, in the poly contact row."""
+    for c in columns:
+        _add(shapes, c.gate, "poly", (c.x - half, d.y_n0 - d.endcap, c.x + half, d.y_p1 + d.endcap))
     pad_y = ((d.pc_y0 + d.pc_y1) - d.pad_h) // 2
     for net, kind, i in pads:
         if kind == "bar":
@@ -342,9 +362,6 @@ def place(cell, chain, pads, rules, devices, ports, extra_sites=0):
             _add(shapes, net, "poly", (cx - d.pad_w // 2, pad_y, cx + d.pad_w // 2, pad_y + d.pad_h))
         lc = d.licon // 2
         _add(shapes, net, "licon1", (cx - lc, d.pc_y0, cx + lc, d.pc_y1))
-    p = Placement(cell, chain, columns, strips, nodes, list(pads), width, shapes)
-    p.dims = d
-    return p
 
 
 def _pin_points(shapes_li, other_met1, width, rules):
@@ -352,7 +369,7 @@ def _pin_points(shapes_li, other_met1, width, rules):
     to every other met1 shape (architecture section 1)."""
     r = Rules(rules)
     hc = r.ct // 2
-    px, py = 145, 115  # L1M1_PR met1 landing, 0.29 x 0.23 um
+    px, py = LANDING
     reg = db.Region([db.Box(*b) for b in shapes_li])
     reg.merge()
     out = []
@@ -383,7 +400,7 @@ def _stacks(p):
     return out
 
 
-def _pads(p, rules):
+def _contact_li(p, rules):
     """li1 over every stack with li.5 enclosure: across (0.08 um in x) for a supply contact
     where that keeps li.3 to the other nets' cuts, else along (0.08 um in y) the stack."""
     e, s = nm(rules["li.5"]), nm(rules["li.3"])
@@ -411,7 +428,7 @@ def _router(p, rules):
     """A router holding the placement's contact pads and the rails as fixed shapes."""
     d = p.dims
     fixed = {}
-    for net, pad in _pads(p, rules):
+    for net, pad in _contact_li(p, rules):
         _add(fixed, net, "li1", pad)
     for net, by in template.rail_shapes(p.width).items():
         for lay, rects in by.items():
@@ -456,22 +473,22 @@ def _near(a, b, s):
     return a[0] < b[2] + s and b[0] < a[2] + s and a[1] < b[3] + s and b[1] < a[3] + s
 
 
-LANDING = (145, 115)   # half sizes (nm) of the met1 landing on a pin mcon, as the kit's L1M1_PR
-
-
-def _route(p, rules, signal_pins, order, attempt=0):
+def _route(p, rules, signal_pins, order):
     """Route every net of a placement with two met1 crossings reserved per signal pin (each an
-    li1 square the pin must reach and a met1 landing no net may come near); returns the met1 area
-    of the signal nets (nm^2) or raises RouteError. attempt picks other crossings."""
+    li1 square the pin must reach and a met1 landing no net may come near); sets p.routed and
+    returns the met1 area of the signal nets (nm^2), or raises RouteError."""
     router = _router(p, rules)
     hc, (lx, ly) = Rules(rules).ct // 2, LANDING
+    r = Rules(rules)
+    # landings of different pins stay a met1 wire and two spacings apart, so met1 can pass
+    lane = r.m1_w + 2 * r.m1_s
     taken = []
     for k, net in enumerate(signal_pins):
         cands = [c for c in _crossings(router, net, rules)
-                 if all(not _near((c[0] - hc, c[1] - hc, c[0] + hc, c[1] + hc),
-                                  (t[0] - hc, t[1] - hc, t[0] + hc, t[1] + hc), Rules(rules).li_s)
+                 if all(not _near((c[0] - lx, c[1] - ly, c[0] + lx, c[1] + ly),
+                                  (t[0] - lx, t[1] - ly, t[0] + lx, t[1] + ly), lane)
                         for t in taken)]
-        pick = _two(cands, attempt)
+        pick = _two(cands)
         if pick is None:
             raise RouteError(f"pin {net}: fewer than two free met1 crossings")
         for (x, y) in pick:
@@ -481,6 +498,7 @@ def _route(p, rules, signal_pins, order, attempt=0):
     router._hard_cache = {}
     terms = {net: _terminals(router, net) for net in order}
     router.route_all(terms, order)
+    router.prefer_li1(terms, order)
     shapes = {n: by for n, by in router.shapes().items() if not n.startswith("_")}
     met1 = [b for by in shapes.values() for b in by.get("met1", ())]
     for net in signal_pins:
@@ -491,16 +509,13 @@ def _route(p, rules, signal_pins, order, attempt=0):
                if n2 not in SUPPLY.values() for b in by.get("met1", ()))
 
 
-def _two(cands, attempt):
+def _two(cands):
     """Two crossings from a ranked list, one above the other on one met1 track x (so that their
-    landings fence off as little met1 as they can): the attempt-th such pair by rank."""
+    landings fence off as little met1 as they can): the pair of least rank sum, or None."""
     rank = {c: k for k, c in enumerate(cands)}
-    pairs = [(rank[a] + rank[b], a, b) for a in cands for b in cands
-             if a[0] == b[0] and 0 < b[1] - a[1] <= nm(0.34)]
-    pairs.sort()
-    if attempt >= len(pairs):
-        return None
-    return pairs[attempt][1], pairs[attempt][2]
+    pairs = sorted((rank[a] + rank[b], a, b) for a in cands for b in cands
+                   if a[0] == b[0] and 0 < b[1] - a[1] <= nm(0.34))
+    return (pairs[0][1], pairs[0][2]) if pairs else None
 
 
 MAX_EXTRA_SITES = 3     # sites spread into the contact gaps when a placement does not route
@@ -543,7 +558,7 @@ def generate(cell, rules=None, log=None):
     reasons = []
     for p in candidates(cell, rules, devs, ct.ports):
         nets = sorted({net for net in p.shapes if not net.startswith("_")})
-        order = next(_orders(nets, p))
+        order = _order(nets, p)
         what = f"gates {' '.join(c.gate for c in p.columns)}, width {p.width / 1000:.2f} um"
         try:
             _route(p, rules, signal_pins, order)
@@ -560,17 +575,13 @@ def generate(cell, rules=None, log=None):
     raise FallbackError(f"{cell}: no placement routes ({len(reasons)} tried; last: {last})")
 
 
-def _orders(nets, p):
-    """Net orders to try: supplies first; then nets that join the two rows (they wall the
-    channel), gate-only nets and one-row nets; then the same with the signal nets reversed."""
+def _order(nets, p):
+    """The net order: supplies first; then nets with contacts in both rows (they wall the space
+    between the rows), then the others, by name."""
     def rows(net):
         return {nd.row for nd in p.nodes if nd.net == net and nd.contacted}
-    def key(net):
-        return (-len(rows(net)), net)
-    sig = sorted([n for n in nets if n not in SUPPLY.values()], key=key)
-    sup = [n for n in ("VGND", "VPWR") if n in nets]
-    yield sup + sig
-    yield sup + sig[::-1]
+    sig = sorted((n for n in nets if n not in SUPPLY.values()), key=lambda n: (-len(rows(n)), n))
+    return [n for n in ("VGND", "VPWR") if n in nets] + sig
 
 
 def _close(rects, r):

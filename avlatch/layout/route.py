@@ -10,7 +10,8 @@ grow, so a corner keeps the spacing in x or in y: stricter than the decks' eucli
 All nets are routed together by negotiated congestion (PathFinder, McMurchie and Ebeling 1995):
 in each round every net is ripped up and routed again; a step that comes too close to another
 net's wire is allowed at a price that grows round by round, and the places where nets met keep
-a history cost. The rounds end when no two nets' wires are too close, or fail after a count.
+a history cost. The rounds end when no two nets' wires are too close; they fail after a count,
+or when the conflicting area stops shrinking.
 Geometry is in integer nm.
 """
 import numpy as np
@@ -92,14 +93,6 @@ class Router:
                 out.setdefault(net, {}).setdefault(lay, []).extend(rects)
         return out
 
-    def freeze(self):
-        """Make the routes fixed (before adding pin-access stubs)."""
-        for net, by in self.routes.items():
-            for lay, rects in by.items():
-                self.fixed.setdefault(net, {}).setdefault(lay, []).extend(rects)
-        self.routes = {}
-        self._hard_cache = {}
-
     # -- raster ---------------------------------------------------------------------------
     def _px(self, rect):
         x0, y0, x1, y1 = rect
@@ -131,17 +124,6 @@ class Router:
             self._hard_cache[net] = {lay: _sat(m) for lay, m in maps.items()}
         return self._hard_cache[net]
 
-    def _sum(self, sat, rect):
-        a, b, c, d = self._px(rect)
-        c, d = min(c, self.nx), min(d, self.ny)
-        if c <= a or d <= b:
-            return 0.0
-        return float(sat[c, d] - sat[a, d] - sat[c, b] + sat[a, b])
-
-    def _inside(self, rect):
-        return rect[0] >= self.x0 and rect[1] >= self.y0 and \
-            rect[2] <= self.x0 + (self.nx - 1) * PIXEL and rect[3] <= self.y0 + (self.ny - 1) * PIXEL
-
     # -- geometry of steps ----------------------------------------------------------------
     def _half(self, lay):
         return self.r.li_w // 2 if lay == "li1" else self.r.m1_w // 2
@@ -161,9 +143,8 @@ class Router:
                 "mcon": (p[0] - c, p[1] - c, p[0] + c, p[1] + c),
                 "met1": (p[0] - px, p[1] - py, p[0] + px, p[1] + py)}
 
-    def _grid(self, net, shapes, passing=None):
-        """Candidate wire centres: clear of every shape by a spacing, or on its centre; the
-        wires of other nets (passing) add the centres that just clear them."""
+    def _grid(self, net, shapes):
+        """Candidate wire centres: clear of every fixed shape by a spacing, or on its centre."""
         xs, ys = set(self.extra_xs), set(self.extra_ys)
         for lay, s, h in (("li1", self.r.li_s, self.r.li_w // 2), ("met1", self.r.m1_s, self.r.m1_w // 2)):
             for other, by in shapes.items():
@@ -174,12 +155,6 @@ class Router:
                     if x1 - x0 < self.width:
                         xs.add((x0 + x1) // 2)
                     ys.add((y0 + y1) // 2)
-            for other, by in (passing or {}).items():
-                if other == net:
-                    continue
-                for (x0, y0, x1, y1) in by.get(lay, ()):
-                    xs.update((x0 - s - h, x1 + s + h))
-                    ys.update((y0 - s - h, y1 + s + h))
         e = self.edge["li1"] + self.r.li_w // 2
         xs = sorted({_snap(x) for x in xs if e <= x <= self.width - e})
         ys = sorted({_snap(y) for y in ys if 0 <= y <= self.height})
@@ -260,7 +235,7 @@ class Router:
         """Shortest tree of net over its terminals; soft: rasters of the other nets' wires (or
         None to treat them as fixed). Returns (rects by layer, cost) or raises RouteError."""
         hard = self._hard(net)
-        xs, ys = self._grid(net, self.fixed, self.routes)
+        xs, ys = self._grid(net, self.fixed)
         h = self.r.li_w // 2
         hist = self._hist_sat if soft is not None else None
         graph, nx, ny, turned = self._graph(xs, ys, hard, soft, hist, pres, allow_met1)
@@ -340,11 +315,12 @@ class Router:
                         nets.add(net)
         return bad, nets
 
-    def route_all(self, terminals, order, rounds=30, allow_met1=True):
+    def route_all(self, terminals, order, rounds=30, patience=5, allow_met1=True):
         """Route every net of order (terminals: {net: [[rects], ...]}) by negotiated congestion.
-        Returns the total cost; raises RouteError when conflicts remain after the rounds."""
+        Returns the total cost; raises RouteError when conflicts remain after the rounds, or
+        when patience rounds in a row did not lessen the conflicting area."""
         pres = 400.0
-        nets = set(order)
+        best, since = None, 0
         for rnd in range(rounds):
             total = 0
             self._hist_sat = {lay: _sat(self.hist[lay]) for lay in LAYERS}
@@ -362,23 +338,29 @@ class Router:
             bad, nets = self.conflicts()
             if not nets:
                 return total
+            area = sum(int(b.sum()) for b in bad.values())
+            if best is None or area < best:
+                best, since = area, 0
+            else:
+                since += 1
+                if since >= patience:
+                    break
             for lay in LAYERS:
                 self.hist[lay] += bad[lay]
             pres *= 1.6
-        raise RouteError(f"nets {', '.join(sorted(nets))} still too close after {rounds} rounds")
+        raise RouteError(f"nets {', '.join(sorted(nets))} still too close after {rnd + 1} rounds")
 
-    def route(self, net, terminals, allow_met1=True):
-        """Route one more net with every other shape fixed; its wires become fixed too."""
-        rects, cost = self._route_net(net, terminals, None, 0, allow_met1)
-        for lay, rs in rects.items():
-            self.fixed.setdefault(net, {}).setdefault(lay, []).extend(rs)
-        self._hard_cache = {}
-        return cost
-
-    def copy(self):
-        other = Router.__new__(Router)
-        other.__dict__.update(self.__dict__)
-        other.fixed = {net: {lay: list(rects) for lay, rects in by.items()} for net, by in self.fixed.items()}
-        other.routes = {net: {lay: list(rects) for lay, rects in by.items()} for net, by in self.routes.items()}
-        other._hard_cache = {}
-        return other
+    def prefer_li1(self, terminals, order):
+        """After route_all: route again in li1 alone each net that took met1, every other wire
+        held fixed, and keep the li1 route where one exists (met1 stays where li1 can't pass)."""
+        blocked = 1e12
+        for net in order:
+            if not self.routes.get(net, {}).get("met1"):
+                continue
+            kept = self.routes.pop(net)
+            soft = {lay: _sat(m) for lay, m in self._paint(self.routes, net).items()}
+            try:
+                rects, cost = self._route_net(net, terminals[net], soft, blocked, allow_met1=False)
+            except RouteError:
+                rects, cost = None, blocked
+            self.routes[net] = rects if cost < blocked else kept

@@ -1,0 +1,1 @@
+"""Layout paths: lclayout (lclayout_run), the fallback generator, and the row template."""

@@ -1,0 +1,183 @@
+"""Tests of the fallback layout generator (avlatch.layout.fallback, chain, route, template)."""
+import dataclasses
+
+import klayout.db as db
+import pytest
+
+from avlatch.layout import fallback, template
+from avlatch.layout.chain import ChainError, chains
+from avlatch.layout.route import RouteError, Router, Rules
+from avlatch.netlist import devices
+from avlatch.tech.sky130a import RULES
+
+CELL = "av_c2_1"
+
+
+def _strip_ok(strip):
+    """Consecutive devices of a strip share the node between them."""
+    return all(a[2] == b[1] for a, b in zip(strip, strip[1:]))
+
+
+def test_chain_av_c2_1_one_strip_per_row_same_gates():
+    devs = devices(CELL)
+    found = chains(devs)
+    assert found
+    for ch in found:
+        assert len(ch.n) == 1 and len(ch.p) == 1
+        n_gates = [d.g for d, _, _ in ch.n[0]]
+        p_gates = [d.g for d, _, _ in ch.p[0]]
+        assert n_gates == p_gates
+        assert sorted(d.name for d, _, _ in ch.n[0]) == sorted(d.name for d in devs if d.kind == "n")
+        assert sorted(d.name for d, _, _ in ch.p[0]) == sorted(d.name for d in devs if d.kind == "p")
+        assert _strip_ok(ch.n[0]) and _strip_ok(ch.p[0])
+
+
+def test_chain_fails_when_gate_nets_differ():
+    devs = devices(CELL)
+    odd = [dataclasses.replace(d, g="Z") if d.name == "MP0" else d for d in devs]
+    with pytest.raises(ChainError, match="gate nets differ"):
+        chains(odd)
+
+
+def _uncontacted_pair(p):
+    """Column indices (i, i + 1) whose shared node has no contact in either row."""
+    for i in range(len(p.columns) - 1):
+        between = [nd for nd in p.nodes if nd.left == i and nd.right == i + 1]
+        if between and not any(nd.contacted for nd in between):
+            return i
+    return None
+
+
+PORTS = ("A", "B", "VGND", "VNB", "VPB", "VPWR", "X")
+
+
+def _first_candidate(rules):
+    for p in fallback.candidates(CELL, rules, devices(CELL), PORTS):
+        if _uncontacted_pair(p) is not None:
+            return p
+    raise AssertionError("no candidate with an uncontacted series pair")
+
+
+def test_poly2_cut_moves_the_series_gates_closer(monkeypatch):
+    clean = _first_candidate(RULES)
+    cut = dict(RULES)
+    cut["poly.2"] = RULES["poly.2"] - 0.04
+    monkeypatch.setattr(fallback.sky130a, "RULES", cut)
+    faulted = fallback.place(CELL, clean.chain, clean.pads, cut, devices(CELL), PORTS)
+    i = _uncontacted_pair(clean)
+    gap_clean = clean.columns[i + 1].x - clean.columns[i].x
+    gap_fault = faulted.columns[i + 1].x - faulted.columns[i].x
+    assert gap_fault < gap_clean
+    assert faulted.shapes != clean.shapes
+    # the faulted poly holds a gap under the real poly.2, which a DRC deck sees
+    poly = db.Region([db.Box(*b) for by in faulted.shapes.values() for b in by.get("poly", ())])
+    assert poly.merged().space_check(int(round(RULES["poly.2"] * 1000))).count() > 0
+    poly = db.Region([db.Box(*b) for by in clean.shapes.values() for b in by.get("poly", ())])
+    assert poly.merged().space_check(int(round(RULES["poly.2"] * 1000))).count() == 0
+
+
+def test_two_runs_write_the_same_bytes(tmp_path):
+    a, b = tmp_path / "a.gds", tmp_path / "b.gds"
+    assert fallback.main([CELL, "-o", str(a)]) == 0
+    assert fallback.main([CELL, "-o", str(b)]) == 0
+    assert a.read_bytes() == b.read_bytes()
+    ly = db.Layout()
+    ly.read(str(a))
+    top = ly.top_cell()
+    assert top.name == CELL
+    outline = db.Region(top.shapes(ly.find_layer(235, 4))).bbox()
+    assert outline.height() == 2720 and outline.width() % 460 == 0
+
+
+def test_unknown_device_kind_fails_naming_the_cell(monkeypatch, tmp_path):
+    odd = [dataclasses.replace(d, kind="q") if d.name == "MN5" else d for d in devices(CELL)]
+    monkeypatch.setattr(fallback, "netlist_devices", lambda cell: odd)
+    with pytest.raises(fallback.FallbackError, match=rf"^{CELL}: device kind 'q'"):
+        fallback.generate(CELL)
+    out = tmp_path / "x.gds"
+    assert fallback.main([CELL, "-o", str(out)]) == 1
+    assert not out.exists() and not list(tmp_path.iterdir())
+
+
+def test_unknown_cell_fails_naming_it():
+    with pytest.raises(fallback.FallbackError, match="^av_nocell_1: "):
+        fallback.generate("av_nocell_1")
+
+
+def test_too_wide_device_fails_naming_the_cell(monkeypatch):
+    wide = [dataclasses.replace(d, w=1.3) if d.name == "MN5" else d for d in devices(CELL)]
+    monkeypatch.setattr(fallback, "netlist_devices", lambda cell: wide)
+    with pytest.raises(fallback.FallbackError, match=rf"^{CELL}: nfet MN5 .*folding"):
+        fallback.generate(CELL)
+
+
+# -- pin crossings (architecture section 1) -------------------------------------------------
+
+def _square(x, y, h=85):
+    return (x - h, y - h, x + h, y + h)
+
+
+@pytest.mark.parametrize("gap, counted", [(140, True), (135, False)])
+def test_pin_point_needs_met1_spacing_to_every_other_met1(gap, counted):
+    x, y = 690, 1190
+    lx, ly = fallback.LANDING
+    other = [(x + lx + gap, y - 50, x + lx + gap + 140, y + 50)]          # to the right
+    assert ((x, y) in fallback._pin_points([_square(x, y)], other, 1380, RULES)) is counted
+    other = [(x - lx - gap - 140, y - 50, x - lx - gap, y + 50)]          # to the left
+    assert ((x, y) in fallback._pin_points([_square(x, y)], other, 1380, RULES)) is counted
+
+
+@pytest.mark.parametrize("short, counted", [(0, True), (5, False)])
+def test_pin_point_needs_the_whole_mcon_inside_li1(short, counted):
+    x, y = 690, 850
+    li = [(x - 85 + short, y - 85, x + 85, y + 85)]
+    assert ((x, y) in fallback._pin_points(li, [], 1380, RULES)) is counted
+
+
+def test_pin_points_of_no_li1_is_empty():
+    assert fallback._pin_points([], [], 1380, RULES) == []
+
+
+# -- router ---------------------------------------------------------------------------------
+
+def test_router_joins_two_pads_in_li1():
+    fixed = {"a": {"li1": [(300, 300, 470, 630), (1300, 300, 1470, 630)]}}
+    r = Router(1840, 2720, fixed, rules=Rules())
+    r.route_all({"a": [[fixed["a"]["li1"][0]], [fixed["a"]["li1"][1]]]}, ["a"])
+    assert r.routes["a"]["li1"] and not r.routes["a"].get("met1")
+
+
+def test_router_fails_on_a_walled_in_pad():
+    pad = (800, 1000, 970, 1330)
+    wall = [(500, 700, 1270, 800), (500, 1530, 1270, 1630), (500, 700, 600, 1630), (1170, 700, 1270, 1630)]
+    fixed = {"a": {"li1": [pad, (200, 300, 370, 630)]},
+             "w": {"li1": wall, "met1": [(0, 0, 1840, 2720)]}}
+    r = Router(1840, 2720, fixed, rules=Rules())
+    with pytest.raises(RouteError, match="net a"):
+        r.route_all({"a": [[pad], [(200, 300, 370, 630)]]}, ["a"])
+
+
+# -- template -------------------------------------------------------------------------------
+
+def test_template_draws_the_kit_edge_contract():
+    ly = db.Layout()
+    ly.dbu = 0.001
+    top = ly.create_cell("t")
+    template.apply(ly, top, 1380, npc_y=(975, 1345), pins=[("A", 690, 1190)], probes=[("st", 230, 850)])
+    box = lambda name: db.Region(top.shapes(template.layer(ly, name))).bbox()
+    assert box("nwell") == db.Box(-190, 1305, 1570, 2910)
+    assert box("psdm") == db.Box(0, 1355, 1380, 2910)
+    assert box("nsdm") == db.Box(0, -190, 1380, 1015)
+    assert box("hvtp") == db.Box(0, 1250, 1380, 2720)
+    assert box("areaid.sc") == db.Box(0, 0, 1380, 2720)
+    assert box("met1") == db.Box(0, -240, 1380, 2960)
+    texts = {s.text.string for s in top.shapes(template.layer(ly, "li1.label")).each()}
+    assert texts == {"A", "st"}
+    assert top.shapes(template.layer(ly, "li1.pin")).size() == 1     # st has no pin shape
+
+
+def test_template_refuses_a_width_off_the_site_grid():
+    ly = db.Layout()
+    top = ly.create_cell("t")
+    with pytest.raises(ValueError, match="whole number of sites"):
+        template.apply(ly, top, 1390)
