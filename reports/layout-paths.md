@@ -1,11 +1,21 @@
 # Layout paths
 
-Which layout path each cell takes, and why. The lead records the path in avlatch/catalog.py
-(`layout_path`); this table gives the finding behind it.
+Which layout path each cell takes, and why. The path is recorded per cell in avlatch/catalog.py
+(`layout_path`) and committed; the build never switches path on a DRC result (DR-2). This table
+gives the finding behind each record.
 
 | cell | path | reason |
 |---|---|---|
 | av_c2_1 | fallback | lclayout 0.0.18 does not lay it out at the hd template (2.72 um, unithd, li1 pins). It stops in routing: `lclayout_run: av_c2_1: lclayout exited 1: routing failed (Failed to route: reached maximum iterations (1000)); failed to create layout: Out of placement candidates.` Run: `python -m avlatch.layout.lclayout_run av_c2_1` (/tmp/lcv/bin/python, lclayout 0.0.18, klayout 0.30.12), 2026-12-19; log build/lclayout/av_c2_1/lclayout.log. |
+
+## What the fallback path gives for av_c2_1
+
+`make views CELLS=av_c2_1` (2026-12-19, commit after ff77bd0): avlatch/layout/fallback.py places
+the mirror gate and the inverter as chains with the gate order st B A X A B, routes in li1 with
+two met1 jumps (nets X and B, OBS met1 in the LEF) and applies avlatch/layout/template.py:
+8 sites, 3.68 x 2.72 um (10.01 um2, the width of sky130_fd_sc_hd__maj3_1). `signoff run
+signoff/avlatch.toml` on the committed .mag: drc, abutment, lvs, pex, lef and original pass;
+pin access A 2, B 2, X 2 crossings.
 
 ## What lclayout could not meet for av_c2_1 (runs of 2026-12-19, build/lclayout/)
 
