@@ -8,20 +8,39 @@ reviews (issue 5: cases R2-1 to R2-4), with the test or run that covers it and i
 | id | finding (short) | test or run | state |
 |---|---|---|---|
 | DR-1 | lclayout cannot read the CDL | `tests/test_netlist.py::test_both_decks_hold_the_same_devices` (the lclayout deck read through KLayout's SPICE reader as lclayout reads it; count, type, W, L, nets) and `test_device_compare_sees_a_changed_width` | done for av_c2_1 (every cell of the catalog is parametrised) |
-| DR-2 | the poly-spacing fault cannot fail drc | layout path recorded in `avlatch/catalog.py` (`layout_path`), never chosen from DRC; `[[fault]] poly2_cut` in signoff/avlatch.toml must fail drc of av_c2_1; `tests/test_fault_poly2.py` shows the faulted GDS differs | FILLED_AT_END |
+| DR-2 | the poly-spacing fault cannot fail drc | layout path recorded in `avlatch/catalog.py` (`layout_path`, av_c2_1: fallback, reason in reports/layout-paths.md), never chosen from DRC; both paths read RULES of `avlatch/tech/sky130a.py`; `[[fault]] poly2_cut` (tests/faults/poly2_cut.patch) is caught by signoff's faults check as drc:av_c2_1/poly.2; `tests/test_fault_poly2.py` shows the faulted GDS differs and draws a poly gap under 0.21 um; `tests/test_fallback.py::test_poly2_cut_moves_the_series_gates_closer`, `tests/test_lclayout_tech.py` (lclayout's spacing follows a cut) | done (signoff run of .ci/run, 2026-12-19: faults 1 of 1 passed) |
 | DR-3 | a missing feedback device is invisible to a walk | active-hold rows hold_*_active; faults c2_feedback_pfet/nfet | later (architecture 7, step 2; signoff/pending) |
-| DR-4 | fault builds crash instead of failing a check | Makefile keeps `drawn` apart from characterisation; the poly.2 fault's build is `make views CELLS=av_c2_1` (drawn views of that cell only) | FILLED_AT_END |
+| DR-4 | fault builds crash instead of failing a check | Makefile keeps `drawn` apart (no characterisation yet); the poly.2 fault's build is `make views CELLS=av_c2_1`, which remakes only that cell's drawn views; signoff reports it caught by drc, not by a crash | done for the poly.2 fault; the characterised stage comes with issue 3 |
 | DR-5 | NULL leakage from a bare .op is arbitrary | study null_leakage | later (architecture 7, step 6; signoff/pending study:null_leakage) |
 | DR-6 | the fabric cannot be built in order | routed check with every cell | later (architecture 7, steps 4-5; signoff/pending avlatch:routed) |
-| DR-7 | the committed .mag is not what is signed off | `avlatch/magic/gds2mag.tcl` (gds maskhints yes, fixed timestamp); signoff layout = views/mag/{cell}.mag; signoff drc, abutment and rebuilt on the .mag | FILLED_AT_END |
-| DR-8 | the hd port order was wrong | `tests/test_netlist.py::test_cdl_port_order_is_the_kits` (every cell's CDL) and `test_port_rule_holds_on_kit_cells_and_refuses_the_old_order`; LEF order: `tests/test_views.py` | FILLED_AT_END |
+| DR-7 | the committed .mag is not what is signed off | `avlatch/magic/gds2mag.tcl` (gds maskhints yes, timestamp fixed at 1); signoff layout = views/mag/{cell}.mag; `tests/test_views.py::test_mag_keeps_mask_hints_and_a_fixed_timestamp`; signoff drc, abutment and rebuilt (views/mag vs build/mag) pass on the .mag | done (signoff run of .ci/run, 2026-12-19) |
+| DR-8 | the hd port order was wrong | `tests/test_netlist.py::test_cdl_port_order_is_the_kits` (every cell's CDL) and `test_port_rule_holds_on_kit_cells_and_refuses_the_old_order`; LEF: `tests/test_views.py::test_lef_pins_follow_the_cdl_port_order`; signoff lvs item av_c2_1/port_order | done |
 | DR-9 | characterisation does not fit | transient count and stage time printed by .ci/run | later (issue 3) |
-| DR-10 | fault builds are in no budget | the fault's build remakes one cell's drawn views; signoff's time (faults included) printed by .ci/run and written in reports/budget.md | FILLED_AT_END |
+| DR-10 | fault builds are in no budget | the fault's build remakes one cell's drawn views; signoff's time with faults is printed by .ci/run (tools/timed) and written in reports/budget.md | done for one fault (155 s of signoff's 164 s) |
 | DR-11 | the utilisation sweep does not fit CI | `make study`, not CI | later (architecture 7, step 6) |
 | DR-12 | the working loop was the whole CI | README lists `make drawn CELLS=`, `make views`, `make pytest`, `make signoff ONLY=`, `signoff run --only` | done (README.md) |
-| DR-13 | 2 cores break the budget | .ci/run on 2 cores (`taskset -c 0,1`), reports/budget.md | FILLED_AT_END |
-| DR-14 | abutment grows with the square of the cells | junction count printed by signoff, recorded per release in reports/budget.md | FILLED_AT_END |
+| DR-13 | 2 cores break the budget | .ci/run on 8 cores and on 2 cores (`taskset -c 0,1`) on a clean clone, reports/budget.md | done for this landing (figures in reports/budget.md) |
+| DR-14 | abutment grows with the square of the cells | junction count printed by signoff's abutment check (15 side-by-side junctions in 6 rows for one cell), recorded in reports/budget.md | done for this landing; tracked per release |
 | R2-1 | acknowledge joins are fixed while routing is configurable: most configurations deadlock | fabric not built; the rule (each join waits for exactly the tiles its configuration feeds) stands in signoff/pending fabric:ack_joins and fabric:icarus_xor (two routings, one with fan-out) | later (architecture 7, step 5) |
 | R2-2 | the tile acknowledges without waiting for carry in | fabric not built; the rule (acknowledge joins the OR of carry in's rails when the carry is used) and a late-carry Icarus case stand in signoff/pending fabric:late_carry | later (architecture 7, step 5) |
 | R2-3 | nothing checks that the configuration latch holds its bit actively | av_cfglat not built; its active-hold bench (WE = 0, D opposite, both stored values, every corner) and two feedback faults stand in signoff/pending cell:av_cfglat_1, fault:cfglat_feedback_pfet/nfet | later (architecture 7, step 3) |
-| R2-4 | the plan's 2-core CI budget is 64 minutes, over 60 | FILLED_AT_END | FILLED_AT_END |
+| R2-4 | the plan's 2-core CI budget is 64 minutes, over 60 | the arithmetic holds (2 + 5 + 20 + 4 + 3 + 30 = 64); today's CI has no characterisation and was measured on 8 and 2 cores (reports/budget.md); the fix (characterise in CI only when a cell changes, else let signoff judge the committed Liberty) belongs to issue 3 | open (signoff/pending budget:plan_2core_64min) |
+
+## Second review of the plan (issue 5), in short
+
+Read from the plan and the specification; nothing of the fabric or of av_cfglat exists yet, so no
+simulation could show cases 1 to 3, and none was run. Each held when read against the plan:
+
+- R2-1: the tile's data paths are chosen by configuration bits, but its acknowledge joins are
+  plain av_c2 gates. A join that includes an unused neighbour never completes; one that leaves out
+  a used neighbour lets data be overwritten. Each join must wait for exactly the tiles that its
+  configuration feeds, and the Icarus bench must try at least two routings, one with fan-out.
+- R2-2: the tile's completion (av_cd2 over its outputs) does not see carry in, so a carry that
+  arrives after the outputs have cycled is taken into the next wave. When the carry is used, the
+  acknowledge must also wait for carry in (an OR of its rails joined in an av_c2), with a
+  late-carry case in the Icarus bench.
+- R2-3: the active-hold rows cover only the C-element family; av_cfglat, which must hold longest,
+  has none, and its only planted fault is an inverted WE. It needs its own active-hold bench (WE
+  = 0, D opposite, both stored values, every corner) and one fault per missing feedback side.
+- R2-4: the plan's own 2-core column adds to 64 minutes, over the 60-minute CI limit, with
+  characterisation taking 20 of them though the Liberty is committed.
