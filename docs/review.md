@@ -16,7 +16,7 @@ reviews (issue 5: cases R2-1 to R2-4), with the test or run that covers it and i
 | DR-7 | the committed .mag is not what is signed off | `avlatch/magic/gds2mag.tcl` (gds maskhints yes, timestamp fixed at 1); signoff layout = views/mag/{cell}.mag; `tests/test_views.py::test_mag_keeps_mask_hints_and_a_fixed_timestamp`; signoff drc, abutment and rebuilt (views/mag vs build/mag) pass on the .mag | done (signoff run of .ci/run, 2026-12-19) |
 | DR-8 | the hd port order was wrong | `tests/test_netlist.py::test_cdl_port_order_is_the_kits` (every cell's CDL) and `test_port_rule_holds_on_kit_cells_and_refuses_the_old_order`; LEF: `tests/test_views.py::test_lef_pins_follow_the_cdl_port_order`; signoff lvs item av_c2_1/port_order | done |
 | DR-9 | characterisation does not fit | transient count and stage time printed by .ci/run | later (issue 3) |
-| DR-10 | fault builds are in no budget | the fault's build remakes one cell's drawn views; signoff's time with faults is printed by .ci/run (tools/timed) and written in reports/budget.md | done for one fault (155 s of signoff's 164 s) |
+| DR-10 | fault builds are in no budget | the fault's build remakes one cell's drawn views; signoff's time with faults is printed by .ci/run (tools/timed) and written in reports/budget.md | done for one fault (about 151 s of signoff's 159 s) |
 | DR-11 | the utilisation sweep does not fit CI | `make study`, not CI | later (architecture 7, step 6) |
 | DR-12 | the working loop was the whole CI | README lists `make drawn CELLS=`, `make views`, `make pytest`, `make signoff ONLY=`, `signoff run --only` | done (README.md) |
 | DR-13 | 2 cores break the budget | .ci/run on 8 cores and on 2 cores (`taskset -c 0,1`) on a clean clone, reports/budget.md | done for this landing (figures in reports/budget.md) |

@@ -68,3 +68,11 @@ kit's hd library would give least_crossings = 0 and fail; our cells are held to 
 A throwaway script in /tmp (not in the repository: it reads the LEF text itself, which the
 product must not do) counted the same rule with plain box arithmetic; its 1707 `CELL PIN count`
 lines equal the run's (empty diff, run the same day). Nothing else was compared.
+
+## The library's cells
+
+`signoff run signoff/avlatch.toml` (bench pinaccess, in .ci/run on a clean clone, 2026-12-19),
+command `avlatch pinaccess --netlist $SIGNOFF_NETLIST views/lef/*.lef`: av_c2_1 A 2, B 2, X 2,
+`least_crossings = 2`; spec row pin_access (min 2) passes. The fallback generator reserves two
+crossings per signal pin while it routes (avlatch/layout/fallback.py), so 2 is what it aims at,
+not a margin above it.
