@@ -29,12 +29,13 @@ def draw_in_copy(tmp_path, name, patch=None):
 
 
 def least_poly_gap_um(gds):
+    """The least poly-to-poly gap (um); infinity when no two poly shapes are within 0.5 um."""
     ly = db.Layout()
     ly.read(str(gds))
     poly = db.Region(ly.top_cell().begin_shapes_rec(ly.layer(*POLY))).merged()
-    # space check just under a generous bound, then the least projected gap among the pairs found
+    # every pair of edges closer than 0.5 um, then the least distance among them
     pairs = poly.space_check(round(0.5 / ly.dbu))
-    return min(e.distance() for e in pairs.each()) * ly.dbu if pairs.count() else None
+    return min((e.distance() * ly.dbu for e in pairs.each()), default=float("inf"))
 
 
 def test_patch_says_it_is_a_deliberate_test_bug():
