@@ -1,24 +1,29 @@
-# avlatch: build the library's views, test them, and run sign-off.
-#   make                      drawn views of every cell, installed under views/ (the main job)
-#   make test                 rebuild under build/, pytest, Icarus (when present), signoff run
+# avlatch: build the library's views, characterise them, test them, and run sign-off.
+#   make                      every view of every cell, installed under views/ (the main job)
+#   make test                 rebuild and characterise under build/, pytest, signoff run
 # Working targets (DR-12):
 #   make drawn CELLS="av_c2_1"     remake one cell's drawn views under build/ (under 2 minutes)
 #   make views CELLS="av_c2_1"     the same, then copy them into views/ for commit
+#   make models                    extract, characterise (tt, ss), Liberty and Verilog under build/
 #   make pytest                    the unit tests only
 #   make signoff ONLY=drc,lvs,lef  signoff run on some groups or checks
 
-PYTHON   ?= python3
-VENV     := .venv
-PY       := PYTHONPATH=$(CURDIR) $(VENV)/bin/python
-PDK_ROOT ?= /opt/pdk
+PYTHON    ?= python3
+VENV      := .venv
+PY        := PYTHONPATH=$(CURDIR) $(VENV)/bin/python
+PDK_ROOT  ?= /opt/pdk
 export PDK_ROOT
-CELLS    ?= $(shell $(PYTHON) -c 'import sys; sys.path.insert(0, "."); from avlatch.catalog import all_cells; print(*all_cells())')
-CONFIG   := signoff/avlatch.toml
-VIEWDIRS := cdl mag lef verilog
+ALL_CELLS := $(shell $(PYTHON) -c 'import sys; sys.path.insert(0, "."); from avlatch.catalog import all_cells; print(*all_cells())')
+CELLS     ?= $(ALL_CELLS)
+CONFIG    := signoff/avlatch.toml
+JOBS      ?= $(shell nproc)
+DRAWN     := cdl mag lef
+# the Liberty whose tables give the Verilog's specify delays (avlatch/verilog.py)
+TYPICAL   := build/lib/avlatch__tt_025C_1v80.lib
 
-.PHONY: all venv drawn views pytest signoff test clean
+.PHONY: all venv drawn views extract models install test pytest signoff clean
 
-all: views
+all: views models install
 
 venv: $(VENV)/.installed
 $(VENV)/.installed: pyproject.toml
@@ -26,17 +31,31 @@ $(VENV)/.installed: pyproject.toml
 	$(VENV)/bin/pip install --quiet --disable-pip-version-check -e '.[test]'
 	touch $@
 
-# drawn stage: catalog -> CDL -> layout on the recorded path -> GDS -> .mag, LEF, Verilog (build/)
+# drawn stage: catalog -> CDL -> layout on the recorded path -> GDS -> .mag, LEF (build/), cells in parallel
 drawn: venv
-	@for c in $(CELLS); do \
-	  $(PY) -m avlatch build $${c%_*} --drive $${c##*_} || exit 1; \
-	done
+	@printf '%s\n' $(CELLS) | xargs -P $(JOBS) -I{} sh -c \
+	  'c={}; $(PY) -m avlatch build $${c%_*} --drive $${c##*_}'
 
-# install the built views of CELLS under views/ (committed, each with its generator named)
+# install the drawn views of CELLS under views/ (what a fault's build remakes: DR-4)
 views: drawn
-	@for c in $(CELLS); do for v in $(VIEWDIRS); do \
-	  mkdir -p views/$$v; cp build/$$v/$$c.* views/$$v/; \
+	@for c in $(CELLS); do for v in $(DRAWN); do \
+	  mkdir -p views/$$v; cp build/$$v/$$c.$$v views/$$v/; \
 	done; done
+
+# characterised stage: the layouts just drawn under build/, extracted as signoff extracts them
+extract: venv
+	signoff extract $(CONFIG) -D views=build -j $(JOBS) --out build/extract --to build/extracted $(ALL_CELLS)
+
+models: extract
+	$(PY) -m avlatch characterize $(ALL_CELLS) --netlists build/extracted --lef build/lef \
+	  --out build/char --lib build/lib --jobs $(JOBS)
+	$(PY) -m avlatch verilog $(ALL_CELLS) --lib $(TYPICAL) --out build/verilog
+
+# install the Liberty and Verilog just made under views/ (committed; each names its generator)
+install: models
+	mkdir -p views/lib views/verilog
+	cp build/lib/*.lib views/lib/
+	for c in $(ALL_CELLS); do cp build/verilog/$$c.v views/verilog/; done
 
 pytest: venv
 	$(PY) -m pytest -q
@@ -45,7 +64,8 @@ signoff: venv
 	signoff run $(CONFIG) $(if $(ONLY),--only $(ONLY))
 
 test: venv
-	@tools/timed drawn $(MAKE) --no-print-directory drawn
+	@tools/timed drawn $(MAKE) --no-print-directory drawn CELLS="$(ALL_CELLS)"
+	@tools/timed models $(MAKE) --no-print-directory models
 	@tools/timed pytest $(MAKE) --no-print-directory pytest
 	@tools/timed signoff signoff run $(CONFIG)
 

@@ -1,6 +1,7 @@
 """The drawn stage of one cell: catalog -> CDL -> layout on the cell's recorded path -> GDS ->
-.mag, LEF, Verilog, all under build/. Views are written to a scratch folder first and moved into
-place only when every step went through, so a failure leaves no half-written view."""
+.mag, LEF, all under build/. The Verilog, whose specify delays come from the Liberty, is written
+by the characterised stage (`avlatch verilog`). Views are written to a scratch folder first and
+moved into place only when every step went through, so a failure leaves no half-written view."""
 import importlib
 import os
 import shutil
@@ -8,11 +9,11 @@ import sys
 import tempfile
 from pathlib import Path
 
-from . import netlist, verilog
+from . import netlist
 from .catalog import CatalogError, lookup
 
 BUILD = Path("build")
-VIEWS = {"cdl": ".cdl", "gds": ".gds", "mag": ".mag", "lef": ".lef", "verilog": ".v"}
+VIEWS = {"cdl": ".cdl", "gds": ".gds", "mag": ".mag", "lef": ".lef"}
 LAYOUT_PATHS = ("lclayout", "fallback")
 
 
@@ -82,7 +83,6 @@ def build_cell(cell_type, drive, build=BUILD):
             raise
         except Exception as err:   # any tool's failure stops the build, named
             raise BuildError(f"{cell}: {path} layout path failed: {err}") from err
-        out["verilog"].write_text(verilog.verilog(cell))
         for view, src in out.items():
             if not src.is_file():
                 raise BuildError(f"{cell}: no {view} view was written")

@@ -37,6 +37,8 @@ class CellType:
     layout_path: dict             # drive -> "lclayout" or "fallback", committed (DR-2)
     state_node: str = ""          # labelled in the layout for the active-hold bench
     kit_equivalent: str = ""
+    kit_axes: str = ""            # kit cell whose 7 x 7 slew and load axes the tables take
+    legal: str = "1"              # input vectors the cell may see (signoff's `legal`)
     extra: dict = field(default_factory=dict)
 
     @property
@@ -68,6 +70,7 @@ CELL_TYPES = {
         layout_path={1: "fallback"},
         state_node="st",
         kit_equivalent="sky130_fd_sc_hd__maj3_1 with X fed back to C",
+        kit_axes="sky130_fd_sc_hd__maj3_1",
     ),
 }
 

@@ -1,4 +1,5 @@
-"""avlatch command line: `avlatch build CELLTYPE --drive N` and `avlatch pinaccess LEF...`."""
+"""avlatch command line: `avlatch build CELLTYPE --drive N`, `avlatch characterize CELL...`,
+`avlatch verilog CELL... --lib LIB` and `avlatch pinaccess LEF...`."""
 import argparse
 import sys
 
@@ -19,6 +20,13 @@ def _build(args):
 
 
 def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    if argv[:1] == ["characterize"]:       # these two parse their own options
+        from avlatch.characterize.run import main as characterize
+        return characterize(argv[1:])
+    if argv[:1] == ["verilog"]:
+        from avlatch.verilog import main as verilog
+        return verilog(argv[1:])
     parser = argparse.ArgumentParser(prog="avlatch", description=__doc__)
     sub = parser.add_subparsers(dest="command", required=True)
     bld = sub.add_parser("build", help="write every drawn view of one cell under build/")
@@ -26,6 +34,11 @@ def main(argv=None):
     bld.add_argument("--drive", type=int, required=True)
     bld.add_argument("--build", default="build")
     bld.set_defaults(func=_build)
+    sub.add_parser("characterize", add_help=False,
+                   help="ngspice tables of cells at the specification's corners, and their Liberty "
+                        "(avlatch characterize --help)")
+    sub.add_parser("verilog", add_help=False,
+                   help="Verilog views with specify delays from a Liberty (avlatch verilog --help)")
     pin = sub.add_parser("pinaccess", help="count met1 track crossings on each signal pin's li1")
     pin.add_argument("lef", nargs="+", metavar="LEF", help="LEF file(s) with the macros")
     pin.add_argument("--kit-anchor", action="store_true",

@@ -11,7 +11,7 @@ import pytest
 from avlatch import build, catalog
 
 ROOT = Path(__file__).resolve().parents[1]
-VIEWS = ("cdl", "gds", "mag", "lef", "verilog")
+VIEWS = ("cdl", "gds", "mag", "lef")
 
 
 def views_written(out):

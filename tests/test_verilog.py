@@ -1,6 +1,8 @@
 """The Verilog view's UDP holds its state: every input pair from each stored value, in Icarus."""
+import re
 import shutil
 import subprocess
+from pathlib import Path
 
 import pytest
 
@@ -54,3 +56,52 @@ def test_udp_test_sees_a_model_that_does_not_hold(tmp_path):
 def test_unknown_cell_type_has_no_model():
     with pytest.raises(Exception):
         verilog.verilog("av_nokind_1")
+
+
+# --- specify delays from the Liberty ----------------------------------------------------------
+
+ROOT = Path(__file__).resolve().parents[1]
+TT_LIB = ROOT / "views/lib/avlatch__tt_025C_1v80.lib"
+
+
+def table_entry(lib_text, related, kind, i, j):
+    """The (i, j) entry of a timing table of av_c2_1's X, read with plain text search so that the
+    test does not share the generator's Liberty reader."""
+    cell = lib_text[lib_text.index('cell ("av_c2_1")'):]
+    for block in cell.split("timing () {")[1:]:
+        block = block[:block.index("timing_type")]
+        if f'related_pin : "{related}"' in block:
+            tab = block[block.index(f'{kind} ("del_1_7_7")'):]
+            start = tab.index("values(") + 7
+            vals = tab[start:tab.index(");", start)]
+            rows = re.findall(r'"([^"]*)"', vals)
+            return float(rows[i].split(",")[j])
+    raise AssertionError(f"no timing from {related}")
+
+
+def test_specify_delays_are_the_stated_liberty_entries():
+    text = (ROOT / "views/verilog/av_c2_1.v").read_text()
+    lib = TT_LIB.read_text()
+    i, j = verilog.SPECIFY_SLEW, verilog.SPECIFY_LOAD
+    assert f"index_1[{i}] = 0.0531329 ns input transition and index_2[{j}] = 0.00338867 pF" in text
+    for pin in ("A", "B"):
+        rise, fall = map(float, re.search(rf"\({pin} => X\) = \(([\d.]+), ([\d.]+)\);", text).groups())
+        assert rise == pytest.approx(table_entry(lib, pin, "cell_rise", i, j), abs=5e-4)
+        assert fall == pytest.approx(table_entry(lib, pin, "cell_fall", i, j), abs=5e-4)
+        assert abs(rise - fall) > 1e-3      # a swapped rise and fall would be seen
+
+
+def test_specify_from_a_missing_or_garbled_liberty_fails(tmp_path):
+    with pytest.raises(verilog.SpecifyError):
+        verilog.verilog("av_c2_1", tmp_path / "none.lib")
+    (tmp_path / "bad.lib").write_text(TT_LIB.read_text()[:5000])
+    with pytest.raises(verilog.SpecifyError):
+        verilog.verilog("av_c2_1", tmp_path / "bad.lib")
+
+
+def test_specify_from_a_liberty_without_an_arc_fails(tmp_path):
+    text = TT_LIB.read_text().replace('related_pin : "B";\n                timing_sense',
+                                      'related_pin : "A";\n                timing_sense')
+    (tmp_path / "one_arc.lib").write_text(text)
+    with pytest.raises(verilog.SpecifyError, match="no arc from B"):
+        verilog.verilog("av_c2_1", tmp_path / "one_arc.lib")

@@ -1,0 +1,217 @@
+"""ngspice decks of the characteriser. Each deck holds many copies of one cell (one per grid point
+or state), each copy with its own supply source, so that one process (and one load of the
+models, about 6.5 s) serves a whole table (architecture section 3, DR-9).
+
+Stimulus: every copy starts from an input vector that forces its output (solved at t = 0), then
+walks one input change per PRE_STEP_NS to the state the measured edge starts from (its path in
+the state graph, avlatch.function), then the measured input moves at T_edge with a straight ramp
+whose 20-80% time is the table's slew (the kit's `ramp` driver: 0 to 100% in slew / 0.6).
+"""
+import re
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from .corners import MODELS, pdk_root
+
+PRE_STEP_NS = 5.0      # time per preamble vector: the output settles at ss with 0.33 pF (the kit's ss axis)
+PRE_SLEW_NS = 0.05     # 20-80% slew of preamble edges, ns
+SETTLE_NS = 40.0       # after the slowest ramp ends: room for the ss corner's 5 ns slew into 0.33 pF
+QUIET_NS = 1.0         # window before the edge whose mean supply current is the leakage subtracted
+TRAN_STEP_NS = 0.02    # .tran print step; the time step is set by the error control (trtol)
+TRAN_MAX_NS = 0.5      # largest time step, ns
+# Simulator options: gear with reltol 1e-4 gave delays within 0.5 ps of a run with a 1 ps step
+# (26 to 1458 ps, av_c2_1 at tt; run of 2026-12-20 in reports/budget.md)
+TRAN_OPTIONS = "klu method=gear reltol=1e-4 trtol=1"
+# Leakage: gmin 1e-15 S so that the solver's conductances add no current (ngspice's 1e-12 S adds
+# pW, as much as the cell leaks), abstol 1e-16 A so that pA currents are solved to a few digits
+OP_OPTIONS = "klu gmin=1e-15 abstol=1e-16 itl1=500"
+
+
+def model_lines(process):
+    """The .param and .include lines of the kit's combined/sky130.lib.spice section for the
+    process, keeping its continuous models (every device of a cell) and leaving out the legacy
+    discrete ones (RF devices, vpp capacitors, SONOS, SRAM cells), which no cell here uses and
+    which take about 5.4 s of the 6.5 s load. tests/test_char_decks.py compares a delay with a run
+    that loads the whole section."""
+    lib = pdk_root() / MODELS
+    text = lib.read_text()
+    m = re.search(rf"^\.lib {re.escape(process)}\s*$(.*?)^\.endl {re.escape(process)}\s*$", text,
+                  re.M | re.S)
+    if not m:
+        raise ValueError(f"{lib} has no section {process}")
+    out = []
+    for line in m.group(1).splitlines():
+        line = line.strip()
+        if line.startswith(".param"):
+            out.append(line)
+        elif line.startswith(".include"):
+            rel = line.split(None, 1)[1].strip().strip('"')
+            if rel.startswith("continuous/"):
+                out.append(f".include {lib.parent / rel}")
+    if not any("models_fet" in line for line in out):
+        raise ValueError(f"{lib} section {process} includes no continuous fet models")
+    return out
+
+
+@dataclass
+class Copy:
+    """One copy of the cell in a deck: its preamble path, the measured input and its edge, the
+    slew and load of its grid point, and what it measures."""
+    tag: str                  # suffix of its nets and measures
+    path: list                # input vectors (dicts) from a forcing vector to the start state
+    q_before: int             # output value the path leaves
+    pin: str                  # the input that moves at T_edge
+    in_edge: str              # 'rise' or 'fall'
+    q_after: int              # output value the function gives after the edge
+    slew_ns: float
+    load_pf: float
+    extra: dict = field(default_factory=dict)   # grid indices, state words: carried to results
+
+
+@dataclass
+class Deck:
+    name: str
+    text: str
+    copies: list
+    measures: list            # names that must appear in the log, each with a number
+    t_edge_ns: float = 0.0
+    t_stop_ns: float = 0.0
+    kind: str = "tran"
+
+
+def _ramp_ns(slew_ns, th, edge="rise"):
+    """0-100% time of a straight ramp whose lower-upper threshold time is slew_ns."""
+    frac = (th[f"slew_upper_threshold_pct_{edge}"] - th[f"slew_lower_threshold_pct_{edge}"]) / 100
+    return slew_ns / frac
+
+
+def _pwl(points):
+    return "pwl(" + " ".join(f"{t:.6g}n {v:.6g}" for t, v in points) + ")"
+
+
+def _input_wave(copy, pin, vdd, t_edge, th):
+    """PWL points of one input of one copy: the preamble path, then the measured edge."""
+    pre = _ramp_ns(PRE_SLEW_NS, th)
+    value = copy.path[0][pin]
+    pts = [(0.0, value * vdd)]
+    for i, vec in enumerate(copy.path[1:], start=1):
+        if vec[pin] != value:
+            t = i * PRE_STEP_NS
+            pts += [(t, value * vdd), (t + pre, vec[pin] * vdd)]
+            value = vec[pin]
+    if pin == copy.pin:
+        target = 1 if copy.in_edge == "rise" else 0
+        if value == target:
+            raise ValueError(f"copy {copy.tag}: {pin} is already {target} before its {copy.in_edge}")
+        ramp = _ramp_ns(copy.slew_ns, th, copy.in_edge)
+        pts += [(t_edge, value * vdd), (t_edge + ramp, target * vdd)]
+    return pts
+
+
+def header(title, corner, netlist, options):
+    return "\n".join([
+        f"* {title}",
+        f"* corner {corner.name}: models {corner.process}, {corner.vdd} V, {corner.temp} C; "
+        "written by avlatch.characterize.decks",
+        *model_lines(corner.process),
+        f".include {Path(netlist).resolve()}",
+        f".temp {corner.temp}",
+        f".option {options}",
+        "",
+    ])
+
+
+def _instance(cell_ports, tag, inputs, outputs):
+    """X line of one copy; supplies of copy `tag` come from its own source vdd_TAG."""
+    nets = []
+    for p in cell_ports:
+        if p in inputs or p in outputs:
+            nets.append(f"{p.lower()}_{tag}")
+        elif p in ("VGND", "VNB"):
+            nets.append("0")
+        elif p in ("VPWR", "VPB"):
+            nets.append(f"vdd_{tag}")
+        else:
+            raise ValueError(f"port {p} is neither a signal nor an hd supply")
+    return nets
+
+
+def transient(name, title, cell, cell_ports, inputs, output, copies, corner, netlist, th):
+    """A transient deck: every copy walks its path, then its pin moves at T_edge."""
+    vdd = corner.vdd
+    steps = max(len(c.path) for c in copies)
+    t_edge = steps * PRE_STEP_NS
+    t_stop = t_edge + max(_ramp_ns(c.slew_ns, th, c.in_edge) for c in copies) + SETTLE_NS
+    lines = [header(title, corner, netlist, TRAN_OPTIONS)]
+    meas = []
+    names = []
+    td = f"td={t_edge:.6g}n"
+    for c in copies:
+        tag = c.tag
+        lines.append(f"* copy {tag}: {c.pin} {c.in_edge} from {c.path[-1]} with output "
+                     f"{c.q_before}, slew {c.slew_ns} ns, load {c.load_pf} pF")
+        lines.append(f"vdd_{tag} vdd_{tag} 0 {vdd}")
+        for p in inputs:
+            lines.append(f"v{p.lower()}_{tag} {p.lower()}_{tag} 0 "
+                         + _pwl(_input_wave(c, p, vdd, t_edge, th)))
+        nets = _instance(cell_ports, tag, inputs, (output,))
+        lines.append(f"x{tag} {' '.join(nets)} {cell}")
+        out = f"{output.lower()}_{tag}"
+        lines.append(f"cl_{tag} {out} 0 {c.load_pf:.6g}p")
+        src = f"v{c.pin.lower()}_{tag}"
+        pin_net = f"{c.pin.lower()}_{tag}"
+        meas += [
+            f".meas tran vbe_{tag} find v({out}) at={t_edge:.6g}n",
+            f".meas tran ven_{tag} find v({out}) at={t_stop:.6g}n",
+            f".meas tran eng_{tag} integ i(vdd_{tag}) from={t_edge:.6g}n to={t_stop:.6g}n",
+            f".meas tran lkg_{tag} avg i(vdd_{tag}) from={t_edge - QUIET_NS:.6g}n to={t_edge:.6g}n",
+            f".meas tran qin_{tag} integ i({src}) from={t_edge:.6g}n to={t_stop:.6g}n",
+        ]
+        names += [f"vbe_{tag}", f"ven_{tag}", f"eng_{tag}", f"lkg_{tag}", f"qin_{tag}"]
+        if c.q_after != c.q_before:
+            ie = c.in_edge
+            oe = "rise" if c.q_after == 1 else "fall"
+            vin = th[f"input_threshold_pct_{ie}"] / 100 * vdd
+            vout = th[f"output_threshold_pct_{oe}"] / 100 * vdd
+            lo = th[f"slew_lower_threshold_pct_{oe}"] / 100 * vdd
+            hi = th[f"slew_upper_threshold_pct_{oe}"] / 100 * vdd
+            first, last = (lo, hi) if oe == "rise" else (hi, lo)
+            meas += [
+                f".meas tran dly_{tag} trig v({pin_net}) val={vin:.6g} {ie}=1 {td} "
+                f"targ v({out}) val={vout:.6g} {oe}=1 {td}",
+                f".meas tran trn_{tag} trig v({out}) val={first:.6g} {oe}=1 {td} "
+                f"targ v({out}) val={last:.6g} {oe}=1 {td}",
+            ]
+            names += [f"dly_{tag}", f"trn_{tag}"]
+    lines += ["", *meas, "",
+              f".tran {TRAN_STEP_NS}n {t_stop + 1:.6g}n 0 {TRAN_MAX_NS}n", ".end", ""]
+    return Deck(name, "\n".join(lines), copies, names, t_edge, t_stop, "tran")
+
+
+def leakage(name, title, cell, cell_ports, inputs, output, states, corner, netlist):
+    """An operating-point deck: one copy per reachable state, each with DC inputs; held states
+    are found from a nodeset of the output at its stored value. Prints pwr_TAG (W, from every
+    source) and vout_TAG."""
+    vdd = corner.vdd
+    lines = [header(title, corner, netlist, OP_OPTIONS)]
+    ctl = [".control", "op"]
+    names = []
+    copies = []
+    for i, (vec, q) in enumerate(states):
+        tag = f"s{i}"
+        lines.append(f"* copy {tag}: inputs {vec}, output {q}")
+        lines.append(f"vdd_{tag} vdd_{tag} 0 {vdd}")
+        terms = [f"{vdd}*i(vdd_{tag})"]
+        for p in inputs:
+            lines.append(f"v{p.lower()}_{tag} {p.lower()}_{tag} 0 {vec[p] * vdd}")
+            terms.append(f"{vec[p] * vdd}*i(v{p.lower()}_{tag})")
+        nets = _instance(cell_ports, tag, inputs, (output,))
+        lines.append(f"x{tag} {' '.join(nets)} {cell}")
+        lines.append(f".nodeset v({output.lower()}_{tag})={q * vdd}")
+        ctl.append(f"let pwr_{tag} = -({' + '.join(terms)})")
+        ctl.append(f"let vout_{tag} = v({output.lower()}_{tag})")
+        ctl.append(f"print pwr_{tag} vout_{tag}")
+        names += [f"pwr_{tag}", f"vout_{tag}"]
+        copies.append(Copy(tag, [vec], q, "", "", q, 0.0, 0.0, {"vec": vec, "q": q}))
+    lines += ["", *ctl, ".endc", ".end", ""]
+    return Deck(name, "\n".join(lines), copies, names, kind="op")

@@ -1,0 +1,228 @@
+"""Liberty writer: one library per corner, header and units like the kit's sky130_fd_sc_hd
+Liberty, each cell from the characteriser's results (avlatch.characterize.run).
+
+A state-holding cell is written with a statetable over its inputs and an internal node IQ (set,
+reset or hold, from the catalog's function), which OpenSTA and Yosys read; its output's
+state_function is IQ. Leakage states that hold name the output's value in `when`.
+"""
+import itertools
+
+from .. import function
+
+LIB_NAME = "avlatch__{corner}"
+HEADER = """/* {lib}: Liberty of the avlatch cells at {corner} ({process}, {vdd} V, {temp} C).
+   Written by avlatch.characterize.liberty from ngspice runs of avlatch.characterize.run on the
+   netlists that `signoff extract` writes, with the kit's combined sky130 models; axes and
+   thresholds from the kit's sky130_fd_sc_hd__{corner}.lib. Do not edit: `make models`. */
+library ("{lib}") {{
+    technology("cmos");
+    delay_model : "table_lookup";
+    bus_naming_style : "%s[%d]";
+    time_unit : "1ns";
+    voltage_unit : "1V";
+    leakage_power_unit : "1nW";
+    current_unit : "1mA";
+    pulling_resistance_unit : "1kohm";
+    capacitive_load_unit(1.0000000000, "pf");
+    revision : 1.0000000000;
+    default_cell_leakage_power : 0.0000000000;
+    default_fanout_load : 1.0000000000;
+    default_inout_pin_cap : 0.0000000000;
+    default_input_pin_cap : 0.0000000000;
+    default_max_transition : {max_slew:.10f};
+    default_output_pin_cap : 0.0000000000;
+    default_leakage_power_density : 0.0000000000;
+    default_operating_conditions : "{corner}";
+    operating_conditions ("{corner}") {{
+        voltage : {vdd:.10f};
+        process : 1.0000000000;
+        temperature : {temp:.10f};
+        tree_type : "balanced_tree";
+    }}
+    power_lut_template ("power_inputs_1") {{
+        variable_1 : "input_transition_time";
+        index_1("1, 2, 3, 4, 5, 6, 7");
+    }}
+    power_lut_template ("power_outputs_1") {{
+        variable_1 : "input_transition_time";
+        variable_2 : "total_output_net_capacitance";
+        index_1("1, 2, 3, 4, 5, 6, 7");
+        index_2("1, 2, 3, 4, 5, 6, 7");
+    }}
+    lu_table_template ("del_1_7_7") {{
+        variable_1 : "input_net_transition";
+        variable_2 : "total_output_net_capacitance";
+        index_1("1, 2, 3, 4, 5, 6, 7");
+        index_2("1, 2, 3, 4, 5, 6, 7");
+    }}
+    voltage_map("VGND", 0.0000000000);
+    voltage_map("VNB", 0.0000000000);
+    voltage_map("VPB", {vdd:.10f});
+    voltage_map("VPWR", {vdd:.10f});
+    input_threshold_pct_fall : {input_threshold_pct_fall:.10f};
+    input_threshold_pct_rise : {input_threshold_pct_rise:.10f};
+    output_threshold_pct_fall : {output_threshold_pct_fall:.10f};
+    output_threshold_pct_rise : {output_threshold_pct_rise:.10f};
+    slew_lower_threshold_pct_fall : {slew_lower_threshold_pct_fall:.10f};
+    slew_lower_threshold_pct_rise : {slew_lower_threshold_pct_rise:.10f};
+    slew_upper_threshold_pct_fall : {slew_upper_threshold_pct_fall:.10f};
+    slew_upper_threshold_pct_rise : {slew_upper_threshold_pct_rise:.10f};
+    slew_derate_from_library : {slew_derate_from_library:.10f};
+    nom_process : 1.0000000000;
+    nom_temperature : {temp:.10f};
+    nom_voltage : {vdd:.10f};
+"""
+PG_PINS = """        pg_pin ("VGND") {
+            pg_type : "primary_ground";
+            related_bias_pin : "VNB";
+            voltage_name : "VGND";
+        }
+        pg_pin ("VNB") {
+            pg_type : "pwell";
+            physical_connection : "device_layer";
+            voltage_name : "VNB";
+        }
+        pg_pin ("VPB") {
+            pg_type : "nwell";
+            physical_connection : "device_layer";
+            voltage_name : "VPB";
+        }
+        pg_pin ("VPWR") {
+            pg_type : "primary_power";
+            related_bias_pin : "VPB";
+            voltage_name : "VPWR";
+        }
+"""
+
+
+def _num(x):
+    return f"{x:.10f}"
+
+
+def _axis(values):
+    return '"' + ", ".join(_num(v) for v in values) + '"'
+
+
+def _table(kind, template, idx1, idx2, rows, indent):
+    pad = " " * indent
+    out = [f'{pad}{kind} ("{template}") {{', f"{pad}    index_1({_axis(idx1)});"]
+    if idx2 is not None:
+        out.append(f"{pad}    index_2({_axis(idx2)});")
+    body = (", \\\n" + pad + "        ").join('"' + ", ".join(_num(v) for v in r) + '"'
+                                              for r in rows)
+    out.append(f"{pad}    values({body});")
+    out.append(f"{pad}}}")
+    return "\n".join(out)
+
+
+def when_of(inputs, vec, q, output, fn):
+    """Liberty `when` of a leakage state: the inputs, and the output's value where it holds."""
+    terms = [p if vec[p] else f"!{p}" for p in inputs]
+    if fn.holds(vec):
+        terms.append(output if q else f"!{output}")
+    return "&".join(terms)
+
+
+def statetable(inputs, fn):
+    """The statetable group of a set/reset/hold function, one row per input vector."""
+    rows = []
+    for bits in itertools.product((0, 1), repeat=len(inputs)):
+        vec = dict(zip(inputs, bits))
+        nxt = "H" if fn.set_when(vec) else "L" if fn.reset_when(vec) else "N"
+        rows.append(" ".join("H" if b else "L" for b in bits) + " : - : " + nxt)
+    body = ", \\\n                     ".join(rows)
+    return (f'        statetable ("{" ".join(inputs)}", "IQ") {{\n'
+            f'            table : "{body}";\n        }}\n')
+
+
+def cell_text(res):
+    inputs, output = res["inputs"], res["output"]
+    f = res["function"]
+    fn = function.StateFunction(inputs, f["set"], f["reset"], f["legal"] or "1")
+    slews, loads = res["slews_ns"], res["loads_pf"]
+    lines = [f'    cell ("{res["cell"]}") {{']
+    leak = res["leakage"]
+    for row in leak:
+        lines += ["        leakage_power () {",
+                  f"            value : {_num(row['nw'])};",
+                  f'            when : "{when_of(inputs, row["inputs"], row["q"], output, fn)}";',
+                  "        }"]
+    lines += [f"        area : {_num(res['area_um2'])};",
+              f'        cell_footprint : "{res["cell"].rsplit("_", 1)[0]}";',
+              f"        cell_leakage_power : {_num(sum(r['nw'] for r in leak) / len(leak))};"]
+    text = "\n".join(lines) + "\n" + PG_PINS + statetable(inputs, fn)
+    for pin in inputs:
+        p = res["pins"][pin]
+        text += (f'        pin ("{pin}") {{\n'
+                 f"            capacitance : {_num(p['capacitance_pf'])};\n"
+                 f'            clock : "false";\n'
+                 f'            direction : "input";\n'
+                 f"            fall_capacitance : "
+                 f"{_num(p.get('fall_capacitance_pf', p['capacitance_pf']))};\n")
+        if "rise_energy_pj" in p or "fall_energy_pj" in p:
+            text += "            internal_power () {\n"
+            for edge in ("fall", "rise"):
+                if f"{edge}_energy_pj" in p:
+                    text += _table(f"{edge}_power", "power_inputs_1", slews, None,
+                                   [p[f"{edge}_energy_pj"]], 16) + "\n"
+            text += "            }\n"
+        text += (f"            max_transition : {_num(max(slews))};\n"
+                 f'            related_ground_pin : "VGND";\n'
+                 f'            related_power_pin : "VPWR";\n'
+                 f"            rise_capacitance : "
+                 f"{_num(p.get('rise_capacitance_pf', p['capacitance_pf']))};\n"
+                 f"        }}\n")
+    arcs = {(a["pin"], a["out_edge"]): a for a in res["arcs"]}
+    text += (f'        pin ("{output}") {{\n'
+             f'            direction : "output";\n'
+             f'            state_function : "IQ";\n'
+             f'            internal_node : "IQ";\n')
+    for pin in inputs:
+        if not any((pin, e) in arcs for e in ("rise", "fall")):
+            continue
+        text += "            internal_power () {\n"
+        for edge in ("fall", "rise"):
+            if (pin, edge) in arcs:
+                text += _table(f"{edge}_power", "power_outputs_1", slews, loads,
+                               arcs[(pin, edge)]["energy_pj"], 16) + "\n"
+        text += f'                related_pin : "{pin}";\n            }}\n'
+    text += (f"            max_capacitance : {_num(max(loads))};\n"
+             f"            max_transition : {_num(max(slews))};\n"
+             f'            power_down_function : "(!VPWR + VGND)";\n'
+             f'            related_ground_pin : "VGND";\n'
+             f'            related_power_pin : "VPWR";\n')
+    for pin in inputs:
+        if not any((pin, e) in arcs for e in ("rise", "fall")):
+            continue
+        text += "            timing () {\n"
+        for edge, kind in (("fall", "cell_fall"), ("rise", "cell_rise")):
+            if (pin, edge) in arcs:
+                text += _table(kind, "del_1_7_7", slews, loads,
+                               arcs[(pin, edge)]["delay_ns"], 16) + "\n"
+        for edge, kind in (("fall", "fall_transition"), ("rise", "rise_transition")):
+            if (pin, edge) in arcs:
+                text += _table(kind, "del_1_7_7", slews, loads,
+                               arcs[(pin, edge)]["transition_ns"], 16) + "\n"
+        text += (f'                related_pin : "{pin}";\n'
+                 f'                timing_sense : "{fn.sense(pin)}";\n'
+                 f'                timing_type : "combinational";\n'
+                 f"            }}\n")
+    text += "        }\n    }\n"
+    return text
+
+
+def library_text(corner_results):
+    """The whole library of one corner from the results of its cells (all at that corner)."""
+    if not corner_results:
+        raise ValueError("no cell results to write")
+    first = corner_results[0]
+    corners = {(r["corner"], r["vdd"], r["temp"]) for r in corner_results}
+    if len(corners) != 1:
+        raise ValueError(f"results of several corners in one library: {sorted(corners)}")
+    th = first["thresholds"]
+    text = HEADER.format(lib=LIB_NAME.format(corner=first["corner"]), corner=first["corner"],
+                         process=first["process"], vdd=first["vdd"], temp=first["temp"],
+                         max_slew=max(first["slews_ns"]), **th)
+    for res in sorted(corner_results, key=lambda r: r["cell"]):
+        text += cell_text(res)
+    return text + "}\n"

@@ -1,0 +1,279 @@
+"""Characterise cells at the specification's corners: plan the decks of each cell and corner, run
+them in parallel, turn the measures into tables, and write one Liberty per corner.
+
+Per cell and corner (architecture section 3):
+- side: for an arc whose output edge more than one side state allows, one deck with a copy per
+  candidate at the middle grid point; the slowest is kept (only where there are several);
+- arc: for each input and output edge, one deck with the 49 copies of the 7 x 7 slew and load
+  grid from that side state: delay, transition and internal energy tables;
+- pin: for each input and input edge, one deck with a copy per state and slew at the smallest
+  load: pin capacitance (every state) and the input's internal energy (states whose output
+  stays);
+- leakage: one operating-point deck with a copy per reachable state.
+A failed run or a figure outside the limits (avlatch.characterize.figures) stops everything, names
+the deck and its log, and leaves no Liberty of that corner.
+"""
+import json
+import re
+import sys
+import time
+from pathlib import Path
+
+from .. import function
+from ..catalog import lookup
+from . import decks, figures, runner
+from .corners import CornerError, kit_axes, spec_corners
+
+MID = 3                  # middle index of the 7-point axes: where side states are compared
+
+
+class CharError(Exception):
+    """A characterisation that could not finish; the message says where."""
+
+
+def lef_area(lef_path, cell):
+    """Width x height (um2) of the cell's MACRO in its LEF."""
+    try:
+        text = Path(lef_path).read_text()
+    except OSError as err:
+        raise CharError(f"{cell}: cannot read its LEF for the area: {err}") from None
+    m = re.search(rf"MACRO\s+{re.escape(cell)}\b.*?SIZE\s+([\d.]+)\s+BY\s+([\d.]+)", text, re.S)
+    if not m:
+        raise CharError(f"{cell}: no SIZE in {lef_path}")
+    return round(float(m.group(1)) * float(m.group(2)), 6)
+
+
+class CellJob:
+    """The decks and figures of one cell at one corner."""
+
+    def __init__(self, cell, corner, netlist, out):
+        self.cell = cell
+        self.corner = corner
+        self.ct, _ = lookup(cell)
+        if len(self.ct.outputs) != 1:
+            raise CharError(f"{cell}: the characteriser handles one output, not {self.ct.outputs}")
+        self.output = self.ct.outputs[0]
+        self.fn = function.of_cell(self.ct)
+        self.netlist = Path(netlist)
+        if not self.netlist.is_file():
+            raise CharError(f"{cell}: no extracted netlist {netlist} (run `signoff extract`)")
+        if not self.ct.kit_axes:
+            raise CharError(f"{cell}: the catalog names no kit cell for its axes (kit_axes)")
+        try:
+            self.axes = kit_axes(corner.name, self.ct.kit_axes)
+        except CornerError as err:
+            raise CharError(f"{cell} at {corner.name}: {err}") from None
+        self.folder = Path(out) / corner.name / cell
+        self.side = {}        # (pin, out_edge) -> (in_edge, vec, q, candidates, delays)
+
+    def _where(self, deck):
+        return f"{self.folder / deck.name / deck.name}.sp"
+
+    def _tran(self, name, title, copies):
+        return decks.transient(name, f"{self.cell} {title}", self.cell, self.ct.ports,
+                               self.ct.inputs, self.output, copies, self.corner, self.netlist,
+                               self.axes.thresholds)
+
+    def _copy(self, tag, pin, in_edge, vec, q, slew, load, **extra):
+        after = dict(vec, **{pin: 1 if in_edge == "rise" else 0})
+        return decks.Copy(tag, self.fn.path_to(vec, q), q, pin, in_edge,
+                          self.fn.next_q(after, q), slew, load, dict(extra, vec=vec, q=q))
+
+    # phase 1: side states
+    def side_decks(self):
+        out = []
+        for pin in self.ct.inputs:
+            for out_edge in ("rise", "fall"):
+                cands = self.fn.arcs(pin, out_edge)
+                if not cands:
+                    continue
+                if len(cands) == 1:
+                    self.side[(pin, out_edge)] = (*cands[0], 1, None)
+                    continue
+                copies = [self._copy(f"c{i}", pin, ie, vec, q, self.axes.slews_ns[MID],
+                                     self.axes.loads_pf[MID]) for i, (ie, vec, q) in enumerate(cands)]
+                out.append((self._tran(f"side_{pin}_{out_edge}",
+                                       f"side states of {pin} -> {self.output} {out_edge}", copies),
+                            ("side", pin, out_edge, cands)))
+        return out
+
+    def take_side(self, deck, info, values):
+        _, pin, out_edge, cands = info
+        found = []
+        for copy in deck.copies:
+            fig = figures.edge_figures(values, copy, self.corner.vdd, deck.t_edge_ns,
+                                       deck.t_stop_ns, self._where(deck))
+            found.append((fig["delay_ns"],))
+        best = figures.slowest(found)
+        self.side[(pin, out_edge)] = (*cands[best], len(cands), [f[0] for f in found])
+
+    # phase 2: tables
+    def table_decks(self):
+        out = []
+        slews, loads = self.axes.slews_ns, self.axes.loads_pf
+        for (pin, out_edge), (in_edge, vec, q, _n, _d) in sorted(self.side.items()):
+            copies = [self._copy(f"g{i}{j}", pin, in_edge, vec, q, s, c, i=i, j=j)
+                      for i, s in enumerate(slews) for j, c in enumerate(loads)]
+            out.append((self._tran(f"arc_{pin}_{out_edge}",
+                                   f"{pin} -> {self.output} {out_edge}, 7 x 7 grid", copies),
+                        ("arc", pin, out_edge)))
+        for pin in self.ct.inputs:
+            for in_edge in ("rise", "fall"):
+                before = 0 if in_edge == "rise" else 1
+                states = [(v, q) for v, q in self.fn.states() if v[pin] == before
+                          and self.fn.legal(dict(v, **{pin: 1 - before}))]
+                copies = [self._copy(f"p{k}s{i}", pin, in_edge, vec, q, s, loads[0], i=i, k=k)
+                          for k, (vec, q) in enumerate(states) for i, s in enumerate(slews)]
+                if copies:
+                    out.append((self._tran(f"pin_{pin}_{in_edge}",
+                                           f"pin {pin} {in_edge}: capacitance and energy", copies),
+                                ("pin", pin, in_edge)))
+        deck = decks.leakage("leakage", f"{self.cell} leakage by state", self.cell, self.ct.ports,
+                             self.ct.inputs, self.output, self.fn.states(), self.corner,
+                             self.netlist)
+        out.append((deck, ("leakage",)))
+        return out
+
+    def assemble(self, planned, results, area):
+        vdd = self.corner.vdd
+        arcs, pins, leak = [], {}, []
+        for deck, info in planned:
+            values = results[deck.name]
+            where = self._where(deck)
+            if info[0] == "arc":
+                _, pin, out_edge = info
+                n = len(self.axes.slews_ns)
+                delay = [[None] * n for _ in range(n)]
+                trans = [[None] * n for _ in range(n)]
+                energy = [[None] * n for _ in range(n)]
+                for copy in deck.copies:
+                    fig = figures.edge_figures(values, copy, vdd, deck.t_edge_ns, deck.t_stop_ns,
+                                               where)
+                    i, j = copy.extra["i"], copy.extra["j"]
+                    delay[i][j] = fig["delay_ns"]
+                    trans[i][j] = fig["transition_ns"]
+                    energy[i][j] = fig["energy_pj"]
+                in_edge, vec, q, ncand, cand_delays = self.side[(pin, out_edge)]
+                arcs.append({"pin": pin, "out_edge": out_edge, "in_edge": in_edge,
+                             "side": {"inputs": vec, "q": q}, "candidates": ncand,
+                             "candidate_delays_ns": cand_delays,
+                             "delay_ns": delay, "transition_ns": trans, "energy_pj": energy})
+            elif info[0] == "pin":
+                _, pin, in_edge = info
+                caps, quiet = [], {}
+                for copy in deck.copies:
+                    fig = figures.edge_figures(values, copy, vdd, deck.t_edge_ns, deck.t_stop_ns,
+                                               where)
+                    if copy.extra["i"] == MID:
+                        caps.append(fig["cap_pf"])
+                    if not fig["moves"]:
+                        quiet.setdefault(copy.extra["i"], []).append(fig["energy_pj"])
+                entry = pins.setdefault(pin, {})
+                entry[f"{in_edge}_capacitance_pf"] = figures.pin_capacitance(caps)
+                entry[f"{in_edge}_capacitance_states_pf"] = caps
+                if quiet:
+                    entry[f"{in_edge}_energy_pj"] = [sum(quiet[i]) / len(quiet[i])
+                                                      for i in sorted(quiet)]
+            else:
+                for copy in deck.copies:
+                    leak.append({"inputs": copy.extra["vec"], "q": copy.extra["q"],
+                                 "nw": figures.leakage_figure(values, copy, vdd, where)})
+        for pin in pins.values():
+            pin["capacitance_pf"] = figures.pin_capacitance(
+                [pin[k] for k in ("rise_capacitance_pf", "fall_capacitance_pf") if k in pin])
+        transients = sum(len(d.copies) for d, info in planned if info[0] != "leakage")
+        return {
+            "cell": self.cell, "corner": self.corner.name, "process": self.corner.process,
+            "vdd": vdd, "temp": self.corner.temp, "area_um2": area,
+            "inputs": list(self.ct.inputs), "output": self.output,
+            "function": {"set": self.ct.set_when, "reset": self.ct.reset_when,
+                         "legal": self.ct.legal},
+            "kit_axes": self.ct.kit_axes, "slews_ns": list(self.axes.slews_ns),
+            "loads_pf": list(self.axes.loads_pf), "thresholds": self.axes.thresholds,
+            "arcs": arcs, "pins": pins, "leakage": leak,
+            "counts": {"decks": len(planned), "transients": transients},
+        }
+
+
+def characterise(cells, corners, netlists, lefs, out, cores, log=print):
+    """Run every deck; return {corner name: [cell results]}. Raises CharError or RunError."""
+    jobs = {(c.name, cell): CellJob(cell, c, Path(netlists) / f"{cell}.spice", out)
+            for c in corners for cell in cells}
+    areas = {cell: lef_area(Path(lefs) / f"{cell}.lef", cell) for cell in cells}
+    t0 = time.time()
+    side = [(job, deck, info) for job in jobs.values() for deck, info in job.side_decks()]
+    if side:
+        res = runner.run_all([(d, job.folder / d.name) for job, d, _ in side], cores)
+        for (job, deck, info), values in zip(side, res):
+            job.take_side(deck, info, values)
+    planned = {key: job.table_decks() for key, job in jobs.items()}
+    order = [(key, deck) for key in jobs for deck, _ in planned[key]]
+    res = runner.run_all([(deck, jobs[key].folder / deck.name) for key, deck in order], cores)
+    by_key = {}
+    for (key, deck), values in zip(order, res):
+        by_key.setdefault(key, {})[deck.name] = values
+    results = {}
+    for key, job in jobs.items():
+        results.setdefault(key[0], []).append(job.assemble(planned[key], by_key[key],
+                                                           areas[key[1]]))
+    for corner_name, cell_results in results.items():
+        side_here = [d for job, d, _ in side if job.corner.name == corner_name]
+        n_decks = sum(r["counts"]["decks"] for r in cell_results) + len(side_here)
+        n_tran = (sum(r["counts"]["transients"] for r in cell_results)
+                  + sum(len(d.copies) for d in side_here))
+        log(f"characterise: {corner_name}: {len(cell_results)} cells, {n_decks} ngspice runs, "
+            f"{n_tran} transients (cell copies), {time.time() - t0:.0f} s on {cores} cores")
+    return results
+
+
+def main(argv=None):
+    """`avlatch characterize CELL...`: every deck of the cells at the specification's corners,
+    then one Liberty per corner. A failure names the deck and log and leaves no Liberty."""
+    import argparse
+    import os
+    from .liberty import LIB_NAME, library_text
+    from .runner import RunError
+    from .figures import FigureError
+    ap = argparse.ArgumentParser(prog="avlatch characterize", description=main.__doc__)
+    ap.add_argument("cells", nargs="+")
+    ap.add_argument("--netlists", default="build/extracted", help="CELL.spice of `signoff extract`")
+    ap.add_argument("--lef", default="build/lef", help="CELL.lef, for the area")
+    ap.add_argument("--out", default="build/char", help="run folders and CELL.json results")
+    ap.add_argument("--lib", default="build/lib", help="where avlatch__CORNER.lib goes")
+    ap.add_argument("--jobs", type=int, default=os.cpu_count() or 1,
+                    help="ngspice processes at once (one thread each)")
+    ap.add_argument("--corners", help="comma-separated corner names (default: the specification's)")
+    ap.add_argument("--limits", default="signoff/avlatch.limits.toml",
+                    help="the specification, whose [[corner]] entries give the corners")
+    args = ap.parse_args(argv)
+    try:
+        corners = spec_corners(args.limits)
+        if args.corners:
+            wanted = args.corners.split(",")
+            unknown = [w for w in wanted if w not in {c.name for c in corners}]
+            if unknown:
+                raise CornerError(f"corners not in the specification: {', '.join(unknown)}")
+            corners = [c for c in corners if c.name in wanted]
+    except CornerError as err:
+        print(f"avlatch characterize: error: {err}", file=sys.stderr)
+        return 1
+    lib_dir = Path(args.lib)
+    for c in corners:       # a failed run must leave no Liberty of its corner behind
+        (lib_dir / f"{LIB_NAME.format(corner=c.name)}.lib").unlink(missing_ok=True)
+        for cell in args.cells:
+            (Path(args.out) / c.name / f"{cell}.json").unlink(missing_ok=True)
+    try:
+        results = characterise(args.cells, corners, args.netlists, args.lef, args.out, args.jobs,
+                               log=lambda msg: print(msg, flush=True))
+    except (CharError, RunError, FigureError, CornerError, function.FunctionError) as err:
+        print(f"avlatch characterize: error: {err}", file=sys.stderr)
+        return 1
+    lib_dir.mkdir(parents=True, exist_ok=True)
+    for corner_name, cell_results in results.items():
+        for res in cell_results:
+            path = Path(args.out) / corner_name / f"{res['cell']}.json"
+            path.write_text(json.dumps(res, indent=1) + "\n")
+        lib = lib_dir / f"{LIB_NAME.format(corner=corner_name)}.lib"
+        lib.write_text(library_text(cell_results))
+        print(f"avlatch characterize: wrote {lib}")
+    return 0

@@ -1,0 +1,83 @@
+"""Runs ngspice decks in parallel: one process per deck, one thread per process, each in its own
+run folder (deck, .spiceinit, log), up to the cores given. A deck passes only when ngspice exits
+0, its log has no error line, and every measure the deck names is printed with a number."""
+import os
+import re
+import shutil
+import subprocess
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+SPICEINIT = """* written by avlatch.characterize.runner: one thread, kit compatibility mode
+set num_threads=1
+set ng_nomodcheck
+set ngbehavior=hsa
+"""
+VALUE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(?=\s|$)")
+ERROR = re.compile(r"(^|\s)(error|fatal|timestep too small|singular matrix|"
+                   r"could not find a valid modelname|failed!|no convergence)", re.I)
+
+
+class RunError(Exception):
+    """An ngspice run that failed; the message names its deck and log."""
+
+
+def read_values(log_text, names, deck_path, log_path):
+    """{name: float} for every expected name; a missing, doubled or garbled one, or any error
+    line, fails the run."""
+    errors = [line.strip() for line in log_text.splitlines() if ERROR.search(line)]
+    if errors:
+        raise RunError(f"ngspice reported an error in {deck_path} (log {log_path}): {errors[0]}")
+    found = {}
+    for line in log_text.splitlines():
+        m = VALUE.match(line)
+        if m and m.group(1) in names:
+            if m.group(1) in found:
+                raise RunError(f"{m.group(1)} is printed twice in {log_path} (deck {deck_path})")
+            found[m.group(1)] = float(m.group(2))
+    missing = [n for n in names if n not in found]
+    if missing:
+        raise RunError(f"{len(missing)} of {len(names)} measures missing from {log_path} "
+                       f"(deck {deck_path}), first {missing[0]}")
+    return found
+
+
+def run_deck(deck, folder):
+    """Write the deck into its own folder, run ngspice there, return its values."""
+    folder = Path(folder)
+    if folder.exists():
+        shutil.rmtree(folder)
+    folder.mkdir(parents=True)
+    deck_path = folder / f"{deck.name}.sp"
+    log_path = folder / f"{deck.name}.log"
+    deck_path.write_text(deck.text)
+    (folder / ".spiceinit").write_text(SPICEINIT)
+    exe = shutil.which("ngspice")
+    if exe is None:
+        raise RunError(f"ngspice is not on PATH: deck {deck_path} cannot run")
+    env = dict(os.environ, OMP_NUM_THREADS="1")
+    with open(log_path, "w") as log:
+        proc = subprocess.run([exe, "-b", deck_path.name], cwd=folder, stdout=log,
+                              stderr=subprocess.STDOUT, env=env)
+    text = log_path.read_text(errors="replace")
+    if proc.returncode != 0:
+        raise RunError(f"ngspice exited {proc.returncode} on {deck_path} (log {log_path})")
+    return read_values(text, deck.measures, deck_path, log_path)
+
+
+def run_all(jobs, cores):
+    """jobs: list of (deck, folder). Returns the values of each, in the jobs' order, or raises
+    the first RunError (in that order) after every run has ended."""
+    cores = max(1, int(cores))
+    with ThreadPoolExecutor(max_workers=cores) as pool:
+        futures = [(deck, pool.submit(run_deck, deck, folder)) for deck, folder in jobs]
+    results, errors = [], []
+    for deck, fut in futures:
+        try:
+            results.append(fut.result())
+        except RunError as err:
+            errors.append(err)
+    if errors:
+        more = f" ({len(errors) - 1} more failed runs)" if len(errors) > 1 else ""
+        raise RunError(f"{errors[0]}{more}")
+    return results

@@ -1,0 +1,78 @@
+"""The characteriser's plan: which decks a cell gets, and the side-state search where an arc's
+output edge can start from several states (found at one grid point, then only it swept)."""
+import dataclasses
+
+import pytest
+
+from avlatch import catalog
+from avlatch.characterize import figures, run
+from avlatch.characterize.corners import corner
+
+
+@pytest.fixture
+def job(tmp_path):
+    net = tmp_path / "av_c2_1.spice"
+    net.write_text("* stands in for an extracted netlist; these tests run no deck\n")
+    return run.CellJob("av_c2_1", corner("tt_025C_1v80"), net, tmp_path / "char")
+
+
+def test_th22_needs_no_side_search_and_gets_its_tables(job):
+    # each output edge of each input has one start state (tests/test_function.py), so no search
+    assert job.side_decks() == []
+    names = [deck.name for deck, _ in job.table_decks()]
+    assert names == ["arc_A_fall", "arc_A_rise", "arc_B_fall", "arc_B_rise",
+                     "pin_A_rise", "pin_A_fall", "pin_B_rise", "pin_B_fall", "leakage"]
+    arc = dict((d.name, d) for d, _ in job.table_decks())["arc_A_rise"]
+    assert len(arc.copies) == 49
+    assert {(c.slew_ns, c.load_pf) for c in arc.copies} == {
+        (s, l) for s in job.axes.slews_ns for l in job.axes.loads_pf}
+    assert all(c.path[-1] == {"A": 0, "B": 1} and c.q_before == 0 and c.q_after == 1
+               for c in arc.copies)
+
+
+@pytest.fixture
+def th23_job(tmp_path, monkeypatch):
+    """A TH23-like function on av_c2_1's ports widened to three inputs: X rises at 2 of 3, falls
+    at none; A rising moves X up from B C = 1 0 and from 0 1 (two side states)."""
+    ct = dataclasses.replace(catalog.CELL_TYPES["av_c2"], inputs=("A", "B", "C"),
+                             set_when="A&B | A&C | B&C", reset_when="!A & !B & !C")
+    monkeypatch.setitem(catalog.CELL_TYPES, "av_c2", ct)
+    net = tmp_path / "av_c2_1.spice"
+    net.write_text("* stands in for an extracted netlist\n")
+    return run.CellJob("av_c2_1", corner("tt_025C_1v80"), net, tmp_path / "char")
+
+
+def fake_values(deck, delays_ns):
+    vals = {}
+    for c, d in zip(deck.copies, delays_ns):
+        vals.update({f"vbe_{c.tag}": 0.0, f"ven_{c.tag}": 1.8, f"eng_{c.tag}": -1e-14,
+                     f"lkg_{c.tag}": 0.0, f"qin_{c.tag}": -3e-15, f"dly_{c.tag}": d * 1e-9,
+                     f"trn_{c.tag}": 0.1e-9})
+    return vals
+
+
+@pytest.mark.parametrize("delays, slow", [([0.2, 0.3], 1), ([0.3, 0.2], 0)])
+def test_side_search_keeps_the_slowest_state_in_either_order(th23_job, delays, slow):
+    searches = {info[1:3]: (deck, info) for deck, info in th23_job.side_decks()}
+    deck, info = searches[("A", "rise")]
+    assert len(deck.copies) == 2
+    mid = (th23_job.axes.slews_ns[run.MID], th23_job.axes.loads_pf[run.MID])
+    assert all((c.slew_ns, c.load_pf) == mid for c in deck.copies)      # one grid point
+    th23_job.take_side(deck, info, fake_values(deck, delays))
+    _, vec, q, n, found = th23_job.side[("A", "rise")]
+    assert n == 2 and found == pytest.approx(delays)
+    assert vec == deck.copies[slow].extra["vec"]
+    # only the kept state is swept over the grid
+    for key, (d, i) in searches.items():
+        if key != ("A", "rise"):
+            th23_job.take_side(d, i, fake_values(d, [0.2] * len(d.copies)))
+    arc = dict((d.name, d) for d, _ in th23_job.table_decks())["arc_A_rise"]
+    assert all(c.path[-1] == vec for c in arc.copies)
+
+
+def test_side_search_with_a_figure_past_its_limit_fails(th23_job):
+    deck, info = [(d, i) for d, i in th23_job.side_decks() if i[1:3] == ("A", "rise")][0]
+    vals = fake_values(deck, [0.2, 0.3])
+    vals[f"ven_{deck.copies[0].tag}"] = 1.0          # did not settle
+    with pytest.raises(figures.FigureError, match="end of the window"):
+        th23_job.take_side(deck, info, vals)

@@ -1,0 +1,71 @@
+"""The state graph that the characteriser (and the hold bench) read from a cell's function."""
+import pytest
+
+from avlatch import catalog, function
+from avlatch.function import Expr, FunctionError, StateFunction
+
+
+def th22():
+    return function.of_cell(catalog.CELL_TYPES["av_c2"])
+
+
+def test_th22_states_as_worked_out():
+    # TH22 (X rises at A = B = 1, falls at A = B = 0, else holds), worked out by hand:
+    # at 00 the output can only be 0 and at 11 only 1; at 01 and 10 either value can be held
+    # (reached from 00 or from 11 by one input change). So six states; 00/1 and 11/0 are not
+    # reachable.
+    got = {(v["A"], v["B"], q) for v, q in th22().states()}
+    assert got == {(0, 0, 0), (0, 1, 0), (0, 1, 1), (1, 0, 0), (1, 0, 1), (1, 1, 1)}
+
+
+def test_th22_arcs_as_worked_out():
+    # X rises only when the second input arrives: A rising with B = 1 from X = 0 (B likewise);
+    # X falls only when the second input leaves: A falling with B = 0 from X = 1.
+    fn = th22()
+    assert fn.arcs("A", "rise") == [("rise", {"A": 0, "B": 1}, 0)]
+    assert fn.arcs("A", "fall") == [("fall", {"A": 1, "B": 0}, 1)]
+    assert fn.arcs("B", "rise") == [("rise", {"A": 1, "B": 0}, 0)]
+    assert fn.arcs("B", "fall") == [("fall", {"A": 0, "B": 1}, 1)]
+    assert fn.sense("A") == fn.sense("B") == "positive_unate"
+    # A rising leaves X where it is from 00/0 and from 01/1
+    assert fn.quiet("A", "rise") == [({"A": 0, "B": 0}, 0), ({"A": 0, "B": 1}, 1)]
+
+
+def test_paths_start_from_a_forcing_vector_and_change_one_input_a_step():
+    fn = th22()
+    assert fn.path_to({"A": 1, "B": 0}, 1) == [{"A": 1, "B": 1}, {"A": 1, "B": 0}]
+    assert fn.path_to({"A": 0, "B": 1}, 0) == [{"A": 0, "B": 0}, {"A": 0, "B": 1}]
+    with pytest.raises(FunctionError, match="not reachable"):
+        fn.path_to({"A": 0, "B": 0}, 1)
+
+
+def test_legal_set_removes_vectors_and_the_states_behind_them():
+    # with A and B never both 1, the output can never be set: only 0 states remain
+    fn = StateFunction(("A", "B"), "A & B", "!A & !B", legal="!(A & B)")
+    assert {(v["A"], v["B"], q) for v, q in fn.states()} == {(0, 0, 0), (0, 1, 0), (1, 0, 0)}
+    assert fn.arcs("A", "rise") == []
+
+
+def test_a_non_unate_pin_is_named_so():
+    # X = A ^ B as a set/reset function: A moves X up from some states and down from others
+    fn = StateFunction(("A", "B"), "A ^ B", "!(A ^ B)")
+    assert fn.sense("A") == "non_unate"
+    inv = StateFunction(("A",), "!A", "A")
+    assert inv.sense("A") == "negative_unate"
+
+
+@pytest.mark.parametrize("text, value", [("A | B & !A", 1), ("!(A | B)", 0), ("A ^ B ^ 1", 0),
+                                         ("(A)", 1), ("0 | !B", 1)])
+def test_expressions_follow_libertys_precedence(text, value):
+    assert Expr(text, ("A", "B"))({"A": 1, "B": 0}) == value
+
+
+@pytest.mark.parametrize("text", ["A &", "A $ B", "(A", "A B", "C", ""])
+def test_garbled_expressions_are_refused(text):
+    with pytest.raises(FunctionError):
+        Expr(text, ("A", "B"))
+
+
+def test_set_and_reset_that_overlap_are_refused():
+    with pytest.raises(FunctionError, match="both hold"):
+        StateFunction(("A", "B"), "A", "B")

@@ -3,16 +3,17 @@
 Asynchronous (QDI, dual-rail, NULL Convention Logic) eFPGA standard cells for sky130A, drawn to
 abut sky130_fd_sc_hd (2.72 um rows, site unithd, li1 pins). A cell type and a drive go in; every
 view comes out: CDL written from the cell's function, layout (.mag committed, GDS under build/),
-LEF, Verilog with a state-holding UDP, and (next) Liberty from our own ngspice runs. The plan is
-in the project's architecture document; the cells so far are listed by `avlatch/catalog.py`.
+LEF, Liberty at tt_025C_1v80 and ss_100C_1v60 from our own ngspice runs, and Verilog with a
+state-holding UDP and specify delays from that Liberty. The plan is in the project's architecture
+document; the cells so far are listed by `avlatch/catalog.py`.
 
 ## Set-up and the two commands
 
 On a fresh machine of this kind (Magic, KLayout, Netgen, ngspice and the sky130A kit under
 `PDK_ROOT=/opt/pdk`), from the repository's root:
 
-    make         # the main job: creates .venv, builds every cell's drawn views and installs them under views/
-    make test    # rebuilds under build/, runs pytest and `signoff run signoff/avlatch.toml`
+    make         # the main job: creates .venv, draws and characterises every cell, installs the views under views/
+    make test    # redraws and recharacterises under build/, runs pytest and `signoff run signoff/avlatch.toml`
 
 Both create `.venv` and install what `pyproject.toml` names (lclayout, klayout, pytest) first.
 `.ci/run` is what CI runs: it installs the Debian packages it needs, then `make test`, printing
@@ -30,12 +31,31 @@ specification, a locked copy that is never edited here.
 
     make drawn CELLS="av_c2_1"                   # one cell's drawn views under build/ (under 2 minutes)
     make views CELLS="av_c2_1"                   # the same, copied into views/ for commit
+    make models                                  # extract build/mag, characterise, Liberty and Verilog under build/
+    make install                                 # models, then build/lib and build/verilog copied into views/
     make pytest                                  # unit tests only
     make signoff ONLY=drc,lvs,lef                # signoff run --only some groups or checks
     signoff run signoff/avlatch.toml --only drc,lvs,abutment
     avlatch build av_c2 --drive 1                # every view of one cell (in .venv)
     avlatch pinaccess views/lef/*.lef            # met1 track crossings per pin, and the least
+    avlatch characterize av_c2_1 --jobs 8        # ngspice tables at the specification's corners, Liberty
+    avlatch verilog av_c2_1 --lib build/lib/avlatch__tt_025C_1v80.lib
 
+## Characterisation
+
+`avlatch/characterize/` runs ngspice on the netlist that `signoff extract` writes (of the layouts
+just drawn under build/, `-D views=build`) with the continuous models of the kit's
+`libs.tech/combined/sky130.lib.spice` section for each corner of the specification (tt_025C_1v80,
+ss_100C_1v60). Axes (7 x 7 slew and load) and thresholds (50% delay, 20-80% slew) are read from
+the kit's Liberty of that corner, for the kit cell that the catalog names (`kit_axes`). One deck
+holds all the copies of the cell for one arc and edge (49 grid points), each copy with its own
+supply; decks run in parallel, one ngspice thread each, a run folder per deck under build/char/.
+Each arc starts from the slowest side state that the function allows (searched at the middle grid
+point where there are several). Pin capacitance, leakage by state (DC, with the output's value in
+`when` where it holds) and internal energy per pin are written as `avlatch/characterize/figures.py`
+defines them. A failed run names its deck and log and leaves no Liberty. The Verilog's specify
+delays are the typical Liberty's cell_rise and cell_fall at the entry that `avlatch/verilog.py`
+names. Stage times and transient counts: reports/budget.md.
 ## Layout
 
 `avlatch/tech/sky130a.py` holds the one rule table (each value named by its rule, as the kit's
@@ -47,8 +67,9 @@ npc, areaid.sc, labels) on either path's output.
 
 ## Folders
 
-    avlatch/     the package (catalog, netlist, tech, layout, magic, lef, pinaccess, verilog, build)
-    views/       committed views (cdl, mag, lef, verilog), each naming its generator
+    avlatch/     the package (catalog, function, netlist, tech, layout, magic, lef, pinaccess,
+                 characterize, verilog, build)
+    views/       committed views (cdl, mag, lef, lib, verilog), each naming its generator
     signoff/     avlatch.toml, the locked avlatch.limits.toml, pending
     tests/       pytest; cases/ (inputs written here), faults/ (patches, each a deliberate test bug)
     reports/     short reports, each naming the run behind its figures

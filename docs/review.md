@@ -1,7 +1,8 @@
 # Review table
 
 Each finding of the plan's design review (../shared/design-review.md, DR-1 to DR-14) and of later
-reviews (issue 5: cases R2-1 to R2-4), with the test or run that covers it and its state. States:
+reviews (issue 5: cases R2-1 to R2-4; the review of 2026-12-20: R3-1 to R3-4), with the test or run
+that covers it and its state. States:
 **done** (the named test or run exists and passes), **open** (listed in signoff/pending), **later**
 (the part is not built yet; the issue or plan step that builds it is named).
 
@@ -10,12 +11,12 @@ reviews (issue 5: cases R2-1 to R2-4), with the test or run that covers it and i
 | DR-1 | lclayout cannot read the CDL | `tests/test_netlist.py::test_both_decks_hold_the_same_devices` (the lclayout deck read through KLayout's SPICE reader as lclayout reads it; count, type, W, L, nets) and `test_device_compare_sees_a_changed_width` | done for av_c2_1 (every cell of the catalog is parametrised) |
 | DR-2 | the poly-spacing fault cannot fail drc | layout path recorded in `avlatch/catalog.py` (`layout_path`, av_c2_1: fallback, reason in reports/layout-paths.md), never chosen from DRC; both paths read RULES of `avlatch/tech/sky130a.py`; `[[fault]] poly2_cut` (tests/faults/poly2_cut.patch) is caught by signoff's faults check as drc:av_c2_1/poly.2; `tests/test_fault_poly2.py` shows the faulted GDS differs and draws a poly gap under 0.21 um; `tests/test_fallback.py::test_poly2_cut_moves_the_series_gates_closer`, `tests/test_lclayout_tech.py` (lclayout's spacing follows a cut) | done (signoff run of .ci/run, 2026-12-19: faults 1 of 1 passed) |
 | DR-3 | a missing feedback device is invisible to a walk | active-hold rows hold_*_active; faults c2_feedback_pfet/nfet | later (architecture 7, step 2; signoff/pending) |
-| DR-4 | fault builds crash instead of failing a check | Makefile keeps `drawn` apart (no characterisation yet); the poly.2 fault's build is `make views CELLS=av_c2_1`, which remakes only that cell's drawn views; signoff reports it caught by drc, not by a crash | done for the poly.2 fault; the characterised stage comes with issue 3 |
-| DR-5 | NULL leakage from a bare .op is arbitrary | study null_leakage | later (architecture 7, step 6; signoff/pending study:null_leakage) |
+| DR-4 | fault builds crash instead of failing a check | the Makefile keeps `drawn` (cdl, mag, lef) apart from `models` (extract, characterise, Liberty, Verilog); the poly.2 fault's build is `make views CELLS=av_c2_1`, which remakes only that cell's drawn views, so the copy keeps the clean Liberty and Verilog; signoff reports the fault caught by drc, not by a crash | done for the poly.2 fault (signoff run of 2026-12-20: faults 1 of 1 passed with liberty, logic and arcs in the run) |
+| DR-5 | NULL leakage from a bare .op is arbitrary | study null_leakage (fabric). Per cell, the Liberty's leakage states come from an .op whose output is set by a nodeset to the state's value and checked at its rail (`avlatch/characterize/figures.py`, LEAK_STATE_BAND, with a just-past test); `tests/test_char_runs.py::test_leakage_by_state_agrees_with_a_long_transient` reaches the same three states by a 20 ms transient and agrees within 10% (the inner stack nodes take about 1 ms to settle) | per-cell states done; the fabric study later (architecture 7, step 8; signoff/pending study:null_leakage) |
 | DR-6 | the fabric cannot be built in order | routed check with every cell | later (architecture 7, steps 4-5; signoff/pending avlatch:routed) |
 | DR-7 | the committed .mag is not what is signed off | `avlatch/magic/gds2mag.tcl` (gds maskhints yes, timestamp fixed at 1); signoff layout = views/mag/{cell}.mag; `tests/test_views.py::test_mag_keeps_mask_hints_and_a_fixed_timestamp`; signoff drc, abutment and rebuilt (views/mag vs build/mag) pass on the .mag | done (signoff run of .ci/run, 2026-12-19) |
 | DR-8 | the hd port order was wrong | `tests/test_netlist.py::test_cdl_port_order_is_the_kits` (every cell's CDL) and `test_port_rule_holds_on_kit_cells_and_refuses_the_old_order`; LEF: `tests/test_views.py::test_lef_pins_follow_the_cdl_port_order`; signoff lvs item av_c2_1/port_order | done |
-| DR-9 | characterisation does not fit | transient count and stage time printed by .ci/run | later (issue 3) |
+| DR-9 | characterisation does not fit | `avlatch/characterize/`: one deck per arc and edge holding the 49 copies of the 7 x 7 grid (`decks.py`), each with its own supply; the slowest side state searched at the middle grid point only where the function allows several, then only it swept (`run.py`; `tests/test_char_plan.py`); each process loads only the continuous models of the kit's combined section (about 1 s of the 6.5 s; `tests/test_char_runs.py::test_model_subset_gives_the_whole_sections_delay`); decks run in parallel, one thread each. `.ci/run` prints the stage time (`=== stage models`) and, per corner, the ngspice runs and transients (`characterise:` lines); reports/budget.md has both at 8 and 2 cores and the projection to the eleven cells | done for av_c2_1 (tt and ss in CI on every run); the projection to eleven cells stays an estimate until they exist |
 | DR-10 | fault builds are in no budget | the fault's build remakes one cell's drawn views; signoff's time with faults is printed by .ci/run (tools/timed) and written in reports/budget.md | done for one fault (about 151 s of signoff's 159 s) |
 | DR-11 | the utilisation sweep does not fit CI | `make study`, not CI | later (architecture 7, step 6) |
 | DR-12 | the working loop was the whole CI | README lists `make drawn CELLS=`, `make views`, `make pytest`, `make signoff ONLY=`, `signoff run --only` | done (README.md) |
@@ -24,7 +25,12 @@ reviews (issue 5: cases R2-1 to R2-4), with the test or run that covers it and i
 | R2-1 | acknowledge joins are fixed while routing is configurable: most configurations deadlock | fabric not built; the rule (each join waits for exactly the tiles its configuration feeds) stands in signoff/pending fabric:ack_joins and fabric:icarus_xor (two routings, one with fan-out) | later (architecture 7, step 5) |
 | R2-2 | the tile acknowledges without waiting for carry in | fabric not built; the rule (acknowledge joins the OR of carry in's rails when the carry is used) and a late-carry Icarus case stand in signoff/pending fabric:late_carry | later (architecture 7, step 5) |
 | R2-3 | nothing checks that the configuration latch holds its bit actively | av_cfglat not built; its active-hold bench (WE = 0, D opposite, both stored values, every corner) and two feedback faults stand in signoff/pending cell:av_cfglat_1, fault:cfglat_feedback_pfet/nfet | later (architecture 7, step 3) |
-| R2-4 | the plan's 2-core CI budget is 64 minutes, over 60 | the arithmetic holds (2 + 5 + 20 + 4 + 3 + 30 = 64); today's CI has no characterisation and was measured on 8 and 2 cores (reports/budget.md); the fix (characterise in CI only when a cell changes, else let signoff judge the committed Liberty) belongs to issue 3 | open (signoff/pending budget:plan_2core_64min) |
+| R2-4 | the plan's 2-core CI budget is 64 minutes, over 60 | the arithmetic held for the first plan; CI now characterises every cell on every run (the earlier idea of characterising only when a cell changes is not taken: CI reuses no committed view), and the stage times of .ci/run on 8 and 2 cores, with the projection to the eleven cells, are in reports/budget.md | open until a 2-core CI of the whole core is measured (signoff/pending budget:plan_2core_64min) |
+
+| R3-1 | the planned network faults cannot be built on the fallback path | the fallback's split and one-row gate columns are issue 7; the faults stand in signoff/pending (fault:c2_feedback_pfet/nfet) | later (issue 7) |
+| R3-2 | RESET_B walked as if it were a flip-flop's clear | the catalog now carries a `legal` expression per cell and `avlatch/function.py` builds the state graph under it (`tests/test_function.py::test_legal_set_removes_vectors_and_the_states_behind_them`); av_c2r_1 and its hold rows are issue 8 | later (issue 8; signoff/pending cell:av_c2r_1) |
+| R3-3 | under a feedback fault the hold bench may stop with an error, which is no catch | the hold bench is issue 7 | later (issue 7; signoff/pending avlatch:spec:hold_av_c2_1_active) |
+| R3-4 | configuration written after reset lets unwritten latches drive live gates | the routed block and its Icarus bench are issues 9 and 10 | later (issues 9, 10; signoff/pending fabric:icarus_xor) |
 
 ## Second review of the plan (issue 5), in short
 
