@@ -201,14 +201,19 @@ def characterise(cells, corners, netlists, lefs, out, cores, log=print):
             for c in corners for cell in cells}
     areas = {cell: lef_area(Path(lefs) / f"{cell}.lef", cell) for cell in cells}
     t0 = time.time()
+    busy = {c.name: 0.0 for c in corners}       # ngspice seconds per corner, summed over runs
     side = [(job, deck, info) for job in jobs.values() for deck, info in job.side_decks()]
     if side:
-        res = runner.run_all([(d, job.folder / d.name) for job, d, _ in side], cores)
-        for (job, deck, info), values in zip(side, res):
+        res, secs = runner.run_all([(d, job.folder / d.name) for job, d, _ in side], cores)
+        for (job, deck, info), values, s in zip(side, res, secs):
             job.take_side(deck, info, values)
+            busy[job.corner.name] += s
     planned = {key: job.table_decks() for key, job in jobs.items()}
     order = [(key, deck) for key in jobs for deck, _ in planned[key]]
-    res = runner.run_all([(deck, jobs[key].folder / deck.name) for key, deck in order], cores)
+    res, secs = runner.run_all([(deck, jobs[key].folder / deck.name) for key, deck in order],
+                               cores)
+    for (key, _deck), s in zip(order, secs):
+        busy[key[0]] += s
     by_key = {}
     for (key, deck), values in zip(order, res):
         by_key.setdefault(key, {})[deck.name] = values
@@ -222,7 +227,8 @@ def characterise(cells, corners, netlists, lefs, out, cores, log=print):
         n_tran = (sum(r["counts"]["transients"] for r in cell_results)
                   + sum(len(d.copies) for d in side_here))
         log(f"characterise: {corner_name}: {len(cell_results)} cells, {n_decks} ngspice runs, "
-            f"{n_tran} transients (cell copies), {time.time() - t0:.0f} s on {cores} cores")
+            f"{n_tran} transients (cell copies), {busy[corner_name]:.0f} s of ngspice processes")
+    log(f"characterise: {time.time() - t0:.0f} s on {cores} cores, all corners")
     return results
 
 

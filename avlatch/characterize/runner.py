@@ -5,6 +5,7 @@ import os
 import re
 import shutil
 import subprocess
+import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -43,7 +44,7 @@ def read_values(log_text, names, deck_path, log_path):
 
 
 def run_deck(deck, folder):
-    """Write the deck into its own folder, run ngspice there, return its values."""
+    """Write the deck into its own folder, run ngspice there; return (values, seconds)."""
     folder = Path(folder)
     if folder.exists():
         shutil.rmtree(folder)
@@ -56,28 +57,33 @@ def run_deck(deck, folder):
     if exe is None:
         raise RunError(f"ngspice is not on PATH: deck {deck_path} cannot run")
     env = dict(os.environ, OMP_NUM_THREADS="1")
+    t0 = time.monotonic()
     with open(log_path, "w") as log:
         proc = subprocess.run([exe, "-b", deck_path.name], cwd=folder, stdout=log,
                               stderr=subprocess.STDOUT, env=env)
+    seconds = time.monotonic() - t0
     text = log_path.read_text(errors="replace")
     if proc.returncode != 0:
         raise RunError(f"ngspice exited {proc.returncode} on {deck_path} (log {log_path})")
-    return read_values(text, deck.measures, deck_path, log_path)
+    return read_values(text, deck.measures, deck_path, log_path), seconds
 
 
 def run_all(jobs, cores):
-    """jobs: list of (deck, folder). Returns the values of each, in the jobs' order, or raises
-    the first RunError (in that order) after every run has ended."""
+    """jobs: list of (deck, folder). Returns the values of each and the seconds each ngspice
+    process took, in the jobs' order, or raises the first RunError (in that order) after every
+    run has ended."""
     cores = max(1, int(cores))
     with ThreadPoolExecutor(max_workers=cores) as pool:
         futures = [(deck, pool.submit(run_deck, deck, folder)) for deck, folder in jobs]
-    results, errors = [], []
+    results, seconds, errors = [], [], []
     for deck, fut in futures:
         try:
-            results.append(fut.result())
+            values, secs = fut.result()
+            results.append(values)
+            seconds.append(secs)
         except RunError as err:
             errors.append(err)
     if errors:
         more = f" ({len(errors) - 1} more failed runs)" if len(errors) > 1 else ""
         raise RunError(f"{errors[0]}{more}")
-    return results
+    return results, seconds
