@@ -1,30 +1,65 @@
-# CI budget, measured (DR-10, DR-13, DR-14; architecture section 6)
+# CI budget, measured (DR-9, DR-10, DR-13, DR-14; architecture section 6)
 
 Runs: `env HOME=$(mktemp -d) CI=true bash .ci/run` in a fresh clone of main (with a read-only
-copy of shared/ beside it), on this machine (8 cores, 24 GiB), 2026-12-19: on 8 cores at commit
-2294edb and under `taskset -c 0,1` (2 cores) at the commit before it, whose code and tests are
-the same (the later commit changed only reports and docs). Times are those that .ci/run printed (tools/timed) and the
-shell's `time` of the whole run. One cell (av_c2_1) is in the library.
+copy of shared/ beside it), on this machine (8 cores, 24 GiB), 2026-12-20: on 8 cores at commit
+816288a, and under `taskset -c 0,1` (2 cores, so `nproc` and the characteriser's processes are 2)
+at commit 5450594, whose only change is that the characteriser also prints its ngspice seconds.
+Times are those that .ci/run printed (tools/timed) and the shell's `time` of the whole run. One
+cell (av_c2_1) is in the library; CI draws it, extracts it and characterises it at both corners on
+every run.
 
-| stage | 8 cores | 2 cores | what it runs |
+| stage | 8 cores (816288a) | 2 cores (5450594) | what it runs |
 |---|---|---|---|
 | apt (Debian packages present) | 0 s | 0 s | checks make, patch, rsync, git; the EDA tools on PATH |
-| venv (.venv, pip install -e .[test]) | 43 s | 45 s | lclayout 0.0.18, klayout, numpy, scipy, pytest |
-| drawn, 1 cell (`make drawn`) | 11 s | 12 s | catalog -> CDL -> fallback layout -> GDS -> .mag, LEF, Verilog |
-| pytest | 356 s | 368 s | 93 passed, 1 xfailed; the lclayout listed miss (about 3 min) and the poly.2 fault test (two fallback draws, the faulted one about 150 s) are most of it |
-| signoff run, faults included | 159 s | 162 s | the poly.2 fault's build and drc take about 151 s of it |
-| whole .ci/run | 9 min 29 s | 9 min 48 s | |
+| venv (.venv, pip install -e .[test]) | 52 s | 67 s | lclayout 0.0.18, klayout, numpy, scipy, pytest |
+| drawn, 1 cell (`make drawn`) | 12 s | 13 s | catalog -> CDL -> fallback layout -> GDS -> .mag, LEF |
+| models (`make models`) | 19 s | 51 s | `signoff extract` of build/mag (3 s), characterisation at tt and ss, Liberty, Verilog |
+| pytest | 552 s | 634 s | 167 passed, 1 xfailed: the lclayout listed miss (about 3 min), the poly.2 fault test (about 2.5 min), the characteriser's ngspice tests (about 80 s) |
+| signoff run, faults included | 213 s | 216 s | the poly.2 fault's build and drc take 200 s (8 cores) and 195 s (2 cores) of it |
+| whole .ci/run | 14 min 9 s | 16 min 21 s | |
 
-The stages are almost all serial (one Python or tool process at a time), so 2 cores cost about
-the same as 8. The drawn stage of one cell takes 11 to 12 s, under the plan's 2 minutes; the
-faulted build takes about 150 s because the fallback tries about 20 placements before one routes
-with the cut rule. signoff's whole run is under 3 minutes, well under the plan's 30.
+## Characterisation (DR-9)
 
-Not in CI yet: characterisation (issue 3), the fabric to GDS, Icarus. The plan's 2-core column
-adds to 64 minutes (issue 5, case 4; signoff/pending budget:plan_2core_64min).
+Per corner, for av_c2_1: 9 ngspice runs, 280 transients (cell copies), printed by .ci/run in the
+`characterise:` lines: 4 arc decks of 49 copies (A and B, output rise and fall, on the kit's
+maj3_1 7 x 7 axes of that corner), 4 pin decks of 21 copies (3 states x 7 slews: capacitance and
+input energy), and one operating-point deck of the 6 reachable states (leakage). No side-state
+search runs: each arc of the TH22 has one start state. The models stage took 19 s on 8 cores (the
+18 runs in parallel) and 51 s on 2 (characterisation 48 s of it).
+
+ngspice seconds: in the 2-core CI run (5450594) the processes took 47 s (tt) and 48 s (ss), 5.3 s a
+run; in an 8-core run of the same commit made for this report (`avlatch characterize av_c2_1`,
+outside CI) 54 s and 59 s, 6.3 s a run with 8 at once. Each run loads only the continuous models
+of the kit's combined section (about 1 s, against 6.5 s for the whole section with its legacy
+discrete models, which no cell here uses; tests/test_char_runs.py shows the same delay either
+way).
+
+Projection to the eleven cells of the core (architecture section 2), counting runs per corner as
+the characteriser plans them (an arc deck per input and output edge, a pin deck per input and
+edge, a leakage deck, a side-state search where an edge has several start states) at the seconds a
+run measured above; it is an estimate until the cells exist, and larger cells (drmux2, about 30
+transistors) simulate slower per run:
+
+| cells | runs per corner (estimate) |
+|---|---|
+| av_c2_1, _2, _4 | 3 x 9 = 27 |
+| av_c2r_1 (3 inputs, reset arcs) | about 17 |
+| av_th23_1 (3 inputs, side searches) | about 19 |
+| av_cd2_1 (4 inputs, side searches) | about 25 |
+| av_cfglat_1 (latch arcs, setup, hold, pulse width) | about 27 |
+| av_drmux2_1, _2 (5 inputs, 2 outputs) | about 2 x 51 = 102 |
+| av_sbtbuf_2, _4 (three-state) | about 2 x 12 = 24 |
+| total | about 240, so about 480 for tt and ss |
+
+About 480 runs: 480 x 6.3 s / 8 = about 6.3 minutes on 8 cores and 480 x 5.3 s / 2 = about 21
+minutes on 2, against the plan's 6 and 20. On 2 cores that, with the faults (each planted fault redraws its
+cell: 150 to 210 s, seven in the plan), pytest (9 minutes today, serial) and the fabric, would pass
+60 minutes; signoff/pending keeps budget:plan_2core_64min open until a 2-core CI of the whole core
+is measured. The levers, in order: fewer runs per cell (pin decks and side searches of a cell in
+one deck each), pytest in parallel, and faults whose build draws one cell.
 
 ## Abutment (DR-14)
 
-signoff's abutment check on this landing: "no violation on 15 side-by-side junctions in 6 rows"
+signoff's abutment check in the 8-core run of 816288a: "no violation on 15 side-by-side junctions in 6 rows"
 (one cell with the kit's three neighbours, in every flip), against its limit of 500 (5,000 at a
 release). The count is recorded here per release.
