@@ -6,6 +6,7 @@
 #   make views CELLS="av_c2_1"     the same, then copy them into views/ for commit
 #   make models                    extract, characterise (tt, ss), Liberty and Verilog under build/
 #   make pytest                    the unit tests only
+#   make study                     each cell beside its kit-only equivalent (reports/kit-comparison.md)
 #   make signoff ONLY=drc,lvs,lef  signoff run on some groups or checks
 
 PYTHON    ?= python3
@@ -21,7 +22,7 @@ DRAWN     := cdl mag lef
 # the Liberty whose tables give the Verilog's specify delays (avlatch/verilog.py)
 TYPICAL   := build/lib/avlatch__tt_025C_1v80.lib
 
-.PHONY: all venv drawn views extract models install test pytest signoff clean
+.PHONY: all venv drawn views extract models install test pytest signoff study clean
 
 all: views models install
 
@@ -57,8 +58,13 @@ install: models
 	cp build/lib/*.lib views/lib/
 	for c in $(ALL_CELLS); do cp build/verilog/$$c.v views/verilog/; done
 
+# the study (architecture section 4; not in CI): run when its figures change, the report names the run
+study: venv
+	$(PY) -m avlatch compare $(ALL_CELLS) --out build/compare --jobs $(JOBS) --report reports/kit-comparison.md
+
+# the tests in parallel, one worker per core (a layout draw or an ngspice run each)
 pytest: venv
-	$(PY) -m pytest -q
+	$(PY) -m pytest -q -n $(JOBS)
 
 signoff: venv
 	signoff run $(CONFIG) $(if $(ONLY),--only $(ONLY))

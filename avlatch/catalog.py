@@ -36,8 +36,11 @@ class CellType:
     stages: object                # drive (int) -> tuple of Stage, in order
     layout_path: dict             # drive -> "lclayout" or "fallback", committed (DR-2)
     state_node: str = ""          # labelled in the layout for the active-hold bench
+    state_inverts: object = None  # True where the state node holds the output's inverse
     kit_equivalent: str = ""
     kit_axes: str = ""            # kit cell whose 7 x 7 slew and load axes the tables take
+    kit_cells: tuple = ()         # kit cells of the kit-only equivalent
+    kit_wrapper: tuple = ()       # its instance lines, on the av cell's port names
     legal: str = "1"              # input vectors the cell may see (signoff's `legal`)
     extra: dict = field(default_factory=dict)
 
@@ -69,8 +72,11 @@ CELL_TYPES = {
         stages={1: _c2_stages(1)},
         layout_path={1: "fallback"},
         state_node="st",
+        state_inverts=True,       # st drives X through the output inverter
         kit_equivalent="sky130_fd_sc_hd__maj3_1 with X fed back to C",
         kit_axes="sky130_fd_sc_hd__maj3_1",
+        kit_cells=("sky130_fd_sc_hd__maj3_1",),
+        kit_wrapper=("xmaj A B X VGND VNB VPB VPWR X sky130_fd_sc_hd__maj3_1",),
     ),
 }
 

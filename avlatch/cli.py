@@ -1,5 +1,5 @@
 """avlatch command line: `avlatch build CELLTYPE --drive N`, `avlatch characterize CELL...`,
-`avlatch verilog CELL... --lib LIB` and `avlatch pinaccess LEF...`."""
+`avlatch verilog CELL... --lib LIB`, `avlatch hold CELL` and `avlatch pinaccess LEF...`."""
 import argparse
 import sys
 
@@ -27,6 +27,12 @@ def main(argv=None):
     if argv[:1] == ["verilog"]:
         from avlatch.verilog import main as verilog
         return verilog(argv[1:])
+    if argv[:1] == ["compare"]:
+        from avlatch.compare import main as compare
+        return compare(argv[1:])
+    if argv[:1] == ["hold"]:
+        from avlatch.hold.bench import main as hold
+        return hold(argv[1:])
     parser = argparse.ArgumentParser(prog="avlatch", description=__doc__)
     sub = parser.add_subparsers(dest="command", required=True)
     bld = sub.add_parser("build", help="write every drawn view of one cell under build/")
@@ -37,6 +43,11 @@ def main(argv=None):
     sub.add_parser("characterize", add_help=False,
                    help="ngspice tables of cells at the specification's corners, and their Liberty "
                         "(avlatch characterize --help)")
+    sub.add_parser("compare", add_help=False,
+                   help="each cell beside its kit-only equivalent (avlatch compare --help)")
+    sub.add_parser("hold", add_help=False,
+                   help="the hold bench of a state-holding cell, as signoff runs it "
+                        "(avlatch hold --help)")
     sub.add_parser("verilog", add_help=False,
                    help="Verilog views with specify delays from a Liberty (avlatch verilog --help)")
     pin = sub.add_parser("pinaccess", help="count met1 track crossings on each signal pin's li1")

@@ -3,7 +3,6 @@ Liberty; the model subset it loads gives the delays of the kit's whole section; 
 that signoff does not re-simulate as we define them (internal energy by edge, leakage by held
 state) agree at one point with a second simulation written here as a plain deck."""
 import re
-import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -16,18 +15,6 @@ from avlatch.characterize.corners import corner, kit_axes, pdk_root
 ROOT = Path(__file__).resolve().parents[1]
 TT_LIB = ROOT / "views/lib/avlatch__tt_025C_1v80.lib"
 VDD = 1.8
-
-
-@pytest.fixture(scope="module")
-def extracted(tmp_path_factory):
-    """av_c2_1 as `signoff extract` writes it (from the committed layout)."""
-    if shutil.which("signoff") is None or shutil.which("ngspice") is None:
-        pytest.fail("signoff and ngspice must be on PATH for these tests")
-    out = tmp_path_factory.mktemp("extract")
-    subprocess.run(["signoff", "extract", "signoff/avlatch.toml", "--out", str(out / "log"),
-                    "--to", str(out / "net"), "av_c2_1"], cwd=ROOT, check=True,
-                   capture_output=True)
-    return out / "net" / "av_c2_1.spice"
 
 
 def characterize(tmp_path, netlists):

@@ -1,0 +1,173 @@
+"""Each av cell beside its kit-only equivalent (architecture section 4, the study): both extracted
+with `signoff extract`, simulated by the characteriser's decks at one slew and load, at each
+corner of the specification: area, delay and transition of each output edge, internal energy
+(as avlatch/characterize/figures.py defines it), and leakage by state.
+
+    avlatch compare av_c2_1 [--out build/compare] [--report reports/kit-comparison.md]
+"""
+import argparse
+import datetime
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+from . import function
+from .catalog import lookup
+from .characterize import decks, figures, runner
+from .characterize.corners import kit_axes, pdk_root, spec_corners
+
+SLEW_I, LOAD_J = 2, 2     # grid point of the comparison: the Verilog specify's (avlatch/verilog.py)
+KIT_LEF = "sky130A/libs.ref/sky130_fd_sc_hd/lef/sky130_fd_sc_hd.lef"
+
+
+class CompareError(Exception):
+    """A cell with no kit equivalent in the catalog, or a failed extraction."""
+
+
+def lef_area(text, macro):
+    m = re.search(rf"MACRO\s+{re.escape(macro)}\b.*?SIZE\s+([\d.]+)\s+BY\s+([\d.]+)", text, re.S)
+    if not m:
+        raise CompareError(f"no SIZE of {macro} in its LEF")
+    return float(m.group(1)) * float(m.group(2))
+
+
+def extract(cell, kit_cells, out):
+    """Flat netlists of the cell and of the kit cells, as `signoff extract` writes them."""
+    net = Path(out) / "net"
+    run = subprocess.run(["signoff", "extract", "signoff/avlatch.toml", cell, *kit_cells,
+                          "--out", str(Path(out) / "extract"), "--to", str(net)],
+                         capture_output=True, text=True)
+    if run.returncode != 0:
+        raise CompareError(f"signoff extract failed: {run.stderr.strip()[-300:]}")
+    return net
+
+
+def kit_twin(ct, cell, net):
+    """A netlist of the kit-only equivalent under the av cell's name and ports."""
+    parts = [f"* {cell}'s kit-only equivalent: {ct.kit_equivalent} (written by avlatch.compare)"]
+    parts += [f".include {(net / f'{k}.spice').resolve()}" for k in ct.kit_cells]
+    parts += [f".subckt {cell} {' '.join(ct.ports)}", *ct.kit_wrapper, f".ends {cell}", ""]
+    path = net / f"{cell}__kit.spice"
+    path.write_text("\n".join(parts))
+    return path
+
+
+def plan(cell, netlist, version, c, axes, out):
+    """The transient deck (one copy per arc at the comparison point) and the leakage deck."""
+    ct, _ = lookup(cell)
+    fn = function.of_cell(ct)
+    slew, load = axes.slews_ns[SLEW_I], axes.loads_pf[LOAD_J]
+    copies = []
+    for pin in ct.inputs:
+        for out_edge in ("rise", "fall"):
+            cands = fn.arcs(pin, out_edge)
+            for k, (in_edge, vec, q) in enumerate(cands):
+                after = dict(vec, **{pin: 1 if in_edge == "rise" else 0})
+                copies.append(decks.Copy(f"{pin.lower()}{out_edge[0]}{k}", fn.path_to(vec, q), q,
+                                         pin, in_edge, fn.next_q(after, q), slew, load,
+                                         {"pin": pin, "edge": out_edge}))
+    tran = decks.transient(f"{version}_arcs", f"{cell} ({version}) arcs at one point", cell,
+                           ct.ports, ct.inputs, ct.outputs[0], copies, c, netlist,
+                           axes.thresholds)
+    leak = decks.leakage(f"{version}_leakage", f"{cell} ({version}) leakage", cell, ct.ports,
+                         ct.inputs, ct.outputs[0], fn.states(), c, netlist)
+    folder = Path(out) / c.name
+    return [(tran, folder / tran.name), (leak, folder / leak.name)]
+
+
+def figures_of(tran, tvals, leak, lvals, vdd, where):
+    arcs = {}
+    for copy in tran.copies:
+        f = figures.edge_figures(tvals, copy, vdd, tran.t_edge_ns, tran.t_stop_ns, where)
+        key = (copy.extra["pin"], copy.extra["edge"])
+        if key not in arcs or f["delay_ns"] > arcs[key]["delay_ns"]:   # the slowest side state
+            arcs[key] = f
+    leaks = [figures.leakage_figure(lvals, copy, vdd, where) for copy in leak.copies]
+    return arcs, leaks
+
+
+def compare(cell, out, cores):
+    ct, _ = lookup(cell)
+    if not ct.kit_cells:
+        raise CompareError(f"{cell}: the catalog names no kit-only equivalent")
+    out = Path(out)
+    net = extract(cell, ct.kit_cells, out)
+    versions = {"av": net / f"{cell}.spice", "kit": kit_twin(ct, cell, net)}
+    lef = (pdk_root() / KIT_LEF).read_text()
+    areas = {"av": lef_area(Path(f"views/lef/{cell}.lef").read_text(), cell),
+             "kit": sum(lef_area(lef, k) for k in ct.kit_cells)}
+    results = {}
+    for c in spec_corners():
+        axes = kit_axes(c.name, ct.kit_axes)
+        jobs = {v: plan(cell, n, v, c, axes, out) for v, n in versions.items()}
+        flat = [j for v in versions for j in jobs[v]]
+        vals, _secs = runner.run_all(flat, cores)
+        for i, v in enumerate(versions):
+            (tran, tf), (leak, _lf) = jobs[v]
+            results[(c.name, v)] = figures_of(tran, vals[2 * i], leak, vals[2 * i + 1], c.vdd,
+                                              str(tf))
+        results[(c.name, "point")] = (axes.slews_ns[SLEW_I], axes.loads_pf[LOAD_J], c.vdd)
+    return ct, areas, results
+
+
+def report(cell, ct, areas, results, run_line):
+    lines = [f"## {cell} beside {ct.kit_equivalent}", "",
+             f"Run: {run_line}. Both extracted with `signoff extract` (parasitic capacitance, "
+             f"the kit cell from its own layout); the kit-only equivalent is "
+             f"`{'; '.join(ct.kit_wrapper)}`. Each arc starts from its slowest side state; "
+             f"energy is the internal energy of avlatch/characterize/figures.py (supply energy "
+             f"over the edge, less leakage, less the load's C vdd^2 on a rise).", ""]
+    lines += [f"Area: {cell} {areas['av']:.4f} um2, kit-only {areas['kit']:.4f} um2.", ""]
+    for corner_name in sorted({k[0] for k in results}, reverse=True):
+        slew, load, vdd = results[(corner_name, "point")]
+        av_arcs, av_leak = results[(corner_name, "av")]
+        kit_arcs, kit_leak = results[(corner_name, "kit")]
+        lines += [f"### {corner_name}: input slew {slew * 1000:.1f} ps, load {load * 1000:.2f} fF",
+                  "", "| figure | " + cell + " | kit-only | av / kit |", "|---|---|---|---|"]
+        for key in sorted(av_arcs):
+            pin, edge = key
+            for name, unit, scale, field in (("delay", "ps", 1000, "delay_ns"),
+                                              ("transition", "ps", 1000, "transition_ns"),
+                                              ("internal energy", "fJ", 1000, "energy_pj")):
+                a, k = av_arcs[key][field] * scale, kit_arcs[key][field] * scale
+                ratio = f"{a / k:.2f}" if abs(k) > 1e-9 else "-"
+                lines.append(f"| {pin} -> X {edge}: {name} ({unit}) | {a:.1f} | {k:.1f} | {ratio} |")
+        for name, a, k in (("leakage, mean of states (pW)", sum(av_leak) / len(av_leak) * 1000,
+                            sum(kit_leak) / len(kit_leak) * 1000),
+                           ("leakage, largest state (pW)", max(av_leak) * 1000,
+                            max(kit_leak) * 1000)):
+            lines.append(f"| {name} | {a:.2f} | {k:.2f} | {a / k:.2f} |")
+        lines.append("")
+    return "\n".join(lines)
+
+
+def main(argv=None):
+    ap = argparse.ArgumentParser(prog="avlatch compare", description=__doc__,
+                                 formatter_class=argparse.RawDescriptionHelpFormatter)
+    ap.add_argument("cells", nargs="+")
+    ap.add_argument("--out", default="build/compare")
+    ap.add_argument("--report", default=None, help="write the markdown here (default: stdout)")
+    ap.add_argument("--jobs", type=int, default=4)
+    args = ap.parse_args(argv)
+    head = subprocess.run(["git", "describe", "--always", "--dirty"], capture_output=True,
+                          text=True).stdout.strip() or "unknown"
+    run_line = (f"`avlatch compare {' '.join(args.cells)}` at commit {head}, "
+                f"{datetime.date.today().isoformat()}")
+    parts = ["# av cells beside their kit-only equivalents (architecture section 4)", "",
+             "Written by avlatch.compare (`make study`); the figures are those of the run named "
+             "in each section. Do not edit by hand.", ""]
+    try:
+        for cell in args.cells:
+            ct, areas, results = compare(cell, Path(args.out) / cell, args.jobs)
+            parts.append(report(cell, ct, areas, results, run_line))
+    except (CompareError, runner.RunError, figures.FigureError) as err:
+        print(f"avlatch compare: error: {err}", file=sys.stderr)
+        return 1
+    text = "\n".join(parts)
+    if args.report:
+        Path(args.report).write_text(text)
+        print(f"avlatch compare: wrote {args.report}")
+    else:
+        print(text)
+    return 0

@@ -1,0 +1,267 @@
+"""The hold bench of a state-holding cell: one ngspice run on the netlist that signoff supplies,
+printing the figures of the locked spec rows (architecture section 2, "Hysteresis, precisely"):
+
+    violations = N     walk steps whose output left its rail (hold) or missed the agreed rail
+    edges_missed = N   edges of the state graph that the simulated stimulus did not walk
+    active_fails = N   held states whose state node, started OFFSET_V off its rail, is not back
+                       within BAND of it RETURN_NS later
+
+The walk copy follows avlatch.hold.graph.walk, one input change (single or simultaneous) per
+STEP_NS. The active-hold copies sit at each held state with DC inputs; their state node (the net
+the catalog names, labelled in the layout's top cell, so a layout fault still reaches it) starts
+at .ic and is read at RETURN_NS by FIND ... AT, which always exists: a node that never returns is
+a counted failure and the bench exits 0. Only an ngspice error or a missing or garbled line is an
+error (exit non-zero; R3-3).
+"""
+import os
+import re
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+from .. import function
+from ..catalog import lookup
+from . import graph
+
+STEP_NS = 10.0       # hold window: a whole step; ten settle windows, long enough for a fight or
+                     # a leak to show as a move of more than BAND
+SETTLE_NS = 3.0      # settle window: av_c2_1's slowest delay at this load is 0.8 ns (ss Liberty,
+                     # 5 fF, 50 ps), so 3 ns leaves room and still fails a cell 4 times slower
+BAND = 0.10          # of vdd: "within 10% of its rail" (the specification's rows)
+SLEW_NS = 0.05       # 20-80% slew of every input change (0 to 100% in SLEW_NS / 0.6)
+LOAD_PF = 0.005      # on the output: about two hd inputs
+OFFSET_V = 0.5       # the state node starts this far off its rail (the specification's rows)
+RETURN_NS = 2.0      # ... and must be back within BAND this long after (the specification's rows)
+PROBE_NS = 0.25     # walk detail: the output this long after each change, about its 50% point at tt
+OPTIONS = "method=gear reltol=1e-4"
+MAX_STEP_NS = 0.02   # largest time step, so that MIN and MAX see a glitch of 50 ps
+SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n"
+VALUE = re.compile(r"^([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(?=\s|$)")
+ERROR = re.compile(r"(^|\s)(error|fatal|timestep too small|singular matrix|"
+                   r"could not find a valid modelname|failed!|no convergence)", re.I)
+
+
+class BenchError(Exception):
+    """ngspice failed, or its output lacks or garbles a line the bench reads."""
+
+
+def ramp_ns():
+    return SLEW_NS / 0.6
+
+
+def held_states(fn):
+    """States whose input vector holds the output: (inputs dict, q)."""
+    return [(v, q) for v, q in fn.states() if fn.holds(v)]
+
+
+def state_rail(ct, q):
+    """The rail of the state node when the output is q."""
+    if ct.state_inverts is None:
+        raise BenchError(f"{ct.name}: the catalog does not say whether {ct.state_node} inverts")
+    return 1 - q if ct.state_inverts else q
+
+
+def _pwl(points):
+    return "pwl(" + " ".join(f"{t:.6g}n {v:.6g}" for t, v in points) + ")"
+
+
+def _nets(ct, tag, vdd_net):
+    nets = []
+    for p in ct.ports:
+        if p in ct.inputs or p in ct.outputs:
+            nets.append(f"{p.lower()}_{tag}")
+        elif p in ("VGND", "VNB"):
+            nets.append("0")
+        else:
+            nets.append(vdd_net)
+    return nets
+
+
+def deck(cell, vectors, vdd, header, netlist):
+    """The bench deck: the walk copy over `vectors` (tuples of input bits), and one copy per
+    held state. Returns (text, measure names)."""
+    ct, _ = lookup(cell)
+    fn = function.of_cell(ct)
+    out = ct.outputs[0].lower()
+    lines = [f"* hold_{cell}: walk, coverage and active hold of {cell} "
+             f"(written by avlatch.hold.bench)",
+             f".include {Path(header).resolve()}", f".include {Path(netlist).resolve()}",
+             f".option {OPTIONS}", f"vdd vdd 0 {vdd}", ""]
+    names = []
+    meas = []
+    t_end = len(vectors) * STEP_NS
+    # walk copy: input p follows the walk, each change a straight ramp at the step's start
+    lines.append(f"* walk: {len(vectors)} steps of {STEP_NS} ns, one change of one or more "
+                 f"inputs each")
+    for i, p in enumerate(ct.inputs):
+        pts = [(0.0, vectors[0][i] * vdd)]
+        for k in range(1, len(vectors)):
+            if vectors[k][i] != vectors[k - 1][i]:
+                t = k * STEP_NS
+                pts += [(t, vectors[k - 1][i] * vdd), (t + ramp_ns(), vectors[k][i] * vdd)]
+        lines.append(f"v{p.lower()}_w {p.lower()}_w 0 {_pwl(pts)}")
+    lines.append(f"xw {' '.join(_nets(ct, 'w', 'vdd'))} {cell}")
+    lines.append(f"cw {out}_w 0 {LOAD_PF}p")
+    for k in range(len(vectors)):
+        t0 = k * STEP_NS
+        vec = dict(zip(ct.inputs, vectors[k]))
+        start = t0 + (SETTLE_NS if (k == 0 or not fn.holds(vec)) else 0.0)
+        meas += [f".meas tran lo_{k} min v({out}_w) from={start:.6g}n to={t0 + STEP_NS:.6g}n",
+                 f".meas tran hi_{k} max v({out}_w) from={start:.6g}n to={t0 + STEP_NS:.6g}n",
+                 f".meas tran mid_{k} find v({out}_w) at={t0 + PROBE_NS:.6g}n"]
+        names += [f"lo_{k}", f"hi_{k}", f"mid_{k}"]
+        for p in ct.inputs:
+            meas.append(f".meas tran in_{p.lower()}_{k} find v({p.lower()}_w) "
+                        f"at={t0 + STEP_NS / 2:.6g}n")
+            names.append(f"in_{p.lower()}_{k}")
+    # active-hold copies: DC inputs at a held state, the state node started off its rail
+    for i, (vec, q) in enumerate(held_states(fn)):
+        tag = f"h{i}"
+        rail = state_rail(ct, q) * vdd
+        start = rail + OFFSET_V if rail == 0 else rail - OFFSET_V
+        lines.append(f"* active hold {tag}: inputs {vec}, output {q}, {ct.state_node} starts at "
+                     f"{start:.3g} V, {OFFSET_V} V off its rail {rail:.3g} V")
+        for p in ct.inputs:
+            lines.append(f"v{p.lower()}_{tag} {p.lower()}_{tag} 0 {vec[p] * vdd}")
+        lines.append(f"x{tag} {' '.join(_nets(ct, tag, 'vdd'))} {cell}")
+        lines.append(f"c{tag} {out}_{tag} 0 {LOAD_PF}p")
+        lines.append(f".ic v(x{tag}.{ct.state_node})={start:.6g}")
+        meas.append(f".meas tran act_{i} find v(x{tag}.{ct.state_node}) at={RETURN_NS:.6g}n")
+        names.append(f"act_{i}")
+    lines += ["", *meas, "",
+              f".tran 0.01n {t_end + 1:.6g}n 0 {MAX_STEP_NS}n", ".end", ""]
+    return "\n".join(lines), names
+
+
+def read_values(text, names):
+    """{name: float} of every expected measure; an error line, or a measure missing, doubled or
+    garbled, raises BenchError."""
+    errors = [line.strip() for line in text.splitlines() if ERROR.search(line)]
+    if errors:
+        raise BenchError(f"ngspice reported an error: {errors[0]}")
+    found = {}
+    for line in text.splitlines():
+        m = VALUE.match(line.strip())
+        if m and m.group(1) in names:
+            if m.group(1) in found:
+                raise BenchError(f"{m.group(1)} is printed twice")
+            found[m.group(1)] = float(m.group(2))
+    missing = [n for n in names if n not in found]
+    if missing:
+        raise BenchError(f"{len(missing)} of {len(names)} measures missing or garbled, "
+                         f"first {missing[0]}")
+    return found
+
+
+def judge(cell, vectors, values, vdd):
+    """(figures, rows): the three figures, and one detail row per walk step and held state."""
+    ct, _ = lookup(cell)
+    fn = function.of_cell(ct)
+    band = BAND * vdd
+    rows = []
+    # what was simulated: each input read back at the middle of each step
+    simulated = []
+    for k in range(len(vectors)):
+        vec = []
+        for p in ct.inputs:
+            v = values[f"in_{p.lower()}_{k}"]
+            if not (abs(v) <= band or abs(v - vdd) <= band):
+                raise BenchError(f"input {p} is {v:.3g} V in the middle of step {k}, off both rails")
+            vec.append(1 if v > vdd / 2 else 0)
+        simulated.append(tuple(vec))
+    walked = graph.walked(fn, simulated)
+    missed = set(graph.edges(fn)) - set(walked)
+    # violations, step by step, against the state the function gives for what was simulated
+    violations = 0
+    q = None
+    for k, vec in enumerate(simulated):
+        d = dict(zip(ct.inputs, vec))
+        holds = k > 0 and fn.holds(d)
+        q = fn.next_q(d, 0 if q is None else q)
+        rail = q * vdd
+        worst = max(abs(values[f"lo_{k}"] - rail), abs(values[f"hi_{k}"] - rail))
+        ok = worst <= band
+        violations += not ok
+        rows.append(("walk", k, "".join(map(str, vec)), q, "hold" if holds else "settle",
+                     values[f"lo_{k}"], values[f"hi_{k}"], values[f"mid_{k}"],
+                     "pass" if ok else "violation"))
+    fails = 0
+    for i, (vec, q) in enumerate(held_states(fn)):
+        rail = state_rail(ct, q) * vdd
+        v = values[f"act_{i}"]
+        ok = abs(v - rail) <= band
+        fails += not ok
+        rows.append(("active", i, "".join(str(vec[p]) for p in ct.inputs), q,
+                     f"{ct.state_node} at {RETURN_NS} ns", v, rail, "", "pass" if ok else "fail"))
+    figures = {"violations": violations, "edges_missed": len(missed), "active_fails": fails}
+    return figures, rows, sorted(missed)
+
+
+def run(cell, netlist, header, folder, vdd, vectors=None):
+    """Write and run the bench in `folder`; return (figures, rows, missed edges)."""
+    ct, _ = lookup(cell)
+    fn = function.of_cell(ct)
+    if not ct.state_node:
+        raise BenchError(f"{cell}: the catalog names no state node to start off its rail")
+    vectors = graph.walk(fn) if vectors is None else vectors
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    for path, what in ((netlist, "netlist"), (header, "header")):
+        if not Path(path).is_file():
+            raise BenchError(f"no {what} {path}")
+    text, names = deck(cell, vectors, vdd, header, netlist)
+    deck_path = folder / f"hold_{cell}.sp"
+    log_path = folder / f"hold_{cell}.log"
+    deck_path.write_text(text)
+    (folder / ".spiceinit").write_text(SPICEINIT)
+    exe = shutil.which("ngspice")
+    if exe is None:
+        raise BenchError("ngspice is not on PATH")
+    with open(log_path, "w") as log:
+        proc = subprocess.run([exe, "-b", deck_path.name], cwd=folder, stdout=log,
+                              stderr=subprocess.STDOUT, env=dict(os.environ, OMP_NUM_THREADS="1"))
+    if proc.returncode != 0:
+        raise BenchError(f"ngspice exited {proc.returncode} on {deck_path} (log {log_path})")
+    try:
+        values = read_values(log_path.read_text(errors="replace"), names)
+        figures, rows, missed = judge(cell, vectors, values, vdd)
+    except (BenchError, graph.WalkError) as err:
+        raise BenchError(f"{err} (deck {deck_path}, log {log_path})") from None
+    with open(folder / f"hold_{cell}.tsv", "w") as f:
+        f.write("# written by avlatch.hold.bench: kind step/state vector q window lo/value "
+                "hi/rail mid result\n")
+        for r in rows:
+            f.write("\t".join(f"{x:.4g}" if isinstance(x, float) else str(x) for x in r) + "\n")
+        for e in missed:
+            f.write(f"missed\t{e}\n")
+    return figures, rows, missed
+
+
+def main(argv=None):
+    """`avlatch hold CELL --netlist N --header H --dir D`: the hold bench of one cell, as a
+    signoff [[bench]] command ($SIGNOFF_NETLIST, $SIGNOFF_HEADER, $SIGNOFF_DIR, $SIGNOFF_VDD)."""
+    import argparse
+    ap = argparse.ArgumentParser(prog="avlatch hold", description=main.__doc__)
+    ap.add_argument("cell")
+    ap.add_argument("--netlist", default=os.environ.get("SIGNOFF_NETLIST"))
+    ap.add_argument("--header", default=os.environ.get("SIGNOFF_HEADER"))
+    ap.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR", "."))
+    ap.add_argument("--vdd", type=float, default=None, help="default: $SIGNOFF_VDD")
+    args = ap.parse_args(argv)
+    try:
+        vdd = args.vdd if args.vdd is not None else float(os.environ["SIGNOFF_VDD"])
+    except (KeyError, ValueError):
+        print("avlatch hold: error: no supply voltage (--vdd or $SIGNOFF_VDD)", file=sys.stderr)
+        return 1
+    if not args.netlist or not args.header:
+        print("avlatch hold: error: --netlist and --header are needed", file=sys.stderr)
+        return 1
+    try:
+        figures, _rows, _missed = run(args.cell, args.netlist, args.header, args.dir, vdd)
+    except (BenchError, graph.WalkError, KeyError) as err:
+        print(f"avlatch hold: error: {err}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value}")
+    return 0

@@ -1,0 +1,53 @@
+"""The kit comparison (avlatch/compare.py): areas from the LEFs, the kit-only twin's netlist under
+the av cell's ports, the slowest side state in either order, and cells it cannot compare."""
+import dataclasses
+
+import pytest
+
+from avlatch import catalog, compare
+from avlatch.characterize.corners import pdk_root
+from avlatch.characterize.decks import Copy, Deck
+
+
+def test_kit_area_from_the_kit_lef():
+    lef = (pdk_root() / compare.KIT_LEF).read_text()
+    assert compare.lef_area(lef, "sky130_fd_sc_hd__maj3_1") == pytest.approx(3.68 * 2.72)
+    with pytest.raises(compare.CompareError):
+        compare.lef_area(lef, "sky130_fd_sc_hd__nokit_1")
+
+
+def test_kit_twin_has_the_av_cells_ports_and_the_kit_instance(tmp_path):
+    ct = catalog.CELL_TYPES["av_c2"]
+    path = compare.kit_twin(ct, "av_c2_1", tmp_path)
+    text = path.read_text()
+    assert ".subckt av_c2_1 A B VGND VNB VPB VPWR X" in text
+    assert "xmaj A B X VGND VNB VPB VPWR X sky130_fd_sc_hd__maj3_1" in text   # C fed from X
+    assert f".include {(tmp_path / 'sky130_fd_sc_hd__maj3_1.spice').resolve()}" in text
+
+
+def fake(delays):
+    copies = [Copy(f"c{i}", [{"A": 0, "B": 1}], 0, "A", "rise", 1, 0.05, 0.003,
+                   {"pin": "A", "edge": "rise"}) for i in range(len(delays))]
+    tran = Deck("t", "", copies, [], 10.0, 60.0)
+    vals = {}
+    for c, d in zip(copies, delays):
+        vals.update({f"vbe_{c.tag}": 0.0, f"ven_{c.tag}": 1.8, f"eng_{c.tag}": -1e-14,
+                     f"lkg_{c.tag}": 0.0, f"qin_{c.tag}": -3e-15, f"dly_{c.tag}": d,
+                     f"trn_{c.tag}": 1e-10})
+    leak = Deck("l", "", [Copy("s0", [{"A": 0, "B": 0}], 0, "", "", 0, 0, 0)], [])
+    return tran, vals, leak, {"pwr_s0": 2e-12, "vout_s0": 0.0}
+
+
+@pytest.mark.parametrize("delays", [[1e-10, 2e-10], [2e-10, 1e-10]])
+def test_slowest_side_state_is_kept_in_either_order(delays):
+    tran, vals, leak, lvals = fake(delays)
+    arcs, leaks = compare.figures_of(tran, vals, leak, lvals, 1.8, "here")
+    assert arcs[("A", "rise")]["delay_ns"] == pytest.approx(0.2)
+    assert leaks == [pytest.approx(0.002)]
+
+
+def test_cell_without_a_kit_equivalent_is_refused(monkeypatch, tmp_path):
+    ct = dataclasses.replace(catalog.CELL_TYPES["av_c2"], kit_cells=())
+    monkeypatch.setitem(catalog.CELL_TYPES, "av_c2", ct)
+    with pytest.raises(compare.CompareError, match="no kit-only equivalent"):
+        compare.compare("av_c2_1", tmp_path, 1)

@@ -40,6 +40,8 @@ specification, a locked copy that is never edited here.
     avlatch pinaccess views/lef/*.lef            # met1 track crossings per pin, and the least
     avlatch characterize av_c2_1 --jobs 8        # ngspice tables at the specification's corners, Liberty
     avlatch verilog av_c2_1 --lib build/lib/avlatch__tt_025C_1v80.lib
+    signoff sim signoff/avlatch.toml hold_av_c2_1 --corner tt_025C_1v80   # the hold bench alone
+    make study                                   # each cell beside its kit-only equivalent (not CI)
 
 ## Characterisation
 
@@ -56,6 +58,25 @@ point where there are several). Pin capacitance, leakage by state (DC, with the 
 defines them. A failed run names its deck and log and leaves no Liberty. The Verilog's specify
 delays are the typical Liberty's cell_rise and cell_fall at the entry that `avlatch/verilog.py`
 names. Stage times and transient counts: reports/budget.md.
+
+## Hold bench
+
+`avlatch/hold/` is the hysteresis bench of every state-holding cell, a signoff [[bench]]
+(`hold_CELL`, run at each corner on the netlist that signoff extracts). Its state graph comes from
+the cell's function and legal inputs in the catalog: every legal change of one or more inputs from
+every reachable state. One ngspice run walks every edge (the output must stay within 10% of its
+rail while the inputs disagree and reach the agreed rail within 3 ns), reads the stimulus back
+from the simulation to count the edges it missed, and starts the labelled state node 0.5 V off
+its rail in each held state (back within 10% by 2 ns, read with FIND ... AT). It prints
+`violations`, `edges_missed` and `active_fails`, and exits non-zero only on an ngspice error or a
+missing line. The two feedback faults (tests/faults/c2_feedback_*.patch) must fail its active row.
+
+## Study
+
+`make study` (not in CI) runs `avlatch compare`: each cell and its kit-only equivalent (the
+catalog's `kit_wrapper`), both extracted with `signoff extract`, simulated with the
+characteriser's decks at one slew and load at each corner; it writes reports/kit-comparison.md,
+which names its run.
 ## Layout
 
 `avlatch/tech/sky130a.py` holds the one rule table (each value named by its rule, as the kit's
