@@ -86,6 +86,10 @@ def deck(cell, vectors, vdd, header, netlist):
     out = ct.outputs[0].lower()
     lines = [f"* hold_{cell}: walk, coverage and active hold of {cell} "
              f"(written by avlatch.hold.bench)",
+             f"* hold window {STEP_NS} ns (the whole step after a change that leaves the inputs "
+             f"disagreeing: ten settle windows, for a fight or a leak to show)",
+             f"* settle window {SETTLE_NS} ns (after the inputs agree: about 4 times the slowest "
+             f"delay at this load, 0.8 ns at ss); band {BAND:.0%} of vdd",
              f".include {Path(header).resolve()}", f".include {Path(netlist).resolve()}",
              f".option {OPTIONS}", f"vdd vdd 0 {vdd}", ""]
     names = []

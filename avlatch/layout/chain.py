@@ -1,26 +1,85 @@
-"""Gate orders for the fallback layout: diffusion chains of the nfets and the pfets with one gate
-sequence, so that every gate is one straight poly column through both rows.
+"""Gate orders for the fallback layout: diffusion chains of the nfets and the pfets, and the
+columns that pair them.
 
 A chain is a list of strips (runs of diffusion, separated by a break); a strip is a list of
 (device, left node, right node) in order, each device turned so that its right node is the next
-device's left node. Mirror gates have equal series-parallel structure, so orders with equal gate
-sequences exist; this module enumerates them and pairs the nfet and pfet orders.
+device's left node. A column holds at most one nfet and one pfet, one above the other.
+
+`chains` pairs the two rows gate for gate: every column is one gate net, a straight poly column
+through both rows (mirror gates have equal series-parallel structure, so such orders exist).
+`alignments` pairs them where that fails (R3-1): a column may hold two gate nets (a split
+column, its poly cut between the rows), or a device in one row only (the other row has a
+diffusion break there, or no diffusion at all), and the rows may break in different places.
+Both enumerate in a fixed order, so a run is deterministic.
 """
 from dataclasses import dataclass
 
 
 class ChainError(Exception):
-    """No order of the devices gives equal nfet and pfet gate sequences."""
+    """No pairing of an nfet order and a pfet order (the message says why)."""
 
 
 @dataclass(frozen=True)
 class Chain:
-    n: tuple    # strips of (device, left, right) for the nfets
-    p: tuple    # same for the pfets, gate for gate
+    n: tuple        # strips of (device, left, right) for the nfets
+    p: tuple        # same for the pfets
+    slots: tuple = ()   # per column (index into the nfets in strip order, or None for a hole;
+                        # same for the pfets); () pairs the two rows gate for gate
 
     def gates(self):
-        """The gate sequence: a tuple of strips, each a tuple of gate nets."""
+        """The nfet gate sequence: a tuple of strips, each a tuple of gate nets."""
         return tuple(tuple(d.g for d, _, _ in strip) for strip in self.n)
+
+    def _flat(self, row):
+        return [e for s in getattr(self, row) for e in s]
+
+    def _slots(self):
+        if self.slots:
+            return self.slots
+        return tuple((k, k) for k in range(len(self._flat("n"))))
+
+    def columns(self):
+        """Per column (nfet entry or None, pfet entry or None); an entry is (device, left, right)."""
+        n, p = self._flat("n"), self._flat("p")
+        return tuple((None if i is None else n[i], None if j is None else p[j]) for i, j in self._slots())
+
+    def spans(self, row):
+        """(first column, last column) of each strip of a row ("n" or "p")."""
+        side = 0 if row == "n" else 1
+        col = {s[side]: c for c, s in enumerate(self._slots()) if s[side] is not None}
+        out, k = [], 0
+        for strip in getattr(self, row):
+            out.append((col[k], col[k + len(strip) - 1]))
+            k += len(strip)
+        return tuple(out)
+
+    def mirrored(self):
+        """The same chain drawn right to left."""
+        n, p = _reversed(self.n), _reversed(self.p)
+        if not self.slots:
+            return Chain(n, p)
+        last = lambda row: len(self._flat(row)) - 1
+        slots = tuple((None if i is None else last("n") - i, None if j is None else last("p") - j)
+                      for i, j in reversed(self.slots))
+        return Chain(n, p, slots)
+
+    def signature(self):
+        """What the drawing depends on: each column's devices and nodes, each row's breaks."""
+        cols = tuple(tuple(None if e is None else (e[0].name, e[1], e[2]) for e in col)
+                     for col in self.columns())
+        return cols, self.spans("n"), self.spans("p")
+
+
+def _rows(devices):
+    kinds = {d.kind for d in devices}
+    if not kinds <= {"n", "p"}:
+        bad = sorted(d.name for d in devices if d.kind not in ("n", "p"))
+        raise ChainError(f"devices {', '.join(bad)} are neither nfet nor pfet")
+    nfets = [d for d in devices if d.kind == "n"]
+    pfets = [d for d in devices if d.kind == "p"]
+    if not nfets or not pfets:
+        raise ChainError("the fallback needs both nfets and pfets")
+    return nfets, pfets
 
 
 def _trails(devices, limit):
@@ -78,14 +137,7 @@ def _reversed(strips):
 def chains(devices, limit=20000):
     """Every pairing of an nfet order and a pfet order with the same gate sequence, mirror images
     removed, in a deterministic order. Raises ChainError when there is none."""
-    kinds = {d.kind for d in devices}
-    if not kinds <= {"n", "p"}:
-        bad = sorted(d.name for d in devices if d.kind not in ("n", "p"))
-        raise ChainError(f"devices {', '.join(bad)} are neither nfet nor pfet")
-    nfets = [d for d in devices if d.kind == "n"]
-    pfets = [d for d in devices if d.kind == "p"]
-    if not nfets or not pfets:
-        raise ChainError("the fallback needs both nfets and pfets")
+    nfets, pfets = _rows(devices)
     if sorted(d.g for d in nfets) != sorted(d.g for d in pfets):
         raise ChainError("the nfet and pfet gate nets differ, so no common gate sequence exists")
     by_gates = {}
@@ -107,3 +159,127 @@ def chains(devices, limit=20000):
 
 def _signature(strips):
     return tuple(tuple((d.name, l, r) for d, l, r in s) for s in strips)
+
+
+# -- columns for rows whose gates differ (split and one-row columns) ---------------------------
+
+def _cut_once(cover):
+    """The cover itself, then the cover with one strip cut in two at each inner node in turn:
+    the extra break gives a one-row column of the other row a place to stand."""
+    out = [cover]
+    for s, strip in enumerate(cover):
+        for k in range(1, len(strip)):
+            out.append(cover[:s] + (strip[:k], strip[k:]) + cover[s + 1:])
+    return out
+
+
+def _strip_ids(cover):
+    return [s for s, strip in enumerate(cover) for _ in strip]
+
+
+def merges(n_ids, p_ids, n_gates, p_gates, spare=2, bound=None):
+    """Column slots pairing two rows whose strips are numbered n_ids and p_ids (one id per
+    device, in order) and whose gates are n_gates and p_gates, each with its width estimate:
+    a list of (estimate, slots). Each column takes the next nfet, the next pfet, or both. A row
+    may have a hole only between two of its strips or beyond its ends, never inside a strip.
+    At most max(len) + spare columns. Pairs are tried first, then nfet-only, then pfet-only
+    columns. bound, a one-item list, holds the least estimate found so far (lowered as found);
+    slot lists more than SLACK above it are left out.
+
+    The estimate is in column pitches: a column 1, a split column 1 more (its second poly pad),
+    a break 1 more unless a one-row column of the other row already stands in it."""
+    nn, np_ = len(n_ids), len(p_ids)
+    most = max(nn, np_) + spare
+    bound = [float("inf")] if bound is None else bound
+    out = []
+
+    def edge(ids, k):
+        return k == 0 or k == len(ids) or ids[k - 1] != ids[k]
+
+    def brk(ids, k, col, last):
+        # the break before device k of a row, placed in column col (its row's last device in last)
+        return max(0, 2 - (col - last)) if 0 < k and ids[k] != ids[k - 1] else 0
+
+    def walk(i, j, acc, cost, last_n, last_p):
+        left = max(nn - i, np_ - j)
+        if cost + left > bound[0] + SLACK or len(acc) + left > most:
+            return
+        if i == nn and j == np_:
+            out.append((cost, tuple(acc)))
+            bound[0] = min(bound[0], cost)
+            return
+        col = len(acc)
+        if i < nn and j < np_:
+            acc.append((i, j))
+            walk(i + 1, j + 1, acc, cost + 1 + (n_gates[i] != p_gates[j]) + brk(n_ids, i, col, last_n)
+                 + brk(p_ids, j, col, last_p), col, col)
+            acc.pop()
+        if i < nn and edge(p_ids, j):
+            acc.append((i, None))
+            walk(i + 1, j, acc, cost + 1 + brk(n_ids, i, col, last_n), col, last_p)
+            acc.pop()
+        if j < np_ and edge(n_ids, i):
+            acc.append((None, j))
+            walk(i, j + 1, acc, cost + 1 + brk(p_ids, j, col, last_p), last_n, col)
+            acc.pop()
+
+    walk(0, 0, [], 0, -1, -1)
+    return [(c, s) for c, s in out if c <= bound[0] + SLACK]
+
+
+SLACK = 2       # pairings kept: width estimate at most this many pitches above the least found
+
+
+def is_common(chain):
+    """Whether chain is one that `chains` gives: no hole, equal gates, equal strips."""
+    return all(n and p and n[0].g == p[0].g for n, p in chain.columns()) and \
+        chain.spans("n") == chain.spans("p")
+
+
+def _covers(devices, limit, most):
+    """A row's covers for pairing: its first `most` fewest-break trails (one per gate sequence),
+    each followed by its one-cut variants."""
+    out, keys = [], set()
+    for t in _trails(devices, limit):
+        key = _gate_key(t)
+        if key in keys:
+            continue
+        keys.add(key)
+        out.extend(_cut_once(t))
+        if len(keys) >= most:
+            break
+    return out
+
+
+def alignments(devices, limit=20000, keep=60, spare=2, most=12):
+    """Pairings of an nfet order and a pfet order whose gates need not match: the `keep` with
+    the least width estimate (ties in enumeration order), mirror images and the pairings that
+    `chains` gives left out. Each row's covers are its first `most` fewest-break trails, each
+    also with one extra break. Raises ChainError when there is none."""
+    nfets, pfets = _rows(devices)
+    n_covers = _covers(nfets, limit, most)
+    p_covers = _covers(pfets, limit, most)
+    ranked, order, bound = [], 0, [float("inf")]
+    for a, n in enumerate(n_covers):
+        n_ids, n_gates = _strip_ids(n), [d.g for s in n for d, _, _ in s]
+        for b, p in enumerate(p_covers):
+            p_ids, p_gates = _strip_ids(p), [d.g for s in p for d, _, _ in s]
+            for est, slots in merges(n_ids, p_ids, n_gates, p_gates, spare, bound):
+                ranked.append((est, order, a, b, slots))
+                order += 1
+    ranked = sorted((t for t in ranked if t[0] <= bound[0] + SLACK), key=lambda t: t[:2])
+    out, seen = [], set()
+    for _, _, a, b, slots in ranked:
+        ch = Chain(n_covers[a], p_covers[b], slots)
+        if is_common(ch):
+            continue
+        key = ch.signature()
+        if key in seen or ch.mirrored().signature() in seen:
+            continue
+        seen.add(key)
+        out.append(ch)
+        if len(out) >= keep:
+            break
+    if not out:
+        raise ChainError("no pairing of the nfet and pfet orders fits in columns")
+    return out

@@ -2,15 +2,26 @@
 
     python -m avlatch.layout.fallback CELL -o build/gds/CELL.gds [-v]
 
-No per-cell coordinates: the nfets and pfets are ordered into diffusion chains with one gate
-sequence (avlatch.layout.chain), every gate is a straight poly column through both rows, the
-columns are spaced by the rules (series gates that share an uncontacted node at poly.2, gates
-with a contact between at 2 licon.11 + licon.1, a change of width at poly.4 + poly.7, poly
-contact pads poly.2 apart), each signal pin gets two met1 track crossings reserved, the nets are
-routed in li1 with met1 jumps (avlatch.layout.route), and the row template
-(avlatch.layout.template) is drawn over it. Placements are tried narrowest first (chain, poly
-contact places, extra sites spread into the contact gaps), in a fixed order, and the first that
-routes is kept, so a run is deterministic. The GDS is written with zero timestamps to a
+No per-cell coordinates: the nfets and pfets are ordered into diffusion chains
+(avlatch.layout.chain) and paired in columns, the columns are spaced by the rules (series gates
+that share an uncontacted node at poly.2, gates with a contact between at 2 licon.11 + licon.1,
+a change of width at poly.4 + poly.7, a diffusion break at difftap.3 plus two ends, poly contact
+pads poly.2 apart), each signal pin gets two met1 track crossings reserved, the nets are routed
+in li1 with met1 jumps (avlatch.layout.route), and the row template (avlatch.layout.template) is
+drawn over it.
+
+A column is one of four kinds (R3-1). Full: one gate net, a straight poly column through both
+rows. Split: an nfet and a pfet with different gate nets; the nfet's poly ends at the top of its
+contact pad in the poly contact row, the pfet's poly ends poly.2 above that pad and turns aside
+(a poly.1a stub) to its own pad in the contact row, poly.2 beside the first. One-row: a device
+in one row only, its poly from that row to its pad in the contact row; the other row has a
+diffusion break there or no diffusion (holes sit only between strips), and no poly.
+
+Placements are tried in a fixed order and the first that routes is kept, so a run is
+deterministic: first every chain whose rows share one gate sequence (full columns only), then,
+when none of those exists or routes, the pairings with split and one-row columns and strip
+counts that differ between the rows; each group narrowest first (chain, poly contact places,
+extra sites spread into the contact gaps). The GDS is written with zero timestamps to a
 temporary name and renamed, so a failed run leaves no file.
 """
 import argparse
@@ -25,7 +36,7 @@ from avlatch.catalog import CatalogError, lookup
 from avlatch.netlist import devices as netlist_devices
 from avlatch.tech import sky130a
 from avlatch.layout import template
-from avlatch.layout.chain import ChainError, chains
+from avlatch.layout.chain import ChainError, alignments, chains
 from avlatch.layout.route import RouteError, Router, Rules
 
 SUPPLY = {"n": "VGND", "p": "VPWR"}
@@ -33,6 +44,11 @@ SUPPLY = {"n": "VGND", "p": "VPWR"}
 
 class FallbackError(Exception):
     """The cell cannot be placed or routed; the message names the cell and the cause."""
+
+
+class Unfit(Exception):
+    """One placement breaks a rule that the placer checks on the poly of one-row and split
+    columns; the search goes on to the next."""
 
 
 def nm(um):
@@ -64,6 +80,8 @@ class Dims:
         self.poly_s, self.endcap = g("poly.2"), g("poly.8")
         self.pad_w = g("licon.1") + 2 * g("licon.8")                # poly pad across the column
         self.pad_h = g("licon.1") + 2 * g("licon.8a")
+        self.poly_w = g("poly.1a")                                  # a split column's stub
+        self.poly_diff = g("poly.4")                                # field poly to diff
         # rows: gates end poly.2/2 inside the cell, so mirrored rows keep poly.2
         self.y_n0 = g("poly.2") // 2 + g("poly.8")
         self.y_p1 = self.height - self.y_n0
@@ -80,11 +98,25 @@ class Dims:
 
 @dataclass
 class Column:
-    """One gate: a poly column through the nfet and the pfet that share its gate net."""
-    gate: str
+    """One column: an nfet, a pfet or both (either may be None, a hole in that row)."""
+    gate: str       # the nfet's gate net, or the pfet's in a pfet-only column
     n: object
     p: object
     x: int = 0
+
+    @property
+    def kind(self):
+        """"full" (one gate net through both rows), "split", "n" or "p" (one row only)."""
+        if self.n is not None and self.p is not None:
+            return "full" if self.n.g == self.p.g else "split"
+        return "n" if self.n is not None else "p"
+
+    @property
+    def label(self):
+        """The gate net, or nfet/pfet gate nets with - for a hole."""
+        if self.kind == "full":
+            return self.gate
+        return f"{self.n.g if self.n else '-'}/{self.p.g if self.p else '-'}"
 
 
 @dataclass
@@ -102,9 +134,10 @@ class Placement:
     cell: str
     chain: object
     columns: list
-    strips: list                  # list of (first column index, last column index)
+    strips: dict                  # row -> list of (first column index, last column index)
     nodes: list                   # Node, in order
-    pads: list                    # (net, kind, where): kind "col" (index) or "bar" (i, i+1)
+    pads: list                    # (net, kind, i): "col" on column i, "bar" on i and i + 1,
+                                  # "side_r"/"side_l" beside split column i
     width: int = 0
     shapes: dict = field(default_factory=dict)   # net -> layer -> rects (nm), no routing
     dims: object = None
@@ -134,30 +167,37 @@ def _layout_nodes(chain, ports, gate_nets, devices):
             for _, _, right in strip[:-1]:
                 where.setdefault(right, []).append("inner")
             where.setdefault(strip[-1][2], []).append("end")
-        col = 0
-        for strip in strips:
-            first = col
+        for strip, (first, last) in zip(strips, chain.spans(row)):
             nodes.append(Node(row, strip[0][1], None, first, True))
             for k in range(len(strip) - 1):
                 net = strip[k][2]
-                nodes.append(Node(row, net, col + k, col + k + 1,
+                nodes.append(Node(row, net, first + k, first + k + 1,
                                   _contacted(net, row_devices, ports, gate_nets, where)))
-            col += len(strip)
-            nodes.append(Node(row, strip[-1][2], col - 1, None, True))
+            nodes.append(Node(row, strip[-1][2], last, None, True))
     return nodes
 
 
-def _poly_groups(columns, nodes, strips):
-    """Bars join neighbouring columns of one gate net whose shared node is a supply (or no
+def _between(nodes):
+    """Nodes by the pair of columns (i, i + 1) they lie between."""
+    out = {}
+    for nd in nodes:
+        if nd.left is not None and nd.right is not None:
+            out.setdefault((nd.left, nd.right), []).append(nd)
+    return out
+
+
+def _poly_groups(columns, nodes):
+    """Bars join neighbouring full columns of one gate net whose shared node is a supply (or no
     contact) in both rows, so the bar in the poly contact row crosses no li1."""
     bars = []
-    for first, last in strips:
-        for i in range(first, last):
-            if columns[i].gate != columns[i + 1].gate:
-                continue
-            between = [nd for nd in nodes if nd.left == i and nd.right == i + 1]
-            if all(nd.net in SUPPLY.values() or not nd.contacted for nd in between):
-                bars.append(i)
+    between = _between(nodes)
+    for i in range(len(columns) - 1):
+        a, b = columns[i], columns[i + 1]
+        if a.kind != "full" or b.kind != "full" or a.gate != b.gate:
+            continue
+        here = between.get((i, i + 1), [])
+        if len(here) == 2 and all(nd.net in SUPPLY.values() or not nd.contacted for nd in here):
+            bars.append(i)
     groups, seen = [], set()
     for i in range(len(columns)):
         if i in seen:
@@ -172,33 +212,88 @@ def _poly_groups(columns, nodes, strips):
 
 
 def _pad_choices(groups, columns):
-    """For each poly group the pad places, bars first: ("bar", i) or ("col", i)."""
+    """For each poly group its pad options, each a tuple of (net, kind, column): a full group
+    bars first, then its columns ("bar", "col"); a one-row column its own "col"; a split column
+    the nfet's "col" with the pfet's pad beside it to the right ("side_r"), then to the left."""
     out = []
     for members in groups:
-        opts = [("bar", i) for i in members[:-1]] + [("col", i) for i in members]
+        c = columns[members[0]]
+        if c.kind == "split":
+            i = members[0]
+            opts = [((c.n.g, "col", i), (c.p.g, side, i)) for side in ("side_r", "side_l")]
+        else:
+            opts = [((c.gate, "bar", i),) for i in members[:-1]] + [((c.gate, "col", i),) for i in members]
         out.append(opts)
     return out
 
 
-def _gaps(d, columns, nodes, strips, pads, length):
-    """Edge-to-edge gaps between consecutive poly columns (nm); length is the gate length."""
+def _side_reach(d, length):
+    """How far a split column's side pad reaches past the column's edge (nm): the nfet's pad
+    half, poly.2, the pfet's pad."""
+    return d.pad_w // 2 + d.poly_s + d.pad_w - length // 2
+
+
+def _reach(d, columns, pads, length):
+    """Per column, how far its poly in the contact row reaches past its edges, left and right."""
     over = (d.pad_w - length) // 2   # a centred pad overhangs its column on each side
-    has_pad = {i for _, kind, i in pads if kind == "col"}
+    left, right = [0] * len(columns), [0] * len(columns)
+    for _, kind, i in pads:
+        if kind == "col":
+            left[i], right[i] = max(left[i], over), max(right[i], over)
+        elif kind == "side_r":
+            right[i] = max(right[i], _side_reach(d, length))
+        elif kind == "side_l":
+            left[i] = max(left[i], _side_reach(d, length))
+    return left, right
+
+
+def _gaps(d, columns, nodes, pads, length):
+    """Edge-to-edge gaps between consecutive poly columns (nm); length is the gate length. Each
+    row where both columns hold a device asks for its node gap, or a break where they lie in
+    different strips; a hole asks for nothing here (see _row_breaks); the poly in the contact
+    row keeps poly.2."""
+    left, right = _reach(d, columns, pads, length)
+    between = _between(nodes)
     gaps = []
-    ends = {last for _, last in strips}
     for i in range(len(columns) - 1):
-        if i in ends:
-            gaps.append(2 * d.end + d.break_gap)
-            continue
-        between = [nd for nd in nodes if nd.left == i and nd.right == i + 1]
-        gap = d.contacted_gap if any(nd.contacted for nd in between) else d.series_gap
+        gap = right[i] + d.poly_s + left[i + 1]
         for row in ("n", "p"):
             a, b = getattr(columns[i], row), getattr(columns[i + 1], row)
+            if a is None or b is None:
+                continue
+            here = [nd for nd in between.get((i, i + 1), ()) if nd.row == row]
+            if not here:
+                gap = max(gap, 2 * d.end + d.break_gap)
+                continue
+            gap = max(gap, d.contacted_gap if here[0].contacted else d.series_gap)
             if nm(a.w) != nm(b.w):
                 gap = max(gap, d.step_gap)
-        pad_gap = (over if i in has_pad else 0) + d.poly_s + (over if i + 1 in has_pad else 0)
-        gaps.append(max(gap, pad_gap))
+        gaps.append(gap)
     return gaps
+
+
+def _row_breaks(columns, strips):
+    """(a, b): the columns of a row's two devices on either side of a break with one-row
+    columns of the other row between them (b > a + 1)."""
+    out = []
+    for row in ("n", "p"):
+        spans = strips[row]
+        for (_, last), (first, _) in zip(spans, spans[1:]):
+            if first > last + 1:
+                out.append((last, first))
+    return out
+
+
+def _spread(columns, nodes):
+    """The gaps that extra sites widen: every gap but those where each row is a series node."""
+    between = _between(nodes)
+    out = []
+    for i in range(len(columns) - 1):
+        here = between.get((i, i + 1), [])
+        series = len(here) == 2 and not any(nd.contacted for nd in here)
+        if not series:
+            out.append(i)
+    return out
 
 
 def _band(d, row, w):
@@ -233,58 +328,59 @@ def _add(shapes, net, lay, rect):
 
 
 def place(cell, chain, pads, rules, devices, ports, extra_sites=0):
-    """Columns, diffusion, poly, contacts and pads of one chain and pad choice (no routing)."""
+    """Columns, diffusion, poly, contacts and pads of one chain and pad choice (no routing).
+    Raises Unfit when the poly of a one-row or split column cannot keep its rules here."""
     d = Dims(rules)
-    columns, strips = [], []
-    for nstrip, pstrip in zip(chain.n, chain.p):
-        first = len(columns)
-        for (nd, _, _), (pd, _, _) in zip(nstrip, pstrip):
-            columns.append(Column(nd.g, nd, pd))
-        strips.append((first, len(columns) - 1))
-    gate_nets = {c.gate for c in columns}
+    columns = [Column((n or p)[0].g, n and n[0], p and p[0]) for n, p in chain.columns()]
+    strips = {row: list(chain.spans(row)) for row in ("n", "p")}
+    row_devs = {row: [(i, getattr(c, row)) for i, c in enumerate(columns) if getattr(c, row)]
+                for row in ("n", "p")}
+    gate_nets = {dev.g for row in row_devs.values() for _, dev in row}
     nodes = _layout_nodes(chain, ports, gate_nets, devices)
-    half = nm(columns[0].n.l) // 2
-    for c in columns:
-        if nm(c.n.l) != 2 * half or nm(c.p.l) != 2 * half:
-            raise FallbackError(f"{cell}: gate lengths differ between devices; the fallback draws one L")
-    gaps = _gaps(d, columns, nodes, strips, pads, 2 * half)
-    ends = {last for _, last in strips}
+    half = nm(row_devs["n"][0][1].l) // 2
+    for row in row_devs.values():
+        for _, dev in row:
+            if nm(dev.l) != 2 * half:
+                raise FallbackError(f"{cell}: gate lengths differ between devices; the fallback draws one L")
+    gaps = _gaps(d, columns, nodes, pads, 2 * half)
     # template limits on each row's width (nsd.5a / psd.5a / difftap.8 inside the fixed strips)
     t = sky130a.TEMPLATE
     n_top = nm(t["nsdm_y"][1]) - nm(rules["nsd.5a"])
     p_bot = max(nm(t["psdm_y"][0]) + nm(rules["psd.5a"]), nm(t["nwell_y"][0]) + nm(rules["difftap.8"]))
     for c in columns:
-        if _band(d, "n", c.n.w)[1] > n_top:
+        if c.n and _band(d, "n", c.n.w)[1] > n_top:
             raise FallbackError(f"{cell}: nfet {c.n.name} (W {c.n.w} um) does not fit under nsdm "
                                 f"(nsd.5a); it needs folding, which the fallback does not draw")
-        if _band(d, "p", c.p.w)[0] < p_bot:
+        if c.p and _band(d, "p", c.p.w)[0] < p_bot:
             raise FallbackError(f"{cell}: pfet {c.p.name} (W {c.p.w} um) does not fit in psdm/nwell "
                                 f"(psd.5a, difftap.8); it needs folding, which the fallback does not draw")
-    n_high = max(_band(d, "n", c.n.w)[1] for c in columns)
-    p_low = min(_band(d, "p", c.p.w)[0] for c in columns)
+    n_high = max(_band(d, "n", dev.w)[1] for _, dev in row_devs["n"])
+    p_low = min(_band(d, "p", dev.w)[0] for _, dev in row_devs["p"])
     if d.pc_y0 - n_high < nm(rules["licon.14"]) or \
             p_low - d.pc_y1 < nm(rules["licon.9"]) + nm(rules["psd.5a"]):
         raise FallbackError(f"{cell}: no room for the poly contact row (licon.14, licon.9)")
 
     # x of every column, relative, then the cell width and a centring shift; extra sites are
-    # spread over the gaps that hold a contact (series gaps stay at poly.2)
+    # spread over the gaps that hold a contact or a break (series gaps stay at poly.2)
     if extra_sites:
-        spread = [i for i in range(len(gaps)) if i in ends or
-                  any(nd.contacted for nd in nodes if nd.left == i and nd.right == i + 1)]
+        spread = _spread(columns, nodes)
         add = snap(extra_sites * nm(t["site_width"]) // (len(spread) + 2))
         gaps = [g + add if i in spread else g for i, g in enumerate(gaps)]
+    # a row's break with one-row columns of the other row in it still keeps difftap.3
+    breaks = _row_breaks(columns, strips)
     x = 0
     for i, c in enumerate(columns):
+        for a, b in breaks:
+            if b == i:
+                x = max(x, columns[a].x + 2 * half + 2 * d.end + d.break_gap)
         c.x = x
         if i < len(gaps):
             x += 2 * half + gaps[i]
-    over = (d.pad_w - 2 * half) // 2
-    col_pads = {i for _, kind, i in pads if kind == "col"}
-    left = min(columns[0].x - half - d.end - d.edge_diff,
-               columns[0].x - half - (over if 0 in col_pads else 0) - d.edge_poly)
-    last = len(columns) - 1
-    right = max(columns[-1].x + half + d.end + d.edge_diff,
-                columns[-1].x + half + (over if last in col_pads else 0) + d.edge_poly)
+    reach_l, reach_r = _reach(d, columns, pads, 2 * half)
+    left = min([columns[row[0][0]].x - half - d.end - d.edge_diff for row in row_devs.values()] +
+               [c.x - half - reach_l[i] - d.edge_poly for i, c in enumerate(columns)])
+    right = max([columns[row[-1][0]].x + half + d.end + d.edge_diff for row in row_devs.values()] +
+                [c.x + half + reach_r[i] + d.edge_poly for i, c in enumerate(columns)])
     width = template.sites(right - left)
     shift = snap(-left + (width - (right - left)) // 2)
     for c in columns:
@@ -293,6 +389,7 @@ def place(cell, chain, pads, rules, devices, ports, extra_sites=0):
     shapes = {}
     _draw_diffusion(shapes, cell, d, rules, columns, nodes, half)
     _draw_poly(shapes, d, columns, pads, half)
+    _check_field_poly(shapes, d, columns, pads, half)
     return Placement(cell, chain, columns, strips, nodes, list(pads), width, shapes, d)
 
 
@@ -342,26 +439,91 @@ def _draw_diffusion(shapes, cell, d, rules, columns, nodes, half):
                 _add(shapes, nd.net, "licon1", cut)
     for c in columns:
         for row in ("n", "p"):
+            if getattr(c, row) is None:
+                continue
             b = _band(d, row, getattr(c, row).w)
             _add(shapes, "_diff_" + row, "diff", (c.x - half, b[0], c.x + half, b[1]))
 
 
-def _draw_poly(shapes, d, columns, pads, half):
-    """The poly columns (poly.8 past the outer rows) and one contact pad per poly group, on a
-    column or on a bar between two columns, in the poly contact row."""
-    for c in columns:
-        _add(shapes, c.gate, "poly", (c.x - half, d.y_n0 - d.endcap, c.x + half, d.y_p1 + d.endcap))
+def _pad_rows(d):
+    """y of the contact pads (bottom, top) and of a split column's cut pfet poly and stub."""
     pad_y = ((d.pc_y0 + d.pc_y1) - d.pad_h) // 2
+    pad_top = pad_y + d.pad_h
+    cut = pad_top + d.poly_s                 # poly.2 above the nfet's pad: the pfet's poly end
+    return pad_y, pad_top, cut, cut + d.poly_w
+
+
+def _side_pad(d, c, side, half):
+    """A split column's pfet pad and the stub from its column: (pad, stub, licon x centre). The
+    pad stands poly.2 beside the nfet's pad, in the contact row, and rises to the stub."""
+    pad_y, _, cut, stub_top = _pad_rows(d)
+    if side == "side_r":
+        x0 = c.x + d.pad_w // 2 + d.poly_s
+        pad = (x0, pad_y, x0 + d.pad_w, stub_top)
+        stub = (c.x - half, cut, x0 + d.pad_w, stub_top)
+    else:
+        x1 = c.x - d.pad_w // 2 - d.poly_s
+        pad = (x1 - d.pad_w, pad_y, x1, stub_top)
+        stub = (x1 - d.pad_w, cut, c.x + half, stub_top)
+    return pad, stub, (pad[0] + pad[2]) // 2
+
+
+def _draw_poly(shapes, d, columns, pads, half):
+    """The poly of every column (poly.8 past the outer rows; a one-row column and a split
+    column's nfet from their row to the top of the contact pad, a split column's pfet from its
+    cut) and the contact pads: one per poly group, on a column or on a bar between two columns,
+    and a split column's pfet pad beside its column, all in the poly contact row."""
+    pad_y, pad_top, cut, _ = _pad_rows(d)
+    for c in columns:
+        bottom, top = d.y_n0 - d.endcap, d.y_p1 + d.endcap
+        if c.kind == "full":
+            _add(shapes, c.gate, "poly", (c.x - half, bottom, c.x + half, top))
+        if c.kind in ("n", "split"):
+            _add(shapes, c.n.g, "poly", (c.x - half, bottom, c.x + half, pad_top))
+        if c.kind == "p":
+            _add(shapes, c.p.g, "poly", (c.x - half, pad_y, c.x + half, top))
+        if c.kind == "split":
+            _add(shapes, c.p.g, "poly", (c.x - half, cut, c.x + half, top))
+    lc = d.licon // 2
     for net, kind, i in pads:
         if kind == "bar":
             a, b = columns[i], columns[i + 1]
             _add(shapes, net, "poly", (a.x - half, pad_y, b.x + half, pad_y + d.pad_h))
             cx = snap((a.x + b.x) // 2)
-        else:
+        elif kind == "col":
             cx = columns[i].x
             _add(shapes, net, "poly", (cx - d.pad_w // 2, pad_y, cx + d.pad_w // 2, pad_y + d.pad_h))
-        lc = d.licon // 2
+        else:
+            pad, stub, cx = _side_pad(d, columns[i], kind, half)
+            _add(shapes, net, "poly", pad)
+            _add(shapes, net, "poly", stub)
         _add(shapes, net, "licon1", (cx - lc, d.pc_y0, cx + lc, d.pc_y1))
+
+
+def _check_field_poly(shapes, d, columns, pads, half):
+    """The poly that a one-row or split column draws outside its own row (from poly.4 past its
+    diffusion to its far end, the side pad and the stub of a split column) keeps poly.4 from
+    every diffusion, and a split column's pfet poly reaches poly.8 past its diffusion; else the
+    placement is Unfit (the rule table no longer leaves room for it)."""
+    pad_y, pad_top, cut, _ = _pad_rows(d)
+    diff = [b for row in ("n", "p") for b in shapes.get("_diff_" + row, {}).get("diff", ())]
+    field = []
+    for c in columns:
+        if c.kind in ("n", "split"):
+            field.append((c, (c.x - half, _band(d, "n", c.n.w)[1] + d.poly_diff, c.x + half, pad_top)))
+        if c.kind in ("p", "split"):
+            bottom = _band(d, "p", c.p.w)[0]
+            start = pad_y if c.kind == "p" else cut
+            if c.kind == "split" and bottom - cut < d.endcap:
+                raise Unfit(f"split column {c.label}: the pfet's poly ends less than poly.8 below "
+                            f"its diffusion")
+            field.append((c, (c.x - half, start, c.x + half, bottom - d.poly_diff)))
+    for _, kind, i in pads:
+        if kind in ("side_r", "side_l"):
+            field.extend((columns[i], shape) for shape in _side_pad(d, columns[i], kind, half)[:2])
+    for c, shape in field:
+        if shape[1] < shape[3] and any(_near(shape, b, d.poly_diff) for b in diff):
+            raise Unfit(f"column {c.label}: its poly outside its row comes within poly.4 of diffusion")
 
 
 def _pin_points(shapes_li, other_met1, width, rules):
@@ -521,25 +683,44 @@ def _two(cands):
 MAX_EXTRA_SITES = 3     # sites spread into the contact gaps when a placement does not route
 
 
-def candidates(cell, rules, devs, ports):
-    """Every placement to try (chain, poly contact choice, extra sites), narrowest first; ties
-    keep the enumeration order."""
+def _ranked(cell, rules, devs, ports, chain_list):
+    """Every placement of the chains (poly contact choice, extra sites), narrowest first; ties
+    keep the enumeration order. Placements that are Unfit are left out."""
     out = []
-    try:
-        cands = chains(devs)
-    except ChainError as e:
-        raise FallbackError(f"{cell}: {e}") from None
-    for ci, chain in enumerate(cands):
-        columns = [nd.g for strip in chain.n for nd, _, _ in strip]
-        probe = place(cell, chain, [], rules, devs, ports)
-        groups = _poly_groups(probe.columns, probe.nodes, probe.strips)
+    for ci, chain in enumerate(chain_list):
+        try:
+            probe = place(cell, chain, [], rules, devs, ports)
+        except Unfit:
+            continue
+        groups = _poly_groups(probe.columns, probe.nodes)
         for pi, choice in enumerate(itertools.product(*_pad_choices(groups, probe.columns))):
-            pads = [(columns[i], kind, i) for kind, i in choice]
+            pads = [pad for option in choice for pad in option]
             for extra in range(MAX_EXTRA_SITES + 1):
-                p = place(cell, chain, pads, rules, devs, ports, extra_sites=extra)
+                try:
+                    p = place(cell, chain, pads, rules, devs, ports, extra_sites=extra)
+                except Unfit:
+                    continue
                 out.append(((p.width, extra, ci, pi), p))
     out.sort(key=lambda t: t[0])
     return [p for _, p in out]
+
+
+def candidates(cell, rules, devs, ports):
+    """Every placement to try, in order (a generator): first those whose rows share one gate
+    sequence (full columns only), then those with split and one-row columns (R3-1); each group
+    narrowest first."""
+    try:
+        common = chains(devs)
+    except ChainError as e:
+        common, why = [], e
+    yield from _ranked(cell, rules, devs, ports, common)
+    try:
+        other = alignments(devs)
+    except ChainError as e:
+        if not common:
+            raise FallbackError(f"{cell}: {why}" + ("" if str(e) == str(why) else f"; {e}")) from None
+        return
+    yield from _ranked(cell, rules, devs, ports, other)
 
 
 def generate(cell, rules=None, log=None):
@@ -559,7 +740,7 @@ def generate(cell, rules=None, log=None):
     for p in candidates(cell, rules, devs, ct.ports):
         nets = sorted({net for net in p.shapes if not net.startswith("_")})
         order = _order(nets, p)
-        what = f"gates {' '.join(c.gate for c in p.columns)}, width {p.width / 1000:.2f} um"
+        what = f"gates {' '.join(c.label for c in p.columns)}, width {p.width / 1000:.2f} um"
         try:
             _route(p, rules, signal_pins, order)
         except RouteError as e:
@@ -666,7 +847,7 @@ def main(argv=None):
         print(f"fallback: {e}", file=sys.stderr)
         return 1
     print(f"fallback: {a.cell} -> {a.out}: {p.width // nm(sky130a.TEMPLATE['site_width'])} sites, "
-          f"gates {' '.join(c.gate for c in p.columns)}")
+          f"gates {' '.join(c.label for c in p.columns)}")
     return 0
 
 

@@ -10,7 +10,7 @@ that covers it and its state. States:
 |---|---|---|---|
 | DR-1 | lclayout cannot read the CDL | `tests/test_netlist.py::test_both_decks_hold_the_same_devices` (the lclayout deck read through KLayout's SPICE reader as lclayout reads it; count, type, W, L, nets) and `test_device_compare_sees_a_changed_width` | done for av_c2_1 (every cell of the catalog is parametrised) |
 | DR-2 | the poly-spacing fault cannot fail drc | layout path recorded in `avlatch/catalog.py` (`layout_path`, av_c2_1: fallback, reason in reports/layout-paths.md), never chosen from DRC; both paths read RULES of `avlatch/tech/sky130a.py`; `[[fault]] poly2_cut` (tests/faults/poly2_cut.patch) is caught by signoff's faults check as drc:av_c2_1/poly.2; `tests/test_fault_poly2.py` shows the faulted GDS differs and draws a poly gap under 0.21 um; `tests/test_fallback.py::test_poly2_cut_moves_the_series_gates_closer`, `tests/test_lclayout_tech.py` (lclayout's spacing follows a cut) | done (signoff run of .ci/run, 2026-12-19: faults 1 of 1 passed) |
-| DR-3 | a missing feedback device is invisible to a walk | `avlatch/hold/bench.py` (signoff [[bench]] hold_av_c2_1): the walk and, in each held state, the labelled state node st started 0.5 V off its rail and read at 2 ns; spec rows hold_av_c2_1, _coverage, _active pass at tt and ss; `tests/test_hold.py::test_feedback_fault_netlist_fails_active_hold_and_exits_0` (the CDL without XMP2, and without XMN2: the walk passes, active_fails = 2 at tt and ss); [[fault]] c2_feedback_pfet and c2_feedback_nfet must fail spec:hold_av_c2_1_active | done for av_c2_1 once both faults are caught in the signoff run of .ci/run (issue 7) |
+| DR-3 | a missing feedback device is invisible to a walk | `avlatch/hold/bench.py` (signoff [[bench]] hold_av_c2_1): the walk and, in each held state, the labelled state node st started 0.5 V off its rail and read at 2 ns; spec rows hold_av_c2_1, _coverage, _active pass at tt and ss; `tests/test_hold.py::test_feedback_fault_netlist_fails_active_hold_and_exits_0` (the CDL without XMP2, and without XMN2: the walk passes, active_fails = 2 at tt and ss); [[fault]] c2_feedback_pfet and c2_feedback_nfet must fail spec:hold_av_c2_1_active | done for av_c2_1: in the signoff run of 2026-12-20 (issue 7) both faults were caught by spec:hold_av_c2_1_active (2 at tt and at ss) and the three hold rows passed at both corners |
 | DR-4 | fault builds crash instead of failing a check | the Makefile keeps `drawn` (cdl, mag, lef) apart from `models` (extract, characterise, Liberty, Verilog); the poly.2 fault's build is `make views CELLS=av_c2_1`, which remakes only that cell's drawn views, so the copy keeps the clean Liberty and Verilog; signoff reports the fault caught by drc, not by a crash | done for the poly.2 fault (signoff run of 2026-12-20: faults 1 of 1 passed with liberty, logic and arcs in the run) |
 | DR-5 | NULL leakage from a bare .op is arbitrary | study null_leakage (fabric). Per cell, the Liberty's leakage states come from an .op whose output is set by a nodeset to the state's value and checked at its rail (`avlatch/characterize/figures.py`, LEAK_STATE_BAND, with a just-past test); `tests/test_char_runs.py::test_leakage_by_state_agrees_with_a_long_transient` reaches the same three states by a 20 ms transient and agrees within 10% (the inner stack nodes take about 1 ms to settle) | per-cell states done; the fabric study later (architecture 7, step 8; signoff/pending study:null_leakage) |
 | DR-6 | the fabric cannot be built in order | routed check with every cell | later (architecture 7, steps 4-5; signoff/pending avlatch:routed) |
@@ -27,7 +27,7 @@ that covers it and its state. States:
 | R2-3 | nothing checks that the configuration latch holds its bit actively | av_cfglat not built; its active-hold bench (WE = 0, D opposite, both stored values, every corner) and two feedback faults stand in signoff/pending cell:av_cfglat_1, fault:cfglat_feedback_pfet/nfet | later (architecture 7, step 3) |
 | R2-4 | the plan's 2-core CI budget is 64 minutes, over 60 | the arithmetic held for the first plan; CI now characterises every cell on every run (the earlier idea of characterising only when a cell changes is not taken: CI reuses no committed view), and the stage times of .ci/run on 8 and 2 cores, with the projection to the eleven cells, are in reports/budget.md | open until a 2-core CI of the whole core is measured (signoff/pending budget:plan_2core_64min) |
 
-| R3-1 | the planned network faults cannot be built on the fallback path | the fallback's split gate columns and one-row devices (avlatch/layout/chain.py, fallback.py; tests/test_fallback_split.py); each fault patch builds and its CDL lacks exactly that device | issue 7 (see the row's test) |
+| R3-1 | the planned network faults cannot be built on the fallback path | the fallback pairs rows whose gates differ with split columns (poly cut between the rows, a pad each), one-row columns and breaks that differ between the rows (avlatch/layout/chain.py `alignments`, fallback.py; reports/layout-paths.md); `tests/test_fallback_split.py`: each fault patch builds and its CDL lacks exactly that device, and the test networks tests/cases/fallback/onerow_and2r.toml and split_einv.toml are drawn with the column kind they need; av_c2_1's views unchanged; both faulted cells passed signoff's drc and lvs in a copy | done |
 | R3-2 | RESET_B walked as if it were a flip-flop's clear | the catalog carries a `legal` expression per cell; `avlatch/function.py` builds the states under it and `avlatch/hold/graph.py` every legal change of one or more inputs from every reachable state, with every input of the function (`tests/test_function.py::test_legal_set_removes_vectors_and_the_states_behind_them`, `tests/test_hold.py::test_th22_graph_as_worked_out`); av_c2r_1 and its hold rows are issue 8 | later (issue 8; signoff/pending cell:av_c2r_1) |
 | R3-3 | under a feedback fault the hold bench may stop with an error, which is no catch | the bench measures only what always exists (MIN, MAX, FIND ... AT; no TRIG/TARG that a stuck node could leave undefined) and exits non-zero only on an ngspice error or a missing or garbled line (`tests/test_hold.py`: the faults' own netlists give active_fails = 2 with exit 0; a missing model, a missing netlist and garbled output exit non-zero) | done |
 | R3-4 | configuration written after reset lets unwritten latches drive live gates | the routed block and its Icarus bench are issues 9 and 10 | later (issues 9, 10; signoff/pending fabric:icarus_xor) |

@@ -48,3 +48,27 @@ Rules behind the routing failure, as the kit's deck names them: **li.5** (lclayo
 as a square pad) against **li.3** (pad to pad and pad to rail); **poly.2** and **licon.14**, which
 limit where poly contacts can go between the rows; **licon.11** and **poly.4**. lclayout derives
 poly.4 plus the contact's diffusion enclosure as a contact-to-poly clearance, which forced a gate end cap of 0.155 um instead of poly.8's 0.13.
+
+## Split and one-row columns on the fallback path (R3-1)
+
+avlatch/layout/chain.py and fallback.py now pair rows whose gates differ. First the fallback
+tries, as before, every chain whose two rows share one gate sequence (straight poly columns
+through both rows); only when none exists or routes does it try pairings with split columns
+(the nfet's poly ends at its pad in the poly contact row; the pfet's poly ends poly.2 above
+that pad and turns aside in a poly.1a stub to its own pad, poly.2 beside the first), one-row
+columns (poly from the device's row to its pad; the other row has a break or no diffusion
+there, and no poly) and strip breaks that differ between the rows. Every spacing comes from
+RULES, and a split or one-row column whose poly outside its row would come within poly.4 of
+diffusion is not placed. Runs of 2026-12-20: `make views CELLS=av_c2_1` writes the committed
+views byte for byte (`git diff --stat views/` empty). In copies of the project,
+tests/faults/c2_feedback_pfet.patch and c2_feedback_nfet.patch build (`make views
+CELLS=av_c2_1`, exit 0, 15 s and 42 s): gates st B A X/- B A and st B A -/X B A, 8 sites, and
+`signoff run signoff/avlatch.toml --only drc,lvs,lef` passes on each. In a scratch copy with
+tests/cases/fallback/onerow_and2r.toml (gates st B A -/RESET_B, 7 sites), split_einv.toml
+(TE/TE_B A TE, 5 sites) and a latch on WE/WE_N (qb D -/WE_N WE WE_N/- Q WE, 9 sites) added as
+catalog cells, `signoff run ... --only drc,lvs,lef,abutment` passes. Not yet a cell: an av_c2r-like
+network (av_c2 with a reset pfet from st to VPWR and a RESET_B nfet at the VGND end of the
+pull-down) was placed with one-row columns but had not routed when its run was stopped
+at 20 minutes (the last tries logged, at 11 sites, ended with nets too close; run before the
+poly.4 check above was added). With that nfet at the st end instead, `chains` finds 104 shared
+gate sequences (not drawn).
