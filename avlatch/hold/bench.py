@@ -14,7 +14,6 @@ a counted failure and the bench exits 0. Only an ngspice error or a missing or g
 error (exit non-zero; R3-3).
 """
 import os
-import re
 import shutil
 import subprocess
 import sys
@@ -22,6 +21,7 @@ from pathlib import Path
 
 from .. import function
 from ..catalog import lookup
+from ..characterize import runner
 from . import graph
 
 STEP_NS = 10.0       # hold window: a whole step; ten settle windows, long enough for a fight or
@@ -36,10 +36,6 @@ RETURN_NS = 2.0      # ... and must be back within BAND this long after (the spe
 PROBE_NS = 0.25     # walk detail: the output this long after each change, about its 50% point at tt
 OPTIONS = "method=gear reltol=1e-4"
 MAX_STEP_NS = 0.02   # largest time step, so that MIN and MAX see a glitch of 50 ps
-SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n"
-VALUE = re.compile(r"^([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(?=\s|$)")
-ERROR = re.compile(r"(^|\s)(error|fatal|timestep too small|singular matrix|"
-                   r"could not find a valid modelname|failed!|no convergence)", re.I)
 
 
 class BenchError(Exception):
@@ -139,23 +135,12 @@ def deck(cell, vectors, vdd, header, netlist):
 
 
 def read_values(text, names):
-    """{name: float} of every expected measure; an error line, or a measure missing, doubled or
-    garbled, raises BenchError."""
-    errors = [line.strip() for line in text.splitlines() if ERROR.search(line)]
-    if errors:
-        raise BenchError(f"ngspice reported an error: {errors[0]}")
-    found = {}
-    for line in text.splitlines():
-        m = VALUE.match(line.strip())
-        if m and m.group(1) in names:
-            if m.group(1) in found:
-                raise BenchError(f"{m.group(1)} is printed twice")
-            found[m.group(1)] = float(m.group(2))
-    missing = [n for n in names if n not in found]
-    if missing:
-        raise BenchError(f"{len(missing)} of {len(names)} measures missing or garbled, "
-                         f"first {missing[0]}")
-    return found
+    """{name: float} of every expected measure, read as the characteriser reads its logs: an
+    error line, or a measure missing, doubled or garbled, raises BenchError."""
+    try:
+        return runner.read_values(text, names, "the bench deck", "its log")
+    except runner.RunError as err:
+        raise BenchError(str(err)) from None
 
 
 def judge(cell, vectors, values, vdd):
@@ -218,7 +203,7 @@ def run(cell, netlist, header, folder, vdd, vectors=None):
     deck_path = folder / f"hold_{cell}.sp"
     log_path = folder / f"hold_{cell}.log"
     deck_path.write_text(text)
-    (folder / ".spiceinit").write_text(SPICEINIT)
+    (folder / ".spiceinit").write_text(runner.SPICEINIT)
     exe = shutil.which("ngspice")
     if exe is None:
         raise BenchError("ngspice is not on PATH")

@@ -17,10 +17,10 @@ that covers it and its state. States:
 | DR-7 | the committed .mag is not what is signed off | `avlatch/magic/gds2mag.tcl` (gds maskhints yes, timestamp fixed at 1); signoff layout = views/mag/{cell}.mag; `tests/test_views.py::test_mag_keeps_mask_hints_and_a_fixed_timestamp`; signoff drc, abutment and rebuilt (views/mag vs build/mag) pass on the .mag | done (signoff run of .ci/run, 2026-12-19) |
 | DR-8 | the hd port order was wrong | `tests/test_netlist.py::test_cdl_port_order_is_the_kits` (every cell's CDL) and `test_port_rule_holds_on_kit_cells_and_refuses_the_old_order`; LEF: `tests/test_views.py::test_lef_pins_follow_the_cdl_port_order`; signoff lvs item av_c2_1/port_order | done |
 | DR-9 | characterisation does not fit | `avlatch/characterize/`: one deck per arc and edge holding the 49 copies of the 7 x 7 grid (`decks.py`), each with its own supply; the slowest side state searched at the middle grid point only where the function allows several, then only it swept (`run.py`; `tests/test_char_plan.py`); each process loads only the continuous models of the kit's combined section (about 1 s of the 6.5 s; `tests/test_char_runs.py::test_model_subset_gives_the_whole_sections_delay`); decks run in parallel, one thread each. `.ci/run` prints the stage time (`=== stage models`) and, per corner, the ngspice runs and transients (`characterise:` lines); reports/budget.md has both at 8 and 2 cores and the projection to the eleven cells | done for av_c2_1 (tt and ss in CI on every run); the projection to eleven cells stays an estimate until they exist |
-| DR-10 | fault builds are in no budget | the fault's build remakes one cell's drawn views; signoff's time with faults is printed by .ci/run (tools/timed) and written in reports/budget.md | done for one fault (200 s of signoff's 213 s on 8 cores, 195 of 216 on 2, runs of 2026-12-20 in reports/budget.md) |
+| DR-10 | fault builds are in no budget | the fault's build remakes one cell's drawn views; signoff's time with faults is printed by .ci/run (tools/timed) and written in reports/budget.md | done for three faults (203 s of signoff's 217 s on 8 cores, 181 of 201 on 2, runs of b02651d in reports/budget.md) |
 | DR-11 | the utilisation sweep does not fit CI | `make study`, not CI | later (architecture 7, step 6) |
 | DR-12 | the working loop was the whole CI | README lists `make drawn CELLS=`, `make views`, `make pytest`, `make signoff ONLY=`, `signoff run --only` | done (README.md) |
-| DR-13 | 2 cores break the budget | .ci/run on 8 cores and on 2 cores (`taskset -c 0,1`) on a clean clone, reports/budget.md | done for this landing: 14 min 9 s on 8 cores, 16 min 21 s on 2, with characterisation (reports/budget.md) |
+| DR-13 | 2 cores break the budget | .ci/run on 8 cores and on 2 cores (`taskset -c 0,1`) on a clean clone, reports/budget.md | done for this landing: 9 min 50 s on 8 cores, 10 min 56 s on 2 (commit b02651d, with characterisation, the hold bench and three faults; reports/budget.md) |
 | DR-14 | abutment grows with the square of the cells | junction count printed by signoff's abutment check (15 side-by-side junctions in 6 rows for one cell), recorded in reports/budget.md | done for this landing; tracked per release |
 | R2-1 | acknowledge joins are fixed while routing is configurable: most configurations deadlock | fabric not built; the rule (each join waits for exactly the tiles its configuration feeds) stands in signoff/pending fabric:ack_joins and fabric:icarus_xor (two routings, one with fan-out) | later (architecture 7, step 5) |
 | R2-2 | the tile acknowledges without waiting for carry in | fabric not built; the rule (acknowledge joins the OR of carry in's rails when the carry is used) and a late-carry Icarus case stand in signoff/pending fabric:late_carry | later (architecture 7, step 5) |

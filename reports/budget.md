@@ -1,22 +1,33 @@
 # CI budget, measured (DR-9, DR-10, DR-13, DR-14; architecture section 6)
 
 Runs: `env HOME=$(mktemp -d) CI=true bash .ci/run` in a fresh clone of main (with a read-only
-copy of shared/ beside it), on this machine (8 cores, 24 GiB), 2026-12-20: on 8 cores at commit
-816288a, and under `taskset -c 0,1` (2 cores, so `nproc` and the characteriser's processes are 2)
-at commit 5450594, whose only change is that the characteriser also prints its ngspice seconds.
+copy of shared/ beside it), on this machine (8 cores, 24 GiB), 2026-12-20, at commit b02651d
+(issue 7: the hold bench, both feedback faults, pytest in parallel): on 8 cores, and under
+`taskset -c 0,1` (2 cores, so `nproc`, pytest's workers and the characteriser's processes are 2).
 Times are those that .ci/run printed (tools/timed) and the shell's `time` of the whole run. One
-cell (av_c2_1) is in the library; CI draws it, extracts it and characterises it at both corners on
-every run.
+cell (av_c2_1) is in the library; CI draws it, extracts it and characterises it at both corners
+on every run.
 
-| stage | 8 cores (816288a) | 2 cores (5450594) | what it runs |
+| stage | 8 cores | 2 cores | what it runs |
 |---|---|---|---|
 | apt (Debian packages present) | 0 s | 0 s | checks make, patch, rsync, git; the EDA tools on PATH |
-| venv (.venv, pip install -e .[test]) | 52 s | 67 s | lclayout 0.0.18, klayout, numpy, scipy, pytest |
-| drawn, 1 cell (`make drawn`) | 12 s | 13 s | catalog -> CDL -> fallback layout -> GDS -> .mag, LEF |
-| models (`make models`) | 19 s | 51 s | `signoff extract` of build/mag (3 s), characterisation at tt and ss, Liberty, Verilog |
-| pytest | 552 s | 634 s | 167 passed, 1 xfailed: the lclayout listed miss (about 3 min), the poly.2 fault test (about 2.5 min), the characteriser's ngspice tests (about 80 s) |
-| signoff run, faults included | 213 s | 216 s | the poly.2 fault's build and drc take 200 s (8 cores) and 195 s (2 cores) of it |
-| whole .ci/run | 14 min 9 s | 16 min 21 s | |
+| venv (.venv, pip install -e .[test]) | 55 s | 47 s | lclayout 0.0.18, klayout, numpy, scipy, pytest, pytest-xdist |
+| drawn, 1 cell (`make drawn`) | 14 s | 11 s | catalog -> CDL -> fallback layout -> GDS -> .mag, LEF |
+| models (`make models`) | 21 s | 39 s | `signoff extract` of build/mag (3 s), characterisation at tt and ss, Liberty, Verilog |
+| pytest (`-n` one worker per core) | 282 s | 358 s | 221 passed, 1 xfailed; the longest single tests: the lclayout listed miss (about 3.5 min), the poly.2 fault test (about 3.5 min), the nfet feedback fault's build (about 1.3 min), the non-converging deck (about 1.3 min) |
+| signoff run, faults included | 217 s | 201 s | faults 203 s (8 cores) and 181 s (2 cores): three faulted builds and their checks (poly.2: drc; the two feedback faults: the hold bench); the hold bench itself about 6 s a corner |
+| whole .ci/run | 9 min 50 s | 10 min 56 s | |
+
+The landing before (issue 3, commit 816288a on 8 cores and 5450594 on 2, pytest still serial)
+took 14 min 9 s and 16 min 21 s: pytest 552 s and 634 s of it. Running the tests in parallel
+(pytest-xdist, `make pytest`) brought pytest back inside the plan's 8 minutes on 8 and on 2 cores.
+
+## Hold bench (issue 7)
+
+hold_av_c2_1 is one ngspice run per corner (signoff runs it at tt_025C_1v80 and ss_100C_1v60, and
+again for each feedback fault at both): 24 walk steps of 10 ns and 4 active-hold copies. Timed
+alone on one core with signoff's header and netlist of the 8-core run: 5.8 s (tt) and 5.3 s (ss),
+most of it the load of the kit's whole model section that signoff's header includes.
 
 ## Characterisation (DR-9)
 
@@ -25,7 +36,8 @@ Per corner, for av_c2_1: 9 ngspice runs, 280 transients (cell copies), printed b
 maj3_1 7 x 7 axes of that corner), 4 pin decks of 21 copies (3 states x 7 slews: capacitance and
 input energy), and one operating-point deck of the 6 reachable states (leakage). No side-state
 search runs: each arc of the TH22 has one start state. The models stage took 19 s on 8 cores (the
-18 runs in parallel) and 51 s on 2 (characterisation 48 s of it).
+18 runs in parallel) and 51 s on 2 (characterisation 48 s of it) in the runs of issue 3, and
+21 s and 39 s in those of b02651d.
 
 ngspice seconds: in the 2-core CI run (5450594) the processes took 47 s (tt) and 48 s (ss), 5.3 s a
 run; in an 8-core run of the same commit made for this report (`avlatch characterize av_c2_1`,
@@ -53,13 +65,13 @@ transistors) simulate slower per run:
 
 About 480 runs: 480 x 6.3 s / 8 = about 6.3 minutes on 8 cores and 480 x 5.3 s / 2 = about 21
 minutes on 2, against the plan's 6 and 20. On 2 cores that, with the faults (each planted fault redraws its
-cell: 150 to 210 s, seven in the plan), pytest (9 minutes today, serial) and the fabric, would pass
-60 minutes; signoff/pending keeps budget:plan_2core_64min open until a 2-core CI of the whole core
+cell: 15 to 210 s, seven in the plan), pytest and the fabric, would come near 60 minutes; signoff/pending keeps budget:plan_2core_64min open until a 2-core CI of the whole core
 is measured. The levers, in order: fewer runs per cell (pin decks and side searches of a cell in
-one deck each), pytest in parallel, and faults whose build draws one cell.
+one deck each), and faults whose build draws one cell (the poly.2 fault's redraw is the
+longest, about 200 s).
 
 ## Abutment (DR-14)
 
-signoff's abutment check in the 8-core run of 816288a: "no violation on 15 side-by-side junctions in 6 rows"
+signoff's abutment check in the 8-core run of b02651d: "no violation on 15 side-by-side junctions in 6 rows"
 (one cell with the kit's three neighbours, in every flip), against its limit of 500 (5,000 at a
 release). The count is recorded here per release.
