@@ -7,7 +7,6 @@ corner of the specification: area, delay and transition of each output edge, int
 """
 import argparse
 import datetime
-import re
 import subprocess
 import sys
 from pathlib import Path
@@ -16,6 +15,7 @@ from . import function
 from .catalog import lookup
 from .characterize import decks, figures, runner
 from .characterize.corners import kit_axes, pdk_root, spec_corners
+from .characterize.run import CharError, macro_area
 
 SLEW_I, LOAD_J = 2, 2     # grid point of the comparison: the Verilog specify's (avlatch/verilog.py)
 KIT_LEF = "sky130A/libs.ref/sky130_fd_sc_hd/lef/sky130_fd_sc_hd.lef"
@@ -26,10 +26,11 @@ class CompareError(Exception):
 
 
 def lef_area(text, macro):
-    m = re.search(rf"MACRO\s+{re.escape(macro)}\b.*?SIZE\s+([\d.]+)\s+BY\s+([\d.]+)", text, re.S)
-    if not m:
-        raise CompareError(f"no SIZE of {macro} in its LEF")
-    return float(m.group(1)) * float(m.group(2))
+    """Area of a MACRO in a LEF text, as the characteriser reads it for the Liberty."""
+    try:
+        return macro_area(text, macro)
+    except CharError as err:
+        raise CompareError(str(err)) from None
 
 
 def extract(cell, kit_cells, out):

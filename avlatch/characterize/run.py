@@ -31,16 +31,21 @@ class CharError(Exception):
     """A characterisation that could not finish; the message says where."""
 
 
+def macro_area(text, macro):
+    """Width x height (um2) of a MACRO in a LEF text (the library's or the kit's)."""
+    m = re.search(rf"MACRO\s+{re.escape(macro)}\b.*?SIZE\s+([\d.]+)\s+BY\s+([\d.]+)", text, re.S)
+    if not m:
+        raise CharError(f"{macro}: no MACRO with a SIZE in its LEF")
+    return round(float(m.group(1)) * float(m.group(2)), 6)
+
+
 def lef_area(lef_path, cell):
-    """Width x height (um2) of the cell's MACRO in its LEF."""
+    """Width x height (um2) of the cell's MACRO in its own LEF file."""
     try:
         text = Path(lef_path).read_text()
     except OSError as err:
         raise CharError(f"{cell}: cannot read its LEF for the area: {err}") from None
-    m = re.search(rf"MACRO\s+{re.escape(cell)}\b.*?SIZE\s+([\d.]+)\s+BY\s+([\d.]+)", text, re.S)
-    if not m:
-        raise CharError(f"{cell}: no SIZE in {lef_path}")
-    return round(float(m.group(1)) * float(m.group(2)), 6)
+    return macro_area(text, cell)
 
 
 class CellJob:
