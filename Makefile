@@ -36,12 +36,14 @@ $(VENV)/.installed: pyproject.toml
 drawn: venv
 	@printf '%s\n' $(CELLS) | xargs -P $(JOBS) -I{} sh -c \
 	  'c={}; $(PY) -m avlatch build $${c%_*} --drive $${c##*_}'
+	$(PY) -m avlatch signoff-cells --out build/cells.toml
 
 # install the drawn views of CELLS under views/ (what a fault's build remakes: DR-4)
 views: drawn
 	@for c in $(CELLS); do for v in $(DRAWN); do \
 	  mkdir -p views/$$v; cp build/$$v/$$c.$$v views/$$v/; \
 	done; done
+	cp build/cells.toml signoff/cells.toml
 
 # characterised stage: the layouts just drawn under build/, extracted as signoff extracts them
 extract: venv

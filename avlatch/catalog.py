@@ -35,6 +35,9 @@ class CellType:
     reset_when: str               # output goes to 0; otherwise it holds
     stages: object                # drive (int) -> tuple of Stage, in order
     layout_path: dict             # drive -> "lclayout" or "fallback", committed (DR-2)
+    layout_order: dict = field(default_factory=dict)
+                                  # drive -> (gate columns, sites): the fallback placement to try
+                                  # first, the one its full search found (the search follows)
     state_node: str = ""          # labelled in the layout for the active-hold bench
     state_inverts: object = None  # True where the state node holds the output's inverse
     kit_equivalent: str = ""
@@ -61,6 +64,28 @@ def _c2_stages(drive):
     )
 
 
+def _c2r_stages(drive):
+    # TH22 with reset to NULL: av_c2's mirror gate on st, with an nfet gated by RESET_B in series
+    # with its whole pull-down, at the st end, and a pfet gated by RESET_B that pulls st to VPWR
+    # (X = 0). With the nfet at the st end the two rows share a gate order, and a 10-site
+    # placement routes; with it in the feedback branch only (the data path A & B -> st left as
+    # av_c2's) none of the first 48 placements routed: the one of 10 sites, 45 of the 48 of 11
+    # and 2 of 12 (a scratch search of 2026-12-20 on 4 cores, stopped after 4 minutes).
+    # Widths 0.55 um (av_c2's 0.42 + 30%) for the three-high nfet stack and the heavier st node.
+    # Scratch `avlatch compare` runs of 2026-12-20 at tt (53 ps, 3.39 fF), A -> X rise and fall
+    # delay over the kit twin's: 0.42/0.42 um gave 1.33 and 1.22, 0.55/0.42 gave 1.18 and 1.33,
+    # 0.55/0.55 gave 1.23 and 1.08; 0.65/0.55 had drawn nothing after 2 minutes (the 10-site
+    # placement of layout_order did not route; that search was stopped).
+    maj = ("P", ("S", "A", "B"), ("S", "X", ("P", "A", "B")))
+    pull_down = ("S", "RESET_B", maj)
+    pull_up = ("P", maj, "RESET_B")
+    out_w = {1: (0.65, 1.0)}[drive]
+    return (
+        Stage(out="st", nfets=pull_down, pfets=pull_up, wn=0.55, wp=0.55),
+        Stage(out="X", nfets="st", pfets="st", wn=out_w[0], wp=out_w[1]),
+    )
+
+
 CELL_TYPES = {
     "av_c2": CellType(
         name="av_c2",
@@ -77,6 +102,29 @@ CELL_TYPES = {
         kit_axes="sky130_fd_sc_hd__maj3_1",
         kit_cells=("sky130_fd_sc_hd__maj3_1",),
         kit_wrapper=("xmaj A B X VGND VNB VPB VPWR X sky130_fd_sc_hd__maj3_1",),
+    ),
+    "av_c2r": CellType(
+        name="av_c2r",
+        inputs=("A", "B", "RESET_B"),
+        outputs=("X",),
+        function="TH22 Muller C-element with reset to NULL: X = 0 while RESET_B = 0; otherwise X "
+                 "rises when A = B = 1, falls when A = B = 0, else holds",
+        set_when="RESET_B & A & B",
+        reset_when="!RESET_B | (!A & !B)",
+        # In an NCL register A is the data rail, held NULL (0) while reset is low (architecture
+        # section 2); B is the acknowledge from the next stage, free during reset.
+        legal="RESET_B | !A",
+        stages={1: _c2r_stages(1)},
+        layout_path={1: "fallback"},
+        layout_order={1: ("st B A X A B RESET_B", 10)},   # 25th of the full search, 10 sites
+        state_node="st",
+        state_inverts=True,
+        kit_equivalent="sky130_fd_sc_hd__maj3_1 with X fed back to C through sky130_fd_sc_hd__and2_1 "
+                       "with RESET_B",
+        kit_axes="sky130_fd_sc_hd__maj3_1",
+        kit_cells=("sky130_fd_sc_hd__maj3_1", "sky130_fd_sc_hd__and2_1"),
+        kit_wrapper=("xmaj A B fb VGND VNB VPB VPWR X sky130_fd_sc_hd__maj3_1",
+                     "xand X RESET_B VGND VNB VPB VPWR fb sky130_fd_sc_hd__and2_1"),
     ),
 }
 

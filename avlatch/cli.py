@@ -1,5 +1,6 @@
 """avlatch command line: `avlatch build CELLTYPE --drive N`, `avlatch characterize CELL...`,
-`avlatch verilog CELL... --lib LIB`, `avlatch hold CELL` and `avlatch pinaccess LEF...`."""
+`avlatch verilog CELL... --lib LIB`, `avlatch hold CELL`, `avlatch signoff-cells` and
+`avlatch pinaccess LEF...`."""
 import argparse
 import sys
 
@@ -30,6 +31,9 @@ def main(argv=None):
     if argv[:1] == ["compare"]:
         from avlatch.compare import main as compare
         return compare(argv[1:])
+    if argv[:1] == ["signoff-cells"]:
+        from avlatch.signoff_cells import main as signoff_cells
+        return signoff_cells(argv[1:])
     if argv[:1] == ["hold"]:
         from avlatch.hold.bench import main as hold
         return hold(argv[1:])
@@ -48,6 +52,9 @@ def main(argv=None):
     sub.add_parser("hold", add_help=False,
                    help="the hold bench of a state-holding cell, as signoff runs it "
                         "(avlatch hold --help)")
+    sub.add_parser("signoff-cells", add_help=False,
+                   help="signoff's [[cell]] entries (legal sets) from the catalog "
+                        "(avlatch signoff-cells --help)")
     sub.add_parser("verilog", add_help=False,
                    help="Verilog views with specify delays from a Liberty (avlatch verilog --help)")
     pin = sub.add_parser("pinaccess", help="count met1 track crossings on each signal pin's li1")

@@ -41,7 +41,35 @@ endprimitive
 `endif
 """
 
-UDPS = {"av_c2": ("avlatch_udp_th22", UDP_TH22)}
+# A TH22 with active-low reset: 0 while RESET_B is 0, else as the TH22. Rows with x keep a known
+# output where every reading of the x inputs agrees.
+UDP_TH22R = """`ifndef AVLATCH_UDP_TH22R
+`define AVLATCH_UDP_TH22R
+primitive avlatch_udp_th22r (X, A, B, RESET_B);
+    output X;
+    reg    X;
+    input  A;
+    input  B;
+    input  RESET_B;
+    table
+    //  A  B  RESET_B  :  X  :  X+
+        ?  ?  0        :  ?  :  0 ;
+        0  0  ?        :  ?  :  0 ;
+        1  1  1        :  ?  :  1 ;
+        0  1  1        :  ?  :  - ;
+        1  0  1        :  ?  :  - ;
+        0  x  1        :  0  :  0 ;
+        x  0  1        :  0  :  0 ;
+        1  x  1        :  1  :  1 ;
+        x  1  1        :  1  :  1 ;
+        0  ?  x        :  0  :  0 ;
+        ?  0  x        :  0  :  0 ;
+    endtable
+endprimitive
+`endif
+"""
+
+UDPS = {"av_c2": ("avlatch_udp_th22", UDP_TH22), "av_c2r": ("avlatch_udp_th22r", UDP_TH22R)}
 
 
 class SpecifyError(Exception):
@@ -49,7 +77,8 @@ class SpecifyError(Exception):
 
 
 def specify_delays(cell, liberty_path):
-    """[(input, output, rise_ns, fall_ns, slew_ns, load_pf)] of each arc, from the Liberty."""
+    """[(input, output, rise_ns, fall_ns, slew_ns, load_pf, sense)] of each arc, from the
+    Liberty; rise_ns or fall_ns is None where the arc has only the other edge (a clear)."""
     ct, _ = lookup(cell)
     try:
         lib = parse(Path(liberty_path).read_text())
@@ -61,11 +90,18 @@ def specify_delays(cell, liberty_path):
                 rel = t.attrs.get("related_pin")
                 got = {}
                 for kind in ("cell_rise", "cell_fall"):
+                    if not t.find(kind):
+                        got[kind] = None
+                        continue
                     idx1, idx2, rows = table(t.one(kind))
                     got[kind] = (rows[SPECIFY_SLEW][SPECIFY_LOAD], idx1[SPECIFY_SLEW],
                                  idx2[SPECIFY_LOAD])
-                out.append((rel, o, got["cell_rise"][0], got["cell_fall"][0],
-                            got["cell_rise"][1], got["cell_rise"][2]))
+                have = [g for g in got.values() if g is not None]
+                if not have:
+                    raise LibertyError(f"the arc from {rel} has neither cell_rise nor cell_fall")
+                out.append((rel, o, got["cell_rise"] and got["cell_rise"][0],
+                            got["cell_fall"] and got["cell_fall"][0], have[0][1], have[0][2],
+                            t.attrs.get("timing_sense")))
     except (OSError, LibertyError, IndexError) as err:
         raise SpecifyError(f"{cell}: cannot read its delays from {liberty_path}: {err}") from None
     missing = [p for p in ct.inputs if p not in {row[0] for row in out}]
@@ -74,14 +110,29 @@ def specify_delays(cell, liberty_path):
     return sorted(out, key=lambda r: ct.inputs.index(r[0]))
 
 
+def _path(rel, out, rise, fall, sense):
+    """One specify path: (A => X) = (rise, fall); an arc with one output edge, as the kit writes
+    RESET_B -> Q: (negedge RESET_B => (X +: RESET_B)) = (fall)."""
+    if rise is not None and fall is not None:
+        return f"        ({rel} => {out}) = ({rise:.3f}, {fall:.3f});"
+    if sense not in ("positive_unate", "negative_unate"):
+        raise SpecifyError(f"arc {rel} -> {out} has one output edge and sense {sense!r}")
+    positive = sense == "positive_unate"
+    out_rises = rise is not None
+    edge = "posedge" if out_rises == positive else "negedge"
+    delay = rise if out_rises else fall
+    return (f"        ({edge} {rel} => ({out} {'+' if positive else '-'}: {rel})) = ({delay:.3f});"
+            f"   // delay is t{'rise' if out_rises else 'fall'}")
+
+
 def _specify(rows, liberty_path):
     slew, load = rows[0][4], rows[0][5]
     lines = [f"    // delays (rise, fall) in ns: cell_rise and cell_fall of {Path(liberty_path).name}",
              f"    // at index_1[{SPECIFY_SLEW}] = {slew:g} ns input transition and "
              f"index_2[{SPECIFY_LOAD}] = {load:g} pF",
              "    specify"]
-    for rel, out, rise, fall, _s, _l in rows:
-        lines.append(f"        ({rel} => {out}) = ({rise:.3f}, {fall:.3f});")
+    for rel, out, rise, fall, _s, _l, sense in rows:
+        lines.append(_path(rel, out, rise, fall, sense))
     lines.append("    endspecify\n")
     return "\n".join(lines) + "\n"
 

@@ -181,3 +181,26 @@ def test_template_refuses_a_width_off_the_site_grid():
     top = ly.create_cell("t")
     with pytest.raises(ValueError, match="whole number of sites"):
         template.apply(ly, top, 1390)
+
+
+# --- the catalog's layout_order: the placement the full search found, tried first
+
+def _c2r_candidates(first):
+    ct = fallback.lookup("av_c2r_1")[0]
+    return fallback.candidates("av_c2r_1", RULES, devices("av_c2r_1"), ct.ports, first)
+
+
+def test_layout_order_moves_its_placements_first_and_keeps_the_rest_in_order():
+    first = ("st B A X A B RESET_B", 10)
+    plain = [(fallback.columns_of(p), p.width) for p in _c2r_candidates(None)]
+    hinted = [(fallback.columns_of(p), p.width) for p in _c2r_candidates(first)]
+    hit = [c for c in plain if c == ("st B A X A B RESET_B", 4600)]
+    assert hit and hinted[:len(hit)] == hit
+    assert hinted[len(hit):] == [c for c in plain if c not in hit]
+    assert plain[0][1] < 4600          # without it the search starts at narrower placements
+
+
+@pytest.mark.parametrize("first", [("st B A X A B RESET_B", 9), ("st A B X", 10)])
+def test_layout_order_that_names_no_placement_fails(first):
+    with pytest.raises(fallback.FallbackError, match="layout_order"):
+        next(iter(_c2r_candidates(first)))

@@ -64,10 +64,10 @@ ROOT = Path(__file__).resolve().parents[1]
 TT_LIB = ROOT / "views/lib/avlatch__tt_025C_1v80.lib"
 
 
-def table_entry(lib_text, related, kind, i, j):
-    """The (i, j) entry of a timing table of av_c2_1's X, read with plain text search so that the
+def table_entry(lib_text, related, kind, i, j, cell="av_c2_1"):
+    """The (i, j) entry of a timing table of the cell's X, read with plain text search so that the
     test does not share the generator's Liberty reader."""
-    cell = lib_text[lib_text.index('cell ("av_c2_1")'):]
+    cell = lib_text[lib_text.index(f'cell ("{cell}")'):]
     for block in cell.split("timing () {")[1:]:
         block = block[:block.index("timing_type")]
         if f'related_pin : "{related}"' in block:
@@ -105,3 +105,38 @@ def test_specify_from_a_liberty_without_an_arc_fails(tmp_path):
     (tmp_path / "one_arc.lib").write_text(text)
     with pytest.raises(verilog.SpecifyError, match="no arc from B"):
         verilog.verilog("av_c2_1", tmp_path / "one_arc.lib")
+
+
+def test_reset_path_is_the_clear_arcs_fall_entry_on_the_falling_edge():
+    """av_c2r_1's RESET_B -> X has only cell_fall: an edge path on negedge, as the kit writes it."""
+    text = (ROOT / "views/verilog/av_c2r_1.v").read_text()
+    lib = TT_LIB.read_text()
+    i, j = verilog.SPECIFY_SLEW, verilog.SPECIFY_LOAD
+    m = re.search(r"\(negedge RESET_B => \(X \+: RESET_B\)\) = \(([\d.]+)\);", text)
+    assert m, "no negedge RESET_B path"
+    assert float(m.group(1)) == pytest.approx(
+        table_entry(lib, "RESET_B", "cell_fall", i, j, cell="av_c2r_1"), abs=5e-4)
+    assert "(RESET_B => X)" not in text
+
+
+@pytest.mark.parametrize("rise, fall, sense, want", [
+    (None, 0.2, "positive_unate", "(negedge R => (X +: R)) = (0.200);"),
+    (0.2, None, "positive_unate", "(posedge R => (X +: R)) = (0.200);"),
+    (None, 0.2, "negative_unate", "(posedge R => (X -: R)) = (0.200);"),
+    (0.2, None, "negative_unate", "(negedge R => (X -: R)) = (0.200);")])
+def test_one_edge_paths_take_the_input_edge_from_sense_and_output_edge(rise, fall, sense, want):
+    assert verilog._path("R", "X", rise, fall, sense).strip().startswith(want)
+
+
+def test_one_edge_arc_without_a_sense_fails():
+    with pytest.raises(verilog.SpecifyError):
+        verilog._path("R", "X", None, 0.2, "non_unate")
+
+
+def test_specify_from_an_arc_without_delay_tables_fails(tmp_path):
+    text = TT_LIB.read_text()
+    cell = text.index('cell ("av_c2r_1")')
+    text = text[:cell] + text[cell:].replace("cell_fall (", "cell_fall_gone (", 3)
+    (tmp_path / "no_fall.lib").write_text(text)
+    with pytest.raises(verilog.SpecifyError, match="neither cell_rise nor cell_fall"):
+        verilog.verilog("av_c2r_1", tmp_path / "no_fall.lib")

@@ -123,6 +123,21 @@ def when_of(inputs, vec, q, output, fn):
     return "&".join(terms)
 
 
+def timing_type(fn, pin):
+    """Liberty's timing_type of the arc pin -> output: "clear" (or "preset") where one level of
+    the pin resets (sets) the output whatever the other inputs are, as the kit writes RESET_B
+    -> Q of sky130_fd_sc_hd__dlrtp; otherwise "combinational"."""
+    others = [p for p in fn.inputs if p != pin]
+    for level in (0, 1):
+        vecs = [dict(zip(others, bits), **{pin: level})
+                for bits in itertools.product((0, 1), repeat=len(others))]
+        if all(fn.reset_when(v) for v in vecs):
+            return "clear"
+        if all(fn.set_when(v) for v in vecs):
+            return "preset"
+    return "combinational"
+
+
 def statetable(inputs, fn):
     """The statetable group of a set/reset/hold function, one row per input vector."""
     rows = []
@@ -205,7 +220,7 @@ def cell_text(res):
                                arcs[(pin, edge)]["transition_ns"], 16) + "\n"
         text += (f'                related_pin : "{pin}";\n'
                  f'                timing_sense : "{fn.sense(pin)}";\n'
-                 f'                timing_type : "combinational";\n'
+                 f'                timing_type : "{timing_type(fn, pin)}";\n'
                  f"            }}\n")
     text += "        }\n    }\n"
     return text

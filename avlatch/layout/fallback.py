@@ -705,10 +705,33 @@ def _ranked(cell, rules, devs, ports, chain_list):
     return [p for _, p in out]
 
 
-def candidates(cell, rules, devs, ports):
+def candidates(cell, rules, devs, ports, first=None):
     """Every placement to try, in order (a generator): first those whose rows share one gate
     sequence (full columns only), then those with split and one-row columns (R3-1); each group
-    narrowest first."""
+    narrowest first. With `first` = (gate columns, sites), the catalog's layout_order, the
+    placements with those columns and that width come before all others, in the same order."""
+    if first is not None:
+        every = list(_search_order(cell, rules, devs, ports))
+        hit = [p for p in every if _is(p, first)]
+        if not hit:
+            raise FallbackError(f"{cell}: the catalog's layout_order {first!r} is no placement of "
+                                f"the cell (columns and sites as the search writes them)")
+        yield from hit + [p for p in every if not _is(p, first)]
+        return
+    yield from _search_order(cell, rules, devs, ports)
+
+
+def columns_of(p):
+    """The gate columns of a placement as the log and layout_order write them."""
+    return " ".join(c.label for c in p.columns)
+
+
+def _is(p, first):
+    cols, sites = first
+    return columns_of(p) == cols and p.width == sites * nm(sky130a.TEMPLATE["site_width"])
+
+
+def _search_order(cell, rules, devs, ports):
     try:
         common = chains(devs)
     except ChainError as e:
@@ -728,7 +751,7 @@ def generate(cell, rules=None, log=None):
     the cause. log(str) hears each attempt."""
     rules = sky130a.RULES if rules is None else rules
     try:
-        ct, _ = lookup(cell)
+        ct, drive = lookup(cell)
         devs = netlist_devices(cell)
     except CatalogError as e:
         raise FallbackError(f"{cell}: {e}") from None
@@ -737,10 +760,10 @@ def generate(cell, rules=None, log=None):
         raise FallbackError(f"{cell}: device kind {', '.join(map(repr, kinds))} is neither n nor p")
     signal_pins = list(ct.inputs + ct.outputs)
     reasons = []
-    for p in candidates(cell, rules, devs, ct.ports):
+    for p in candidates(cell, rules, devs, ct.ports, ct.layout_order.get(drive)):
         nets = sorted({net for net in p.shapes if not net.startswith("_")})
         order = _order(nets, p)
-        what = f"gates {' '.join(c.label for c in p.columns)}, width {p.width / 1000:.2f} um"
+        what = f"gates {columns_of(p)}, width {p.width / 1000:.2f} um"
         try:
             _route(p, rules, signal_pins, order)
         except RouteError as e:

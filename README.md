@@ -5,7 +5,8 @@ abut sky130_fd_sc_hd (2.72 um rows, site unithd, li1 pins). A cell type and a dr
 view comes out: CDL written from the cell's function, layout (.mag committed, GDS under build/),
 LEF, Liberty at tt_025C_1v80 and ss_100C_1v60 from our own ngspice runs, and Verilog with a
 state-holding UDP and specify delays from that Liberty. The plan is in the project's architecture
-document; the cells so far are listed by `avlatch/catalog.py`.
+document; the cells so far are listed by `avlatch/catalog.py`: av_c2_1 (TH22 Muller C-element)
+and av_c2r_1 (TH22 with RESET_B, reset to NULL).
 
 ## Set-up and the two commands
 
@@ -40,6 +41,7 @@ specification, a locked copy that is never edited here.
     avlatch pinaccess views/lef/*.lef            # met1 track crossings per pin, and the least
     avlatch characterize av_c2_1 --jobs 8        # ngspice tables at the specification's corners, Liberty
     avlatch verilog av_c2_1 --lib build/lib/avlatch__tt_025C_1v80.lib
+    avlatch signoff-cells --out build/cells.toml # signoff's [[cell]] legal sets, from the catalog
     signoff sim signoff/avlatch.toml hold_av_c2_1 --corner tt_025C_1v80   # the hold bench alone
     make study                                   # each cell beside its kit-only equivalent (not CI)
 
@@ -71,6 +73,15 @@ its rail in each held state (back within 10% by 2 ns, read with FIND ... AT). It
 `violations`, `edges_missed` and `active_fails`, and exits non-zero only on an ngspice error or a
 missing line. The two feedback faults (tests/faults/c2_feedback_*.patch) must fail its active row.
 
+## Legal inputs
+
+A cell whose inputs are restricted states it once, in the catalog (`legal`, an expression in
+Liberty's operators): av_c2r_1's is `RESET_B | !A`, reset only while the data rail A is NULL.
+The characteriser, the hold bench and the Liberty's arcs follow the state graph under it, and
+`avlatch signoff-cells` writes the same text into signoff/cells.toml (included by
+signoff/avlatch.toml, compared by [[rebuilt]]), so signoff's logic and arcs checks apply the same
+set.
+
 ## Study
 
 `make study` (not in CI) runs `avlatch compare`: each cell and its kit-only equivalent (the
@@ -83,7 +94,9 @@ which names its run.
 DRC decks name it) and the lclayout technology derived from it. Each cell's layout path
 (lclayout, or the fallback generator `avlatch/layout/fallback.py`) is recorded in the catalog and
 committed, never chosen from a DRC result; `reports/layout-paths.md` says which path each cell
-took and why. `avlatch/layout/template.py` draws the row template (rails, wells, implants, hvtp,
+took and why. Where the fallback's full placement search is slow, the catalog records the
+placement it found (`layout_order`: gate columns and sites), which the search tries first; the
+rest of the search follows unchanged if that one no longer routes. `avlatch/layout/template.py` draws the row template (rails, wells, implants, hvtp,
 npc, areaid.sc, labels) on either path's output.
 
 ## Folders

@@ -4,7 +4,7 @@ Written by avlatch.compare (`make study`); the figures are those of the run name
 
 ## av_c2_1 beside sky130_fd_sc_hd__maj3_1 with X fed back to C
 
-Run: `avlatch compare av_c2_1` at commit 7d382da, 2026-12-20. Both extracted with `signoff extract` (parasitic capacitance, the kit cell from its own layout); the kit-only equivalent is `xmaj A B X VGND VNB VPB VPWR X sky130_fd_sc_hd__maj3_1`. Each arc starts from its slowest side state; energy is the internal energy of avlatch/characterize/figures.py (supply energy over the edge, less leakage, less the load's C vdd^2 on a rise).
+Run: `avlatch compare av_c2_1 av_c2r_1` at commit 9bdf502-dirty, 2026-12-20. Both extracted with `signoff extract` (parasitic capacitance, the kit cell from its own layout); the kit-only equivalent is `xmaj A B X VGND VNB VPB VPWR X sky130_fd_sc_hd__maj3_1`. Each arc starts from its slowest side state; energy is the internal energy of avlatch/characterize/figures.py (supply energy over the edge, less leakage, less the load's C vdd^2 on a rise).
 
 Area: av_c2_1 10.0096 um2, kit-only 10.0096 um2.
 
@@ -45,3 +45,53 @@ Area: av_c2_1 10.0096 um2, kit-only 10.0096 um2.
 | B -> X rise: internal energy (fJ) | 8.5 | 12.5 | 0.68 |
 | leakage, mean of states (pW) | 7.93 | 10.26 | 0.77 |
 | leakage, largest state (pW) | 10.10 | 12.90 | 0.78 |
+
+## av_c2r_1 beside sky130_fd_sc_hd__maj3_1 with X fed back to C through sky130_fd_sc_hd__and2_1 with RESET_B
+
+Run: `avlatch compare av_c2_1 av_c2r_1` at commit 9bdf502-dirty, 2026-12-20. Both extracted with `signoff extract` (parasitic capacitance, the kit cell from its own layout); the kit-only equivalent is `xmaj A B fb VGND VNB VPB VPWR X sky130_fd_sc_hd__maj3_1; xand X RESET_B VGND VNB VPB VPWR fb sky130_fd_sc_hd__and2_1`. Each arc starts from its slowest side state; energy is the internal energy of avlatch/characterize/figures.py (supply energy over the edge, less leakage, less the load's C vdd^2 on a rise).
+
+Area: av_c2r_1 12.5120 um2, kit-only 16.2656 um2.
+
+### tt_025C_1v80: input slew 53.1 ps, load 3.39 fF
+
+| figure | av_c2r_1 | kit-only | av / kit |
+|---|---|---|---|
+| A -> X fall: delay (ps) | 379.5 | 351.4 | 1.08 |
+| A -> X fall: transition (ps) | 75.7 | 81.1 | 0.93 |
+| A -> X fall: internal energy (fJ) | 27.3 | 36.0 | 0.76 |
+| A -> X rise: delay (ps) | 204.6 | 166.6 | 1.23 |
+| A -> X rise: transition (ps) | 81.9 | 77.1 | 1.06 |
+| A -> X rise: internal energy (fJ) | 15.0 | 24.8 | 0.61 |
+| B -> X fall: delay (ps) | 389.5 | 351.4 | 1.11 |
+| B -> X fall: transition (ps) | 75.3 | 80.0 | 0.94 |
+| B -> X fall: internal energy (fJ) | 27.4 | 35.3 | 0.78 |
+| B -> X rise: delay (ps) | 201.0 | 167.8 | 1.20 |
+| B -> X rise: transition (ps) | 82.2 | 77.0 | 1.07 |
+| B -> X rise: internal energy (fJ) | 13.8 | 26.6 | 0.52 |
+| RESET_B -> X fall: delay (ps) | 164.5 | 547.8 | 0.30 |
+| RESET_B -> X fall: transition (ps) | 52.6 | 77.0 | 0.68 |
+| RESET_B -> X fall: internal energy (fJ) | 17.4 | 37.5 | 0.46 |
+| leakage, mean of states (pW) | 4.41 | 10.25 | 0.43 |
+| leakage, largest state (pW) | 7.88 | 20.69 | 0.38 |
+
+### ss_100C_1v60: input slew 79.4 ps, load 4.36 fF
+
+| figure | av_c2r_1 | kit-only | av / kit |
+|---|---|---|---|
+| A -> X fall: delay (ps) | 613.0 | 623.3 | 0.98 |
+| A -> X fall: transition (ps) | 120.3 | 136.6 | 0.88 |
+| A -> X fall: internal energy (fJ) | 21.8 | 28.4 | 0.77 |
+| A -> X rise: delay (ps) | 353.7 | 294.9 | 1.20 |
+| A -> X rise: transition (ps) | 133.5 | 125.9 | 1.06 |
+| A -> X rise: internal energy (fJ) | 12.2 | 19.8 | 0.62 |
+| B -> X fall: delay (ps) | 630.4 | 623.5 | 1.01 |
+| B -> X fall: transition (ps) | 119.7 | 134.7 | 0.89 |
+| B -> X fall: internal energy (fJ) | 21.7 | 28.0 | 0.78 |
+| B -> X rise: delay (ps) | 348.6 | 294.1 | 1.19 |
+| B -> X rise: transition (ps) | 133.2 | 125.6 | 1.06 |
+| B -> X rise: internal energy (fJ) | 11.4 | 21.2 | 0.54 |
+| RESET_B -> X fall: delay (ps) | 269.0 | 948.5 | 0.28 |
+| RESET_B -> X fall: transition (ps) | 87.1 | 128.0 | 0.68 |
+| RESET_B -> X fall: internal energy (fJ) | 13.7 | 29.8 | 0.46 |
+| leakage, mean of states (pW) | 12.49 | 17.30 | 0.72 |
+| leakage, largest state (pW) | 16.98 | 22.64 | 0.75 |

@@ -7,6 +7,7 @@ gives the finding behind each record.
 | cell | path | reason |
 |---|---|---|
 | av_c2_1 | fallback | lclayout 0.0.18 does not lay it out at the hd template (2.72 um, unithd, li1 pins). It stops in routing: `lclayout_run: av_c2_1: lclayout exited 1: routing failed (Failed to route: reached maximum iterations (1000)); failed to create layout: Out of placement candidates.` Run: `python -m avlatch.layout.lclayout_run av_c2_1` (/tmp/lcv/bin/python, lclayout 0.0.18, klayout 0.30.12), 2026-12-19; log build/lclayout/av_c2_1/lclayout.log. |
+| av_c2r_1 | fallback | lclayout 0.0.18 does not route it either: its first placement (8 columns, a gap column) reached PathFinder's 1000 iterations (`Failed to route: reached maximum iterations (1000)`, after 5 min 48 s), and the run of the second placement passed the 600 s limit of avlatch/layout/lclayout_run.py (`lclayout ran past 600 s`). Run: `python -m avlatch.layout.lclayout_run av_c2r_1` (.venv, lclayout 0.0.18), 2026-12-20 07:35 to 07:45; log build/lclayout/av_c2r_1/lclayout.log. |
 
 ## What the fallback path gives for av_c2_1
 
@@ -72,3 +73,16 @@ pull-down) was placed with one-row columns but had not routed when its run was s
 at 20 minutes (the last tries logged, at 11 sites, ended with nets too close; run before the
 poly.4 check above was added). With that nfet at the st end instead, `chains` finds 104 shared
 gate sequences (not drawn).
+
+## What the fallback path gives for av_c2r_1
+
+`make views CELLS=av_c2r_1` (2026-12-20): the RESET_B nfet sits at the st end of the pull-down,
+so both rows share a gate order. The full search tries 944 placements narrowest first; the 24 of
+9 sites failed to route (nets too close after 10 to 20 rip-up rounds, about 15 s each), and the
+25th, gate order st B A X A B RESET_B at 10 sites (4.60 x 2.72 um, 12.51 um2, the width of
+sky130_fd_sc_hd__maj3_1), routed. That was a scratch search on 4 cores with the widths then
+0.42 um; the catalog records the placement (`layout_order`), which the build tries first, so the
+cell draws in about 15 s; at the 0.55 um widths it took, the same placement routed first time.
+`signoff run`: drc, abutment (with av_c2_1 and the kit's cells in every flip), lvs, pex, lef and
+original pass; pin access (`avlatch pinaccess views/lef/*.lef`): 2 met1 crossings on each of A, B,
+RESET_B and X.
