@@ -28,7 +28,7 @@ that covers it and its state. States:
 | R2-4 | the plan's 2-core CI budget is 64 minutes, over 60 | the arithmetic held for the first plan; CI now characterises every cell on every run (the earlier idea of characterising only when a cell changes is not taken: CI reuses no committed view), and the stage times of .ci/run on 8 and 2 cores, with the projection to the eleven cells, are in reports/budget.md | open until a 2-core CI of the whole core is measured (signoff/pending budget:plan_2core_64min) |
 
 | R3-1 | the planned network faults cannot be built on the fallback path | the fallback pairs rows whose gates differ with split columns (poly cut between the rows, a pad each), one-row columns and breaks that differ between the rows (avlatch/layout/chain.py `alignments`, fallback.py; reports/layout-paths.md); `tests/test_fallback_split.py`: each fault patch builds and its CDL lacks exactly that device, and the test networks tests/cases/fallback/onerow_and2r.toml and split_einv.toml are drawn with the column kind they need; av_c2_1's views unchanged; both faulted cells passed signoff's drc and lvs in a copy | done |
-| R3-2 | RESET_B walked as if it were a flip-flop's clear | RESET_B is an input of av_c2r_1's function with the legal set `RESET_B \| !A` (catalog), written into signoff/cells.toml by `avlatch signoff-cells` (`tests/test_c2r.py::test_signoffs_legal_for_av_c2r_1_is_the_catalogs_expression`, `::test_committed_cells_toml_is_what_the_catalog_writes` and [[rebuilt]]); its graph (8 states, 40 edges, 12 of them reset edges) against one worked out by hand (`::test_av_c2r_1_states_and_edges_as_worked_out`); the hold bench walks all 40 (hold_av_c2r_1_coverage 0); the Liberty has the arcs the function has under that set: A and B both edges, RESET_B fall as a clear; a RESET_B rise cannot raise X while A is NULL (`::test_av_c2r_1_arcs_as_worked_out`), and would with every vector legal (`::test_without_the_legal_set_reset_rise_would_raise_x`); the UDP against the function on the 35 edges whose changes do not race (`::test_udp_follows_the_function_on_every_order_free_edge`). `signoff run` (see the closing note of issue 8 for the CI run): logic with the configured legal, liberty, arcs and the three hold rows pass at both corners | done |
+| R3-2 | RESET_B walked as if it were a flip-flop's clear | RESET_B is an input of av_c2r_1's function with the legal set `RESET_B \| !A` (catalog), written into signoff/cells.toml by `avlatch signoff-cells` (`tests/test_c2r.py::test_signoffs_legal_for_av_c2r_1_is_the_catalogs_expression`, `::test_committed_cells_toml_is_what_the_catalog_writes` and [[rebuilt]]); its graph (8 states, 40 edges, 12 of them reset edges) against one worked out by hand (`::test_av_c2r_1_states_and_edges_as_worked_out`); the hold bench walks all 40 (hold_av_c2r_1_coverage 0); the Liberty has the arcs the function has under that set: A and B both edges, RESET_B fall as a clear; a RESET_B rise cannot raise X while A is NULL (`::test_av_c2r_1_arcs_as_worked_out`), and would with every vector legal (`::test_without_the_legal_set_reset_rise_would_raise_x`); the UDP against the function on the 35 edges whose changes do not race (`::test_udp_follows_the_function_on_every_order_free_edge`). `signoff run` in the CI runs of ef6acfe on 2 and 4 cores (reports/budget.md): logic with the configured legal, liberty, arcs and the three hold rows pass at both corners | done |
 | R3-3 | under a feedback fault the hold bench may stop with an error, which is no catch | the bench measures only what always exists (MIN, MAX, FIND ... AT; no TRIG/TARG that a stuck node could leave undefined) and exits non-zero only on an ngspice error or a missing or garbled line (`tests/test_hold.py`: the faults' own netlists give active_fails = 2 with exit 0; a missing model, a missing netlist and garbled output exit non-zero) | done |
 | R3-4 | configuration written after reset lets unwritten latches drive live gates | the routed block and its Icarus bench are issues 9 and 10 | later (issues 9, 10; signoff/pending fabric:icarus_xor) |
 

@@ -1,5 +1,27 @@
 # CI budget, measured (DR-9, DR-10, DR-13, DR-14; architecture section 6)
 
+## Two cells (issue 8: av_c2_1 and av_c2r_1), commit ef6acfe
+
+Runs: `env HOME=$(mktemp -d) CI=true bash .ci/run` in fresh clones of main at ef6acfe (with a
+read-only copy of shared/ beside each), 2026-12-20, under `taskset -c 0,1` (2 cores) and
+`taskset -c 2,3,4,5` (4 cores), both at the same time (so each shared the disk and memory with
+the other, and a helper's flow run held two more cores). CI draws, extracts and characterises both
+cells at both corners.
+
+| stage | 4 cores | 2 cores | what it runs |
+|---|---|---|---|
+| venv | 61 s | 54 s | as below |
+| drawn, 2 cells | 17 s | 18 s | av_c2r_1 draws its recorded placement first (about 15 s); av_c2_1 as before |
+| models | 80 s | 162 s | 21 ngspice runs and 658 transients per corner (av_c2r_1: 12 runs, 378 transients: 5 arc decks, 6 pin decks, leakage); characterisation 77 s and 158 s |
+| pytest | 323 s | 508 s | 254 passed, 1 xfailed |
+| signoff run, faults included | 261 s | 280 s | faults 225 s and 224 s; hold_av_c2r_1 is one run of 56 walk steps and 4 active-hold copies a corner |
+| whole .ci/run | 12 min 22 s | 17 min 2 s | |
+
+Abutment: "no violation on 34 side-by-side junctions in 10 rows" (two cells and the kit's three
+neighbours, in every flip; limit 500).
+
+## One cell (issue 7), commit b02651d
+
 Runs: `env HOME=$(mktemp -d) CI=true bash .ci/run` in a fresh clone of main (with a read-only
 copy of shared/ beside it), on this machine (8 cores, 24 GiB), 2026-12-20, at commit b02651d
 (issue 7: the hold bench, both feedback faults, pytest in parallel): on 8 cores, and under
@@ -55,7 +77,7 @@ transistors) simulate slower per run:
 | cells | runs per corner (estimate) |
 |---|---|
 | av_c2_1, _2, _4 | 3 x 9 = 27 |
-| av_c2r_1 (3 inputs, reset arcs) | about 17 |
+| av_c2r_1 (3 inputs, reset arcs) | 12, measured (ef6acfe) |
 | av_th23_1 (3 inputs, side searches) | about 19 |
 | av_cd2_1 (4 inputs, side searches) | about 25 |
 | av_cfglat_1 (latch arcs, setup, hold, pulse width) | about 27 |
