@@ -6,7 +6,9 @@
 #   make views CELLS="av_c2_1"     the same, then copy them into views/ for commit
 #   make models                    extract, characterise (tt, ss), Liberty and Verilog under build/
 #   make pytest                    the unit tests only
-#   make study                     each cell beside its kit-only equivalent (reports/kit-comparison.md)
+#   make block                     the NCL pipeline block through OpenROAD, and its Icarus bench
+#   make study                     each cell beside its kit-only equivalent (reports/kit-comparison.md),
+#                                  and the block beside its kit-only twin (reports/block.md)
 #   make signoff ONLY=drc,lvs,lef  signoff run on some groups or checks
 
 PYTHON    ?= python3
@@ -21,10 +23,16 @@ JOBS      ?= $(shell nproc)
 DRAWN     := cdl mag lef
 # the Liberty whose tables give the Verilog's specify delays (avlatch/verilog.py)
 TYPICAL   := build/lib/avlatch__tt_025C_1v80.lib
+# the routed block: OpenROAD-flow-scripts (FLOW_HOME) with flow/config.mk, one folder per version
+FLOW_HOME ?= /opt/orfs/flow
+BLOCK     := build/block
+ORFS      := TMPDIR=/tmp $(MAKE) --no-print-directory -f $(FLOW_HOME)/Makefile \
+             DESIGN_CONFIG=$(CURDIR)/flow/config.mk WORK_HOME=$(CURDIR)/$(BLOCK) NUM_CORES=$(JOBS)
+RUN_OF     = $(BLOCK)/results/sky130hd/ncl_pipeline/$(1) $(BLOCK)/logs/sky130hd/ncl_pipeline/$(1)
 
-.PHONY: all venv drawn views extract models install test pytest signoff study clean
+.PHONY: all venv drawn views extract models install block test pytest signoff study clean
 
-all: views models install
+all: views models install block
 
 venv: $(VENV)/.installed
 $(VENV)/.installed: pyproject.toml
@@ -60,9 +68,23 @@ install: models
 	cp build/lib/*.lib views/lib/
 	for c in $(ALL_CELLS); do cp build/verilog/$$c.v views/verilog/; done
 
+# one version of the block (av, or kit: the kit-only twin), from a clean folder: generator ->
+# OpenROAD-flow-scripts -> routed odb, gds and netlist; then its figures
+block-%: venv
+	$(PY) -m avlatch block $(if $(filter kit,$*),--kit) --out $(BLOCK)/ncl_pipeline_$*.v
+	rm -rf $(foreach d,results logs reports objects,$(BLOCK)/$(d)/sky130hd/ncl_pipeline/$*)
+	$(ORFS) FLOW_VARIANT=$*
+	$(PY) -m avlatch blocksummary $(call RUN_OF,$*)
+
+# the routed block of av cells (signoff's [routed]) and its Icarus four-phase bench
+block: block-av
+	$(PY) -m avlatch blockbench $(BLOCK)/results/sky130hd/ncl_pipeline/av/6_final.v --dir $(BLOCK)/tb
+
 # the study (architecture section 4; not in CI): run when its figures change, the report names the run
 study: venv
 	$(PY) -m avlatch compare $(ALL_CELLS) --out build/compare --jobs $(JOBS) --report reports/kit-comparison.md
+	$(MAKE) --no-print-directory block-av block-kit
+	$(PY) -m avlatch blockreport --av $(call RUN_OF,av) --kit $(call RUN_OF,kit) --out reports/block.md
 
 # the tests in parallel, one worker per core (a layout draw or an ngspice run each)
 pytest: venv
@@ -74,6 +96,7 @@ signoff: venv
 test: venv
 	@tools/timed drawn $(MAKE) --no-print-directory drawn CELLS="$(ALL_CELLS)"
 	@tools/timed models $(MAKE) --no-print-directory models
+	@tools/timed block $(MAKE) --no-print-directory block
 	@tools/timed pytest $(MAKE) --no-print-directory pytest
 	@tools/timed signoff signoff run $(CONFIG)
 

@@ -34,6 +34,21 @@ def main(argv=None):
     if argv[:1] == ["signoff-cells"]:
         from avlatch.signoff_cells import main as signoff_cells
         return signoff_cells(argv[1:])
+    if argv[:1] == ["block"]:
+        from avlatch.fabric.pipeline import main as block
+        return block(argv[1:])
+    if argv[:1] == ["blockbench"]:
+        from avlatch.fabric.bench import main as blockbench
+        return blockbench(argv[1:])
+    if argv[:1] == ["blocksummary"]:
+        from avlatch.fabric.summary import main_summary
+        return main_summary(argv[1:])
+    if argv[:1] == ["blockreport"]:
+        from avlatch.fabric.summary import main_report
+        return main_report(argv[1:])
+    if argv[:1] == ["tbchecks"]:
+        from avlatch.fabric.checks import main as tbchecks
+        return tbchecks(argv[1:])
     if argv[:1] == ["hold"]:
         from avlatch.hold.bench import main as hold
         return hold(argv[1:])
@@ -55,6 +70,18 @@ def main(argv=None):
     sub.add_parser("signoff-cells", add_help=False,
                    help="signoff's [[cell]] entries (legal sets) from the catalog "
                         "(avlatch signoff-cells --help)")
+    sub.add_parser("block", add_help=False,
+                   help="the NCL pipeline block's structural Verilog (avlatch block --help)")
+    sub.add_parser("blockbench", add_help=False,
+                   help="the block's Icarus four-phase bench on a netlist (avlatch blockbench --help)")
+    sub.add_parser("blocksummary", add_help=False,
+                   help="area, instances and utilisation of a routed block "
+                        "(avlatch blocksummary --help)")
+    sub.add_parser("blockreport", add_help=False,
+                   help="the block beside its kit-only twin (avlatch blockreport --help)")
+    sub.add_parser("tbchecks", add_help=False,
+                   help="the block bench's x/z and INVALID checks from a netlist "
+                        "(avlatch tbchecks --help)")
     sub.add_parser("verilog", add_help=False,
                    help="Verilog views with specify delays from a Liberty (avlatch verilog --help)")
     pin = sub.add_parser("pinaccess", help="count met1 track crossings on each signal pin's li1")

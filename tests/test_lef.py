@@ -113,7 +113,7 @@ def test_label_on_no_shape_fails(tmp_path):
 
 def test_two_ports_on_one_shape_fail(tmp_path):
     path = make_gds(tmp_path / "c.gds", labels=LABELS + [((67, 5), "B", (690, 1050))])
-    with pytest.raises(lef.LefError, match="ports A and B label the same li1 shape"):
+    with pytest.raises(lef.LefError, match="ports A and B label or join the same li1 shape"):
         lef.macro_text(path, CELL, PORTS + [("B", "input", "signal")])
 
 
@@ -154,3 +154,33 @@ def test_rects_are_maximal_horizontal_strips():
         region.insert(db.Box(*box))
     assert lef._rects(list(region.merged().each()), "u") == [
         (600, 1000, 1240, 1180), (600, 1180, 780, 1700), (1060, 1180, 1240, 1500)]
+
+
+# The pin's own net: Y's li1 joined through mcon to a met1 jumper, and that met1 through a second
+# mcon to a li1 island with no label; the met1 of the test cell above stays OBS.
+JUMPER = [((67, 44), (1065, 2215, 1235, 2385)),   # mcon on Y's li1
+          ((68, 20), (1000, 2150, 1300, 2440)),   # met1 jumper of Y
+          ((68, 20), (500, 2150, 1300, 2290)),    # ... reaching left
+          ((67, 44), (520, 2135, 690, 2305)),     # mcon down to ...
+          ((67, 20), (500, 2100, 700, 2350))]     # ... a li1 island of Y
+
+
+def test_a_pin_holds_the_met1_and_li1_its_net_reaches_through_mcon(tmp_path):
+    path = make_gds(tmp_path / "c.gds", boxes=BOXES + JUMPER)
+    text = lef.macro_text(path, CELL, PORTS)
+    pin = section(text, "  PIN Y", "  END Y")
+    at = pin.index("      LAYER met1 ;")
+    assert sorted(rects(pin[:at])) == ["0.500 2.100 0.700 2.350", "1.060 1.900 1.240 2.400"]
+    assert sorted(rects(pin[at:])) == ["0.500 2.150 1.300 2.290", "1.000 2.290 1.300 2.440"]
+    obs = section(text, "  OBS", "  END")
+    assert "0.950 1.500 1.300 1.800" in rects(obs)               # the other met1 stays OBS
+    assert "0.500 2.100 0.700 2.350" not in rects(obs)
+    assert not any(r.startswith("0.500 2.150") for r in rects(obs))
+
+
+def test_two_pins_joined_through_met1_fail(tmp_path):
+    # the jumper also lands on A's li1: A and Y are one net, which no LEF can give
+    path = make_gds(tmp_path / "c.gds", boxes=BOXES + JUMPER + [
+        ((68, 20), (600, 1150, 800, 2290)), ((67, 44), (610, 1150, 770, 1270))])
+    with pytest.raises(lef.LefError, match="label or join the same"):
+        lef.macro_text(path, CELL, PORTS)

@@ -164,3 +164,11 @@ def test_netlist_that_does_not_fit_fails(netlist):
 def test_netlist_circuit_without_a_macro_fails():
     run = cli("--netlist", case("least2_match.spice"), case("least1.lef"))
     assert run.returncode != 0
+
+
+@pytest.mark.xfail(strict=True, reason="listed miss: pinaccess counts a landing pad that keeps "
+                   "m1.2 to every other met1, not a way out of it; av_c2r_1's B as first written "
+                   "(its own met1 under OBS) counts 2 and was not routable in ORFS")
+def test_pin_boxed_in_by_obs_met1_has_no_way_out():
+    got = counts("boxed_in_b.lef")
+    assert got["av_c2r_1"]["B"] < SPEC_MIN

@@ -1,0 +1,165 @@
+"""The first routed block: a dual-rail NCL pipeline, as structural Verilog (architecture sections 4
+and 7, step 4).
+
+Each stage is an NCL register, one av_c2r_1 per rail (A: the rail from the stage before, B: the
+acknowledge ki of the next stage, RESET_B: the block's reset, so the register resets to NULL), the
+completion of each bit (sky130_fd_sc_hd__or2_1 of its two rails), av_c2_1 joining the bits'
+completions, and sky130_fd_sc_hd__inv_1 turning that into the stage's acknowledge ko (1: ready for
+DATA, 0: ready for NULL). Stage 1 reads the block's input pairs and drives in_ack; the last stage
+drives the output pairs and reads out_ack, the receiver's acknowledge.
+
+The kit-only twin (`--kit`) is the same block with each av cell replaced by its kit-only
+equivalent, the catalog's kit_wrapper (av_c2_1: maj3_1 with X fed back to C; av_c2r_1: maj3_1
+fed back through and2_1 with RESET_B), read with the kit's CDL port order.
+
+    avlatch block --out build/block/ncl_pipeline.v [--kit] [--stages 4] [--bits 2]
+"""
+import argparse
+import os
+import re
+import sys
+from pathlib import Path
+
+from ..catalog import all_cells, lookup
+
+MODULE = "ncl_pipeline"
+KIT = "sky130_fd_sc_hd"
+KIT_CDL = "sky130A/libs.ref/sky130_fd_sc_hd/cdl/sky130_fd_sc_hd.cdl"
+SUPPLY_PINS = ("VGND", "VNB", "VPB", "VPWR")
+HEADER = """// {module}: a {bits}-bit dual-rail NCL pipeline of {stages} stages{twin}.
+// Written by avlatch.fabric.pipeline (`avlatch block{args}`); do not edit.
+"""
+
+
+class BlockError(Exception):
+    """A cell the block needs is missing from the catalog or the kit, or a malformed wrapper."""
+
+
+def kit_ports(cell, cdl_text):
+    """Port names of a kit cell, in its CDL order."""
+    m = re.search(rf"^\.SUBCKT\s+{re.escape(cell)}\s+(.*)$", cdl_text, re.M)
+    if not m:
+        raise BlockError(f"{cell}: no .SUBCKT in the kit's CDL")
+    return m.group(1).split()
+
+
+def _kit_cdl():
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise BlockError("PDK_ROOT is not set (the kit's CDL gives the kit cells' ports)")
+    try:
+        return (Path(root) / KIT_CDL).read_text()
+    except OSError as err:
+        raise BlockError(f"cannot read the kit's CDL: {err}") from None
+
+
+class Writer:
+    """Instances of one block, named and connected; av cells are replaced in the twin."""
+
+    def __init__(self, twin, cdl_text):
+        self.twin = twin
+        self.cdl = cdl_text
+        self.lines = []
+        self.wires = set()
+        self.used = set()
+
+    def wire(self, *names):
+        self.wires.update(n for n in names if "[" not in n)
+
+    def kit(self, cell, name, pins):
+        """One kit cell instance; pins maps its signal ports to nets."""
+        full = f"{KIT}__{cell}"
+        ports = [p for p in kit_ports(full, self.cdl) if p not in SUPPLY_PINS]
+        if sorted(ports) != sorted(pins):
+            raise BlockError(f"{full}: ports {ports}, connected {sorted(pins)}")
+        conns = ", ".join(f".{p}({pins[p]})" for p in ports)
+        self.lines.append(f"    {full} {name} ({conns});")
+
+    def av(self, cell, name, pins):
+        """One av cell instance, or in the twin its kit-only equivalent from the catalog."""
+        ct, _ = lookup(cell)
+        if sorted(pins) != sorted(ct.inputs + ct.outputs):
+            raise BlockError(f"{cell}: ports {ct.inputs + ct.outputs}, connected {sorted(pins)}")
+        self.used.add(cell)
+        if not self.twin:
+            conns = ", ".join(f".{p}({pins[p]})" for p in ct.inputs + ct.outputs)
+            self.lines.append(f"    {cell} {name} ({conns});")
+            return
+        if not ct.kit_wrapper:
+            raise BlockError(f"{cell}: the catalog names no kit-only equivalent")
+        for line in ct.kit_wrapper:
+            inst, *nets, kit_cell = line.split()
+            ports = kit_ports(kit_cell, self.cdl)
+            if len(nets) != len(ports):
+                raise BlockError(f"{cell}: wrapper line {line!r} does not fit {kit_cell}'s ports")
+            conns = []
+            for port, net in zip(ports, nets):
+                if port in SUPPLY_PINS:
+                    continue
+                # a port net of the av cell is the instance's net; any other is local to it
+                local = pins.get(net, f"{name}_{net}")
+                if net not in pins:
+                    self.wire(local)
+                conns.append(f".{port}({local})")
+            self.lines.append(f"    {kit_cell} {name}_{inst.lstrip('xX')} ({', '.join(conns)});")
+
+
+def pipeline(stages=4, bits=2, twin=False, cdl_text=None):
+    """The block's Verilog text."""
+    if stages < 1 or bits < 2:
+        raise BlockError(f"{stages} stages of {bits} bits: the completion joins two bits or more")
+    if bits != 2:
+        raise BlockError("completion of more than two bits needs a tree; only 2 bits are built")
+    w = Writer(twin, _kit_cdl() if cdl_text is None else cdl_text)
+    rail = lambda s, b, r: f"in_{r}[{b}]" if s == 0 else f"s{s}_{r}{b}"
+    ki = lambda s: "out_ack" if s == stages else f"s{s + 1}_ko"
+    for s in range(1, stages + 1):
+        w.lines.append(f"    // stage {s}: NCL register (one av_c2r_1 per rail), completion, ack")
+        for b in range(bits):
+            for r in ("t", "f"):
+                out = f"out_{r}[{b}]" if s == stages else rail(s, b, r)
+                w.wire(out)
+                w.av("av_c2r_1", f"s{s}_reg{b}{r}",
+                     {"A": rail(s - 1, b, r), "B": ki(s), "RESET_B": "RESET_B", "X": out})
+        for b in range(bits):
+            t = f"out_t[{b}]" if s == stages else rail(s, b, "t")
+            f = f"out_f[{b}]" if s == stages else rail(s, b, "f")
+            w.wire(f"s{s}_v{b}")
+            w.kit("or2_1", f"s{s}_done{b}", {"A": t, "B": f, "X": f"s{s}_v{b}"})
+        w.wire(f"s{s}_c")
+        w.av("av_c2_1", f"s{s}_join", {"A": f"s{s}_v0", "B": f"s{s}_v1", "X": f"s{s}_c"})
+        ko = "in_ack" if s == 1 else f"s{s}_ko"
+        w.wire(ko)
+        w.kit("inv_1", f"s{s}_ack", {"A": f"s{s}_c", "Y": ko})
+    missing = sorted(set(all_cells()) - w.used)
+    if missing:
+        raise BlockError(f"row cells of the library not in the block: {', '.join(missing)}")
+    w.wires.discard("in_ack")
+    args = (" --kit" if twin else "") + f" --stages {stages} --bits {bits}"
+    head = HEADER.format(module=MODULE, bits=bits, stages=stages, args=args,
+                         twin=" (kit-only twin)" if twin else "")
+    ports = ["input  [1:0] in_t", "input  [1:0] in_f", "output in_ack",
+             "output [1:0] out_t", "output [1:0] out_f", "input  out_ack", "input  RESET_B"]
+    text = [head, f"module {MODULE} (", "    " + ",\n    ".join(ports), ");"]
+    text += [f"    wire {n};" for n in sorted(w.wires)]
+    text += w.lines + ["endmodule", ""]
+    return "\n".join(text)
+
+
+def main(argv=None):
+    ap = argparse.ArgumentParser(prog="avlatch block", description=__doc__,
+                                 formatter_class=argparse.RawDescriptionHelpFormatter)
+    ap.add_argument("--out", required=True)
+    ap.add_argument("--kit", action="store_true", help="the kit-only twin")
+    ap.add_argument("--stages", type=int, default=4)
+    ap.add_argument("--bits", type=int, default=2)
+    args = ap.parse_args(argv)
+    try:
+        text = pipeline(args.stages, args.bits, args.kit)
+    except BlockError as err:
+        print(f"avlatch block: error: {err}", file=sys.stderr)
+        return 1
+    Path(args.out).parent.mkdir(parents=True, exist_ok=True)
+    Path(args.out).write_text(text)
+    print(f"avlatch block: wrote {args.out}")
+    return 0

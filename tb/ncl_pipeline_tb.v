@@ -1,0 +1,106 @@
+// ncl_pipeline_tb: four-phase bench of the NCL pipeline block (architecture sections 4 and 7).
+// The sender pushes the tokens of a file in order, each DATA then NULL, on the block's input
+// acknowledge; the receiver takes each DATA at the output, acknowledges it, and waits for NULL.
+// The checker counts what arrives out of order or never, INVALID pairs (both rails high), and
+// instance inputs at x or z from the release of RESET_B on (checks.vh, written from the netlist
+// by avlatch.fabric.checks). It ends with name = value lines and RESULT PASS or RESULT FAIL.
+//   +tokens=FILE   one token a line, 4 bits: in_t[1] in_t[0] in_f[1] in_f[0] ($readmemb)
+//   +seed=N        the receiver's delays ($random), fixed per run
+`timescale 1ns / 1ps
+module ncl_pipeline_tb;
+    localparam MAX_TOKENS = 1024;
+    localparam RESET_NS   = 20;      // RESET_B low this long from t = 0; nothing else moves
+    localparam SEND_NS    = 1;       // sender: its own delay after each acknowledge
+    localparam TIMEOUT_NS = 100000;  // the whole run; tokens still missing then are dropped
+
+    reg  [1:0] in_t, in_f;
+    reg        out_ack, RESET_B;
+    wire [1:0] out_t, out_f;
+    wire       in_ack;
+    reg        released;             // RESET_B has risen: the x/z window is open
+
+    ncl_pipeline dut (.in_t(in_t), .in_f(in_f), .in_ack(in_ack), .out_t(out_t), .out_f(out_f),
+                      .out_ack(out_ack), .RESET_B(RESET_B));
+
+    reg [3:0] tokens [0:MAX_TOKENS - 1];
+    integer   count, sent, received, order_errors, invalid, xz_inputs, seed, k;
+    reg [8*1024-1:0] file;           // the token file's path, up to 1024 characters
+
+    // INVALID pairs and x/z inputs of every instance: generated from the netlist under test
+    `include "checks.vh"
+
+    // output pairs are checked here too, whatever the netlist calls its registers
+    always @(out_t or out_f)
+        if (released && (|(out_t & out_f) === 1'b1)) begin
+            invalid = invalid + 1;
+            $display("INVALID at %0t ns: out_t %b out_f %b", $time, out_t, out_f);
+        end
+
+    initial begin
+        in_t = 2'b00; in_f = 2'b00; out_ack = 1'b1; RESET_B = 1'b0; released = 1'b0;
+        sent = 0; received = 0; order_errors = 0; invalid = 0; xz_inputs = 0;
+        for (k = 0; k < MAX_TOKENS; k = k + 1) tokens[k] = 4'bxxxx;
+        if (!$value$plusargs("tokens=%s", file)) begin
+            $display("ERROR: no +tokens=FILE");
+            $finish;
+        end
+        if (!$value$plusargs("seed=%d", seed)) seed = 1;
+        $readmemb(file, tokens);
+        count = 0;
+        while (count < MAX_TOKENS && tokens[count] !== 4'bxxxx) count = count + 1;
+        #(RESET_NS) RESET_B = 1'b1;
+        released = 1'b1;
+    end
+
+    // sender: DATA when the block asks for DATA (in_ack = 1), NULL when it asks for NULL
+    initial begin
+        wait (released);
+        for (k = 0; k < count; k = k + 1) begin
+            wait (in_ack === 1'b1);
+            #(SEND_NS) {in_t, in_f} = tokens[k];
+            sent = sent + 1;
+            wait (in_ack === 1'b0);
+            #(SEND_NS) {in_t, in_f} = 4'b0000;
+        end
+    end
+
+    // receiver: each output DATA (one rail of each pair high) is the next token sent
+    initial begin : receiver
+        reg [3:0] want;
+        wait (released);
+        forever begin
+            wait (((out_t ^ out_f) === 2'b11));
+            want = tokens[received];
+            if (received >= count || {out_t, out_f} !== want) begin
+                order_errors = order_errors + 1;
+                $display("ORDER at %0t ns: token %0d is %b%b, expected %b", $time, received,
+                         out_t, out_f, want);
+            end
+            received = received + 1;
+            #($unsigned($random(seed)) % 4) out_ack = 1'b0;
+            wait ((out_t | out_f) === 2'b00);
+            #($unsigned($random(seed)) % 4) out_ack = 1'b1;
+        end
+    end
+
+    // the end: every token through (or the time-out), then the figures
+    initial begin : finish
+        wait (released);
+        fork
+            wait (count > 0 && received >= count && (out_t | out_f) === 2'b00 && in_ack === 1'b1);
+            #(TIMEOUT_NS);
+        join_any
+        #(10);
+        $display("tokens_sent = %0d", sent);
+        $display("tokens_received = %0d", received);
+        $display("tokens_dropped = %0d", count - received);
+        $display("order_errors = %0d", order_errors);
+        $display("invalid_pairs = %0d", invalid);
+        $display("xz_inputs = %0d", xz_inputs);
+        if (count > 0 && received == count && order_errors == 0 && invalid == 0 && xz_inputs == 0)
+            $display("RESULT PASS");
+        else
+            $display("RESULT FAIL");
+        $finish;
+    end
+endmodule

@@ -1,0 +1,93 @@
+"""The block's Icarus bench (tb/ncl_pipeline_tb.v, avlatch.fabric.bench and checks): it passes the
+generator's netlist, and each failure it checks for makes it fail, applied to a copy of the
+netlist or by a stimulus."""
+import pytest
+
+from avlatch.fabric import bench, pipeline
+from avlatch.fabric.bench import BenchError
+
+CASES = "tests/cases/tb"
+
+
+@pytest.fixture
+def netlist(tmp_path):
+    path = tmp_path / "ncl_pipeline.v"
+    path.write_text(pipeline.pipeline())
+    return path
+
+
+def altered(netlist, old, new, count=1):
+    """A copy of the netlist with `old` replaced `count` times (all with count=0)."""
+    text = netlist.read_text()
+    assert old in text
+    copy = netlist.with_name("case.v")
+    copy.write_text(text.replace(old, new, count or -1))
+    return copy
+
+
+def test_generated_block_passes_every_token_in_order(netlist, tmp_path):
+    got, verdict, _ = bench.run(netlist, tmp_path / "run")
+    assert verdict == "PASS"
+    assert got["tokens_sent"] == got["tokens_received"] == bench.COUNT
+    assert got["tokens_dropped"] == got["order_errors"] == got["invalid_pairs"] == 0
+    assert got["xz_inputs"] == 0
+
+
+def test_a_stage_that_ignores_its_acknowledge_drops_tokens(netlist, tmp_path):
+    # the case: stage 2's registers take B = 1 instead of stage 3's acknowledge
+    case = altered(netlist, ".B(s3_ko)", ".B(1'b1)", count=0)
+    got, verdict, _ = bench.run(case, tmp_path / "run")
+    assert verdict == "FAIL" and got["tokens_dropped"] > 0
+
+
+def test_an_input_left_open_is_seen_as_z(netlist, tmp_path):
+    # the case: one register's acknowledge input unconnected
+    case = altered(netlist, ".B(s3_ko)", ".B()")
+    got, verdict, out = bench.run(case, tmp_path / "run")
+    assert verdict == "FAIL" and got["xz_inputs"] > 0
+    assert "s2_reg0t.B = z" in out
+
+
+def test_an_invalid_input_token_is_counted(netlist, tmp_path):
+    # the stimulus: token 6 of the file drives both rails of bit 0 high
+    got, verdict, _ = bench.run(netlist, tmp_path / "run", f"{CASES}/invalid_token.mem")
+    assert verdict == "FAIL" and got["invalid_pairs"] > 0
+
+
+def test_an_empty_token_file_fails(netlist, tmp_path):
+    (tmp_path / "none.mem").write_text("// no tokens\n")
+    got, verdict, _ = bench.run(netlist, tmp_path / "run", tmp_path / "none.mem")
+    assert verdict == "FAIL" and got["tokens_sent"] == 0
+
+
+def test_missing_netlist_or_unknown_cell_is_an_error(netlist, tmp_path):
+    with pytest.raises(BenchError):
+        bench.run(tmp_path / "none.v", tmp_path / "run")
+    case = altered(netlist, "av_c2_1 s1_join", "av_nokind_1 s1_join")
+    with pytest.raises(BenchError, match="av_nokind"):
+        bench.run(case, tmp_path / "run")
+
+
+def test_a_netlist_without_a_register_pair_is_an_error(netlist, tmp_path):
+    case = altered(netlist, "av_c2r_1 s3_reg1f", "av_c2r_1 s3_regX")
+    with pytest.raises(BenchError, match="s3_reg1f"):
+        bench.run(case, tmp_path / "run")
+
+
+GOOD = "\n".join(f"{f} = 0" for f in bench.FIGURES) + "\nRESULT PASS\n"
+
+
+def test_figures_are_read_back():
+    got, verdict = bench.read_figures(GOOD)
+    assert verdict == "PASS" and set(got) == set(bench.FIGURES)
+
+
+@pytest.mark.parametrize("text", [
+    GOOD.replace("xz_inputs = 0\n", ""),                 # a figure missing
+    GOOD.replace("RESULT PASS\n", ""),                    # no verdict
+    GOOD.replace("order_errors = 0", "order_errors = x"),  # garbled value
+    GOOD.replace("RESULT PASS", "RESULT MAYBE"),          # garbled verdict
+    ""])
+def test_missing_or_garbled_output_is_an_error(text):
+    with pytest.raises(BenchError):
+        bench.read_figures(text)

@@ -1,0 +1,65 @@
+"""The NCL pipeline block's structural Verilog (avlatch.fabric.pipeline): its instances, its twin,
+and the inputs it refuses."""
+import re
+
+import pytest
+
+from avlatch import catalog
+from avlatch.fabric import pipeline
+from avlatch.fabric.pipeline import BlockError
+
+
+def instances(text):
+    """(cell, name) of every instance line."""
+    return re.findall(r"^\s+(\S+) (\S+) \(\.", text, re.M)
+
+
+def count(text, cell):
+    return sum(1 for c, _ in instances(text) if c == cell)
+
+
+def test_av_block_has_a_register_per_rail_and_a_completion_per_stage():
+    # 4 stages x (4 rails: av_c2r_1; 2 bits: or2_1; one av_c2_1 join; one inv_1 ack) = 32
+    text = pipeline.pipeline()
+    assert len(instances(text)) == 32
+    assert count(text, "av_c2r_1") == 16 and count(text, "av_c2_1") == 4
+    assert count(text, "sky130_fd_sc_hd__or2_1") == 8 and count(text, "sky130_fd_sc_hd__inv_1") == 4
+    assert {c for c, _ in instances(text)} >= set(catalog.all_cells())
+
+
+def test_register_takes_the_rail_before_and_the_next_stages_acknowledge():
+    text = pipeline.pipeline()
+    assert "av_c2r_1 s2_reg1f (.A(s1_f1), .B(s3_ko), .RESET_B(RESET_B), .X(s2_f1));" in text
+    assert "av_c2r_1 s4_reg0t (.A(s3_t0), .B(out_ack), .RESET_B(RESET_B), .X(out_t[0]));" in text
+    assert "sky130_fd_sc_hd__inv_1 s1_ack (.A(s1_c), .Y(in_ack));" in text
+
+
+def test_kit_twin_replaces_each_av_cell_by_its_catalog_wrapper():
+    # av_c2r_1 -> maj3_1 + and2_1 (16 each); av_c2_1 -> maj3_1 fed back (4 more maj3_1)
+    text = pipeline.pipeline(twin=True)
+    assert count(text, "av_c2r_1") == 0 and count(text, "av_c2_1") == 0
+    assert count(text, "sky130_fd_sc_hd__maj3_1") == 20
+    assert count(text, "sky130_fd_sc_hd__and2_1") == 16
+    assert ("sky130_fd_sc_hd__maj3_1 s2_reg1f_maj (.A(s1_f1), .B(s3_ko), .C(s2_reg1f_fb), "
+            ".X(s2_f1));") in text
+    assert "sky130_fd_sc_hd__and2_1 s2_reg1f_and (.A(s2_f1), .B(RESET_B), .X(s2_reg1f_fb));" in text
+    assert "sky130_fd_sc_hd__maj3_1 s3_join_maj (.A(s3_v0), .B(s3_v1), .C(s3_c), .X(s3_c));" in text
+
+
+@pytest.mark.parametrize("stages, bits", [(0, 2), (4, 1), (4, 3)])
+def test_a_block_that_cannot_be_built_fails(stages, bits):
+    with pytest.raises(BlockError):
+        pipeline.pipeline(stages, bits)
+
+
+def test_a_kit_without_the_completion_gate_fails():
+    cdl = ".SUBCKT sky130_fd_sc_hd__inv_1 A VGND VNB VPB VPWR Y\n"
+    with pytest.raises(BlockError, match="or2_1"):
+        pipeline.pipeline(cdl_text=cdl)
+
+
+def test_a_library_cell_left_out_of_the_block_fails(monkeypatch):
+    monkeypatch.setitem(catalog.CELL_TYPES, "av_nokind", catalog.CELL_TYPES["av_c2"])
+    monkeypatch.setattr(pipeline, "all_cells", lambda: ["av_c2_1", "av_c2r_1", "av_nokind_1"])
+    with pytest.raises(BlockError, match="av_nokind_1"):
+        pipeline.pipeline()

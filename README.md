@@ -13,10 +13,12 @@ and av_c2r_1 (TH22 with RESET_B, reset to NULL).
 On a fresh machine of this kind (Magic, KLayout, Netgen, ngspice and the sky130A kit under
 `PDK_ROOT=/opt/pdk`), from the repository's root:
 
-    make         # the main job: creates .venv, draws and characterises every cell, installs the views under views/
-    make test    # redraws and recharacterises under build/, runs pytest and `signoff run signoff/avlatch.toml`
+    make         # the main job: creates .venv, draws and characterises every cell, installs the views under views/, routes the block
+    make test    # redraws, recharacterises and routes under build/, runs the block's bench, pytest and `signoff run signoff/avlatch.toml`
 
 Both create `.venv` and install what `pyproject.toml` names (lclayout, klayout, pytest) first.
+The block needs OpenROAD-flow-scripts at `FLOW_HOME` (default /opt/orfs/flow), with Yosys and
+OpenROAD on PATH.
 `.ci/run` is what CI runs: it installs the Debian packages it needs, then `make test`, printing
 each stage's time and the open items of `signoff/pending`.
 
@@ -43,7 +45,9 @@ specification, a locked copy that is never edited here.
     avlatch verilog av_c2_1 --lib build/lib/avlatch__tt_025C_1v80.lib
     avlatch signoff-cells --out build/cells.toml # signoff's [[cell]] legal sets, from the catalog
     signoff sim signoff/avlatch.toml hold_av_c2_1 --corner tt_025C_1v80   # the hold bench alone
-    make study                                   # each cell beside its kit-only equivalent (not CI)
+    make block                                   # the NCL pipeline through OpenROAD-flow-scripts, then its Icarus bench
+    make study                                   # each cell and the block beside their kit-only equivalents (not CI)
+    avlatch blockbench NETLIST --dir build/block/tb   # the four-phase bench on any netlist of the block
 
 ## Characterisation
 
@@ -82,6 +86,22 @@ The characteriser, the hold bench and the Liberty's arcs follow the state graph 
 signoff/avlatch.toml, compared by [[rebuilt]]), so signoff's logic and arcs checks apply the same
 set.
 
+## The routed block
+
+`avlatch/fabric/pipeline.py` writes the first block: a 2-bit dual-rail NCL pipeline of 4 stages,
+each an NCL register of av_c2r_1 (one per rail; A the rail before, B the next stage's
+acknowledge), the completion of each bit (the kit's or2_1) joined by av_c2_1, and the kit's inv_1
+on the acknowledge. Every row cell of the library has a place in it (the generator fails
+otherwise). `make block` runs it through OpenROAD-flow-scripts (flow/config.mk: sky130hd, the
+cells' LEF, tt Liberty and GDS added, every instance dont_touch, CORE_UTILIZATION 70, the
+platform's tap cells, a power grid of our own for a core this small), prints its area,
+instances and the utilisation reached, and runs the Icarus bench (tb/ncl_pipeline_tb.v) on the
+routed netlist with the cells' Verilog and the kit's models: reset, then 64 random tokens (seed
+1) pushed in and drained with the bench's own acknowledge, counting tokens dropped or out of
+order, INVALID pairs and instance inputs at x or z from the release of RESET_B on. signoff's
+[routed] check takes the routed odb and GDS (the block's DRC and LVS, every row cell as drawn).
+`make study` routes the kit-only twin too and writes reports/block.md.
+
 ## Study
 
 `make study` (not in CI) runs `avlatch compare`: each cell and its kit-only equivalent (the
@@ -102,7 +122,9 @@ npc, areaid.sc, labels) on either path's output.
 ## Folders
 
     avlatch/     the package (catalog, function, netlist, tech, layout, magic, lef, pinaccess,
-                 characterize, verilog, build)
+                 characterize, verilog, build, fabric: the block, its bench checks and figures)
+    flow/        OpenROAD-flow-scripts configuration of the block (config.mk, SDC, hooks, power grid)
+    tb/          the block's Icarus four-phase bench
     views/       committed views (cdl, mag, lef, lib, verilog), each naming its generator
     signoff/     avlatch.toml, the locked avlatch.limits.toml, pending
     tests/       pytest; cases/ (inputs written here), faults/ (patches, each a deliberate test bug)

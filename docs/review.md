@@ -1,7 +1,7 @@
 # Review table
 
 Each finding of the plan's design review (../shared/design-review.md, DR-1 to DR-14) and of later
-reviews (issue 5: cases R2-1 to R2-4; the review of 2026-12-20: R3-1 to R3-4), with the test or run
+reviews (issue 5: cases R2-1 to R2-4; the review of 2026-12-20: R3-1 to R3-4; a probe of issue 9: B-1), with the test or run
 that covers it and its state. States:
 **done** (the named test or run exists and passes), **open** (listed in signoff/pending), **later**
 (the part is not built yet; the issue or plan step that builds it is named).
@@ -13,7 +13,7 @@ that covers it and its state. States:
 | DR-3 | a missing feedback device is invisible to a walk | `avlatch/hold/bench.py` (signoff [[bench]] hold_av_c2_1): the walk and, in each held state, the labelled state node st started 0.5 V off its rail and read at 2 ns; spec rows hold_av_c2_1, _coverage, _active pass at tt and ss; `tests/test_hold.py::test_feedback_fault_netlist_fails_active_hold_and_exits_0` (the CDL without XMP2, and without XMN2: the walk passes, active_fails = 2 at tt and ss); [[fault]] c2_feedback_pfet and c2_feedback_nfet must fail spec:hold_av_c2_1_active | done for av_c2_1: in the signoff run of 2026-12-20 (issue 7) both faults were caught by spec:hold_av_c2_1_active (2 at tt and at ss) and the three hold rows passed at both corners |
 | DR-4 | fault builds crash instead of failing a check | the Makefile keeps `drawn` (cdl, mag, lef) apart from `models` (extract, characterise, Liberty, Verilog); the poly.2 fault's build is `make views CELLS=av_c2_1`, which remakes only that cell's drawn views, so the copy keeps the clean Liberty and Verilog; signoff reports the fault caught by drc, not by a crash | done for the poly.2 fault (signoff run of 2026-12-20: faults 1 of 1 passed with liberty, logic and arcs in the run) |
 | DR-5 | NULL leakage from a bare .op is arbitrary | study null_leakage (fabric). Per cell, the Liberty's leakage states come from an .op whose output is set by a nodeset to the state's value and checked at its rail (`avlatch/characterize/figures.py`, LEAK_STATE_BAND, with a just-past test); `tests/test_char_runs.py::test_leakage_by_state_agrees_with_a_long_transient` reaches the same three states by a 20 ms transient and agrees within 10% (the inner stack nodes take about 1 ms to settle) | per-cell states done; the fabric study later (architecture 7, step 8; signoff/pending study:null_leakage) |
-| DR-6 | the fabric cannot be built in order | routed check with every cell | later (architecture 7, steps 4-5; signoff/pending avlatch:routed) |
+| DR-6 | the fabric cannot be built in order | signoff's routed check on the NCL pipeline block, which uses every row cell (av_c2_1, av_c2r_1; `avlatch/fabric/pipeline.py` fails if a catalog cell is left out, `tests/test_pipeline.py::test_a_library_cell_left_out_of_the_block_fails`), routed by `make block` in CI; the fabric tile itself is later | done for the pipeline (issue 9); the tile later (architecture 7, steps 5-7; signoff/pending fabric:tile) |
 | DR-7 | the committed .mag is not what is signed off | `avlatch/magic/gds2mag.tcl` (gds maskhints yes, timestamp fixed at 1); signoff layout = views/mag/{cell}.mag; `tests/test_views.py::test_mag_keeps_mask_hints_and_a_fixed_timestamp`; signoff drc, abutment and rebuilt (views/mag vs build/mag) pass on the .mag | done (signoff run of .ci/run, 2026-12-19) |
 | DR-8 | the hd port order was wrong | `tests/test_netlist.py::test_cdl_port_order_is_the_kits` (every cell's CDL) and `test_port_rule_holds_on_kit_cells_and_refuses_the_old_order`; LEF: `tests/test_views.py::test_lef_pins_follow_the_cdl_port_order`; signoff lvs item av_c2_1/port_order | done |
 | DR-9 | characterisation does not fit | `avlatch/characterize/`: one deck per arc and edge holding the 49 copies of the 7 x 7 grid (`decks.py`), each with its own supply; the slowest side state searched at the middle grid point only where the function allows several, then only it swept (`run.py`; `tests/test_char_plan.py`); each process loads only the continuous models of the kit's combined section (about 1 s of the 6.5 s; `tests/test_char_runs.py::test_model_subset_gives_the_whole_sections_delay`); decks run in parallel, one thread each. `.ci/run` prints the stage time (`=== stage models`) and, per corner, the ngspice runs and transients (`characterise:` lines); reports/budget.md has both at 8 and 2 cores and the projection to the eleven cells | done for av_c2_1 (tt and ss in CI on every run); the projection to eleven cells stays an estimate until they exist |
@@ -31,6 +31,7 @@ that covers it and its state. States:
 | R3-2 | RESET_B walked as if it were a flip-flop's clear | RESET_B is an input of av_c2r_1's function with the legal set `RESET_B \| !A` (catalog), written into signoff/cells.toml by `avlatch signoff-cells` (`tests/test_c2r.py::test_signoffs_legal_for_av_c2r_1_is_the_catalogs_expression`, `::test_committed_cells_toml_is_what_the_catalog_writes` and [[rebuilt]]); its graph (8 states, 40 edges, 12 of them reset edges) against one worked out by hand (`::test_av_c2r_1_states_and_edges_as_worked_out`); the hold bench walks all 40 (hold_av_c2r_1_coverage 0); the Liberty has the arcs the function has under that set: A and B both edges, RESET_B fall as a clear; a RESET_B rise cannot raise X while A is NULL (`::test_av_c2r_1_arcs_as_worked_out`), and would with every vector legal (`::test_without_the_legal_set_reset_rise_would_raise_x`); the UDP against the function on the 35 edges whose changes do not race (`::test_udp_follows_the_function_on_every_order_free_edge`). `signoff run` in the CI runs of ef6acfe on 2 and 4 cores (reports/budget.md): logic with the configured legal, liberty, arcs and the three hold rows pass at both corners | done |
 | R3-3 | under a feedback fault the hold bench may stop with an error, which is no catch | the bench measures only what always exists (MIN, MAX, FIND ... AT; no TRIG/TARG that a stuck node could leave undefined) and exits non-zero only on an ngspice error or a missing or garbled line (`tests/test_hold.py`: the faults' own netlists give active_fails = 2 with exit 0; a missing model, a missing netlist and garbled output exit non-zero) | done |
 | R3-4 | configuration written after reset lets unwritten latches drive live gates | the routed block and its Icarus bench are issues 9 and 10 | later (issues 9, 10; signoff/pending fabric:icarus_xor) |
+| B-1 | (probe of issue 9, an ORFS trial) the LEF listed a pin's own met1 as OBS: the router took it as another net's metal and av_c2r_1's B, boxed in, could not be left without a short (42 to 96 met1 violations, LVS shorts); `avlatch pinaccess` still counted 2 crossings | avlatch/lef.py puts every li1 and met1 shape joined to a pin through mcon under the pin (`tests/test_lef.py::test_a_pin_holds_the_met1_and_li1_its_net_reaches_through_mcon`, `::test_two_pins_joined_through_met1_fail`); the routed block has 0 violations and passes routed; pinaccess still counts landings, not a way out: `tests/test_pinaccess.py::test_pin_boxed_in_by_obs_met1_has_no_way_out` (the first av_c2r_1 LEF) is a listed miss (xfail) | done for the LEF; the pinaccess miss listed |
 
 ## Second review of the plan (issue 5), in short
 

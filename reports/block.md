@@ -1,0 +1,16 @@
+# The NCL pipeline block, routed: av cells beside the kit-only twin
+
+Written by avlatch.fabric.summary (`make study`) from the DEF and the final report of each OpenROAD-flow-scripts run (flow/config.mk, sky130hd, CORE_UTILIZATION 70, every instance dont_touch); do not edit.
+
+Run: `make study` at commit 0341b5e-dirty, 2026-12-20: both versions through flow/config.mk (FLOW_VARIANT av and kit).
+
+| figure | av cells | kit-only twin | av / kit |
+|---|---|---|---|
+| core area (um2) | 385.37 | 420.403 | 0.92 |
+| die area (um2) | 523.723 | 617.274 | 0.85 |
+| placed cell area, taps included (um2) | 310 | 370 | 0.84 |
+| utilisation reached (%) | 81 | 88 | 0.92 |
+| logic instances | 32 | 48 | 0.67 |
+| of them av cells | 20 | 0 | - |
+| tap cells | 4 | 4 | 1.00 |
+| fill and decap cells | 31 | 23 | 1.35 |
