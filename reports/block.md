@@ -2,7 +2,9 @@
 
 Written by avlatch.fabric.summary (`make study`) from the DEF and the final report of each OpenROAD-flow-scripts run (flow/config.mk, sky130hd, CORE_UTILIZATION 70, every instance dont_touch); do not edit.
 
-Run: `make study` at commit 0341b5e-dirty, 2026-12-20: both versions through flow/config.mk (FLOW_VARIANT av and kit).
+Run: `make study` at commit aee2925-dirty, 2026-12-20: both versions through flow/config.mk (FLOW_VARIANT av and kit).
+
+CORE_UTILIZATION sets the core from the synthesised cell area; the flow then snaps the core's edges to the row and site grid and adds the tap cells, so the utilisation reached is higher than 70%. signoff's routed check (DRC, LVS) judges the av block only; of the twin, only the detailed router's own count is given.
 
 | figure | av cells | kit-only twin | av / kit |
 |---|---|---|---|
@@ -14,3 +16,4 @@ Run: `make study` at commit 0341b5e-dirty, 2026-12-20: both versions through flo
 | of them av cells | 20 | 0 | - |
 | tap cells | 4 | 4 | 1.00 |
 | fill and decap cells | 31 | 23 | 1.35 |
+| violations left by the detailed router | 0 | 0 | - |

@@ -4,7 +4,7 @@ Written by avlatch.compare (`make study`); the figures are those of the run name
 
 ## av_c2_1 beside sky130_fd_sc_hd__maj3_1 with X fed back to C
 
-Run: `avlatch compare av_c2_1 av_c2r_1` at commit 0341b5e-dirty, 2026-12-20. Both extracted with `signoff extract` (parasitic capacitance, the kit cell from its own layout); the kit-only equivalent is `xmaj A B X VGND VNB VPB VPWR X sky130_fd_sc_hd__maj3_1`. Each arc starts from its slowest side state; energy is the internal energy of avlatch/characterize/figures.py (supply energy over the edge, less leakage, less the load's C vdd^2 on a rise).
+Run: `avlatch compare av_c2_1 av_c2r_1` at commit aee2925, 2026-12-20. Both extracted with `signoff extract` (parasitic capacitance, the kit cell from its own layout); the kit-only equivalent is `xmaj A B X VGND VNB VPB VPWR X sky130_fd_sc_hd__maj3_1`. Each arc starts from its slowest side state; energy is the internal energy of avlatch/characterize/figures.py (supply energy over the edge, less leakage, less the load's C vdd^2 on a rise).
 
 Area: av_c2_1 10.0096 um2, kit-only 10.0096 um2.
 
@@ -48,7 +48,7 @@ Area: av_c2_1 10.0096 um2, kit-only 10.0096 um2.
 
 ## av_c2r_1 beside sky130_fd_sc_hd__maj3_1 with X fed back to C through sky130_fd_sc_hd__and2_1 with RESET_B
 
-Run: `avlatch compare av_c2_1 av_c2r_1` at commit 0341b5e-dirty, 2026-12-20. Both extracted with `signoff extract` (parasitic capacitance, the kit cell from its own layout); the kit-only equivalent is `xmaj A B fb VGND VNB VPB VPWR X sky130_fd_sc_hd__maj3_1; xand X RESET_B VGND VNB VPB VPWR fb sky130_fd_sc_hd__and2_1`. Each arc starts from its slowest side state; energy is the internal energy of avlatch/characterize/figures.py (supply energy over the edge, less leakage, less the load's C vdd^2 on a rise).
+Run: `avlatch compare av_c2_1 av_c2r_1` at commit aee2925, 2026-12-20. Both extracted with `signoff extract` (parasitic capacitance, the kit cell from its own layout); the kit-only equivalent is `xmaj A B fb VGND VNB VPB VPWR X sky130_fd_sc_hd__maj3_1; xand X RESET_B VGND VNB VPB VPWR fb sky130_fd_sc_hd__and2_1`. Each arc starts from its slowest side state; energy is the internal energy of avlatch/characterize/figures.py (supply energy over the edge, less leakage, less the load's C vdd^2 on a rise).
 
 Area: av_c2r_1 12.5120 um2, kit-only 16.2656 um2.
 
