@@ -1,5 +1,23 @@
 # CI budget, measured (DR-9, DR-10, DR-13, DR-14; architecture section 6)
 
+## The routed block (issue 9), commit 0034112
+
+Runs: as below, fresh clones at 0034112 under `taskset -c 0,1` (2 cores) and `taskset -c 2-7`
+(6 cores), 2026-12-20, both at once, while other characterisation runs of this session shared
+the machine (so these times are upper figures). CI now also routes the NCL pipeline block
+(`make block`: generator, OpenROAD-flow-scripts on flow/config.mk, then the Icarus bench on the
+routed netlist).
+
+| stage | 6 cores | 2 cores | what it runs |
+|---|---|---|---|
+| venv | 50 s | 53 s | |
+| drawn, 2 cells | 13 s | 13 s | |
+| models | 51 s | 127 s | as for ef6acfe |
+| block | 81 s | 123 s | synthesis to routed GDS (32 logic instances, core 385.37 um2, 81% reached), then 64 tokens in Icarus |
+| pytest | 285 s | 463 s | |
+| signoff run, faults included | 255 s | 236 s | routed (the block's DRC and LVS) 18 s and 19 s |
+| whole .ci/run | 12 min 15 s | 16 min 55 s | |
+
 ## Two cells (issue 8: av_c2_1 and av_c2r_1), commit ef6acfe
 
 Runs: `env HOME=$(mktemp -d) CI=true bash .ci/run` in fresh clones of main at ef6acfe (with a
