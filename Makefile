@@ -71,7 +71,8 @@ install: models
 # one version of the block (av, or kit: the kit-only twin), from a clean folder: generator ->
 # OpenROAD-flow-scripts -> routed odb, gds and netlist; then its figures
 block-%: venv
-	$(PY) -m avlatch block $(if $(filter kit,$*),--kit) --out $(BLOCK)/ncl_pipeline_$*.v
+	$(PY) -m avlatch block $(if $(filter kit,$*),--kit) --out $(BLOCK)/ncl_pipeline_$*.v \
+	  --floorplan $(BLOCK)/floorplan_$*.mk --lef build/lef
 	rm -rf $(foreach d,results logs reports objects,$(BLOCK)/$(d)/sky130hd/ncl_pipeline/$*)
 	$(ORFS) FLOW_VARIANT=$*
 	$(PY) -m avlatch blocksummary $(call RUN_OF,$*)

@@ -40,12 +40,23 @@ class CellType:
                                   # first, the one its full search found (the search follows)
     state_node: str = ""          # labelled in the layout for the active-hold bench
     state_inverts: object = None  # True where the state node holds the output's inverse
+    storage_nodes: tuple = ()     # (node, inverts) of every storage node, where there are several
+    latch: tuple = ()             # (data pin, enable pin) of a latch: Liberty latch group, setup,
+                                  # hold and pulse width (avlatch/characterize/constraints.py)
     kit_equivalent: str = ""
     kit_axes: str = ""            # kit cell whose 7 x 7 slew and load axes the tables take
     kit_cells: tuple = ()         # kit cells of the kit-only equivalent
     kit_wrapper: tuple = ()       # its instance lines, on the av cell's port names
     legal: str = "1"              # input vectors the cell may see (signoff's `legal`)
     extra: dict = field(default_factory=dict)
+
+    @property
+    def hold_nodes(self):
+        """(node, inverts) of each node the active-hold bench starts off its rail, each labelled
+        in the layout: storage_nodes, else the one state_node."""
+        if self.storage_nodes:
+            return tuple(self.storage_nodes)
+        return ((self.state_node, self.state_inverts),) if self.state_node else ()
 
     @property
     def ports(self):
@@ -83,6 +94,22 @@ def _c2r_stages(drive):
     return (
         Stage(out="st", nfets=pull_down, pfets=pull_up, wn=0.55, wp=0.55),
         Stage(out="X", nfets="st", pfets="st", wn=out_w[0], wp=out_w[1]),
+    )
+
+
+def _cfglat_stages(drive):
+    # Static latch, transparent while WE = 1 (architecture section 2): WE_N = !WE; st = !D while
+    # WE = 1, else !fb (an inverting 2:1 mux, its feedback side enabled by WE_N on the nfet and
+    # WE on the pfet); fb = !st closes the storage loop st - fb inside the cell, apart from the
+    # output; Q = !st at the kit's inv_1 widths. 14 transistors, as sky130_fd_sc_hd__dlxtp_1.
+    mux_n = ("P", ("S", "D", "WE"), ("S", "fb", "WE_N"))
+    mux_p = ("P", ("S", "D", "WE_N"), ("S", "fb", "WE"))
+    out_w = {1: (0.65, 1.0)}[drive]
+    return (
+        Stage(out="WE_N", nfets="WE", pfets="WE", wn=0.42, wp=0.42),
+        Stage(out="st", nfets=mux_n, pfets=mux_p, wn=0.42, wp=0.42),
+        Stage(out="fb", nfets="st", pfets="st", wn=0.42, wp=0.42),
+        Stage(out="Q", nfets="st", pfets="st", wn=out_w[0], wp=out_w[1]),
     )
 
 
@@ -125,6 +152,24 @@ CELL_TYPES = {
         kit_cells=("sky130_fd_sc_hd__maj3_1", "sky130_fd_sc_hd__and2_1"),
         kit_wrapper=("xmaj A B fb VGND VNB VPB VPWR X sky130_fd_sc_hd__maj3_1",
                      "xand X RESET_B VGND VNB VPB VPWR fb sky130_fd_sc_hd__and2_1"),
+    ),
+    "av_cfglat": CellType(
+        name="av_cfglat",
+        inputs=("D", "WE"),
+        outputs=("Q",),
+        function="configuration latch: Q follows D while WE = 1 and holds while WE = 0",
+        set_when="WE & D",
+        reset_when="WE & !D",
+        stages={1: _cfglat_stages(1)},
+        layout_path={1: "fallback"},
+        state_node="st",
+        state_inverts=True,
+        storage_nodes=(("st", True), ("fb", False)),
+        latch=("D", "WE"),
+        kit_equivalent="sky130_fd_sc_hd__dlxtp_1",
+        kit_axes="sky130_fd_sc_hd__dlxtp_1",
+        kit_cells=("sky130_fd_sc_hd__dlxtp_1",),
+        kit_wrapper=("xlat D WE VGND VNB VPB VPWR Q sky130_fd_sc_hd__dlxtp_1",),
     ),
 }
 

@@ -71,8 +71,10 @@ def plan(cell, netlist, version, c, axes, out):
     tran = decks.transient(f"{version}_arcs", f"{cell} ({version}) arcs at one point", cell,
                            ct.ports, ct.inputs, ct.outputs[0], copies, c, netlist,
                            axes.thresholds)
+    # the av cell's storage nodes are named in its extracted netlist; the kit cell's are not
     leak = decks.leakage(f"{version}_leakage", f"{cell} ({version}) leakage", cell, ct.ports,
-                         ct.inputs, ct.outputs[0], fn.states(), c, netlist)
+                         ct.inputs, ct.outputs[0], fn.states(), c, netlist,
+                         ct.storage_nodes if version == "av" else ())
     folder = Path(out) / c.name
     return [(tran, folder / tran.name), (leak, folder / leak.name)]
 

@@ -69,7 +69,29 @@ endprimitive
 `endif
 """
 
-UDPS = {"av_c2": ("avlatch_udp_th22", UDP_TH22), "av_c2r": ("avlatch_udp_th22r", UDP_TH22R)}
+# A D latch, transparent while the enable is 1; an x enable keeps a known output where D agrees.
+UDP_DLATCH = """`ifndef AVLATCH_UDP_DLATCH
+`define AVLATCH_UDP_DLATCH
+primitive avlatch_udp_dlatch (Q, D, WE);
+    output Q;
+    reg    Q;
+    input  D;
+    input  WE;
+    table
+    //  D  WE  :  Q  :  Q+
+        0  1   :  ?  :  0 ;
+        1  1   :  ?  :  1 ;
+        ?  0   :  ?  :  - ;
+        0  x   :  0  :  0 ;
+        1  x   :  1  :  1 ;
+    endtable
+endprimitive
+`endif
+"""
+
+UDPS = {"av_c2": ("avlatch_udp_th22", UDP_TH22), "av_c2r": ("avlatch_udp_th22r", UDP_TH22R),
+        "av_cfglat": ("avlatch_udp_dlatch", UDP_DLATCH)}
+SPECIFY_CONSTRAINT = 1  # index [1] ([1][1]) of the 3-point constraint axes: the middle point
 
 
 class SpecifyError(Exception):
@@ -101,7 +123,7 @@ def specify_delays(cell, liberty_path):
                     raise LibertyError(f"the arc from {rel} has neither cell_rise nor cell_fall")
                 out.append((rel, o, got["cell_rise"] and got["cell_rise"][0],
                             got["cell_fall"] and got["cell_fall"][0], have[0][1], have[0][2],
-                            t.attrs.get("timing_sense")))
+                            t.attrs.get("timing_sense"), t.attrs.get("timing_type")))
     except (OSError, LibertyError, IndexError) as err:
         raise SpecifyError(f"{cell}: cannot read its delays from {liberty_path}: {err}") from None
     missing = [p for p in ct.inputs if p not in {row[0] for row in out}]
@@ -110,9 +132,12 @@ def specify_delays(cell, liberty_path):
     return sorted(out, key=lambda r: ct.inputs.index(r[0]))
 
 
-def _path(rel, out, rise, fall, sense):
+def _path(rel, out, rise, fall, sense, kind=None, data=None):
     """One specify path: (A => X) = (rise, fall); an arc with one output edge, as the kit writes
-    RESET_B -> Q: (negedge RESET_B => (X +: RESET_B)) = (fall)."""
+    RESET_B -> Q: (negedge RESET_B => (X +: RESET_B)) = (fall); a latch's enable, as the kit
+    writes GATE -> Q: (posedge WE => (Q +: D)) = (rise, fall)."""
+    if kind == "rising_edge":
+        return f"        (posedge {rel} => ({out} +: {data})) = ({rise:.3f}, {fall:.3f});"
     if rise is not None and fall is not None:
         return f"        ({rel} => {out}) = ({rise:.3f}, {fall:.3f});"
     if sense not in ("positive_unate", "negative_unate"):
@@ -125,14 +150,44 @@ def _path(rel, out, rise, fall, sense):
             f"   // delay is t{'rise' if out_rises else 'fall'}")
 
 
-def _specify(rows, liberty_path):
+def constraint_checks(cell, liberty_path):
+    """$setuphold and $width lines of a latch from its Liberty's constraint tables at
+    [SPECIFY_CONSTRAINT][SPECIFY_CONSTRAINT] (setup, hold) and [SPECIFY_CONSTRAINT] (width)."""
+    ct, _ = lookup(cell)
+    if not ct.latch:
+        return []
+    data, enable = ct.latch
+    k = SPECIFY_CONSTRAINT
+    try:
+        cg = parse(Path(liberty_path).read_text()).one("cell", cell)
+        got = {}
+        for pin in (data, enable):
+            for t in cg.one("pin", pin).find("timing"):
+                kind = t.attrs.get("timing_type")
+                for edge in ("rise", "fall"):
+                    if t.find(f"{edge}_constraint"):
+                        _i1, _i2, rows = table(t.one(f"{edge}_constraint"))
+                        got[(kind, edge)] = rows[k][k] if kind != "min_pulse_width" else rows[0][k]
+        lines = [f"        // setup and hold at index [{k}][{k}] of the constraint tables, width "
+                 f"at [{k}]"]
+        for edge, word in (("rise", "posedge"), ("fall", "negedge")):
+            lines.append(f"        $setuphold (negedge {enable}, {word} {data}, "
+                         f"{got[('setup_falling', edge)]:.3f}, {got[('hold_falling', edge)]:.3f});")
+        lines.append(f"        $width (posedge {enable}, {got[('min_pulse_width', 'rise')]:.3f});")
+    except (OSError, LibertyError, IndexError, KeyError) as err:
+        raise SpecifyError(f"{cell}: cannot read its constraints from {liberty_path}: {err}") from None
+    return lines
+
+
+def _specify(rows, liberty_path, data=None, checks=()):
     slew, load = rows[0][4], rows[0][5]
     lines = [f"    // delays (rise, fall) in ns: cell_rise and cell_fall of {Path(liberty_path).name}",
              f"    // at index_1[{SPECIFY_SLEW}] = {slew:g} ns input transition and "
              f"index_2[{SPECIFY_LOAD}] = {load:g} pF",
              "    specify"]
-    for rel, out, rise, fall, _s, _l, sense in rows:
-        lines.append(_path(rel, out, rise, fall, sense))
+    for rel, out, rise, fall, _s, _l, sense, kind in rows:
+        lines.append(_path(rel, out, rise, fall, sense, kind, data))
+    lines += list(checks)
     lines.append("    endspecify\n")
     return "\n".join(lines) + "\n"
 
@@ -163,7 +218,9 @@ def verilog(cell, liberty_path=None):
         f"    wire state;\n",
         f"    {udp_name} th0 (state, {', '.join(ct.inputs)});\n",
         f"    buf buf0 ({out}, state);\n\n",
-        _specify(specify_delays(cell, liberty_path), liberty_path) if liberty_path else "",
+        _specify(specify_delays(cell, liberty_path), liberty_path,
+                 ct.latch[0] if ct.latch else None,
+                 constraint_checks(cell, liberty_path)) if liberty_path else "",
         "endmodule\n`endcelldefine\n",
     ]
     return "".join(body)

@@ -22,8 +22,9 @@ export ADDITIONAL_GDS  = $(sort $(wildcard $(PROJECT)/build/gds/*.gds))
 # every instance as the generator wrote it: supplies tied, then dont_touch (flow/dont_touch.tcl)
 export PRE_FLOORPLAN_TCL = $(PROJECT)/flow/dont_touch.tcl
 
-# placement utilisation asked for by the plan; the flow prints what it reached
-export CORE_UTILIZATION = 70
+# the floorplan: a core of whole rows and sites that the block's cells and taps fill to 70% (the
+# plan's utilisation), written by `avlatch block --floorplan`; the flow prints what it reached
+include $(PROJECT)/build/block/floorplan_$(FLOW_VARIANT).mk
 export PLACE_DENSITY    = 0.75
 
 # a power grid for a core about 20 um wide (the platform's straps are 27 um apart)

@@ -1,10 +1,14 @@
 // ncl_pipeline_tb: four-phase bench of the NCL pipeline block (architecture sections 4 and 7).
-// The sender pushes the tokens of a file in order, each DATA then NULL, on the block's input
+// First, while RESET_B = 0, the configuration file's writes: each puts a pattern on cfg_d, pulses
+// cfg_we and reads the pattern back on cfg_q; RESET_B is released where the file says (the
+// latches have no reset, so the configuration is written before the release).
+// Then the sender pushes the tokens of a file in order, each DATA then NULL, on the block's input
 // acknowledge; the receiver takes each DATA at the output, acknowledges it, and waits for NULL.
 // The checker counts what arrives out of order or never, INVALID pairs (both rails high), and
 // instance inputs at x or z from the release of RESET_B on (checks.vh, written from the netlist
 // by avlatch.fabric.checks). It ends with name = value lines and RESULT PASS or RESULT FAIL.
 //   +tokens=FILE   one token a line, 4 bits: in_t[1] in_t[0] in_f[1] in_f[0] ($readmemb)
+//   +config=FILE   one step a line, 5 bits ($readmemb): 0PPPP writes PPPP, 10000 releases RESET_B
 //   +seed=N        the receiver's delays ($random), fixed per run
 `timescale 1ns / 1ps
 module ncl_pipeline_tb;
@@ -12,15 +16,25 @@ module ncl_pipeline_tb;
     localparam RESET_NS   = 20;      // RESET_B low this long from t = 0; nothing else moves
     localparam SEND_NS    = 1;       // sender: its own delay after each acknowledge
     localparam TIMEOUT_NS = 100000;  // the whole run; tokens still missing then are dropped
+    localparam WE_NS      = 5;       // a configuration write: cfg_d set, cfg_we high this long
+    localparam MAX_STEPS  = 64;      // configuration steps read from the file
 
     reg  [1:0] in_t, in_f;
     reg        out_ack, RESET_B;
     wire [1:0] out_t, out_f;
     wire       in_ack;
     reg        released;             // RESET_B has risen: the x/z window is open
+    reg  [3:0] cfg_d;
+    reg        cfg_we;
+    wire [3:0] cfg_q;
 
     ncl_pipeline dut (.in_t(in_t), .in_f(in_f), .in_ack(in_ack), .out_t(out_t), .out_f(out_f),
-                      .out_ack(out_ack), .RESET_B(RESET_B));
+                      .out_ack(out_ack), .RESET_B(RESET_B), .cfg_d(cfg_d), .cfg_we(cfg_we),
+                      .cfg_q(cfg_q));
+
+    reg [4:0] steps [0:MAX_STEPS - 1];
+    integer   config_writes, config_errors, n;
+    reg [8*1024-1:0] config_file;     // the configuration file's path
 
     reg [3:0] tokens [0:MAX_TOKENS - 1];
     integer   count, sent, received, order_errors, invalid, xz_inputs, seed, k;
@@ -38,6 +52,7 @@ module ncl_pipeline_tb;
 
     initial begin
         in_t = 2'b00; in_f = 2'b00; out_ack = 1'b1; RESET_B = 1'b0; released = 1'b0;
+        cfg_d = 4'b0000; cfg_we = 1'b0; config_writes = 0; config_errors = 0;
         sent = 0; received = 0; order_errors = 0; invalid = 0; xz_inputs = 0;
         for (k = 0; k < MAX_TOKENS; k = k + 1) tokens[k] = 4'bxxxx;
         if (!$value$plusargs("tokens=%s", file)) begin
@@ -48,8 +63,34 @@ module ncl_pipeline_tb;
         $readmemb(file, tokens);
         count = 0;
         while (count < MAX_TOKENS && tokens[count] !== 4'bxxxx) count = count + 1;
-        #(RESET_NS) RESET_B = 1'b1;
-        released = 1'b1;
+        for (n = 0; n < MAX_STEPS; n = n + 1) steps[n] = 5'bxxxxx;
+        if (!$value$plusargs("config=%s", config_file)) begin
+            $display("ERROR: no +config=FILE");
+            $finish;
+        end
+        $readmemb(config_file, steps);
+        #(RESET_NS);
+        // the configuration, in the file's order; RESET_B released where it says, else at the end
+        for (n = 0; n < MAX_STEPS && steps[n] !== 5'bxxxxx; n = n + 1) begin
+            if (steps[n][4] === 1'b1) begin
+                RESET_B = 1'b1;
+                released = 1'b1;
+            end else begin
+                cfg_d = steps[n][3:0];
+                #(1) cfg_we = 1'b1;
+                #(WE_NS) cfg_we = 1'b0;
+                #(2);
+                config_writes = config_writes + 1;
+                if (cfg_q !== steps[n][3:0]) begin
+                    config_errors = config_errors + 1;
+                    $display("CONFIG at %0t ns: wrote %b, read %b", $time, steps[n][3:0], cfg_q);
+                end
+            end
+        end
+        if (!released) begin
+            RESET_B = 1'b1;
+            released = 1'b1;
+        end
     end
 
     // sender: DATA when the block asks for DATA (in_ack = 1), NULL when it asks for NULL
@@ -97,7 +138,10 @@ module ncl_pipeline_tb;
         $display("order_errors = %0d", order_errors);
         $display("invalid_pairs = %0d", invalid);
         $display("xz_inputs = %0d", xz_inputs);
-        if (count > 0 && received == count && order_errors == 0 && invalid == 0 && xz_inputs == 0)
+        $display("config_writes = %0d", config_writes);
+        $display("config_errors = %0d", config_errors);
+        if (count > 0 && received == count && order_errors == 0 && invalid == 0 && xz_inputs == 0
+            && config_writes > 0 && config_errors == 0)
             $display("RESULT PASS");
         else
             $display("RESULT FAIL");

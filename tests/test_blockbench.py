@@ -91,3 +91,23 @@ def test_figures_are_read_back():
 def test_missing_or_garbled_output_is_an_error(text):
     with pytest.raises(BenchError):
         bench.read_figures(text)
+
+
+def test_configuration_is_written_under_reset_and_read_back(netlist, tmp_path):
+    got, verdict, _ = bench.run(netlist, tmp_path / "run")
+    assert verdict == "PASS" and got["config_writes"] == 2 and got["config_errors"] == 0
+
+
+def test_releasing_reset_before_configuring_is_seen(netlist, tmp_path):
+    # the stimulus: RESET_B released first; the four unwritten latches read x at the release
+    got, verdict, out = bench.run(netlist, tmp_path / "run",
+                                  config=f"{CASES}/release_first.mem")
+    assert verdict == "FAIL" and got["xz_inputs"] >= 4
+    assert "cfg0_out.A = x" in out
+
+
+def test_a_latch_on_the_wrong_data_bit_fails_the_read_back(netlist, tmp_path):
+    # the case: latch 0 takes cfg_d[1]; 0101 and 1010 read back wrong in bit 0
+    case = altered(netlist, ".D(cfg_d[0])", ".D(cfg_d[1])")
+    got, verdict, _ = bench.run(case, tmp_path / "run")
+    assert verdict == "FAIL" and got["config_errors"] == 2

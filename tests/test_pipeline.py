@@ -19,9 +19,11 @@ def count(text, cell):
 
 
 def test_av_block_has_a_register_per_rail_and_a_completion_per_stage():
-    # 4 stages x (4 rails: av_c2r_1; 2 bits: or2_1; one av_c2_1 join; one inv_1 ack) = 32
+    # 4 stages x (4 rails: av_c2r_1; 2 bits: or2_1; one av_c2_1 join; one inv_1 ack) = 32,
+    # and 4 configuration bits x (av_cfglat_1, buf_1) = 8: 40
     text = pipeline.pipeline()
-    assert len(instances(text)) == 32
+    assert len(instances(text)) == 40
+    assert count(text, "av_cfglat_1") == 4 and count(text, "sky130_fd_sc_hd__buf_1") == 4
     assert count(text, "av_c2r_1") == 16 and count(text, "av_c2_1") == 4
     assert count(text, "sky130_fd_sc_hd__or2_1") == 8 and count(text, "sky130_fd_sc_hd__inv_1") == 4
     assert {c for c, _ in instances(text)} >= set(catalog.all_cells())
@@ -38,6 +40,8 @@ def test_kit_twin_replaces_each_av_cell_by_its_catalog_wrapper():
     # av_c2r_1 -> maj3_1 + and2_1 (16 each); av_c2_1 -> maj3_1 fed back (4 more maj3_1)
     text = pipeline.pipeline(twin=True)
     assert count(text, "av_c2r_1") == 0 and count(text, "av_c2_1") == 0
+    assert count(text, "av_cfglat_1") == 0 and count(text, "sky130_fd_sc_hd__dlxtp_1") == 4
+    assert "sky130_fd_sc_hd__dlxtp_1 cfg2_lat (.D(cfg_d[2]), .GATE(cfg_we), .Q(cfg_l2));" in text
     assert count(text, "sky130_fd_sc_hd__maj3_1") == 20
     assert count(text, "sky130_fd_sc_hd__and2_1") == 16
     assert ("sky130_fd_sc_hd__maj3_1 s2_reg1f_maj (.A(s1_f1), .B(s3_ko), .C(s2_reg1f_fb), "
@@ -60,6 +64,31 @@ def test_a_kit_without_the_completion_gate_fails():
 
 def test_a_library_cell_left_out_of_the_block_fails(monkeypatch):
     monkeypatch.setitem(catalog.CELL_TYPES, "av_nokind", catalog.CELL_TYPES["av_c2"])
-    monkeypatch.setattr(pipeline, "all_cells", lambda: ["av_c2_1", "av_c2r_1", "av_nokind_1"])
+    monkeypatch.setattr(pipeline, "all_cells",
+                        lambda: ["av_c2_1", "av_c2r_1", "av_cfglat_1", "av_nokind_1"])
     with pytest.raises(BlockError, match="av_nokind_1"):
         pipeline.pipeline()
+
+
+def test_floorplan_is_the_smallest_core_of_whole_rows_and_sites_at_70_percent():
+    # 10 cells of 4.6 x 2.72 um = 125.12 um2; each row adds 1 tap (0.46 x 2.72 = 1.2512 um2)
+    # while the core is under 14 um wide, 2 up to 28 um. Worked by hand:
+    # 5 rows (13.6 um): (125.12 + 5 x 1.2512) / 0.7 / 13.6 = 13.80 um = 30 sites, exactly 70%
+    #   (taken), 187.68 um2; 29 sites would be 72.4%;
+    # 4 rows (10.88 um): over 14 um wide, 2 taps a row: 39 sites, 195.19 um2;
+    # 6 rows (16.32 um): 26 sites, 195.19 um2; 3 rows: 2.8 times wider than high, left out.
+    text = "\n".join(f"    av_c2r_1 i{k} (.A(a));" for k in range(10))
+    core, die, placed, core_um2 = pipeline.floorplan(text, {"av_c2r_1": (4.6, 2.72)})
+    assert core == "2.76 2.72 16.56 16.32"          # 30 sites x 5 rows
+    assert core_um2 == pytest.approx(187.68)
+    assert placed == pytest.approx(125.12 + 5 * 1.2512)
+    assert die == "0.00 0.00 19.32 19.04"
+    # one cell more no longer fits 5 x 30 at 70%
+    core, _die, _placed, _a = pipeline.floorplan(text + "\n    av_c2r_1 i10 (.A(a));",
+                                                  {"av_c2r_1": (4.6, 2.72)})
+    assert core != "2.76 2.72 16.56 16.32"
+
+
+def test_floorplan_of_a_cell_without_a_size_fails():
+    with pytest.raises(BlockError, match="no LEF size for av_c2r_1"):
+        pipeline.floorplan("    av_c2r_1 i0 (.A(a));", {})

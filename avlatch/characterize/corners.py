@@ -124,3 +124,42 @@ def kit_axes(corner_name, kit_cell, path=None):
     if len(slews) != 7 or len(loads) != 7:
         raise CornerError(f"{path}: {kit_cell}'s axes are {len(slews)} x {len(loads)}, not 7 x 7")
     return KitAxes(tuple(slews), tuple(loads), thresholds, voltage, temperature, header)
+
+
+@dataclass(frozen=True)
+class ConstraintAxes:
+    related_ns: tuple        # index_1 of the kit cell's setup tables (related_pin_transition)
+    constrained_ns: tuple    # index_2 (constrained_pin_transition)
+    width_ns: tuple          # index_1 of its min_pulse_width table
+
+
+def kit_constraint_axes(corner_name, kit_cell, path=None):
+    """Axes of `kit_cell`'s setup (or hold) and min_pulse_width tables in the kit's Liberty of
+    the corner, as sky130_fd_sc_hd__dlxtp_1 has them (3 x 3 and 3 points)."""
+    path = Path(path) if path else kit_liberty_path(corner_name)
+    try:
+        text = path.read_text()
+    except OSError as err:
+        raise CornerError(f"cannot read {path}: {err}") from None
+    first = text.find("\n    cell (")
+    if first < 0:
+        raise CornerError(f"{path}: no cell group found")
+    try:
+        lib = parse(text[:first] + "\n" + _cell_block(text, kit_cell) + "\n}\n")
+        cell = lib.one("cell", kit_cell)
+        setup = width = None
+        for pin in cell.find("pin"):
+            for t in pin.find("timing"):
+                kind = t.attrs.get("timing_type", "")
+                if setup is None and kind.startswith(("setup", "hold")):
+                    setup = (t.find("rise_constraint") or t.find("fall_constraint"))[0]
+                if width is None and kind == "min_pulse_width":
+                    width = (t.find("rise_constraint") or t.find("fall_constraint"))[0]
+        if setup is None or width is None:
+            raise CornerError(f"{path}: {kit_cell} has no setup/hold or min_pulse_width table")
+        related = floats(setup.complex["index_1"][0])
+        constrained = floats(setup.complex["index_2"][0])
+        widths = floats(width.complex["index_1"][0])
+    except (LibertyError, KeyError, IndexError) as err:
+        raise CornerError(f"{path}: {err}") from None
+    return ConstraintAxes(tuple(related), tuple(constrained), tuple(widths))

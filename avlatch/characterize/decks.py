@@ -188,10 +188,12 @@ def transient(name, title, cell, cell_ports, inputs, output, copies, corner, net
     return Deck(name, "\n".join(lines), copies, names, t_edge, t_stop, "tran")
 
 
-def leakage(name, title, cell, cell_ports, inputs, output, states, corner, netlist):
+def leakage(name, title, cell, cell_ports, inputs, output, states, corner, netlist,
+            hold_nodes=()):
     """An operating-point deck: one copy per reachable state, each with DC inputs; held states
-    are found from a nodeset of the output at its stored value. Prints pwr_TAG (W, from every
-    source) and vout_TAG."""
+    are found from a nodeset of the output at its stored value, and of each storage node
+    (hold_nodes: (node, inverts), named in the extracted netlist) at its rail. Prints pwr_TAG
+    (W, from every source) and vout_TAG."""
     vdd = corner.vdd
     lines = [header(title, corner, netlist, OP_OPTIONS)]
     ctl = [".control", "op"]
@@ -208,6 +210,8 @@ def leakage(name, title, cell, cell_ports, inputs, output, states, corner, netli
         nets = _instance(cell_ports, tag, inputs, (output,))
         lines.append(f"x{tag} {' '.join(nets)} {cell}")
         lines.append(f".nodeset v({output.lower()}_{tag})={q * vdd}")
+        for node, inverts in hold_nodes:
+            lines.append(f".nodeset v(x{tag}.{node})={(1 - q if inverts else q) * vdd}")
         ctl.append(f"let pwr_{tag} = -({' + '.join(terms)})")
         ctl.append(f"let vout_{tag} = v({output.lower()}_{tag})")
         ctl.append(f"print pwr_{tag} vout_{tag}")

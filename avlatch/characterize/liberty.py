@@ -49,6 +49,16 @@ library ("{lib}") {{
         index_1("1, 2, 3, 4, 5, 6, 7");
         index_2("1, 2, 3, 4, 5, 6, 7");
     }}
+    lu_table_template ("constraint_3_0_1") {{
+        variable_1 : "related_pin_transition";
+        index_1("1, 2, 3");
+    }}
+    lu_table_template ("vio_3_3_1") {{
+        variable_1 : "related_pin_transition";
+        variable_2 : "constrained_pin_transition";
+        index_1("1, 2, 3");
+        index_2("1, 2, 3");
+    }}
     lu_table_template ("del_1_7_7") {{
         variable_1 : "input_net_transition";
         variable_2 : "total_output_net_capacitance";
@@ -123,6 +133,37 @@ def when_of(inputs, vec, q, output, fn):
     return "&".join(terms)
 
 
+def latch_group(latch):
+    """The latch group of a latch cell, as the kit writes sky130_fd_sc_hd__dlxtp_1's."""
+    return (f'        latch ("IQ","IQ_N") {{\n'
+            f'            data_in : "{latch["data"]}";\n'
+            f'            enable : "{latch["enable"]}";\n        }}\n')
+
+
+def constraint_groups(res, pin):
+    """setup_falling, hold_falling (data pin) and min_pulse_width (enable pin) timing groups."""
+    latch, con, axes = res.get("latch"), res.get("constraints"), res.get("constraint_axes")
+    if not latch:
+        return ""
+    text = ""
+    if pin == latch["data"]:
+        for kind in ("setup", "hold"):
+            text += "            timing () {\n"
+            for edge in ("fall", "rise"):
+                text += _table(f"{edge}_constraint", "vio_3_3_1", axes["related_ns"],
+                               axes["constrained_ns"], con[f"{kind}_{edge}"], 16) + "\n"
+            text += (f'                related_pin : "{latch["enable"]}";\n'
+                     f'                timing_type : "{kind}_falling";\n            }}\n')
+    if pin == latch["enable"]:
+        text += ("            timing () {\n"
+                 f'                related_output_pin : "{res["output"]}";\n'
+                 f'                related_pin : "{pin}";\n'
+                 + _table("rise_constraint", "constraint_3_0_1", axes["width_ns"], None,
+                          [con["width_rise"]], 16) + "\n"
+                 '                timing_type : "min_pulse_width";\n            }\n')
+    return text
+
+
 def timing_type(fn, pin):
     """Liberty's timing_type of the arc pin -> output: "clear" (or "preset") where one level of
     the pin resets (sets) the output whatever the other inputs are, as the kit writes RESET_B
@@ -136,6 +177,21 @@ def timing_type(fn, pin):
         if all(fn.set_when(v) for v in vecs):
             return "preset"
     return "combinational"
+
+
+def arc_type(fn, pin, latch=None):
+    """timing_type of pin -> output: a latch's enable opens it (rising_edge, as the kit's GATE
+    -> Q); otherwise timing_type()."""
+    if latch and pin == latch["enable"]:
+        return "rising_edge"
+    return timing_type(fn, pin)
+
+
+def arc_sense(fn, pin, latch=None):
+    """timing_sense: an edge arc is non_unate (the data decides the output's edge)."""
+    if latch and pin == latch["enable"]:
+        return "non_unate"
+    return fn.sense(pin)
 
 
 def statetable(inputs, fn):
@@ -165,12 +221,16 @@ def cell_text(res):
     lines += [f"        area : {_num(res['area_um2'])};",
               f'        cell_footprint : "{res["cell"].rsplit("_", 1)[0]}";',
               f"        cell_leakage_power : {_num(sum(r['nw'] for r in leak) / len(leak))};"]
-    text = "\n".join(lines) + "\n" + PG_PINS + statetable(inputs, fn)
+    latch = res.get("latch")
+    text = "\n".join(lines) + "\n" + (latch_group(latch) if latch else "") + PG_PINS
+    if not latch:
+        text += statetable(inputs, fn)
     for pin in inputs:
         p = res["pins"][pin]
+        clock = "true" if latch and pin == latch["enable"] else "false"
         text += (f'        pin ("{pin}") {{\n'
                  f"            capacitance : {_num(p['capacitance_pf'])};\n"
-                 f'            clock : "false";\n'
+                 f'            clock : "{clock}";\n'
                  f'            direction : "input";\n'
                  f"            fall_capacitance : "
                  f"{_num(p.get('fall_capacitance_pf', p['capacitance_pf']))};\n")
@@ -185,13 +245,14 @@ def cell_text(res):
                  f'            related_ground_pin : "VGND";\n'
                  f'            related_power_pin : "VPWR";\n'
                  f"            rise_capacitance : "
-                 f"{_num(p.get('rise_capacitance_pf', p['capacitance_pf']))};\n"
-                 f"        }}\n")
+                 f"{_num(p.get('rise_capacitance_pf', p['capacitance_pf']))};\n")
+        text += constraint_groups(res, pin) + "        }\n"
     arcs = {(a["pin"], a["out_edge"]): a for a in res["arcs"]}
     text += (f'        pin ("{output}") {{\n'
              f'            direction : "output";\n'
-             f'            state_function : "IQ";\n'
-             f'            internal_node : "IQ";\n')
+             + (f'            function : "IQ";\n' if latch else
+                f'            state_function : "IQ";\n'
+                f'            internal_node : "IQ";\n'))
     for pin in inputs:
         if not any((pin, e) in arcs for e in ("rise", "fall")):
             continue
@@ -219,8 +280,8 @@ def cell_text(res):
                 text += _table(kind, "del_1_7_7", slews, loads,
                                arcs[(pin, edge)]["transition_ns"], 16) + "\n"
         text += (f'                related_pin : "{pin}";\n'
-                 f'                timing_sense : "{fn.sense(pin)}";\n'
-                 f'                timing_type : "{timing_type(fn, pin)}";\n'
+                 f'                timing_sense : "{arc_sense(fn, pin, latch)}";\n'
+                 f'                timing_type : "{arc_type(fn, pin, latch)}";\n'
                  f"            }}\n")
     text += "        }\n    }\n"
     return text

@@ -9,7 +9,9 @@ Per cell and corner (architecture section 3):
 - pin: for each input and input edge, one deck with a copy per state and slew at the smallest
   load: pin capacitance (every state) and the input's internal energy (states whose output
   stays);
-- leakage: one operating-point deck with a copy per reachable state.
+- leakage: one operating-point deck with a copy per reachable state;
+- constraints (latches): setup, hold and pulse width by bisection, one deck per kind and step
+  (avlatch.characterize.constraints).
 A failed run or a figure outside the limits (avlatch.characterize.figures) stops everything, names
 the deck and its log, and leaves no Liberty of that corner.
 """
@@ -21,8 +23,8 @@ from pathlib import Path
 
 from .. import function
 from ..catalog import lookup
-from . import decks, figures, runner
-from .corners import CornerError, kit_axes, spec_corners
+from . import constraints, decks, figures, runner
+from .corners import CornerError, kit_axes, kit_constraint_axes, spec_corners
 
 MID = 3                  # middle index of the 7-point axes: where side states are compared
 
@@ -70,6 +72,15 @@ class CellJob:
             raise CharError(f"{cell} at {corner.name}: {err}") from None
         self.folder = Path(out) / corner.name / cell
         self.side = {}        # (pin, out_edge) -> (in_edge, vec, q, candidates, delays)
+        self.probes = []
+        if self.ct.latch:
+            try:
+                self.con_axes = kit_constraint_axes(corner.name, self.ct.kit_axes)
+            except CornerError as err:
+                raise CharError(f"{cell} at {corner.name}: {err}") from None
+            self.probes = constraints.probes(self.con_axes.related_ns,
+                                             self.con_axes.constrained_ns,
+                                             self.con_axes.width_ns, self.axes.thresholds)
 
     def _where(self, deck):
         return f"{self.folder / deck.name / deck.name}.sp"
@@ -112,6 +123,29 @@ class CellJob:
         best = figures.slowest(found)
         self.side[(pin, out_edge)] = (*cands[best], len(cands), [f[0] for f in found])
 
+    # phase 1b: constraints of a latch, step by step
+    def constraint_decks(self, step):
+        """[(deck, points)] of one bisection step: step 0 checks both ends of each interval."""
+        points = (constraints.bounds_points(self.probes) if step == 0
+                  else constraints.mid_points(self.probes))
+        out = []
+        for kind in ("setup", "hold", "width"):
+            pts = [(p, x) for p, x in points if p.kind == kind]
+            if pts:
+                name = f"con_{kind}_{step:02d}"
+                out.append((constraints.deck(name, f"{self.cell} {kind} search, step {step}",
+                                             self.cell, self.ct, pts, self.corner,
+                                             self.netlist, self.axes.thresholds), pts))
+        return out
+
+    def take_constraints(self, step, deck, pts, values):
+        try:
+            found = constraints.read_step(pts, values, self.corner.vdd, self.axes.thresholds,
+                                          self._where(deck))
+            (constraints.take_bounds if step == 0 else constraints.take_mid)(found)
+        except constraints.ConstraintError as err:
+            raise CharError(f"{self.cell} at {self.corner.name}: {err}") from None
+
     # phase 2: tables
     def table_decks(self):
         out = []
@@ -135,7 +169,7 @@ class CellJob:
                                 ("pin", pin, in_edge)))
         deck = decks.leakage("leakage", f"{self.cell} leakage by state", self.cell, self.ct.ports,
                              self.ct.inputs, self.output, self.fn.states(), self.corner,
-                             self.netlist)
+                             self.netlist, self.ct.storage_nodes)
         out.append((deck, ("leakage",)))
         return out
 
@@ -187,7 +221,15 @@ class CellJob:
             pin["capacitance_pf"] = figures.pin_capacitance(
                 [pin[k] for k in ("rise_capacitance_pf", "fall_capacitance_pf") if k in pin])
         transients = sum(len(d.copies) for d, info in planned if info[0] != "leakage")
-        return {
+        extra = {}
+        if self.ct.latch:
+            extra = {"latch": {"data": self.ct.latch[0], "enable": self.ct.latch[1]},
+                     "constraint_axes": {"related_ns": list(self.con_axes.related_ns),
+                                         "constrained_ns": list(self.con_axes.constrained_ns),
+                                         "width_ns": list(self.con_axes.width_ns)},
+                     "constraints": {f"{k}_{e}": v for (k, e), v in
+                                     constraints.tables(self.probes).items()}}
+        return {**extra,
             "cell": self.cell, "corner": self.corner.name, "process": self.corner.process,
             "vdd": vdd, "temp": self.corner.temp, "area_um2": area,
             "inputs": list(self.ct.inputs), "output": self.output,
@@ -213,6 +255,19 @@ def characterise(cells, corners, netlists, lefs, out, cores, log=print):
         for (job, deck, info), values, s in zip(side, res, secs):
             job.take_side(deck, info, values)
             busy[job.corner.name] += s
+    con_runs = con_copies = 0
+    latches = [job for job in jobs.values() if job.probes]
+    for step in range(1 + constraints.STEPS if latches else 0):
+        batch = [(job, deck, pts) for job in latches for deck, pts in job.constraint_decks(step)]
+        res, secs = runner.run_all([(d, job.folder / d.name) for job, d, _ in batch], cores)
+        for (job, deck, pts), values, s in zip(batch, res, secs):
+            job.take_constraints(step, deck, pts, values)
+            busy[job.corner.name] += s
+        con_runs += len(batch)
+        con_copies += sum(len(pts) for _, _, pts in batch)
+    if latches:
+        log(f"characterise: constraints of {len(latches)} latch/corner jobs: {con_runs} ngspice "
+            f"runs, {con_copies} transients, {1 + constraints.STEPS} steps")
     planned = {key: job.table_decks() for key, job in jobs.items()}
     order = [(key, deck) for key in jobs for deck, _ in planned[key]]
     res, secs = runner.run_all([(deck, jobs[key].folder / deck.name) for key, deck in order],

@@ -3,6 +3,7 @@ fixed seed), the checks of that netlist (avlatch.fabric.checks), the cells' Veri
 UDPs with specify delays from the Liberty) and the kit's models, then the figures it prints.
 
     avlatch blockbench NETLIST --dir build/block/tb [--tokens FILE] [--count 64] [--seed 1]
+                       [--config tb/config.mem]
 
 Exit 0 only on RESULT PASS with every figure line read; a failed compile, a missing line or a
 line it cannot read is an error (exit 2), a checked failure exit 1.
@@ -24,7 +25,8 @@ ROOT = Path(__file__).resolve().parents[2]
 TB = ROOT / "tb" / "ncl_pipeline_tb.v"
 KIT_VERILOG = "sky130A/libs.ref/sky130_fd_sc_hd/verilog"
 FIGURES = ("tokens_sent", "tokens_received", "tokens_dropped", "order_errors", "invalid_pairs",
-           "xz_inputs")
+           "xz_inputs", "config_writes", "config_errors")
+CONFIG = ROOT / "tb" / "config.mem"   # the configuration writes, and where RESET_B is released
 COUNT = 64            # tokens of a run
 SEED = 1              # the tokens' and the receiver's delays' seed
 LINE = re.compile(r"^(\w+) = (-?\d+)$")
@@ -66,7 +68,7 @@ def read_figures(text):
     return got, verdict
 
 
-def run(netlist, folder, token_file=None, count=COUNT, seed=SEED):
+def run(netlist, folder, token_file=None, count=COUNT, seed=SEED, config=CONFIG):
     """Compile and run the bench; returns ({figure: value}, verdict, output)."""
     for tool in ("iverilog", "vvp"):
         if shutil.which(tool) is None:
@@ -98,7 +100,8 @@ def run(netlist, folder, token_file=None, count=COUNT, seed=SEED):
     if comp.returncode != 0:
         raise BenchError(f"iverilog failed: {comp.stderr.strip()[-500:]}")
     sim = subprocess.run(["vvp", "-n", str(folder / "sim"), f"+tokens={Path(token_file).resolve()}",
-                          f"+seed={seed}"], capture_output=True, text=True)
+                          f"+config={Path(config).resolve()}", f"+seed={seed}"],
+                         capture_output=True, text=True)
     (folder / "bench.out").write_text(sim.stdout + sim.stderr)
     if sim.returncode != 0:
         raise BenchError(f"vvp exited {sim.returncode}: {sim.stderr.strip()[-300:]}")
@@ -114,9 +117,11 @@ def main(argv=None):
     ap.add_argument("--tokens", help="a token file instead of the seeded random ones")
     ap.add_argument("--count", type=int, default=COUNT)
     ap.add_argument("--seed", type=int, default=SEED)
+    ap.add_argument("--config", default=str(CONFIG), help="the configuration steps")
     args = ap.parse_args(argv)
     try:
-        got, verdict, _ = run(args.netlist, args.dir, args.tokens, args.count, args.seed)
+        got, verdict, _ = run(args.netlist, args.dir, args.tokens, args.count, args.seed,
+                              args.config)
     except BenchError as err:
         print(f"avlatch blockbench: error: {err}", file=sys.stderr)
         return 2

@@ -8,11 +8,22 @@ completions, and sky130_fd_sc_hd__inv_1 turning that into the stage's acknowledg
 DATA, 0: ready for NULL). Stage 1 reads the block's input pairs and drives in_ack; the last stage
 drives the output pairs and reads out_ack, the receiver's acknowledge.
 
+Beside it, a configuration register of CFG_BITS av_cfglat_1, written through cfg_d and cfg_we
+and read back on cfg_q through the kit's buf_1 (so that an unwritten latch's x reaches an
+instance input). The latch has no reset: the configuration is written while RESET_B = 0 and
+RESET_B is released after the last write (architecture section 4).
+
 The kit-only twin (`--kit`) is the same block with each av cell replaced by its kit-only
 equivalent, the catalog's kit_wrapper (av_c2_1: maj3_1 with X fed back to C; av_c2r_1: maj3_1
 fed back through and2_1 with RESET_B), read with the kit's CDL port order.
 
     avlatch block --out build/block/ncl_pipeline.v [--kit] [--stages 4] [--bits 2]
+                  [--floorplan build/block/floorplan.mk --lef build/lef]
+
+The floorplan (`--floorplan`): a core of whole rows and sites whose placed area, the block's
+cells and the tap cells the platform will add, is at most UTILISATION of it, placed on the row
+and site grid so that OpenROAD has nothing to snap away (CORE_UTILISATION alone lost a row:
+81% reached for 70% asked, and 89% failed detailed placement once the latches joined).
 """
 import argparse
 import os
@@ -26,6 +37,12 @@ MODULE = "ncl_pipeline"
 KIT = "sky130_fd_sc_hd"
 KIT_CDL = "sky130A/libs.ref/sky130_fd_sc_hd/cdl/sky130_fd_sc_hd.cdl"
 SUPPLY_PINS = ("VGND", "VNB", "VPB", "VPWR")
+CFG_BITS = 4              # configuration latches of the block
+KIT_LEF = "sky130A/libs.ref/sky130_fd_sc_hd/lef/sky130_fd_sc_hd.lef"
+UTILISATION = 0.70        # placed area over core area (the plan's 70%)
+SITE_W, ROW_H = 0.46, 2.72          # unithd site, um
+TAP_W, TAP_EVERY = 0.46, 14.0       # tapvpwrvgnd_1 width; the platform's tapcell distance, um
+MARGIN_X, MARGIN_Y = 2.76, 2.72     # die edge to core: 6 sites and 1 row, um
 HEADER = """// {module}: a {bits}-bit dual-rail NCL pipeline of {stages} stages{twin}.
 // Written by avlatch.fabric.pipeline (`avlatch block{args}`); do not edit.
 """
@@ -131,6 +148,11 @@ def pipeline(stages=4, bits=2, twin=False, cdl_text=None):
         ko = "in_ack" if s == 1 else f"s{s}_ko"
         w.wire(ko)
         w.kit("inv_1", f"s{s}_ack", {"A": f"s{s}_c", "Y": ko})
+    w.lines.append("    // configuration register: av_cfglat_1 per bit, read back through buf_1")
+    for i in range(CFG_BITS):
+        w.wire(f"cfg_l{i}")
+        w.av("av_cfglat_1", f"cfg{i}", {"D": f"cfg_d[{i}]", "WE": "cfg_we", "Q": f"cfg_l{i}"})
+        w.kit("buf_1", f"cfg{i}_out", {"A": f"cfg_l{i}", "X": f"cfg_q[{i}]"})
     missing = sorted(set(all_cells()) - w.used)
     if missing:
         raise BlockError(f"row cells of the library not in the block: {', '.join(missing)}")
@@ -139,11 +161,55 @@ def pipeline(stages=4, bits=2, twin=False, cdl_text=None):
     head = HEADER.format(module=MODULE, bits=bits, stages=stages, args=args,
                          twin=" (kit-only twin)" if twin else "")
     ports = ["input  [1:0] in_t", "input  [1:0] in_f", "output in_ack",
-             "output [1:0] out_t", "output [1:0] out_f", "input  out_ack", "input  RESET_B"]
+             "output [1:0] out_t", "output [1:0] out_f", "input  out_ack", "input  RESET_B",
+             f"input  [{CFG_BITS - 1}:0] cfg_d", "input  cfg_we", f"output [{CFG_BITS - 1}:0] cfg_q"]
     text = [head, f"module {MODULE} (", "    " + ",\n    ".join(ports), ");"]
     text += [f"    wire {n};" for n in sorted(w.wires)]
     text += w.lines + ["endmodule", ""]
     return "\n".join(text)
+
+
+def cell_sizes(lef_texts):
+    """{macro: (width, height)} from LEF texts."""
+    out = {}
+    for text in lef_texts:
+        for name, w, h in re.findall(r"MACRO\s+(\S+).*?SIZE\s+([\d.]+)\s+BY\s+([\d.]+)", text,
+                                     re.S):
+            out[name] = (float(w), float(h))
+    return out
+
+
+def floorplan(verilog_text, sizes, utilisation=UTILISATION):
+    """(CORE_AREA, DIE_AREA, placed um2, core um2): the smallest core of whole rows and sites,
+    not over twice as wide as high or the reverse, whose cells and taps fill at most
+    `utilisation` of it."""
+    cells = re.findall(r"^\s+(\S+) \S+ \(\.", verilog_text, re.M)
+    missing = sorted({c for c in cells if c not in sizes})
+    if missing:
+        raise BlockError(f"no LEF size for {', '.join(missing)}")
+    area = sum(sizes[c][0] * sizes[c][1] for c in cells)
+    best = None
+    for rows in range(1, 200):
+        height = rows * ROW_H
+        for sites in range(1, 2000):
+            width = sites * SITE_W
+            taps = rows * (1 + int(width // TAP_EVERY))
+            placed = area + taps * TAP_W * ROW_H
+            if placed <= utilisation * width * height + 1e-9:   # um2; at the limit is taken
+                break
+        else:
+            continue
+        if 0.5 <= width / height <= 2.0:
+            key = (width * height, abs(width - height))
+            if best is None or key < best[0]:
+                best = (key, width, height, placed)
+    if best is None:
+        raise BlockError("no core of up to 200 rows holds the block")
+    _key, width, height, placed = best
+    core = (MARGIN_X, MARGIN_Y, MARGIN_X + width, MARGIN_Y + height)
+    die = (0.0, 0.0, 2 * MARGIN_X + width, 2 * MARGIN_Y + height)
+    fmt = lambda box: " ".join(f"{v:.2f}" for v in box)
+    return fmt(core), fmt(die), placed, width * height
 
 
 def main(argv=None):
@@ -153,13 +219,30 @@ def main(argv=None):
     ap.add_argument("--kit", action="store_true", help="the kit-only twin")
     ap.add_argument("--stages", type=int, default=4)
     ap.add_argument("--bits", type=int, default=2)
+    ap.add_argument("--floorplan", help="write CORE_AREA and DIE_AREA for the flow here")
+    ap.add_argument("--lef", default="build/lef", help="the av cells' LEF folder (for sizes)")
     args = ap.parse_args(argv)
     try:
         text = pipeline(args.stages, args.bits, args.kit)
-    except BlockError as err:
+        if args.floorplan:
+            root = os.environ.get("PDK_ROOT")
+            if not root:
+                raise BlockError("PDK_ROOT is not set (the kit's LEF gives the kit cells' sizes)")
+            lefs = [p.read_text() for p in sorted(Path(args.lef).glob("*.lef"))]
+            sizes = cell_sizes(lefs + [(Path(root) / KIT_LEF).read_text()])
+            core, die, placed, core_um2 = floorplan(text, sizes)
+    except (BlockError, OSError) as err:
         print(f"avlatch block: error: {err}", file=sys.stderr)
         return 1
     Path(args.out).parent.mkdir(parents=True, exist_ok=True)
     Path(args.out).write_text(text)
     print(f"avlatch block: wrote {args.out}")
+    if args.floorplan:
+        Path(args.floorplan).write_text(
+            f"# {args.floorplan}: the block's floorplan, written by avlatch.fabric.pipeline; "
+            f"cells and taps {placed:.2f} um2 in a core of {core_um2:.2f} um2 "
+            f"({100 * placed / core_um2:.1f}%)\n"
+            f"export CORE_AREA = {core}\nexport DIE_AREA = {die}\n")
+        print(f"avlatch block: wrote {args.floorplan}: core {core} um, {placed:.2f} of "
+              f"{core_um2:.2f} um2 ({100 * placed / core_um2:.1f}%)")
     return 0

@@ -103,13 +103,13 @@ ORDER = ("core_area_um2", "die_area_um2", "design_area_um2", "utilisation_pct", 
 def report(av, kit, run_line):
     lines = ["# The NCL pipeline block, routed: av cells beside the kit-only twin", "",
              "Written by avlatch.fabric.summary (`make study`) from the DEF and the final report "
-             "of each OpenROAD-flow-scripts run (flow/config.mk, sky130hd, CORE_UTILIZATION 70, "
-             "every instance dont_touch); do not edit.", "",
+             "of each OpenROAD-flow-scripts run (flow/config.mk, sky130hd, every instance "
+             "dont_touch, each version's core sized by `avlatch block --floorplan` for 70% of "
+             "cells and estimated taps); do not edit.", "",
              f"Run: {run_line}.", "",
-             "CORE_UTILIZATION sets the core from the synthesised cell area; the flow then snaps "
-             "the core's edges to the row and site grid and adds the tap cells, so the "
-             "utilisation reached is higher than 70%. signoff's routed check (DRC, LVS) judges "
-             "the av block only; of the twin, only the detailed router's own count is given.", "",
+             "The utilisation reached differs from 70% where the platform placed fewer tap cells "
+             "than the floorplan counted. signoff's routed check (DRC, LVS) judges the av block "
+             "only; of the twin, only the detailed router's own count is given.", "",
              "| figure | av cells | kit-only twin | av / kit |", "|---|---|---|---|"]
     names = {"core_area_um2": "core area (um2)", "die_area_um2": "die area (um2)",
              "design_area_um2": "placed cell area, taps included (um2)",

@@ -3,15 +3,17 @@ printing the figures of the locked spec rows (architecture section 2, "Hysteresi
 
     violations = N     walk steps whose output left its rail (hold) or missed the agreed rail
     edges_missed = N   edges of the state graph that the simulated stimulus did not walk
-    active_fails = N   held states whose state node, started OFFSET_V off its rail, is not back
-                       within BAND of it RETURN_NS later
+    active_fails = N   active-hold copies whose hold node, started OFFSET_V off its rail, is not
+                       back within BAND of it RETURN_NS later
 
 The walk copy follows avlatch.hold.graph.walk, one input change (single or simultaneous) per
-STEP_NS. The active-hold copies sit at each held state with DC inputs; their state node (the net
-the catalog names, labelled in the layout's top cell, so a layout fault still reaches it) starts
-at .ic and is read at RETURN_NS by FIND ... AT, which always exists: a node that never returns is
-a counted failure and the bench exits 0. Only an ngspice error or a missing or garbled line is an
-error (exit non-zero; R3-3).
+STEP_NS. The active-hold copies sit at each held state with DC inputs, one copy per (held state,
+hold node): the catalog's hold_nodes (av_c2's one state node st; the latch's two storage nodes st
+and fb), each with its own polarity and each labelled in the layout's top cell, so a layout fault
+still reaches it. One node per copy starts at .ic, the others start where the operating point puts
+them; the node is read at RETURN_NS by FIND ... AT, which always exists: a node that never returns
+is a counted failure and the bench exits 0. Only an ngspice error or a missing or garbled line is
+an error (exit non-zero; R3-3).
 """
 import os
 import shutil
@@ -51,11 +53,21 @@ def held_states(fn):
     return [(v, q) for v, q in fn.states() if fn.holds(v)]
 
 
-def state_rail(ct, q):
-    """The rail of the state node when the output is q."""
-    if ct.state_inverts is None:
-        raise BenchError(f"{ct.name}: the catalog does not say whether {ct.state_node} inverts")
-    return 1 - q if ct.state_inverts else q
+def node_rail(ct, node, inverts, q):
+    """The rail (0 or 1) of hold node `node` when the output is q."""
+    if inverts is None:
+        raise BenchError(f"{ct.name}: the catalog does not say whether {node} inverts")
+    return 1 - q if inverts else q
+
+
+def hold_copies(ct, fn):
+    """The active-hold copies, in deck order: (inputs dict, q, node, rail) for each held state
+    and, within it, each hold node of the catalog; copy j is measured as act_j."""
+    nodes = ct.hold_nodes
+    if not nodes:
+        raise BenchError(f"{ct.name}: the catalog names no hold node to start off its rail")
+    return [(vec, q, node, node_rail(ct, node, inverts, q))
+            for vec, q in held_states(fn) for node, inverts in nodes]
 
 
 def _pwl(points):
@@ -115,19 +127,19 @@ def deck(cell, vectors, vdd, header, netlist):
             meas.append(f".meas tran in_{p.lower()}_{k} find v({p.lower()}_w) "
                         f"at={t0 + STEP_NS / 2:.6g}n")
             names.append(f"in_{p.lower()}_{k}")
-    # active-hold copies: DC inputs at a held state, the state node started off its rail
-    for i, (vec, q) in enumerate(held_states(fn)):
+    # active-hold copies: DC inputs at a held state, one hold node started off its rail
+    for i, (vec, q, node, rail_bit) in enumerate(hold_copies(ct, fn)):
         tag = f"h{i}"
-        rail = state_rail(ct, q) * vdd
+        rail = rail_bit * vdd
         start = rail + OFFSET_V if rail == 0 else rail - OFFSET_V
-        lines.append(f"* active hold {tag}: inputs {vec}, output {q}, {ct.state_node} starts at "
+        lines.append(f"* active hold {tag}: inputs {vec}, output {q}, {node} starts at "
                      f"{start:.3g} V, {OFFSET_V} V off its rail {rail:.3g} V")
         for p in ct.inputs:
             lines.append(f"v{p.lower()}_{tag} {p.lower()}_{tag} 0 {vec[p] * vdd}")
         lines.append(f"x{tag} {' '.join(_nets(ct, tag, 'vdd'))} {cell}")
         lines.append(f"c{tag} {out}_{tag} 0 {LOAD_PF}p")
-        lines.append(f".ic v(x{tag}.{ct.state_node})={start:.6g}")
-        meas.append(f".meas tran act_{i} find v(x{tag}.{ct.state_node}) at={RETURN_NS:.6g}n")
+        lines.append(f".ic v(x{tag}.{node})={start:.6g}")
+        meas.append(f".meas tran act_{i} find v(x{tag}.{node}) at={RETURN_NS:.6g}n")
         names.append(f"act_{i}")
     lines += ["", *meas, "",
               f".tran 0.01n {t_end + 1:.6g}n 0 {MAX_STEP_NS}n", ".end", ""]
@@ -176,13 +188,13 @@ def judge(cell, vectors, values, vdd):
                      values[f"lo_{k}"], values[f"hi_{k}"], values[f"mid_{k}"],
                      "pass" if ok else "violation"))
     fails = 0
-    for i, (vec, q) in enumerate(held_states(fn)):
-        rail = state_rail(ct, q) * vdd
+    for i, (vec, q, node, rail_bit) in enumerate(hold_copies(ct, fn)):
+        rail = rail_bit * vdd
         v = values[f"act_{i}"]
         ok = abs(v - rail) <= band
         fails += not ok
         rows.append(("active", i, "".join(str(vec[p]) for p in ct.inputs), q,
-                     f"{ct.state_node} at {RETURN_NS} ns", v, rail, "", "pass" if ok else "fail"))
+                     f"{node} at {RETURN_NS} ns", v, rail, "", "pass" if ok else "fail"))
     figures = {"violations": violations, "edges_missed": len(missed), "active_fails": fails}
     return figures, rows, sorted(missed)
 
@@ -191,8 +203,7 @@ def run(cell, netlist, header, folder, vdd, vectors=None):
     """Write and run the bench in `folder`; return (figures, rows, missed edges)."""
     ct, _ = lookup(cell)
     fn = function.of_cell(ct)
-    if not ct.state_node:
-        raise BenchError(f"{cell}: the catalog names no state node to start off its rail")
+    hold_copies(ct, fn)           # a cell with no hold node, or one of unknown polarity, stops here
     vectors = graph.walk(fn) if vectors is None else vectors
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)

@@ -143,7 +143,7 @@ class Placement:
     dims: object = None
     routed: dict = field(default_factory=dict)   # net -> layer -> rects of li1/met1/mcon
     signal_pins: tuple = ()
-    state_node: str = ""
+    probe_nodes: tuple = ()       # inner nets labelled on li1 (the catalog's hold nodes)
 
 
 def _contacted(net, row_devices, ports, gate_nets, strips_nodes):
@@ -773,7 +773,8 @@ def generate(cell, rules=None, log=None):
             continue
         if log:
             log(f"{cell}: {what}: routed")
-        p.signal_pins, p.state_node = signal_pins, ct.state_node
+        p.signal_pins = signal_pins
+        p.probe_nodes = tuple(node for node, _inverts in ct.hold_nodes)
         return p
     last = reasons[-1] if reasons else "no placement"
     raise FallbackError(f"{cell}: no placement routes ({len(reasons)} tried; last: {last})")
@@ -820,10 +821,16 @@ def draw(p, rules=None):
     for net in p.signal_pins:
         for (x, y) in _pin_points(p.routed[net]["li1"], met1_all, p.width, rules):
             pins.append((net, x, y))
+    # each hold node gets an li1 label at the middle of its first li1 rect, so the extracted
+    # netlist keeps it as a named node for the hold bench's .ic; a hold node without li1 would
+    # lose its name, so it stops the drawing
     probes = []
-    if p.state_node and p.state_node in p.routed:
-        b = sorted(p.routed[p.state_node]["li1"])[0]
-        probes.append((p.state_node, (b[0] + b[2]) // 2, (b[1] + b[3]) // 2))
+    for node in p.probe_nodes:
+        li1 = p.routed.get(node, {}).get("li1")
+        if not li1:
+            raise FallbackError(f"{p.cell}: hold node {node} has no li1 to carry its label")
+        b = sorted(li1)[0]
+        probes.append((node, (b[0] + b[2]) // 2, (b[1] + b[3]) // 2))
     template.apply(ly, top, p.width, npc_y=p.dims.npc, pins=pins, probes=probes)
     # the template's rails overlap the routed supply stubs: merge each routing layer once more
     for lay in ("li1", "met1", "mcon"):

@@ -5,8 +5,9 @@ abut sky130_fd_sc_hd (2.72 um rows, site unithd, li1 pins). A cell type and a dr
 view comes out: CDL written from the cell's function, layout (.mag committed, GDS under build/),
 LEF, Liberty at tt_025C_1v80 and ss_100C_1v60 from our own ngspice runs, and Verilog with a
 state-holding UDP and specify delays from that Liberty. The plan is in the project's architecture
-document; the cells so far are listed by `avlatch/catalog.py`: av_c2_1 (TH22 Muller C-element)
-and av_c2r_1 (TH22 with RESET_B, reset to NULL).
+document; the cells so far are listed by `avlatch/catalog.py`: av_c2_1 (TH22 Muller C-element),
+av_c2r_1 (TH22 with RESET_B, reset to NULL) and av_cfglat_1 (configuration latch, transparent
+while WE = 1).
 
 ## Set-up and the two commands
 
@@ -63,7 +64,12 @@ point where there are several). Pin capacitance, leakage by state (DC, with the 
 `when` where it holds) and internal energy per pin are written as `avlatch/characterize/figures.py`
 defines them. A failed run names its deck and log and leaves no Liberty. The Verilog's specify
 delays are the typical Liberty's cell_rise and cell_fall at the entry that `avlatch/verilog.py`
-names. Stage times and transient counts: reports/budget.md.
+names. A latch (the catalog's `latch`: data and enable pin) is written as the kit writes
+sky130_fd_sc_hd__dlxtp_1: a latch group, D -> Q and WE -> Q (rising_edge) arcs, setup and hold
+of D against WE falling on the kit cell's 3 x 3 axes, and WE's minimum pulse width
+(`avlatch/characterize/constraints.py`: each the boundary between capture and no capture, found
+by bisection, every probe of a corner a copy in one deck per step). Stage times and transient
+counts: reports/budget.md.
 
 ## Hold bench
 
@@ -72,10 +78,12 @@ names. Stage times and transient counts: reports/budget.md.
 the cell's function and legal inputs in the catalog: every legal change of one or more inputs from
 every reachable state. One ngspice run walks every edge (the output must stay within 10% of its
 rail while the inputs disagree and reach the agreed rail within 3 ns), reads the stimulus back
-from the simulation to count the edges it missed, and starts the labelled state node 0.5 V off
-its rail in each held state (back within 10% by 2 ns, read with FIND ... AT). It prints
+from the simulation to count the edges it missed, and starts each labelled storage node (the
+catalog's `hold_nodes`: av_c2's st; av_cfglat's st and fb) 0.5 V off its rail in each held state,
+one copy per state and node (back within 10% by 2 ns, read with FIND ... AT). It prints
 `violations`, `edges_missed` and `active_fails`, and exits non-zero only on an ngspice error or a
-missing line. The two feedback faults (tests/faults/c2_feedback_*.patch) must fail its active row.
+missing line. The feedback faults (tests/faults/c2_feedback_*.patch, cfglat_feedback_*.patch)
+must fail its active row.
 
 ## Legal inputs
 
@@ -91,14 +99,18 @@ set.
 `avlatch/fabric/pipeline.py` writes the first block: a 2-bit dual-rail NCL pipeline of 4 stages,
 each an NCL register of av_c2r_1 (one per rail; A the rail before, B the next stage's
 acknowledge), the completion of each bit (the kit's or2_1) joined by av_c2_1, and the kit's inv_1
-on the acknowledge. Every row cell of the library has a place in it (the generator fails
+on the acknowledge; beside it a configuration register of four av_cfglat_1, written through
+cfg_d and cfg_we and read back on cfg_q through the kit's buf_1. Every row cell of the library has a place in it (the generator fails
 otherwise). `make block` runs it through OpenROAD-flow-scripts (flow/config.mk: sky130hd, the
-cells' LEF, tt Liberty and GDS added, every instance dont_touch, CORE_UTILIZATION 70, the
+cells' LEF, tt Liberty and GDS added, every instance dont_touch, a core of whole rows and sites
+sized by `avlatch block --floorplan` so that the cells and the tap cells fill 70% of it, the
 platform's tap cells, a power grid of our own for a core this small), prints its area,
 instances and the utilisation reached, and runs the Icarus bench (tb/ncl_pipeline_tb.v) on the
-routed netlist with the cells' Verilog and the kit's models: reset, then 64 random tokens (seed
-1) pushed in and drained with the bench's own acknowledge, counting tokens dropped or out of
-order, INVALID pairs and instance inputs at x or z from the release of RESET_B on. signoff's
+routed netlist with the cells' Verilog and the kit's models: under reset, the configuration of
+tb/config.mem (each bit written with both values and read back), then the release of RESET_B,
+then 64 random tokens (seed 1) pushed in and drained with the bench's own acknowledge, counting
+tokens dropped or out of order, INVALID pairs, instance inputs at x or z from the release on,
+and configuration read-back errors. signoff's
 [routed] check takes the routed odb and GDS (the block's DRC and LVS, every row cell as drawn).
 `make study` routes the kit-only twin too and writes reports/block.md.
 

@@ -24,13 +24,13 @@ that covers it and its state. States:
 | DR-14 | abutment grows with the square of the cells | junction count printed by signoff's abutment check (15 side-by-side junctions in 6 rows for one cell), recorded in reports/budget.md | done for this landing; tracked per release |
 | R2-1 | acknowledge joins are fixed while routing is configurable: most configurations deadlock | fabric not built; the rule (each join waits for exactly the tiles its configuration feeds) stands in signoff/pending fabric:ack_joins and fabric:icarus_xor (two routings, one with fan-out) | later (architecture 7, step 5) |
 | R2-2 | the tile acknowledges without waiting for carry in | fabric not built; the rule (acknowledge joins the OR of carry in's rails when the carry is used) and a late-carry Icarus case stand in signoff/pending fabric:late_carry | later (architecture 7, step 5) |
-| R2-3 | nothing checks that the configuration latch holds its bit actively | av_cfglat not built; its active-hold bench (WE = 0, D opposite, both stored values, every corner) and two feedback faults stand in signoff/pending cell:av_cfglat_1, fault:cfglat_feedback_pfet/nfet | later (architecture 7, step 3) |
+| R2-3 | nothing checks that the configuration latch holds its bit actively | av_cfglat_1 with signoff [[bench]] hold_av_cfglat_1: in each held state (WE = 0, D either value, both stored values) and for each storage node (st, fb, labelled in the layout), one copy with the node started 0.5 V off its rail (`tests/test_cfglat_hold.py`: the 8 copies worked out by hand, 2 ns and 10% just inside and just past, missing or garbled lines, each feedback fault's netlist giving active_fails >= 1 at tt and ss); [[fault]] cfglat_feedback_pfet and cfglat_feedback_nfet must fail spec:hold_av_cfglat_1_active, cfglat_we_inverted must fail logic | done (issue 10) |
 | R2-4 | the plan's 2-core CI budget is 64 minutes, over 60 | the arithmetic held for the first plan; CI now characterises every cell on every run (the earlier idea of characterising only when a cell changes is not taken: CI reuses no committed view), and the stage times of .ci/run on 8 and 2 cores, with the projection to the eleven cells, are in reports/budget.md | open until a 2-core CI of the whole core is measured (signoff/pending budget:plan_2core_64min) |
 
 | R3-1 | the planned network faults cannot be built on the fallback path | the fallback pairs rows whose gates differ with split columns (poly cut between the rows, a pad each), one-row columns and breaks that differ between the rows (avlatch/layout/chain.py `alignments`, fallback.py; reports/layout-paths.md); `tests/test_fallback_split.py`: each fault patch builds and its CDL lacks exactly that device, and the test networks tests/cases/fallback/onerow_and2r.toml and split_einv.toml are drawn with the column kind they need; av_c2_1's views unchanged; both faulted cells passed signoff's drc and lvs in a copy | done |
 | R3-2 | RESET_B walked as if it were a flip-flop's clear | RESET_B is an input of av_c2r_1's function with the legal set `RESET_B \| !A` (catalog), written into signoff/cells.toml by `avlatch signoff-cells` (`tests/test_c2r.py::test_signoffs_legal_for_av_c2r_1_is_the_catalogs_expression`, `::test_committed_cells_toml_is_what_the_catalog_writes` and [[rebuilt]]); its graph (8 states, 40 edges, 12 of them reset edges) against one worked out by hand (`::test_av_c2r_1_states_and_edges_as_worked_out`); the hold bench walks all 40 (hold_av_c2r_1_coverage 0); the Liberty has the arcs the function has under that set: A and B both edges, RESET_B fall as a clear; a RESET_B rise cannot raise X while A is NULL (`::test_av_c2r_1_arcs_as_worked_out`), and would with every vector legal (`::test_without_the_legal_set_reset_rise_would_raise_x`); the UDP against the function on the 35 edges whose changes do not race (`::test_udp_follows_the_function_on_every_order_free_edge`). `signoff run` in the CI runs of ef6acfe on 2 and 4 cores (reports/budget.md): logic with the configured legal, liberty, arcs and the three hold rows pass at both corners | done |
 | R3-3 | under a feedback fault the hold bench may stop with an error, which is no catch | the bench measures only what always exists (MIN, MAX, FIND ... AT; no TRIG/TARG that a stuck node could leave undefined) and exits non-zero only on an ngspice error or a missing or garbled line (`tests/test_hold.py`: the faults' own netlists give active_fails = 2 with exit 0; a missing model, a missing netlist and garbled output exit non-zero) | done |
-| R3-4 | configuration written after reset lets unwritten latches drive live gates | the routed block and its Icarus bench are issues 9 and 10 | later (issues 9, 10; signoff/pending fabric:icarus_xor) |
+| R3-4 | configuration written after reset lets unwritten latches drive live gates | the block carries four av_cfglat_1 read back through buf_1; tb/ncl_pipeline_tb.v writes the configuration (tb/config.mem: each bit with both values, read back) while RESET_B = 0 and releases it after the last write; the x/z check runs from the release on; `tests/test_blockbench.py::test_releasing_reset_before_configuring_is_seen` (tests/cases/tb/release_first.mem) makes it fail, `::test_a_latch_on_the_wrong_data_bit_fails_the_read_back` fails the read-back | done for the pipeline block (issue 10); the fabric's own configuration later (signoff/pending fabric:*) |
 | B-1 | (probe of issue 9, an ORFS trial) the LEF listed a pin's own met1 as OBS: the router took it as another net's metal and av_c2r_1's B, boxed in, could not be left without a short (42 to 96 met1 violations, LVS shorts); `avlatch pinaccess` still counted 2 crossings | avlatch/lef.py puts every li1 and met1 shape joined to a pin through mcon under the pin (`tests/test_lef.py::test_a_pin_holds_the_met1_and_li1_its_net_reaches_through_mcon`, `::test_two_pins_joined_through_met1_fail`); the routed block has 0 violations and passes routed; pinaccess still counts landings, not a way out: `tests/test_pinaccess.py::test_pin_boxed_in_by_obs_met1_has_no_way_out` (the first av_c2r_1 LEF) is a listed miss (xfail) | done for the LEF; the pinaccess miss listed |
 
 ## Second review of the plan (issue 5), in short
