@@ -22,7 +22,7 @@ fed back through and2_1 with RESET_B), read with the kit's CDL port order.
 
 The floorplan (`--floorplan`): a core of whole rows and sites whose placed area, the block's
 cells and the tap cells the platform will add, is at most UTILISATION of it, placed on the row
-and site grid so that OpenROAD has nothing to snap away (CORE_UTILISATION alone lost a row:
+and site grid so that OpenROAD has nothing to snap away (CORE_UTILIZATION alone lost a row:
 81% reached for 70% asked, and 89% failed detailed placement once the latches joined).
 """
 import argparse
