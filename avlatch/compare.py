@@ -7,6 +7,7 @@ corner of the specification: area, delay and transition of each output edge, int
 """
 import argparse
 import datetime
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -68,15 +69,46 @@ def plan(cell, netlist, version, c, axes, out):
                 copies.append(decks.Copy(f"{pin.lower()}{out_edge[0]}{k}", fn.path_to(vec, q), q,
                                          pin, in_edge, fn.next_q(after, q), slew, load,
                                          {"pin": pin, "edge": out_edge}))
+    # both versions load the kit's whole model section: kit cells such as dlxtp_1 use its
+    # special devices, which the characteriser's decks leave out
     tran = decks.transient(f"{version}_arcs", f"{cell} ({version}) arcs at one point", cell,
                            ct.ports, ct.inputs, ct.outputs[0], copies, c, netlist,
-                           axes.thresholds)
+                           axes.thresholds, whole_models=True)
     # the av cell's storage nodes are named in its extracted netlist; the kit cell's are not
     leak = decks.leakage(f"{version}_leakage", f"{cell} ({version}) leakage", cell, ct.ports,
                          ct.inputs, ct.outputs[0], fn.states(), c, netlist,
-                         ct.storage_nodes if version == "av" else ())
+                         ct.storage_nodes if version == "av" else (), whole_models=True)
     folder = Path(out) / c.name
     return [(tran, folder / tran.name), (leak, folder / leak.name)]
+
+
+def seed_kit_leakage(cell, ct, fn, leak, c, netlist, folder):
+    """Nodesets for the kit twin's held states, whose storage nodes have no names we know: an
+    operating point of each copy at a vector that forces the same output (a latch: WE = 1, D =
+    Q), its every node printed; those voltages then seed the held state's operating point
+    (else ngspice may settle a latch between its rails, as dlxtp_1 did at 1.44 V)."""
+    states = fn.states()
+    forcing = {}
+    for vec in fn.vectors():
+        if not fn.holds(vec):
+            forcing.setdefault(fn.next_q(vec, 0), vec)
+    seed_states = [(forcing[q] if fn.holds(vec) else vec, q) for vec, q in states]
+    seed = decks.leakage("kit_seed", f"{cell} (kit) node voltages at forcing vectors", cell,
+                         ct.ports, ct.inputs, ct.outputs[0], seed_states, c, netlist,
+                         whole_models=True)
+    seed.text = seed.text.replace(".endc", "print all\n.endc")
+    seed.measures = []              # read below from the log, node by node
+    runner.run_deck(seed, Path(folder) / "kit_seed")
+    log = (Path(folder) / "kit_seed" / "kit_seed.log").read_text()
+    sets = []
+    for i, (vec, q) in enumerate(states):
+        if not fn.holds(vec):
+            continue
+        for node, value in re.findall(rf"^(xs{i}\.\S+) = (\S+)$", log, re.M):
+            sets.append(f".nodeset v({node})={float(value):.6g}")
+    if any(fn.holds(vec) for vec, _ in states) and not sets:
+        raise CompareError(f"{cell}: the seed run printed no node of the kit twin")
+    leak.text = leak.text.replace(".control", "\n".join(sets) + "\n.control", 1)
 
 
 def figures_of(tran, tvals, leak, lvals, vdd, where):
@@ -104,6 +136,9 @@ def compare(cell, out, cores):
     for c in spec_corners():
         axes = kit_axes(c.name, ct.kit_axes)
         jobs = {v: plan(cell, n, v, c, axes, out) for v, n in versions.items()}
+        if ct.storage_nodes:
+            seed_kit_leakage(cell, ct, function.of_cell(ct), jobs["kit"][1][0], c,
+                             versions["kit"], Path(out) / c.name)
         flat = [j for v in versions for j in jobs[v]]
         vals, _secs = runner.run_all(flat, cores)
         for i, v in enumerate(versions):
@@ -135,7 +170,7 @@ def report(cell, ct, areas, results, run_line):
                                               ("internal energy", "fJ", 1000, "energy_pj")):
                 a, k = av_arcs[key][field] * scale, kit_arcs[key][field] * scale
                 ratio = f"{a / k:.2f}" if abs(k) > 1e-9 else "-"
-                lines.append(f"| {pin} -> X {edge}: {name} ({unit}) | {a:.1f} | {k:.1f} | {ratio} |")
+                lines.append(f"| {pin} -> {ct.outputs[0]} {edge}: {name} ({unit}) | {a:.1f} | {k:.1f} | {ratio} |")
         for name, a, k in (("leakage, mean of states (pW)", sum(av_leak) / len(av_leak) * 1000,
                             sum(kit_leak) / len(kit_leak) * 1000),
                            ("leakage, largest state (pW)", max(av_leak) * 1000,

@@ -51,3 +51,23 @@ def test_cell_without_a_kit_equivalent_is_refused(monkeypatch, tmp_path):
     monkeypatch.setitem(catalog.CELL_TYPES, "av_c2", ct)
     with pytest.raises(compare.CompareError, match="no kit-only equivalent"):
         compare.compare("av_c2_1", tmp_path, 1)
+
+
+def test_kit_latch_held_states_are_found_at_their_rails_once_seeded(tmp_path):
+    """dlxtp_1's held states: a bare .op settled Q at 1.44 V (run of 2026-12-20); seeded with
+    each copy's node voltages at its forcing vector, every state's Q is at its rail."""
+    from avlatch.characterize import runner
+    from avlatch.characterize.corners import corner, kit_axes
+    cell = "av_cfglat_1"
+    ct, _ = catalog.lookup(cell)
+    net = compare.extract(cell, ct.kit_cells, tmp_path)
+    twin = compare.kit_twin(ct, cell, net)
+    c = corner("tt_025C_1v80")
+    axes = kit_axes(c.name, ct.kit_axes)
+    (_tran, _tf), (leak, leak_folder) = compare.plan(cell, twin, "kit", c, axes, tmp_path)
+    fn = compare.function.of_cell(ct)
+    compare.seed_kit_leakage(cell, ct, fn, leak, c, twin, tmp_path / c.name)
+    assert leak.text.count(".nodeset v(xs0.") > 3          # held state s0 got its nodes
+    values, _s = runner.run_deck(leak, leak_folder)
+    for copy in leak.copies:
+        assert abs(values[f"vout_{copy.tag}"] - copy.q_before * c.vdd) < 0.1 * c.vdd

@@ -108,12 +108,16 @@ def _input_wave(copy, pin, vdd, t_edge, th):
     return pts
 
 
-def header(title, corner, netlist, options):
+def header(title, corner, netlist, options, whole_models=False):
+    """Title, models, netlist, temperature and options. whole_models loads the kit's whole
+    combined section (for kit cells, such as dlxtp_1, that use its special devices)."""
+    models = ([f".lib {pdk_root() / MODELS} {corner.process}"] if whole_models
+              else model_lines(corner.process))
     return "\n".join([
         f"* {title}",
         f"* corner {corner.name}: models {corner.process}, {corner.vdd} V, {corner.temp} C; "
         "written by avlatch.characterize.decks",
-        *model_lines(corner.process),
+        *models,
         f".include {Path(netlist).resolve()}",
         f".temp {corner.temp}",
         f".option {options}",
@@ -136,13 +140,14 @@ def _instance(cell_ports, tag, inputs, outputs):
     return nets
 
 
-def transient(name, title, cell, cell_ports, inputs, output, copies, corner, netlist, th):
+def transient(name, title, cell, cell_ports, inputs, output, copies, corner, netlist, th,
+              whole_models=False):
     """A transient deck: every copy walks its path, then its pin moves at T_edge."""
     vdd = corner.vdd
     steps = max(len(c.path) for c in copies)
     t_edge = steps * PRE_STEP_NS
     t_stop = t_edge + max(_ramp_ns(c.slew_ns, th, c.in_edge) for c in copies) + SETTLE_NS
-    lines = [header(title, corner, netlist, TRAN_OPTIONS)]
+    lines = [header(title, corner, netlist, TRAN_OPTIONS, whole_models)]
     meas = []
     names = []
     td = f"td={t_edge:.6g}n"
@@ -189,13 +194,13 @@ def transient(name, title, cell, cell_ports, inputs, output, copies, corner, net
 
 
 def leakage(name, title, cell, cell_ports, inputs, output, states, corner, netlist,
-            hold_nodes=()):
+            hold_nodes=(), whole_models=False):
     """An operating-point deck: one copy per reachable state, each with DC inputs; held states
     are found from a nodeset of the output at its stored value, and of each storage node
     (hold_nodes: (node, inverts), named in the extracted netlist) at its rail. Prints pwr_TAG
     (W, from every source) and vout_TAG."""
     vdd = corner.vdd
-    lines = [header(title, corner, netlist, OP_OPTIONS)]
+    lines = [header(title, corner, netlist, OP_OPTIONS, whole_models)]
     ctl = [".control", "op"]
     names = []
     copies = []

@@ -118,8 +118,10 @@ and configuration read-back errors. signoff's
 
 `make study` (not in CI) runs `avlatch compare`: each cell and its kit-only equivalent (the
 catalog's `kit_wrapper`), both extracted with `signoff extract`, simulated with the
-characteriser's decks at one slew and load at each corner; it writes reports/kit-comparison.md,
-which names its run.
+characteriser's decks at one slew and load at each corner, with the kit's whole model section
+(dlxtp_1 uses its special devices), a latch twin's held states seeded from its forcing states;
+it writes reports/kit-comparison.md, which names its run, and routes the block's kit-only twin
+beside the av block (reports/block.md).
 ## Layout
 
 `avlatch/tech/sky130a.py` holds the one rule table (each value named by its rule, as the kit's
