@@ -4,7 +4,7 @@ Written by avlatch.compare (`make study`); the figures are those of the run name
 
 ## av_c2_1 beside sky130_fd_sc_hd__maj3_1 with X fed back to C
 
-Run: `avlatch compare av_c2_1 av_c2r_1` at commit aee2925, 2026-12-20. Both extracted with `signoff extract` (parasitic capacitance, the kit cell from its own layout); the kit-only equivalent is `xmaj A B X VGND VNB VPB VPWR X sky130_fd_sc_hd__maj3_1`. Each arc starts from its slowest side state; energy is the internal energy of avlatch/characterize/figures.py (supply energy over the edge, less leakage, less the load's C vdd^2 on a rise).
+Run: `avlatch compare av_c2_1 av_c2r_1 av_cfglat_1` at commit 06408af, 2026-12-20. Both extracted with `signoff extract` (parasitic capacitance, the kit cell from its own layout); the kit-only equivalent is `xmaj A B X VGND VNB VPB VPWR X sky130_fd_sc_hd__maj3_1`. Each arc starts from its slowest side state; energy is the internal energy of avlatch/characterize/figures.py (supply energy over the edge, less leakage, less the load's C vdd^2 on a rise).
 
 Area: av_c2_1 10.0096 um2, kit-only 10.0096 um2.
 
@@ -48,7 +48,7 @@ Area: av_c2_1 10.0096 um2, kit-only 10.0096 um2.
 
 ## av_c2r_1 beside sky130_fd_sc_hd__maj3_1 with X fed back to C through sky130_fd_sc_hd__and2_1 with RESET_B
 
-Run: `avlatch compare av_c2_1 av_c2r_1` at commit aee2925, 2026-12-20. Both extracted with `signoff extract` (parasitic capacitance, the kit cell from its own layout); the kit-only equivalent is `xmaj A B fb VGND VNB VPB VPWR X sky130_fd_sc_hd__maj3_1; xand X RESET_B VGND VNB VPB VPWR fb sky130_fd_sc_hd__and2_1`. Each arc starts from its slowest side state; energy is the internal energy of avlatch/characterize/figures.py (supply energy over the edge, less leakage, less the load's C vdd^2 on a rise).
+Run: `avlatch compare av_c2_1 av_c2r_1 av_cfglat_1` at commit 06408af, 2026-12-20. Both extracted with `signoff extract` (parasitic capacitance, the kit cell from its own layout); the kit-only equivalent is `xmaj A B fb VGND VNB VPB VPWR X sky130_fd_sc_hd__maj3_1; xand X RESET_B VGND VNB VPB VPWR fb sky130_fd_sc_hd__and2_1`. Each arc starts from its slowest side state; energy is the internal energy of avlatch/characterize/figures.py (supply energy over the edge, less leakage, less the load's C vdd^2 on a rise).
 
 Area: av_c2r_1 12.5120 um2, kit-only 16.2656 um2.
 
@@ -95,3 +95,47 @@ Area: av_c2r_1 12.5120 um2, kit-only 16.2656 um2.
 | RESET_B -> X fall: internal energy (fJ) | 13.7 | 29.8 | 0.46 |
 | leakage, mean of states (pW) | 12.49 | 17.30 | 0.72 |
 | leakage, largest state (pW) | 16.98 | 22.64 | 0.75 |
+
+## av_cfglat_1 beside sky130_fd_sc_hd__dlxtp_1
+
+Run: `avlatch compare av_c2_1 av_c2r_1 av_cfglat_1` at commit 06408af, 2026-12-20. Both extracted with `signoff extract` (parasitic capacitance, the kit cell from its own layout); the kit-only equivalent is `xlat D WE VGND VNB VPB VPWR Q sky130_fd_sc_hd__dlxtp_1`. Each arc starts from its slowest side state; energy is the internal energy of avlatch/characterize/figures.py (supply energy over the edge, less leakage, less the load's C vdd^2 on a rise).
+
+Area: av_cfglat_1 13.7632 um2, kit-only 15.0144 um2.
+
+### tt_025C_1v80: input slew 53.1 ps, load 3.42 fF
+
+| figure | av_cfglat_1 | kit-only | av / kit |
+|---|---|---|---|
+| D -> Q fall: delay (ps) | 382.6 | 246.6 | 1.55 |
+| D -> Q fall: transition (ps) | 92.2 | 30.5 | 3.03 |
+| D -> Q fall: internal energy (fJ) | 22.3 | 29.4 | 0.76 |
+| D -> Q rise: delay (ps) | 163.1 | 349.6 | 0.47 |
+| D -> Q rise: transition (ps) | 64.7 | 54.0 | 1.20 |
+| D -> Q rise: internal energy (fJ) | 18.6 | 23.0 | 0.81 |
+| WE -> Q fall: delay (ps) | 453.0 | 290.8 | 1.56 |
+| WE -> Q fall: transition (ps) | 90.6 | 30.6 | 2.97 |
+| WE -> Q fall: internal energy (fJ) | 21.9 | 31.4 | 0.70 |
+| WE -> Q rise: delay (ps) | 160.0 | 323.3 | 0.50 |
+| WE -> Q rise: transition (ps) | 64.6 | 53.8 | 1.20 |
+| WE -> Q rise: internal energy (fJ) | 19.7 | 29.7 | 0.66 |
+| leakage, mean of states (pW) | 8.35 | 9.03 | 0.93 |
+| leakage, largest state (pW) | 12.43 | 12.36 | 1.01 |
+
+### ss_100C_1v60: input slew 79.4 ps, load 4.40 fF
+
+| figure | av_cfglat_1 | kit-only | av / kit |
+|---|---|---|---|
+| D -> Q fall: delay (ps) | 677.4 | 424.9 | 1.59 |
+| D -> Q fall: transition (ps) | 156.0 | 52.2 | 2.99 |
+| D -> Q fall: internal energy (fJ) | 17.5 | 23.3 | 0.75 |
+| D -> Q rise: delay (ps) | 291.3 | 580.0 | 0.50 |
+| D -> Q rise: transition (ps) | 111.2 | 90.0 | 1.24 |
+| D -> Q rise: internal energy (fJ) | 15.0 | 18.3 | 0.82 |
+| WE -> Q fall: delay (ps) | 801.8 | 508.2 | 1.58 |
+| WE -> Q fall: transition (ps) | 153.3 | 52.5 | 2.92 |
+| WE -> Q fall: internal energy (fJ) | 17.2 | 25.0 | 0.69 |
+| WE -> Q rise: delay (ps) | 288.0 | 547.7 | 0.53 |
+| WE -> Q rise: transition (ps) | 110.6 | 90.1 | 1.23 |
+| WE -> Q rise: internal energy (fJ) | 15.8 | 23.9 | 0.66 |
+| leakage, mean of states (pW) | 12.84 | 21.31 | 0.60 |
+| leakage, largest state (pW) | 15.67 | 21.95 | 0.71 |
