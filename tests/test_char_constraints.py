@@ -76,3 +76,11 @@ def test_a_pulse_too_short_to_reach_the_top_is_a_triangle_and_none_below_zero():
     assert max(v for _, v in en[3:]) < VDD
     _d, en, _t, _w = con._waves(p, -2.6, VDD, TH)
     assert [v for _, v in en[3:]] == [0.0]
+
+
+def test_constraint_axes_are_dlxtp_1s_and_a_cell_without_constraints_fails():
+    from avlatch.characterize.corners import CornerError, kit_constraint_axes
+    axes = kit_constraint_axes("tt_025C_1v80", "sky130_fd_sc_hd__dlxtp_1")
+    assert axes.related_ns == axes.constrained_ns == axes.width_ns == (0.01, 0.5, 1.5)
+    with pytest.raises(CornerError, match="no setup/hold or min_pulse_width"):
+        kit_constraint_axes("tt_025C_1v80", "sky130_fd_sc_hd__maj3_1")

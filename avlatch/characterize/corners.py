@@ -85,6 +85,19 @@ def _cell_block(text, cell):
     raise CornerError(f"the kit Liberty's cell {cell} is not closed")
 
 
+def _kit_text(corner_name, path=None):
+    """(path, header before the first cell, whole text) of the kit's Liberty of the corner."""
+    path = Path(path) if path else kit_liberty_path(corner_name)
+    try:
+        text = path.read_text()
+    except OSError as err:
+        raise CornerError(f"cannot read {path}: {err}") from None
+    first = text.find("\n    cell (")
+    if first < 0:
+        raise CornerError(f"{path}: no cell group found")
+    return path, text[:first], text
+
+
 @dataclass(frozen=True)
 class KitAxes:
     slews_ns: tuple          # index_1 of the kit cell's delay tables (input_net_transition)
@@ -97,15 +110,7 @@ class KitAxes:
 
 def kit_axes(corner_name, kit_cell, path=None):
     """Axes and thresholds of `kit_cell` in the kit's Liberty of the corner."""
-    path = Path(path) if path else kit_liberty_path(corner_name)
-    try:
-        text = path.read_text()
-    except OSError as err:
-        raise CornerError(f"cannot read {path}: {err}") from None
-    first = text.find("\n    cell (")
-    if first < 0:
-        raise CornerError(f"{path}: no cell group found")
-    header = text[:first]
+    path, header, text = _kit_text(corner_name, path)
     try:
         lib = parse(header + "\n" + _cell_block(text, kit_cell) + "\n}\n")
         cell = lib.one("cell", kit_cell)
@@ -136,16 +141,9 @@ class ConstraintAxes:
 def kit_constraint_axes(corner_name, kit_cell, path=None):
     """Axes of `kit_cell`'s setup (or hold) and min_pulse_width tables in the kit's Liberty of
     the corner, as sky130_fd_sc_hd__dlxtp_1 has them (3 x 3 and 3 points)."""
-    path = Path(path) if path else kit_liberty_path(corner_name)
+    path, header, text = _kit_text(corner_name, path)
     try:
-        text = path.read_text()
-    except OSError as err:
-        raise CornerError(f"cannot read {path}: {err}") from None
-    first = text.find("\n    cell (")
-    if first < 0:
-        raise CornerError(f"{path}: no cell group found")
-    try:
-        lib = parse(text[:first] + "\n" + _cell_block(text, kit_cell) + "\n}\n")
+        lib = parse(header + "\n" + _cell_block(text, kit_cell) + "\n}\n")
         cell = lib.one("cell", kit_cell)
         setup = width = None
         for pin in cell.find("pin"):

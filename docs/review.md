@@ -20,8 +20,8 @@ that covers it and its state. States:
 | DR-10 | fault builds are in no budget | the fault's build remakes one cell's drawn views; signoff's time with faults is printed by .ci/run (tools/timed) and written in reports/budget.md | done for three faults (203 s of signoff's 217 s on 8 cores, 181 of 201 on 2, runs of b02651d in reports/budget.md) |
 | DR-11 | the utilisation sweep does not fit CI | `make study`, not CI | later (architecture 7, step 6) |
 | DR-12 | the working loop was the whole CI | README lists `make drawn CELLS=`, `make views`, `make pytest`, `make signoff ONLY=`, `signoff run --only` | done (README.md) |
-| DR-13 | 2 cores break the budget | .ci/run on 8 cores and on 2 cores (`taskset -c 0,1`) on a clean clone, reports/budget.md | done for this landing: 9 min 50 s on 8 cores, 10 min 56 s on 2 (commit b02651d, with characterisation, the hold bench and three faults; reports/budget.md) |
-| DR-14 | abutment grows with the square of the cells | junction count printed by signoff's abutment check (15 side-by-side junctions in 6 rows for one cell), recorded in reports/budget.md | done for this landing; tracked per release |
+| DR-13 | 2 cores break the budget | .ci/run on 2 cores (`taskset -c 0,1`) and on more, on a clean clone, reports/budget.md | done for this landing: 22 min 42 s on 2 cores, 15 min 23 s on 6 (commit d043416, three cells with the latch's constraint search, the routed block and 6 faults, two runs at once); the plan's whole core is projected there (signoff/pending budget:plan_2core_64min) |
+| DR-14 | abutment grows with the square of the cells | junction count printed by signoff's abutment check, recorded in reports/budget.md: 57 side-by-side junctions in 11 rows for three cells (d043416), against the limit of 500 | done for this landing; tracked per release |
 | R2-1 | acknowledge joins are fixed while routing is configurable: most configurations deadlock | fabric not built; the rule (each join waits for exactly the tiles its configuration feeds) stands in signoff/pending fabric:ack_joins and fabric:icarus_xor (two routings, one with fan-out) | later (architecture 7, step 5) |
 | R2-2 | the tile acknowledges without waiting for carry in | fabric not built; the rule (acknowledge joins the OR of carry in's rails when the carry is used) and a late-carry Icarus case stand in signoff/pending fabric:late_carry | later (architecture 7, step 5) |
 | R2-3 | nothing checks that the configuration latch holds its bit actively | av_cfglat_1 with signoff [[bench]] hold_av_cfglat_1: in each held state (WE = 0, D either value, both stored values) and for each storage node (st, fb, labelled in the layout), one copy with the node started 0.5 V off its rail (`tests/test_cfglat_hold.py`: the 8 copies worked out by hand, 2 ns and 10% just inside and just past, missing or garbled lines, each feedback fault's netlist giving active_fails >= 1 at tt and ss); [[fault]] cfglat_feedback_pfet and cfglat_feedback_nfet must fail spec:hold_av_cfglat_1_active, cfglat_we_inverted must fail logic | done (issue 10) |

@@ -1,5 +1,26 @@
 # CI budget, measured (DR-9, DR-10, DR-13, DR-14; architecture section 6)
 
+## Three cells and the block with its latches (issue 10), commit d043416
+
+Runs: as below, fresh clones at d043416 under `taskset -c 0,1` (2 cores) and `taskset -c 2-7`
+(6 cores), 2026-12-20, both at once. av_cfglat_1 adds the constraint search: 15 bisection steps,
+each one deck per kind (setup, hold, width) and corner, 90 ngspice runs and 1344 transients for
+both corners, run one step after another, so it uses at most 6 processes at a time.
+
+| stage | 6 cores | 2 cores | what it runs |
+|---|---|---|---|
+| venv | 59 s | 56 s | |
+| drawn, 3 cells | 14 s | 22 s | av_cfglat_1 draws its first placement (about 10 s) |
+| models | 193 s | 410 s | per corner 30 runs and 938 transients for the tables, leakage and pins, plus the constraint search; characterisation 189 s and 404 s |
+| block | 88 s | 100 s | 40 logic instances (24 av cells), core 570.55 um2, 67% reached; Icarus: 2 configuration writes, 64 tokens |
+| pytest | 335 s | 460 s | |
+| signoff run, faults included | 235 s | 314 s | 6 faults 200 s and 251 s; abutment "no violation on 57 side-by-side junctions in 11 rows" |
+| whole .ci/run | 15 min 23 s | 22 min 42 s | |
+
+On 2 cores the constraint search is now the largest part of `models`; the levers are fewer
+bisection steps (each halves the interval: 0.2 to 2.2 ps after 14) and a narrower first bracket
+from a coarse grid.
+
 ## The routed block (issue 9), commit 0034112
 
 Runs: as below, fresh clones at 0034112 under `taskset -c 0,1` (2 cores) and `taskset -c 2-7`

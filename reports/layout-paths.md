@@ -8,6 +8,7 @@ gives the finding behind each record.
 |---|---|---|
 | av_c2_1 | fallback | lclayout 0.0.18 does not lay it out at the hd template (2.72 um, unithd, li1 pins). It stops in routing: `lclayout_run: av_c2_1: lclayout exited 1: routing failed (Failed to route: reached maximum iterations (1000)); failed to create layout: Out of placement candidates.` Run: `python -m avlatch.layout.lclayout_run av_c2_1` (/tmp/lcv/bin/python, lclayout 0.0.18, klayout 0.30.12), 2026-12-19; log build/lclayout/av_c2_1/lclayout.log. |
 | av_c2r_1 | fallback | lclayout 0.0.18 does not route it either: its first placement (8 columns, a gap column) reached PathFinder's 1000 iterations (`Failed to route: reached maximum iterations (1000)`, after 5 min 48 s), and the run of the second placement passed the 600 s limit of avlatch/layout/lclayout_run.py (`lclayout ran past 600 s`). Run: `python -m avlatch.layout.lclayout_run av_c2r_1` (.venv, lclayout 0.0.18), 2026-12-20 07:35 to 07:45; log build/lclayout/av_c2r_1/lclayout.log. |
+| av_cfglat_1 | fallback | lclayout was not run on it; the record follows av_c2_1's and av_c2r_1's findings (lclayout 0.0.18 did not route either at the hd template). |
 
 ## What the fallback path gives for av_c2_1
 
@@ -86,3 +87,11 @@ cell draws in about 15 s; at the 0.55 um widths it took, the same placement rout
 `signoff run`: drc, abutment (with av_c2_1 and the kit's cells in every flip), lvs, pex, lef and
 original pass; pin access (`avlatch pinaccess views/lef/*.lef`): 2 met1 crossings on each of A, B,
 RESET_B and X.
+
+## What the fallback path gives for av_cfglat_1
+
+`make views CELLS=av_cfglat_1` (2026-12-20): the first placement of the full search routes, at
+11 sites (5.06 x 2.72 um, 13.76 um2; sky130_fd_sc_hd__dlxtp_1 is 12 sites, 15.01 um2), gate
+columns st WE WE -/fb D fb/- WE_N st (the label of each column, as `avlatch.layout.fallback -v`
+prints it; -/fb and fb/- are one-row columns of the mux's fb-gated devices), in about 10 s, so the catalog records no layout_order for it. Its storage nodes st and fb are labelled on
+li1 for the hold bench. `signoff run`: drc, abutment, lvs, pex, lef and original pass.
