@@ -1,8 +1,24 @@
 """avlatch command line: `avlatch build CELLTYPE --drive N`, `avlatch characterize CELL...`,
-`avlatch verilog CELL... --lib LIB`, `avlatch hold CELL`, `avlatch signoff-cells` and
+`avlatch verilog CELL... --lib LIB`, `avlatch hold CELL`, `avlatch signoff-cells`, the block's
+`avlatch block`, `blockbench`, `blocksummary`, `blockreport`, `tbchecks`, `compare` and
 `avlatch pinaccess LEF...`."""
 import argparse
+import importlib
 import sys
+
+# commands whose modules parse their own options: name -> (module, function)
+OWN_OPTIONS = {
+    "characterize": ("avlatch.characterize.run", "main"),
+    "verilog": ("avlatch.verilog", "main"),
+    "compare": ("avlatch.compare", "main"),
+    "signoff-cells": ("avlatch.signoff_cells", "main"),
+    "block": ("avlatch.fabric.pipeline", "main"),
+    "blockbench": ("avlatch.fabric.bench", "main"),
+    "blocksummary": ("avlatch.fabric.summary", "main_summary"),
+    "blockreport": ("avlatch.fabric.summary", "main_report"),
+    "tbchecks": ("avlatch.fabric.checks", "main"),
+    "hold": ("avlatch.hold.bench", "main"),
+}
 
 
 def _pinaccess(args):
@@ -22,36 +38,9 @@ def _build(args):
 
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
-    if argv[:1] == ["characterize"]:       # these two parse their own options
-        from avlatch.characterize.run import main as characterize
-        return characterize(argv[1:])
-    if argv[:1] == ["verilog"]:
-        from avlatch.verilog import main as verilog
-        return verilog(argv[1:])
-    if argv[:1] == ["compare"]:
-        from avlatch.compare import main as compare
-        return compare(argv[1:])
-    if argv[:1] == ["signoff-cells"]:
-        from avlatch.signoff_cells import main as signoff_cells
-        return signoff_cells(argv[1:])
-    if argv[:1] == ["block"]:
-        from avlatch.fabric.pipeline import main as block
-        return block(argv[1:])
-    if argv[:1] == ["blockbench"]:
-        from avlatch.fabric.bench import main as blockbench
-        return blockbench(argv[1:])
-    if argv[:1] == ["blocksummary"]:
-        from avlatch.fabric.summary import main_summary
-        return main_summary(argv[1:])
-    if argv[:1] == ["blockreport"]:
-        from avlatch.fabric.summary import main_report
-        return main_report(argv[1:])
-    if argv[:1] == ["tbchecks"]:
-        from avlatch.fabric.checks import main as tbchecks
-        return tbchecks(argv[1:])
-    if argv[:1] == ["hold"]:
-        from avlatch.hold.bench import main as hold
-        return hold(argv[1:])
+    if argv[:1] and argv[0] in OWN_OPTIONS:       # these parse their own options
+        module, func = OWN_OPTIONS[argv[0]]
+        return getattr(importlib.import_module(module), func)(argv[1:])
     parser = argparse.ArgumentParser(prog="avlatch", description=__doc__)
     sub = parser.add_subparsers(dest="command", required=True)
     bld = sub.add_parser("build", help="write every drawn view of one cell under build/")

@@ -111,14 +111,17 @@ def seed_kit_leakage(cell, ct, fn, leak, c, netlist, folder):
     leak.text = leak.text.replace(".control", "\n".join(sets) + "\n.control", 1)
 
 
-def figures_of(tran, tvals, leak, lvals, vdd, where):
+def figures_of(tran, tvals, leak, lvals, vdd, where, leak_where=None):
+    """Arcs (the slowest side state of each) and leakage by state; each figure's error names the
+    deck it came from (where: the arcs deck, leak_where: the leakage deck)."""
     arcs = {}
     for copy in tran.copies:
         f = figures.edge_figures(tvals, copy, vdd, tran.t_edge_ns, tran.t_stop_ns, where)
         key = (copy.extra["pin"], copy.extra["edge"])
         if key not in arcs or f["delay_ns"] > arcs[key]["delay_ns"]:   # the slowest side state
             arcs[key] = f
-    leaks = [figures.leakage_figure(lvals, copy, vdd, where) for copy in leak.copies]
+    leaks = [figures.leakage_figure(lvals, copy, vdd, leak_where or where)
+             for copy in leak.copies]
     return arcs, leaks
 
 
@@ -142,9 +145,9 @@ def compare(cell, out, cores):
         flat = [j for v in versions for j in jobs[v]]
         vals, _secs = runner.run_all(flat, cores)
         for i, v in enumerate(versions):
-            (tran, tf), (leak, _lf) = jobs[v]
+            (tran, tf), (leak, lf) = jobs[v]
             results[(c.name, v)] = figures_of(tran, vals[2 * i], leak, vals[2 * i + 1], c.vdd,
-                                              str(tf))
+                                              str(tf), str(lf))
         results[(c.name, "point")] = (axes.slews_ns[SLEW_I], axes.loads_pf[LOAD_J], c.vdd)
     return ct, areas, results
 

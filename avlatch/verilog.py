@@ -99,8 +99,9 @@ class SpecifyError(Exception):
 
 
 def specify_delays(cell, liberty_path):
-    """[(input, output, rise_ns, fall_ns, slew_ns, load_pf, sense)] of each arc, from the
-    Liberty; rise_ns or fall_ns is None where the arc has only the other edge (a clear)."""
+    """[(input, output, rise_ns, fall_ns, slew_ns, load_pf, sense, timing_type)] of each arc,
+    from the Liberty; rise_ns or fall_ns is None where the arc has only the other edge (a
+    clear)."""
     ct, _ = lookup(cell)
     try:
         lib = parse(Path(liberty_path).read_text())

@@ -140,3 +140,30 @@ def test_specify_from_an_arc_without_delay_tables_fails(tmp_path):
     (tmp_path / "no_fall.lib").write_text(text)
     with pytest.raises(verilog.SpecifyError, match="neither cell_rise nor cell_fall"):
         verilog.verilog("av_c2r_1", tmp_path / "no_fall.lib")
+
+
+def test_latch_checks_are_the_stated_constraint_entries():
+    """av_cfglat_1's $setuphold and $width lines hold the Liberty's setup, hold and pulse width
+    at the middle point, read here with plain text search."""
+    text = (ROOT / "views/verilog/av_cfglat_1.v").read_text()
+    lib = TT_LIB.read_text()
+    cell = lib[lib.index('cell ("av_cfglat_1")'):]
+    k = verilog.SPECIFY_CONSTRAINT
+
+    def entry(kind, edge):
+        for block in cell.split("timing () {")[1:]:     # each up to the next timing group
+            if f'timing_type : "{kind}"' in block:
+                tab = block[block.index(f"{edge}_constraint ("):]
+                start = tab.index("values(") + 7
+                vals = tab[start:tab.index(");", start)]
+                rows = re.findall(r'"([^"]*)"', vals)
+                return float(rows[0 if kind == "min_pulse_width" else k].split(",")[k])
+        raise AssertionError(f"no {kind} table")
+
+    for edge, word in (("rise", "posedge"), ("fall", "negedge")):
+        m = re.search(rf"\$setuphold \(negedge WE, {word} D, (-?[\d.]+), (-?[\d.]+)\);", text)
+        assert m, f"no $setuphold for D {edge}"
+        assert float(m.group(1)) == pytest.approx(entry("setup_falling", edge), abs=5e-4)
+        assert float(m.group(2)) == pytest.approx(entry("hold_falling", edge), abs=5e-4)
+    m = re.search(r"\$width \(posedge WE, ([\d.]+)\);", text)
+    assert m and float(m.group(1)) == pytest.approx(entry("min_pulse_width", "rise"), abs=5e-4)
