@@ -1,28 +1,25 @@
-"""Cell types of the library: ports, function, transistor networks, drives and layout path.
-
-A network is a series-parallel expression over gate nets: a net name is one transistor,
-("S", a, b, ...) puts its parts in series, ("P", a, b, ...) in parallel. Each stage drives one
-node: its nfet network pulls the node to VGND, its pfet network pulls it to VPWR.
-"""
+"""Cell types of the library."""
 from dataclasses import dataclass, field
 
-SUPPLIES = ("VGND", "VNB", "VPB", "VPWR")   # hd order of the supply ports (architecture section 1)
+SUPPLIES = ("VGND", "VNB", "VPB", "VPWR")   # hd order
 NFET = "sky130_fd_pr__nfet_01v8"
 PFET = "sky130_fd_pr__pfet_01v8_hvt"
-L_UM = 0.15                                  # gate length, poly.1a
+L_UM = 0.15                                  # poly.1a
 
 
 class CatalogError(Exception):
     """An unknown cell type, drive or malformed entry."""
 
 
+# A network is a series-parallel expression over gate nets: a net name is one transistor,
+# ("S", a, b, ...) puts its parts in series and ("P", a, b, ...) in parallel.
 @dataclass(frozen=True)
 class Stage:
-    out: str        # node driven
-    nfets: object   # pull-down network (conducts to VGND)
-    pfets: object   # pull-up network (conducts to VPWR)
-    wn: float       # nfet width, um
-    wp: float       # pfet width, um
+    out: str
+    nfets: object   # pull-down to VGND
+    pfets: object   # pull-up to VPWR
+    wn: float       # um
+    wp: float       # um
 
 
 @dataclass(frozen=True)
@@ -30,45 +27,41 @@ class CellType:
     name: str
     inputs: tuple
     outputs: tuple
-    function: str                 # in words, as architecture section 2 states it
-    set_when: str                 # boolean expression over inputs: output goes to 1
+    function: str                 # in words
+    set_when: str                 # output goes to 1
     reset_when: str               # output goes to 0; otherwise it holds
-    stages: object                # drive (int) -> tuple of Stage, in order
-    layout_path: dict             # drive -> "lclayout" or "fallback", committed (DR-2)
+    stages: object                # drive -> tuple of Stage
+    layout_path: dict             # drive -> "lclayout" or "fallback"
     layout_order: dict = field(default_factory=dict)
-                                  # drive -> (gate columns, sites): the fallback placement to try
-                                  # first, the one its full search found (the search follows)
-    state_node: str = ""          # labelled in the layout for the active-hold bench
-    state_inverts: object = None  # True where the state node holds the output's inverse
-    storage_nodes: tuple = ()     # (node, inverts) of every storage node, where there are several
-    latch: tuple = ()             # (data pin, enable pin) of a latch: Liberty latch group, setup,
-                                  # hold and pulse width (avlatch/characterize/constraints.py)
+                                  # drive -> (gate columns, sites), tried first by the fallback
+    state_node: str = ""          # labelled in the layout
+    state_inverts: object = None
+    storage_nodes: tuple = ()     # (node, inverts) where there are several
+    latch: tuple = ()             # (data pin, enable pin)
     kit_equivalent: str = ""
-    kit_axes: str = ""            # kit cell whose 7 x 7 slew and load axes the tables take
-    kit_cells: tuple = ()         # kit cells of the kit-only equivalent
-    kit_wrapper: tuple = ()       # its instance lines, on the av cell's port names
-    legal: str = "1"              # input vectors the cell may see (signoff's `legal`)
+    kit_axes: str = ""            # kit cell whose slew and load axes the tables take
+    kit_cells: tuple = ()
+    kit_wrapper: tuple = ()       # instance lines of the kit-only equivalent
+    legal: str = "1"              # input vectors the cell may see
     extra: dict = field(default_factory=dict)
 
     @property
     def hold_nodes(self):
-        """(node, inverts) of each node the active-hold bench starts off its rail, each labelled
-        in the layout: storage_nodes, else the one state_node."""
+        """(node, inverts) of each node that the active-hold bench starts off its rail."""
         if self.storage_nodes:
             return tuple(self.storage_nodes)
         return ((self.state_node, self.state_inverts),) if self.state_node else ()
 
     @property
     def ports(self):
-        """hd port order: inputs, VGND VNB VPB VPWR, outputs (DR-8)."""
+        """hd port order: inputs, VGND VNB VPB VPWR, outputs."""
         return self.inputs + SUPPLIES + self.outputs
 
 
 def _c2_stages(drive):
-    # TH22: the inverting mirror majority gate maj(A, B, X) on the state node st (10T), then the
-    # output inverter st -> X; the feedback input X of the mirror gate is the cell's output.
+    # mirror majority gate maj(A, B, X) on st, then the output inverter
     maj = ("P", ("S", "A", "B"), ("S", "X", ("P", "A", "B")))
-    out_w = {1: (0.65, 1.0), 2: (1.3, 2.0), 4: (2.6, 4.0)}[drive]   # the kit's inv_1 widths, scaled
+    out_w = {1: (0.65, 1.0), 2: (1.3, 2.0), 4: (2.6, 4.0)}[drive]   # inv_1 widths, scaled
     return (
         Stage(out="st", nfets=maj, pfets=maj, wn=0.42, wp=0.42),
         Stage(out="X", nfets="st", pfets="st", wn=out_w[0], wp=out_w[1]),
@@ -76,17 +69,9 @@ def _c2_stages(drive):
 
 
 def _c2r_stages(drive):
-    # TH22 with reset to NULL: av_c2's mirror gate on st, with an nfet gated by RESET_B in series
-    # with its whole pull-down, at the st end, and a pfet gated by RESET_B that pulls st to VPWR
-    # (X = 0). With the nfet at the st end the two rows share a gate order, and a 10-site
-    # placement routes; with it in the feedback branch only (the data path A & B -> st left as
-    # av_c2's) none of the first 48 placements routed: the one of 10 sites, 45 of the 48 of 11
-    # and 2 of 12 (a scratch search of 2026-12-20 on 4 cores, stopped after 4 minutes).
-    # Widths 0.55 um (av_c2's 0.42 + 30%) for the three-high nfet stack and the heavier st node.
-    # Scratch `avlatch compare` runs of 2026-12-20 at tt (53 ps, 3.39 fF), A -> X rise and fall
-    # delay over the kit twin's: 0.42/0.42 um gave 1.33 and 1.22, 0.55/0.42 gave 1.18 and 1.33,
-    # 0.55/0.55 gave 1.23 and 1.08; 0.65/0.55 had drawn nothing after 2 minutes (the 10-site
-    # placement of layout_order did not route; that search was stopped).
+    # The RESET_B nfet sits at the st end of the whole pull-down so that both rows share one
+    # gate order, which the fallback can place in 10 sites. The st stage is 0.55 um wide for the
+    # three-high nfet stack (reports/layout-paths.md has the widths tried).
     maj = ("P", ("S", "A", "B"), ("S", "X", ("P", "A", "B")))
     pull_down = ("S", "RESET_B", maj)
     pull_up = ("P", maj, "RESET_B")
@@ -98,10 +83,7 @@ def _c2r_stages(drive):
 
 
 def _cfglat_stages(drive):
-    # Static latch, transparent while WE = 1 (architecture section 2): WE_N = !WE; st = !D while
-    # WE = 1, else !fb (an inverting 2:1 mux, its feedback side enabled by WE_N on the nfet and
-    # WE on the pfet); fb = !st closes the storage loop st - fb inside the cell, apart from the
-    # output; Q = !st at the kit's inv_1 widths. 14 transistors, as sky130_fd_sc_hd__dlxtp_1.
+    # st = !D while WE = 1, else !fb; the loop st - fb stays apart from the output Q
     mux_n = ("P", ("S", "D", "WE"), ("S", "fb", "WE_N"))
     mux_p = ("P", ("S", "D", "WE_N"), ("S", "fb", "WE"))
     out_w = {1: (0.65, 1.0)}[drive]
@@ -124,7 +106,7 @@ CELL_TYPES = {
         stages={1: _c2_stages(1)},
         layout_path={1: "fallback"},
         state_node="st",
-        state_inverts=True,       # st drives X through the output inverter
+        state_inverts=True,
         kit_equivalent="sky130_fd_sc_hd__maj3_1 with X fed back to C",
         kit_axes="sky130_fd_sc_hd__maj3_1",
         kit_cells=("sky130_fd_sc_hd__maj3_1",),
@@ -138,12 +120,11 @@ CELL_TYPES = {
                  "rises when A = B = 1, falls when A = B = 0, else holds",
         set_when="RESET_B & A & B",
         reset_when="!RESET_B | (!A & !B)",
-        # In an NCL register A is the data rail, held NULL (0) while reset is low (architecture
-        # section 2); B is the acknowledge from the next stage, free during reset.
+        # in a register A is the data rail, NULL during reset; B, the acknowledge, is free
         legal="RESET_B | !A",
         stages={1: _c2r_stages(1)},
         layout_path={1: "fallback"},
-        layout_order={1: ("st B A X A B RESET_B", 10)},   # 25th of the full search, 10 sites
+        layout_order={1: ("st B A X A B RESET_B", 10)},
         state_node="st",
         state_inverts=True,
         kit_equivalent="sky130_fd_sc_hd__maj3_1 with X fed back to C through sky130_fd_sc_hd__and2_1 "

@@ -1,11 +1,19 @@
-"""Pin-access counter: met1 track crossings on each signal pin's li1 (architecture.md section 1).
+"""Met1 track crossings that a router can use on each signal pin's li1.
 
-A crossing is a point (0.23 + 0.46 i, 0.17 + 0.34 j) um in cell coordinates where
-- an mcon square 0.17 um centred there lies inside the pin's li1 (union of its li1 PORT rects), and
-- its met1 landing, 0.29 um (x) by 0.23 um (y) centred there (as the kit's L1M1_PR), keeps
-  0.14 um (m1.2) Euclidean spacing to every other met1 shape of the macro: supply rails, OBS met1
-  and the met1 of other pins.
-The LEF is read by KLayout's LEF reader; pin shapes carry their pin name as a property.
+A crossing is a point (0.23 + 0.46 i, 0.17 + 0.34 j) um in cell coordinates where an mcon
+square 0.17 um centred there lies inside the pin's li1 (the union of its li1 PORT rects), its
+met1 landing (0.29 x 0.23 um, as the kit's L1M1_PR) keeps m1.2 (0.14 um, Euclidean) to every
+other met1 shape of the macro, and the router can get away from it. Other met1 means supply
+rails, OBS and the met1 of other pins.
+
+Getting away means a minimum-width met1 wire (m1.1, 0.14 um, half-width end extension) runs from
+the crossing along the track grid, crossing to crossing, keeping m1.2 to every other met1 shape,
+to a crossing outside the cell outline or to one where the met1 pad of the platform's M1M2_PR
+(0.32 x 0.26 um, either way round) also keeps m1.2, so a via1 can take the route up. A single
+wire of one pitch is not enough: av_c2r_1's B as first written (B-1) had two crossings joined by
+a free pitch, and a free pitch out of the second, into a pocket that neither wire nor via1 could
+leave; the router shorted there.
+
 met1 placed by a VIA statement counts as an obstacle to every pin (the kit's hd LEF has none in
 its macros, and avlatch.lef writes none).
 """
@@ -14,21 +22,24 @@ import sys
 
 import klayout.db as db
 
-# Grid and shapes in LEF database units (1 nm), from architecture.md section 1.
+# grid and shapes, nm
 TRACK_X0, TRACK_PITCH_X = 230, 460      # met1 x tracks: 0.23 + 0.46 i um
 TRACK_Y0, TRACK_PITCH_Y = 170, 340      # met1 y tracks: 0.17 + 0.34 j um
-MCON = 170                              # mcon square side, 0.17 um (ct.1)
-LANDING_W, LANDING_H = 290, 230         # met1 pad of L1M1_PR, 0.29 x 0.23 um
-MET1_SPACE = 140                        # m1.2, 0.14 um
+MCON = 170                              # ct.1
+LANDING_W, LANDING_H = 290, 230         # L1M1_PR met1 pad
+MET1_SPACE = 140                        # m1.2
+MET1_WIDTH = 140                        # m1.1
+VIA1_PAD = (320, 260)                   # M1M2_PR met1, sky130hd tech LEF
 
 # KLayout's LEF reader does not pass USE on, so supply pins go by the hd names: every
 # USE POWER/GROUND pin of sky130_fd_sc_hd.lef is one of these.
 SUPPLY_PINS = frozenset({"VPWR", "VGND", "VPB", "VNB", "KAPWR", "LOWLVPWR", "VPWRIN"})
 
 # Where the reader puts LEF layers: sky130 GDS numbers, purpose by datatype.
-LAYER_MAP = "li1 : 67\nmet1 : 68\nnwell : 64\npwell : 122"
+LAYER_MAP = "li1 : 67\nmet1 : 68\nnwell : 64\npwell : 122\nOUTLINE : 235/4"
 PIN_DT, OBS_DT, LABEL_DT, VIA_DT = 16, 20, 5, 0
 LI1, MET1 = 67, 68
+OUTLINE = (235, 4)
 PIN_PROPERTY = "PIN"
 VIA_PREFIX = "LEFVIA__"
 
@@ -98,6 +109,15 @@ def _pin_names(layout, cell):
     return names
 
 
+def _outline(layout, cell):
+    """The macro's SIZE box, as the reader draws it."""
+    index = _layer(layout, *OUTLINE)
+    box = cell.bbox_per_layer(index) if index is not None else db.Box()
+    if box.empty() or box.width() <= 0 or box.height() <= 0:
+        raise PinAccessError(f"{cell.name}: macro has no SIZE outline")
+    return box
+
+
 def _met1_obstacles(layout, cell):
     """{pin: its own met1}, and all met1 that is not a pin's (OBS, via geometry, unnamed)."""
     by_pin, loose = _pin_shapes(layout, cell, MET1, PIN_DT)
@@ -108,16 +128,55 @@ def _met1_obstacles(layout, cell):
     return by_pin, loose
 
 
-def _landing_blocked(landing, others):
-    """True if the met1 landing box comes closer than m1.2 (Euclidean) to any shape of others."""
-    land = db.Region(landing)
-    near = others.interacting(db.Region(landing.enlarged(MET1_SPACE, MET1_SPACE)))
+def _blocked(box, others):
+    """True if a met1 box comes closer than m1.2 (Euclidean) to any shape of others."""
+    land = db.Region(box)
+    near = others.interacting(db.Region(box.enlarged(MET1_SPACE, MET1_SPACE)))
     if near.is_empty():
         return False
     if not near.interacting(land).is_empty():
         return True
     check = land.separation_check(near, MET1_SPACE, metrics=db.Region.Euclidian, shielded=False)
     return not check.is_empty()
+
+
+def _box(x, y, width, height):
+    return db.Box(x - width // 2, y - height // 2, x + width // 2, y + height // 2)
+
+
+def _wire(a, b):
+    """Minimum-width met1 wire between two crossings, with its end extensions."""
+    half = MET1_WIDTH // 2
+    return db.Box(min(a[0], b[0]) - half, min(a[1], b[1]) - half,
+                  max(a[0], b[0]) + half, max(a[1], b[1]) + half)
+
+
+def _via_fits(point, others):
+    width, height = VIA1_PAD
+    return any(not _blocked(_box(*point, w, h), others) for w, h in ((width, height), (height, width)))
+
+
+def escapes(start, others, outline):
+    """A met1 route leaves `start` over the track grid, out of `outline` or up through a via1."""
+    seen, todo = {start}, [start]
+    while todo:
+        point = todo.pop()
+        if not outline.contains(db.Point(*point)) or _via_fits(point, others):
+            return True
+        x, y = point
+        for step in ((TRACK_PITCH_X, 0), (-TRACK_PITCH_X, 0), (0, TRACK_PITCH_Y), (0, -TRACK_PITCH_Y)):
+            near = (x + step[0], y + step[1])
+            if near not in seen and not _blocked(_wire(point, near), others):
+                seen.add(near)
+                todo.append(near)
+    return False
+
+
+def usable(x, y, others, outline):
+    """The crossing (x, y) has a landing that keeps m1.2 to others and a way out."""
+    if _blocked(_box(x, y, LANDING_W, LANDING_H), others):
+        return False
+    return escapes((x, y), others, outline)
 
 
 def _track_range(lo, hi, origin, pitch, half):
@@ -127,7 +186,7 @@ def _track_range(lo, hi, origin, pitch, half):
     return range(first, last + 1)
 
 
-def count_pin(li1, others):
+def count_pin(li1, others, outline):
     """Crossings of one pin: li1 Region of the pin, others = every other met1 of the macro."""
     box = li1.bbox()
     half = MCON // 2
@@ -138,9 +197,7 @@ def count_pin(li1, others):
             mcon = db.Region(db.Box(x - half, y - half, x + half, y + half))
             if not (mcon - li1).is_empty():
                 continue
-            landing = db.Box(x - LANDING_W // 2, y - LANDING_H // 2,
-                             x + LANDING_W // 2, y + LANDING_H // 2)
-            if not _landing_blocked(landing, others):
+            if usable(x, y, others, outline):
                 count += 1
     return count
 
@@ -156,6 +213,7 @@ def count_macro(layout, cell, kit_anchor=False):
         raise PinAccessError(f"{cell.name}: macro has no signal pin")
     li1_by_pin, _ = _pin_shapes(layout, cell, LI1, PIN_DT)
     met1_by_pin, loose = _met1_obstacles(layout, cell)
+    outline = _outline(layout, cell)
     counts = {}
     for pin in signal:
         li1 = li1_by_pin.get(pin)
@@ -168,7 +226,7 @@ def count_macro(layout, cell, kit_anchor=False):
         for other, region in met1_by_pin.items():
             if other != pin:
                 others.insert(region)
-        counts[pin] = count_pin(li1.merged(), others)
+        counts[pin] = count_pin(li1.merged(), others.merged(), outline)
     return counts
 
 

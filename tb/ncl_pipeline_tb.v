@@ -1,29 +1,18 @@
-// ncl_pipeline_tb: four-phase bench of the NCL pipeline block (architecture sections 4 and 7).
-// First, while RESET_B = 0, the configuration file's writes: each puts a pattern on cfg_d, pulses
-// cfg_we and reads the pattern back on cfg_q; RESET_B is released where the file says (the
-// latches have no reset, so the configuration is written before the release).
-// Then the sender pushes the tokens of a file in order, each DATA then NULL, on the block's input
-// acknowledge; the receiver takes each DATA at the output, acknowledges it, and waits for NULL.
-// The checker counts what arrives out of order or never, INVALID pairs (both rails high), and
-// instance inputs at x or z from the release of RESET_B on (checks.vh, written from the netlist
-// by avlatch.fabric.checks). It ends with name = value lines and RESULT PASS or RESULT FAIL.
-//   +tokens=FILE   one token a line, 4 bits: in_t[1] in_t[0] in_f[1] in_f[0] ($readmemb)
-//   +config=FILE   one step a line, 5 bits ($readmemb): 0PPPP writes PPPP, 10000 releases RESET_B
-//   +seed=N        the receiver's delays ($random), fixed per run
+// Four-phase testbench of the NCL pipeline block
 `timescale 1ns / 1ps
 module ncl_pipeline_tb;
     localparam MAX_TOKENS = 1024;
-    localparam RESET_NS   = 20;      // RESET_B low this long from t = 0; nothing else moves
-    localparam SEND_NS    = 1;       // sender: its own delay after each acknowledge
-    localparam TIMEOUT_NS = 100000;  // the whole run; tokens still missing then are dropped
-    localparam WE_NS      = 5;       // a configuration write: cfg_d set, cfg_we high this long
-    localparam MAX_STEPS  = 64;      // configuration steps read from the file
+    localparam RESET_NS   = 20;
+    localparam SEND_NS    = 1;
+    localparam TIMEOUT_NS = 100000;  // tokens still missing then count as dropped
+    localparam WE_NS      = 5;
+    localparam MAX_STEPS  = 64;
 
     reg  [1:0] in_t, in_f;
     reg        out_ack, RESET_B;
     wire [1:0] out_t, out_f;
     wire       in_ack;
-    reg        released;             // RESET_B has risen: the x/z window is open
+    reg        released;             // x/z checks start here
     reg  [3:0] cfg_d;
     reg        cfg_we;
     wire [3:0] cfg_q;
@@ -34,16 +23,16 @@ module ncl_pipeline_tb;
 
     reg [4:0] steps [0:MAX_STEPS - 1];
     integer   config_writes, config_errors, n;
-    reg [8*1024-1:0] config_file;     // the configuration file's path
+    reg [8*1024-1:0] config_file;
 
     reg [3:0] tokens [0:MAX_TOKENS - 1];
     integer   count, sent, received, order_errors, invalid, xz_inputs, seed, k;
-    reg [8*1024-1:0] file;           // the token file's path, up to 1024 characters
+    reg [8*1024-1:0] file;
 
-    // INVALID pairs and x/z inputs of every instance: generated from the netlist under test
+    // instance checks, written from the netlist under test
     `include "checks.vh"
 
-    // output pairs are checked here too, whatever the netlist calls its registers
+    // output pairs
     always @(out_t or out_f)
         if (released && (|(out_t & out_f) === 1'b1)) begin
             invalid = invalid + 1;
@@ -70,7 +59,7 @@ module ncl_pipeline_tb;
         end
         $readmemb(config_file, steps);
         #(RESET_NS);
-        // the configuration, in the file's order; RESET_B released where it says, else at the end
+        // configuration under reset
         for (n = 0; n < MAX_STEPS && steps[n] !== 5'bxxxxx; n = n + 1) begin
             if (steps[n][4] === 1'b1) begin
                 RESET_B = 1'b1;
@@ -93,7 +82,7 @@ module ncl_pipeline_tb;
         end
     end
 
-    // sender: DATA when the block asks for DATA (in_ack = 1), NULL when it asks for NULL
+    // sender
     initial begin
         wait (released);
         for (k = 0; k < count; k = k + 1) begin
@@ -105,7 +94,7 @@ module ncl_pipeline_tb;
         end
     end
 
-    // receiver: each output DATA (one rail of each pair high) is the next token sent
+    // receiver
     initial begin : receiver
         reg [3:0] want;
         wait (released);
@@ -124,7 +113,7 @@ module ncl_pipeline_tb;
         end
     end
 
-    // the end: every token through (or the time-out), then the figures
+    // figures
     initial begin : finish
         wait (released);
         fork

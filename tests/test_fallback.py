@@ -1,4 +1,3 @@
-"""Tests of the fallback layout generator (avlatch.layout.fallback, chain, route, template)."""
 import dataclasses
 
 import klayout.db as db
@@ -111,19 +110,26 @@ def test_too_wide_device_fails_naming_the_cell(monkeypatch):
         fallback.generate(CELL)
 
 
-# -- pin crossings (architecture section 1) -------------------------------------------------
+# -- pin crossings --------------------------------------------------------------------------
 
 def _square(x, y, h=85):
     return (x - h, y - h, x + h, y + h)
 
 
+def test_via1_pad_is_the_platforms_m1m2_pr():
+    assert fallback.via1_pad(RULES) == (160, 130)     # 0.32 x 0.26 um
+
+
+# the via1 pad (half 160 x 130) at the crossing keeps m1.2 to every other met1
 @pytest.mark.parametrize("gap, counted", [(140, True), (135, False)])
 def test_pin_point_needs_met1_spacing_to_every_other_met1(gap, counted):
     x, y = 690, 1190
-    lx, ly = fallback.LANDING
-    other = [(x + lx + gap, y - 50, x + lx + gap + 140, y + 50)]          # to the right
+    vx, vy = fallback.via1_pad(RULES)
+    other = [(x + vx + gap, y - 50, x + vx + gap + 140, y + 50)]          # to the right
     assert ((x, y) in fallback._pin_points([_square(x, y)], other, 1380, RULES)) is counted
-    other = [(x - lx - gap - 140, y - 50, x - lx - gap, y + 50)]          # to the left
+    other = [(x - vx - gap - 140, y - 50, x - vx - gap, y + 50)]          # to the left
+    assert ((x, y) in fallback._pin_points([_square(x, y)], other, 1380, RULES)) is counted
+    other = [(x - 50, y + vy + gap, x + 50, y + vy + gap + 140)]          # above
     assert ((x, y) in fallback._pin_points([_square(x, y)], other, 1380, RULES)) is counted
 
 
@@ -136,6 +142,54 @@ def test_pin_point_needs_the_whole_mcon_inside_li1(short, counted):
 
 def test_pin_points_of_no_li1_is_empty():
     assert fallback._pin_points([], [], 1380, RULES) == []
+
+
+# -- poly groups and cut spacing -----------------------------------------------------------
+
+def _grouped_placement():
+    """A placement of av_c2 without its X-gated feedback nfet that has two neighbouring B
+    columns in one poly group, with the group's pad on one column only."""
+    devs = [d for d in devices(CELL) if not (d.kind == "n" and d.g == "X" and d.d == "st")]
+    for p in fallback.candidates(CELL, RULES, devs, PORTS):
+        groups = [m for m in fallback._poly_groups(p.columns, p.nodes) if len(m) > 1]
+        cols = {i for net, kind, i in p.pads if kind == "col"}
+        if groups and groups[0][0] in cols:
+            return p, groups[0]
+    raise AssertionError("no placement with a two-column poly group and a column pad")
+
+
+def test_every_column_of_a_poly_group_reaches_its_one_pad():
+    p, members = _grouped_placement()
+    net = p.columns[members[0]].gate
+    poly = db.Region([db.Box(*b) for b in p.shapes[net]["poly"]]).merged()
+    pad = db.Region([db.Box(*b) for b in p.shapes[net]["licon1"]])
+    joined = poly.interacting(pad)
+    for i in members:
+        x = p.columns[i].x
+        assert not joined.interacting(db.Region(db.Box(x - 1, 0, x + 1, 2720))).is_empty()
+
+
+def _cuts(*origins):
+    return [(x, y, x + 170, y + 170) for x, y in origins]
+
+
+# ct.2 0.19 um, Euclidean at the corners, between nets and within one net
+@pytest.mark.parametrize("second, fits", [
+    ((360, 0), True), ((355, 0), False),            # side by side: 0.190 and 0.185
+    ((0, 360), True), ((0, 355), False),            # one above the other
+    ((305, 305), True), ((304, 304), False),        # corner to corner: 0.1909 and 0.1895
+])
+@pytest.mark.parametrize("nets", ["one", "two"])
+def test_mcon_spacing_check(second, fits, nets):
+    a, b = _cuts((0, 0), second)
+    for first, other in ((a, b), (b, a)):
+        shapes = {"A": {"mcon": [first, other]}} if nets == "one" else \
+                 {"A": {"mcon": [first]}, "B": {"mcon": [other]}}
+        if fits:
+            fallback._check_mcon_spacing(shapes, Rules())
+        else:
+            with pytest.raises(RouteError, match="closer than ct.2"):
+                fallback._check_mcon_spacing(shapes, Rules())
 
 
 # -- router ---------------------------------------------------------------------------------

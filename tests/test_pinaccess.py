@@ -1,4 +1,4 @@
-"""Tests of avlatch.pinaccess on the hand-made LEFs in tests/cases/pinaccess/."""
+import glob
 import os
 import subprocess
 import sys
@@ -9,7 +9,7 @@ from avlatch import pinaccess
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 CASES = os.path.join(ROOT, "tests", "cases", "pinaccess")
-SPEC_MIN = 2  # spec row pin_access: least_crossings >= 2 (architecture.md section 1)
+SPEC_MIN = 2  # pin_access row
 
 
 def case(name):
@@ -166,9 +166,47 @@ def test_netlist_circuit_without_a_macro_fails():
     assert run.returncode != 0
 
 
-@pytest.mark.xfail(strict=True, reason="listed miss: pinaccess counts a landing pad that keeps "
-                   "m1.2 to every other met1, not a way out of it; av_c2r_1's B as first written "
-                   "(its own met1 under OBS) counts 2 and was not routable in ORFS")
+# av_c2r_1 as first written, B's own met1 under OBS. B's two crossings (1.15, 0.85) and
+# (1.15, 1.19) keep exactly 0.14 to the OBS around them. A wire joins them and a second one runs
+# right to (1.61, 1.19), but no wire leaves that pocket and no via1 pad fits in it. ORFS shorted
+# B there (B-1).
 def test_pin_boxed_in_by_obs_met1_has_no_way_out():
     got = counts("boxed_in_b.lef")
     assert got["av_c2r_1"]["B"] < SPEC_MIN
+    assert got["av_c2r_1"]["B"] == 0
+
+
+# One crossing (0.69, 1.19), li1 0.600..0.780 x 1.105..1.275, in a met1 channel 0.935..1.445.
+# Landing y 1.075..1.305 keeps 0.14 to both sides; a via1 pad needs 0.26 + 2 x 0.14 = 0.54 of the
+# 0.51, so it never fits. Right is closed at x 0.975. The way out is the wire along y 1.19 to
+# (0.23, 1.19) and on to (-0.23, 1.19), outside the cell: wire top 1.19 + 0.07 = 1.26, below an
+# OBS step over x 0..0.40 whose bottom is 1.40 (0.140, kept) or 1.395 (0.135, too close).
+@pytest.mark.parametrize("name, expect", [("wire_gap_0p140.lef", 1), ("wire_gap_0p135.lef", 0)])
+def test_way_out_along_a_track_limit(name, expect):
+    (macro, pins), = counts(name).items()
+    assert pins == {"A": expect}
+
+
+# The same crossing with both wires closed (OBS at x <= 0.39 and x >= 0.99) and a channel from
+# 0.920 or 0.925 to 1.46. M1M2_PR's pad 0.32 x 0.26 at (0.69, 1.19) is x 0.53..0.85, y 1.06..1.32:
+# 0.14 to the sides and the top, and 0.140 or 0.135 to the bottom. Turned 0.26 x 0.32 (y 1.03..1.35)
+# it is 0.11 from the top, so only the first way round fits.
+@pytest.mark.parametrize("name, expect", [("via_gap_0p140.lef", 1), ("via_gap_0p135.lef", 0)])
+def test_way_out_through_a_via1_limit(name, expect):
+    (macro, pins), = counts(name).items()
+    assert pins == {"A": expect}
+
+
+def test_library_cells_keep_two_ways_out():
+    lefs = sorted(glob.glob(os.path.join(ROOT, "views", "lef", "*.lef")))
+    assert lefs
+    least, macro, pin = pinaccess.least_crossings(pinaccess.count_crossings(lefs))
+    assert least >= SPEC_MIN, f"{macro} {pin}: {least}"
+
+
+def test_lef_without_outline_fails(tmp_path):
+    text = open(case("least2.lef")).read().replace("  SIZE 1.840 BY 2.720 ;\n", "")
+    lef = tmp_path / "no_size.lef"
+    lef.write_text(text)
+    with pytest.raises(pinaccess.PinAccessError, match="no SIZE outline"):
+        pinaccess.count_crossings([str(lef)])

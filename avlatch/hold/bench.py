@@ -1,20 +1,4 @@
-"""The hold bench of a state-holding cell: one ngspice run on the netlist that signoff supplies,
-printing the figures of the locked spec rows (architecture section 2, "Hysteresis, precisely"):
-
-    violations = N     walk steps whose output left its rail (hold) or missed the agreed rail
-    edges_missed = N   edges of the state graph that the simulated stimulus did not walk
-    active_fails = N   active-hold copies whose hold node, started OFFSET_V off its rail, is not
-                       back within BAND of it RETURN_NS later
-
-The walk copy follows avlatch.hold.graph.walk, one input change (single or simultaneous) per
-STEP_NS. The active-hold copies sit at each held state with DC inputs, one copy per (held state,
-hold node): the catalog's hold_nodes (av_c2's one state node st; the latch's two storage nodes st
-and fb), each with its own polarity and each labelled in the layout's top cell, so a layout fault
-still reaches it. One node per copy starts at .ic, the others start where the operating point puts
-them; the node is read at RETURN_NS by FIND ... AT, which always exists: a node that never returns
-is a counted failure and the bench exits 0. Only an ngspice error or a missing or garbled line is
-an error (exit non-zero; R3-3).
-"""
+"""Hold bench of a state-holding cell: walk, coverage and active hold in one ngspice run."""
 import os
 import shutil
 import subprocess
@@ -26,18 +10,21 @@ from ..catalog import lookup
 from ..characterize import runner
 from . import graph
 
-STEP_NS = 10.0       # hold window: a whole step; ten settle windows, long enough for a fight or
-                     # a leak to show as a move of more than BAND
-SETTLE_NS = 3.0      # settle window: av_c2_1's slowest delay at this load is 0.8 ns (ss Liberty,
-                     # 5 fF, 50 ps), so 3 ns leaves room and still fails a cell 4 times slower
-BAND = 0.10          # of vdd: "within 10% of its rail" (the specification's rows)
-SLEW_NS = 0.05       # 20-80% slew of every input change (0 to 100% in SLEW_NS / 0.6)
-LOAD_PF = 0.005      # on the output: about two hd inputs
-OFFSET_V = 0.5       # the state node starts this far off its rail (the specification's rows)
-RETURN_NS = 2.0      # ... and must be back within BAND this long after (the specification's rows)
-PROBE_NS = 0.25     # walk detail: the output this long after each change, about its 50% point at tt
+# walk timing
+STEP_NS = 10.0       # hold window: ten settle windows, so a fight or a leak shows as a move past BAND
+SETTLE_NS = 3.0      # av_c2_1's slowest delay here is 0.8 ns (ss, 5 fF, 50 ps)
+PROBE_NS = 0.25      # about the output's 50% point at tt
+SLEW_NS = 0.05       # 20-80%
+LOAD_PF = 0.005      # about two hd inputs
+
+# pass band and active hold
+BAND = 0.10          # of vdd
+OFFSET_V = 0.5
+RETURN_NS = 2.0
+
+# simulator
 OPTIONS = "method=gear reltol=1e-4"
-MAX_STEP_NS = 0.02   # largest time step, so that MIN and MAX see a glitch of 50 ps
+MAX_STEP_NS = 0.02   # so that MIN and MAX see a 50 ps glitch
 
 
 class BenchError(Exception):
@@ -203,7 +190,7 @@ def run(cell, netlist, header, folder, vdd, vectors=None):
     """Write and run the bench in `folder`; return (figures, rows, missed edges)."""
     ct, _ = lookup(cell)
     fn = function.of_cell(ct)
-    hold_copies(ct, fn)           # a cell with no hold node, or one of unknown polarity, stops here
+    hold_copies(ct, fn)           # fails early on a cell without hold nodes
     vectors = graph.walk(fn) if vectors is None else vectors
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)

@@ -389,11 +389,18 @@ def place(cell, chain, pads, rules, devices, ports, extra_sites=0):
     shapes = {}
     _draw_diffusion(shapes, cell, d, rules, columns, nodes, half)
     _draw_poly(shapes, d, columns, pads, half)
+    _join_groups(shapes, d, columns, nodes, half)
     _check_field_poly(shapes, d, columns, pads, half)
     return Placement(cell, chain, columns, strips, nodes, list(pads), width, shapes, d)
 
 
 LANDING = (145, 115)   # half sizes (nm) of the met1 landing on a pin mcon, as the kit's L1M1_PR
+
+
+def via1_pad(rules):
+    """Half sizes (nm) of the met1 pad of a via1 (M1M2_PR): via.1a with via.5a in x, via.4a in y."""
+    cut = nm(rules["via.1a"]) // 2
+    return cut + nm(rules["via.5a"]), cut + nm(rules["via.4a"])
 
 
 def _draw_diffusion(shapes, cell, d, rules, columns, nodes, half):
@@ -500,6 +507,16 @@ def _draw_poly(shapes, d, columns, pads, half):
         _add(shapes, net, "licon1", (cx - lc, d.pc_y0, cx + lc, d.pc_y1))
 
 
+def _join_groups(shapes, d, columns, nodes, half):
+    """A poly bar in the contact row between every two neighbours of a poly group, so the one
+    pad of the group reaches all its columns, whichever column or bar carries it."""
+    pad_y = _pad_rows(d)[0]
+    for members in _poly_groups(columns, nodes):
+        for i, k in zip(members, members[1:]):
+            a, b = columns[i], columns[k]
+            _add(shapes, a.gate, "poly", (a.x - half, pad_y, b.x + half, pad_y + d.pad_h))
+
+
 def _check_field_poly(shapes, d, columns, pads, half):
     """The poly that a one-row or split column draws outside its own row (from poly.4 past its
     diffusion to its far end, the side pad and the stub of a split column) keeps poly.4 from
@@ -527,11 +544,11 @@ def _check_field_poly(shapes, d, columns, pads, half):
 
 
 def _pin_points(shapes_li, other_met1, width, rules):
-    """Pin-grid points whose mcon lies in the li1 of a net and whose met1 landing keeps met1.2
-    to every other met1 shape (architecture section 1)."""
+    """Pin-grid points whose mcon lies in the li1 of a net and where a via1 pad, which covers the
+    mcon's landing, keeps met1.2 to every other met1 shape."""
     r = Rules(rules)
     hc = r.ct // 2
-    px, py = LANDING
+    px, py = via1_pad(rules)
     reg = db.Region([db.Box(*b) for b in shapes_li])
     reg.merge()
     out = []
@@ -611,9 +628,9 @@ def _terminals(router, net):
 
 def _crossings(router, net, rules):
     """Pin-grid points where net could take a met1 crossing: the li1 square keeps li.3 from the
-    other nets' pads and the met1 landing keeps met1.2 from the rails; nearest to its pads first."""
+    other nets' pads and a via1 pad there keeps met1.2 from the rails; nearest to its pads first."""
     r = Rules(rules)
-    hc, (lx, ly) = r.ct // 2, LANDING
+    hc, (lx, ly) = r.ct // 2, via1_pad(rules)
     pads = [b for b in router.fixed.get(net, {}).get("li1", ())]
     others = [b for n2, by in router.fixed.items() if n2 != net for b in by.get("li1", ())]
     rails = [b for n2, by in router.fixed.items() if n2 in SUPPLY.values() for b in by.get("met1", ())]
@@ -653,15 +670,18 @@ def _route(p, rules, signal_pins, order):
         pick = _two(cands)
         if pick is None:
             raise RouteError(f"pin {net}: fewer than two free met1 crossings")
+        # room for a via1 on each, so the router can leave it upwards
+        vx, vy = via1_pad(rules)
         for (x, y) in pick:
             _add(router.fixed, net, "li1", (x - hc, y - hc, x + hc, y + hc))
-            _add(router.fixed, "_landing", "met1", (x - lx, y - ly, x + lx, y + ly))
+            _add(router.fixed, "_landing", "met1", (x - vx, y - vy, x + vx, y + vy))
             taken.append((x, y))
     router._hard_cache = {}
     terms = {net: _terminals(router, net) for net in order}
     router.route_all(terms, order)
     router.prefer_li1(terms, order)
     shapes = {n: by for n, by in router.shapes().items() if not n.startswith("_")}
+    _check_mcon_spacing(shapes, r)
     met1 = [b for by in shapes.values() for b in by.get("met1", ())]
     for net in signal_pins:
         if len(_pin_points(shapes[net]["li1"], met1, p.width, rules)) < 2:
@@ -669,6 +689,20 @@ def _route(p, rules, signal_pins, order):
     p.routed = shapes
     return sum((b[2] - b[0]) * (b[3] - b[1]) for n2, by in shapes.items()
                if n2 not in SUPPLY.values() for b in by.get("met1", ()))
+
+
+def _check_mcon_spacing(shapes, r):
+    """ct.2 between every two mcons, those of one net included: the router keeps it only
+    between nets, so two jumps of one net can land their cuts side by side."""
+    cuts = sorted({b for by in shapes.values() for b in by.get("mcon", ())})
+    for k, a in enumerate(cuts):
+        for b in cuts[k + 1:]:
+            if b[0] >= a[2] + r.ct_s:
+                break
+            gap_x = max(b[0] - a[2], a[0] - b[2], 0)
+            gap_y = max(b[1] - a[3], a[1] - b[3], 0)
+            if gap_x * gap_x + gap_y * gap_y < r.ct_s * r.ct_s:
+                raise RouteError(f"mcons at ({a[0]}, {a[1]}) and ({b[0]}, {b[1]}) nm closer than ct.2")
 
 
 def _two(cands):

@@ -48,6 +48,10 @@ RULES = {
     "met1.4": 0.03,     # min met1 enclosure of mcon
     "met1.5": 0.06,     # min met1 enclosure of mcon on two adjacent sides
     "met1.6": 0.083,    # min met1 area (um^2)
+    # via (met1 side)
+    "via.1a": 0.15,     # via size (square)
+    "via.4a": 0.055,    # min met1 enclosure of via
+    "via.5a": 0.085,    # min met1 enclosure of via on two adjacent sides
     # implants, threshold marker, well
     "nsd.5a": 0.125,    # min nsdm enclosure of n diff
     "psd.5a": 0.125,    # min psdm enclosure of p diff

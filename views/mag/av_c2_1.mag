@@ -165,72 +165,75 @@ rect 615 527 673 561
 rect 707 527 736 561
 rect 159 485 193 527
 rect 543 485 577 527
-rect 68 444 102 460
+rect 68 459 102 460
+rect 68 444 75 459
 rect 143 451 159 485
 rect 193 451 209 485
 rect 351 468 385 484
-rect 331 434 351 459
-rect 331 418 385 434
+rect 351 417 385 434
 rect 447 468 481 484
 rect 481 434 493 459
 rect 527 451 543 485
 rect 577 451 593 485
 rect 634 468 668 484
 rect 447 418 493 434
-rect 331 417 365 418
-rect 305 410 365 417
-rect 68 384 159 410
-rect 43 376 159 384
-rect 237 383 365 410
+rect 305 410 385 417
+rect 68 384 102 410
+rect 243 391 385 410
+rect 237 384 385 391
+rect 43 376 102 384
+rect 43 342 68 376
+rect 43 326 102 342
+rect 159 383 385 384
 rect 459 417 493 418
 rect 634 417 668 434
 rect 459 383 668 417
-rect 237 376 339 383
-rect 43 342 68 376
-rect 43 326 102 342
-rect 237 333 271 376
+rect 159 376 339 383
+rect 159 357 277 376
+rect 159 350 271 357
+rect 159 333 193 350
 rect 43 187 77 326
-rect 139 299 271 333
-rect 305 299 501 333
+rect 139 299 193 333
+rect 331 323 529 333
+rect 305 299 529 323
 rect 139 265 173 299
-rect 305 265 339 299
-rect 467 265 501 299
-rect 581 265 615 323
+rect 305 289 365 299
+rect 305 265 339 289
 rect 111 249 173 265
 rect 145 215 173 249
 rect 111 199 173 215
 rect 207 249 241 265
 rect 303 249 339 265
-rect 399 258 433 265
+rect 399 255 433 265
 rect 337 221 339 249
-rect 431 249 433 258
-rect 467 249 529 265
-rect 467 224 495 249
+rect 431 249 433 255
 rect 207 199 241 215
 rect 303 199 337 215
 rect 399 199 433 215
+rect 495 249 529 299
+rect 581 265 615 323
 rect 581 249 625 265
 rect 581 221 591 249
 rect 495 199 529 215
 rect 625 215 673 249
 rect 591 199 625 215
 rect 29 149 77 187
-rect 139 161 173 199
+rect 139 165 173 199
 rect 29 133 102 149
 rect 29 99 68 133
-rect 139 127 277 161
-rect 459 133 668 161
+rect 139 131 339 165
 rect 29 85 102 99
-rect 243 110 277 127
-rect 447 127 668 133
-rect 351 110 385 126
+rect 305 126 339 131
+rect 459 127 668 161
+rect 459 126 493 127
+rect 305 110 385 126
 rect 68 83 102 85
 rect 143 59 159 93
 rect 193 59 209 93
-rect 243 76 351 110
+rect 305 85 351 110
 rect 351 60 385 76
-rect 447 110 493 127
-rect 481 99 493 110
+rect 447 110 493 126
+rect 481 85 493 110
 rect 634 110 668 127
 rect 447 60 481 76
 rect 527 59 543 93
@@ -256,12 +259,14 @@ rect 397 527 431 561
 rect 489 527 523 561
 rect 581 527 615 561
 rect 673 527 707 561
-rect 159 376 193 410
+rect 75 444 109 459
+rect 75 425 102 444
+rect 102 425 109 444
 rect 213 215 241 249
 rect 241 215 247 249
-rect 397 249 431 258
-rect 397 224 399 249
-rect 399 224 431 249
+rect 397 249 431 255
+rect 397 221 399 249
+rect 399 221 431 249
 rect 673 215 707 249
 rect 29 -17 63 17
 rect 121 -17 155 17
@@ -283,32 +288,34 @@ rect 523 527 581 561
 rect 615 527 673 561
 rect 707 527 736 561
 rect 0 496 736 527
-rect 147 410 205 416
-rect 147 376 159 410
-rect 193 407 205 410
-rect 193 379 410 407
-rect 193 376 205 379
-rect 147 370 205 376
-rect 382 264 410 379
-rect 382 258 443 264
-rect 201 249 259 255
-rect 201 215 213 249
-rect 247 246 259 249
-rect 247 215 265 246
-rect 382 227 397 258
-rect 385 224 397 227
-rect 431 224 443 258
-rect 385 218 443 224
+rect 63 459 121 465
+rect 63 425 75 459
+rect 109 456 121 459
+rect 109 428 410 456
+rect 109 425 121 428
+rect 63 419 121 425
+rect 382 320 410 428
+rect 382 292 428 320
+rect 400 261 428 292
+rect 207 249 253 261
+rect 207 215 213 249
+rect 247 215 253 249
+rect 385 255 443 261
+rect 385 221 397 255
+rect 431 221 443 255
+rect 385 215 443 221
 rect 661 249 719 255
-rect 201 209 265 215
-rect 237 187 265 209
 rect 661 215 673 249
 rect 707 215 719 249
+rect 207 203 253 215
 rect 661 209 719 215
+rect 216 130 244 203
 rect 661 191 704 209
-rect 655 187 704 191
-rect 237 163 704 187
-rect 237 159 683 163
+rect 658 163 704 191
+rect 658 162 686 163
+rect 569 134 686 162
+rect 569 130 597 134
+rect 216 102 597 130
 rect 0 17 736 48
 rect 0 -17 29 17
 rect 63 -17 121 17

@@ -196,24 +196,24 @@ rect 615 527 673 561
 rect 707 527 765 561
 rect 799 527 857 561
 rect 891 527 920 561
-rect 142 485 176 527
+rect 145 485 179 527
 rect 540 485 574 527
 rect 735 485 769 527
 rect 65 444 99 460
 rect 140 451 156 485
 rect 190 451 206 485
-rect 348 455 382 471
-rect 444 455 478 471
+rect 348 459 382 471
+rect 348 455 376 459
 rect 272 421 348 455
+rect 444 455 478 471
+rect 272 417 306 421
+rect 65 376 99 410
+rect 145 391 306 417
+rect 348 405 382 421
 rect 478 421 490 455
 rect 524 451 540 485
 rect 574 451 590 485
 rect 631 455 665 471
-rect 272 417 306 421
-rect 145 410 306 417
-rect 65 376 99 410
-rect 167 383 306 410
-rect 348 405 382 421
 rect 444 417 490 421
 rect 719 451 735 485
 rect 769 451 785 485
@@ -221,52 +221,55 @@ rect 821 455 855 471
 rect 631 417 665 421
 rect 821 417 855 421
 rect 444 405 665 417
-rect 456 383 665 405
-rect 733 388 870 417
-rect 733 383 880 388
-rect 167 376 179 383
 rect 40 342 65 371
-rect 836 354 880 383
-rect 40 333 99 342
-rect 40 299 240 333
-rect 328 323 498 333
-rect 328 299 526 323
-rect 40 187 74 299
-rect 328 265 362 299
-rect 464 289 526 299
-rect 108 258 142 265
-rect 108 249 133 258
-rect 204 255 238 265
-rect 204 249 247 255
+rect 167 383 306 391
+rect 456 383 665 405
+rect 733 383 880 417
+rect 167 357 179 383
+rect 40 326 99 342
+rect 40 249 74 326
+rect 232 265 266 299
+rect 29 215 74 249
+rect 108 255 142 265
+rect 108 249 121 255
+rect 204 249 266 265
+rect 29 161 63 215
 rect 108 199 142 215
-rect 238 215 247 249
+rect 238 221 266 249
+rect 300 323 498 333
+rect 300 299 523 323
+rect 615 299 622 333
+rect 300 249 334 299
+rect 464 289 523 299
+rect 489 265 523 289
+rect 396 249 430 265
+rect 238 215 247 221
 rect 204 199 247 215
-rect 300 249 362 265
-rect 334 224 362 249
-rect 396 258 430 265
 rect 300 199 334 215
-rect 489 249 526 289
-rect 765 265 799 323
-rect 588 249 622 265
+rect 376 215 396 249
+rect 489 249 526 265
 rect 489 221 492 249
-rect 396 199 430 215
+rect 376 207 430 215
+rect 29 133 121 161
+rect 29 99 65 133
+rect 99 127 121 133
+rect 213 153 247 199
+rect 402 199 430 207
+rect 492 199 526 215
+rect 588 249 622 299
+rect 765 265 799 323
 rect 765 249 812 265
 rect 765 221 778 249
-rect 492 199 526 215
 rect 588 199 622 215
 rect 778 199 812 215
-rect 29 149 74 187
-rect 213 161 247 199
-rect 846 165 880 354
-rect 833 161 880 165
-rect 29 133 99 149
-rect 29 99 65 133
-rect 167 127 247 161
+rect 402 173 410 199
+rect 846 161 880 383
 rect 456 139 665 161
-rect 29 85 99 99
+rect 99 99 106 127
 rect 348 123 382 139
 rect 444 127 665 139
 rect 444 123 490 127
+rect 29 85 99 99
 rect 65 83 99 85
 rect 140 59 156 93
 rect 190 59 206 93
@@ -282,11 +285,10 @@ rect 631 73 665 89
 rect 733 89 735 119
 rect 733 85 769 89
 rect 735 73 769 85
-rect 821 131 880 161
-rect 821 127 867 131
+rect 821 127 880 161
 rect 821 123 855 127
 rect 821 73 855 89
-rect 142 17 176 59
+rect 145 17 179 59
 rect 540 17 574 59
 rect 0 -17 29 17
 rect 63 -17 121 17
@@ -310,19 +312,18 @@ rect 581 527 615 561
 rect 673 527 707 561
 rect 765 527 799 561
 rect 857 527 891 561
-rect 376 421 382 455
-rect 382 421 410 455
-rect 133 376 167 410
+rect 376 455 410 459
+rect 376 425 382 455
+rect 382 425 410 455
+rect 133 357 167 391
 rect 699 383 733 417
-rect 240 299 274 333
-rect 133 249 167 258
-rect 133 224 142 249
-rect 142 224 167 249
-rect 396 249 430 258
-rect 396 224 430 249
-rect 581 215 588 249
-rect 588 215 615 249
-rect 133 127 167 161
+rect 232 299 266 333
+rect 121 249 155 255
+rect 121 221 142 249
+rect 142 221 155 249
+rect 581 299 615 333
+rect 121 127 155 161
+rect 368 173 402 207
 rect 376 89 382 119
 rect 382 89 410 119
 rect 376 85 410 89
@@ -351,55 +352,56 @@ rect 707 527 765 561
 rect 799 527 857 561
 rect 891 527 920 561
 rect 0 496 920 527
-rect 364 455 422 461
-rect 364 421 376 455
-rect 410 452 422 455
-rect 410 424 730 452
-rect 410 421 422 424
-rect 121 410 179 416
-rect 364 415 422 421
-rect 687 423 730 424
+rect 364 459 422 465
+rect 364 425 376 459
+rect 410 456 422 459
+rect 410 428 730 456
+rect 410 425 422 428
+rect 364 419 422 425
+rect 687 423 730 428
 rect 687 417 745 423
-rect 121 376 133 410
-rect 167 376 179 410
+rect 121 391 179 397
+rect 121 357 133 391
+rect 167 357 179 391
+rect 121 351 179 357
+rect 418 360 612 388
 rect 687 383 699 417
 rect 733 383 745 417
 rect 687 377 745 383
-rect 121 370 179 376
-rect 136 270 164 370
-rect 228 333 286 339
-rect 228 299 240 333
-rect 274 330 286 333
-rect 274 317 315 330
-rect 274 299 427 317
-rect 228 293 427 299
-rect 287 289 427 293
-rect 127 258 173 270
-rect 127 224 133 258
-rect 167 224 173 258
-rect 127 212 173 224
-rect 384 264 427 289
-rect 384 258 442 264
-rect 384 224 396 258
-rect 430 224 442 258
-rect 384 218 442 224
-rect 569 249 627 255
-rect 569 215 581 249
-rect 615 215 627 249
-rect 569 214 627 215
-rect 566 209 627 214
-rect 566 186 612 209
-rect 566 181 594 186
-rect 127 161 173 173
-rect 308 162 594 181
-rect 127 127 133 161
-rect 167 127 173 161
-rect 127 119 173 127
-rect 287 153 594 162
-rect 287 134 336 153
-rect 287 119 315 134
-rect 127 115 315 119
-rect 136 91 315 115
+rect 124 302 164 351
+rect 220 333 278 339
+rect 124 261 152 302
+rect 220 299 232 333
+rect 266 330 278 333
+rect 418 330 446 360
+rect 266 302 446 330
+rect 569 339 612 360
+rect 569 333 627 339
+rect 266 299 278 302
+rect 220 293 278 299
+rect 569 299 581 333
+rect 615 299 627 333
+rect 569 293 627 299
+rect 109 255 167 261
+rect 109 221 121 255
+rect 155 221 167 255
+rect 109 215 167 221
+rect 362 207 408 219
+rect 362 184 368 207
+rect 308 173 368 184
+rect 402 173 408 207
+rect 109 161 167 167
+rect 308 162 408 173
+rect 109 127 121 161
+rect 155 158 167 161
+rect 290 161 408 162
+rect 155 127 170 158
+rect 109 121 170 127
+rect 142 116 170 121
+rect 290 156 399 161
+rect 290 134 336 156
+rect 290 116 318 134
+rect 142 88 318 116
 rect 364 119 422 125
 rect 364 85 376 119
 rect 410 116 422 119

@@ -218,16 +218,12 @@ rect 63 444 97 460
 rect 138 451 154 485
 rect 188 451 204 485
 rect 245 468 279 484
+rect 279 434 299 459
 rect 333 451 349 485
 rect 383 451 399 485
 rect 536 468 570 484
 rect 627 468 661 484
-rect 63 384 97 410
-rect 38 376 97 384
-rect 38 342 63 376
-rect 38 326 97 342
-rect 134 383 177 417
-rect 245 384 279 434
+rect 245 418 299 434
 rect 467 434 536 459
 rect 467 425 559 434
 rect 733 468 767 484
@@ -239,59 +235,73 @@ rect 627 425 767 434
 rect 536 418 570 425
 rect 627 418 661 425
 rect 733 418 767 425
+rect 265 417 299 418
 rect 915 417 949 434
-rect 329 384 502 391
+rect 63 384 97 410
+rect 38 376 97 384
+rect 38 342 63 376
+rect 38 326 97 342
+rect 134 383 177 417
+rect 265 391 363 417
+rect 265 384 502 391
+rect 265 383 489 384
 rect 38 187 72 326
 rect 134 265 168 383
-rect 245 357 489 384
-rect 245 350 363 357
+rect 305 357 489 383
+rect 305 350 357 357
 rect 468 350 489 357
 rect 699 350 782 384
 rect 858 383 881 417
 rect 915 383 974 417
-rect 305 320 339 350
+rect 305 333 339 350
+rect 748 323 782 350
+rect 847 333 881 383
+rect 847 323 891 333
 rect 397 265 431 323
+rect 581 265 615 323
+rect 748 289 810 323
+rect 847 299 906 323
+rect 857 289 906 299
 rect 106 249 168 265
-rect 140 224 168 249
+rect 140 221 168 249
 rect 202 249 236 265
 rect 392 249 431 265
 rect 106 199 140 215
-rect 236 215 392 249
+rect 236 215 347 249
+rect 202 199 236 215
+rect 29 149 72 187
+rect 313 194 347 215
 rect 426 221 431 249
 rect 488 249 522 265
-rect 581 249 618 323
-rect 748 320 782 350
-rect 847 320 881 383
-rect 748 286 810 320
-rect 847 286 906 320
-rect 202 199 236 215
-rect 392 199 426 215
+rect 581 249 618 265
+rect 392 194 426 215
 rect 522 215 523 249
 rect 581 221 584 249
 rect 488 199 523 215
 rect 680 249 714 265
-rect 776 249 810 286
-rect 872 249 906 286
+rect 776 249 810 289
+rect 872 249 906 289
 rect 584 199 618 215
 rect 714 215 734 217
-rect 29 149 72 187
+rect 29 133 97 149
+rect 29 99 63 133
+rect 168 131 279 161
+rect 313 160 426 194
 rect 489 194 523 199
-rect 699 184 734 215
+rect 699 187 734 215
 rect 776 199 810 215
 rect 872 199 906 215
-rect 699 183 742 184
+rect 699 183 742 187
 rect 700 165 742 183
 rect 940 165 974 383
 rect 700 161 838 165
 rect 915 161 974 165
-rect 700 150 974 161
-rect 29 133 97 149
-rect 29 99 63 133
-rect 708 131 974 150
+rect 700 153 974 161
+rect 708 131 974 153
+rect 134 127 279 131
 rect 804 127 949 131
 rect 29 85 97 99
-rect 245 122 279 126
-rect 245 110 265 122
+rect 245 110 279 127
 rect 63 83 97 85
 rect 138 59 154 93
 rect 188 59 204 93
@@ -304,7 +314,7 @@ rect 469 76 541 107
 rect 435 73 575 76
 rect 435 60 469 73
 rect 541 60 575 73
-rect 632 122 666 126
+rect 632 119 666 126
 rect 915 110 949 127
 rect 632 60 666 76
 rect 808 59 824 93
@@ -337,26 +347,24 @@ rect 673 527 707 561
 rect 765 527 799 561
 rect 857 527 891 561
 rect 949 527 983 561
-rect 177 383 211 417
 rect 433 425 467 459
 rect 559 434 570 459
 rect 570 434 593 459
 rect 559 425 593 434
+rect 177 383 211 417
 rect 489 350 523 384
 rect 665 350 699 384
 rect 824 383 858 417
-rect 305 286 339 320
+rect 305 299 339 333
 rect 665 215 680 217
 rect 680 215 699 217
+rect 134 131 168 165
 rect 489 160 523 194
 rect 665 183 699 215
 rect 844 215 872 249
 rect 872 215 878 249
-rect 265 110 299 122
-rect 265 88 279 110
-rect 279 88 299 110
-rect 632 110 666 122
-rect 632 88 666 110
+rect 632 110 666 119
+rect 632 85 666 110
 rect 29 -17 63 17
 rect 121 -17 155 17
 rect 213 -17 247 17
@@ -401,59 +409,62 @@ rect 812 423 855 428
 rect 400 414 428 419
 rect 211 386 428 414
 rect 812 417 870 423
+rect 477 388 535 390
+rect 659 388 705 396
 rect 211 383 223 386
 rect 165 377 223 383
-rect 477 385 535 390
-rect 659 385 705 396
-rect 477 384 705 385
+rect 477 384 705 388
 rect 477 350 489 384
-rect 523 357 665 384
-rect 523 350 535 357
-rect 655 353 665 357
+rect 523 360 665 384
+rect 523 353 538 360
+rect 658 353 665 360
+rect 523 350 535 353
 rect 477 344 535 350
 rect 659 350 665 353
 rect 699 350 705 384
 rect 812 383 824 417
 rect 858 383 870 417
 rect 812 377 870 383
+rect 293 333 351 339
 rect 659 338 705 350
-rect 293 320 351 326
-rect 293 286 305 320
-rect 339 286 351 320
-rect 293 280 351 286
-rect 308 158 336 280
+rect 293 330 305 333
+rect 241 320 305 330
+rect 137 299 305 320
+rect 339 299 351 333
+rect 137 293 351 299
+rect 137 292 269 293
+rect 137 171 165 292
 rect 832 249 890 255
 rect 659 217 705 229
-rect 268 130 336 158
 rect 477 194 535 200
+rect 122 165 180 171
+rect 122 131 134 165
+rect 168 131 180 165
 rect 477 160 489 194
-rect 523 187 535 194
+rect 523 191 535 194
 rect 659 191 665 217
-rect 655 187 665 191
-rect 523 183 665 187
+rect 523 184 538 191
+rect 658 184 665 191
+rect 523 183 665 184
 rect 699 183 705 217
 rect 832 215 844 249
 rect 878 215 890 249
 rect 832 209 890 215
 rect 523 171 705 183
 rect 523 163 696 171
-rect 523 160 683 163
-rect 477 159 683 160
-rect 477 154 535 159
+rect 523 160 686 163
+rect 477 156 686 160
 rect 847 158 875 209
+rect 477 154 535 156
+rect 122 125 180 131
 rect 736 130 875 158
-rect 268 128 311 130
-rect 652 128 764 130
-rect 253 122 311 128
-rect 253 88 265 122
-rect 299 88 311 122
-rect 253 82 311 88
-rect 620 122 764 128
-rect 620 88 632 122
-rect 666 102 764 122
-rect 666 91 680 102
-rect 666 88 678 91
-rect 620 82 678 88
+rect 620 119 678 125
+rect 620 85 632 119
+rect 666 116 678 119
+rect 736 116 764 130
+rect 666 88 764 116
+rect 666 85 678 88
+rect 620 79 678 85
 rect 0 17 1012 48
 rect 0 -17 29 17
 rect 63 -17 121 17

@@ -54,9 +54,9 @@ module av_c2r_1 (
     // delays (rise, fall) in ns: cell_rise and cell_fall of avlatch__tt_025C_1v80.lib
     // at index_1[2] = 0.0531329 ns input transition and index_2[2] = 0.00338867 pF
     specify
-        (A => X) = (0.205, 0.379);
-        (B => X) = (0.201, 0.389);
-        (negedge RESET_B => (X +: RESET_B)) = (0.164);   // delay is tfall
+        (A => X) = (0.202, 0.377);
+        (B => X) = (0.201, 0.386);
+        (negedge RESET_B => (X +: RESET_B)) = (0.163);   // delay is tfall
     endspecify
 
 endmodule

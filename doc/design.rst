@@ -1,0 +1,115 @@
+Design of the avlatch cells
+===========================
+
+Each cell starts as a function in ``avlatch/catalog.py``: the inputs that set the output, the
+inputs that reset it, and otherwise the output holds. From the function the package writes the
+transistor networks (series-parallel pull-downs and pull-ups, one stage per node), sizes them
+for the drive, and hands them to layout. Nothing is read back from a layout into the netlist.
+
+Template and layout
+-------------------
+
+The row template follows sky130_fd_sc_hd: 2.72 um high, a width in 0.46 um sites, met1 rails
+0.48 um wide over li1 rails, and nwell, implants and hvtp as full-width strips where the kit's
+cells draw them, so any pair of cells abuts in every flip. Signal pins are on li1.
+
+``avlatch/tech/sky130a.py`` holds the one rule table, each value under the name the kit's DRC
+decks give it. Both layout paths read it, so a rule cut there moves the drawn shapes of every
+cell. The path of each cell (lclayout or the fallback generator) is recorded in the catalog and
+never chosen from a DRC result. ``reports/layout-paths.md`` says which path each cell took and
+why. Today every cell is drawn by the fallback generator ``avlatch/layout/fallback.py``, which
+orders the devices into diffusion chains, pairs them in gate columns (full, split or one-row),
+routes in li1 with met1 jumps, and draws the template over the result. Where its placement
+search is slow, the catalog records the placement it found (``layout_order``), which the search
+tries first.
+
+Pin access
+----------
+
+Every signal pin must offer at least two met1 track crossings that a router can use. A crossing
+is a point (0.23 + 0.46 i, 0.17 + 0.34 j) um where an mcon fits inside the pin's li1 and its
+met1 landing keeps m1.2 to every other met1 shape of the LEF. It counts only if the router can
+get away from it: a minimum-width met1 wire runs from it along the track grid to a point outside
+the cell or to a crossing where a via1 pad (M1M2_PR, 0.32 x 0.26 um) also keeps m1.2.
+``avlatch pinaccess`` counts them from the LEF, and the fallback generator reserves room for a
+via1 at two crossings of every pin while it routes.
+
+A landing alone is not enough. av_c2r_1's B as first written had two clean landings in a pocket
+of its own met1 (listed as OBS at the time). When that LEF was routed again in the pipeline
+block (2026-12-20), the detailed router still held 36 to 70 met1 shorts and spacing violations
+at B's net after 20 iterations, while the rule above counts B at 0.
+
+Characterisation
+----------------
+
+``avlatch/characterize/`` runs ngspice on the netlist that ``signoff extract`` writes of the
+layouts just drawn, with the continuous models of the kit's
+``libs.tech/combined/sky130.lib.spice`` section for each corner. Axes (7 x 7 slew and load) and
+thresholds (50% delay, 20-80% slew) are read from the kit's Liberty for the kit cell that the
+catalog names (``kit_axes``).
+
+One deck holds all 49 copies of the cell for one arc and edge, each with its own supply, and the
+decks run in parallel with one ngspice thread each. Each arc starts from the slowest side state
+that the function allows, found at the middle grid point. Pin capacitance, leakage by state and
+internal energy per pin are written as ``avlatch/characterize/figures.py`` defines them. A failed
+run names its deck and log and leaves no Liberty.
+
+A latch is written as the kit writes sky130_fd_sc_hd__dlxtp_1: a latch group, D -> Q and WE -> Q
+arcs, setup and hold of D against WE falling, and the minimum pulse width of WE. Each constraint
+is the boundary between capture and no capture, found by bisection
+(``avlatch/characterize/constraints.py``).
+
+The Verilog's specify delays are the typical Liberty's cell_rise and cell_fall at the table
+entry that ``avlatch/verilog.py`` names.
+
+Legal inputs
+------------
+
+A cell whose inputs are restricted states it once in the catalog (``legal``, an expression in
+Liberty's operators). av_c2r_1's is ``RESET_B | !A``: reset only while the data rail is NULL.
+The characteriser, the hold bench and the Liberty's arcs follow the state graph under it, and
+``avlatch signoff-cells`` writes the same text into ``signoff/cells.toml``, so signoff's logic
+and arcs checks apply the same set.
+
+Hold bench
+----------
+
+``avlatch/hold/`` checks the hysteresis of every state-holding cell. It is a signoff bench
+(``hold_CELL``), run at each corner on the netlist that signoff extracts. Its state graph comes
+from the catalog: every legal change of one or more inputs from every reachable state.
+
+One ngspice run walks every edge. While the inputs disagree the output must stay within 10% of
+its rail, and once they agree it must reach the agreed rail within 3 ns. The stimulus is read
+back from the simulation to count the edges that were missed. Each labelled storage node (the
+catalog's ``hold_nodes``) is then started 0.5 V off its rail in each held state, one copy per
+state and node, and must be back within 10% after 2 ns. The bench prints ``violations``,
+``edges_missed`` and ``active_fails``, and exits non-zero only on an ngspice error or a missing
+line, so a node that never returns is a counted failure. The feedback faults in ``tests/faults/``
+must fail the active row.
+
+Routed block
+------------
+
+``avlatch/fabric/pipeline.py`` writes a 2-bit dual-rail NCL pipeline of 4 stages. Each stage is
+an NCL register of av_c2r_1 (one per rail, with A on the rail and B on the next stage's
+acknowledge), the completion of each bit by the kit's or2_1 joined by av_c2_1, and the kit's
+inv_1 on the acknowledge. A configuration register of four av_cfglat_1 is written through cfg_d
+and cfg_we and read back on cfg_q. Every row cell of the library has a place in the block, and
+the generator fails otherwise.
+
+``make block`` takes it through OpenROAD-flow-scripts (``flow/config.mk``: sky130hd with our LEF,
+tt Liberty and GDS, every instance dont_touch, our own power grid, a core sized so that the
+cells and taps fill 70% of it). It then runs ``tb/ncl_pipeline_tb.v`` in Icarus on the routed
+netlist with the cells' Verilog and the kit's models. The configuration of ``tb/config.mem`` is
+written and read back under reset, RESET_B is released, and 64 random tokens (seed 1) are pushed
+through and drained. The bench counts tokens dropped or out of order, INVALID pairs, instance
+inputs at x or z after the release, and read-back errors. signoff's routed check takes the routed
+odb and GDS.
+
+Study
+-----
+
+``make study`` is not part of CI. ``avlatch compare`` extracts each cell and its kit-only
+equivalent (the catalog's ``kit_wrapper``) with ``signoff extract``, simulates both with the
+characteriser's decks at one slew and load per corner, and writes ``reports/kit-comparison.md``.
+The block's kit-only twin is routed beside the av block for ``reports/block.md``.

@@ -1,0 +1,212 @@
+Design review
+=============
+
+Each finding of the reviews of the avlatch plan and of later probes, with the case that fails,
+its severity, the fix, and the test or run that covers it. The state is given in the last
+column: done (the test or run exists and passes), open (with its row in ``signoff/pending``) or
+later (with the step of the plan that builds the part). Where a review gave no severity, it was
+judged here from the failing case, and the row says "judged".
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 24 28
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - DR-1
+     - lclayout types every ``sky130_fd_pr__*`` device as PMOS, reads X cards as subcircuits,
+       takes unitless W in metres and makes VPB/VNB signal pins.
+     - high (judged)
+     - ``avlatch/netlist.py`` writes the CDL and a separate lclayout deck from one function.
+     - ``tests/test_netlist.py::test_both_decks_hold_the_same_devices`` for every cell. Done.
+   * - DR-2
+     - A poly.2 cut changes nothing on a fixed gate pitch, and a cell made dirty would move to
+       the fallback path, so the fault could never fail drc.
+     - medium (judged)
+     - Layout path recorded per cell in the catalog. Both paths read one rule table.
+     - ``[[fault]] poly2_cut`` caught by drc:av_c2_1/poly.2; ``tests/test_fault_poly2.py``. Done.
+   * - DR-3
+     - With the X-gated pfet removed, leakage keeps st high, the .op finds two states and the
+       walk passes.
+     - high (judged)
+     - Active hold: each labelled storage node started 0.5 V off its rail must return within
+       10% in 2 ns.
+     - Rows hold_av_c2_1_active at tt and ss; faults c2_feedback_pfet and c2_feedback_nfet
+       fail it. Done for av_c2_1 and av_c2r_1.
+   * - DR-4
+     - A fault rebuilt by ``make`` crashes in characterisation, which is no catch.
+     - medium (judged)
+     - A fault's build remakes only the patched cell's drawn views.
+     - signoff's faults check in every CI run. Done.
+   * - DR-5
+     - A bare .op of the array lands on arbitrary or metastable states and floating outputs.
+     - medium (judged)
+     - Transient leakage after reset, configuration and one wave. Liberty states from a
+       nodeset checked at its rail.
+     - ``tests/test_char_runs.py::test_leakage_by_state_agrees_with_a_long_transient``. Array
+       study later (step 9, ``study:null_leakage``).
+   * - DR-6
+     - av_cd2 came after the fabric and av_th23 had no job, so the routed check (every row
+       cell) fails at every landing.
+     - high (judged)
+     - Cells built before the fabric, every cell given a job, av instances dont_touch.
+     - Routed check on the pipeline block; ``tests/test_pipeline.py``. Done for the pipeline,
+       array later (step 9, ``fabric:tile``).
+   * - DR-7
+     - Magic regrows hvtp and implants when reading GDS, so the .mag fails hvtp.2 against a
+       flipped kit row, and each save changes the timestamp.
+     - high (judged)
+     - ``gds maskhints yes`` and a fixed timestamp. signoff's layout is the committed .mag.
+     - ``tests/test_views.py``; signoff drc, abutment and rebuilt. Done.
+   * - DR-8
+     - The plan put supplies after outputs, so a positional netlist wires outputs to supplies.
+     - high (judged)
+     - hd order: inputs, VGND VNB VPB VPWR, outputs.
+     - ``tests/test_netlist.py::test_cdl_port_order_is_the_kits``; LEF order in
+       ``tests/test_views.py``. Done.
+   * - DR-9
+     - About 5,200 transients per corner at 6.5 s of model load per process: 75 to 140 min on
+       2 cores.
+     - high (judged)
+     - One deck per arc and edge holds all 49 points. The slowest side state is searched at one
+       point. Continuous models only.
+     - .ci/run prints the stage time and transient counts; ``reports/budget.md``. Done.
+   * - DR-10
+     - Four faults built with ``make`` cost 80 to 180 min inside signoff.
+     - medium (judged)
+     - Per-cell drawn builds for faults.
+     - signoff's time printed by .ci/run, ``reports/budget.md``. Done.
+   * - DR-11
+     - Two versions with 4 to 6 full routes each do not fit CI.
+     - medium (judged)
+     - ``make study``, outside CI. Bisection with placement and global route, at most three
+       full routes.
+     - Later (step 9, ``study:utilisation``).
+   * - DR-12
+     - One iteration of ``make test`` took about an hour.
+     - low (judged)
+     - Per-cell and per-group targets.
+     - README lists them. Done.
+   * - DR-13
+     - The stage figures were for 8 cores. On 2 the sum passed 120 min.
+     - high (judged)
+     - Budgets measured on 2 cores and on more.
+     - .ci/run under ``taskset -c 0,1``, ``reports/budget.md``. Done at each landing.
+   * - DR-14
+     - 14 cells in two flips make 400 to 750 junctions, past signoff's 500.
+     - low (judged)
+     - One edge template for every cell. Count tracked per release.
+     - Junction count of signoff's abutment check in ``reports/budget.md``. Done.
+   * - R2-1
+     - Tile 0 feeds only tile 1. A fixed join that waits for tile 2 never completes, and one
+       that leaves it out loses data when it is fed.
+     - high (judged)
+     - Each receiver's acknowledge goes through a configured gate.
+     - Icarus bench with xor and fanout. Later (step 8, ``fabric:ack_joins``,
+       ``fabric:icarus_xor``).
+   * - R2-2
+     - A = B = 0 with carry in still NULL completes the tile, and the late carry joins the next
+       wave.
+     - high (judged)
+     - The acknowledge also waits for the OR of carry in's rails.
+     - late_carry configuration in Icarus. Later (step 8, ``fabric:late_carry``).
+   * - R2-3
+     - A latch without one feedback device passes LVS and every delay run, then flips after
+       milliseconds.
+     - high (judged)
+     - Active-hold row for av_cfglat_1, two feedback faults.
+     - hold_av_cfglat_1_active at tt and ss; faults cfglat_feedback_pfet and
+       cfglat_feedback_nfet fail it. Done.
+   * - R2-4
+     - The plan's 2-core column added to 64 min.
+     - medium (judged)
+     - Measured stage times, stages in parallel, every cell characterised on every run.
+     - Open until a 2-core CI of the whole core fits (``budget:plan_2core_64min``).
+   * - R3-1
+     - Removing one device leaves nfet and pfet gate sets that differ, so the fallback stops and
+       the fault's build fails.
+     - medium (judged)
+     - Split gate columns, one-row devices, breaks that differ between rows.
+     - ``tests/test_fallback_split.py``: each fault patch builds without exactly its device.
+       Done.
+   * - R3-2
+     - With RESET_B free, av_c2r_1's graph has 70 edges and a walk with RESET_B high covers 18.
+     - medium (judged)
+     - RESET_B is an input with the legal set ``RESET_B | !A``, in the catalog and in
+       signoff's ``legal``.
+     - ``tests/test_c2r.py`` (40 edges worked out by hand); hold_av_c2r_1 rows. Done.
+   * - R3-3
+     - A node that never returns leaves a WHEN measure undefined, and the bench exits 1, which
+       signoff counts as an error.
+     - medium (judged)
+     - The node is read with FIND ... AT, a stuck node is a counted failure with exit 0.
+     - ``tests/test_hold.py``: the faults' netlists give active_fails = 2 with exit 0. Done.
+   * - R3-4
+     - av_cfglat has no reset. Written after RESET_B rises, its x reaches a select or an
+       enable and a floating pair becomes a token.
+     - high (judged)
+     - Configuration written while RESET_B = 0, released after the last write.
+     - ``tests/test_blockbench.py::test_releasing_reset_before_configuring_is_seen``. Done for
+       the pipeline, array later (step 8).
+   * - B-1
+     - The LEF listed a pin's own met1 as OBS. av_c2r_1's B was boxed in and ORFS left 42 to
+       96 met1 shorts, while pinaccess still counted 2.
+     - high (judged)
+     - Every shape joined to a pin through mcon is part of the pin. pinaccess counts a crossing
+       only when a wire or a via1 can leave it.
+     - ``tests/test_lef.py::test_a_pin_holds_the_met1_and_li1_its_net_reaches_through_mcon``;
+       ``tests/test_pinaccess.py::test_pin_boxed_in_by_obs_met1_has_no_way_out``. Done.
+   * - B-2
+     - Under the way-out rule, av_cfglat_1's D had no usable crossing: both sit in a met1
+       channel 0.85 um high that no track wire leaves, with no room for a via1 at either.
+     - medium (judged)
+     - The fallback reserves a via1 pad, not the bare landing, at two crossings of every pin.
+       All three cells redrawn at their old widths.
+     - ``tests/test_pinaccess.py::test_library_cells_keep_two_ways_out``; signoff's pin_access
+       row. Done.
+   * - B-3
+     - Drawn without its X-gated nfet, av_c2_1 got two neighbouring B columns with one pad and
+       no poly bar between them. The second column floated, LVS failed and the hold bench
+       stopped on a singular matrix, so the fault was not caught.
+     - high (judged)
+     - Every poly group is joined by bars, whichever column carries its pad.
+     - ``tests/test_fallback.py::test_every_column_of_a_poly_group_reaches_its_one_pad``;
+       fault c2_feedback_nfet in signoff's faults check. Done.
+   * - B-4
+     - Drawn without its pfet-side feedback device, av_cfglat_1 had two mcons of one net 0.02
+       um apart (ct.2). The router keeps spacing only between nets.
+     - medium (judged)
+     - A placement whose cuts break ct.2 is refused and the search goes on.
+     - ``tests/test_fallback.py::test_mcon_spacing_check``. Done.
+   * - R4-1
+     - T(1,0) passes n_in with zs_0 parked. If the environment acknowledges zs_0 and co_0
+       together, s_0_ack never falls. If T(1,0) ignores it, a late carry is never captured.
+     - high
+     - ki = TH22(join, ko). The environment acknowledges exactly the live pairs.
+     - fanout and late_carry in Icarus before and after routing, a patch without ko in ki fails
+       late_carry. Later (step 8, ``fabric:tile``).
+   * - R4-2
+     - xor with cuse on T(0,0) and ci_0 late: ki00 falls before co_reg00 captures and the
+       inputs are never acknowledged.
+     - medium
+     - The same ki = TH22(join, ko).
+     - carry_unused in Icarus. Later (step 8, ``fabric:tile``).
+   * - R4-3
+     - No configuration drives s_out, ci_1 or T(0,1)'s carry, so crossed rails there pass.
+     - medium
+     - A fourth configuration, south.
+     - south in Icarus, a patch crossing T(0,1)'s carry rails fails it. Later (step 8,
+       ``fabric:tile``).
+   * - R4-4
+     - The tile listed 4 latches for 11 bits, 28 latches short over the array.
+     - low
+     - 11 av_cfglat_1 per tile.
+     - The flow prints the array's instance count per cell. Later (step 9, ``fabric:tile``).
+   * - R4-5
+     - 6 min of characterisation on 8 cores is up to 24 on 2.
+     - low
+     - Budgets measured on 2 cores and on more at each landing.
+     - ``reports/budget.md``. Done at each landing.

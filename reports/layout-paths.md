@@ -88,6 +88,16 @@ cell draws in about 15 s; at the 0.55 um widths it took, the same placement rout
 original pass; pin access (`avlatch pinaccess views/lef/*.lef`): 2 met1 crossings on each of A, B,
 RESET_B and X.
 
+Where the RESET_B nfet goes, and the widths (scratch runs of 2026-12-20). With the nfet in the
+feedback branch only (the data path A & B -> st left as av_c2's), none of the first 48
+placements routed: the one of 10 sites, 45 of the 48 of 11 and 2 of 12 (4 cores, stopped after
+4 minutes). At the st end of the whole pull-down the rows share a gate order and the 10-site
+placement above routes. Scratch `avlatch compare` runs at tt (53 ps, 3.39 fF) gave A -> X rise
+and fall delay over the kit twin's of 1.33 and 1.22 with 0.42/0.42 um (nfet/pfet widths of the
+st stage), 1.18 and 1.33 with 0.55/0.42, and 1.23 and 1.08 with 0.55/0.55, which was kept.
+0.65/0.55 had drawn nothing after 2 minutes (the recorded placement did not route, and that
+search was stopped).
+
 ## What the fallback path gives for av_cfglat_1
 
 `make views CELLS=av_cfglat_1` (2026-12-20): the first placement of the full search routes, at
@@ -95,3 +105,12 @@ RESET_B and X.
 columns st WE WE -/fb D fb/- WE_N st (the label of each column, as `avlatch.layout.fallback -v`
 prints it; -/fb and fb/- are one-row columns of the mux's fb-gated devices), in about 10 s, so the catalog records no layout_order for it. Its storage nodes st and fb are labelled on
 li1 for the hold bench. `signoff run`: drc, abutment, lvs, pex, lef and original pass.
+
+## Room for a via1 at each pin (issue 14)
+
+Since issue 14 the fallback reserves, at the two crossings it keeps for each signal pin, met1
+room for a via1 pad (0.32 x 0.26 um from via.1a, via.4a and via.5a of the rule table) instead of
+the bare mcon landing, so that a router can always leave the pin upwards. `make views` of the
+three cells (2026-12-20) drew each at its old width (av_c2_1 8 sites, av_c2r_1 10 on its
+recorded placement, av_cfglat_1 11) with routing that moved, and `avlatch pinaccess` counts 2 or
+more ways out on every pin (reports/pin-access.md).

@@ -18,10 +18,16 @@ Every figure here comes from the run below.
 li1" into notes instead of failures. The library's bench runs without it, and then either case
 fails.
 
-The rule (architecture.md section 1): a crossing is a point (0.23 + 0.46 i, 0.17 + 0.34 j) um
-where a 0.17 um mcon square lies inside the pin's li1 and its 0.29 x 0.23 um met1 landing keeps
-0.14 um (m1.2) to every other met1 shape of the macro. The spec row asks for >= 2 on every
-signal pin.
+The rule of that run: a crossing is a point (0.23 + 0.46 i, 0.17 + 0.34 j) um where a 0.17 um
+mcon square lies inside the pin's li1 and its 0.29 x 0.23 um met1 landing keeps 0.14 um (m1.2)
+to every other met1 shape of the macro. The spec row asks for >= 2 on every signal pin.
+
+Since issue 14 a crossing also needs a way out (doc/design.rst, "Pin access"): a minimum-width
+met1 wire along the track grid to outside the cell or to a crossing where a via1 pad fits. The
+run above was repeated with that rule on 2026-12-20 (same command, .venv of /work/main, the same
+LEF by its sha256), and its 1707 `CELL PIN count` lines equal those of the landing-only rule
+run the same day (empty diff). The kit's macros have almost no met1 besides their rails, so the
+figures below hold under both rules.
 
 ## What was read
 
@@ -71,8 +77,13 @@ lines equal the run's (empty diff, run the same day). Nothing else was compared.
 
 ## The library's cells
 
-`signoff run signoff/avlatch.toml` (bench pinaccess, in .ci/run on a clean clone, 2026-12-19),
-command `avlatch pinaccess --netlist $SIGNOFF_NETLIST views/lef/*.lef`: av_c2_1 A 2, B 2, X 2,
-`least_crossings = 2`; spec row pin_access (min 2) passes. The fallback generator reserves two
-crossings per signal pin while it routes (avlatch/layout/fallback.py), so 2 is what it aims at,
-not a margin above it.
+Under the way-out rule, the views of commit 68c07c4 counted av_cfglat_1's D at 0: its two
+crossings (2.99, 1.19) and (2.99, 1.53) sit in a met1 channel from y 0.935 to 1.785 that no
+track wire leaves and where no via1 pad fits at a crossing. OpenROAD had still routed it in the
+pipeline block, with a via stack off the track grid at (2.99, 1.305). The fallback generator now
+reserves room for a via1 pad (via.1a, via.4a, via.5a of the rule table) at the two crossings it
+keeps for each pin, instead of the bare landing, and all three cells were drawn again.
+
+`avlatch pinaccess views/lef/*.lef` on the redrawn views (2026-12-20): av_c2_1 A 2, B 2, X 3;
+av_c2r_1 A 2, B 2, RESET_B 2, X 2; av_cfglat_1 D 2, Q 2, WE 2; `least_crossings = 2`. The
+generator reserves two crossings per pin, so 2 is what it aims at, not a margin above it.
