@@ -4,7 +4,7 @@ Written by avlatch.compare (`make study`); the figures are those of the run name
 
 ## av_c2_1 beside sky130_fd_sc_hd__maj3_1 with X fed back to C
 
-Run: `avlatch compare av_c2_1 av_c2r_1 av_cfglat_1` at commit 06408af, 2026-12-20. Both extracted with `signoff extract` (parasitic capacitance, the kit cell from its own layout); the kit-only equivalent is `xmaj A B X VGND VNB VPB VPWR X sky130_fd_sc_hd__maj3_1`. Each arc starts from its slowest side state; energy is the internal energy of avlatch/characterize/figures.py (supply energy over the edge, less leakage, less the load's C vdd^2 on a rise).
+Run: `avlatch compare av_c2_1 av_c2r_1 av_cfglat_1` at commit accd3fe, 2026-12-20. Both extracted with `signoff extract` (parasitic capacitance, the kit cell from its own layout); the kit-only equivalent is `xmaj A B X VGND VNB VPB VPWR X sky130_fd_sc_hd__maj3_1`. Each arc starts from its slowest side state; energy is the internal energy of avlatch/characterize/figures.py (supply energy over the edge, less leakage, less the load's C vdd^2 on a rise).
 
 Area: av_c2_1 10.0096 um2, kit-only 10.0096 um2.
 
@@ -12,18 +12,18 @@ Area: av_c2_1 10.0096 um2, kit-only 10.0096 um2.
 
 | figure | av_c2_1 | kit-only | av / kit |
 |---|---|---|---|
-| A -> X fall: delay (ps) | 336.8 | 370.5 | 0.91 |
-| A -> X fall: transition (ps) | 72.7 | 94.5 | 0.77 |
-| A -> X fall: internal energy (fJ) | 20.7 | 24.3 | 0.85 |
-| A -> X rise: delay (ps) | 155.2 | 185.1 | 0.84 |
-| A -> X rise: transition (ps) | 74.7 | 93.6 | 0.80 |
-| A -> X rise: internal energy (fJ) | 11.9 | 13.9 | 0.86 |
-| B -> X fall: delay (ps) | 342.7 | 370.1 | 0.93 |
-| B -> X fall: transition (ps) | 72.7 | 93.3 | 0.78 |
-| B -> X fall: internal energy (fJ) | 20.5 | 23.6 | 0.87 |
-| B -> X rise: delay (ps) | 155.4 | 186.2 | 0.83 |
-| B -> X rise: transition (ps) | 74.6 | 93.6 | 0.80 |
-| B -> X rise: internal energy (fJ) | 10.7 | 15.6 | 0.68 |
+| A -> X fall: delay (ps) | 336.0 | 370.5 | 0.91 |
+| A -> X fall: transition (ps) | 72.1 | 94.5 | 0.76 |
+| A -> X fall: internal energy (fJ) | 20.8 | 24.3 | 0.85 |
+| A -> X rise: delay (ps) | 155.1 | 185.1 | 0.84 |
+| A -> X rise: transition (ps) | 74.9 | 93.6 | 0.80 |
+| A -> X rise: internal energy (fJ) | 11.8 | 13.9 | 0.85 |
+| B -> X fall: delay (ps) | 343.5 | 370.1 | 0.93 |
+| B -> X fall: transition (ps) | 72.2 | 93.3 | 0.77 |
+| B -> X fall: internal energy (fJ) | 20.6 | 23.6 | 0.87 |
+| B -> X rise: delay (ps) | 155.6 | 186.2 | 0.84 |
+| B -> X rise: transition (ps) | 74.9 | 93.6 | 0.80 |
+| B -> X rise: internal energy (fJ) | 10.6 | 15.6 | 0.68 |
 | leakage, mean of states (pW) | 4.90 | 6.28 | 0.78 |
 | leakage, largest state (pW) | 8.32 | 12.37 | 0.67 |
 
@@ -31,24 +31,24 @@ Area: av_c2_1 10.0096 um2, kit-only 10.0096 um2.
 
 | figure | av_c2_1 | kit-only | av / kit |
 |---|---|---|---|
-| A -> X fall: delay (ps) | 590.6 | 653.5 | 0.90 |
-| A -> X fall: transition (ps) | 122.1 | 158.6 | 0.77 |
-| A -> X fall: internal energy (fJ) | 16.5 | 19.1 | 0.86 |
-| A -> X rise: delay (ps) | 269.1 | 322.5 | 0.83 |
-| A -> X rise: transition (ps) | 121.3 | 149.6 | 0.81 |
+| A -> X fall: delay (ps) | 588.9 | 653.5 | 0.90 |
+| A -> X fall: transition (ps) | 121.3 | 158.6 | 0.77 |
+| A -> X fall: internal energy (fJ) | 16.5 | 19.1 | 0.87 |
+| A -> X rise: delay (ps) | 268.8 | 322.5 | 0.83 |
+| A -> X rise: transition (ps) | 121.4 | 149.6 | 0.81 |
 | A -> X rise: internal energy (fJ) | 9.5 | 11.1 | 0.86 |
-| B -> X fall: delay (ps) | 600.9 | 652.7 | 0.92 |
-| B -> X fall: transition (ps) | 121.6 | 156.4 | 0.78 |
+| B -> X fall: delay (ps) | 602.4 | 652.7 | 0.92 |
+| B -> X fall: transition (ps) | 120.9 | 156.4 | 0.77 |
 | B -> X fall: internal energy (fJ) | 16.2 | 18.7 | 0.87 |
-| B -> X rise: delay (ps) | 272.1 | 321.3 | 0.85 |
-| B -> X rise: transition (ps) | 121.1 | 149.5 | 0.81 |
+| B -> X rise: delay (ps) | 272.2 | 321.3 | 0.85 |
+| B -> X rise: transition (ps) | 121.5 | 149.5 | 0.81 |
 | B -> X rise: internal energy (fJ) | 8.5 | 12.5 | 0.68 |
 | leakage, mean of states (pW) | 7.93 | 10.26 | 0.77 |
 | leakage, largest state (pW) | 10.10 | 12.90 | 0.78 |
 
 ## av_c2r_1 beside sky130_fd_sc_hd__maj3_1 with X fed back to C through sky130_fd_sc_hd__and2_1 with RESET_B
 
-Run: `avlatch compare av_c2_1 av_c2r_1 av_cfglat_1` at commit 06408af, 2026-12-20. Both extracted with `signoff extract` (parasitic capacitance, the kit cell from its own layout); the kit-only equivalent is `xmaj A B fb VGND VNB VPB VPWR X sky130_fd_sc_hd__maj3_1; xand X RESET_B VGND VNB VPB VPWR fb sky130_fd_sc_hd__and2_1`. Each arc starts from its slowest side state; energy is the internal energy of avlatch/characterize/figures.py (supply energy over the edge, less leakage, less the load's C vdd^2 on a rise).
+Run: `avlatch compare av_c2_1 av_c2r_1 av_cfglat_1` at commit accd3fe, 2026-12-20. Both extracted with `signoff extract` (parasitic capacitance, the kit cell from its own layout); the kit-only equivalent is `xmaj A B fb VGND VNB VPB VPWR X sky130_fd_sc_hd__maj3_1; xand X RESET_B VGND VNB VPB VPWR fb sky130_fd_sc_hd__and2_1`. Each arc starts from its slowest side state; energy is the internal energy of avlatch/characterize/figures.py (supply energy over the edge, less leakage, less the load's C vdd^2 on a rise).
 
 Area: av_c2r_1 12.5120 um2, kit-only 16.2656 um2.
 
@@ -56,21 +56,21 @@ Area: av_c2r_1 12.5120 um2, kit-only 16.2656 um2.
 
 | figure | av_c2r_1 | kit-only | av / kit |
 |---|---|---|---|
-| A -> X fall: delay (ps) | 379.5 | 351.4 | 1.08 |
-| A -> X fall: transition (ps) | 75.7 | 81.1 | 0.93 |
-| A -> X fall: internal energy (fJ) | 27.3 | 36.0 | 0.76 |
-| A -> X rise: delay (ps) | 204.6 | 166.6 | 1.23 |
-| A -> X rise: transition (ps) | 81.9 | 77.1 | 1.06 |
-| A -> X rise: internal energy (fJ) | 15.0 | 24.8 | 0.61 |
-| B -> X fall: delay (ps) | 389.5 | 351.4 | 1.11 |
-| B -> X fall: transition (ps) | 75.3 | 80.0 | 0.94 |
-| B -> X fall: internal energy (fJ) | 27.4 | 35.3 | 0.78 |
-| B -> X rise: delay (ps) | 201.0 | 167.8 | 1.20 |
-| B -> X rise: transition (ps) | 82.2 | 77.0 | 1.07 |
-| B -> X rise: internal energy (fJ) | 13.8 | 26.6 | 0.52 |
-| RESET_B -> X fall: delay (ps) | 164.5 | 547.8 | 0.30 |
-| RESET_B -> X fall: transition (ps) | 52.6 | 77.0 | 0.68 |
-| RESET_B -> X fall: internal energy (fJ) | 17.4 | 37.5 | 0.46 |
+| A -> X fall: delay (ps) | 377.2 | 351.4 | 1.07 |
+| A -> X fall: transition (ps) | 74.5 | 81.1 | 0.92 |
+| A -> X fall: internal energy (fJ) | 26.8 | 36.0 | 0.75 |
+| A -> X rise: delay (ps) | 202.3 | 166.6 | 1.21 |
+| A -> X rise: transition (ps) | 82.1 | 77.1 | 1.06 |
+| A -> X rise: internal energy (fJ) | 15.2 | 24.8 | 0.61 |
+| B -> X fall: delay (ps) | 386.5 | 351.4 | 1.10 |
+| B -> X fall: transition (ps) | 75.1 | 80.0 | 0.94 |
+| B -> X fall: internal energy (fJ) | 27.1 | 35.3 | 0.77 |
+| B -> X rise: delay (ps) | 200.8 | 167.8 | 1.20 |
+| B -> X rise: transition (ps) | 82.0 | 77.0 | 1.06 |
+| B -> X rise: internal energy (fJ) | 13.7 | 26.6 | 0.52 |
+| RESET_B -> X fall: delay (ps) | 163.8 | 547.8 | 0.30 |
+| RESET_B -> X fall: transition (ps) | 52.2 | 77.0 | 0.68 |
+| RESET_B -> X fall: internal energy (fJ) | 17.0 | 37.5 | 0.45 |
 | leakage, mean of states (pW) | 4.41 | 10.25 | 0.43 |
 | leakage, largest state (pW) | 7.88 | 20.69 | 0.38 |
 
@@ -78,27 +78,27 @@ Area: av_c2r_1 12.5120 um2, kit-only 16.2656 um2.
 
 | figure | av_c2r_1 | kit-only | av / kit |
 |---|---|---|---|
-| A -> X fall: delay (ps) | 613.0 | 623.3 | 0.98 |
-| A -> X fall: transition (ps) | 120.3 | 136.6 | 0.88 |
-| A -> X fall: internal energy (fJ) | 21.8 | 28.4 | 0.77 |
-| A -> X rise: delay (ps) | 353.7 | 294.9 | 1.20 |
-| A -> X rise: transition (ps) | 133.5 | 125.9 | 1.06 |
+| A -> X fall: delay (ps) | 609.4 | 623.3 | 0.98 |
+| A -> X fall: transition (ps) | 119.0 | 136.6 | 0.87 |
+| A -> X fall: internal energy (fJ) | 21.5 | 28.4 | 0.76 |
+| A -> X rise: delay (ps) | 350.0 | 294.9 | 1.19 |
+| A -> X rise: transition (ps) | 133.4 | 125.9 | 1.06 |
 | A -> X rise: internal energy (fJ) | 12.2 | 19.8 | 0.62 |
-| B -> X fall: delay (ps) | 630.4 | 623.5 | 1.01 |
-| B -> X fall: transition (ps) | 119.7 | 134.7 | 0.89 |
-| B -> X fall: internal energy (fJ) | 21.7 | 28.0 | 0.78 |
-| B -> X rise: delay (ps) | 348.6 | 294.1 | 1.19 |
-| B -> X rise: transition (ps) | 133.2 | 125.6 | 1.06 |
-| B -> X rise: internal energy (fJ) | 11.4 | 21.2 | 0.54 |
-| RESET_B -> X fall: delay (ps) | 269.0 | 948.5 | 0.28 |
-| RESET_B -> X fall: transition (ps) | 87.1 | 128.0 | 0.68 |
-| RESET_B -> X fall: internal energy (fJ) | 13.7 | 29.8 | 0.46 |
+| B -> X fall: delay (ps) | 625.6 | 623.5 | 1.00 |
+| B -> X fall: transition (ps) | 118.8 | 134.7 | 0.88 |
+| B -> X fall: internal energy (fJ) | 21.6 | 28.0 | 0.77 |
+| B -> X rise: delay (ps) | 348.5 | 294.1 | 1.19 |
+| B -> X rise: transition (ps) | 133.5 | 125.6 | 1.06 |
+| B -> X rise: internal energy (fJ) | 11.1 | 21.2 | 0.52 |
+| RESET_B -> X fall: delay (ps) | 268.0 | 948.5 | 0.28 |
+| RESET_B -> X fall: transition (ps) | 86.5 | 128.0 | 0.68 |
+| RESET_B -> X fall: internal energy (fJ) | 13.5 | 29.8 | 0.45 |
 | leakage, mean of states (pW) | 12.49 | 17.30 | 0.72 |
 | leakage, largest state (pW) | 16.98 | 22.64 | 0.75 |
 
 ## av_cfglat_1 beside sky130_fd_sc_hd__dlxtp_1
 
-Run: `avlatch compare av_c2_1 av_c2r_1 av_cfglat_1` at commit 06408af, 2026-12-20. Both extracted with `signoff extract` (parasitic capacitance, the kit cell from its own layout); the kit-only equivalent is `xlat D WE VGND VNB VPB VPWR Q sky130_fd_sc_hd__dlxtp_1`. Each arc starts from its slowest side state; energy is the internal energy of avlatch/characterize/figures.py (supply energy over the edge, less leakage, less the load's C vdd^2 on a rise).
+Run: `avlatch compare av_c2_1 av_c2r_1 av_cfglat_1` at commit accd3fe, 2026-12-20. Both extracted with `signoff extract` (parasitic capacitance, the kit cell from its own layout); the kit-only equivalent is `xlat D WE VGND VNB VPB VPWR Q sky130_fd_sc_hd__dlxtp_1`. Each arc starts from its slowest side state; energy is the internal energy of avlatch/characterize/figures.py (supply energy over the edge, less leakage, less the load's C vdd^2 on a rise).
 
 Area: av_cfglat_1 13.7632 um2, kit-only 15.0144 um2.
 
@@ -106,18 +106,18 @@ Area: av_cfglat_1 13.7632 um2, kit-only 15.0144 um2.
 
 | figure | av_cfglat_1 | kit-only | av / kit |
 |---|---|---|---|
-| D -> Q fall: delay (ps) | 382.6 | 246.6 | 1.55 |
-| D -> Q fall: transition (ps) | 92.2 | 30.5 | 3.03 |
-| D -> Q fall: internal energy (fJ) | 22.3 | 29.4 | 0.76 |
-| D -> Q rise: delay (ps) | 163.1 | 349.6 | 0.47 |
-| D -> Q rise: transition (ps) | 64.7 | 54.0 | 1.20 |
-| D -> Q rise: internal energy (fJ) | 18.6 | 23.0 | 0.81 |
-| WE -> Q fall: delay (ps) | 453.0 | 290.8 | 1.56 |
-| WE -> Q fall: transition (ps) | 90.6 | 30.6 | 2.97 |
-| WE -> Q fall: internal energy (fJ) | 21.9 | 31.4 | 0.70 |
-| WE -> Q rise: delay (ps) | 160.0 | 323.3 | 0.50 |
-| WE -> Q rise: transition (ps) | 64.6 | 53.8 | 1.20 |
-| WE -> Q rise: internal energy (fJ) | 19.7 | 29.7 | 0.66 |
+| D -> Q fall: delay (ps) | 385.1 | 246.6 | 1.56 |
+| D -> Q fall: transition (ps) | 93.1 | 30.5 | 3.06 |
+| D -> Q fall: internal energy (fJ) | 22.4 | 29.4 | 0.76 |
+| D -> Q rise: delay (ps) | 164.1 | 349.6 | 0.47 |
+| D -> Q rise: transition (ps) | 64.9 | 54.0 | 1.20 |
+| D -> Q rise: internal energy (fJ) | 18.8 | 23.0 | 0.82 |
+| WE -> Q fall: delay (ps) | 462.6 | 290.8 | 1.59 |
+| WE -> Q fall: transition (ps) | 91.6 | 30.6 | 3.00 |
+| WE -> Q fall: internal energy (fJ) | 22.6 | 31.4 | 0.72 |
+| WE -> Q rise: delay (ps) | 159.6 | 323.3 | 0.49 |
+| WE -> Q rise: transition (ps) | 65.0 | 53.8 | 1.21 |
+| WE -> Q rise: internal energy (fJ) | 20.0 | 29.7 | 0.67 |
 | leakage, mean of states (pW) | 8.35 | 9.03 | 0.93 |
 | leakage, largest state (pW) | 12.43 | 12.36 | 1.01 |
 
@@ -125,17 +125,17 @@ Area: av_cfglat_1 13.7632 um2, kit-only 15.0144 um2.
 
 | figure | av_cfglat_1 | kit-only | av / kit |
 |---|---|---|---|
-| D -> Q fall: delay (ps) | 677.4 | 424.9 | 1.59 |
-| D -> Q fall: transition (ps) | 156.0 | 52.2 | 2.99 |
-| D -> Q fall: internal energy (fJ) | 17.5 | 23.3 | 0.75 |
-| D -> Q rise: delay (ps) | 291.3 | 580.0 | 0.50 |
-| D -> Q rise: transition (ps) | 111.2 | 90.0 | 1.24 |
-| D -> Q rise: internal energy (fJ) | 15.0 | 18.3 | 0.82 |
-| WE -> Q fall: delay (ps) | 801.8 | 508.2 | 1.58 |
-| WE -> Q fall: transition (ps) | 153.3 | 52.5 | 2.92 |
-| WE -> Q fall: internal energy (fJ) | 17.2 | 25.0 | 0.69 |
-| WE -> Q rise: delay (ps) | 288.0 | 547.7 | 0.53 |
-| WE -> Q rise: transition (ps) | 110.6 | 90.1 | 1.23 |
-| WE -> Q rise: internal energy (fJ) | 15.8 | 23.9 | 0.66 |
+| D -> Q fall: delay (ps) | 682.0 | 424.9 | 1.61 |
+| D -> Q fall: transition (ps) | 156.5 | 52.2 | 3.00 |
+| D -> Q fall: internal energy (fJ) | 17.7 | 23.3 | 0.76 |
+| D -> Q rise: delay (ps) | 293.2 | 580.0 | 0.51 |
+| D -> Q rise: transition (ps) | 111.8 | 90.0 | 1.24 |
+| D -> Q rise: internal energy (fJ) | 15.1 | 18.3 | 0.82 |
+| WE -> Q fall: delay (ps) | 818.3 | 508.2 | 1.61 |
+| WE -> Q fall: transition (ps) | 154.1 | 52.5 | 2.93 |
+| WE -> Q fall: internal energy (fJ) | 17.7 | 25.0 | 0.71 |
+| WE -> Q rise: delay (ps) | 287.2 | 547.7 | 0.52 |
+| WE -> Q rise: transition (ps) | 111.5 | 90.1 | 1.24 |
+| WE -> Q rise: internal energy (fJ) | 16.0 | 23.9 | 0.67 |
 | leakage, mean of states (pW) | 12.84 | 21.31 | 0.60 |
 | leakage, largest state (pW) | 15.67 | 21.95 | 0.71 |
