@@ -1,4 +1,24 @@
-# CI budget, measured (DR-9, DR-10, DR-13, DR-14; architecture section 6)
+# CI budget, measured
+
+## Pin access with a way out, cells redrawn (issue 14), commit a743b06
+
+Runs: `env HOME=$(mktemp -d) CI=true bash .ci/run` in fresh clones at a743b06, each with a
+read-only copy of shared/ beside it, 2026-12-20, under `taskset -c 0,1` (2 cores) and
+`taskset -c 2-7` (6 cores), both at once, while this session's own pytest and ngspice runs shared
+the machine, so these times are upper figures. The same three cells, the block and 6 faults as
+at d043416; the cells were redrawn with a via1 pad kept free at each pin's crossings.
+
+| stage | 6 cores | 2 cores | what it runs |
+|---|---|---|---|
+| venv | 42 s | 41 s | |
+| drawn, 3 cells | 9 s | 13 s | |
+| models | 135 s | 260 s | per corner 30 runs and 938 transients, plus the latch's constraint search (90 runs, 1344 transients); characterisation 132 s and 256 s |
+| block | 58 s | 70 s | core 570.55 um2, 69.3% placed |
+| pytest | 168 s | 363 s | 378 passed, 1 xfailed |
+| signoff run, faults included | 153 s | 234 s | 6 faults 121 s and 185 s; abutment "no violation on 57 side-by-side junctions in 11 rows" |
+| whole .ci/run | 9 min 26 s | 16 min 21 s | |
+
+Both ended SIGNOFF OPEN, with only the spec rows of cells not drawn yet open.
 
 ## Three cells and the block with its latches (issue 10), commit d043416
 
