@@ -1,15 +1,4 @@
-# avlatch: build the library's views, characterise them, test them, and run sign-off.
-#   make                      every view of every cell, installed under views/ (the main job)
-#   make test                 rebuild and characterise under build/, pytest, signoff run
-# Working targets (DR-12):
-#   make drawn CELLS="av_c2_1"     remake one cell's drawn views under build/ (under 2 minutes)
-#   make views CELLS="av_c2_1"     the same, then copy them into views/ for commit
-#   make models                    extract, characterise (tt, ss), Liberty and Verilog under build/
-#   make pytest                    the unit tests only
-#   make block                     the NCL pipeline block through OpenROAD, and its Icarus bench
-#   make study                     each cell beside its kit-only equivalent (reports/kit-comparison.md),
-#                                  and the block beside its kit-only twin (reports/block.md)
-#   make signoff ONLY=drc,lvs,lef  signoff run on some groups or checks
+# avlatch: the cells, their views and characterisation, the routed block and sign-off
 
 PYTHON    ?= python3
 VENV      := .venv
@@ -30,9 +19,9 @@ ORFS      := TMPDIR=/tmp $(MAKE) --no-print-directory -f $(FLOW_HOME)/Makefile \
              DESIGN_CONFIG=$(CURDIR)/flow/config.mk WORK_HOME=$(CURDIR)/$(BLOCK) NUM_CORES=$(JOBS)
 RUN_OF     = $(BLOCK)/results/sky130hd/ncl_pipeline/$(1) $(BLOCK)/logs/sky130hd/ncl_pipeline/$(1)
 
-.PHONY: all venv drawn views extract models install block test pytest signoff study clean
+.PHONY: all venv drawn views routeraccess extract models install block test pytest signoff study clean
 
-all: views models install block
+all: views routeraccess models install block
 
 venv: $(VENV)/.installed
 $(VENV)/.installed: pyproject.toml
@@ -46,12 +35,17 @@ drawn: venv
 	  'c={}; $(PY) -m avlatch build $${c%_*} --drive $${c##*_}'
 	$(PY) -m avlatch signoff-cells --out build/cells.toml
 
-# install the drawn views of CELLS under views/ (what a fault's build remakes: DR-4)
+# drawn views of CELLS into views/, which is also what a fault's build remakes
 views: drawn
 	@for c in $(CELLS); do for v in $(DRAWN); do \
 	  mkdir -p views/$$v; cp build/$$v/$$c.$$v views/$$v/; \
 	done; done
 	cp build/cells.toml signoff/cells.toml
+
+# OpenROAD's pin access on every pin of the cells just drawn
+routeraccess: venv
+	$(PY) -m avlatch routeraccess $(foreach c,$(ALL_CELLS),build/lef/$(c).lef) --dir build/routeraccess \
+	  --jobs $(JOBS)
 
 # characterised stage: the layouts just drawn under build/, extracted as signoff extracts them
 extract: venv
@@ -79,9 +73,11 @@ block-%: venv
 
 # the routed block of av cells (signoff's [routed]) and its Icarus four-phase bench
 block: block-av
-	$(PY) -m avlatch blockbench $(BLOCK)/results/sky130hd/ncl_pipeline/av/6_final.v --dir $(BLOCK)/tb
+	rm -rf $(BLOCK)/tb
+	$(PY) -m avlatch blockbench $(BLOCK)/results/sky130hd/ncl_pipeline/av/6_final.v --dir $(BLOCK)/tb \
+	  --config tb/config.mem --config tb/config_invert.mem
 
-# the study (architecture section 4; not in CI): run when its figures change, the report names the run
+# the study, not in CI: run when its figures change; the reports name the run
 study: venv
 	$(PY) -m avlatch compare $(ALL_CELLS) --out build/compare --jobs $(JOBS) --report reports/kit-comparison.md
 	$(MAKE) --no-print-directory block-av block-kit
@@ -96,6 +92,7 @@ signoff: venv
 
 test: venv
 	@tools/timed drawn $(MAKE) --no-print-directory drawn CELLS="$(ALL_CELLS)"
+	@tools/timed routeraccess $(MAKE) --no-print-directory routeraccess
 	@tools/timed models $(MAKE) --no-print-directory models
 	@tools/timed block $(MAKE) --no-print-directory block
 	@tools/timed pytest $(MAKE) --no-print-directory pytest

@@ -34,6 +34,8 @@ class CellType:
     layout_path: dict             # drive -> "lclayout" or "fallback"
     layout_order: dict = field(default_factory=dict)
                                   # drive -> (gate columns, sites), tried first by the fallback
+    layout_groups: dict = field(default_factory=dict)
+                                  # drive -> groups of stage outputs, drawn side by side
     state_node: str = ""          # labelled in the layout
     state_inverts: object = None
     storage_nodes: tuple = ()     # (node, inverts) where there are several
@@ -43,7 +45,13 @@ class CellType:
     kit_cells: tuple = ()
     kit_wrapper: tuple = ()       # instance lines of the kit-only equivalent
     legal: str = "1"              # input vectors the cell may see
+    logic: dict = field(default_factory=dict)
+                                  # output -> expression, for combinational outputs
     extra: dict = field(default_factory=dict)
+
+    @property
+    def combinational(self):
+        return bool(self.logic)
 
     @property
     def hold_nodes(self):
@@ -93,6 +101,19 @@ def _cfglat_stages(drive):
         Stage(out="fb", nfets="st", pfets="st", wn=0.42, wp=0.42),
         Stage(out="Q", nfets="st", pfets="st", wn=out_w[0], wp=out_w[1]),
     )
+
+
+def _drmux2_stages(drive):
+    # per rail an AOI22 of (S, A1) and (S_N, A0), then the output inverter; one S inverter
+    out_w = {1: (0.65, 1.0)}[drive]
+    stages = [Stage(out="S_N", nfets="S", pfets="S", wn=0.42, wp=0.42)]
+    for rail in ("T", "F"):
+        pull_down = ("P", ("S", "S", f"A1_{rail}"), ("S", "S_N", f"A0_{rail}"))
+        pull_up = ("S", ("P", "S", f"A1_{rail}"), ("P", "S_N", f"A0_{rail}"))
+        stages.append(Stage(out=f"m_{rail}", nfets=pull_down, pfets=pull_up, wn=0.42, wp=0.42))
+        stages.append(Stage(out=f"X_{rail}", nfets=f"m_{rail}", pfets=f"m_{rail}",
+                            wn=out_w[0], wp=out_w[1]))
+    return tuple(stages)
 
 
 CELL_TYPES = {
@@ -151,6 +172,26 @@ CELL_TYPES = {
         kit_axes="sky130_fd_sc_hd__dlxtp_1",
         kit_cells=("sky130_fd_sc_hd__dlxtp_1",),
         kit_wrapper=("xlat D WE VGND VNB VPB VPWR Q sky130_fd_sc_hd__dlxtp_1",),
+    ),
+    "av_drmux2": CellType(
+        name="av_drmux2",
+        inputs=("A0_T", "A0_F", "A1_T", "A1_F", "S"),
+        outputs=("X_T", "X_F"),
+        function="dual-rail 2:1 mux: X_T and X_F follow pair A1 while S = 1, pair A0 while S = 0",
+        set_when="",
+        reset_when="",
+        logic={"X_T": "(S&A1_T) | (!S&A0_T)", "X_F": "(S&A1_F) | (!S&A0_F)"},
+        legal="!(A0_T&A0_F) & !(A1_T&A1_F)",
+        stages={1: _drmux2_stages(1)},
+        layout_path={1: "fallback"},
+        layout_groups={1: (("m_T", "X_T"), ("S_N",), ("m_F", "X_F"))},
+        # the first placement that routes leaves A1_T without router access
+        layout_order={1: ("m_T A0_T S_N/- S A1_T -/S_N S A0_F/- S_N S A1_F -/A0_F m_F", 16)},
+        kit_equivalent="two sky130_fd_sc_hd__mux2_1 sharing S",
+        kit_axes="sky130_fd_sc_hd__mux2_1",
+        kit_cells=("sky130_fd_sc_hd__mux2_1",),
+        kit_wrapper=("xt A0_T A1_T S VGND VNB VPB VPWR X_T sky130_fd_sc_hd__mux2_1",
+                     "xf A0_F A1_F S VGND VNB VPB VPWR X_F sky130_fd_sc_hd__mux2_1"),
     ),
 }
 

@@ -1,7 +1,4 @@
-"""avlatch command line: `avlatch build CELLTYPE --drive N`, `avlatch characterize CELL...`,
-`avlatch verilog CELL... --lib LIB`, `avlatch hold CELL`, `avlatch signoff-cells`, the block's
-`avlatch block`, `blockbench`, `blocksummary`, `blockreport`, `tbchecks`, `compare` and
-`avlatch pinaccess LEF...`."""
+"""avlatch command line."""
 import argparse
 import importlib
 import sys
@@ -18,6 +15,8 @@ OWN_OPTIONS = {
     "blockreport": ("avlatch.fabric.summary", "main_report"),
     "tbchecks": ("avlatch.fabric.checks", "main"),
     "hold": ("avlatch.hold.bench", "main"),
+    "routeraccess": ("avlatch.routeraccess", "main"),
+    "invalid": ("avlatch.invalid.bench", "main"),
 }
 
 
@@ -56,6 +55,9 @@ def main(argv=None):
     sub.add_parser("hold", add_help=False,
                    help="the hold bench of a state-holding cell, as signoff runs it "
                         "(avlatch hold --help)")
+    sub.add_parser("invalid", add_help=False,
+                   help="the INVALID bench of a dual-rail mux, as signoff runs it "
+                        "(avlatch invalid --help)")
     sub.add_parser("signoff-cells", add_help=False,
                    help="signoff's [[cell]] entries (legal sets) from the catalog "
                         "(avlatch signoff-cells --help)")
@@ -71,6 +73,9 @@ def main(argv=None):
     sub.add_parser("tbchecks", add_help=False,
                    help="the block bench's x/z and INVALID checks from a netlist "
                         "(avlatch tbchecks --help)")
+    sub.add_parser("routeraccess", add_help=False,
+                   help="OpenROAD's pin access on every signal pin of the LEFs "
+                        "(avlatch routeraccess --help)")
     sub.add_parser("verilog", add_help=False,
                    help="Verilog views with specify delays from a Liberty (avlatch verilog --help)")
     pin = sub.add_parser("pinaccess", help="count met1 track crossings on each signal pin's li1")

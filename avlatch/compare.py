@@ -1,7 +1,4 @@
-"""Each av cell beside its kit-only equivalent (architecture section 4, the study): both extracted
-with `signoff extract`, simulated by the characteriser's decks at one slew and load, at each
-corner of the specification: area, delay and transition of each output edge, internal energy
-(as avlatch/characterize/figures.py defines it), and leakage by state.
+"""Each av cell beside its kit-only equivalent, both extracted, at one slew and load per corner.
 
     avlatch compare av_c2_1 [--out build/compare] [--report reports/kit-comparison.md]
 """
@@ -34,6 +31,11 @@ def lef_area(text, macro):
         raise CompareError(str(err)) from None
 
 
+def kit_area(ct, lef_text):
+    """Area of the kit-only equivalent: each instance of its wrapper, by its kit cell."""
+    return sum(lef_area(lef_text, line.split()[-1]) for line in ct.kit_wrapper)
+
+
 def extract(cell, kit_cells, out):
     """Flat netlists of the cell and of the kit cells, as `signoff extract` writes them."""
     net = Path(out) / "net"
@@ -56,30 +58,36 @@ def kit_twin(ct, cell, net):
 
 
 def plan(cell, netlist, version, c, axes, out):
-    """The transient deck (one copy per arc at the comparison point) and the leakage deck."""
+    """One transient deck per output (a copy per arc and side state at the comparison point),
+    then the leakage deck."""
     ct, _ = lookup(cell)
-    fn = function.of_cell(ct)
     slew, load = axes.slews_ns[SLEW_I], axes.loads_pf[LOAD_J]
-    copies = []
-    for pin in ct.inputs:
-        for out_edge in ("rise", "fall"):
-            cands = fn.arcs(pin, out_edge)
-            for k, (in_edge, vec, q) in enumerate(cands):
-                after = dict(vec, **{pin: 1 if in_edge == "rise" else 0})
-                copies.append(decks.Copy(f"{pin.lower()}{out_edge[0]}{k}", fn.path_to(vec, q), q,
-                                         pin, in_edge, fn.next_q(after, q), slew, load,
-                                         {"pin": pin, "edge": out_edge}))
-    # both versions load the kit's whole model section: kit cells such as dlxtp_1 use its
-    # special devices, which the characteriser's decks leave out
-    tran = decks.transient(f"{version}_arcs", f"{cell} ({version}) arcs at one point", cell,
-                           ct.ports, ct.inputs, ct.outputs[0], copies, c, netlist,
-                           axes.thresholds, whole_models=True)
+    folder = Path(out) / c.name
+    jobs = []
+    for output, fn in function.of_outputs(ct).items():
+        copies = []
+        for pin in ct.inputs:
+            for out_edge in ("rise", "fall"):
+                cands = fn.arcs(pin, out_edge)
+                for k, (in_edge, vec, q) in enumerate(cands):
+                    after = dict(vec, **{pin: 1 if in_edge == "rise" else 0})
+                    copies.append(decks.Copy(f"{pin.lower()}{out_edge[0]}{k}", fn.path_to(vec, q),
+                                             q, pin, in_edge, fn.next_q(after, q), slew, load,
+                                             {"pin": pin, "output": output, "edge": out_edge}))
+        # both versions load the kit's whole model section: kit cells such as dlxtp_1 use its
+        # special devices, which the characteriser's decks leave out
+        name = f"{version}_arcs" if len(ct.outputs) == 1 else f"{version}_arcs_{output}"
+        tran = decks.transient(name, f"{cell} ({version}) arcs to {output} at one point", cell,
+                               ct.ports, ct.inputs, output, copies, c, netlist, axes.thresholds,
+                               whole_models=True, outputs=ct.outputs)
+        jobs.append((tran, folder / tran.name))
     # the av cell's storage nodes are named in its extracted netlist; the kit cell's are not
+    fn = function.of_output(ct, ct.outputs[0])
     leak = decks.leakage(f"{version}_leakage", f"{cell} ({version}) leakage", cell, ct.ports,
                          ct.inputs, ct.outputs[0], fn.states(), c, netlist,
-                         ct.storage_nodes if version == "av" else (), whole_models=True)
-    folder = Path(out) / c.name
-    return [(tran, folder / tran.name), (leak, folder / leak.name)]
+                         ct.storage_nodes if version == "av" else (), whole_models=True,
+                         outputs=ct.outputs)
+    return jobs + [(leak, folder / leak.name)]
 
 
 def seed_kit_leakage(cell, ct, fn, leak, c, netlist, folder):
@@ -95,7 +103,7 @@ def seed_kit_leakage(cell, ct, fn, leak, c, netlist, folder):
     seed_states = [(forcing[q] if fn.holds(vec) else vec, q) for vec, q in states]
     seed = decks.leakage("kit_seed", f"{cell} (kit) node voltages at forcing vectors", cell,
                          ct.ports, ct.inputs, ct.outputs[0], seed_states, c, netlist,
-                         whole_models=True)
+                         whole_models=True, outputs=ct.outputs)
     seed.text = seed.text.replace(".endc", "print all\n.endc")
     seed.measures = []              # read below from the log, node by node
     runner.run_deck(seed, Path(folder) / "kit_seed")
@@ -111,17 +119,17 @@ def seed_kit_leakage(cell, ct, fn, leak, c, netlist, folder):
     leak.text = leak.text.replace(".control", "\n".join(sets) + "\n.control", 1)
 
 
-def figures_of(tran, tvals, leak, lvals, vdd, where, leak_where=None):
-    """Arcs (the slowest side state of each) and leakage by state; each figure's error names the
-    deck it came from (where: the arcs deck, leak_where: the leakage deck)."""
+def figures_of(trans, leak, lvals, vdd, leak_where):
+    """Arcs (the slowest side state of each) and leakage by state. trans: (deck, values, where)
+    of each transient deck; each figure's error names the deck it came from."""
     arcs = {}
-    for copy in tran.copies:
-        f = figures.edge_figures(tvals, copy, vdd, tran.t_edge_ns, tran.t_stop_ns, where)
-        key = (copy.extra["pin"], copy.extra["edge"])
-        if key not in arcs or f["delay_ns"] > arcs[key]["delay_ns"]:   # the slowest side state
-            arcs[key] = f
-    leaks = [figures.leakage_figure(lvals, copy, vdd, leak_where or where)
-             for copy in leak.copies]
+    for tran, tvals, where in trans:
+        for copy in tran.copies:
+            f = figures.edge_figures(tvals, copy, vdd, tran.t_edge_ns, tran.t_stop_ns, where)
+            key = (copy.extra["pin"], copy.extra["output"], copy.extra["edge"])
+            if key not in arcs or f["delay_ns"] > arcs[key]["delay_ns"]:   # slowest side state
+                arcs[key] = f
+    leaks = [figures.leakage_figure(lvals, copy, vdd, leak_where) for copy in leak.copies]
     return arcs, leaks
 
 
@@ -134,20 +142,21 @@ def compare(cell, out, cores):
     versions = {"av": net / f"{cell}.spice", "kit": kit_twin(ct, cell, net)}
     lef = (pdk_root() / KIT_LEF).read_text()
     areas = {"av": lef_area(Path(f"views/lef/{cell}.lef").read_text(), cell),
-             "kit": sum(lef_area(lef, k) for k in ct.kit_cells)}
+             "kit": kit_area(ct, lef)}
     results = {}
     for c in spec_corners():
         axes = kit_axes(c.name, ct.kit_axes)
         jobs = {v: plan(cell, n, v, c, axes, out) for v, n in versions.items()}
         if ct.storage_nodes:
-            seed_kit_leakage(cell, ct, function.of_cell(ct), jobs["kit"][1][0], c,
+            seed_kit_leakage(cell, ct, function.of_cell(ct), jobs["kit"][-1][0], c,
                              versions["kit"], Path(out) / c.name)
         flat = [j for v in versions for j in jobs[v]]
         vals, _secs = runner.run_all(flat, cores)
-        for i, v in enumerate(versions):
-            (tran, tf), (leak, lf) = jobs[v]
-            results[(c.name, v)] = figures_of(tran, vals[2 * i], leak, vals[2 * i + 1], c.vdd,
-                                              str(tf), str(lf))
+        found = dict(zip((str(folder) for _deck, folder in flat), vals))
+        for v in versions:
+            *trans, (leak, lf) = jobs[v]
+            results[(c.name, v)] = figures_of([(d, found[str(f)], str(f)) for d, f in trans],
+                                              leak, found[str(lf)], c.vdd, str(lf))
         results[(c.name, "point")] = (axes.slews_ns[SLEW_I], axes.loads_pf[LOAD_J], c.vdd)
     return ct, areas, results
 
@@ -167,13 +176,13 @@ def report(cell, ct, areas, results, run_line):
         lines += [f"### {corner_name}: input slew {slew * 1000:.1f} ps, load {load * 1000:.2f} fF",
                   "", "| figure | " + cell + " | kit-only | av / kit |", "|---|---|---|---|"]
         for key in sorted(av_arcs):
-            pin, edge = key
+            pin, output, edge = key
             for name, unit, scale, field in (("delay", "ps", 1000, "delay_ns"),
                                               ("transition", "ps", 1000, "transition_ns"),
                                               ("internal energy", "fJ", 1000, "energy_pj")):
                 a, k = av_arcs[key][field] * scale, kit_arcs[key][field] * scale
                 ratio = f"{a / k:.2f}" if abs(k) > 1e-9 else "-"
-                lines.append(f"| {pin} -> {ct.outputs[0]} {edge}: {name} ({unit}) | {a:.1f} | {k:.1f} | {ratio} |")
+                lines.append(f"| {pin} -> {output} {edge}: {name} ({unit}) | {a:.1f} | {k:.1f} | {ratio} |")
         for name, a, k in (("leakage, mean of states (pW)", sum(av_leak) / len(av_leak) * 1000,
                             sum(kit_leak) / len(kit_leak) * 1000),
                            ("leakage, largest state (pW)", max(av_leak) * 1000,
@@ -195,7 +204,7 @@ def main(argv=None):
                           text=True).stdout.strip() or "unknown"
     run_line = (f"`avlatch compare {' '.join(args.cells)}` at commit {head}, "
                 f"{datetime.date.today().isoformat()}")
-    parts = ["# av cells beside their kit-only equivalents (architecture section 4)", "",
+    parts = ["# av cells beside their kit-only equivalents", "",
              "Written by avlatch.compare (`make study`); the figures are those of the run named "
              "in each section. Do not edit by hand.", ""]
     try:

@@ -108,7 +108,7 @@ class StateFunction:
     """One output that goes to 1 when `set_when`, to 0 when `reset_when`, else holds.
 
     A state is (inputs, q): a dict of input values and the output's value. `legal` restricts the
-    input vectors the cell may see (architecture section 2); every other vector is never applied.
+    input vectors the cell may see; every other vector is never applied.
     """
 
     def __init__(self, inputs, set_when, reset_when, legal="1"):
@@ -216,6 +216,29 @@ class StateFunction:
         return "non_unate"
 
 
-def of_cell(ct):
-    """The StateFunction of a catalog CellType."""
+def combinational(inputs, expression, legal="1"):
+    """A StateFunction that never holds: 1 where `expression` is, else 0."""
+    return StateFunction(inputs, expression, f"!({expression})", legal)
+
+
+def of_output(ct, output):
+    """The StateFunction of one output of a catalog CellType."""
+    if output not in ct.outputs:
+        raise FunctionError(f"{ct.name} has no output {output}")
+    if output in ct.logic:
+        return combinational(ct.inputs, ct.logic[output], ct.legal or "1")
+    if ct.logic or len(ct.outputs) != 1:
+        raise FunctionError(f"{ct.name}: output {output} has no expression in the catalog's logic")
     return StateFunction(ct.inputs, ct.set_when, ct.reset_when, ct.legal or "1")
+
+
+def of_outputs(ct):
+    """{output: StateFunction} of every output, in the cell's order."""
+    return {out: of_output(ct, out) for out in ct.outputs}
+
+
+def of_cell(ct):
+    """The StateFunction of a single-output CellType."""
+    if len(ct.outputs) != 1:
+        raise FunctionError(f"{ct.name} has outputs {', '.join(ct.outputs)}; take each by of_output")
+    return of_output(ct, ct.outputs[0])

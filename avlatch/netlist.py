@@ -59,6 +59,22 @@ def devices(cell):
     return nmos + pmos
 
 
+def _leaves(expr):
+    return 1 if isinstance(expr, str) else sum(_leaves(part) for part in expr[1:])
+
+
+def stages_of(cell):
+    """{device name: the node its stage drives}, as devices() names them."""
+    ct, drive = lookup(cell)
+    out, count = {}, {"n": 0, "p": 0}
+    for stage in ct.stages[drive]:
+        for kind, network in (("n", stage.nfets), ("p", stage.pfets)):
+            for _ in range(_leaves(network)):
+                out[f"M{kind.upper()}{count[kind]}"] = stage.out
+                count[kind] += 1
+    return out
+
+
 def _um(x):
     return f"{x:.3f}".rstrip("0").rstrip(".")
 

@@ -11,7 +11,7 @@ import sys
 from pathlib import Path
 
 from .catalog import all_cells, lookup
-from .function import FunctionError, of_cell
+from .function import FunctionError, of_outputs
 
 HEADER = """# signoff/cells.toml: signoff's [[cell]] entries of the avlatch cells whose inputs are restricted.
 # Written by avlatch.signoff_cells from avlatch/catalog.py (CellType.legal); do not edit:
@@ -27,7 +27,7 @@ def cell_entries(cells):
         legal = (ct.legal or "1").strip()
         if legal == "1":
             continue
-        of_cell(ct)          # the expression must parse over the cell's inputs
+        of_outputs(ct)       # parses the expression over the cell's inputs
         if '"' in legal or "\\" in legal:
             raise FunctionError(f"{cell}: legal expression {legal!r} cannot be a TOML basic string")
         parts.append(f'\n[[cell]]\nname = "{cell}"\nlegal = "{legal}"\n')

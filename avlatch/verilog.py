@@ -1,10 +1,4 @@
-"""Verilog view of a cell: a module with the kit's port style around a UDP that holds its state,
-and a specify block whose delays are read from the cell's Liberty.
-
-Each path delay (input => output) = (rise, fall) is the cell_rise and cell_fall entry of that
-arc's timing group in the typical corner's library, at index_1[SPECIFY_SLEW] and
-index_2[SPECIFY_LOAD] (tests/test_verilog.py reads the entries back and compares).
-"""
+"""Verilog view of a cell: the kit's port style, UDPs, and specify delays from the Liberty."""
 from pathlib import Path
 
 from .catalog import lookup
@@ -89,8 +83,47 @@ endprimitive
 `endif
 """
 
-UDPS = {"av_c2": ("avlatch_udp_th22", UDP_TH22), "av_c2r": ("avlatch_udp_th22r", UDP_TH22R),
-        "av_cfglat": ("avlatch_udp_dlatch", UDP_DLATCH)}
+# A 2:1 mux, 1 selecting A1; an x select keeps a known output where both data agree.
+UDP_MUX2 = """`ifndef AVLATCH_UDP_MUX2
+`define AVLATCH_UDP_MUX2
+primitive avlatch_udp_mux2 (X, A0, A1, S);
+    output X;
+    input  A0;
+    input  A1;
+    input  S;
+    table
+    //  A0  A1  S  :  X
+        0   ?   0  :  0 ;
+        1   ?   0  :  1 ;
+        ?   0   1  :  0 ;
+        ?   1   1  :  1 ;
+        0   0   x  :  0 ;
+        1   1   x  :  1 ;
+    endtable
+endprimitive
+`endif
+"""
+
+
+def _held(udp_name):
+    """State held by the UDP, buffered onto the output as the cell's inverter does."""
+    def body(ct):
+        return [f"    wire state;\n",
+                f"    {udp_name} th0 (state, {', '.join(ct.inputs)});\n",
+                f"    buf buf0 ({ct.outputs[0]}, state);\n\n"]
+    return body
+
+
+def _drmux2(ct):
+    return [f"    avlatch_udp_mux2 mux_{rail.lower()} (X_{rail}, A0_{rail}, A1_{rail}, S);\n"
+            for rail in ("T", "F")] + ["\n"]
+
+
+# cell type -> (UDP text, body lines)
+MODELS = {"av_c2": (UDP_TH22, _held("avlatch_udp_th22")),
+          "av_c2r": (UDP_TH22R, _held("avlatch_udp_th22r")),
+          "av_cfglat": (UDP_DLATCH, _held("avlatch_udp_dlatch")),
+          "av_drmux2": (UDP_MUX2, _drmux2)}
 SPECIFY_CONSTRAINT = 1  # index [1] ([1][1]) of the 3-point constraint axes: the middle point
 
 
@@ -196,14 +229,13 @@ def _specify(rows, liberty_path, data=None, checks=()):
 def verilog(cell, liberty_path=None):
     """The Verilog text of a cell such as 'av_c2_1'; with a Liberty, its specify block."""
     ct, _ = lookup(cell)
-    if ct.name not in UDPS:
+    if ct.name not in MODELS:
         raise KeyError(f"{cell}: no Verilog model is written for cell type {ct.name}")
-    udp_name, udp = UDPS[ct.name]
+    udp, model = MODELS[ct.name]
     supplies = ("VPWR", "VGND", "VPB", "VNB")
     ports = ct.outputs + ct.inputs
     decl = [f"    output {p};" for p in ct.outputs] + [f"    input  {p};" for p in ct.inputs]
     pp = [f"    input  {p};" for p in supplies]
-    out = ct.outputs[0]
     body = [
         HEADER.format(cell=cell, function=ct.function,
                       source=f" and {Path(liberty_path).name}" if liberty_path else ""),
@@ -215,10 +247,7 @@ def verilog(cell, liberty_path=None):
         "`ifdef USE_POWER_PINS\n    , " + ", ".join(supplies) + "\n`endif\n);\n",
         "\n".join(decl) + "\n",
         "`ifdef USE_POWER_PINS\n" + "\n".join(pp) + "\n`endif\n\n",
-        f"    // state held by the UDP, buffered onto the output as the cell's inverter does\n",
-        f"    wire state;\n",
-        f"    {udp_name} th0 (state, {', '.join(ct.inputs)});\n",
-        f"    buf buf0 ({out}, state);\n\n",
+        *model(ct),
         _specify(specify_delays(cell, liberty_path), liberty_path,
                  ct.latch[0] if ct.latch else None,
                  constraint_checks(cell, liberty_path)) if liberty_path else "",

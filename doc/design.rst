@@ -1,10 +1,13 @@
 Design of the avlatch cells
 ===========================
 
-Each cell starts as a function in ``avlatch/catalog.py``: the inputs that set the output, the
-inputs that reset it, and otherwise the output holds. From the function the package writes the
-transistor networks (series-parallel pull-downs and pull-ups, one stage per node), sizes them
-for the drive, and hands them to layout. Nothing is read back from a layout into the netlist.
+Each cell starts as a function in ``avlatch/catalog.py``. A state-holding cell has one output,
+given by the inputs that set it and the inputs that reset it, and otherwise the output holds. A
+combinational cell gives an expression per output (``logic``), so a cell such as av_drmux2_1
+has two outputs, X_T and X_F. The catalog also holds the transistor networks (series-parallel
+pull-downs and pull-ups, one stage per node) sized for each drive. The netlist writer, the
+characteriser, the Liberty writer and the Verilog writer all take the function per output from
+the catalog, and nothing is read back from a layout into the netlist.
 
 Template and layout
 -------------------
@@ -23,6 +26,12 @@ routes in li1 with met1 jumps, and draws the template over the result. Where its
 search is slow, the catalog records the placement it found (``layout_order``), which the search
 tries first.
 
+A cell of many stages is drawn as groups of stages side by side (``layout_groups``), each group
+ordered on its own and neighbouring groups sharing a diffusion strip where they meet at one node.
+av_drmux2_1 is drawn as its true rail, the S inverter and its false rail. The pairing search
+over all 22 of its devices at once had not finished after 13 minutes, while the grouped search
+routes in about 10 s.
+
 Pin access
 ----------
 
@@ -33,6 +42,13 @@ get away from it: a minimum-width met1 wire runs from it along the track grid to
 the cell or to a crossing where a via1 pad (M1M2_PR, 0.32 x 0.26 um) also keeps m1.2.
 ``avlatch pinaccess`` counts them from the LEF, and the fallback generator reserves room for a
 via1 at two crossings of every pin while it routes.
+
+The count is a rule of thumb, and the router has the last word. ``avlatch routeraccess`` places
+each cell alone in a small core, in R0 and MX, and runs OpenROAD's pin access on it. The first
+drawing of av_drmux2_1 counted 2 crossings on A1_T, yet OpenROAD found no access point there,
+because the via1 pads at both crossings kept exactly m1.2 to the met1 around them and OpenROAD
+wanted about 0.02 um more on one side. The catalog now records the next placement that routes,
+which OpenROAD accepts, and ``make test`` runs the router check on every cell after drawing.
 
 A landing alone is not enough. av_c2r_1's B as first written had two clean landings in a pocket
 of its own met1 (listed as OBS at the time). When that LEF was routed again in the pipeline
@@ -71,6 +87,18 @@ The characteriser, the hold bench and the Liberty's arcs follow the state graph 
 ``avlatch signoff-cells`` writes the same text into ``signoff/cells.toml``, so signoff's logic
 and arcs checks apply the same set.
 
+INVALID bench
+-------------
+
+``avlatch/invalid/`` checks that a dual-rail mux never drives both output rails high. It is the
+signoff bench ``invalid_av_drmux2_1``, one ngspice run per corner on the extracted cell with
+5 fF on each output. The stimulus walks every legal input change once: for each value of S,
+each pair goes NULL to DATA0 to NULL to DATA1 to NULL with the other pair at each of its three
+values, and S changes only while both pairs are NULL, 50 cases in 50 steps of 5 ns. ``both_high``
+counts the intervals in which the lower of the two outputs is above vdd/2, read per step with
+MAX and at each step boundary, so a faulted cell gives a count rather than an error.
+``cases_missed`` counts the cases that the input voltages read back from the run did not apply.
+
 Hold bench
 ----------
 
@@ -94,15 +122,19 @@ Routed block
 an NCL register of av_c2r_1 (one per rail, with A on the rail and B on the next stage's
 acknowledge), the completion of each bit by the kit's or2_1 joined by av_c2_1, and the kit's
 inv_1 on the acknowledge. A configuration register of four av_cfglat_1 is written through cfg_d
-and cfg_we and read back on cfg_q. Every row cell of the library has a place in the block, and
-the generator fails otherwise.
+and cfg_we and read back on cfg_q. Ahead of stage 2, bit 0 passes through an av_drmux2_1 whose
+A1 pair is the same pair with its rails crossed, selected by configuration latch 0, so the block
+can pass that bit inverted. Every row cell of the library has a place in the block, and the
+generator fails otherwise.
 
 ``make block`` takes it through OpenROAD-flow-scripts (``flow/config.mk``: sky130hd with our LEF,
 tt Liberty and GDS, every instance dont_touch, our own power grid, a core sized so that the
 cells and taps fill 70% of it). It then runs ``tb/ncl_pipeline_tb.v`` in Icarus on the routed
-netlist with the cells' Verilog and the kit's models. The configuration of ``tb/config.mem`` is
-written and read back under reset, RESET_B is released, and 64 random tokens (seed 1) are pushed
-through and drained. The bench counts tokens dropped or out of order, INVALID pairs, instance
+netlist with the cells' Verilog and the kit's models, once with ``tb/config.mem`` (latch 0 ends
+at 0) and once with ``tb/config_invert.mem`` (it ends at 1). Each configuration is written and
+read back under reset, RESET_B is released, and 64 random tokens (seed 1) are pushed through and
+drained. The testbench reads latch 0 back on cfg_q before the release and expects bit 0 crossed
+when it is 1. The bench counts tokens dropped or out of order, INVALID pairs, instance
 inputs at x or z after the release, and read-back errors. signoff's routed check takes the routed
 odb and GDS.
 

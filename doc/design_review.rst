@@ -181,6 +181,30 @@ judged here from the failing case, and the row says "judged".
      - medium (judged)
      - A placement whose cuts break ct.2 is refused and the search goes on.
      - ``tests/test_fallback.py::test_mcon_spacing_check``. Done.
+   * - B-5
+     - av_drmux2_1 (22 devices) drawn in one piece: the fallback's pairing search had not
+       finished after 13 minutes, so the cell could not be built in CI.
+     - high (judged)
+     - The catalog draws it as groups of stages side by side (``layout_groups``), 10 s.
+     - ``tests/test_fallback_split.py::test_grouped_cell_holds_every_device_once_in_each_order``;
+       signoff drc and lvs of av_drmux2_1. Done.
+   * - B-6
+     - A swap fault that only relabels the true rail's gates made the faulted cell's placement
+       search run past 5 minutes (the pins A0_T and A1_T landed in neighbouring columns), longer
+       than a fault's build may take.
+     - medium (judged)
+     - The swap trades every gate of S and A0_T, so the faulted cell lays out as the clean one
+       does, in 10 s.
+     - ``tests/test_fallback_split.py::test_swap_fault_builds_and_trades_the_gates_of_s_and_a0_t``;
+       fault drmux2_swap in signoff's faults check. Done.
+   * - B-7
+     - av_drmux2_1 as first drawn: pinaccess counted 2 crossings on A1_T, but OpenROAD's pin
+       access found no access point in R0 or MX, so the block stopped before routing.
+     - high (judged)
+     - The catalog records the next placement that routes, which OpenROAD accepts.
+       ``avlatch routeraccess`` runs OpenROAD's pin access on every cell in ``make test``.
+     - ``tests/test_routeraccess.py``. The crossing rule's miss stays listed
+       (``test:pinaccess_pocket``).
    * - R4-1
      - T(1,0) passes n_in with zs_0 parked. If the environment acknowledges zs_0 and co_0
        together, s_0_ack never falls. If T(1,0) ignores it, a late carry is never captured.

@@ -1,4 +1,7 @@
-// Four-phase testbench of the NCL pipeline block
+// Four-phase testbench of the NCL pipeline block. We write the configuration steps of +config
+// under reset, read each write back on cfg_q and then release RESET_B. The tokens of +tokens are
+// sent one at a time, and the receiver acknowledges each after a random delay. It expects them
+// in order, with bit 0's rails crossed when cfg_q[INVERT_CFG] read 1 at the release.
 `timescale 1ns / 1ps
 module ncl_pipeline_tb;
     localparam MAX_TOKENS = 1024;
@@ -7,6 +10,7 @@ module ncl_pipeline_tb;
     localparam TIMEOUT_NS = 100000;  // tokens still missing then count as dropped
     localparam WE_NS      = 5;
     localparam MAX_STEPS  = 64;
+    localparam INVERT_CFG = 0;       // cfg_q bit whose 1 crosses data bit 0's rails
 
     reg  [1:0] in_t, in_f;
     reg        out_ack, RESET_B;
@@ -23,6 +27,7 @@ module ncl_pipeline_tb;
 
     reg [4:0] steps [0:MAX_STEPS - 1];
     integer   config_writes, config_errors, n;
+    integer   invert;                // cfg_q[INVERT_CFG] at the release, -1 if x or z
     reg [8*1024-1:0] config_file;
 
     reg [3:0] tokens [0:MAX_TOKENS - 1];
@@ -31,6 +36,15 @@ module ncl_pipeline_tb;
 
     // instance checks, written from the netlist under test
     `include "checks.vh"
+
+    // release, reading back the inverter's setting
+    task release_reset;
+        begin
+            invert = (cfg_q[INVERT_CFG] === 1'b1) ? 1 : (cfg_q[INVERT_CFG] === 1'b0) ? 0 : -1;
+            RESET_B = 1'b1;
+            released = 1'b1;
+        end
+    endtask
 
     // output pairs
     always @(out_t or out_f)
@@ -41,7 +55,7 @@ module ncl_pipeline_tb;
 
     initial begin
         in_t = 2'b00; in_f = 2'b00; out_ack = 1'b1; RESET_B = 1'b0; released = 1'b0;
-        cfg_d = 4'b0000; cfg_we = 1'b0; config_writes = 0; config_errors = 0;
+        cfg_d = 4'b0000; cfg_we = 1'b0; config_writes = 0; config_errors = 0; invert = -1;
         sent = 0; received = 0; order_errors = 0; invalid = 0; xz_inputs = 0;
         for (k = 0; k < MAX_TOKENS; k = k + 1) tokens[k] = 4'bxxxx;
         if (!$value$plusargs("tokens=%s", file)) begin
@@ -62,8 +76,7 @@ module ncl_pipeline_tb;
         // configuration under reset
         for (n = 0; n < MAX_STEPS && steps[n] !== 5'bxxxxx; n = n + 1) begin
             if (steps[n][4] === 1'b1) begin
-                RESET_B = 1'b1;
-                released = 1'b1;
+                release_reset;
             end else begin
                 cfg_d = steps[n][3:0];
                 #(1) cfg_we = 1'b1;
@@ -76,10 +89,7 @@ module ncl_pipeline_tb;
                 end
             end
         end
-        if (!released) begin
-            RESET_B = 1'b1;
-            released = 1'b1;
-        end
+        if (!released) release_reset;
     end
 
     // sender
@@ -101,6 +111,7 @@ module ncl_pipeline_tb;
         forever begin
             wait (((out_t ^ out_f) === 2'b11));
             want = tokens[received];
+            if (invert == 1) want = {want[3], want[0], want[1], want[2]};
             if (received >= count || {out_t, out_f} !== want) begin
                 order_errors = order_errors + 1;
                 $display("ORDER at %0t ns: token %0d is %b%b, expected %b", $time, received,
@@ -129,8 +140,9 @@ module ncl_pipeline_tb;
         $display("xz_inputs = %0d", xz_inputs);
         $display("config_writes = %0d", config_writes);
         $display("config_errors = %0d", config_errors);
+        $display("invert = %0d", invert);
         if (count > 0 && received == count && order_errors == 0 && invalid == 0 && xz_inputs == 0
-            && config_writes > 0 && config_errors == 0)
+            && config_writes > 0 && config_errors == 0 && invert >= 0)
             $display("RESULT PASS");
         else
             $display("RESULT FAIL");

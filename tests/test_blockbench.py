@@ -1,6 +1,4 @@
-"""The block's Icarus bench (tb/ncl_pipeline_tb.v, avlatch.fabric.bench and checks): it passes the
-generator's netlist, and each failure it checks for makes it fail, applied to a copy of the
-netlist or by a stimulus."""
+"""The block's Icarus bench: the generator's netlist passes, and each fault it checks fails it."""
 import pytest
 
 from avlatch.fabric import bench, pipeline
@@ -25,12 +23,33 @@ def altered(netlist, old, new, count=1):
     return copy
 
 
-def test_generated_block_passes_every_token_in_order(netlist, tmp_path):
-    got, verdict, _ = bench.run(netlist, tmp_path / "run")
-    assert verdict == "PASS"
+@pytest.mark.parametrize("config, invert", [(bench.CONFIG, 0), (bench.CONFIG_INVERT, 1)])
+def test_generated_block_passes_every_token_in_order(netlist, tmp_path, config, invert):
+    got, verdict, _ = bench.run(netlist, tmp_path / "run", config=config)
+    assert verdict == "PASS" and got["invert"] == invert
     assert got["tokens_sent"] == got["tokens_received"] == bench.COUNT
     assert got["tokens_dropped"] == got["order_errors"] == got["invalid_pairs"] == 0
     assert got["xz_inputs"] == 0
+
+
+def test_a_mux_wired_straight_fails_only_when_it_should_cross(netlist, tmp_path):
+    case = altered(netlist, ".A1_T(s1_f0), .A1_F(s1_t0)", ".A1_T(s1_t0), .A1_F(s1_f0)")
+    got, verdict, _ = bench.run(case, tmp_path / "invert", config=bench.CONFIG_INVERT)
+    assert verdict == "FAIL" and got["order_errors"] == bench.COUNT
+    _got, verdict, _ = bench.run(case, tmp_path / "plain", config=bench.CONFIG)
+    assert verdict == "PASS"
+
+
+def test_a_select_tied_low_fails_when_it_should_cross(netlist, tmp_path):
+    case = altered(netlist, ".S(cfg_l0)", ".S(1'b0)")
+    got, verdict, _ = bench.run(case, tmp_path / "run", config=bench.CONFIG_INVERT)
+    assert verdict == "FAIL" and got["invert"] == 1 and got["order_errors"] == bench.COUNT
+
+
+def test_blockbench_runs_both_configurations(netlist, tmp_path):
+    assert bench.main([str(netlist), "--dir", str(tmp_path)]) == 0
+    assert (tmp_path / "config" / "bench.out").is_file()
+    assert (tmp_path / "config_invert" / "bench.out").is_file()
 
 
 def test_a_stage_that_ignores_its_acknowledge_drops_tokens(netlist, tmp_path):
@@ -102,8 +121,26 @@ def test_releasing_reset_before_configuring_is_seen(netlist, tmp_path):
     # the stimulus: RESET_B released first; the four unwritten latches read x at the release
     got, verdict, out = bench.run(netlist, tmp_path / "run",
                                   config=f"{CASES}/release_first.mem")
-    assert verdict == "FAIL" and got["xz_inputs"] >= 4
+    assert verdict == "FAIL" and got["xz_inputs"] >= 4 and got["invert"] == -1
     assert "cfg0_out.A = x" in out
+
+
+@pytest.mark.parametrize("text", ["// no steps\n", "hello\n00101\n10000\n"])
+def test_a_configuration_without_writes_fails(netlist, tmp_path, text):
+    (tmp_path / "case.mem").write_text(text)
+    got, verdict, _ = bench.run(netlist, tmp_path / "run", config=tmp_path / "case.mem")
+    assert verdict == "FAIL" and got["config_writes"] == 0 and got["invert"] == -1
+
+
+def test_a_missing_or_doubled_configuration_is_an_error(netlist, tmp_path):
+    with pytest.raises(BenchError, match="none.mem"):
+        bench.run(netlist, tmp_path / "run", config=tmp_path / "none.mem")
+    assert bench.main([str(netlist), "--dir", str(tmp_path), "--config",
+                       str(tmp_path / "none.mem")]) == 2
+    # two run folders of one name
+    (tmp_path / "config.mem").write_text("00101\n10000\n")
+    assert bench.main([str(netlist), "--dir", str(tmp_path), "--config", str(bench.CONFIG),
+                       "--config", str(tmp_path / "config.mem")]) == 2
 
 
 def test_a_latch_on_the_wrong_data_bit_fails_the_read_back(netlist, tmp_path):

@@ -180,12 +180,12 @@ def test_corner_missing_from_the_specification_fails(tmp_path):
 def result(corner="tt_025C_1v80", cell="av_c2_1"):
     grid = [[0.1 * (i + 1) + 0.01 * j for j in range(7)] for i in range(7)]
     axis = [0.01 * (k + 1) for k in range(7)]
-    arc = lambda pin, edge: {"pin": pin, "out_edge": edge, "in_edge": edge, "delay_ns": grid,
+    arc = lambda pin, edge: {"pin": pin, "output": "X", "out_edge": edge, "in_edge": edge, "delay_ns": grid,
                              "transition_ns": grid, "energy_pj": grid}
     pin = {"rise_capacitance_pf": 0.002, "fall_capacitance_pf": 0.0021, "capacitance_pf": 0.0021,
            "rise_energy_pj": axis, "fall_energy_pj": axis}
     return {"cell": cell, "corner": corner, "process": "tt", "vdd": 1.8, "temp": 25.0,
-            "area_um2": 10.0096, "inputs": ["A", "B"], "output": "X",
+            "area_um2": 10.0096, "inputs": ["A", "B"], "outputs": ["X"],
             "function": {"set": "A & B", "reset": "!A & !B", "legal": "1"},
             "slews_ns": axis, "loads_pf": axis,
             "thresholds": corners.kit_axes("tt_025C_1v80", "sky130_fd_sc_hd__maj3_1").thresholds,
@@ -211,6 +211,35 @@ def test_written_library_reads_back_with_its_tables():
     table = cell.one("statetable").attrs["table"]
     assert [r.strip() for r in table.split(",")] == ["L L : - : L", "L H : - : N",
                                                      "H L : - : N", "H H : - : H"]
+
+
+def mux_result():
+    res = result(cell="av_drmux2_1")
+    grid = res["arcs"][0]["delay_ns"]
+    arc = lambda pin, out, edge: {"pin": pin, "output": out, "out_edge": edge, "in_edge": edge,
+                                  "delay_ns": grid, "transition_ns": grid, "energy_pj": grid}
+    pins = ("A0_T", "A0_F", "A1_T", "A1_F", "S")
+    res.update(inputs=list(pins), outputs=["X_T", "X_F"],
+               function={"set": "", "reset": "", "legal": "!(A0_T&A0_F) & !(A1_T&A1_F)",
+                         "logic": {"X_T": "(S&A1_T) | (!S&A0_T)", "X_F": "(S&A1_F) | (!S&A0_F)"}},
+               arcs=[arc(p, o, e) for p, o in (("A0_T", "X_T"), ("S", "X_T"), ("A0_F", "X_F"))
+                     for e in ("rise", "fall")],
+               pins={p: res["pins"]["A"] for p in pins},
+               leakage=[{"inputs": dict.fromkeys(pins, 0), "q": 0, "nw": 0.004}])
+    return res
+
+
+def test_two_output_cell_has_a_function_per_output_and_no_statetable():
+    cell = libparse.parse(liberty.library_text([mux_result()])).one("cell", "av_drmux2_1")
+    assert not cell.find("statetable")
+    assert cell.one("pin", "X_T").attrs["function"] == "(S&A1_T) | (!S&A0_T)"
+    assert cell.one("pin", "X_F").attrs["function"] == "(S&A1_F) | (!S&A0_F)"
+    related = {o: {t.attrs["related_pin"]: t.attrs["timing_sense"]
+                   for t in cell.one("pin", o).find("timing")} for o in ("X_T", "X_F")}
+    assert related == {"X_T": {"A0_T": "positive_unate", "S": "non_unate"},
+                       "X_F": {"A0_F": "positive_unate"}}
+    # a combinational state names only the inputs
+    assert cell.one("leakage_power").attrs["when"] == "!A0_T&!A0_F&!A1_T&!A1_F&!S"
 
 
 def test_results_of_two_corners_are_not_one_library():

@@ -53,13 +53,13 @@ def fake_values(deck, delays_ns):
 
 @pytest.mark.parametrize("delays, slow", [([0.2, 0.3], 1), ([0.3, 0.2], 0)])
 def test_side_search_keeps_the_slowest_state_in_either_order(th23_job, delays, slow):
-    searches = {info[1:3]: (deck, info) for deck, info in th23_job.side_decks()}
+    searches = {(info[1], info[3]): (deck, info) for deck, info in th23_job.side_decks()}
     deck, info = searches[("A", "rise")]
     assert len(deck.copies) == 2
     mid = (th23_job.axes.slews_ns[run.MID], th23_job.axes.loads_pf[run.MID])
     assert all((c.slew_ns, c.load_pf) == mid for c in deck.copies)      # one grid point
     th23_job.take_side(deck, info, fake_values(deck, delays))
-    _, vec, q, n, found = th23_job.side[("A", "rise")]
+    _, vec, q, n, found = th23_job.side[("A", "X", "rise")]
     assert n == 2 and found == pytest.approx(delays)
     assert vec == deck.copies[slow].extra["vec"]
     # only the kept state is swept over the grid
@@ -71,8 +71,43 @@ def test_side_search_keeps_the_slowest_state_in_either_order(th23_job, delays, s
 
 
 def test_side_search_with_a_figure_past_its_limit_fails(th23_job):
-    deck, info = [(d, i) for d, i in th23_job.side_decks() if i[1:3] == ("A", "rise")][0]
+    deck, info = [(d, i) for d, i in th23_job.side_decks() if (i[1], i[3]) == ("A", "rise")][0]
     vals = fake_values(deck, [0.2, 0.3])
     vals[f"ven_{deck.copies[0].tag}"] = 1.0          # did not settle
     with pytest.raises(figures.FigureError, match="end of the window"):
         th23_job.take_side(deck, info, vals)
+
+
+@pytest.fixture
+def mux_job(tmp_path):
+    net = tmp_path / "av_drmux2_1.spice"
+    net.write_text("* stands in for an extracted netlist; these tests run no deck\n")
+    return run.CellJob("av_drmux2_1", corner("tt_025C_1v80"), net, tmp_path / "char")
+
+
+def test_two_output_cell_has_an_arc_for_each_input_that_moves_each_output(mux_job):
+    searched = {(info[1], info[2]) for _d, info in mux_job.side_decks()}
+    single = {(pin, output) for pin, output, _e in mux_job.side}
+    assert searched | single == {("A0_T", "X_T"), ("A1_T", "X_T"), ("S", "X_T"),
+                                 ("A0_F", "X_F"), ("A1_F", "X_F"), ("S", "X_F")}
+    # A0_T -> X_T rise may start with the other pair at NULL, DATA0 or DATA1
+    deck = dict((d.name, d) for d, _i in mux_job.side_decks())["side_A0_T_X_T_rise"]
+    assert len(deck.copies) == 3 and all(c.q_before == 0 and c.q_after == 1 for c in deck.copies)
+
+
+def settled_values(deck):
+    vals = fake_values(deck, [0.2] * len(deck.copies))
+    for c in deck.copies:
+        vals[f"vbe_{c.tag}"], vals[f"ven_{c.tag}"] = 1.8 * c.q_before, 1.8 * c.q_after
+        vals[f"qin_{c.tag}"] = -3e-15 if c.in_edge == "rise" else 3e-15
+    return vals
+
+
+def test_input_energy_of_a_two_output_cell_counts_only_states_where_no_output_moves(mux_job):
+    for deck, info in mux_job.side_decks():
+        mux_job.take_side(deck, info, settled_values(deck))
+    pin_s = dict((d.name, d) for d, _i in mux_job.table_decks())["pin_S_rise"]
+    for copy in pin_s.copies:
+        vec = copy.extra["vec"]
+        moves = vec["A0_T"] != vec["A1_T"] or vec["A0_F"] != vec["A1_F"]
+        assert copy.extra["quiet"] is (not moves)

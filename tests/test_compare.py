@@ -1,5 +1,3 @@
-"""The kit comparison (avlatch/compare.py): areas from the LEFs, the kit-only twin's netlist under
-the av cell's ports, the slowest side state in either order, and cells it cannot compare."""
 import dataclasses
 
 import pytest
@@ -27,7 +25,7 @@ def test_kit_twin_has_the_av_cells_ports_and_the_kit_instance(tmp_path):
 
 def fake(delays):
     copies = [Copy(f"c{i}", [{"A": 0, "B": 1}], 0, "A", "rise", 1, 0.05, 0.003,
-                   {"pin": "A", "edge": "rise"}) for i in range(len(delays))]
+                   {"pin": "A", "output": "X", "edge": "rise"}) for i in range(len(delays))]
     tran = Deck("t", "", copies, [], 10.0, 60.0)
     vals = {}
     for c, d in zip(copies, delays):
@@ -41,8 +39,8 @@ def fake(delays):
 @pytest.mark.parametrize("delays", [[1e-10, 2e-10], [2e-10, 1e-10]])
 def test_slowest_side_state_is_kept_in_either_order(delays):
     tran, vals, leak, lvals = fake(delays)
-    arcs, leaks = compare.figures_of(tran, vals, leak, lvals, 1.8, "here")
-    assert arcs[("A", "rise")]["delay_ns"] == pytest.approx(0.2)
+    arcs, leaks = compare.figures_of([(tran, vals, "here")], leak, lvals, 1.8, "there")
+    assert arcs[("A", "X", "rise")]["delay_ns"] == pytest.approx(0.2)
     assert leaks == [pytest.approx(0.002)]
 
 
@@ -64,10 +62,33 @@ def test_kit_latch_held_states_are_found_at_their_rails_once_seeded(tmp_path):
     twin = compare.kit_twin(ct, cell, net)
     c = corner("tt_025C_1v80")
     axes = kit_axes(c.name, ct.kit_axes)
-    (_tran, _tf), (leak, leak_folder) = compare.plan(cell, twin, "kit", c, axes, tmp_path)
+    *_trans, (leak, leak_folder) = compare.plan(cell, twin, "kit", c, axes, tmp_path)
     fn = compare.function.of_cell(ct)
     compare.seed_kit_leakage(cell, ct, fn, leak, c, twin, tmp_path / c.name)
     assert leak.text.count(".nodeset v(xs0.") > 3          # held state s0 got its nodes
     values, _s = runner.run_deck(leak, leak_folder)
     for copy in leak.copies:
         assert abs(values[f"vout_{copy.tag}"] - copy.q_before * c.vdd) < 0.1 * c.vdd
+
+
+def test_two_output_cell_gets_a_transient_deck_per_output(tmp_path):
+    from avlatch.characterize.corners import corner, kit_axes
+    ct, _ = catalog.lookup("av_drmux2_1")
+    c = corner("tt_025C_1v80")
+    net = tmp_path / "net.spice"
+    net.write_text("* stands in for a netlist; no deck runs\n")
+    *trans, (leak, _lf) = compare.plan("av_drmux2_1", net, "av", c, kit_axes(c.name, ct.kit_axes),
+                                       tmp_path)
+    assert [d.name for d, _f in trans] == ["av_arcs_X_T", "av_arcs_X_F"]
+    pins = {(copy.extra["pin"], copy.extra["output"]) for d, _f in trans for copy in d.copies}
+    assert pins == {("A0_T", "X_T"), ("A1_T", "X_T"), ("S", "X_T"),
+                    ("A0_F", "X_F"), ("A1_F", "X_F"), ("S", "X_F")}
+    assert len(leak.copies) == 18          # 9 legal pair values, each S
+
+
+def test_kit_area_counts_each_instance_of_the_wrapper():
+    # av_drmux2's twin is two mux2_1 (4.14 x 2.72 um each, the kit's LEF): 22.52 um2, not one
+    lef = (pdk_root() / compare.KIT_LEF).read_text()
+    ct = catalog.CELL_TYPES["av_drmux2"]
+    assert compare.kit_area(ct, lef) == pytest.approx(2 * 4.14 * 2.72)
+    assert compare.kit_area(catalog.CELL_TYPES["av_c2r"], lef) == pytest.approx((3.68 + 2.30) * 2.72)

@@ -293,14 +293,14 @@ def test_fault_patch_says_it_is_a_deliberate_test_bug(kind):
     assert "deliberate test bug" in head[0] and FAULTS[kind] in " ".join(head)
 
 
-def build_in_copy(tmp_path, patch):
-    """av_c2_1's drawn views built by `avlatch build` in a copy of avlatch/ with patch applied;
+def build_in_copy(tmp_path, patch, cell_type="av_c2"):
+    """A cell's drawn views built by `avlatch build` in a copy of avlatch/ with patch applied;
     returns (exit code, build folder)."""
     copy = tmp_path / "copy"
     shutil.copytree(ROOT / "avlatch", copy / "avlatch", ignore=shutil.ignore_patterns("__pycache__"))
     subprocess.run(["patch", "-p1", "-s", "-i", str(patch)], cwd=copy, check=True)
     env = dict(os.environ, PYTHONPATH=str(copy), PDK_ROOT=os.environ.get("PDK_ROOT", "/opt/pdk"))
-    run = subprocess.run([sys.executable, "-m", "avlatch", "build", "av_c2", "--drive", "1",
+    run = subprocess.run([sys.executable, "-m", "avlatch", "build", cell_type, "--drive", "1",
                           "--build", str(copy / "build")], cwd=copy, env=env, capture_output=True, text=True)
     return run.returncode, copy / "build"
 
@@ -317,9 +317,63 @@ def test_fault_builds_and_its_cdl_lacks_exactly_that_device(tmp_path, kind):
     assert faulted == [line for line in clean if line not in gone]
 
 
+def test_swap_fault_builds_and_trades_the_gates_of_s_and_a0_t(tmp_path):
+    code, build = build_in_copy(tmp_path, ROOT / "tests/faults/drmux2_swap.patch", "av_drmux2")
+    assert code == 0 and (build / "mag/av_drmux2_1.mag").is_file()
+    trade = {"S": "A0_T", "A0_T": "S"}
+    clean = [line.split() for line in cdl("av_drmux2_1").splitlines() if line.startswith("XM")]
+    faulted = [line.split() for line in (build / "cdl/av_drmux2_1.cdl").read_text().splitlines()
+               if line.startswith("XM")]
+    assert faulted == [words[:2] + [trade.get(words[2], words[2])] + words[3:] for words in clean]
+    assert sum(words[2] in trade for words in clean) == 8
+
+
 def test_a_fault_patch_that_does_not_apply_fails(tmp_path):
     bad = tmp_path / "bad.patch"
     bad.write_text((ROOT / "tests/faults/c2_feedback_pfet.patch").read_text()
                    .replace('"VPWR", "p", stage.wp', '"VPWR", "q", stage.wp'))
     with pytest.raises(subprocess.CalledProcessError):
         build_in_copy(tmp_path, bad)
+
+
+# -- groups drawn side by side --------------------------------------------------------------
+
+def _group(cell, outs):
+    stage = netlist_stages(cell)
+    return [d for d in devices(cell) if stage[d.name] in outs]
+
+
+def netlist_stages(cell):
+    from avlatch.netlist import stages_of
+    return stages_of(cell)
+
+
+def test_joined_groups_share_a_strip_where_they_meet_at_one_node():
+    inv_x, inv_s = _group("av_drmux2_1", ("X_T",)), _group("av_drmux2_1", ("S_N",))
+    # X_T's inverter drawn VGND..X_T and the S inverter S_N..VGND meet at no node; each drawn
+    # the other way, they meet at VGND and VPWR in neighbouring columns and become one strip
+    left, right = chains(inv_x)[0], chains(inv_s)[0]
+    assert left.n[0][0][1:] == ("VGND", "X_T") and right.n[0][0][1:] == ("S_N", "VGND")
+    apart = chain_mod.joined([left, right])
+    assert len(apart.n) == len(apart.p) == 2
+    together = chain_mod.joined([left.mirrored(), right.mirrored()])
+    assert len(together.n) == len(together.p) == 1
+    assert _labels(together) == ["m_T/m_T", "S/S"]
+    _check_rows(together, inv_x + inv_s)
+
+
+def test_grouped_cell_holds_every_device_once_in_each_order():
+    groups = [_group("av_drmux2_1", g) for g in (("m_T", "X_T"), ("S_N",), ("m_F", "X_F"))]
+    found = chain_mod.grouped(groups, per_group=2, most=6)
+    assert len(found) == 6
+    for ch in found:
+        _check_rows(ch, [d for g in groups for d in g])
+
+
+def test_a_stage_in_no_layout_group_stops_the_drawing(monkeypatch):
+    ct = catalog.CELL_TYPES["av_drmux2"]
+    monkeypatch.setitem(catalog.CELL_TYPES, "av_drmux2",
+                        dataclasses.replace(ct, layout_groups={1: (("m_T", "X_T"), ("S_N",))}))
+    with pytest.raises(fallback.FallbackError, match="X_F, m_F are in no layout group"):
+        next(fallback.candidates("av_drmux2_1", RULES, devices("av_drmux2_1"),
+                                 ct.ports, groups=catalog.CELL_TYPES["av_drmux2"].layout_groups[1]))

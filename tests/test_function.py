@@ -69,3 +69,44 @@ def test_garbled_expressions_are_refused(text):
 def test_set_and_reset_that_overlap_are_refused():
     with pytest.raises(FunctionError, match="both hold"):
         StateFunction(("A", "B"), "A", "B")
+
+
+# av_drmux2: two combinational outputs, X_T = S ? A1_T : A0_T and X_F likewise
+def drmux2():
+    return function.of_outputs(catalog.CELL_TYPES["av_drmux2"])
+
+
+def test_drmux2_outputs_follow_the_selected_pair_on_every_legal_vector():
+    fns = drmux2()
+    assert list(fns) == ["X_T", "X_F"]
+    for vec in fns["X_T"].vectors():
+        pick = "A1" if vec["S"] else "A0"
+        assert fns["X_T"].next_q(vec, 0) == vec[f"{pick}_T"]
+        assert fns["X_F"].next_q(vec, 1) == vec[f"{pick}_F"]
+        assert not fns["X_T"].holds(vec) and not fns["X_F"].holds(vec)
+    # 3 x 3 legal pair values, each S
+    assert len(fns["X_T"].vectors()) == 18
+
+
+def test_drmux2_arcs_as_worked_out():
+    # X_T moves with A0_T (S = 0), A1_T (S = 1) and S (the pairs' T rails differing); never
+    # with the F rails
+    fn = drmux2()["X_T"]
+    assert {vec["S"] for _e, vec, _q in fn.arcs("A0_T", "rise")} == {0}
+    assert {vec["S"] for _e, vec, _q in fn.arcs("A1_T", "fall")} == {1}
+    assert fn.arcs("A0_F", "rise") == fn.arcs("A1_F", "fall") == []
+    assert {(e, vec["A0_T"], vec["A1_T"]) for e, vec, _q in fn.arcs("S", "rise")} == {
+        ("rise", 0, 1), ("fall", 1, 0)}
+    assert fn.sense("A0_T") == "positive_unate" and fn.sense("S") == "non_unate"
+
+
+def test_of_cell_refuses_a_cell_with_two_outputs():
+    with pytest.raises(FunctionError, match="of_output"):
+        function.of_cell(catalog.CELL_TYPES["av_drmux2"])
+
+
+def test_output_without_an_expression_fails():
+    import dataclasses
+    ct = dataclasses.replace(catalog.CELL_TYPES["av_drmux2"], logic={"X_T": "A0_T"})
+    with pytest.raises(FunctionError, match="X_F"):
+        function.of_outputs(ct)

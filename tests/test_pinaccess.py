@@ -210,3 +210,14 @@ def test_lef_without_outline_fails(tmp_path):
     lef.write_text(text)
     with pytest.raises(pinaccess.PinAccessError, match="no SIZE outline"):
         pinaccess.count_crossings([str(lef)])
+
+
+# av_drmux2_1 as first drawn: OpenROAD's pin access finds no access point on A1_T in R0 or MX
+# (tests/test_routeraccess.py), yet a via1 pad keeps exactly m1.2 at both of its crossings,
+# (2.53, 0.85) and (2.53, 1.19), so the count is 2. Moving one neighbouring met1 shape 0.02 um
+# further away gives OpenROAD its access point; what it checks there is not known.
+@pytest.mark.xfail(strict=True, reason="listed miss: the crossing rule counts a pin that "
+                   "OpenROAD's pin access cannot reach (signoff/pending test:pinaccess_pocket)")
+def test_pin_that_the_router_cannot_reach_counts_under_2():
+    got = pinaccess.count_crossings([os.path.join(ROOT, "tests/cases/routeraccess/av_drmux2_1_pocket.lef")])
+    assert got["av_drmux2_1"]["A1_T"] < SPEC_MIN

@@ -1,5 +1,4 @@
-"""The NCL pipeline block's structural Verilog (avlatch.fabric.pipeline): its instances, its twin,
-and the inputs it refuses."""
+"""The NCL pipeline block's Verilog: its instances, its kit-only twin and what it refuses."""
 import re
 
 import pytest
@@ -20,9 +19,10 @@ def count(text, cell):
 
 def test_av_block_has_a_register_per_rail_and_a_completion_per_stage():
     # 4 stages x (4 rails: av_c2r_1; 2 bits: or2_1; one av_c2_1 join; one inv_1 ack) = 32,
-    # and 4 configuration bits x (av_cfglat_1, buf_1) = 8: 40
+    # 4 configuration bits x (av_cfglat_1, buf_1) = 8, and the inverting mux: 41
     text = pipeline.pipeline()
-    assert len(instances(text)) == 40
+    assert len(instances(text)) == 41
+    assert count(text, "av_drmux2_1") == 1
     assert count(text, "av_cfglat_1") == 4 and count(text, "sky130_fd_sc_hd__buf_1") == 4
     assert count(text, "av_c2r_1") == 16 and count(text, "av_c2_1") == 4
     assert count(text, "sky130_fd_sc_hd__or2_1") == 8 and count(text, "sky130_fd_sc_hd__inv_1") == 4
@@ -34,6 +34,14 @@ def test_register_takes_the_rail_before_and_the_next_stages_acknowledge():
     assert "av_c2r_1 s2_reg1f (.A(s1_f1), .B(s3_ko), .RESET_B(RESET_B), .X(s2_f1));" in text
     assert "av_c2r_1 s4_reg0t (.A(s3_t0), .B(out_ack), .RESET_B(RESET_B), .X(out_t[0]));" in text
     assert "sky130_fd_sc_hd__inv_1 s1_ack (.A(s1_c), .Y(in_ack));" in text
+
+
+def test_bit_0_reaches_stage_2_through_the_mux_that_latch_0_selects():
+    text = pipeline.pipeline()
+    assert ("av_drmux2_1 s2_invert0 (.A0_T(s1_t0), .A0_F(s1_f0), .A1_T(s1_f0), .A1_F(s1_t0), "
+            ".S(cfg_l0), .X_T(s2_in_t0), .X_F(s2_in_f0));") in text
+    assert "av_c2r_1 s2_reg0f (.A(s2_in_f0), .B(s3_ko), .RESET_B(RESET_B), .X(s2_f0));" in text
+    assert "sky130_fd_sc_hd__or2_1 s1_done0 (.A(s1_t0), .B(s1_f0), .X(s1_v0));" in text
 
 
 def test_kit_twin_replaces_each_av_cell_by_its_catalog_wrapper():
@@ -48,9 +56,13 @@ def test_kit_twin_replaces_each_av_cell_by_its_catalog_wrapper():
             ".X(s2_f1));") in text
     assert "sky130_fd_sc_hd__and2_1 s2_reg1f_and (.A(s2_f1), .B(RESET_B), .X(s2_reg1f_fb));" in text
     assert "sky130_fd_sc_hd__maj3_1 s3_join_maj (.A(s3_v0), .B(s3_v1), .C(s3_c), .X(s3_c));" in text
+    # av_drmux2_1 -> two mux2_1 sharing S
+    assert count(text, "av_drmux2_1") == 0 and count(text, "sky130_fd_sc_hd__mux2_1") == 2
+    assert ("sky130_fd_sc_hd__mux2_1 s2_invert0_f (.A0(s1_f0), .A1(s1_t0), .S(cfg_l0), "
+            ".X(s2_in_f0));") in text
 
 
-@pytest.mark.parametrize("stages, bits", [(0, 2), (4, 1), (4, 3)])
+@pytest.mark.parametrize("stages, bits", [(0, 2), (1, 2), (4, 1), (4, 3)])
 def test_a_block_that_cannot_be_built_fails(stages, bits):
     with pytest.raises(BlockError):
         pipeline.pipeline(stages, bits)

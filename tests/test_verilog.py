@@ -167,3 +167,36 @@ def test_latch_checks_are_the_stated_constraint_entries():
         assert float(m.group(2)) == pytest.approx(entry("hold_falling", edge), abs=5e-4)
     m = re.search(r"\$width \(posedge WE, ([\d.]+)\);", text)
     assert m and float(m.group(1)) == pytest.approx(entry("min_pulse_width", "rise"), abs=5e-4)
+
+
+MUX_TB = """
+module tb;
+  reg A0_T, A0_F, A1_T, A1_F, S; wire X_T, X_F;
+  av_drmux2_1 dut (.X_T(X_T), .X_F(X_F), .A0_T(A0_T), .A0_F(A0_F), .A1_T(A1_T), .A1_F(A1_F), .S(S));
+  initial begin
+{steps}
+    $finish;
+  end
+endmodule
+"""
+PAIRS = {"N": (0, 0), "0": (0, 1), "1": (1, 0)}
+
+
+def test_drmux2_model_passes_the_selected_pair(tmp_path):
+    steps, want = [], {}
+    for s in (0, 1, "x"):
+        for a0, (a0t, a0f) in PAIRS.items():
+            for a1, (a1t, a1f) in PAIRS.items():
+                name = f"{s}{a0}{a1}"
+                steps.append(f"    S = 1'b{s}; A0_T = {a0t}; A0_F = {a0f}; A1_T = {a1t}; A1_F = {a1f};"
+                             f" #1 $display(\"case {name} %b%b\", X_T, X_F);")
+                if s == "x":   # a known output only where both pairs agree
+                    want[name] = "".join(str(p) for p in PAIRS[a0]) if a0 == a1 else None
+                else:
+                    want[name] = "".join(str(p) for p in PAIRS[a1 if s else a0])
+    got = run_icarus(tmp_path, verilog.verilog("av_drmux2_1"), MUX_TB.format(steps="\n".join(steps)))
+    for name, value in want.items():
+        if value is None:
+            assert "x" in got[name], name
+        else:
+            assert got[name] == value, name

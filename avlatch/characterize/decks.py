@@ -1,6 +1,6 @@
 """ngspice decks of the characteriser. Each deck holds many copies of one cell (one per grid point
 or state), each copy with its own supply source, so that one process (and one load of the
-models, about 6.5 s) serves a whole table (architecture section 3, DR-9).
+models, about 6.5 s) serves a whole table.
 
 Stimulus: every copy starts from an input vector that forces its output (solved at t = 0), then
 walks one input change per PRE_STEP_NS to the state the measured edge starts from (its path in
@@ -141,8 +141,9 @@ def _instance(cell_ports, tag, inputs, outputs):
 
 
 def transient(name, title, cell, cell_ports, inputs, output, copies, corner, netlist, th,
-              whole_models=False):
-    """A transient deck: every copy walks its path, then its pin moves at T_edge."""
+              whole_models=False, outputs=()):
+    """A transient deck: every copy walks its path, then its pin moves at T_edge. Only `output`
+    is loaded and measured; the cell's other outputs (all of `outputs`) are left open."""
     vdd = corner.vdd
     steps = max(len(c.path) for c in copies)
     t_edge = steps * PRE_STEP_NS
@@ -159,7 +160,7 @@ def transient(name, title, cell, cell_ports, inputs, output, copies, corner, net
         for p in inputs:
             lines.append(f"v{p.lower()}_{tag} {p.lower()}_{tag} 0 "
                          + _pwl(_input_wave(c, p, vdd, t_edge, th)))
-        nets = _instance(cell_ports, tag, inputs, (output,))
+        nets = _instance(cell_ports, tag, inputs, outputs or (output,))
         lines.append(f"x{tag} {' '.join(nets)} {cell}")
         out = f"{output.lower()}_{tag}"
         lines.append(f"cl_{tag} {out} 0 {c.load_pf:.6g}p")
@@ -194,7 +195,7 @@ def transient(name, title, cell, cell_ports, inputs, output, copies, corner, net
 
 
 def leakage(name, title, cell, cell_ports, inputs, output, states, corner, netlist,
-            hold_nodes=(), whole_models=False):
+            hold_nodes=(), whole_models=False, outputs=()):
     """An operating-point deck: one copy per reachable state, each with DC inputs; held states
     are found from a nodeset of the output at its stored value, and of each storage node
     (hold_nodes: (node, inverts), named in the extracted netlist) at its rail. Prints pwr_TAG
@@ -212,7 +213,7 @@ def leakage(name, title, cell, cell_ports, inputs, output, states, corner, netli
         for p in inputs:
             lines.append(f"v{p.lower()}_{tag} {p.lower()}_{tag} 0 {vec[p] * vdd}")
             terms.append(f"{vec[p] * vdd}*i(v{p.lower()}_{tag})")
-        nets = _instance(cell_ports, tag, inputs, (output,))
+        nets = _instance(cell_ports, tag, inputs, outputs or (output,))
         lines.append(f"x{tag} {' '.join(nets)} {cell}")
         lines.append(f".nodeset v({output.lower()}_{tag})={q * vdd}")
         for node, inverts in hold_nodes:

@@ -1,10 +1,4 @@
-"""Liberty writer: one library per corner, header and units like the kit's sky130_fd_sc_hd
-Liberty, each cell from the characteriser's results (avlatch.characterize.run).
-
-A state-holding cell is written with a statetable over its inputs and an internal node IQ (set,
-reset or hold, from the catalog's function), which OpenSTA and Yosys read; its output's
-state_function is IQ. Leakage states that hold name the output's value in `when`.
-"""
+"""Liberty writer: one library per corner, header and units like the kit's sky130_fd_sc_hd."""
 import itertools
 
 from .. import function
@@ -156,7 +150,7 @@ def constraint_groups(res, pin):
                      f'                timing_type : "{kind}_falling";\n            }}\n')
     if pin == latch["enable"]:
         text += ("            timing () {\n"
-                 f'                related_output_pin : "{res["output"]}";\n'
+                 f'                related_output_pin : "{res["outputs"][0]}";\n'
                  f'                related_pin : "{pin}";\n'
                  + _table("rise_constraint", "constraint_3_0_1", axes["width_ns"], None,
                           [con["width_rise"]], 16) + "\n"
@@ -206,56 +200,54 @@ def statetable(inputs, fn):
             f'            table : "{body}";\n        }}\n')
 
 
-def cell_text(res):
-    inputs, output = res["inputs"], res["output"]
-    f = res["function"]
-    fn = function.StateFunction(inputs, f["set"], f["reset"], f["legal"] or "1")
-    slews, loads = res["slews_ns"], res["loads_pf"]
-    lines = [f'    cell ("{res["cell"]}") {{']
-    leak = res["leakage"]
-    for row in leak:
-        lines += ["        leakage_power () {",
-                  f"            value : {_num(row['nw'])};",
-                  f'            when : "{when_of(inputs, row["inputs"], row["q"], output, fn)}";',
-                  "        }"]
-    lines += [f"        area : {_num(res['area_um2'])};",
-              f'        cell_footprint : "{res["cell"].rsplit("_", 1)[0]}";',
-              f"        cell_leakage_power : {_num(sum(r['nw'] for r in leak) / len(leak))};"]
-    latch = res.get("latch")
-    text = "\n".join(lines) + "\n" + (latch_group(latch) if latch else "") + PG_PINS
-    if not latch:
-        text += statetable(inputs, fn)
-    for pin in inputs:
-        p = res["pins"][pin]
-        clock = "true" if latch and pin == latch["enable"] else "false"
-        text += (f'        pin ("{pin}") {{\n'
-                 f"            capacitance : {_num(p['capacitance_pf'])};\n"
-                 f'            clock : "{clock}";\n'
-                 f'            direction : "input";\n'
-                 f"            fall_capacitance : "
-                 f"{_num(p.get('fall_capacitance_pf', p['capacitance_pf']))};\n")
-        if "rise_energy_pj" in p or "fall_energy_pj" in p:
-            text += "            internal_power () {\n"
-            for edge in ("fall", "rise"):
-                if f"{edge}_energy_pj" in p:
-                    text += _table(f"{edge}_power", "power_inputs_1", slews, None,
-                                   [p[f"{edge}_energy_pj"]], 16) + "\n"
-            text += "            }\n"
-        text += (f"            max_transition : {_num(max(slews))};\n"
-                 f'            related_ground_pin : "VGND";\n'
-                 f'            related_power_pin : "VPWR";\n'
-                 f"            rise_capacitance : "
-                 f"{_num(p.get('rise_capacitance_pf', p['capacitance_pf']))};\n")
-        text += constraint_groups(res, pin) + "        }\n"
-    arcs = {(a["pin"], a["out_edge"]): a for a in res["arcs"]}
-    text += (f'        pin ("{output}") {{\n'
-             f'            direction : "output";\n'
-             + (f'            function : "IQ";\n' if latch else
-                f'            state_function : "IQ";\n'
-                f'            internal_node : "IQ";\n'))
-    for pin in inputs:
-        if not any((pin, e) in arcs for e in ("rise", "fall")):
-            continue
+def functions_of(res):
+    """{output: StateFunction} of a cell's results."""
+    f, inputs = res["function"], res["inputs"]
+    legal = f["legal"] or "1"
+    if f.get("logic"):
+        return {out: function.combinational(inputs, f["logic"][out], legal)
+                for out in res["outputs"]}
+    return {res["outputs"][0]: function.StateFunction(inputs, f["set"], f["reset"], legal)}
+
+
+def _input_pin(res, pin, slews, latch):
+    p = res["pins"][pin]
+    clock = "true" if latch and pin == latch["enable"] else "false"
+    text = (f'        pin ("{pin}") {{\n'
+            f"            capacitance : {_num(p['capacitance_pf'])};\n"
+            f'            clock : "{clock}";\n'
+            f'            direction : "input";\n'
+            f"            fall_capacitance : "
+            f"{_num(p.get('fall_capacitance_pf', p['capacitance_pf']))};\n")
+    if "rise_energy_pj" in p or "fall_energy_pj" in p:
+        text += "            internal_power () {\n"
+        for edge in ("fall", "rise"):
+            if f"{edge}_energy_pj" in p:
+                text += _table(f"{edge}_power", "power_inputs_1", slews, None,
+                               [p[f"{edge}_energy_pj"]], 16) + "\n"
+        text += "            }\n"
+    text += (f"            max_transition : {_num(max(slews))};\n"
+             f'            related_ground_pin : "VGND";\n'
+             f'            related_power_pin : "VPWR";\n'
+             f"            rise_capacitance : "
+             f"{_num(p.get('rise_capacitance_pf', p['capacitance_pf']))};\n")
+    return text + constraint_groups(res, pin) + "        }\n"
+
+
+def _output_pin(res, output, fn, slews, loads, latch):
+    inputs = res["inputs"]
+    logic = res["function"].get("logic") or {}
+    arcs = {(a["pin"], a["out_edge"]): a for a in res["arcs"]
+            if a.get("output", res["outputs"][0]) == output}
+    if output in logic:
+        kind = f'            function : "{logic[output]}";\n'
+    elif latch:
+        kind = f'            function : "IQ";\n'
+    else:
+        kind = f'            state_function : "IQ";\n            internal_node : "IQ";\n'
+    text = f'        pin ("{output}") {{\n            direction : "output";\n' + kind
+    related = [pin for pin in inputs if any((pin, e) in arcs for e in ("rise", "fall"))]
+    for pin in related:
         text += "            internal_power () {\n"
         for edge in ("fall", "rise"):
             if (pin, edge) in arcs:
@@ -267,9 +259,7 @@ def cell_text(res):
              f'            power_down_function : "(!VPWR + VGND)";\n'
              f'            related_ground_pin : "VGND";\n'
              f'            related_power_pin : "VPWR";\n')
-    for pin in inputs:
-        if not any((pin, e) in arcs for e in ("rise", "fall")):
-            continue
+    for pin in related:
         text += "            timing () {\n"
         for edge, kind in (("fall", "cell_fall"), ("rise", "cell_rise")):
             if (pin, edge) in arcs:
@@ -283,8 +273,33 @@ def cell_text(res):
                  f'                timing_sense : "{arc_sense(fn, pin, latch)}";\n'
                  f'                timing_type : "{arc_type(fn, pin, latch)}";\n'
                  f"            }}\n")
-    text += "        }\n    }\n"
-    return text
+    return text + "        }\n"
+
+
+def cell_text(res):
+    inputs, outputs = res["inputs"], res["outputs"]
+    fns = functions_of(res)
+    first = fns[outputs[0]]
+    slews, loads = res["slews_ns"], res["loads_pf"]
+    lines = [f'    cell ("{res["cell"]}") {{']
+    leak = res["leakage"]
+    for row in leak:
+        lines += ["        leakage_power () {",
+                  f"            value : {_num(row['nw'])};",
+                  f'            when : "{when_of(inputs, row["inputs"], row["q"], outputs[0], first)}";',
+                  "        }"]
+    lines += [f"        area : {_num(res['area_um2'])};",
+              f'        cell_footprint : "{res["cell"].rsplit("_", 1)[0]}";',
+              f"        cell_leakage_power : {_num(sum(r['nw'] for r in leak) / len(leak))};"]
+    latch = res.get("latch")
+    text = "\n".join(lines) + "\n" + (latch_group(latch) if latch else "") + PG_PINS
+    if not latch and not res["function"].get("logic"):
+        text += statetable(inputs, first)
+    for pin in inputs:
+        text += _input_pin(res, pin, slews, latch)
+    for output in outputs:
+        text += _output_pin(res, output, fns[output], slews, loads, latch)
+    return text + "    }\n"
 
 
 def library_text(corner_results):

@@ -1,20 +1,4 @@
-"""Characterise cells at the specification's corners: plan the decks of each cell and corner, run
-them in parallel, turn the measures into tables, and write one Liberty per corner.
-
-Per cell and corner (architecture section 3):
-- side: for an arc whose output edge more than one side state allows, one deck with a copy per
-  candidate at the middle grid point; the slowest is kept (only where there are several);
-- arc: for each input and output edge, one deck with the 49 copies of the 7 x 7 slew and load
-  grid from that side state: delay, transition and internal energy tables;
-- pin: for each input and input edge, one deck with a copy per state and slew at the smallest
-  load: pin capacitance (every state) and the input's internal energy (states whose output
-  stays);
-- leakage: one operating-point deck with a copy per reachable state;
-- constraints (latches): setup, hold and pulse width by bisection, one deck per kind and step
-  (avlatch.characterize.constraints).
-A failed run or a figure outside the limits (avlatch.characterize.figures) stops everything, names
-the deck and its log, and leaves no Liberty of that corner.
-"""
+"""Characterisation of cells at the specification's corners, and one Liberty per corner."""
 import json
 import re
 import sys
@@ -57,10 +41,11 @@ class CellJob:
         self.cell = cell
         self.corner = corner
         self.ct, _ = lookup(cell)
-        if len(self.ct.outputs) != 1:
-            raise CharError(f"{cell}: the characteriser handles one output, not {self.ct.outputs}")
+        if len(self.ct.outputs) != 1 and not self.ct.combinational:
+            raise CharError(f"{cell}: a cell with several outputs must be combinational")
         self.output = self.ct.outputs[0]
-        self.fn = function.of_cell(self.ct)
+        self.fns = function.of_outputs(self.ct)
+        self.fn = self.fns[self.output]
         self.netlist = Path(netlist)
         if not self.netlist.is_file():
             raise CharError(f"{cell}: no extracted netlist {netlist} (run `signoff extract`)")
@@ -71,7 +56,7 @@ class CellJob:
         except CornerError as err:
             raise CharError(f"{cell} at {corner.name}: {err}") from None
         self.folder = Path(out) / corner.name / cell
-        self.side = {}        # (pin, out_edge) -> (in_edge, vec, q, candidates, delays)
+        self.side = {}        # (pin, output, out_edge) -> (in_edge, vec, q, candidates, delays)
         self.probes = []
         if self.ct.latch:
             try:
@@ -85,43 +70,58 @@ class CellJob:
     def _where(self, deck):
         return f"{self.folder / deck.name / deck.name}.sp"
 
-    def _tran(self, name, title, copies):
+    def _tran(self, name, title, copies, output=None):
         return decks.transient(name, f"{self.cell} {title}", self.cell, self.ct.ports,
-                               self.ct.inputs, self.output, copies, self.corner, self.netlist,
-                               self.axes.thresholds)
+                               self.ct.inputs, output or self.output, copies, self.corner,
+                               self.netlist, self.axes.thresholds, outputs=self.ct.outputs)
 
-    def _copy(self, tag, pin, in_edge, vec, q, slew, load, **extra):
+    def _copy(self, tag, pin, in_edge, vec, q, slew, load, output=None, **extra):
+        fn = self.fns[output or self.output]
         after = dict(vec, **{pin: 1 if in_edge == "rise" else 0})
-        return decks.Copy(tag, self.fn.path_to(vec, q), q, pin, in_edge,
-                          self.fn.next_q(after, q), slew, load, dict(extra, vec=vec, q=q))
+        return decks.Copy(tag, fn.path_to(vec, q), q, pin, in_edge,
+                          fn.next_q(after, q), slew, load, dict(extra, vec=vec, q=q))
+
+    def _quiet(self, vec, pin, in_edge):
+        """Whether `pin` moving in `in_edge` leaves every output of a combinational cell."""
+        after = dict(vec, **{pin: 1 if in_edge == "rise" else 0})
+        return all(fn.next_q(after, 0) == fn.next_q(vec, 0) for fn in self.fns.values())
 
     # phase 1: side states
     def side_decks(self):
         out = []
-        for pin in self.ct.inputs:
-            for out_edge in ("rise", "fall"):
-                cands = self.fn.arcs(pin, out_edge)
-                if not cands:
-                    continue
-                if len(cands) == 1:
-                    self.side[(pin, out_edge)] = (*cands[0], 1, None)
-                    continue
-                copies = [self._copy(f"c{i}", pin, ie, vec, q, self.axes.slews_ns[MID],
-                                     self.axes.loads_pf[MID]) for i, (ie, vec, q) in enumerate(cands)]
-                out.append((self._tran(f"side_{pin}_{out_edge}",
-                                       f"side states of {pin} -> {self.output} {out_edge}", copies),
-                            ("side", pin, out_edge, cands)))
+        for output, fn in self.fns.items():
+            for pin in self.ct.inputs:
+                for out_edge in ("rise", "fall"):
+                    cands = fn.arcs(pin, out_edge)
+                    if not cands:
+                        continue
+                    if len(cands) == 1:
+                        self.side[(pin, output, out_edge)] = (*cands[0], 1, None)
+                        continue
+                    copies = [self._copy(f"c{i}", pin, ie, vec, q, self.axes.slews_ns[MID],
+                                         self.axes.loads_pf[MID], output)
+                              for i, (ie, vec, q) in enumerate(cands)]
+                    out.append((self._tran(self._name("side", pin, output, out_edge),
+                                           f"side states of {pin} -> {output} {out_edge}",
+                                           copies, output),
+                                ("side", pin, output, out_edge, cands)))
         return out
 
+    def _name(self, kind, pin, output, out_edge):
+        """Deck name; the output is named only where the cell has several."""
+        if len(self.ct.outputs) == 1:
+            return f"{kind}_{pin}_{out_edge}"
+        return f"{kind}_{pin}_{output}_{out_edge}"
+
     def take_side(self, deck, info, values):
-        _, pin, out_edge, cands = info
+        _, pin, output, out_edge, cands = info
         found = []
         for copy in deck.copies:
             fig = figures.edge_figures(values, copy, self.corner.vdd, deck.t_edge_ns,
                                        deck.t_stop_ns, self._where(deck))
             found.append((fig["delay_ns"],))
         best = figures.slowest(found)
-        self.side[(pin, out_edge)] = (*cands[best], len(cands), [f[0] for f in found])
+        self.side[(pin, output, out_edge)] = (*cands[best], len(cands), [f[0] for f in found])
 
     # phase 1b: constraints of a latch, step by step
     def constraint_decks(self, step):
@@ -150,18 +150,19 @@ class CellJob:
     def table_decks(self):
         out = []
         slews, loads = self.axes.slews_ns, self.axes.loads_pf
-        for (pin, out_edge), (in_edge, vec, q, _n, _d) in sorted(self.side.items()):
-            copies = [self._copy(f"g{i}{j}", pin, in_edge, vec, q, s, c, i=i, j=j)
+        for (pin, output, out_edge), (in_edge, vec, q, _n, _d) in sorted(self.side.items()):
+            copies = [self._copy(f"g{i}{j}", pin, in_edge, vec, q, s, c, output, i=i, j=j)
                       for i, s in enumerate(slews) for j, c in enumerate(loads)]
-            out.append((self._tran(f"arc_{pin}_{out_edge}",
-                                   f"{pin} -> {self.output} {out_edge}, 7 x 7 grid", copies),
-                        ("arc", pin, out_edge)))
+            out.append((self._tran(self._name("arc", pin, output, out_edge),
+                                   f"{pin} -> {output} {out_edge}, 7 x 7 grid", copies, output),
+                        ("arc", pin, output, out_edge)))
         for pin in self.ct.inputs:
             for in_edge in ("rise", "fall"):
                 before = 0 if in_edge == "rise" else 1
                 states = [(v, q) for v, q in self.fn.states() if v[pin] == before
                           and self.fn.legal(dict(v, **{pin: 1 - before}))]
-                copies = [self._copy(f"p{k}s{i}", pin, in_edge, vec, q, s, loads[0], i=i, k=k)
+                copies = [self._copy(f"p{k}s{i}", pin, in_edge, vec, q, s, loads[0], i=i, k=k,
+                                     quiet=self.ct.combinational and self._quiet(vec, pin, in_edge))
                           for k, (vec, q) in enumerate(states) for i, s in enumerate(slews)]
                 if copies:
                     out.append((self._tran(f"pin_{pin}_{in_edge}",
@@ -169,7 +170,7 @@ class CellJob:
                                 ("pin", pin, in_edge)))
         deck = decks.leakage("leakage", f"{self.cell} leakage by state", self.cell, self.ct.ports,
                              self.ct.inputs, self.output, self.fn.states(), self.corner,
-                             self.netlist, self.ct.storage_nodes)
+                             self.netlist, self.ct.storage_nodes, outputs=self.ct.outputs)
         out.append((deck, ("leakage",)))
         return out
 
@@ -180,7 +181,7 @@ class CellJob:
             values = results[deck.name]
             where = self._where(deck)
             if info[0] == "arc":
-                _, pin, out_edge = info
+                _, pin, output, out_edge = info
                 n = len(self.axes.slews_ns)
                 delay = [[None] * n for _ in range(n)]
                 trans = [[None] * n for _ in range(n)]
@@ -192,8 +193,9 @@ class CellJob:
                     delay[i][j] = fig["delay_ns"]
                     trans[i][j] = fig["transition_ns"]
                     energy[i][j] = fig["energy_pj"]
-                in_edge, vec, q, ncand, cand_delays = self.side[(pin, out_edge)]
-                arcs.append({"pin": pin, "out_edge": out_edge, "in_edge": in_edge,
+                in_edge, vec, q, ncand, cand_delays = self.side[(pin, output, out_edge)]
+                arcs.append({"pin": pin, "output": output, "out_edge": out_edge,
+                             "in_edge": in_edge,
                              "side": {"inputs": vec, "q": q}, "candidates": ncand,
                              "candidate_delays_ns": cand_delays,
                              "delay_ns": delay, "transition_ns": trans, "energy_pj": energy})
@@ -205,7 +207,7 @@ class CellJob:
                                                where)
                     if copy.extra["i"] == MID:
                         caps.append(fig["cap_pf"])
-                    if not fig["moves"]:
+                    if copy.extra["quiet"] if self.ct.combinational else not fig["moves"]:
                         quiet.setdefault(copy.extra["i"], []).append(fig["energy_pj"])
                 entry = pins.setdefault(pin, {})
                 entry[f"{in_edge}_capacitance_pf"] = figures.pin_capacitance(caps)
@@ -232,9 +234,9 @@ class CellJob:
         return {**extra,
             "cell": self.cell, "corner": self.corner.name, "process": self.corner.process,
             "vdd": vdd, "temp": self.corner.temp, "area_um2": area,
-            "inputs": list(self.ct.inputs), "output": self.output,
+            "inputs": list(self.ct.inputs), "outputs": list(self.ct.outputs),
             "function": {"set": self.ct.set_when, "reset": self.ct.reset_when,
-                         "legal": self.ct.legal},
+                         "legal": self.ct.legal, "logic": dict(self.ct.logic)},
             "kit_axes": self.ct.kit_axes, "slews_ns": list(self.axes.slews_ns),
             "loads_pf": list(self.axes.loads_pf), "thresholds": self.axes.thresholds,
             "arcs": arcs, "pins": pins, "leakage": leak,

@@ -1,13 +1,4 @@
-"""Run the block's Icarus four-phase bench (tb/ncl_pipeline_tb.v) on a netlist: the tokens (a
-fixed seed), the checks of that netlist (avlatch.fabric.checks), the cells' Verilog (views/verilog,
-UDPs with specify delays from the Liberty) and the kit's models, then the figures it prints.
-
-    avlatch blockbench NETLIST --dir build/block/tb [--tokens FILE] [--count 64] [--seed 1]
-                       [--config tb/config.mem]
-
-Exit 0 only on RESULT PASS with every figure line read; a failed compile, a missing line or a
-line it cannot read is an error (exit 2), a checked failure exit 1.
-"""
+"""The block's Icarus four-phase bench (tb/ncl_pipeline_tb.v), run on a netlist."""
 import argparse
 import os
 import random
@@ -25,8 +16,13 @@ ROOT = Path(__file__).resolve().parents[2]
 TB = ROOT / "tb" / "ncl_pipeline_tb.v"
 KIT_VERILOG = "sky130A/libs.ref/sky130_fd_sc_hd/verilog"
 FIGURES = ("tokens_sent", "tokens_received", "tokens_dropped", "order_errors", "invalid_pairs",
-           "xz_inputs", "config_writes", "config_errors")
-CONFIG = ROOT / "tb" / "config.mem"   # the configuration writes, and where RESET_B is released
+           "xz_inputs", "config_writes", "config_errors", "invert")
+
+# configuration steps: data bit 0 passed as it is, then with its rails crossed
+CONFIG = ROOT / "tb" / "config.mem"
+CONFIG_INVERT = ROOT / "tb" / "config_invert.mem"
+CONFIGS = (CONFIG, CONFIG_INVERT)
+
 COUNT = 64            # tokens of a run
 SEED = 1              # the tokens' and the receiver's delays' seed
 LINE = re.compile(r"^(\w+) = (-?\d+)$")
@@ -69,13 +65,17 @@ def read_figures(text):
 
 
 def run(netlist, folder, token_file=None, count=COUNT, seed=SEED, config=CONFIG):
-    """Compile and run the bench; returns ({figure: value}, verdict, output)."""
+    """Compile and run the bench with one configuration; returns ({figure: value}, verdict,
+    output)."""
     for tool in ("iverilog", "vvp"):
         if shutil.which(tool) is None:
             raise BenchError(f"{tool} is not on PATH")
     root = os.environ.get("PDK_ROOT")
     if not root:
         raise BenchError("PDK_ROOT is not set (the kit's Verilog models are needed)")
+    # $readmemb only warns about a missing file, and the run would go on unconfigured
+    if not Path(config).is_file():
+        raise BenchError(f"no configuration file {config}")
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     netlist = Path(netlist)
@@ -110,22 +110,36 @@ def run(netlist, folder, token_file=None, count=COUNT, seed=SEED, config=CONFIG)
 
 
 def main(argv=None):
-    ap = argparse.ArgumentParser(prog="avlatch blockbench", description=__doc__,
-                                 formatter_class=argparse.RawDescriptionHelpFormatter)
+    ap = argparse.ArgumentParser(prog="avlatch blockbench", description=__doc__)
     ap.add_argument("netlist")
-    ap.add_argument("--dir", default="build/block/tb")
+    ap.add_argument("--dir", default="build/block/tb", help="one run folder per configuration here")
     ap.add_argument("--tokens", help="a token file instead of the seeded random ones")
     ap.add_argument("--count", type=int, default=COUNT)
     ap.add_argument("--seed", type=int, default=SEED)
-    ap.add_argument("--config", default=str(CONFIG), help="the configuration steps")
+    ap.add_argument("--config", action="append",
+                    help="configuration steps, once per run (default: tb/config.mem and "
+                         "tb/config_invert.mem)")
     args = ap.parse_args(argv)
-    try:
-        got, verdict, _ = run(args.netlist, args.dir, args.tokens, args.count, args.seed,
-                              args.config)
-    except BenchError as err:
-        print(f"avlatch blockbench: error: {err}", file=sys.stderr)
+    configs = [Path(c) for c in args.config] if args.config else list(CONFIGS)
+    names = [c.stem for c in configs]
+    if len(set(names)) != len(names):
+        print(f"avlatch blockbench: error: two configurations named alike: {names}",
+              file=sys.stderr)
         return 2
-    for name in FIGURES:
-        print(f"{name} = {got[name]}")
-    print(f"avlatch blockbench: {args.netlist}: RESULT {verdict}")
-    return 0 if verdict == "PASS" else 1
+
+    # Exit 0 only when every run passes. A run that cannot compile, or whose output lacks or
+    # garbles a line, is an error (2), and a checked failure is 1.
+    verdicts = []
+    for config, name in zip(configs, names):
+        try:
+            got, verdict, _ = run(args.netlist, Path(args.dir) / name, args.tokens, args.count,
+                                  args.seed, config)
+        except BenchError as err:
+            print(f"avlatch blockbench: error: {name}: {err}", file=sys.stderr)
+            return 2
+        print(f"config = {config}")
+        for figure in FIGURES:
+            print(f"{figure} = {got[figure]}")
+        print(f"avlatch blockbench: {args.netlist} with {config}: RESULT {verdict}")
+        verdicts.append(verdict)
+    return 0 if all(v == "PASS" for v in verdicts) else 1

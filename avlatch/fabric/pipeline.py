@@ -1,30 +1,4 @@
-"""The first routed block: a dual-rail NCL pipeline, as structural Verilog (architecture sections 4
-and 7, step 4).
-
-Each stage is an NCL register, one av_c2r_1 per rail (A: the rail from the stage before, B: the
-acknowledge ki of the next stage, RESET_B: the block's reset, so the register resets to NULL), the
-completion of each bit (sky130_fd_sc_hd__or2_1 of its two rails), av_c2_1 joining the bits'
-completions, and sky130_fd_sc_hd__inv_1 turning that into the stage's acknowledge ko (1: ready for
-DATA, 0: ready for NULL). Stage 1 reads the block's input pairs and drives in_ack; the last stage
-drives the output pairs and reads out_ack, the receiver's acknowledge.
-
-Beside it, a configuration register of CFG_BITS av_cfglat_1, written through cfg_d and cfg_we
-and read back on cfg_q through the kit's buf_1 (so that an unwritten latch's x reaches an
-instance input). The latch has no reset: the configuration is written while RESET_B = 0 and
-RESET_B is released after the last write (architecture section 4).
-
-The kit-only twin (`--kit`) is the same block with each av cell replaced by its kit-only
-equivalent, the catalog's kit_wrapper (av_c2_1: maj3_1 with X fed back to C; av_c2r_1: maj3_1
-fed back through and2_1 with RESET_B), read with the kit's CDL port order.
-
-    avlatch block --out build/block/ncl_pipeline.v [--kit] [--stages 4] [--bits 2]
-                  [--floorplan build/block/floorplan.mk --lef build/lef]
-
-The floorplan (`--floorplan`): a core of whole rows and sites whose placed area, the block's
-cells and the tap cells the platform will add, is at most UTILISATION of it, placed on the row
-and site grid so that OpenROAD has nothing to snap away (CORE_UTILIZATION alone lost a row:
-81% reached for 70% asked, and 89% failed detailed placement once the latches joined).
-"""
+"""The NCL pipeline block as structural Verilog, and its floorplan."""
 import argparse
 import os
 import re
@@ -39,10 +13,17 @@ KIT_CDL = "sky130A/libs.ref/sky130_fd_sc_hd/cdl/sky130_fd_sc_hd.cdl"
 SUPPLY_PINS = ("VGND", "VNB", "VPB", "VPWR")
 CFG_BITS = 4              # configuration latches of the block
 KIT_LEF = "sky130A/libs.ref/sky130_fd_sc_hd/lef/sky130_fd_sc_hd.lef"
-UTILISATION = 0.70        # placed area over core area (the plan's 70%)
+UTILISATION = 0.70        # placed area over core area
 SITE_W, ROW_H = 0.46, 2.72          # unithd site, um
 TAP_W, TAP_EVERY = 0.46, 14.0       # tapvpwrvgnd_1 width; the platform's tapcell distance, um
 MARGIN_X, MARGIN_Y = 2.76, 2.72     # die edge to core: 6 sites and 1 row, um
+
+# An av_drmux2_1 ahead of stage 2's registers crosses the rails of data bit 0 while
+# configuration latch 0 holds 1, so the block can pass that bit inverted.
+INVERT_STAGE = 2
+INVERT_BIT = 0
+INVERT_LATCH = 0
+
 HEADER = """// {module}: a {bits}-bit dual-rail NCL pipeline of {stages} stages{twin}.
 // Written by avlatch.fabric.pipeline (`avlatch block{args}`); do not edit.
 """
@@ -127,17 +108,37 @@ def pipeline(stages=4, bits=2, twin=False, cdl_text=None):
         raise BlockError(f"{stages} stages of {bits} bits: the completion joins two bits or more")
     if bits != 2:
         raise BlockError("completion of more than two bits needs a tree; only 2 bits are built")
+    if stages < INVERT_STAGE:
+        raise BlockError(f"{stages} stages: the inverting mux sits ahead of stage {INVERT_STAGE}")
     w = Writer(twin, _kit_cdl() if cdl_text is None else cdl_text)
     rail = lambda s, b, r: f"in_{r}[{b}]" if s == 0 else f"s{s}_{r}{b}"
     ki = lambda s: "out_ack" if s == stages else f"s{s + 1}_ko"
+
+    def into(s, b, r):
+        if s == INVERT_STAGE and b == INVERT_BIT:
+            return f"s{s}_in_{r}{b}"
+        return rail(s - 1, b, r)
+
+    # Each stage is one av_c2r_1 per rail (B is the next stage's acknowledge, and RESET_B clears
+    # it to NULL), an or2_1 per bit for completion, av_c2_1 joining the bits and inv_1 giving
+    # the stage's acknowledge ko (1 asks for DATA, 0 for NULL).
     for s in range(1, stages + 1):
+        if s == INVERT_STAGE:
+            b = INVERT_BIT
+            t, f = rail(s - 1, b, "t"), rail(s - 1, b, "f")
+            latch = f"cfg_l{INVERT_LATCH}"
+            w.lines.append(f"    // bit {b} into stage {s}, rails crossed while {latch} = 1")
+            w.wire(into(s, b, "t"), into(s, b, "f"))
+            w.av("av_drmux2_1", f"s{s}_invert{b}",
+                 {"A0_T": t, "A0_F": f, "A1_T": f, "A1_F": t, "S": latch,
+                  "X_T": into(s, b, "t"), "X_F": into(s, b, "f")})
         w.lines.append(f"    // stage {s}: NCL register (one av_c2r_1 per rail), completion, ack")
         for b in range(bits):
             for r in ("t", "f"):
                 out = f"out_{r}[{b}]" if s == stages else rail(s, b, r)
                 w.wire(out)
                 w.av("av_c2r_1", f"s{s}_reg{b}{r}",
-                     {"A": rail(s - 1, b, r), "B": ki(s), "RESET_B": "RESET_B", "X": out})
+                     {"A": into(s, b, r), "B": ki(s), "RESET_B": "RESET_B", "X": out})
         for b in range(bits):
             t = f"out_t[{b}]" if s == stages else rail(s, b, "t")
             f = f"out_f[{b}]" if s == stages else rail(s, b, "f")
@@ -148,11 +149,16 @@ def pipeline(stages=4, bits=2, twin=False, cdl_text=None):
         ko = "in_ack" if s == 1 else f"s{s}_ko"
         w.wire(ko)
         w.kit("inv_1", f"s{s}_ack", {"A": f"s{s}_c", "Y": ko})
+
+    # The latches have no reset. They are written while RESET_B = 0 and RESET_B is released
+    # after the last write, so the mux's S never changes while tokens flow. buf_1 carries an
+    # unwritten latch's x to an instance input, where the bench's x/z check sees it.
     w.lines.append("    // configuration register: av_cfglat_1 per bit, read back through buf_1")
     for i in range(CFG_BITS):
         w.wire(f"cfg_l{i}")
         w.av("av_cfglat_1", f"cfg{i}", {"D": f"cfg_d[{i}]", "WE": "cfg_we", "Q": f"cfg_l{i}"})
         w.kit("buf_1", f"cfg{i}_out", {"A": f"cfg_l{i}", "X": f"cfg_q[{i}]"})
+
     missing = sorted(set(all_cells()) - w.used)
     if missing:
         raise BlockError(f"row cells of the library not in the block: {', '.join(missing)}")
@@ -183,6 +189,8 @@ def floorplan(verilog_text, sizes, utilisation=UTILISATION):
     """(CORE_AREA, DIE_AREA, placed um2, core um2): the smallest core of whole rows and sites,
     not over twice as wide as high or the reverse, whose cells and taps fill at most
     `utilisation` of it."""
+    # We place the core on the row and site grid ourselves because CORE_UTILIZATION alone let
+    # OpenROAD snap a row away (81% reached for 70% asked, and 89% failed detailed placement).
     cells = re.findall(r"^\s+(\S+) \S+ \(\.", verilog_text, re.M)
     missing = sorted({c for c in cells if c not in sizes})
     if missing:

@@ -60,7 +60,7 @@ def walk(fn, cover=None, allowed=None):
             state = e[1]
             seq.append(state[0])
             continue
-        path = _nearest(state, out_of, todo)
+        path = nearest(state, out_of, todo)
         if path is None:
             raise WalkError(f"{len(todo)} edges cannot be reached from {state}")
         for e in path:
@@ -70,7 +70,7 @@ def walk(fn, cover=None, allowed=None):
     return seq
 
 
-def _nearest(state, out_of, todo):
+def nearest(state, out_of, todo):
     """Shortest list of edges from `state` to a state with an edge in `todo`."""
     seen = {state: []}
     queue = deque([state])

@@ -12,6 +12,7 @@ column, its poly cut between the rows), or a device in one row only (the other r
 diffusion break there, or no diffusion at all), and the rows may break in different places.
 Both enumerate in a fixed order, so a run is deterministic.
 """
+import itertools
 from dataclasses import dataclass
 
 
@@ -282,4 +283,55 @@ def alignments(devices, limit=20000, keep=60, spare=2, most=12):
             break
     if not out:
         raise ChainError("no pairing of the nfet and pfet orders fits in columns")
+    return out
+
+
+# -- cells drawn as groups side by side -----------------------------------------------------------
+
+def joined(parts):
+    """The chains of parts placed left to right as one chain. Where a row's last device of one
+    part and first device of the next stand in neighbouring columns and meet at one node, their
+    strips become one."""
+    n_strips, p_strips, slots = [], [], []
+    n_count = p_count = 0
+    for part in parts:
+        part_slots = part._slots()
+        for row, strips, own in (("n", n_strips, part.n), ("p", p_strips, part.p)):
+            side = 0 if row == "n" else 1
+            last_here = slots[-1][side] if slots else None
+            first_there = part_slots[0][side]
+            meet = (strips and last_here is not None and first_there == 0
+                    and last_here == (n_count if row == "n" else p_count) - 1
+                    and strips[-1][-1][2] == own[0][0][1])
+            if meet:
+                strips[-1] = strips[-1] + own[0]
+                strips.extend(own[1:])
+            else:
+                strips.extend(own)
+        slots.extend((None if i is None else i + n_count, None if j is None else j + p_count)
+                     for i, j in part_slots)
+        n_count += sum(len(s) for s in part.n)
+        p_count += sum(len(s) for s in part.p)
+    return Chain(tuple(n_strips), tuple(p_strips), tuple(slots))
+
+
+def group_orders(devices, per_group=3):
+    """A group's chains to try: the first per_group of `chains`, else of `alignments`, each also
+    mirrored."""
+    try:
+        found = chains(devices)[:per_group]
+    except ChainError:
+        found = alignments(devices, keep=per_group)
+    return [c for chain in found for c in (chain, chain.mirrored())]
+
+
+def grouped(groups, per_group=3, most=48):
+    """Chains of a cell drawn as groups side by side (each a list of its devices), in a fixed
+    order: every choice of each group's orders, the first `most` of them."""
+    options = [group_orders(devices, per_group) for devices in groups]
+    out = []
+    for choice in itertools.product(*options):
+        out.append(joined(choice))
+        if len(out) >= most:
+            break
     return out

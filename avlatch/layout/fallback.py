@@ -33,10 +33,10 @@ from dataclasses import dataclass, field
 import klayout.db as db
 
 from avlatch.catalog import CatalogError, lookup
-from avlatch.netlist import devices as netlist_devices
+from avlatch.netlist import devices as netlist_devices, stages_of
 from avlatch.tech import sky130a
 from avlatch.layout import template
-from avlatch.layout.chain import ChainError, alignments, chains
+from avlatch.layout.chain import ChainError, alignments, chains, grouped
 from avlatch.layout.route import RouteError, Router, Rules
 
 SUPPLY = {"n": "VGND", "p": "VPWR"}
@@ -739,20 +739,20 @@ def _ranked(cell, rules, devs, ports, chain_list):
     return [p for _, p in out]
 
 
-def candidates(cell, rules, devs, ports, first=None):
+def candidates(cell, rules, devs, ports, first=None, groups=None):
     """Every placement to try, in order (a generator): first those whose rows share one gate
     sequence (full columns only), then those with split and one-row columns (R3-1); each group
     narrowest first. With `first` = (gate columns, sites), the catalog's layout_order, the
     placements with those columns and that width come before all others, in the same order."""
     if first is not None:
-        every = list(_search_order(cell, rules, devs, ports))
+        every = list(_search_order(cell, rules, devs, ports, groups))
         hit = [p for p in every if _is(p, first)]
         if not hit:
             raise FallbackError(f"{cell}: the catalog's layout_order {first!r} is no placement of "
                                 f"the cell (columns and sites as the search writes them)")
         yield from hit + [p for p in every if not _is(p, first)]
         return
-    yield from _search_order(cell, rules, devs, ports)
+    yield from _search_order(cell, rules, devs, ports, groups)
 
 
 def columns_of(p):
@@ -765,7 +765,10 @@ def _is(p, first):
     return columns_of(p) == cols and p.width == sites * nm(sky130a.TEMPLATE["site_width"])
 
 
-def _search_order(cell, rules, devs, ports):
+def _search_order(cell, rules, devs, ports, groups=None):
+    if groups:
+        yield from _ranked(cell, rules, devs, ports, _grouped_chains(cell, devs, groups))
+        return
     try:
         common = chains(devs)
     except ChainError as e:
@@ -778,6 +781,25 @@ def _search_order(cell, rules, devs, ports):
             raise FallbackError(f"{cell}: {why}" + ("" if str(e) == str(why) else f"; {e}")) from None
         return
     yield from _ranked(cell, rules, devs, ports, other)
+
+
+def _grouped_chains(cell, devs, groups):
+    """Chains of a cell drawn as groups of stages side by side (the catalog's layout_groups)."""
+    stage = stages_of(cell)
+    named = {out for group in groups for out in group}
+    loose = sorted({stage[d.name] for d in devs} - named)
+    if loose:
+        raise FallbackError(f"{cell}: stages {', '.join(loose)} are in no layout group")
+    parts = []
+    for group in groups:
+        members = [d for d in devs if stage[d.name] in group]
+        if not members:
+            raise FallbackError(f"{cell}: layout group {' '.join(group)} holds no device")
+        parts.append(members)
+    try:
+        return grouped(parts)
+    except ChainError as e:
+        raise FallbackError(f"{cell}: {e}") from None
 
 
 def generate(cell, rules=None, log=None):
@@ -794,7 +816,8 @@ def generate(cell, rules=None, log=None):
         raise FallbackError(f"{cell}: device kind {', '.join(map(repr, kinds))} is neither n nor p")
     signal_pins = list(ct.inputs + ct.outputs)
     reasons = []
-    for p in candidates(cell, rules, devs, ct.ports, ct.layout_order.get(drive)):
+    for p in candidates(cell, rules, devs, ct.ports, ct.layout_order.get(drive),
+                        ct.layout_groups.get(drive)):
         nets = sorted({net for net in p.shapes if not net.startswith("_")})
         order = _order(nets, p)
         what = f"gates {columns_of(p)}, width {p.width / 1000:.2f} um"

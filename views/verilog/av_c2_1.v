@@ -40,7 +40,6 @@ module av_c2_1 (
     input  VNB;
 `endif
 
-    // state held by the UDP, buffered onto the output as the cell's inverter does
     wire state;
     avlatch_udp_th22 th0 (state, A, B);
     buf buf0 (X, state);

@@ -46,7 +46,6 @@ module av_c2r_1 (
     input  VNB;
 `endif
 
-    // state held by the UDP, buffered onto the output as the cell's inverter does
     wire state;
     avlatch_udp_th22r th0 (state, A, B, RESET_B);
     buf buf0 (X, state);

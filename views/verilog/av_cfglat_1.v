@@ -37,7 +37,6 @@ module av_cfglat_1 (
     input  VNB;
 `endif
 
-    // state held by the UDP, buffered onto the output as the cell's inverter does
     wire state;
     avlatch_udp_dlatch th0 (state, D, WE);
     buf buf0 (Q, state);

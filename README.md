@@ -34,6 +34,7 @@ here.
 | av_c2_1 | TH22 C-element: X rises when A = B = 1, falls when A = B = 0, else holds | A B X | 3.68 x 2.72 | sky130_fd_sc_hd__maj3_1, X fed back |
 | av_c2r_1 | TH22 with RESET_B, reset to NULL (RESET_B low only while A is 0) | A B RESET_B X | 4.60 x 2.72 | maj3_1 fed back through and2_1 |
 | av_cfglat_1 | configuration latch, transparent while WE = 1 | D WE Q | 5.06 x 2.72 | sky130_fd_sc_hd__dlxtp_1 |
+| av_drmux2_1 | dual-rail 2:1 mux: pair A1 while S = 1, else pair A0 | A0_T A0_F A1_T A1_F S X_T X_F | 7.36 x 2.72 | two sky130_fd_sc_hd__mux2_1 sharing S |
 
 Cells still to come are listed in `signoff/pending`. `reports/kit-comparison.md` gives each
 cell's area, delay, energy and leakage beside its kit equivalent.
@@ -57,7 +58,7 @@ compare, block and others).
 
 | path | contents |
 |---|---|
-| avlatch/ | the package: catalog, netlists, layout paths, LEF, pin access, characteriser, Verilog, hold bench, fabric |
+| avlatch/ | the package: catalog, netlists, layout paths, LEF, pin access, characteriser, Verilog, hold and INVALID benches, fabric |
 | views/ | committed views (cdl, mag, lef, lib, verilog), each naming its generator |
 | flow/ | OpenROAD-flow-scripts configuration of the routed block |
 | tb/ | the block's Icarus four-phase testbench |

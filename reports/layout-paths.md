@@ -9,6 +9,7 @@ gives the finding behind each record.
 | av_c2_1 | fallback | lclayout 0.0.18 does not lay it out at the hd template (2.72 um, unithd, li1 pins). It stops in routing: `lclayout_run: av_c2_1: lclayout exited 1: routing failed (Failed to route: reached maximum iterations (1000)); failed to create layout: Out of placement candidates.` Run: `python -m avlatch.layout.lclayout_run av_c2_1` (/tmp/lcv/bin/python, lclayout 0.0.18, klayout 0.30.12), 2026-12-19; log build/lclayout/av_c2_1/lclayout.log. |
 | av_c2r_1 | fallback | lclayout 0.0.18 does not route it either: its first placement (8 columns, a gap column) reached PathFinder's 1000 iterations (`Failed to route: reached maximum iterations (1000)`, after 5 min 48 s), and the run of the second placement passed the 600 s limit of avlatch/layout/lclayout_run.py (`lclayout ran past 600 s`). Run: `python -m avlatch.layout.lclayout_run av_c2r_1` (.venv, lclayout 0.0.18), 2026-12-20 07:35 to 07:45; log build/lclayout/av_c2r_1/lclayout.log. |
 | av_cfglat_1 | fallback | lclayout was not run on it; the record follows av_c2_1's and av_c2r_1's findings (lclayout 0.0.18 did not route either at the hd template). |
+| av_drmux2_1 | fallback | lclayout was not run on it, for the same reason as av_cfglat_1. |
 
 ## What the fallback path gives for av_c2_1
 
@@ -114,3 +115,13 @@ the bare mcon landing, so that a router can always leave the pin upwards. `make 
 three cells (2026-12-20) drew each at its old width (av_c2_1 8 sites, av_c2r_1 10 on its
 recorded placement, av_cfglat_1 11) with routing that moved, and `avlatch pinaccess` counts 2 or
 more ways out on every pin (reports/pin-access.md).
+
+## What the fallback path gives for av_drmux2_1
+
+`make views CELLS=av_drmux2_1` (2026-12-20): 22 devices in five stages (the S inverter, and per
+rail an AOI22 and its output inverter). Searched as one network, the pairing of the rows had
+printed no placement after 13 minutes of CPU and was stopped. The catalog now draws it as three
+groups side by side (`layout_groups`: true rail, S inverter, false rail). The eighth placement
+tried routes, in about 10 s: 16 sites (7.36 x 2.72 um, 20.02 um2), gate columns
+`m_T A0_T S_N/- S A1_T -/S_N S -/S_N A1_F S S_N/- A0_F m_F`. `signoff run --only
+drc,lvs,lef,abutment,original,pex` passes, and pin access gives 2 crossings on every pin.
