@@ -1,10 +1,10 @@
-# av cells beside their kit-only equivalents (architecture section 4)
+# av cells beside their kit-only equivalents
 
 Written by avlatch.compare (`make study`); the figures are those of the run named in each section. Do not edit by hand.
 
 ## av_c2_1 beside sky130_fd_sc_hd__maj3_1 with X fed back to C
 
-Run: `avlatch compare av_c2_1 av_c2r_1 av_cfglat_1` at commit accd3fe, 2026-12-20. Both extracted with `signoff extract` (parasitic capacitance, the kit cell from its own layout); the kit-only equivalent is `xmaj A B X VGND VNB VPB VPWR X sky130_fd_sc_hd__maj3_1`. Each arc starts from its slowest side state; energy is the internal energy of avlatch/characterize/figures.py (supply energy over the edge, less leakage, less the load's C vdd^2 on a rise).
+Run: `avlatch compare av_c2_1 av_c2r_1 av_cfglat_1 av_drmux2_1` at commit 5b8f619, 2026-12-20. Both extracted with `signoff extract` (parasitic capacitance, the kit cell from its own layout); the kit-only equivalent is `xmaj A B X VGND VNB VPB VPWR X sky130_fd_sc_hd__maj3_1`. Each arc starts from its slowest side state; energy is the internal energy of avlatch/characterize/figures.py (supply energy over the edge, less leakage, less the load's C vdd^2 on a rise).
 
 Area: av_c2_1 10.0096 um2, kit-only 10.0096 um2.
 
@@ -48,7 +48,7 @@ Area: av_c2_1 10.0096 um2, kit-only 10.0096 um2.
 
 ## av_c2r_1 beside sky130_fd_sc_hd__maj3_1 with X fed back to C through sky130_fd_sc_hd__and2_1 with RESET_B
 
-Run: `avlatch compare av_c2_1 av_c2r_1 av_cfglat_1` at commit accd3fe, 2026-12-20. Both extracted with `signoff extract` (parasitic capacitance, the kit cell from its own layout); the kit-only equivalent is `xmaj A B fb VGND VNB VPB VPWR X sky130_fd_sc_hd__maj3_1; xand X RESET_B VGND VNB VPB VPWR fb sky130_fd_sc_hd__and2_1`. Each arc starts from its slowest side state; energy is the internal energy of avlatch/characterize/figures.py (supply energy over the edge, less leakage, less the load's C vdd^2 on a rise).
+Run: `avlatch compare av_c2_1 av_c2r_1 av_cfglat_1 av_drmux2_1` at commit 5b8f619, 2026-12-20. Both extracted with `signoff extract` (parasitic capacitance, the kit cell from its own layout); the kit-only equivalent is `xmaj A B fb VGND VNB VPB VPWR X sky130_fd_sc_hd__maj3_1; xand X RESET_B VGND VNB VPB VPWR fb sky130_fd_sc_hd__and2_1`. Each arc starts from its slowest side state; energy is the internal energy of avlatch/characterize/figures.py (supply energy over the edge, less leakage, less the load's C vdd^2 on a rise).
 
 Area: av_c2r_1 12.5120 um2, kit-only 16.2656 um2.
 
@@ -98,7 +98,7 @@ Area: av_c2r_1 12.5120 um2, kit-only 16.2656 um2.
 
 ## av_cfglat_1 beside sky130_fd_sc_hd__dlxtp_1
 
-Run: `avlatch compare av_c2_1 av_c2r_1 av_cfglat_1` at commit accd3fe, 2026-12-20. Both extracted with `signoff extract` (parasitic capacitance, the kit cell from its own layout); the kit-only equivalent is `xlat D WE VGND VNB VPB VPWR Q sky130_fd_sc_hd__dlxtp_1`. Each arc starts from its slowest side state; energy is the internal energy of avlatch/characterize/figures.py (supply energy over the edge, less leakage, less the load's C vdd^2 on a rise).
+Run: `avlatch compare av_c2_1 av_c2r_1 av_cfglat_1 av_drmux2_1` at commit 5b8f619, 2026-12-20. Both extracted with `signoff extract` (parasitic capacitance, the kit cell from its own layout); the kit-only equivalent is `xlat D WE VGND VNB VPB VPWR Q sky130_fd_sc_hd__dlxtp_1`. Each arc starts from its slowest side state; energy is the internal energy of avlatch/characterize/figures.py (supply energy over the edge, less leakage, less the load's C vdd^2 on a rise).
 
 Area: av_cfglat_1 13.7632 um2, kit-only 15.0144 um2.
 
@@ -139,3 +139,95 @@ Area: av_cfglat_1 13.7632 um2, kit-only 15.0144 um2.
 | WE -> Q rise: internal energy (fJ) | 16.0 | 23.9 | 0.67 |
 | leakage, mean of states (pW) | 12.84 | 21.31 | 0.60 |
 | leakage, largest state (pW) | 15.67 | 21.95 | 0.71 |
+
+## av_drmux2_1 beside two sky130_fd_sc_hd__mux2_1 sharing S
+
+Run: `avlatch compare av_c2_1 av_c2r_1 av_cfglat_1 av_drmux2_1` at commit 5b8f619, 2026-12-20. Both extracted with `signoff extract` (parasitic capacitance, the kit cell from its own layout); the kit-only equivalent is `xt A0_T A1_T S VGND VNB VPB VPWR X_T sky130_fd_sc_hd__mux2_1; xf A0_F A1_F S VGND VNB VPB VPWR X_F sky130_fd_sc_hd__mux2_1`. Each arc starts from its slowest side state; energy is the internal energy of avlatch/characterize/figures.py (supply energy over the edge, less leakage, less the load's C vdd^2 on a rise).
+
+Area: av_drmux2_1 20.0192 um2, kit-only 22.5216 um2.
+
+### tt_025C_1v80: input slew 53.1 ps, load 3.51 fF
+
+| figure | av_drmux2_1 | kit-only | av / kit |
+|---|---|---|---|
+| A0_F -> X_F fall: delay (ps) | 332.2 | 301.3 | 1.10 |
+| A0_F -> X_F fall: transition (ps) | 62.5 | 64.0 | 0.98 |
+| A0_F -> X_F fall: internal energy (fJ) | 16.4 | 15.6 | 1.05 |
+| A0_F -> X_F rise: delay (ps) | 152.1 | 138.9 | 1.10 |
+| A0_F -> X_F rise: transition (ps) | 59.3 | 61.5 | 0.96 |
+| A0_F -> X_F rise: internal energy (fJ) | 9.4 | 7.2 | 1.30 |
+| A0_T -> X_T fall: delay (ps) | 328.1 | 301.3 | 1.09 |
+| A0_T -> X_T fall: transition (ps) | 63.1 | 64.0 | 0.99 |
+| A0_T -> X_T fall: internal energy (fJ) | 14.7 | 15.6 | 0.94 |
+| A0_T -> X_T rise: delay (ps) | 152.0 | 138.9 | 1.09 |
+| A0_T -> X_T rise: transition (ps) | 59.4 | 61.5 | 0.97 |
+| A0_T -> X_T rise: internal energy (fJ) | 11.0 | 7.2 | 1.52 |
+| A1_F -> X_F fall: delay (ps) | 285.7 | 309.2 | 0.92 |
+| A1_F -> X_F fall: transition (ps) | 62.1 | 63.8 | 0.97 |
+| A1_F -> X_F fall: internal energy (fJ) | 14.8 | 15.7 | 0.94 |
+| A1_F -> X_F rise: delay (ps) | 131.3 | 141.3 | 0.93 |
+| A1_F -> X_F rise: transition (ps) | 57.8 | 61.6 | 0.94 |
+| A1_F -> X_F rise: internal energy (fJ) | 7.1 | 7.4 | 0.97 |
+| A1_T -> X_T fall: delay (ps) | 284.0 | 309.2 | 0.92 |
+| A1_T -> X_T fall: transition (ps) | 62.9 | 63.8 | 0.99 |
+| A1_T -> X_T fall: internal energy (fJ) | 14.4 | 15.7 | 0.92 |
+| A1_T -> X_T rise: delay (ps) | 131.6 | 141.3 | 0.93 |
+| A1_T -> X_T rise: transition (ps) | 58.0 | 61.6 | 0.94 |
+| A1_T -> X_T rise: internal energy (fJ) | 7.7 | 7.4 | 1.04 |
+| S -> X_F fall: delay (ps) | 350.9 | 329.1 | 1.07 |
+| S -> X_F fall: transition (ps) | 62.1 | 63.8 | 0.97 |
+| S -> X_F fall: internal energy (fJ) | 16.1 | 36.6 | 0.44 |
+| S -> X_F rise: delay (ps) | 284.3 | 220.1 | 1.29 |
+| S -> X_F rise: transition (ps) | 59.4 | 59.5 | 1.00 |
+| S -> X_F rise: internal energy (fJ) | 26.3 | 31.9 | 0.82 |
+| S -> X_T fall: delay (ps) | 362.1 | 329.1 | 1.10 |
+| S -> X_T fall: transition (ps) | 62.9 | 63.8 | 0.99 |
+| S -> X_T fall: internal energy (fJ) | 15.8 | 36.6 | 0.43 |
+| S -> X_T rise: delay (ps) | 289.3 | 220.1 | 1.31 |
+| S -> X_T rise: transition (ps) | 59.7 | 59.5 | 1.00 |
+| S -> X_T rise: internal energy (fJ) | 27.8 | 31.9 | 0.87 |
+| leakage, mean of states (pW) | 9.17 | 11.65 | 0.79 |
+| leakage, largest state (pW) | 15.19 | 19.21 | 0.79 |
+
+### ss_100C_1v60: input slew 79.4 ps, load 4.52 fF
+
+| figure | av_drmux2_1 | kit-only | av / kit |
+|---|---|---|---|
+| A0_F -> X_F fall: delay (ps) | 587.0 | 536.8 | 1.09 |
+| A0_F -> X_F fall: transition (ps) | 105.9 | 109.3 | 0.97 |
+| A0_F -> X_F fall: internal energy (fJ) | 13.1 | 12.4 | 1.05 |
+| A0_F -> X_F rise: delay (ps) | 272.8 | 249.2 | 1.09 |
+| A0_F -> X_F rise: transition (ps) | 100.8 | 105.7 | 0.95 |
+| A0_F -> X_F rise: internal energy (fJ) | 7.6 | 6.0 | 1.27 |
+| A0_T -> X_T fall: delay (ps) | 580.1 | 536.8 | 1.08 |
+| A0_T -> X_T fall: transition (ps) | 107.2 | 109.3 | 0.98 |
+| A0_T -> X_T fall: internal energy (fJ) | 11.7 | 12.4 | 0.94 |
+| A0_T -> X_T rise: delay (ps) | 272.8 | 249.2 | 1.09 |
+| A0_T -> X_T rise: transition (ps) | 101.2 | 105.7 | 0.96 |
+| A0_T -> X_T rise: internal energy (fJ) | 8.9 | 6.0 | 1.48 |
+| A1_F -> X_F fall: delay (ps) | 507.0 | 551.2 | 0.92 |
+| A1_F -> X_F fall: transition (ps) | 105.7 | 109.1 | 0.97 |
+| A1_F -> X_F fall: internal energy (fJ) | 11.8 | 12.6 | 0.94 |
+| A1_F -> X_F rise: delay (ps) | 235.8 | 253.6 | 0.93 |
+| A1_F -> X_F rise: transition (ps) | 98.4 | 106.0 | 0.93 |
+| A1_F -> X_F rise: internal energy (fJ) | 5.9 | 6.2 | 0.96 |
+| A1_T -> X_T fall: delay (ps) | 503.8 | 551.2 | 0.91 |
+| A1_T -> X_T fall: transition (ps) | 107.1 | 109.1 | 0.98 |
+| A1_T -> X_T fall: internal energy (fJ) | 11.5 | 12.6 | 0.92 |
+| A1_T -> X_T rise: delay (ps) | 236.3 | 253.6 | 0.93 |
+| A1_T -> X_T rise: transition (ps) | 98.9 | 106.0 | 0.93 |
+| A1_T -> X_T rise: internal energy (fJ) | 6.3 | 6.2 | 1.02 |
+| S -> X_F fall: delay (ps) | 621.9 | 586.6 | 1.06 |
+| S -> X_F fall: transition (ps) | 105.7 | 109.0 | 0.97 |
+| S -> X_F fall: internal energy (fJ) | 12.9 | 29.1 | 0.44 |
+| S -> X_F rise: delay (ps) | 491.6 | 386.0 | 1.27 |
+| S -> X_F rise: transition (ps) | 100.9 | 101.1 | 1.00 |
+| S -> X_F rise: internal energy (fJ) | 21.2 | 25.5 | 0.83 |
+| S -> X_T fall: delay (ps) | 641.4 | 586.6 | 1.09 |
+| S -> X_T fall: transition (ps) | 107.1 | 109.0 | 0.98 |
+| S -> X_T fall: internal energy (fJ) | 12.7 | 29.1 | 0.44 |
+| S -> X_T rise: delay (ps) | 500.7 | 386.0 | 1.30 |
+| S -> X_T rise: transition (ps) | 101.5 | 101.1 | 1.00 |
+| S -> X_T rise: internal energy (fJ) | 22.4 | 25.5 | 0.88 |
+| leakage, mean of states (pW) | 18.48 | 21.12 | 0.88 |
+| leakage, largest state (pW) | 21.95 | 25.28 | 0.87 |
