@@ -81,7 +81,7 @@ def judge(output, pins):
 
 def run_one(macro, pins, lef_path, orient, folder):
     """Pins of one macro in one orientation without an access point."""
-    folder = Path(folder)
+    folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     root = platform()
     nets = ", ".join(f"n_{p}" for p in pins)

@@ -49,3 +49,14 @@ def test_missing_openroad_fails(tmp_path, monkeypatch):
     monkeypatch.setenv("PATH", str(tmp_path))
     with pytest.raises(routeraccess.RouterAccessError, match="openroad is not on PATH"):
         routeraccess.check([CASES / "av_drmux2_1_pocket.lef"], tmp_path)
+
+
+def test_command_with_a_relative_folder_runs(tmp_path):
+    import subprocess
+    import sys
+    lef = ROOT / "views/lef/av_c2_1.lef"
+    run = subprocess.run([sys.executable, "-m", "avlatch", "routeraccess", str(lef), "--dir", "runs",
+                          "--jobs", "1"], cwd=tmp_path, capture_output=True, text=True,
+                         env=dict(os.environ, PYTHONPATH=str(ROOT)))
+    assert run.returncode == 0, run.stderr
+    assert run.stdout.splitlines()[-1] == "pins_without_access = 0"
