@@ -1,5 +1,26 @@
 # CI budget, measured
 
+## av_drmux2_1 and the router access check (issue 15), commit 659171a
+
+Runs: `env HOME=$(mktemp -d) CI=true bash .ci/run` in fresh clones at 659171a, each with a
+read-only copy of shared/ beside it, 2026-12-20, under `taskset -c 0,1` (2 cores) and `taskset -c 2-7` (6 cores), both at once,
+while this session's layout searches shared cores 2 to 7. Four cells, the block with its
+inverting mux and 7 faults.
+
+| stage | 6 cores | 2 cores | what it runs |
+|---|---|---|---|
+| venv | 40 s | 43 s | |
+| drawn, 4 cells | 11 s | 23 s | av_drmux2_1 on its recorded placement, about 10 s |
+| routeraccess | 10 s | 16 s | OpenROAD's pin access, 4 cells in R0 and MX |
+| models | 267 s | 539 s | per corner 65 runs and 2028 transients (av_drmux2_1 alone 35 runs and 1090), plus the latch's constraint search |
+| block | 51 s | 80 s | core 600.58 um2, 67% reached, the bench with both configurations |
+| pytest | 218 s | 387 s | 463 passed, 2 xfailed |
+| signoff run, faults included | 149 s | 269 s | 7 faults 111 s and 191 s; abutment "no violation on 84 side-by-side junctions in 13 rows" |
+| whole .ci/run | 12 min 26 s | 22 min 37 s | |
+
+Both ended SIGNOFF OPEN, with only the spec rows of cells not drawn yet open. The two-output
+mux doubled the transients per corner, so `models` is now the largest stage on 2 cores.
+
 ## Pin access with a way out, cells redrawn (issue 14), commit a743b06
 
 Runs: `env HOME=$(mktemp -d) CI=true bash .ci/run` in fresh clones at a743b06, each with a
