@@ -75,7 +75,7 @@ block-%: venv
 block: block-av
 	rm -rf $(BLOCK)/tb
 	$(PY) -m avlatch blockbench $(BLOCK)/results/sky130hd/ncl_pipeline/av/6_final.v --dir $(BLOCK)/tb \
-	  --config tb/config.mem --config tb/config_invert.mem
+	  --config tb/config.mem --config tb/config_invert.mem --config tb/config_park.mem
 
 # the study, not in CI: run when its figures change; the reports name the run
 study: venv

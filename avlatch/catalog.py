@@ -47,6 +47,8 @@ class CellType:
     legal: str = "1"              # input vectors the cell may see
     logic: dict = field(default_factory=dict)
                                   # output -> expression, for combinational outputs
+    three_state: dict = field(default_factory=dict)
+                                  # output -> (expression while driven, when high impedance)
     extra: dict = field(default_factory=dict)
 
     @property
@@ -114,6 +116,21 @@ def _drmux2_stages(drive):
         stages.append(Stage(out=f"X_{rail}", nfets=f"m_{rail}", pfets=f"m_{rail}",
                             wn=out_w[0], wp=out_w[1]))
     return tuple(stages)
+
+
+def _sbtbuf_stages(drive):
+    # A and TE each through an inverter, then a three-state inverter onto Z with its enable
+    # devices at the rails. Each output finger is a whole stack, so no node between data and
+    # enable device needs a wire. The enable columns are split (TE below, TE_N above), and their
+    # side pads keep poly.4 from the pfets beside them only up to 0.7 um, so the pull-up is
+    # three stacks of 0.7 um where the kit's ebufn_2 has two of 1.0 and 0.94 um.
+    stacks_n, stacks_p = {2: (2, 3)}[drive]
+    return (
+        Stage(out="A_N", nfets="A", pfets="A", wn=0.42, wp=0.64),
+        Stage(out="TE_N", nfets="TE", pfets="TE", wn=0.42, wp=0.64),
+        Stage(out="Z", nfets=("P",) + (("S", "A_N", "TE"),) * stacks_n,
+              pfets=("P",) + (("S", "A_N", "TE_N"),) * stacks_p, wn=0.65, wp=0.7),
+    )
 
 
 CELL_TYPES = {
@@ -192,6 +209,24 @@ CELL_TYPES = {
         kit_cells=("sky130_fd_sc_hd__mux2_1",),
         kit_wrapper=("xt A0_T A1_T S VGND VNB VPB VPWR X_T sky130_fd_sc_hd__mux2_1",
                      "xf A0_F A1_F S VGND VNB VPB VPWR X_F sky130_fd_sc_hd__mux2_1"),
+    ),
+    "av_sbtbuf": CellType(
+        name="av_sbtbuf",
+        inputs=("A", "TE"),
+        outputs=("Z",),
+        function="switch-box three-state buffer: Z = A while TE = 1, else high impedance",
+        set_when="",
+        reset_when="",
+        three_state={"Z": ("A", "!TE")},
+        stages={2: _sbtbuf_stages(2)},
+        layout_path={2: "fallback"},
+        layout_groups={2: (("A_N", "TE_N"), ("Z",))},
+        layout_order={2: ("TE A TE/TE_N A_N A_N TE/TE_N -/TE_N -/A_N", 12)},
+        kit_equivalent="sky130_fd_sc_hd__ebufn_2 with sky130_fd_sc_hd__inv_1 on TE",
+        kit_axes="sky130_fd_sc_hd__ebufn_2",
+        kit_cells=("sky130_fd_sc_hd__ebufn_2", "sky130_fd_sc_hd__inv_1"),
+        kit_wrapper=("xinv TE VGND VNB VPB VPWR te_b sky130_fd_sc_hd__inv_1",
+                     "xbuf A te_b VGND VNB VPB VPWR Z sky130_fd_sc_hd__ebufn_2"),
     ),
 }
 

@@ -13,7 +13,7 @@ from . import function
 from .catalog import lookup
 from .characterize import decks, figures, runner
 from .characterize.corners import kit_axes, pdk_root, spec_corners
-from .characterize.run import CharError, macro_area
+from .characterize.run import CharError, disable_cases, leakage_states, macro_area, start_path
 
 SLEW_I, LOAD_J = 2, 2     # grid point of the comparison: the Verilog specify's (avlatch/verilog.py)
 KIT_LEF = "sky130A/libs.ref/sky130_fd_sc_hd/lef/sky130_fd_sc_hd.lef"
@@ -71,9 +71,11 @@ def plan(cell, netlist, version, c, axes, out):
                 cands = fn.arcs(pin, out_edge)
                 for k, (in_edge, vec, q) in enumerate(cands):
                     after = dict(vec, **{pin: 1 if in_edge == "rise" else 0})
-                    copies.append(decks.Copy(f"{pin.lower()}{out_edge[0]}{k}", fn.path_to(vec, q),
-                                             q, pin, in_edge, fn.next_q(after, q), slew, load,
-                                             {"pin": pin, "output": output, "edge": out_edge}))
+                    path, held = start_path(ct, fn, vec, q)
+                    copies.append(decks.Copy(f"{pin.lower()}{out_edge[0]}{k}", path, q, pin,
+                                             in_edge, fn.next_q(after, q), slew, load,
+                                             {"pin": pin, "output": output, "edge": out_edge,
+                                              "held": held}))
         # both versions load the kit's whole model section: kit cells such as dlxtp_1 use its
         # special devices, which the characteriser's decks leave out
         name = f"{version}_arcs" if len(ct.outputs) == 1 else f"{version}_arcs_{output}"
@@ -84,10 +86,38 @@ def plan(cell, netlist, version, c, axes, out):
     # the av cell's storage nodes are named in its extracted netlist; the kit cell's are not
     fn = function.of_output(ct, ct.outputs[0])
     leak = decks.leakage(f"{version}_leakage", f"{cell} ({version}) leakage", cell, ct.ports,
-                         ct.inputs, ct.outputs[0], fn.states(), c, netlist,
+                         ct.inputs, ct.outputs[0], leakage_states(ct, fn), c, netlist,
                          ct.storage_nodes if version == "av" else (), whole_models=True,
                          outputs=ct.outputs)
     return jobs + [(leak, folder / leak.name)]
+
+
+def disable_times(cell, ct, netlist, version, c, axes, folder, cores):
+    """{(pin, output, out_edge): disable time, ns} at the comparison point, as the
+    characteriser defines it: the enabled currents into a vdd/2 clamp first, then the edges."""
+    cases = disable_cases(ct, function.of_outputs(ct))
+    if not cases:
+        return {}
+    keys = sorted(cases)
+    op = decks.clamp_op(f"{version}_clamp", f"{cell} ({version}) enabled outputs held at vdd/2",
+                        cell, ct.ports, ct.inputs, keys[0][1], [cases[k][1:] for k in keys], c,
+                        netlist, outputs=ct.outputs, whole_models=True)
+    (values,), _s = runner.run_all([(op, Path(folder) / op.name)], 1)
+    irefs = [values[f"iref_{copy.tag}"] for copy in op.copies]
+    fns = function.of_outputs(ct)
+    copies = []
+    for k, key in enumerate(keys):
+        pin, output, _edge = key
+        in_edge, vec, q = cases[key]
+        copies.append(decks.Copy(f"d{k}", fns[output].path_to(vec, q), q, pin, in_edge, q,
+                                 axes.slews_ns[SLEW_I], axes.loads_pf[LOAD_J]))
+    deck = decks.disable(f"{version}_disable", f"{cell} ({version}) disable edges", cell,
+                         ct.ports, ct.inputs, keys[0][1], copies, irefs, c, netlist,
+                         axes.thresholds, outputs=ct.outputs, whole_models=True)
+    (values,), _s = runner.run_all([(deck, Path(folder) / deck.name)], 1)
+    where = str(Path(folder) / deck.name)
+    return {key: figures.disable_figure(values, copy, iref, where)
+            for key, copy, iref in zip(keys, copies, irefs)}
 
 
 def seed_kit_leakage(cell, ct, fn, leak, c, netlist, folder):
@@ -155,8 +185,12 @@ def compare(cell, out, cores):
         found = dict(zip((str(folder) for _deck, folder in flat), vals))
         for v in versions:
             *trans, (leak, lf) = jobs[v]
-            results[(c.name, v)] = figures_of([(d, found[str(f)], str(f)) for d, f in trans],
-                                              leak, found[str(lf)], c.vdd, str(lf))
+            arcs, leaks = figures_of([(d, found[str(f)], str(f)) for d, f in trans],
+                                     leak, found[str(lf)], c.vdd, str(lf))
+            off = [copy.q_before is None for copy in leak.copies]
+            results[(c.name, v)] = (arcs, leaks, off,
+                                    disable_times(cell, ct, versions[v], v, c, axes,
+                                                  Path(out) / c.name, cores))
         results[(c.name, "point")] = (axes.slews_ns[SLEW_I], axes.loads_pf[LOAD_J], c.vdd)
     return ct, areas, results
 
@@ -171,8 +205,8 @@ def report(cell, ct, areas, results, run_line):
     lines += [f"Area: {cell} {areas['av']:.4f} um2, kit-only {areas['kit']:.4f} um2.", ""]
     for corner_name in sorted({k[0] for k in results}, reverse=True):
         slew, load, vdd = results[(corner_name, "point")]
-        av_arcs, av_leak = results[(corner_name, "av")]
-        kit_arcs, kit_leak = results[(corner_name, "kit")]
+        av_arcs, av_leak, off, av_dis = results[(corner_name, "av")]
+        kit_arcs, kit_leak, _off, kit_dis = results[(corner_name, "kit")]
         lines += [f"### {corner_name}: input slew {slew * 1000:.1f} ps, load {load * 1000:.2f} fF",
                   "", "| figure | " + cell + " | kit-only | av / kit |", "|---|---|---|---|"]
         for key in sorted(av_arcs):
@@ -183,10 +217,20 @@ def report(cell, ct, areas, results, run_line):
                 a, k = av_arcs[key][field] * scale, kit_arcs[key][field] * scale
                 ratio = f"{a / k:.2f}" if abs(k) > 1e-9 else "-"
                 lines.append(f"| {pin} -> {output} {edge}: {name} ({unit}) | {a:.1f} | {k:.1f} | {ratio} |")
-        for name, a, k in (("leakage, mean of states (pW)", sum(av_leak) / len(av_leak) * 1000,
-                            sum(kit_leak) / len(kit_leak) * 1000),
-                           ("leakage, largest state (pW)", max(av_leak) * 1000,
-                            max(kit_leak) * 1000)):
+        for (pin, output, edge), a in sorted(av_dis.items()):
+            a, k = a * 1000, kit_dis[(pin, output, edge)] * 1000
+            lines.append(f"| {pin} -> {output} off from {'low' if edge == 'rise' else 'high'}: "
+                         f"disable time (ps) | {a:.1f} | {k:.1f} | {a / k:.2f} |")
+        mean = lambda values: sum(values) / len(values) * 1000
+        rows = [("leakage, mean of states (pW)", mean(av_leak), mean(kit_leak)),
+                ("leakage, largest state (pW)", max(av_leak) * 1000, max(kit_leak) * 1000)]
+        if any(off):
+            pick = lambda values, want: [x for x, o in zip(values, off) if o == want]
+            rows += [("leakage, mean of states driving (pW)", mean(pick(av_leak, False)),
+                      mean(pick(kit_leak, False))),
+                     ("leakage, mean of states off (pW)", mean(pick(av_leak, True)),
+                      mean(pick(kit_leak, True)))]
+        for name, a, k in rows:
             lines.append(f"| {name} | {a:.2f} | {k:.2f} | {a / k:.2f} |")
         lines.append("")
     return "\n".join(lines)

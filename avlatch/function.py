@@ -221,12 +221,20 @@ def combinational(inputs, expression, legal="1"):
     return StateFunction(inputs, expression, f"!({expression})", legal)
 
 
+def three_state(inputs, driven, off, legal="1"):
+    """A StateFunction of a three-state output: `driven` while `off` is false, else it floats,
+    which the state machine takes as holding its last value."""
+    return StateFunction(inputs, f"!({off}) & ({driven})", f"!({off}) & !({driven})", legal)
+
+
 def of_output(ct, output):
     """The StateFunction of one output of a catalog CellType."""
     if output not in ct.outputs:
         raise FunctionError(f"{ct.name} has no output {output}")
     if output in ct.logic:
         return combinational(ct.inputs, ct.logic[output], ct.legal or "1")
+    if output in ct.three_state:
+        return three_state(ct.inputs, *ct.three_state[output], ct.legal or "1")
     if ct.logic or len(ct.outputs) != 1:
         raise FunctionError(f"{ct.name}: output {output} has no expression in the catalog's logic")
     return StateFunction(ct.inputs, ct.set_when, ct.reset_when, ct.legal or "1")

@@ -119,11 +119,16 @@ def _drmux2(ct):
             for rail in ("T", "F")] + ["\n"]
 
 
+def _sbtbuf(ct):
+    return ["    bufif1 drv0 (Z, A, TE);\n\n"]
+
+
 # cell type -> (UDP text, body lines)
 MODELS = {"av_c2": (UDP_TH22, _held("avlatch_udp_th22")),
           "av_c2r": (UDP_TH22R, _held("avlatch_udp_th22r")),
           "av_cfglat": (UDP_DLATCH, _held("avlatch_udp_dlatch")),
-          "av_drmux2": (UDP_MUX2, _drmux2)}
+          "av_drmux2": (UDP_MUX2, _drmux2),
+          "av_sbtbuf": ("", _sbtbuf)}
 SPECIFY_CONSTRAINT = 1  # index [1] ([1][1]) of the 3-point constraint axes: the middle point
 
 
@@ -213,13 +218,31 @@ def constraint_checks(cell, liberty_path):
     return lines
 
 
+def _three_state_path(rel, out, enable, disable):
+    """One path of an enable pin, in Verilog's order (01, 10, 0z, z1, 1z, z0): turning on is the
+    enable arc, turning off the disable arc, whose cell_rise is low to off."""
+    on_rise, on_fall = enable[2], enable[3]
+    off_low, off_high = disable[2], disable[3]
+    return (f"        ({rel} => {out}) = ({on_rise:.3f}, {on_fall:.3f}, {off_low:.3f}, "
+            f"{on_rise:.3f}, {off_high:.3f}, {on_fall:.3f});")
+
+
 def _specify(rows, liberty_path, data=None, checks=()):
     slew, load = rows[0][4], rows[0][5]
     lines = [f"    // delays (rise, fall) in ns: cell_rise and cell_fall of {Path(liberty_path).name}",
              f"    // at index_1[{SPECIFY_SLEW}] = {slew:g} ns input transition and "
              f"index_2[{SPECIFY_LOAD}] = {load:g} pF",
              "    specify"]
+    by_kind = {(r[0], r[1], r[7]): r for r in rows}
     for rel, out, rise, fall, _s, _l, sense, kind in rows:
+        if kind == "three_state_disable":
+            continue
+        if kind == "three_state_enable":
+            disable = by_kind.get((rel, out, "three_state_disable"))
+            if disable is None:
+                raise SpecifyError(f"arc {rel} -> {out} enables the output but has no disable arc")
+            lines.append(_three_state_path(rel, out, by_kind[(rel, out, kind)], disable))
+            continue
         lines.append(_path(rel, out, rise, fall, sense, kind, data))
     lines += list(checks)
     lines.append("    endspecify\n")

@@ -75,8 +75,20 @@ arcs, setup and hold of D against WE falling, and the minimum pulse width of WE.
 is the boundary between capture and no capture, found by bisection
 (``avlatch/characterize/constraints.py``).
 
+A three-state output is written as the kit writes sky130_fd_sc_hd__ebufn_2: ``function``,
+``three_state``, an A -> Z combinational arc, and TE -> Z three_state_enable and
+three_state_disable arcs. The enable arcs start with the output at the other rail, set by an
+initial condition with the inputs held from t = 0, because a preamble lets the inputs' edges
+kick the floating output past its rail. The disable time is our own definition. The output is
+held at vdd/2 by a source, an operating point gives the current the enabled driver pushes into
+it, and the disable time runs from the enable pin's 50% point to that current falling to a
+tenth. A clamp makes the figure independent of the load, much as the kit's own tables are. The
+output's capacitance is measured with the driver off, from the charge of a ramp on Z, and its
+leakage states name only the inputs, with the output left floating where it is off.
+
 The Verilog's specify delays are the typical Liberty's cell_rise and cell_fall at the table
-entry that ``avlatch/verilog.py`` names.
+entry that ``avlatch/verilog.py`` names. A three-state enable pin gets one path with Verilog's
+six delays, turning on from the enable arc and off from the disable arc.
 
 Legal inputs
 ------------
@@ -124,17 +136,39 @@ acknowledge), the completion of each bit by the kit's or2_1 joined by av_c2_1, a
 inv_1 on the acknowledge. A configuration register of four av_cfglat_1 is written through cfg_d
 and cfg_we and read back on cfg_q. Ahead of stage 2, bit 0 passes through an av_drmux2_1 whose
 A1 pair is the same pair with its rails crossed, selected by configuration latch 0, so the block
-can pass that bit inverted. Every row cell of the library has a place in the block, and the
-generator fails otherwise.
+can pass that bit inverted. Bit 1 leaves the block as it leaves a tile of the array: two
+av_sbtbuf_2 drive out_t[1] and out_f[1] while configuration latch 1 holds 1, and two more,
+whose inputs come from the kit's conb_1 (NULL) and whose enable comes through the kit's inv_1,
+park the pair while it holds 0, so each output net has exactly one enabled driver. Every row
+cell of the library has a place in the block, and the generator fails otherwise.
 
 ``make block`` takes it through OpenROAD-flow-scripts (``flow/config.mk``: sky130hd with our LEF,
-tt Liberty and GDS, every instance dont_touch, our own power grid, a core sized so that the
-cells and taps fill 70% of it). It then runs ``tb/ncl_pipeline_tb.v`` in Icarus on the routed
-netlist with the cells' Verilog and the kit's models, once with ``tb/config.mem`` (latch 0 ends
-at 0) and once with ``tb/config_invert.mem`` (it ends at 1). Each configuration is written and
-read back under reset, RESET_B is released, and 64 random tokens (seed 1) are pushed through and
-drained. The testbench reads latch 0 back on cfg_q before the release and expects bit 0 crossed
-when it is 1. The bench counts tokens dropped or out of order, INVALID pairs, instance
+tt Liberty and GDS, the generator's netlist taken as synthesised, every instance dont_touch, our
+own power grid, a core sized so that the cells and taps fill 70% of it). The netlist skips
+Yosys because its ``check -assert`` refuses a net with two three-state drivers. It then runs ``tb/ncl_pipeline_tb.v`` in Icarus on the routed
+netlist with the cells' Verilog and the kit's models, once per configuration file:
+
+.. list-table::
+   :header-rows: 1
+
+   * - file
+     - latch 0 (invert bit 0)
+     - latch 1 (drive bit 1)
+   * - ``tb/config.mem``
+     - 0
+     - 1
+   * - ``tb/config_invert.mem``
+     - 1
+     - 1
+   * - ``tb/config_park.mem``
+     - 1
+     - 0
+
+Each configuration is written and read back under reset, RESET_B is released, and 64 random
+tokens (seed 1) are pushed through and drained. The testbench reads both latches back on cfg_q
+before the release, expects bit 0 crossed when latch 0 is 1, and while bit 1 is parked it
+handshakes on bit 0 alone and counts every value of the parked pair other than NULL as an
+error. The bench counts tokens dropped or out of order, INVALID pairs, instance
 inputs at x or z after the release, and read-back errors. signoff's routed check takes the routed
 odb and GDS.
 

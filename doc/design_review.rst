@@ -205,6 +205,15 @@ judged here from the failing case, and the row says "judged".
        ``avlatch routeraccess`` runs OpenROAD's pin access on every cell in ``make test``.
      - ``tests/test_routeraccess.py``. The crossing rule's miss stays listed
        (``test:pinaccess_pocket``).
+   * - B-8
+     - av_sbtbuf_2's enable arcs reached their start state by a preamble. With TE = 0, A's
+       edge kicked the floating Z to 1.91 V, so TE -> Z fall was 9% slower than signoff's run
+       from Z at 1.8 V, and arcs failed.
+     - medium (judged)
+     - A copy whose three-state output is off starts there by an initial condition, its
+       inputs held from t = 0.
+     - ``tests/test_char_plan.py::test_enable_arc_starts_at_the_other_rail_by_an_initial_condition``;
+       signoff arcs of av_sbtbuf_2 at both corners. Done.
    * - R4-1
      - T(1,0) passes n_in with zs_0 parked. If the environment acknowledges zs_0 and co_0
        together, s_0_ack never falls. If T(1,0) ignores it, a late carry is never captured.

@@ -1,8 +1,4 @@
-# flow/config.mk: OpenROAD-flow-scripts configuration of the NCL pipeline block (architecture
-# sections 4 and 7, step 4), on the platform sky130hd with the avlatch cells added.
-# `make block` (and `make study` for the twin) run it from the project's root:
-#   make -f $FLOW_HOME/Makefile DESIGN_CONFIG=$PWD/flow/config.mk WORK_HOME=$PWD/build/block \
-#        FLOW_VARIANT=av        (or kit: the kit-only twin)
+# OpenROAD-flow-scripts configuration of the NCL pipeline block on sky130hd
 PROJECT := $(abspath $(dir $(DESIGN_CONFIG))..)
 
 export PLATFORM        = sky130hd
@@ -12,6 +8,10 @@ export FLOW_VARIANT   ?= av
 
 # the block as avlatch.fabric.pipeline writes it: av cells, or the kit-only twin
 export VERILOG_FILES = $(PROJECT)/build/block/ncl_pipeline_$(FLOW_VARIANT).v
+
+# The generator writes mapped cells only, so the flow takes its netlist as synthesised. Yosys'
+# `check -assert` would refuse the output pair that two three-state drivers share.
+export SYNTH_NETLIST_FILES = $(VERILOG_FILES)
 export SDC_FILE      = $(PROJECT)/flow/constraint.sdc
 
 # the avlatch cells just drawn and characterised (equal to views/, by signoff's [[rebuilt]])

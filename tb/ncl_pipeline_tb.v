@@ -1,7 +1,9 @@
 // Four-phase testbench of the NCL pipeline block. We write the configuration steps of +config
 // under reset, read each write back on cfg_q and then release RESET_B. The tokens of +tokens are
 // sent one at a time, and the receiver acknowledges each after a random delay. It expects them
-// in order, with bit 0's rails crossed when cfg_q[INVERT_CFG] read 1 at the release.
+// in order, with bit 0's rails crossed when cfg_q[INVERT_CFG] read 1 at the release. When
+// cfg_q[ENABLE_CFG] read 0 there, output bit 1 is parked: the receiver works on bit 0 alone and
+// the parked pair must stay NULL.
 `timescale 1ns / 1ps
 module ncl_pipeline_tb;
     localparam MAX_TOKENS = 1024;
@@ -11,6 +13,7 @@ module ncl_pipeline_tb;
     localparam WE_NS      = 5;
     localparam MAX_STEPS  = 64;
     localparam INVERT_CFG = 0;       // cfg_q bit whose 1 crosses data bit 0's rails
+    localparam ENABLE_CFG = 1;       // cfg_q bit whose 0 parks output bit 1 at NULL
 
     reg  [1:0] in_t, in_f;
     reg        out_ack, RESET_B;
@@ -28,6 +31,10 @@ module ncl_pipeline_tb;
     reg [4:0] steps [0:MAX_STEPS - 1];
     integer   config_writes, config_errors, n;
     integer   invert;                // cfg_q[INVERT_CFG] at the release, -1 if x or z
+    integer   enable;                // cfg_q[ENABLE_CFG] at the release, -1 if x or z
+    reg [1:0] pairs;                 // output bits the receiver waits for
+    reg [3:0] rails;                 // token rails it checks, as {t1, t0, f1, f0}
+    integer   park_errors;
     reg [8*1024-1:0] config_file;
 
     reg [3:0] tokens [0:MAX_TOKENS - 1];
@@ -37,10 +44,13 @@ module ncl_pipeline_tb;
     // instance checks, written from the netlist under test
     `include "checks.vh"
 
-    // release, reading back the inverter's setting
+    // release, reading back the settings
     task release_reset;
         begin
             invert = (cfg_q[INVERT_CFG] === 1'b1) ? 1 : (cfg_q[INVERT_CFG] === 1'b0) ? 0 : -1;
+            enable = (cfg_q[ENABLE_CFG] === 1'b1) ? 1 : (cfg_q[ENABLE_CFG] === 1'b0) ? 0 : -1;
+            pairs = (enable == 0) ? 2'b01 : 2'b11;
+            rails = (enable == 0) ? 4'b0101 : 4'b1111;
             RESET_B = 1'b1;
             released = 1'b1;
         end
@@ -53,9 +63,17 @@ module ncl_pipeline_tb;
             $display("INVALID at %0t ns: out_t %b out_f %b", $time, out_t, out_f);
         end
 
+    // parked pair, from the release on
+    always @(out_t[1] or out_f[1] or released)
+        if (released && enable == 0 && {out_t[1], out_f[1]} !== 2'b00) begin
+            park_errors = park_errors + 1;
+            $display("PARK at %0t ns: out_t[1] %b out_f[1] %b", $time, out_t[1], out_f[1]);
+        end
+
     initial begin
         in_t = 2'b00; in_f = 2'b00; out_ack = 1'b1; RESET_B = 1'b0; released = 1'b0;
         cfg_d = 4'b0000; cfg_we = 1'b0; config_writes = 0; config_errors = 0; invert = -1;
+        enable = -1; pairs = 2'b11; rails = 4'b1111; park_errors = 0;
         sent = 0; received = 0; order_errors = 0; invalid = 0; xz_inputs = 0;
         for (k = 0; k < MAX_TOKENS; k = k + 1) tokens[k] = 4'bxxxx;
         if (!$value$plusargs("tokens=%s", file)) begin
@@ -105,21 +123,23 @@ module ncl_pipeline_tb;
     end
 
     // receiver
+    // Acknowledging on bit 0 alone while bit 1 is parked relies on stage 4's bit 1 registers
+    // changing no later than bit 0's, which holds because bit 0 also passes the mux.
     initial begin : receiver
         reg [3:0] want;
         wait (released);
         forever begin
-            wait (((out_t ^ out_f) === 2'b11));
+            wait (((out_t ^ out_f) & pairs) === pairs);
             want = tokens[received];
             if (invert == 1) want = {want[3], want[0], want[1], want[2]};
-            if (received >= count || {out_t, out_f} !== want) begin
+            if (received >= count || ({out_t, out_f} & rails) !== (want & rails)) begin
                 order_errors = order_errors + 1;
                 $display("ORDER at %0t ns: token %0d is %b%b, expected %b", $time, received,
                          out_t, out_f, want);
             end
             received = received + 1;
             #($unsigned($random(seed)) % 4) out_ack = 1'b0;
-            wait ((out_t | out_f) === 2'b00);
+            wait (((out_t | out_f) & pairs) === 2'b00);
             #($unsigned($random(seed)) % 4) out_ack = 1'b1;
         end
     end
@@ -128,7 +148,8 @@ module ncl_pipeline_tb;
     initial begin : finish
         wait (released);
         fork
-            wait (count > 0 && received >= count && (out_t | out_f) === 2'b00 && in_ack === 1'b1);
+            wait (count > 0 && received >= count && ((out_t | out_f) & pairs) === 2'b00
+                  && in_ack === 1'b1);
             #(TIMEOUT_NS);
         join_any
         #(10);
@@ -141,8 +162,11 @@ module ncl_pipeline_tb;
         $display("config_writes = %0d", config_writes);
         $display("config_errors = %0d", config_errors);
         $display("invert = %0d", invert);
+        $display("enable = %0d", enable);
+        $display("park_errors = %0d", park_errors);
         if (count > 0 && received == count && order_errors == 0 && invalid == 0 && xz_inputs == 0
-            && config_writes > 0 && config_errors == 0 && invert >= 0)
+            && config_writes > 0 && config_errors == 0 && invert >= 0 && enable >= 0
+            && park_errors == 0)
             $display("RESULT PASS");
         else
             $display("RESULT FAIL");

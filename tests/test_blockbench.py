@@ -23,13 +23,58 @@ def altered(netlist, old, new, count=1):
     return copy
 
 
-@pytest.mark.parametrize("config, invert", [(bench.CONFIG, 0), (bench.CONFIG_INVERT, 1)])
-def test_generated_block_passes_every_token_in_order(netlist, tmp_path, config, invert):
+def without_park(netlist):
+    """A copy of the netlist without output bit 1's park drivers."""
+    text = "".join(line for line in netlist.read_text().splitlines(keepends=True)
+                   if " out_park1t " not in line and " out_park1f " not in line)
+    copy = netlist.with_name("case.v")
+    copy.write_text(text)
+    return copy
+
+
+@pytest.mark.parametrize("config, invert, enable", [
+    (bench.CONFIG, 0, 1), (bench.CONFIG_INVERT, 1, 1), (bench.CONFIG_PARK, 1, 0)])
+def test_generated_block_passes_every_token_in_order(netlist, tmp_path, config, invert, enable):
     got, verdict, _ = bench.run(netlist, tmp_path / "run", config=config)
-    assert verdict == "PASS" and got["invert"] == invert
+    assert verdict == "PASS" and got["invert"] == invert and got["enable"] == enable
     assert got["tokens_sent"] == got["tokens_received"] == bench.COUNT
     assert got["tokens_dropped"] == got["order_errors"] == got["invalid_pairs"] == 0
-    assert got["xz_inputs"] == 0
+    assert got["xz_inputs"] == got["park_errors"] == 0
+
+
+def test_park_drivers_enabled_with_the_output_drivers_fail(netlist, tmp_path):
+    # the case: the park drivers take TE from cfg_l1, so both pairs drive together or neither
+    case = altered(netlist, ".TE(cfg_n1)", ".TE(cfg_l1)", count=0)
+    got, verdict, _ = bench.run(case, tmp_path / "driven", config=bench.CONFIG)
+    assert verdict == "FAIL" and got["tokens_dropped"] > 0
+    got, verdict, _ = bench.run(case, tmp_path / "parked", config=bench.CONFIG_PARK)
+    assert verdict == "FAIL" and got["park_errors"] > 0
+
+
+def test_a_block_without_park_drivers_floats_when_parked(netlist, tmp_path):
+    # the pair reads z from the release on and never changes, so exactly one error is counted
+    case = without_park(netlist)
+    got, verdict, out = bench.run(case, tmp_path / "parked", config=bench.CONFIG_PARK)
+    assert verdict == "FAIL" and got["park_errors"] == 1
+    assert "out_t[1] z out_f[1] z" in out
+    _got, verdict, _ = bench.run(case, tmp_path / "driven", config=bench.CONFIG)
+    assert verdict == "PASS"
+
+
+def test_an_instance_input_on_the_floating_pair_is_seen_as_z(netlist, tmp_path):
+    # the case: no park drivers, and stage 4's completion reads bit 1 at the ports
+    case = without_park(netlist)
+    case.write_text(case.read_text().replace(".A(s4_t1), .B(s4_f1)", ".A(out_t[1]), .B(out_f[1])"))
+    got, verdict, out = bench.run(case, tmp_path / "run", config=bench.CONFIG_PARK)
+    assert verdict == "FAIL" and got["xz_inputs"] > 0
+    assert "s4_done1.A = z" in out and "s4_done1.B = z" in out
+
+
+def test_an_output_driver_on_the_wrong_rail_fails(netlist, tmp_path):
+    # the case: out_t[1]'s driver takes the false rail
+    case = altered(netlist, ".A(s4_t1), .TE(cfg_l1)", ".A(s4_f1), .TE(cfg_l1)")
+    got, verdict, _ = bench.run(case, tmp_path / "run", config=bench.CONFIG)
+    assert verdict == "FAIL" and got["invalid_pairs"] > 0
 
 
 def test_a_mux_wired_straight_fails_only_when_it_should_cross(netlist, tmp_path):
@@ -46,10 +91,10 @@ def test_a_select_tied_low_fails_when_it_should_cross(netlist, tmp_path):
     assert verdict == "FAIL" and got["invert"] == 1 and got["order_errors"] == bench.COUNT
 
 
-def test_blockbench_runs_both_configurations(netlist, tmp_path):
+def test_blockbench_runs_every_configuration(netlist, tmp_path):
     assert bench.main([str(netlist), "--dir", str(tmp_path)]) == 0
-    assert (tmp_path / "config" / "bench.out").is_file()
-    assert (tmp_path / "config_invert" / "bench.out").is_file()
+    for name in ("config", "config_invert", "config_park"):
+        assert (tmp_path / name / "bench.out").is_file()
 
 
 def test_a_stage_that_ignores_its_acknowledge_drops_tokens(netlist, tmp_path):
@@ -103,6 +148,7 @@ def test_figures_are_read_back():
 
 @pytest.mark.parametrize("text", [
     GOOD.replace("xz_inputs = 0\n", ""),                 # a figure missing
+    GOOD.replace("park_errors = 0\n", ""),
     GOOD.replace("RESULT PASS\n", ""),                    # no verdict
     GOOD.replace("order_errors = 0", "order_errors = x"),  # garbled value
     GOOD.replace("RESULT PASS", "RESULT MAYBE"),          # garbled verdict
@@ -121,7 +167,8 @@ def test_releasing_reset_before_configuring_is_seen(netlist, tmp_path):
     # the stimulus: RESET_B released first; the four unwritten latches read x at the release
     got, verdict, out = bench.run(netlist, tmp_path / "run",
                                   config=f"{CASES}/release_first.mem")
-    assert verdict == "FAIL" and got["xz_inputs"] >= 4 and got["invert"] == -1
+    assert verdict == "FAIL" and got["xz_inputs"] >= 4
+    assert got["invert"] == got["enable"] == -1
     assert "cfg0_out.A = x" in out
 
 

@@ -242,6 +242,41 @@ def test_two_output_cell_has_a_function_per_output_and_no_statetable():
     assert cell.one("leakage_power").attrs["when"] == "!A0_T&!A0_F&!A1_T&!A1_F&!S"
 
 
+def buffer_result():
+    res = result(cell="av_sbtbuf_2")
+    grid = res["arcs"][0]["delay_ns"]
+    arc = lambda pin, edge, in_edge: {"pin": pin, "output": "Z", "out_edge": edge,
+                                      "in_edge": in_edge, "delay_ns": grid,
+                                      "transition_ns": grid, "energy_pj": grid}
+    res.update(inputs=["A", "TE"], outputs=["Z"],
+               function={"set": "", "reset": "", "legal": "1", "logic": {},
+                         "three_state": {"Z": ["A", "!TE"]}},
+               arcs=[arc("A", "rise", "rise"), arc("A", "fall", "fall"),
+                     arc("TE", "rise", "rise"), arc("TE", "fall", "rise")],
+               disable=[{"pin": "TE", "output": "Z", "out_edge": e, "in_edge": "fall",
+                         "delay_ns": grid} for e in ("rise", "fall")],
+               output_pins={"Z": {"capacitance_pf": 0.0046}},
+               pins={"A": res["pins"]["A"], "TE": res["pins"]["A"]},
+               leakage=[{"inputs": {"A": 0, "TE": 0}, "q": None, "nw": 0.001},
+                        {"inputs": {"A": 1, "TE": 1}, "q": 1, "nw": 0.005}])
+    return res
+
+
+def test_three_state_output_has_enable_and_disable_arcs_and_its_off_capacitance():
+    cell = libparse.parse(liberty.library_text([buffer_result()])).one("cell", "av_sbtbuf_2")
+    assert not cell.find("statetable")
+    z = cell.one("pin", "Z")
+    assert z.attrs["function"] == "A" and z.attrs["three_state"] == "!TE"
+    assert z.number("capacitance") == pytest.approx(0.0046)
+    kinds = {(t.attrs["related_pin"], t.attrs["timing_type"]): t.attrs["timing_sense"]
+             for t in z.find("timing")}
+    assert kinds == {("A", "combinational"): "positive_unate",
+                     ("TE", "three_state_enable"): "positive_unate",
+                     ("TE", "three_state_disable"): "negative_unate"}
+    whens = [g.attrs["when"] for g in cell.find("leakage_power")]
+    assert whens == ["!A&!TE", "A&TE"]       # an off output is never named
+
+
 def test_results_of_two_corners_are_not_one_library():
     with pytest.raises(ValueError, match="several corners"):
         liberty.library_text([result(), result(corner="ss_100C_1v60", cell="av_c2_2")])

@@ -111,3 +111,48 @@ def test_input_energy_of_a_two_output_cell_counts_only_states_where_no_output_mo
         vec = copy.extra["vec"]
         moves = vec["A0_T"] != vec["A1_T"] or vec["A0_F"] != vec["A1_F"]
         assert copy.extra["quiet"] is (not moves)
+
+
+@pytest.fixture
+def buffer_job(tmp_path):
+    net = tmp_path / "av_sbtbuf_2.spice"
+    net.write_text("* stands in for an extracted netlist; these tests run no deck\n")
+    return run.CellJob("av_sbtbuf_2", corner("tt_025C_1v80"), net, tmp_path / "char")
+
+
+def test_three_state_cell_plans_enable_disable_and_off_capacitance(buffer_job):
+    # disable edges, worked out by hand: TE falling from A = 0 (Z low, so 0 to off: rise) and
+    # from A = 1 (Z high: fall)
+    cases = run.disable_cases(buffer_job.ct, buffer_job.fns)
+    assert cases == {("TE", "Z", "rise"): ("fall", {"A": 0, "TE": 1}, 0),
+                     ("TE", "Z", "fall"): ("fall", {"A": 1, "TE": 1}, 1)}
+    side = buffer_job.side_decks()
+    assert [info[0] for _d, info in side] == ["clamp"]
+    deck, info = side[0]
+    # copies in key order: fall (Z high, the driver sources current) first
+    buffer_job.take_side(deck, info, {"iref_s0": 8e-5, "iref_s1": -3e-4})
+    assert buffer_job.disable[("TE", "Z", "fall")][3] == 8e-5
+    assert buffer_job.disable[("TE", "Z", "rise")][3] == -3e-4
+    names = [d.name for d, _i in buffer_job.table_decks()]
+    assert {"arc_A_rise", "arc_A_fall", "arc_TE_rise", "arc_TE_fall", "disable_TE_fall",
+            "disable_TE_rise", "outcap_Z", "leakage"} <= set(names)
+    outcap = dict((d.name, d) for d, _i in buffer_job.table_decks())["outcap_Z"]
+    assert {(c.extra["vec"]["A"], c.extra["vec"]["TE"], c.in_edge) for c in outcap.copies} == {
+        (0, 0, "rise"), (0, 0, "fall"), (1, 0, "rise"), (1, 0, "fall")}
+
+
+def test_three_state_leakage_states_leave_the_off_output_unnamed(buffer_job):
+    states = run.leakage_states(buffer_job.ct, buffer_job.fn)
+    assert [(v["A"], v["TE"], q) for v, q in states] == [(0, 0, None), (0, 1, 0), (1, 0, None),
+                                                          (1, 1, 1)]
+
+
+def test_enable_arc_starts_at_the_other_rail_by_an_initial_condition(buffer_job):
+    # TE rising with A = 0 turns Z on from high: the copy holds A = 0, TE = 0 from t = 0 and
+    # starts Z at 1.8 V by .ic, with no preamble whose input edges would kick the floating Z
+    buffer_job.side_decks()
+    deck = dict((d.name, d) for d, _i in buffer_job.table_decks())["arc_TE_fall"]
+    assert all(c.path == [{"A": 0, "TE": 0}] and c.extra["held"] for c in deck.copies)
+    assert deck.text.count(".ic v(z_") == 49 and ".ic v(z_g00)=1.8" in deck.text
+    driven = dict((d.name, d) for d, _i in buffer_job.table_decks())["arc_A_rise"]
+    assert ".ic" not in driven.text and not any(c.extra["held"] for c in driven.copies)

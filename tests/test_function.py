@@ -110,3 +110,17 @@ def test_output_without_an_expression_fails():
     ct = dataclasses.replace(catalog.CELL_TYPES["av_drmux2"], logic={"X_T": "A0_T"})
     with pytest.raises(FunctionError, match="X_F"):
         function.of_outputs(ct)
+
+
+# av_sbtbuf: Z = A while TE = 1, floating (held) while TE = 0
+def test_three_state_states_and_arcs_as_worked_out():
+    fn = function.of_output(catalog.CELL_TYPES["av_sbtbuf"], "Z")
+    # driven at TE = 1 (Z = A); at TE = 0 Z keeps whatever it had, so both values
+    got = {(v["A"], v["TE"], q) for v, q in fn.states()}
+    assert got == {(0, 1, 0), (1, 1, 1), (0, 0, 0), (0, 0, 1), (1, 0, 0), (1, 0, 1)}
+    # A moves Z only while enabled; TE rising enables Z from the other rail; TE falling never
+    # moves it (it turns it off)
+    assert fn.arcs("A", "rise") == [("rise", {"A": 0, "TE": 1}, 0)]
+    assert fn.arcs("TE", "rise") == [("rise", {"A": 1, "TE": 0}, 0)]
+    assert fn.arcs("TE", "fall") == [("rise", {"A": 0, "TE": 0}, 1)]
+    assert not fn.quiet("TE", "fall") == []

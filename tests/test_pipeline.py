@@ -19,13 +19,15 @@ def count(text, cell):
 
 def test_av_block_has_a_register_per_rail_and_a_completion_per_stage():
     # 4 stages x (4 rails: av_c2r_1; 2 bits: or2_1; one av_c2_1 join; one inv_1 ack) = 32,
-    # 4 configuration bits x (av_cfglat_1, buf_1) = 8, and the inverting mux: 41
+    # 4 configuration bits x (av_cfglat_1, buf_1) = 8, the inverting mux, and output bit 1's
+    # 4 av_sbtbuf_2 with their conb_1 and inv_1: 47
     text = pipeline.pipeline()
-    assert len(instances(text)) == 41
-    assert count(text, "av_drmux2_1") == 1
+    assert len(instances(text)) == 47
+    assert count(text, "av_drmux2_1") == 1 and count(text, "av_sbtbuf_2") == 4
     assert count(text, "av_cfglat_1") == 4 and count(text, "sky130_fd_sc_hd__buf_1") == 4
     assert count(text, "av_c2r_1") == 16 and count(text, "av_c2_1") == 4
-    assert count(text, "sky130_fd_sc_hd__or2_1") == 8 and count(text, "sky130_fd_sc_hd__inv_1") == 4
+    assert count(text, "sky130_fd_sc_hd__or2_1") == 8 and count(text, "sky130_fd_sc_hd__inv_1") == 5
+    assert count(text, "sky130_fd_sc_hd__conb_1") == 1
     assert {c for c, _ in instances(text)} >= set(catalog.all_cells())
 
 
@@ -44,6 +46,20 @@ def test_bit_0_reaches_stage_2_through_the_mux_that_latch_0_selects():
     assert "sky130_fd_sc_hd__or2_1 s1_done0 (.A(s1_t0), .B(s1_f0), .X(s1_v0));" in text
 
 
+def test_output_bit_1_is_driven_while_latch_1_holds_1_and_parked_at_null_while_0():
+    text = pipeline.pipeline()
+    assert "av_c2r_1 s4_reg1t (.A(s3_t1), .B(out_ack), .RESET_B(RESET_B), .X(s4_t1));" in text
+    assert "sky130_fd_sc_hd__or2_1 s4_done1 (.A(s4_t1), .B(s4_f1), .X(s4_v1));" in text
+    assert "av_sbtbuf_2 out_drive1t (.A(s4_t1), .TE(cfg_l1), .Z(out_t[1]));" in text
+    assert "av_sbtbuf_2 out_drive1f (.A(s4_f1), .TE(cfg_l1), .Z(out_f[1]));" in text
+    assert "av_sbtbuf_2 out_park1t (.A(out_null), .TE(cfg_n1), .Z(out_t[1]));" in text
+    assert "av_sbtbuf_2 out_park1f (.A(out_null), .TE(cfg_n1), .Z(out_f[1]));" in text
+    assert "sky130_fd_sc_hd__conb_1 out_tie (.HI(), .LO(out_null));" in text
+    assert "sky130_fd_sc_hd__inv_1 out_park1_enable (.A(cfg_l1), .Y(cfg_n1));" in text
+    # every other instance reads the register outputs, never the port pair
+    assert text.count("(out_t[1])") == 2 and text.count("(out_f[1])") == 2
+
+
 def test_kit_twin_replaces_each_av_cell_by_its_catalog_wrapper():
     # av_c2r_1 -> maj3_1 + and2_1 (16 each); av_c2_1 -> maj3_1 fed back (4 more maj3_1)
     text = pipeline.pipeline(twin=True)
@@ -60,6 +76,12 @@ def test_kit_twin_replaces_each_av_cell_by_its_catalog_wrapper():
     assert count(text, "av_drmux2_1") == 0 and count(text, "sky130_fd_sc_hd__mux2_1") == 2
     assert ("sky130_fd_sc_hd__mux2_1 s2_invert0_f (.A0(s1_f0), .A1(s1_t0), .S(cfg_l0), "
             ".X(s2_in_f0));") in text
+    # av_sbtbuf_2 -> inv_1 on TE into ebufn_2's TE_B; inv_1: 4 acks, the park enable and 4 more
+    assert count(text, "av_sbtbuf_2") == 0 and count(text, "sky130_fd_sc_hd__ebufn_2") == 4
+    assert count(text, "sky130_fd_sc_hd__inv_1") == 9
+    assert "sky130_fd_sc_hd__inv_1 out_park1f_inv (.A(cfg_n1), .Y(out_park1f_te_b));" in text
+    assert ("sky130_fd_sc_hd__ebufn_2 out_park1f_buf (.A(out_null), .TE_B(out_park1f_te_b), "
+            ".Z(out_f[1]));") in text
 
 
 @pytest.mark.parametrize("stages, bits", [(0, 2), (1, 2), (4, 1), (4, 3)])

@@ -200,3 +200,33 @@ def test_drmux2_model_passes_the_selected_pair(tmp_path):
             assert "x" in got[name], name
         else:
             assert got[name] == value, name
+
+
+BUF_TB = """
+module tb;
+  reg A, TE; wire Z;
+  av_sbtbuf_2 dut (.Z(Z), .A(A), .TE(TE));
+  initial begin
+{steps}
+    $finish;
+  end
+endmodule
+"""
+
+
+def test_three_state_model_drives_while_enabled_and_floats_while_off(tmp_path):
+    steps = [f"    A = {a}; TE = {te}; #1 $display(\"case {a}{te} %b\", Z);" for a in (0, 1) for te in (0, 1)]
+    got = run_icarus(tmp_path, verilog.verilog("av_sbtbuf_2"), BUF_TB.format(steps="\n".join(steps)))
+    assert got == {"00": "z", "01": "0", "10": "z", "11": "1"}
+
+
+def test_enable_path_takes_the_enable_and_disable_arcs_in_verilogs_order():
+    # (01, 10, 0z, z1, 1z, z0): turning on from the enable arc, off from the disable arc
+    line = verilog._three_state_path("TE", "Z", ("TE", "Z", 0.18, 0.05), ("TE", "Z", 0.013, 0.128))
+    assert line.strip() == "(TE => Z) = (0.180, 0.050, 0.013, 0.180, 0.128, 0.050);"
+
+
+def test_enable_arc_without_a_disable_arc_fails(tmp_path):
+    rows = [("TE", "Z", 0.18, 0.05, 0.05, 0.005, "positive_unate", "three_state_enable")]
+    with pytest.raises(verilog.SpecifyError, match="no disable arc"):
+        verilog._specify(rows, tmp_path / "x.lib")

@@ -164,6 +164,8 @@ def transient(name, title, cell, cell_ports, inputs, output, copies, corner, net
         lines.append(f"x{tag} {' '.join(nets)} {cell}")
         out = f"{output.lower()}_{tag}"
         lines.append(f"cl_{tag} {out} 0 {c.load_pf:.6g}p")
+        if c.extra.get("held") and c.q_before is not None:
+            lines.append(f".ic v({out})={c.q_before * vdd}")
         src = f"v{c.pin.lower()}_{tag}"
         pin_net = f"{c.pin.lower()}_{tag}"
         meas += [
@@ -215,9 +217,10 @@ def leakage(name, title, cell, cell_ports, inputs, output, states, corner, netli
             terms.append(f"{vec[p] * vdd}*i(v{p.lower()}_{tag})")
         nets = _instance(cell_ports, tag, inputs, outputs or (output,))
         lines.append(f"x{tag} {' '.join(nets)} {cell}")
-        lines.append(f".nodeset v({output.lower()}_{tag})={q * vdd}")
-        for node, inverts in hold_nodes:
-            lines.append(f".nodeset v(x{tag}.{node})={(1 - q if inverts else q) * vdd}")
+        if q is not None:       # a disabled three-state output floats where it settles
+            lines.append(f".nodeset v({output.lower()}_{tag})={q * vdd}")
+            for node, inverts in hold_nodes:
+                lines.append(f".nodeset v(x{tag}.{node})={(1 - q if inverts else q) * vdd}")
         ctl.append(f"let pwr_{tag} = -({' + '.join(terms)})")
         ctl.append(f"let vout_{tag} = v({output.lower()}_{tag})")
         ctl.append(f"print pwr_{tag} vout_{tag}")
@@ -225,3 +228,96 @@ def leakage(name, title, cell, cell_ports, inputs, output, states, corner, netli
         copies.append(Copy(tag, [vec], q, "", "", q, 0.0, 0.0, {"vec": vec, "q": q}))
     lines += ["", *ctl, ".endc", ".end", ""]
     return Deck(name, "\n".join(lines), copies, names, kind="op")
+
+
+# three-state outputs
+DISABLE_FRACTION = 0.10   # of the enabled current into the clamp
+
+
+def clamp_op(name, title, cell, cell_ports, inputs, output, cases, corner, netlist, outputs=(),
+             whole_models=False):
+    """An operating-point deck: one copy per enabled state, the output held at vdd/2 by a source
+    vc_TAG; prints iref_TAG, the current the driver pushes into it (A, as i(vc_TAG))."""
+    vdd = corner.vdd
+    lines = [header(title, corner, netlist, OP_OPTIONS, whole_models)]
+    ctl = [".control", "op"]
+    names, copies = [], []
+    for i, (vec, q) in enumerate(cases):
+        tag = f"s{i}"
+        lines.append(f"* copy {tag}: inputs {vec}, output {q}, held at vdd/2")
+        lines.append(f"vdd_{tag} vdd_{tag} 0 {vdd}")
+        for p in inputs:
+            lines.append(f"v{p.lower()}_{tag} {p.lower()}_{tag} 0 {vec[p] * vdd}")
+        lines.append(f"x{tag} {' '.join(_instance(cell_ports, tag, inputs, outputs or (output,)))} {cell}")
+        lines.append(f"vc_{tag} {output.lower()}_{tag} 0 {vdd / 2}")
+        ctl.append(f"let iref_{tag} = i(vc_{tag})")
+        ctl.append(f"print iref_{tag}")
+        names.append(f"iref_{tag}")
+        copies.append(Copy(tag, [vec], q, "", "", q, 0.0, 0.0, {"vec": vec, "q": q}))
+    lines += ["", *ctl, ".endc", ".end", ""]
+    return Deck(name, "\n".join(lines), copies, names, kind="op")
+
+
+def disable(name, title, cell, cell_ports, inputs, output, copies, irefs, corner, netlist, th,
+            outputs=(), whole_models=False):
+    """A transient deck of disable edges: each copy walks its path to an enabled state with its
+    output held at vdd/2 by vc_TAG, then its pin moves at T_edge; dis_TAG is the time from the
+    pin's input threshold to the current into vc_TAG falling to DISABLE_FRACTION of irefs[k],
+    the copy's enabled current."""
+    vdd = corner.vdd
+    steps = max(len(c.path) for c in copies)
+    t_edge = steps * PRE_STEP_NS
+    t_stop = t_edge + max(_ramp_ns(c.slew_ns, th, c.in_edge) for c in copies) + SETTLE_NS
+    lines = [header(title, corner, netlist, TRAN_OPTIONS, whole_models)]
+    meas, names = [], []
+    td = f"td={t_edge:.6g}n"
+    for c, iref in zip(copies, irefs):
+        tag = c.tag
+        lines.append(f"* copy {tag}: {c.pin} {c.in_edge} from {c.path[-1]}, output {c.q_before} "
+                     f"held at vdd/2, slew {c.slew_ns} ns")
+        lines.append(f"vdd_{tag} vdd_{tag} 0 {vdd}")
+        for p in inputs:
+            lines.append(f"v{p.lower()}_{tag} {p.lower()}_{tag} 0 "
+                         + _pwl(_input_wave(c, p, vdd, t_edge, th)))
+        lines.append(f"x{tag} {' '.join(_instance(cell_ports, tag, inputs, outputs or (output,)))} {cell}")
+        lines.append(f"vc_{tag} {output.lower()}_{tag} 0 {vdd / 2}")
+        ie = c.in_edge
+        vin = th[f"input_threshold_pct_{ie}"] / 100 * vdd
+        limit = DISABLE_FRACTION * iref
+        direction = "fall" if iref > 0 else "rise"
+        meas += [f".meas tran dis_{tag} trig v({c.pin.lower()}_{tag}) val={vin:.6g} {ie}=1 {td} "
+                 f"targ i(vc_{tag}) val={limit:.6g} {direction}=1 {td}",
+                 f".meas tran ion_{tag} find i(vc_{tag}) at={t_edge:.6g}n",
+                 f".meas tran ioff_{tag} find i(vc_{tag}) at={t_stop:.6g}n"]
+        names += [f"dis_{tag}", f"ion_{tag}", f"ioff_{tag}"]
+    lines += ["", *meas, "",
+              f".tran {TRAN_STEP_NS}n {t_stop + 1:.6g}n 0 {TRAN_MAX_NS}n", ".end", ""]
+    return Deck(name, "\n".join(lines), copies, names, t_edge, t_stop, "tran")
+
+
+def output_capacitance(name, title, cell, cell_ports, inputs, output, cases, corner, netlist, th,
+                       slew_ns, outputs=()):
+    """A transient deck of a disabled output driven by a ramp: one copy per (state, edge);
+    qout_TAG is the charge the ramp source delivers over the edge."""
+    vdd = corner.vdd
+    t_edge = PRE_STEP_NS
+    t_stop = t_edge + max(_ramp_ns(slew_ns, th, edge) for _v, edge in cases) + SETTLE_NS
+    lines = [header(title, corner, netlist, TRAN_OPTIONS)]
+    meas, names, copies = [], [], []
+    for i, (vec, edge) in enumerate(cases):
+        tag = f"o{i}"
+        start, end = (0.0, vdd) if edge == "rise" else (vdd, 0.0)
+        ramp = _ramp_ns(slew_ns, th, edge)
+        lines.append(f"* copy {tag}: inputs {vec}, {output} driven {edge}")
+        lines.append(f"vdd_{tag} vdd_{tag} 0 {vdd}")
+        for p in inputs:
+            lines.append(f"v{p.lower()}_{tag} {p.lower()}_{tag} 0 {vec[p] * vdd}")
+        lines.append(f"x{tag} {' '.join(_instance(cell_ports, tag, inputs, outputs or (output,)))} {cell}")
+        lines.append(f"vo_{tag} {output.lower()}_{tag} 0 "
+                     + _pwl([(0.0, start), (t_edge, start), (t_edge + ramp, end)]))
+        meas.append(f".meas tran qout_{tag} integ i(vo_{tag}) from={t_edge:.6g}n to={t_stop:.6g}n")
+        names.append(f"qout_{tag}")
+        copies.append(Copy(tag, [vec], 0, output, edge, 0, slew_ns, 0.0, {"vec": vec}))
+    lines += ["", *meas, "",
+              f".tran {TRAN_STEP_NS}n {t_stop + 1:.6g}n 0 {TRAN_MAX_NS}n", ".end", ""]
+    return Deck(name, "\n".join(lines), copies, names, t_edge, t_stop, "tran")

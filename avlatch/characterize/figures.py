@@ -42,10 +42,11 @@ def edge_figures(values, copy, vdd, t_edge_ns, t_stop_ns, where):
     """{'delay_ns', 'transition_ns', 'energy_pj', 'cap_pf', 'moves'} of one transient copy."""
     tag = copy.tag
     here = f"{where}, copy {tag}"
-    check_rail(values[f"vbe_{tag}"], copy.q_before, vdd, STATE_BAND,
-               "the output before the edge", here)
-    check_rail(values[f"ven_{tag}"], copy.q_after, vdd, SETTLE_BAND,
-               "the output at the end of the window", here)
+    if copy.q_before is not None:       # None: a three-state output off, left floating
+        check_rail(values[f"vbe_{tag}"], copy.q_before, vdd, STATE_BAND,
+                   "the output before the edge", here)
+        check_rail(values[f"ven_{tag}"], copy.q_after, vdd, SETTLE_BAND,
+                   "the output at the end of the window", here)
     window_s = (t_stop_ns - t_edge_ns) * 1e-9
     leak_w = -vdd * values[f"lkg_{tag}"]
     energy = -vdd * values[f"eng_{tag}"] - leak_w * window_s
@@ -66,11 +67,40 @@ def edge_figures(values, copy, vdd, t_edge_ns, t_stop_ns, where):
 
 
 def leakage_figure(values, copy, vdd, where):
-    """Leakage of one state, nW."""
+    """Leakage of one state, nW; a disabled three-state output (q None) floats unchecked."""
     tag = copy.tag
-    check_rail(values[f"vout_{tag}"], copy.q_before, vdd, LEAK_STATE_BAND,
-               "the output at the operating point", f"{where}, state {tag}")
+    if copy.q_before is not None:
+        check_rail(values[f"vout_{tag}"], copy.q_before, vdd, LEAK_STATE_BAND,
+                   "the output at the operating point", f"{where}, state {tag}")
     return values[f"pwr_{tag}"] * 1e9
+
+
+def disable_figure(values, copy, iref, where):
+    """Disable time of one copy, ns. The current into the clamp just before the edge must be
+    within STATE_BAND of the enabled current, and at the end of the window under
+    DISABLE_FRACTION of it."""
+    from .decks import DISABLE_FRACTION
+    tag = copy.tag
+    here = f"{where}, copy {tag}"
+    if iref == 0:
+        raise FigureError(f"{here}: the enabled output drives no current into the clamp")
+    on, off = values[f"ion_{tag}"], values[f"ioff_{tag}"]
+    if abs(on - iref) > STATE_BAND * abs(iref):
+        raise FigureError(f"{here}: the current before the edge is {on:.4g} A, not the enabled "
+                          f"{iref:.4g} A")
+    if abs(off) > DISABLE_FRACTION * abs(iref):
+        raise FigureError(f"{here}: the output still drives {off:.4g} A at the end of the window")
+    return values[f"dis_{tag}"] * 1e9
+
+
+def output_capacitance(values, copy, vdd, where):
+    """Capacitance of a disabled output over one edge, pF: charge from its ramp over vdd."""
+    charge = values[f"qout_{copy.tag}"]
+    charge = -charge if copy.in_edge == "rise" else charge
+    cap = charge / vdd * 1e12
+    if cap <= 0:
+        raise FigureError(f"{where}, copy {copy.tag}: the output's source gave no charge ({cap:.3g} pF)")
+    return cap
 
 
 def slowest(candidates):

@@ -120,9 +120,10 @@ def _table(kind, template, idx1, idx2, rows, indent):
 
 
 def when_of(inputs, vec, q, output, fn):
-    """Liberty `when` of a leakage state: the inputs, and the output's value where it holds."""
+    """Liberty `when` of a leakage state: the inputs, and the output's value where it holds (not
+    where a three-state output is off, q None)."""
     terms = [p if vec[p] else f"!{p}" for p in inputs]
-    if fn.holds(vec):
+    if q is not None and fn.holds(vec):
         terms.append(output if q else f"!{output}")
     return "&".join(terms)
 
@@ -207,6 +208,9 @@ def functions_of(res):
     if f.get("logic"):
         return {out: function.combinational(inputs, f["logic"][out], legal)
                 for out in res["outputs"]}
+    if f.get("three_state"):
+        return {out: function.three_state(inputs, *f["three_state"][out], legal)
+                for out in res["outputs"]}
     return {res["outputs"][0]: function.StateFunction(inputs, f["set"], f["reset"], legal)}
 
 
@@ -239,8 +243,13 @@ def _output_pin(res, output, fn, slews, loads, latch):
     logic = res["function"].get("logic") or {}
     arcs = {(a["pin"], a["out_edge"]): a for a in res["arcs"]
             if a.get("output", res["outputs"][0]) == output}
+    three = res["function"].get("three_state") or {}
     if output in logic:
         kind = f'            function : "{logic[output]}";\n'
+    elif output in three:
+        cap = res["output_pins"][output]["capacitance_pf"]
+        kind = (f"            capacitance : {_num(cap)};\n"
+                f'            function : "{three[output][0]}";\n')
     elif latch:
         kind = f'            function : "IQ";\n'
     else:
@@ -259,6 +268,8 @@ def _output_pin(res, output, fn, slews, loads, latch):
              f'            power_down_function : "(!VPWR + VGND)";\n'
              f'            related_ground_pin : "VGND";\n'
              f'            related_power_pin : "VPWR";\n')
+    if output in three:
+        text += f'            three_state : "{three[output][1]}";\n'
     for pin in related:
         text += "            timing () {\n"
         for edge, kind in (("fall", "cell_fall"), ("rise", "cell_rise")):
@@ -269,11 +280,46 @@ def _output_pin(res, output, fn, slews, loads, latch):
             if (pin, edge) in arcs:
                 text += _table(kind, "del_1_7_7", slews, loads,
                                arcs[(pin, edge)]["transition_ns"], 16) + "\n"
+        enable = [a["in_edge"] for a in arcs.values() if a["pin"] == pin] if output in three else []
+        if enable and _disabled_by(res, output, pin):
+            sense, kind = ("positive_unate" if enable[0] == "rise" else "negative_unate",
+                           "three_state_enable")
+        else:
+            sense, kind = arc_sense(fn, pin, latch), arc_type(fn, pin, latch)
         text += (f'                related_pin : "{pin}";\n'
-                 f'                timing_sense : "{arc_sense(fn, pin, latch)}";\n'
-                 f'                timing_type : "{arc_type(fn, pin, latch)}";\n'
+                 f'                timing_sense : "{sense}";\n'
+                 f'                timing_type : "{kind}";\n'
                  f"            }}\n")
+    text += _disable_timing(res, output, slews, loads)
     return text + "        }\n"
+
+
+def _disabled_by(res, output, pin):
+    return any(d["output"] == output and d["pin"] == pin for d in res.get("disable", ()))
+
+
+def _disable_timing(res, output, slews, loads):
+    """three_state_disable groups: cell_rise from low to off, cell_fall from high to off, and
+    zero transitions as the kit writes them."""
+    text = ""
+    found = {}
+    for d in res.get("disable", ()):
+        if d["output"] == output:
+            found.setdefault(d["pin"], {})[d["out_edge"]] = d
+    for pin, edges in found.items():
+        text += "            timing () {\n"
+        for edge, kind in (("fall", "cell_fall"), ("rise", "cell_rise")):
+            if edge in edges:
+                text += _table(kind, "del_1_7_7", slews, loads, edges[edge]["delay_ns"], 16) + "\n"
+        text += ('                fall_transition ("scalar") {\n                    values("0.0000000000");\n'
+                 '                }\n'
+                 f'                related_pin : "{pin}";\n'
+                 '                rise_transition ("scalar") {\n                    values("0.0000000000");\n'
+                 '                }\n')
+        disabling = next(iter(edges.values()))["in_edge"]
+        text += (f'                timing_sense : "{"negative_unate" if disabling == "fall" else "positive_unate"}";\n'
+                 '                timing_type : "three_state_disable";\n            }\n')
+    return text
 
 
 def cell_text(res):
@@ -293,7 +339,7 @@ def cell_text(res):
               f"        cell_leakage_power : {_num(sum(r['nw'] for r in leak) / len(leak))};"]
     latch = res.get("latch")
     text = "\n".join(lines) + "\n" + (latch_group(latch) if latch else "") + PG_PINS
-    if not latch and not res["function"].get("logic"):
+    if not latch and not res["function"].get("logic") and not res["function"].get("three_state"):
         text += statetable(inputs, first)
     for pin in inputs:
         text += _input_pin(res, pin, slews, latch)

@@ -34,6 +34,44 @@ def lef_area(lef_path, cell):
     return macro_area(text, cell)
 
 
+def disable_cases(ct, fns):
+    """{(pin, output, out_edge): (in_edge, vec, q)} of each edge that turns a driven three-state
+    output off; out_edge is rise where it was low (0 to Z), as Liberty names it."""
+    cases = {}
+    for output, (_driven, off) in ct.three_state.items():
+        fn, is_off = fns[output], function.Expr(off, ct.inputs)
+        for vec, q in fn.states():
+            if is_off(vec):
+                continue
+            for pin in ct.inputs:
+                after = dict(vec, **{pin: 1 - vec[pin]})
+                if fn.legal(after) and is_off(after):
+                    key = (pin, output, "rise" if q == 0 else "fall")
+                    cases.setdefault(key, ("rise" if vec[pin] == 0 else "fall", vec, q))
+    return cases
+
+
+def start_path(ct, fn, vec, q):
+    """(path, held) of a copy starting in state (vec, q). A three-state output that is off there
+    starts at its value by an initial condition, with the inputs held at vec from t = 0: a
+    preamble would leave it floating where the inputs' edges kick it, up to 0.1 V past its
+    rail, where signoff starts it at the rail."""
+    if ct.three_state:
+        off = function.Expr(ct.three_state[ct.outputs[0]][1], ct.inputs)
+        if off(vec):
+            return [vec], True
+    return fn.path_to(vec, q), False
+
+
+def leakage_states(ct, fn):
+    """(inputs, q) of each leakage state; a three-state cell's once per input vector, with q
+    None where its output is off."""
+    if not ct.three_state:
+        return fn.states()
+    off = function.Expr(ct.three_state[ct.outputs[0]][1], ct.inputs)
+    return [(vec, None if off(vec) else fn.next_q(vec, 0)) for vec in fn.vectors()]
+
+
 class CellJob:
     """The decks and figures of one cell at one corner."""
 
@@ -57,6 +95,7 @@ class CellJob:
             raise CharError(f"{cell} at {corner.name}: {err}") from None
         self.folder = Path(out) / corner.name / cell
         self.side = {}        # (pin, output, out_edge) -> (in_edge, vec, q, candidates, delays)
+        self.disable = {}     # (pin, output, out_edge) -> (in_edge, vec, q, enabled current)
         self.probes = []
         if self.ct.latch:
             try:
@@ -78,17 +117,33 @@ class CellJob:
     def _copy(self, tag, pin, in_edge, vec, q, slew, load, output=None, **extra):
         fn = self.fns[output or self.output]
         after = dict(vec, **{pin: 1 if in_edge == "rise" else 0})
-        return decks.Copy(tag, fn.path_to(vec, q), q, pin, in_edge,
-                          fn.next_q(after, q), slew, load, dict(extra, vec=vec, q=q))
+        path, held = start_path(self.ct, fn, vec, q)
+        return decks.Copy(tag, path, q, pin, in_edge, fn.next_q(after, q), slew, load,
+                          dict(extra, vec=vec, q=q, held=held))
+
+    def _off(self, vec, pin, in_edge):
+        """Whether a three-state output is off before or after `pin` moves."""
+        if not self.ct.three_state:
+            return False
+        off = function.Expr(self.ct.three_state[self.output][1], self.ct.inputs)
+        return bool(off(vec) or off(dict(vec, **{pin: 1 if in_edge == "rise" else 0})))
 
     def _quiet(self, vec, pin, in_edge):
         """Whether `pin` moving in `in_edge` leaves every output of a combinational cell."""
         after = dict(vec, **{pin: 1 if in_edge == "rise" else 0})
         return all(fn.next_q(after, 0) == fn.next_q(vec, 0) for fn in self.fns.values())
 
-    # phase 1: side states
+    # phase 1: side states, and the enabled currents of three-state outputs
     def side_decks(self):
         out = []
+        cases = disable_cases(self.ct, self.fns)
+        if cases:
+            keys = sorted(cases)
+            deck = decks.clamp_op("clamp", f"{self.cell} enabled outputs held at vdd/2",
+                                  self.cell, self.ct.ports, self.ct.inputs, keys[0][1],
+                                  [cases[k][1:] for k in keys], self.corner, self.netlist,
+                                  outputs=self.ct.outputs)
+            out.append((deck, ("clamp", keys, cases)))
         for output, fn in self.fns.items():
             for pin in self.ct.inputs:
                 for out_edge in ("rise", "fall"):
@@ -114,6 +169,11 @@ class CellJob:
         return f"{kind}_{pin}_{output}_{out_edge}"
 
     def take_side(self, deck, info, values):
+        if info[0] == "clamp":
+            _, keys, cases = info
+            for key, copy in zip(keys, deck.copies):
+                self.disable[key] = (*cases[key], values[f"iref_{copy.tag}"])
+            return
         _, pin, output, out_edge, cands = info
         found = []
         for copy in deck.copies:
@@ -164,19 +224,41 @@ class CellJob:
                 copies = [self._copy(f"p{k}s{i}", pin, in_edge, vec, q, s, loads[0], i=i, k=k,
                                      quiet=self.ct.combinational and self._quiet(vec, pin, in_edge))
                           for k, (vec, q) in enumerate(states) for i, s in enumerate(slews)]
+                for copy in copies:     # an output left off floats, so its level is not checked
+                    if self._off(copy.path[-1], pin, in_edge):
+                        copy.q_before = copy.q_after = None
                 if copies:
                     out.append((self._tran(f"pin_{pin}_{in_edge}",
                                            f"pin {pin} {in_edge}: capacitance and energy", copies),
                                 ("pin", pin, in_edge)))
+        for (pin, output, out_edge), (in_edge, vec, q, iref) in sorted(self.disable.items()):
+            copies = [self._copy(f"d{i}{j}", pin, in_edge, vec, q, s, c, output, i=i, j=j)
+                      for i, s in enumerate(slews) for j, c in enumerate(loads)]
+            deck = decks.disable(self._name("disable", pin, output, out_edge),
+                                 f"{self.cell} {pin} {in_edge} turns {output} off from {q}",
+                                 self.cell, self.ct.ports, self.ct.inputs, output, copies,
+                                 [iref] * len(copies), self.corner, self.netlist,
+                                 self.axes.thresholds, outputs=self.ct.outputs)
+            out.append((deck, ("disable", pin, output, out_edge, iref)))
+        for output, (_driven, off) in sorted(self.ct.three_state.items()):
+            is_off = function.Expr(off, self.ct.inputs)
+            cases = [(vec, edge) for vec in self.fn.vectors() if is_off(vec)
+                     for edge in ("rise", "fall")]
+            deck = decks.output_capacitance(f"outcap_{output}", f"{self.cell} {output} driven "
+                                            f"while off", self.cell, self.ct.ports, self.ct.inputs,
+                                            output, cases, self.corner, self.netlist,
+                                            self.axes.thresholds, slews[MID],
+                                            outputs=self.ct.outputs)
+            out.append((deck, ("outcap", output)))
         deck = decks.leakage("leakage", f"{self.cell} leakage by state", self.cell, self.ct.ports,
-                             self.ct.inputs, self.output, self.fn.states(), self.corner,
+                             self.ct.inputs, self.output, leakage_states(self.ct, self.fn), self.corner,
                              self.netlist, self.ct.storage_nodes, outputs=self.ct.outputs)
         out.append((deck, ("leakage",)))
         return out
 
     def assemble(self, planned, results, area):
         vdd = self.corner.vdd
-        arcs, pins, leak = [], {}, []
+        arcs, pins, leak, disables, outputs = [], {}, [], [], {}
         for deck, info in planned:
             values = results[deck.name]
             where = self._where(deck)
@@ -215,6 +297,21 @@ class CellJob:
                 if quiet:
                     entry[f"{in_edge}_energy_pj"] = [sum(quiet[i]) / len(quiet[i])
                                                       for i in sorted(quiet)]
+            elif info[0] == "disable":
+                _, pin, output, out_edge, iref = info
+                n = len(self.axes.slews_ns)
+                delay = [[None] * n for _ in range(n)]
+                for copy in deck.copies:
+                    delay[copy.extra["i"]][copy.extra["j"]] = figures.disable_figure(
+                        values, copy, iref, where)
+                disables.append({"pin": pin, "output": output, "out_edge": out_edge,
+                                 "in_edge": self.disable[(pin, output, out_edge)][0],
+                                 "enabled_current_ma": iref * 1e3, "delay_ns": delay})
+            elif info[0] == "outcap":
+                caps = [figures.output_capacitance(values, copy, vdd, where)
+                        for copy in deck.copies]
+                outputs[info[1]] = {"capacitance_pf": figures.pin_capacitance(caps),
+                                    "capacitance_states_pf": caps}
             else:
                 for copy in deck.copies:
                     leak.append({"inputs": copy.extra["vec"], "q": copy.extra["q"],
@@ -222,7 +319,7 @@ class CellJob:
         for pin in pins.values():
             pin["capacitance_pf"] = figures.pin_capacitance(
                 [pin[k] for k in ("rise_capacitance_pf", "fall_capacitance_pf") if k in pin])
-        transients = sum(len(d.copies) for d, info in planned if info[0] != "leakage")
+        transients = sum(len(d.copies) for d, info in planned if d.kind == "tran")
         extra = {}
         if self.ct.latch:
             extra = {"latch": {"data": self.ct.latch[0], "enable": self.ct.latch[1]},
@@ -236,10 +333,12 @@ class CellJob:
             "vdd": vdd, "temp": self.corner.temp, "area_um2": area,
             "inputs": list(self.ct.inputs), "outputs": list(self.ct.outputs),
             "function": {"set": self.ct.set_when, "reset": self.ct.reset_when,
-                         "legal": self.ct.legal, "logic": dict(self.ct.logic)},
+                         "legal": self.ct.legal, "logic": dict(self.ct.logic),
+                         "three_state": {o: list(e) for o, e in self.ct.three_state.items()}},
             "kit_axes": self.ct.kit_axes, "slews_ns": list(self.axes.slews_ns),
             "loads_pf": list(self.axes.loads_pf), "thresholds": self.axes.thresholds,
-            "arcs": arcs, "pins": pins, "leakage": leak,
+            "arcs": arcs, "pins": pins, "leakage": leak, "disable": disables,
+            "output_pins": outputs,
             "counts": {"decks": len(planned), "transients": transients},
         }
 
@@ -287,7 +386,7 @@ def characterise(cells, corners, netlists, lefs, out, cores, log=print):
         side_here = [d for job, d, _ in side if job.corner.name == corner_name]
         n_decks = sum(r["counts"]["decks"] for r in cell_results) + len(side_here)
         n_tran = (sum(r["counts"]["transients"] for r in cell_results)
-                  + sum(len(d.copies) for d in side_here))
+                  + sum(len(d.copies) for d in side_here if d.kind == "tran"))
         log(f"characterise: {corner_name}: {len(cell_results)} cells, {n_decks} ngspice runs, "
             f"{n_tran} transients (cell copies), {busy[corner_name]:.0f} s of ngspice processes")
     log(f"characterise: {time.time() - t0:.0f} s on {cores} cores, all corners")

@@ -16,12 +16,14 @@ ROOT = Path(__file__).resolve().parents[2]
 TB = ROOT / "tb" / "ncl_pipeline_tb.v"
 KIT_VERILOG = "sky130A/libs.ref/sky130_fd_sc_hd/verilog"
 FIGURES = ("tokens_sent", "tokens_received", "tokens_dropped", "order_errors", "invalid_pairs",
-           "xz_inputs", "config_writes", "config_errors", "invert")
+           "xz_inputs", "config_writes", "config_errors", "invert", "enable", "park_errors")
 
-# configuration steps: data bit 0 passed as it is, then with its rails crossed
+# configuration steps: output bit 1 driven with data bit 0 as it is, then with bit 0's rails
+# crossed, then output bit 1 parked
 CONFIG = ROOT / "tb" / "config.mem"
 CONFIG_INVERT = ROOT / "tb" / "config_invert.mem"
-CONFIGS = (CONFIG, CONFIG_INVERT)
+CONFIG_PARK = ROOT / "tb" / "config_park.mem"
+CONFIGS = (CONFIG, CONFIG_INVERT, CONFIG_PARK)
 
 COUNT = 64            # tokens of a run
 SEED = 1              # the tokens' and the receiver's delays' seed
@@ -117,8 +119,8 @@ def main(argv=None):
     ap.add_argument("--count", type=int, default=COUNT)
     ap.add_argument("--seed", type=int, default=SEED)
     ap.add_argument("--config", action="append",
-                    help="configuration steps, once per run (default: tb/config.mem and "
-                         "tb/config_invert.mem)")
+                    help="configuration steps, once per run (default: tb/config.mem, "
+                         "tb/config_invert.mem and tb/config_park.mem)")
     args = ap.parse_args(argv)
     configs = [Path(c) for c in args.config] if args.config else list(CONFIGS)
     names = [c.stem for c in configs]

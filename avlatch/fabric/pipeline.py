@@ -24,6 +24,14 @@ INVERT_STAGE = 2
 INVERT_BIT = 0
 INVERT_LATCH = 0
 
+# Output bit 1 leaves the block through one av_sbtbuf_2 per rail while configuration latch 1
+# holds 1. While it holds 0 a second pair drives both rails to NULL from conb_1's LO, so each
+# output net has exactly one driver enabled once the latch is written. The two pairs overlap
+# for an inverter delay when the latch changes, which is harmless because it is written under
+# reset, while the registers and conb_1 both give 0.
+SWITCH_BIT = 1
+SWITCH_LATCH = 1
+
 HEADER = """// {module}: a {bits}-bit dual-rail NCL pipeline of {stages} stages{twin}.
 // Written by avlatch.fabric.pipeline (`avlatch block{args}`); do not edit.
 """
@@ -114,6 +122,11 @@ def pipeline(stages=4, bits=2, twin=False, cdl_text=None):
     rail = lambda s, b, r: f"in_{r}[{b}]" if s == 0 else f"s{s}_{r}{b}"
     ki = lambda s: "out_ack" if s == stages else f"s{s + 1}_ko"
 
+    def held(s, b, r):
+        if s == stages and b != SWITCH_BIT:
+            return f"out_{r}[{b}]"
+        return rail(s, b, r)
+
     def into(s, b, r):
         if s == INVERT_STAGE and b == INVERT_BIT:
             return f"s{s}_in_{r}{b}"
@@ -135,20 +148,32 @@ def pipeline(stages=4, bits=2, twin=False, cdl_text=None):
         w.lines.append(f"    // stage {s}: NCL register (one av_c2r_1 per rail), completion, ack")
         for b in range(bits):
             for r in ("t", "f"):
-                out = f"out_{r}[{b}]" if s == stages else rail(s, b, r)
-                w.wire(out)
+                w.wire(held(s, b, r))
                 w.av("av_c2r_1", f"s{s}_reg{b}{r}",
-                     {"A": into(s, b, r), "B": ki(s), "RESET_B": "RESET_B", "X": out})
+                     {"A": into(s, b, r), "B": ki(s), "RESET_B": "RESET_B", "X": held(s, b, r)})
         for b in range(bits):
-            t = f"out_t[{b}]" if s == stages else rail(s, b, "t")
-            f = f"out_f[{b}]" if s == stages else rail(s, b, "f")
             w.wire(f"s{s}_v{b}")
-            w.kit("or2_1", f"s{s}_done{b}", {"A": t, "B": f, "X": f"s{s}_v{b}"})
+            w.kit("or2_1", f"s{s}_done{b}",
+                  {"A": held(s, b, "t"), "B": held(s, b, "f"), "X": f"s{s}_v{b}"})
         w.wire(f"s{s}_c")
         w.av("av_c2_1", f"s{s}_join", {"A": f"s{s}_v0", "B": f"s{s}_v1", "X": f"s{s}_c"})
         ko = "in_ack" if s == 1 else f"s{s}_ko"
         w.wire(ko)
         w.kit("inv_1", f"s{s}_ack", {"A": f"s{s}_c", "Y": ko})
+
+    # The last stage's completion reads bit 1 at its registers, ahead of the drivers, because
+    # the parked port pair never carries DATA.
+    b = SWITCH_BIT
+    enable, park = f"cfg_l{SWITCH_LATCH}", f"cfg_n{SWITCH_LATCH}"
+    w.lines.append(f"    // output bit {b}: driven while {enable} = 1, parked at NULL while 0")
+    w.wire(park, "out_null")
+    w.kit("conb_1", "out_tie", {"HI": "", "LO": "out_null"})
+    w.kit("inv_1", f"out_park{b}_enable", {"A": enable, "Y": park})
+    for r in ("t", "f"):
+        w.av("av_sbtbuf_2", f"out_drive{b}{r}",
+             {"A": rail(stages, b, r), "TE": enable, "Z": f"out_{r}[{b}]"})
+        w.av("av_sbtbuf_2", f"out_park{b}{r}",
+             {"A": "out_null", "TE": park, "Z": f"out_{r}[{b}]"})
 
     # The latches have no reset. They are written while RESET_B = 0 and RESET_B is released
     # after the last write, so the mux's S never changes while tokens flow. buf_1 carries an

@@ -35,6 +35,7 @@ here.
 | av_c2r_1 | TH22 with RESET_B, reset to NULL (RESET_B low only while A is 0) | A B RESET_B X | 4.60 x 2.72 | maj3_1 fed back through and2_1 |
 | av_cfglat_1 | configuration latch, transparent while WE = 1 | D WE Q | 5.06 x 2.72 | sky130_fd_sc_hd__dlxtp_1 |
 | av_drmux2_1 | dual-rail 2:1 mux: pair A1 while S = 1, else pair A0 | A0_T A0_F A1_T A1_F S X_T X_F | 7.36 x 2.72 | two sky130_fd_sc_hd__mux2_1 sharing S |
+| av_sbtbuf_2 | switch-box three-state buffer: Z = A while TE = 1, else high impedance | A TE Z | 4.60 x 2.72 | sky130_fd_sc_hd__ebufn_2 with inv_1 on TE |
 
 Cells still to come are listed in `signoff/pending`. `reports/kit-comparison.md` gives each
 cell's area, delay, energy and leakage beside its kit equivalent.

@@ -10,6 +10,7 @@ gives the finding behind each record.
 | av_c2r_1 | fallback | lclayout 0.0.18 does not route it either: its first placement (8 columns, a gap column) reached PathFinder's 1000 iterations (`Failed to route: reached maximum iterations (1000)`, after 5 min 48 s), and the run of the second placement passed the 600 s limit of avlatch/layout/lclayout_run.py (`lclayout ran past 600 s`). Run: `python -m avlatch.layout.lclayout_run av_c2r_1` (.venv, lclayout 0.0.18), 2026-12-20 07:35 to 07:45; log build/lclayout/av_c2r_1/lclayout.log. |
 | av_cfglat_1 | fallback | lclayout was not run on it; the record follows av_c2_1's and av_c2r_1's findings (lclayout 0.0.18 did not route either at the hd template). |
 | av_drmux2_1 | fallback | lclayout was not run on it, for the same reason as av_cfglat_1. |
+| av_sbtbuf_2 | fallback | lclayout was not run on it, for the same reason as av_cfglat_1. |
 
 ## What the fallback path gives for av_c2_1
 
@@ -125,3 +126,24 @@ groups side by side (`layout_groups`: true rail, S inverter, false rail). The ei
 tried routes, in about 10 s: 16 sites (7.36 x 2.72 um, 20.02 um2), gate columns
 `m_T A0_T S_N/- S A1_T -/S_N S -/S_N A1_F S S_N/- A0_F m_F`. `signoff run --only
 drc,lvs,lef,abutment,original,pex` passes, and pin access gives 2 crossings on every pin.
+
+## What the fallback path gives for av_sbtbuf_2
+
+Runs of 2026-12-20 with `python -m avlatch.layout.fallback av_sbtbuf_2 -v`. The output stage's
+enable devices are gated by TE below and TE_N above, so their columns are split.
+
+- Output fingers as the kit's ebufn_2 (two of 0.65 um below, 1.0 um above, sharing the node
+  between data and enable device): no placement, because a split column's pfet poly ended less
+  than poly.8 below a 1.0 um pfet. Split columns fit pfets up to 0.8 um, and with the side pads
+  beside 0.8 um pfets none kept poly.4, so 0.7 um was taken.
+- Two fingers of 0.65 and 0.7 um sharing that node: 128 placements tried up to 13 sites, none
+  routed (the shared node appears on both sides of the output and its li1 crosses the rest).
+- Each finger a whole stack of its own, so no node between data and enable device needs a wire:
+  with two stacks above and two below, the placement `TE A TE/TE_N A_N A_N TE/TE_N` routes at
+  10 sites, but the pull-up of 2 x 0.7 um gave A -> Z rise 1.20 times the kit twin's delay and
+  1.39 times its transition (a scratch `avlatch compare` at tt).
+- Three stacks above (3 x 0.7 um, against the kit's 2 x 1.0 and 2 x 0.94 um) and two below: the
+  ninth placement tried, `TE A TE/TE_N A_N A_N TE/TE_N -/TE_N -/A_N`, routes at 12 sites
+  (5.52 x 2.72 um, 15.01 um2, the width of the kit's ebufn_2 with inv_1), in 37 s. The catalog
+  records it (`layout_order`), so the build takes about 4 s. `signoff run --only
+  drc,lvs,lef,abutment,original,pex` passes, and pin access gives A 2, TE 4 and Z 4 crossings.
