@@ -4,7 +4,7 @@ Written by avlatch.compare (`make study`); the figures are those of the run name
 
 ## av_c2_1 beside sky130_fd_sc_hd__maj3_1 with X fed back to C
 
-Run: `avlatch compare av_c2_1 av_c2r_1 av_cfglat_1 av_drmux2_1` at commit 5b8f619, 2026-12-20. Both extracted with `signoff extract` (parasitic capacitance, the kit cell from its own layout); the kit-only equivalent is `xmaj A B X VGND VNB VPB VPWR X sky130_fd_sc_hd__maj3_1`. Each arc starts from its slowest side state; energy is the internal energy of avlatch/characterize/figures.py (supply energy over the edge, less leakage, less the load's C vdd^2 on a rise).
+Run: `avlatch compare av_c2_1 av_c2r_1 av_cfglat_1 av_drmux2_1 av_sbtbuf_2` at commit 157e05a, 2026-12-20. Both extracted with `signoff extract` (parasitic capacitance, the kit cell from its own layout); the kit-only equivalent is `xmaj A B X VGND VNB VPB VPWR X sky130_fd_sc_hd__maj3_1`. Each arc starts from its slowest side state; energy is the internal energy of avlatch/characterize/figures.py (supply energy over the edge, less leakage, less the load's C vdd^2 on a rise).
 
 Area: av_c2_1 10.0096 um2, kit-only 10.0096 um2.
 
@@ -48,7 +48,7 @@ Area: av_c2_1 10.0096 um2, kit-only 10.0096 um2.
 
 ## av_c2r_1 beside sky130_fd_sc_hd__maj3_1 with X fed back to C through sky130_fd_sc_hd__and2_1 with RESET_B
 
-Run: `avlatch compare av_c2_1 av_c2r_1 av_cfglat_1 av_drmux2_1` at commit 5b8f619, 2026-12-20. Both extracted with `signoff extract` (parasitic capacitance, the kit cell from its own layout); the kit-only equivalent is `xmaj A B fb VGND VNB VPB VPWR X sky130_fd_sc_hd__maj3_1; xand X RESET_B VGND VNB VPB VPWR fb sky130_fd_sc_hd__and2_1`. Each arc starts from its slowest side state; energy is the internal energy of avlatch/characterize/figures.py (supply energy over the edge, less leakage, less the load's C vdd^2 on a rise).
+Run: `avlatch compare av_c2_1 av_c2r_1 av_cfglat_1 av_drmux2_1 av_sbtbuf_2` at commit 157e05a, 2026-12-20. Both extracted with `signoff extract` (parasitic capacitance, the kit cell from its own layout); the kit-only equivalent is `xmaj A B fb VGND VNB VPB VPWR X sky130_fd_sc_hd__maj3_1; xand X RESET_B VGND VNB VPB VPWR fb sky130_fd_sc_hd__and2_1`. Each arc starts from its slowest side state; energy is the internal energy of avlatch/characterize/figures.py (supply energy over the edge, less leakage, less the load's C vdd^2 on a rise).
 
 Area: av_c2r_1 12.5120 um2, kit-only 16.2656 um2.
 
@@ -98,7 +98,7 @@ Area: av_c2r_1 12.5120 um2, kit-only 16.2656 um2.
 
 ## av_cfglat_1 beside sky130_fd_sc_hd__dlxtp_1
 
-Run: `avlatch compare av_c2_1 av_c2r_1 av_cfglat_1 av_drmux2_1` at commit 5b8f619, 2026-12-20. Both extracted with `signoff extract` (parasitic capacitance, the kit cell from its own layout); the kit-only equivalent is `xlat D WE VGND VNB VPB VPWR Q sky130_fd_sc_hd__dlxtp_1`. Each arc starts from its slowest side state; energy is the internal energy of avlatch/characterize/figures.py (supply energy over the edge, less leakage, less the load's C vdd^2 on a rise).
+Run: `avlatch compare av_c2_1 av_c2r_1 av_cfglat_1 av_drmux2_1 av_sbtbuf_2` at commit 157e05a, 2026-12-20. Both extracted with `signoff extract` (parasitic capacitance, the kit cell from its own layout); the kit-only equivalent is `xlat D WE VGND VNB VPB VPWR Q sky130_fd_sc_hd__dlxtp_1`. Each arc starts from its slowest side state; energy is the internal energy of avlatch/characterize/figures.py (supply energy over the edge, less leakage, less the load's C vdd^2 on a rise).
 
 Area: av_cfglat_1 13.7632 um2, kit-only 15.0144 um2.
 
@@ -142,7 +142,7 @@ Area: av_cfglat_1 13.7632 um2, kit-only 15.0144 um2.
 
 ## av_drmux2_1 beside two sky130_fd_sc_hd__mux2_1 sharing S
 
-Run: `avlatch compare av_c2_1 av_c2r_1 av_cfglat_1 av_drmux2_1` at commit 5b8f619, 2026-12-20. Both extracted with `signoff extract` (parasitic capacitance, the kit cell from its own layout); the kit-only equivalent is `xt A0_T A1_T S VGND VNB VPB VPWR X_T sky130_fd_sc_hd__mux2_1; xf A0_F A1_F S VGND VNB VPB VPWR X_F sky130_fd_sc_hd__mux2_1`. Each arc starts from its slowest side state; energy is the internal energy of avlatch/characterize/figures.py (supply energy over the edge, less leakage, less the load's C vdd^2 on a rise).
+Run: `avlatch compare av_c2_1 av_c2r_1 av_cfglat_1 av_drmux2_1 av_sbtbuf_2` at commit 157e05a, 2026-12-20. Both extracted with `signoff extract` (parasitic capacitance, the kit cell from its own layout); the kit-only equivalent is `xt A0_T A1_T S VGND VNB VPB VPWR X_T sky130_fd_sc_hd__mux2_1; xf A0_F A1_F S VGND VNB VPB VPWR X_F sky130_fd_sc_hd__mux2_1`. Each arc starts from its slowest side state; energy is the internal energy of avlatch/characterize/figures.py (supply energy over the edge, less leakage, less the load's C vdd^2 on a rise).
 
 Area: av_drmux2_1 20.0192 um2, kit-only 22.5216 um2.
 
@@ -231,3 +231,55 @@ Area: av_drmux2_1 20.0192 um2, kit-only 22.5216 um2.
 | S -> X_T rise: internal energy (fJ) | 22.4 | 25.5 | 0.88 |
 | leakage, mean of states (pW) | 18.48 | 21.12 | 0.88 |
 | leakage, largest state (pW) | 21.95 | 25.28 | 0.87 |
+
+## av_sbtbuf_2 beside sky130_fd_sc_hd__ebufn_2 with sky130_fd_sc_hd__inv_1 on TE
+
+Run: `avlatch compare av_c2_1 av_c2r_1 av_cfglat_1 av_drmux2_1 av_sbtbuf_2` at commit 157e05a, 2026-12-20. Both extracted with `signoff extract` (parasitic capacitance, the kit cell from its own layout); the kit-only equivalent is `xinv TE VGND VNB VPB VPWR te_b sky130_fd_sc_hd__inv_1; xbuf A te_b VGND VNB VPB VPWR Z sky130_fd_sc_hd__ebufn_2`. Each arc starts from its slowest side state; energy is the internal energy of avlatch/characterize/figures.py (supply energy over the edge, less leakage, less the load's C vdd^2 on a rise).
+
+Area: av_sbtbuf_2 15.0144 um2, kit-only 15.0144 um2.
+
+### tt_025C_1v80: input slew 53.1 ps, load 5.91 fF
+
+| figure | av_sbtbuf_2 | kit-only | av / kit |
+|---|---|---|---|
+| A -> Z fall: delay (ps) | 181.5 | 160.0 | 1.13 |
+| A -> Z fall: transition (ps) | 53.8 | 45.9 | 1.17 |
+| A -> Z fall: internal energy (fJ) | 23.2 | 19.6 | 1.19 |
+| A -> Z rise: delay (ps) | 158.8 | 146.4 | 1.08 |
+| A -> Z rise: transition (ps) | 99.2 | 94.8 | 1.05 |
+| A -> Z rise: internal energy (fJ) | 16.6 | 12.9 | 1.29 |
+| TE -> Z fall: delay (ps) | 50.9 | 156.2 | 0.33 |
+| TE -> Z fall: transition (ps) | 40.0 | 40.2 | 1.00 |
+| TE -> Z fall: internal energy (fJ) | 15.8 | 27.4 | 0.58 |
+| TE -> Z rise: delay (ps) | 159.1 | 141.0 | 1.13 |
+| TE -> Z rise: transition (ps) | 99.5 | 94.7 | 1.05 |
+| TE -> Z rise: internal energy (fJ) | 17.6 | 26.2 | 0.67 |
+| TE -> Z off from high: disable time (ps) | 138.0 | 105.3 | 1.31 |
+| TE -> Z off from low: disable time (ps) | 12.7 | 138.5 | 0.09 |
+| leakage, mean of states (pW) | 4.73 | 5.59 | 0.85 |
+| leakage, largest state (pW) | 10.46 | 8.25 | 1.27 |
+| leakage, mean of states driving (pW) | 8.02 | 7.01 | 1.14 |
+| leakage, mean of states off (pW) | 1.45 | 4.18 | 0.35 |
+
+### ss_100C_1v60: input slew 79.4 ps, load 6.65 fF
+
+| figure | av_sbtbuf_2 | kit-only | av / kit |
+|---|---|---|---|
+| A -> Z fall: delay (ps) | 286.7 | 252.8 | 1.13 |
+| A -> Z fall: transition (ps) | 87.9 | 75.9 | 1.16 |
+| A -> Z fall: internal energy (fJ) | 18.4 | 15.5 | 1.19 |
+| A -> Z rise: delay (ps) | 263.7 | 242.1 | 1.09 |
+| A -> Z rise: transition (ps) | 157.2 | 148.4 | 1.06 |
+| A -> Z rise: internal energy (fJ) | 13.4 | 10.4 | 1.28 |
+| TE -> Z fall: delay (ps) | 90.4 | 255.8 | 0.35 |
+| TE -> Z fall: transition (ps) | 71.1 | 69.6 | 1.02 |
+| TE -> Z fall: internal energy (fJ) | 12.5 | 21.6 | 0.58 |
+| TE -> Z rise: delay (ps) | 263.9 | 227.2 | 1.16 |
+| TE -> Z rise: transition (ps) | 157.6 | 148.3 | 1.06 |
+| TE -> Z rise: internal energy (fJ) | 13.9 | 20.8 | 0.67 |
+| TE -> Z off from high: disable time (ps) | 206.6 | 157.1 | 1.31 |
+| TE -> Z off from low: disable time (ps) | 18.0 | 215.8 | 0.08 |
+| leakage, mean of states (pW) | 11.91 | 15.50 | 0.77 |
+| leakage, largest state (pW) | 17.27 | 19.14 | 0.90 |
+| leakage, mean of states driving (pW) | 14.57 | 14.71 | 0.99 |
+| leakage, mean of states off (pW) | 9.24 | 16.29 | 0.57 |
