@@ -1,5 +1,26 @@
 # CI budget, measured
 
+## av_sbtbuf_2, three-state characterisation (issue 16), commit 264ee6e
+
+Runs: `env HOME=$(mktemp -d) CI=true bash .ci/run` in fresh clones at 264ee6e, each with a
+read-only copy of shared/ beside it, 2026-12-20, under `taskset -c 0,1` (2 cores) and
+`taskset -c 2-7` (6 cores), both at once. For about 4 minutes of the 2-core run's models and
+pytest stages, a layout search of this session also ran on core 1, so that run's figures are
+upper ones. Five cells, the block with its inverting mux and switch-box drivers, 7 faults.
+
+| stage | 6 cores | 2 cores | what it runs |
+|---|---|---|---|
+| venv | 47 s | 47 s | |
+| drawn, 5 cells | 11 s | 21 s | av_sbtbuf_2 on its recorded placement, about 4 s |
+| routeraccess | 10 s | 19 s | |
+| models | 326 s | 682 s | per corner 78 runs and 2410 transients, plus the latch's constraint search |
+| block | 90 s | 92 s | core 700.67 um2, 67% reached, the bench with three configurations |
+| pytest | 236 s | 455 s | |
+| signoff run, faults included | 147 s | 259 s | 7 faults 119 s and 181 s; abutment "no violation on 115 side-by-side junctions in 15 rows" |
+| whole .ci/run | 14 min 27 s | 26 min 14 s | |
+
+Both ended SIGNOFF OPEN, with only the spec rows of cells not drawn yet open.
+
 ## av_drmux2_1 and the router access check (issue 15), commit 659171a
 
 Runs: `env HOME=$(mktemp -d) CI=true bash .ci/run` in fresh clones at 659171a, each with a
