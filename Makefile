@@ -19,7 +19,7 @@ ORFS      := TMPDIR=/tmp $(MAKE) --no-print-directory -f $(FLOW_HOME)/Makefile \
              DESIGN_CONFIG=$(CURDIR)/flow/config.mk WORK_HOME=$(CURDIR)/$(BLOCK) NUM_CORES=$(JOBS)
 RUN_OF     = $(BLOCK)/results/sky130hd/ncl_pipeline/$(1) $(BLOCK)/logs/sky130hd/ncl_pipeline/$(1)
 
-.PHONY: all venv drawn views routeraccess extract models install block test pytest signoff study clean
+.PHONY: all venv drawn views routeraccess extract models install block test pytest signoff study study-tree clean
 
 all: views routeraccess models install block
 
@@ -77,11 +77,20 @@ block: block-av
 	$(PY) -m avlatch blockbench $(BLOCK)/results/sky130hd/ncl_pipeline/av/6_final.v --dir $(BLOCK)/tb \
 	  --config tb/config.mem --config tb/config_invert.mem --config tb/config_park.mem
 
-# the study, not in CI: run when its figures change; the reports name the run
-study: venv
-	$(PY) -m avlatch compare $(ALL_CELLS) --out build/compare --jobs $(JOBS) --report reports/kit-comparison.md
+# the study, not in CI: run when its figures change. The reports name the commit it started
+# from, so a tree with uncommitted changes to tracked files is refused.
+STUDY_COMMIT := $(shell git describe --always --dirty 2>/dev/null)
+study-tree:
+	@case "$(STUDY_COMMIT)" in ""|*-dirty) echo "make study: refused: the tree has uncommitted" \
+	  "changes to tracked files ($(or $(STUDY_COMMIT),no git commit)); commit them first, so that the" \
+	  "reports name a run that can be made again" >&2; exit 1;; esac
+
+study: study-tree venv
+	$(PY) -m avlatch compare $(ALL_CELLS) --out build/compare --jobs $(JOBS) \
+	  --report reports/kit-comparison.md --commit $(STUDY_COMMIT)
 	$(MAKE) --no-print-directory block-av block-kit
-	$(PY) -m avlatch blockreport --av $(call RUN_OF,av) --kit $(call RUN_OF,kit) --out reports/block.md
+	$(PY) -m avlatch blockreport --av $(call RUN_OF,av) --kit $(call RUN_OF,kit) --out reports/block.md \
+	  --commit $(STUDY_COMMIT)
 
 # the tests in parallel, one worker per core (a layout draw or an ngspice run each)
 pytest: venv

@@ -17,6 +17,7 @@ OWN_OPTIONS = {
     "hold": ("avlatch.hold.bench", "main"),
     "routeraccess": ("avlatch.routeraccess", "main"),
     "invalid": ("avlatch.invalid.bench", "main"),
+    "static": ("avlatch.static.bench", "main"),
 }
 
 
@@ -58,6 +59,9 @@ def main(argv=None):
     sub.add_parser("invalid", add_help=False,
                    help="the INVALID bench of a dual-rail mux, as signoff runs it "
                         "(avlatch invalid --help)")
+    sub.add_parser("static", add_help=False,
+                   help="the static bench of a cell (supply current and output levels in every "
+                        "settled state), as signoff runs it (avlatch static --help)")
     sub.add_parser("signoff-cells", add_help=False,
                    help="signoff's [[cell]] entries (legal sets) from the catalog "
                         "(avlatch signoff-cells --help)")

@@ -243,9 +243,11 @@ def main(argv=None):
     ap.add_argument("--out", default="build/compare")
     ap.add_argument("--report", default=None, help="write the markdown here (default: stdout)")
     ap.add_argument("--jobs", type=int, default=4)
+    ap.add_argument("--commit", default=None,
+                    help="the commit the study started from (default: git describe --dirty now)")
     args = ap.parse_args(argv)
-    head = subprocess.run(["git", "describe", "--always", "--dirty"], capture_output=True,
-                          text=True).stdout.strip() or "unknown"
+    head = args.commit or subprocess.run(["git", "describe", "--always", "--dirty"],
+                                         capture_output=True, text=True).stdout.strip() or "unknown"
     run_line = (f"`avlatch compare {' '.join(args.cells)}` at commit {head}, "
                 f"{datetime.date.today().isoformat()}")
     parts = ["# av cells beside their kit-only equivalents", "",

@@ -111,6 +111,13 @@ counts the intervals in which the lower of the two outputs is above vdd/2, read 
 MAX and at each step boundary, so a faulted cell gives a count rather than an error.
 ``cases_missed`` counts the cases that the input voltages read back from the run did not apply.
 
+The bench applies S only while both pairs are NULL, because that is the cell's rule of use. The
+select is make-before-break: when S moves under DATA, the newly selected rail rises before S_N
+has turned the old one off, and both outputs sit above vdd/2 for about 225 ps over two S edges
+at tt with 5 fF (``tests/test_drmux2_select.py``, kept as a listed miss in ``signoff/pending``).
+In the array S is a configuration bit, written under reset while every pair is NULL, so the
+overlap never reaches a register.
+
 Hold bench
 ----------
 
@@ -126,6 +133,28 @@ state and node, and must be back within 10% after 2 ns. The bench prints ``viola
 ``edges_missed`` and ``active_fails``, and exits non-zero only on an ngspice error or a missing
 line, so a node that never returns is a counted failure. The feedback faults in ``tests/faults/``
 must fail the active row.
+
+Static bench
+------------
+
+``avlatch/static/`` looks for a pull-up and a pull-down that are on at once. Such a fight can
+leave the output close enough to its rail that logic and every delay bench pass while the cell
+draws tens of uA. The bench is the signoff bench ``static_CELL`` of every cell, one ngspice run
+per corner on the extracted cell. The stimulus is an Euler circuit over the cell's legal input
+vectors, so every ordered pair (from, to) is applied exactly once, and a state-holding cell
+reaches each held state from both sides. For av_drmux2_1 that is 306 steps. VPWR has its own
+source (VPB another), each output carries 5 fF per unit of drive, and in each step we read the
+minimum and maximum of the VPWR current and of every output over a 1 ns window that opens 5 ns
+after the input edge.
+
+A settled state counts as a fight when the current exceeds 1 uA either way or a driven output
+lies more than 10% of vdd from the rail that the cell's function gives. A three-state output is
+not read while its enable is off. ``pairs_missed`` counts the ordered pairs that the inputs read
+back from the run did not apply, and ``largest_fight_ua`` names the worst draw. The slowest
+settling in the library, av_sbtbuf_2 at ss, falls under 1 uA within 0.9 ns of its edge
+(``tests/test_static.py``), and the clean cells draw at most a few nA in the read window. The
+two planted fights (``sbtbuf_pullup_fight`` and ``drmux2_pullup_fight``) draw about 44 and 35 uA
+at tt.
 
 Routed block
 ------------

@@ -7,6 +7,8 @@ import pytest
 from avlatch.characterize import decks, figures, libparse, runner
 from avlatch.characterize.corners import corner, kit_axes, pdk_root
 
+from conftest import extract_cell
+
 ROOT = Path(__file__).resolve().parents[1]
 TT_LIB = ROOT / "views/lib/avlatch__tt_025C_1v80.lib"
 CASES = ROOT / "tests/cases/three_state"
@@ -16,11 +18,7 @@ VDD = 1.8
 @pytest.fixture(scope="module")
 def buffer_netlist(tmp_path_factory):
     """av_sbtbuf_2 as `signoff extract` writes it (from the committed layout)."""
-    out = tmp_path_factory.mktemp("extract")
-    subprocess.run(["signoff", "extract", "signoff/avlatch.toml", "--out", str(out / "log"),
-                    "--to", str(out / "net"), "av_sbtbuf_2"], cwd=ROOT, check=True,
-                   capture_output=True)
-    return out / "net" / "av_sbtbuf_2.spice"
+    return extract_cell("av_sbtbuf_2", tmp_path_factory.mktemp("extract"))
 
 
 def disable_entry(edge, i=2, j=2):

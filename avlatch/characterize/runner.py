@@ -5,6 +5,7 @@ import os
 import re
 import shutil
 import subprocess
+import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -15,8 +16,9 @@ set ng_nomodcheck
 set ngbehavior=hsa
 """
 VALUE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(?=\s|$)")
+# ngspice only warns where it cannot set an option or the temperature, and then runs anyway
 ERROR = re.compile(r"(^|\s)(error|fatal|timestep too small|singular matrix|"
-                   r"could not find a valid modelname|failed!|no convergence)", re.I)
+                   r"could not find a valid modelname|could not set|failed!|no convergence)", re.I)
 
 
 class RunError(Exception):
@@ -87,3 +89,47 @@ def run_all(jobs, cores):
         more = f" ({len(errors) - 1} more failed runs)" if len(errors) > 1 else ""
         raise RunError(f"{errors[0]}{more}")
     return results, seconds
+
+
+def run_bench(text, name, folder):
+    """Write deck NAME.sp and a .spiceinit into `folder` and run ngspice there, as the signoff
+    benches do; return (deck path, log path, log text). A missing ngspice or a non-zero exit
+    raises RunError."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    deck_path = folder / f"{name}.sp"
+    log_path = folder / f"{name}.log"
+    deck_path.write_text(text)
+    (folder / ".spiceinit").write_text(SPICEINIT)
+    exe = shutil.which("ngspice")
+    if exe is None:
+        raise RunError("ngspice is not on PATH")
+    with open(log_path, "w") as log:
+        proc = subprocess.run([exe, "-b", deck_path.name], cwd=folder, stdout=log,
+                              stderr=subprocess.STDOUT, env=dict(os.environ, OMP_NUM_THREADS="1"))
+    if proc.returncode != 0:
+        raise RunError(f"ngspice exited {proc.returncode} on {deck_path} (log {log_path})")
+    return deck_path, log_path, log_path.read_text(errors="replace")
+
+
+def bench_options(prog, about, argv):
+    """(cell, netlist, header, folder, vdd) of a signoff [[bench]] command `PROG CELL --netlist
+    N --header H --dir D [--vdd V]`, each defaulting to signoff's $SIGNOFF_* variable; None
+    after an error message on stderr."""
+    import argparse
+    ap = argparse.ArgumentParser(prog=prog, description=about)
+    ap.add_argument("cell")
+    ap.add_argument("--netlist", default=os.environ.get("SIGNOFF_NETLIST"))
+    ap.add_argument("--header", default=os.environ.get("SIGNOFF_HEADER"))
+    ap.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR", "."))
+    ap.add_argument("--vdd", type=float, default=None, help="default: $SIGNOFF_VDD")
+    args = ap.parse_args(argv)
+    try:
+        vdd = args.vdd if args.vdd is not None else float(os.environ["SIGNOFF_VDD"])
+    except (KeyError, ValueError):
+        print(f"{prog}: error: no supply voltage (--vdd or $SIGNOFF_VDD)", file=sys.stderr)
+        return None
+    if not args.netlist or not args.header:
+        print(f"{prog}: error: --netlist and --header are needed", file=sys.stderr)
+        return None
+    return args.cell, args.netlist, args.header, args.dir, vdd

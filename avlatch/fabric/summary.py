@@ -146,14 +146,16 @@ def main_report(argv=None):
     ap.add_argument("--av", nargs=2, required=True, metavar=("RESULTS", "LOGS"))
     ap.add_argument("--kit", nargs=2, required=True, metavar=("RESULTS", "LOGS"))
     ap.add_argument("--out", required=True)
+    ap.add_argument("--commit", default=None,
+                    help="the commit the study started from (default: git describe --dirty now)")
     args = ap.parse_args(argv)
     try:
         av, kit = summary(*args.av), summary(*args.kit)
     except SummaryError as err:
         print(f"avlatch blockreport: error: {err}", file=sys.stderr)
         return 1
-    head = subprocess.run(["git", "describe", "--always", "--dirty"], capture_output=True,
-                          text=True).stdout.strip() or "unknown"
+    head = args.commit or subprocess.run(["git", "describe", "--always", "--dirty"],
+                                         capture_output=True, text=True).stdout.strip() or "unknown"
     import datetime
     run_line = (f"`make study` at commit {head}, {datetime.date.today().isoformat()}: both "
                 f"versions through flow/config.mk (FLOW_VARIANT av and kit)")

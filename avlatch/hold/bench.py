@@ -1,7 +1,4 @@
 """Hold bench of a state-holding cell: walk, coverage and active hold in one ngspice run."""
-import os
-import shutil
-import subprocess
 import sys
 from pathlib import Path
 
@@ -198,20 +195,12 @@ def run(cell, netlist, header, folder, vdd, vectors=None):
         if not Path(path).is_file():
             raise BenchError(f"no {what} {path}")
     text, names = deck(cell, vectors, vdd, header, netlist)
-    deck_path = folder / f"hold_{cell}.sp"
-    log_path = folder / f"hold_{cell}.log"
-    deck_path.write_text(text)
-    (folder / ".spiceinit").write_text(runner.SPICEINIT)
-    exe = shutil.which("ngspice")
-    if exe is None:
-        raise BenchError("ngspice is not on PATH")
-    with open(log_path, "w") as log:
-        proc = subprocess.run([exe, "-b", deck_path.name], cwd=folder, stdout=log,
-                              stderr=subprocess.STDOUT, env=dict(os.environ, OMP_NUM_THREADS="1"))
-    if proc.returncode != 0:
-        raise BenchError(f"ngspice exited {proc.returncode} on {deck_path} (log {log_path})")
     try:
-        values = read_values(log_path.read_text(errors="replace"), names)
+        deck_path, log_path, log = runner.run_bench(text, f"hold_{cell}", folder)
+    except runner.RunError as err:
+        raise BenchError(str(err)) from None
+    try:
+        values = read_values(log, names)
         figures, rows, missed = judge(cell, vectors, values, vdd)
     except (BenchError, graph.WalkError) as err:
         raise BenchError(f"{err} (deck {deck_path}, log {log_path})") from None
@@ -228,24 +217,11 @@ def run(cell, netlist, header, folder, vdd, vectors=None):
 def main(argv=None):
     """`avlatch hold CELL --netlist N --header H --dir D`: the hold bench of one cell, as a
     signoff [[bench]] command ($SIGNOFF_NETLIST, $SIGNOFF_HEADER, $SIGNOFF_DIR, $SIGNOFF_VDD)."""
-    import argparse
-    ap = argparse.ArgumentParser(prog="avlatch hold", description=main.__doc__)
-    ap.add_argument("cell")
-    ap.add_argument("--netlist", default=os.environ.get("SIGNOFF_NETLIST"))
-    ap.add_argument("--header", default=os.environ.get("SIGNOFF_HEADER"))
-    ap.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR", "."))
-    ap.add_argument("--vdd", type=float, default=None, help="default: $SIGNOFF_VDD")
-    args = ap.parse_args(argv)
-    try:
-        vdd = args.vdd if args.vdd is not None else float(os.environ["SIGNOFF_VDD"])
-    except (KeyError, ValueError):
-        print("avlatch hold: error: no supply voltage (--vdd or $SIGNOFF_VDD)", file=sys.stderr)
-        return 1
-    if not args.netlist or not args.header:
-        print("avlatch hold: error: --netlist and --header are needed", file=sys.stderr)
+    options = runner.bench_options("avlatch hold", main.__doc__, argv)
+    if options is None:
         return 1
     try:
-        figures, _rows, _missed = run(args.cell, args.netlist, args.header, args.dir, vdd)
+        figures, _rows, _missed = run(*options)
     except (BenchError, graph.WalkError, KeyError) as err:
         print(f"avlatch hold: error: {err}", file=sys.stderr)
         return 1

@@ -1,10 +1,6 @@
 """INVALID bench of the dual-rail mux: one ngspice run walks every legal input change, and we count
 the intervals in which both output rails are above vdd/2."""
-import argparse
-import os
 import re
-import shutil
-import subprocess
 import sys
 from pathlib import Path
 
@@ -113,8 +109,8 @@ def bits(state):
     return (*RAILS[a0], *RAILS[a1], s)
 
 
-def subckt_ports(netlist, cell):
-    """The ports of `cell` in the order of its .subckt line; every port the bench drives must be
+def subckt_ports(netlist, cell, wanted=INPUTS + SUPPLIES + OUTPUTS):
+    """The ports of `cell` in the order of its .subckt line; every port in `wanted` must be
     there, and no other."""
     text = re.sub(r"\n[ \t]*\+", " ", Path(netlist).read_text(errors="replace"))
     found = []
@@ -131,7 +127,6 @@ def subckt_ports(netlist, cell):
         if "=" in word or word.lower() == "params:":
             break
         ports.append(word.upper())
-    wanted = INPUTS + SUPPLIES + OUTPUTS
     missing = [p for p in wanted if p not in ports]
     unknown = [p for p in ports if p not in wanted]
     if missing or unknown or len(set(ports)) != len(ports):
@@ -245,28 +240,18 @@ def run(cell, netlist, header, folder, vdd, states=None):
     text, names = deck(cell, ports, states, vdd, header, netlist)
 
     # ngspice run
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    deck_path = folder / f"invalid_{cell}.sp"
-    log_path = folder / f"invalid_{cell}.log"
-    deck_path.write_text(text)
-    (folder / ".spiceinit").write_text(runner.SPICEINIT)
-    exe = shutil.which("ngspice")
-    if exe is None:
-        raise BenchError("ngspice is not on PATH")
-    with open(log_path, "w") as log:
-        proc = subprocess.run([exe, "-b", deck_path.name], cwd=folder, stdout=log,
-                              stderr=subprocess.STDOUT, env=dict(os.environ, OMP_NUM_THREADS="1"))
-    if proc.returncode != 0:
-        raise BenchError(f"ngspice exited {proc.returncode} on {deck_path} (log {log_path})")
+    try:
+        deck_path, log_path, log = runner.run_bench(text, f"invalid_{cell}", folder)
+    except runner.RunError as err:
+        raise BenchError(str(err)) from None
 
     # figures
-    values = runner.read_values(log_path.read_text(errors="replace"), names, deck_path, log_path)
+    values = runner.read_values(log, names, deck_path, log_path)
     try:
         figures, missed, rows = judge(len(states), values, vdd)
     except BenchError as err:
         raise BenchError(f"{err} (deck {deck_path}, log {log_path})") from None
-    with open(folder / f"invalid_{cell}.tsv", "w") as f:
+    with open(Path(folder) / f"invalid_{cell}.tsv", "w") as f:
         f.write("# written by avlatch.invalid.bench: step S A0 A1, peak and edge of the lower "
                 "output rail (V)\n")
         for row in rows:
@@ -280,23 +265,11 @@ def main(argv=None):
     """`avlatch invalid CELL --netlist N --header H --dir D`: the INVALID bench of a dual-rail
     mux, as a signoff [[bench]] command ($SIGNOFF_NETLIST, $SIGNOFF_HEADER, $SIGNOFF_DIR,
     $SIGNOFF_VDD)."""
-    ap = argparse.ArgumentParser(prog="avlatch invalid", description=main.__doc__)
-    ap.add_argument("cell")
-    ap.add_argument("--netlist", default=os.environ.get("SIGNOFF_NETLIST"))
-    ap.add_argument("--header", default=os.environ.get("SIGNOFF_HEADER"))
-    ap.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR", "."))
-    ap.add_argument("--vdd", type=float, default=None, help="default: $SIGNOFF_VDD")
-    args = ap.parse_args(argv)
-    try:
-        vdd = args.vdd if args.vdd is not None else float(os.environ["SIGNOFF_VDD"])
-    except (KeyError, ValueError):
-        print("avlatch invalid: error: no supply voltage (--vdd or $SIGNOFF_VDD)", file=sys.stderr)
-        return 1
-    if not args.netlist or not args.header:
-        print("avlatch invalid: error: --netlist and --header are needed", file=sys.stderr)
+    options = runner.bench_options("avlatch invalid", main.__doc__, argv)
+    if options is None:
         return 1
     try:
-        figures, _missed = run(args.cell, args.netlist, args.header, args.dir, vdd)
+        figures, _missed = run(*options)
     except (BenchError, runner.RunError, graph.WalkError) as err:
         print(f"avlatch invalid: error: {err}", file=sys.stderr)
         return 1

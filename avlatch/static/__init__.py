@@ -1,0 +1,1 @@
+"""The static bench of every cell, a signoff [[bench]] command (`avlatch static CELL`)."""

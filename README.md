@@ -35,7 +35,12 @@ here.
 | av_c2r_1 | TH22 with RESET_B, reset to NULL (RESET_B low only while A is 0) | A B RESET_B X | 4.60 x 2.72 | maj3_1 fed back through and2_1 |
 | av_cfglat_1 | configuration latch, transparent while WE = 1 | D WE Q | 5.06 x 2.72 | sky130_fd_sc_hd__dlxtp_1 |
 | av_drmux2_1 | dual-rail 2:1 mux: pair A1 while S = 1, else pair A0 | A0_T A0_F A1_T A1_F S X_T X_F | 7.36 x 2.72 | two sky130_fd_sc_hd__mux2_1 sharing S |
-| av_sbtbuf_2 | switch-box three-state buffer: Z = A while TE = 1, else high impedance | A TE Z | 4.60 x 2.72 | sky130_fd_sc_hd__ebufn_2 with inv_1 on TE |
+| av_sbtbuf_2 | switch-box three-state buffer: Z = A while TE = 1, else high impedance | A TE Z | 5.52 x 2.72 | sky130_fd_sc_hd__ebufn_2 with inv_1 on TE |
+
+av_drmux2_1's S may change only while both of its input pairs are NULL. Its select is
+make-before-break, so S toggled under DATA drives both output rails high for a moment (about
+225 ps at tt, `tests/test_drmux2_select.py`). In the array S is a configuration bit, written
+under reset while every pair is NULL.
 
 Cells still to come are listed in `signoff/pending`. `reports/kit-comparison.md` gives each
 cell's area, delay, energy and leakage beside its kit equivalent.
@@ -51,15 +56,16 @@ cell's area, delay, energy and leakage beside its kit equivalent.
     make block                            # the routed block and its Icarus bench
     make study                            # every cell and the block beside their kit equivalents
     signoff sim signoff/avlatch.toml hold_av_c2_1 --corner tt_025C_1v80
+    signoff sim signoff/avlatch.toml static_av_sbtbuf_2 --corner ss_100C_1v60
 
 `avlatch --help` lists the package's commands (build, characterize, verilog, pinaccess, hold,
-compare, block and others).
+static, compare, block and others).
 
 ## Where things are
 
 | path | contents |
 |---|---|
-| avlatch/ | the package: catalog, netlists, layout paths, LEF, pin access, characteriser, Verilog, hold and INVALID benches, fabric |
+| avlatch/ | the package: catalog, netlists, layout paths, LEF, pin access, characteriser, Verilog, hold, INVALID and static benches, fabric |
 | views/ | committed views (cdl, mag, lef, lib, verilog), each naming its generator |
 | flow/ | OpenROAD-flow-scripts configuration of the routed block |
 | tb/ | the block's Icarus four-phase testbench |
