@@ -254,8 +254,9 @@ judged here from the failing case, and the row says "judged".
        settled.
      - Rows static_CELL and static_CELL_coverage at tt and ss for the five built cells;
        faults sbtbuf_pullup_fight and drmux2_pullup_fight fail their static rows in signoff's
-       faults check; ``tests/test_static.py``. Done for the built cells, the others come with
-       their cells (``signoff/pending``).
+       faults check of the clean-clone CI runs of 402b278 (``reports/budget.md``);
+       ``tests/test_static.py``. Done for the built cells, the others come with their cells
+       (``signoff/pending``).
    * - P4-2
      - S toggled with A0 = DATA0 and A1 = DATA1 held drives X_T and X_F both above vdd/2 for
        about 225 ps over the two S edges (tt, 5 fF). The rule that S changes only while both

@@ -1,6 +1,7 @@
 """Runs ngspice decks in parallel: one process per deck, one thread per process, each in its own
 run folder (deck, .spiceinit, log), up to the cores given. A deck passes only when ngspice exits
 0, its log has no error line, and every measure the deck names is printed with a number."""
+import argparse
 import os
 import re
 import shutil
@@ -116,7 +117,6 @@ def bench_options(prog, about, argv):
     """(cell, netlist, header, folder, vdd) of a signoff [[bench]] command `PROG CELL --netlist
     N --header H --dir D [--vdd V]`, each defaulting to signoff's $SIGNOFF_* variable; None
     after an error message on stderr."""
-    import argparse
     ap = argparse.ArgumentParser(prog=prog, description=about)
     ap.add_argument("cell")
     ap.add_argument("--netlist", default=os.environ.get("SIGNOFF_NETLIST"))
@@ -133,3 +133,14 @@ def bench_options(prog, about, argv):
         print(f"{prog}: error: --netlist and --header are needed", file=sys.stderr)
         return None
     return args.cell, args.netlist, args.header, args.dir, vdd
+
+
+def step_pwl(levels, step_ns, ramp_ns):
+    """A PWL source text that holds levels[k] (V) through step k and moves to the next level by
+    a straight ramp of `ramp_ns` at the start of the step where it changes."""
+    points = [(0.0, levels[0])]
+    for step in range(1, len(levels)):
+        if levels[step] != levels[step - 1]:
+            t = step * step_ns
+            points += [(t, levels[step - 1]), (t + ramp_ns, levels[step])]
+    return "pwl(" + " ".join(f"{t:.6g}n {v:.6g}" for t, v in points) + ")"

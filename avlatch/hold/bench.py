@@ -54,10 +54,6 @@ def hold_copies(ct, fn):
             for vec, q in held_states(fn) for node, inverts in nodes]
 
 
-def _pwl(points):
-    return "pwl(" + " ".join(f"{t:.6g}n {v:.6g}" for t, v in points) + ")"
-
-
 def _nets(ct, tag, vdd_net):
     nets = []
     for p in ct.ports:
@@ -91,12 +87,8 @@ def deck(cell, vectors, vdd, header, netlist):
     lines.append(f"* walk: {len(vectors)} steps of {STEP_NS} ns, one change of one or more "
                  f"inputs each")
     for i, p in enumerate(ct.inputs):
-        pts = [(0.0, vectors[0][i] * vdd)]
-        for k in range(1, len(vectors)):
-            if vectors[k][i] != vectors[k - 1][i]:
-                t = k * STEP_NS
-                pts += [(t, vectors[k - 1][i] * vdd), (t + ramp_ns(), vectors[k][i] * vdd)]
-        lines.append(f"v{p.lower()}_w {p.lower()}_w 0 {_pwl(pts)}")
+        pwl = runner.step_pwl([vec[i] * vdd for vec in vectors], STEP_NS, ramp_ns())
+        lines.append(f"v{p.lower()}_w {p.lower()}_w 0 {pwl}")
     lines.append(f"xw {' '.join(_nets(ct, 'w', 'vdd'))} {cell}")
     lines.append(f"cw {out}_w 0 {LOAD_PF}p")
     for k in range(len(vectors)):

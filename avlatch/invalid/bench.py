@@ -153,14 +153,8 @@ def deck(cell, ports, states, vdd, header, netlist):
 
     # inputs
     for i, port in enumerate(INPUTS):
-        level = [bits(state)[i] * vdd for state in states]
-        points = [(0.0, level[0])]
-        for step in range(1, len(states)):
-            if level[step] != level[step - 1]:
-                t = step * STEP_NS
-                points += [(t, level[step - 1]), (t + ramp, level[step])]
-        pwl = " ".join(f"{t:.6g}n {v:.6g}" for t, v in points)
-        lines.append(f"v{port.lower()} {port.lower()} 0 pwl({pwl})")
+        pwl = runner.step_pwl([bits(state)[i] * vdd for state in states], STEP_NS, ramp)
+        lines.append(f"v{port.lower()} {port.lower()} 0 {pwl}")
     lines += [f"x1 {' '.join(_net(p) for p in ports)} {cell}",
               f"cxt x_t 0 {LOAD_PF}p", f"cxf x_f 0 {LOAD_PF}p"]
 

@@ -10,7 +10,7 @@ from ..catalog import SUPPLIES, CatalogError, lookup
 from ..characterize import runner
 from ..invalid import bench as invalid
 
-# limits of the specification (spec rows static_CELL)
+# fight limits
 CURRENT_A = 1e-6      # largest settled draw from VPWR
 BAND = 0.10           # of vdd, for a driven output and for the inputs read back
 
@@ -113,13 +113,8 @@ def deck(ct, cell, ports, drive, sequence, vdd, header, netlist):
     lines.append(f"* inputs: {len(sequence)} steps of {step_ns:g} ns, a {SLEW_NS * 1000:g} ps ramp "
                  f"at each step's start")
     for i, port in enumerate(ct.inputs):
-        points = [(0.0, sequence[0][i] * vdd)]
-        for step in range(1, len(sequence)):
-            if sequence[step][i] != sequence[step - 1][i]:
-                t = step * step_ns
-                points += [(t, sequence[step - 1][i] * vdd), (t + ramp, sequence[step][i] * vdd)]
-        pwl = " ".join(f"{t:.6g}n {v:.6g}" for t, v in points)
-        lines.append(f"v{port.lower()} {port.lower()} 0 pwl({pwl})")
+        pwl = runner.step_pwl([vec[i] * vdd for vec in sequence], step_ns, ramp)
+        lines.append(f"v{port.lower()} {port.lower()} 0 {pwl}")
     lines.append(f"x1 {' '.join(_net(p) for p in ports)} {cell}")
     lines += [f"c{out.lower()} {out.lower()} 0 {load:g}p" for out in ct.outputs]
     lines.append("")

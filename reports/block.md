@@ -2,7 +2,7 @@
 
 Written by avlatch.fabric.summary (`make study`) from the DEF and the final report of each OpenROAD-flow-scripts run (flow/config.mk, sky130hd, every instance dont_touch, each version's core sized by `avlatch block --floorplan` for 70% of cells and estimated taps); do not edit.
 
-Run: `make study` at commit 157e05a-dirty, 2026-12-20: both versions through flow/config.mk (FLOW_VARIANT av and kit).
+Run: `make study` at commit 40ca326, 2026-12-20: both versions through flow/config.mk (FLOW_VARIANT av and kit).
 
 The utilisation reached differs from 70% where the platform placed fewer tap cells than the floorplan counted. signoff's routed check (DRC, LVS) judges the av block only; of the twin, only the detailed router's own count is given.
 

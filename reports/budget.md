@@ -1,5 +1,30 @@
 # CI budget, measured
 
+## The static bench and two more faults (issue 23), commit 402b278
+
+Runs: `env HOME=$(mktemp -d) CI=true bash .ci/run` in fresh clones at 402b278, each with a
+read-only copy of shared/ beside it, 2026-12-20, under `taskset -c 0,1` (2 cores) and
+`taskset -c 2-7` (6 cores), both at once. Nothing else of this session ran during them, apart
+from one hold bench of about 8 s on core 5. Five cells, the block, 9 faults.
+
+| stage | 6 cores | 2 cores | what it runs |
+|---|---|---|---|
+| venv | 67 s | 66 s | |
+| drawn, 5 cells | 22 s | 37 s | |
+| routeraccess | 15 s | 32 s | |
+| models | 450 s | 1141 s | per corner 78 runs and 2410 transients, plus the latch's constraint search (90 runs); ngspice processes 1058 s (tt) and 1179 s (ss) on 2 cores |
+| block | 128 s | 135 s | core 700.67 um2, 69.6% placed |
+| pytest | 371 s | 646 s | 573 passed, 3 xfailed |
+| signoff run, faults included | 305 s | 493 s | static rows of 5 cells at 2 corners in spec (53 s and 124 s for the whole group); 9 faults 251 s and 366 s; abutment "no violation on 115 side-by-side junctions in 15 rows" |
+| whole .ci/run | 22 min 39 s | 42 min 31 s | |
+
+Both ended SIGNOFF OPEN, with only the spec rows of cells not drawn yet open. The same runs
+of characterisation took 326 s and 682 s at 264ee6e, with the same count of runs and
+transients and no change to the characteriser since. This machine's ngspice is slower: a hold
+bench of av_c2_1 at tt with the continuous models alone took 7.8 s on one core here, where the
+same bench with the kit's whole model section took 5.8 s at b02651d. The 2-core total is close
+to the 45 minutes at which the stages must be made faster (issue 18).
+
 ## av_sbtbuf_2, three-state characterisation (issue 16), commit 264ee6e
 
 Runs: `env HOME=$(mktemp -d) CI=true bash .ci/run` in fresh clones at 264ee6e, each with a

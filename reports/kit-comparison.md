@@ -4,7 +4,7 @@ Written by avlatch.compare (`make study`); the figures are those of the run name
 
 ## av_c2_1 beside sky130_fd_sc_hd__maj3_1 with X fed back to C
 
-Run: `avlatch compare av_c2_1 av_c2r_1 av_cfglat_1 av_drmux2_1 av_sbtbuf_2` at commit 157e05a, 2026-12-20. Both extracted with `signoff extract` (parasitic capacitance, the kit cell from its own layout); the kit-only equivalent is `xmaj A B X VGND VNB VPB VPWR X sky130_fd_sc_hd__maj3_1`. Each arc starts from its slowest side state; energy is the internal energy of avlatch/characterize/figures.py (supply energy over the edge, less leakage, less the load's C vdd^2 on a rise).
+Run: `avlatch compare av_c2_1 av_c2r_1 av_cfglat_1 av_drmux2_1 av_sbtbuf_2` at commit 40ca326, 2026-12-20. Both extracted with `signoff extract` (parasitic capacitance, the kit cell from its own layout); the kit-only equivalent is `xmaj A B X VGND VNB VPB VPWR X sky130_fd_sc_hd__maj3_1`. Each arc starts from its slowest side state; energy is the internal energy of avlatch/characterize/figures.py (supply energy over the edge, less leakage, less the load's C vdd^2 on a rise).
 
 Area: av_c2_1 10.0096 um2, kit-only 10.0096 um2.
 
@@ -48,7 +48,7 @@ Area: av_c2_1 10.0096 um2, kit-only 10.0096 um2.
 
 ## av_c2r_1 beside sky130_fd_sc_hd__maj3_1 with X fed back to C through sky130_fd_sc_hd__and2_1 with RESET_B
 
-Run: `avlatch compare av_c2_1 av_c2r_1 av_cfglat_1 av_drmux2_1 av_sbtbuf_2` at commit 157e05a, 2026-12-20. Both extracted with `signoff extract` (parasitic capacitance, the kit cell from its own layout); the kit-only equivalent is `xmaj A B fb VGND VNB VPB VPWR X sky130_fd_sc_hd__maj3_1; xand X RESET_B VGND VNB VPB VPWR fb sky130_fd_sc_hd__and2_1`. Each arc starts from its slowest side state; energy is the internal energy of avlatch/characterize/figures.py (supply energy over the edge, less leakage, less the load's C vdd^2 on a rise).
+Run: `avlatch compare av_c2_1 av_c2r_1 av_cfglat_1 av_drmux2_1 av_sbtbuf_2` at commit 40ca326, 2026-12-20. Both extracted with `signoff extract` (parasitic capacitance, the kit cell from its own layout); the kit-only equivalent is `xmaj A B fb VGND VNB VPB VPWR X sky130_fd_sc_hd__maj3_1; xand X RESET_B VGND VNB VPB VPWR fb sky130_fd_sc_hd__and2_1`. Each arc starts from its slowest side state; energy is the internal energy of avlatch/characterize/figures.py (supply energy over the edge, less leakage, less the load's C vdd^2 on a rise).
 
 Area: av_c2r_1 12.5120 um2, kit-only 16.2656 um2.
 
@@ -98,7 +98,7 @@ Area: av_c2r_1 12.5120 um2, kit-only 16.2656 um2.
 
 ## av_cfglat_1 beside sky130_fd_sc_hd__dlxtp_1
 
-Run: `avlatch compare av_c2_1 av_c2r_1 av_cfglat_1 av_drmux2_1 av_sbtbuf_2` at commit 157e05a, 2026-12-20. Both extracted with `signoff extract` (parasitic capacitance, the kit cell from its own layout); the kit-only equivalent is `xlat D WE VGND VNB VPB VPWR Q sky130_fd_sc_hd__dlxtp_1`. Each arc starts from its slowest side state; energy is the internal energy of avlatch/characterize/figures.py (supply energy over the edge, less leakage, less the load's C vdd^2 on a rise).
+Run: `avlatch compare av_c2_1 av_c2r_1 av_cfglat_1 av_drmux2_1 av_sbtbuf_2` at commit 40ca326, 2026-12-20. Both extracted with `signoff extract` (parasitic capacitance, the kit cell from its own layout); the kit-only equivalent is `xlat D WE VGND VNB VPB VPWR Q sky130_fd_sc_hd__dlxtp_1`. Each arc starts from its slowest side state; energy is the internal energy of avlatch/characterize/figures.py (supply energy over the edge, less leakage, less the load's C vdd^2 on a rise).
 
 Area: av_cfglat_1 13.7632 um2, kit-only 15.0144 um2.
 
@@ -142,7 +142,7 @@ Area: av_cfglat_1 13.7632 um2, kit-only 15.0144 um2.
 
 ## av_drmux2_1 beside two sky130_fd_sc_hd__mux2_1 sharing S
 
-Run: `avlatch compare av_c2_1 av_c2r_1 av_cfglat_1 av_drmux2_1 av_sbtbuf_2` at commit 157e05a, 2026-12-20. Both extracted with `signoff extract` (parasitic capacitance, the kit cell from its own layout); the kit-only equivalent is `xt A0_T A1_T S VGND VNB VPB VPWR X_T sky130_fd_sc_hd__mux2_1; xf A0_F A1_F S VGND VNB VPB VPWR X_F sky130_fd_sc_hd__mux2_1`. Each arc starts from its slowest side state; energy is the internal energy of avlatch/characterize/figures.py (supply energy over the edge, less leakage, less the load's C vdd^2 on a rise).
+Run: `avlatch compare av_c2_1 av_c2r_1 av_cfglat_1 av_drmux2_1 av_sbtbuf_2` at commit 40ca326, 2026-12-20. Both extracted with `signoff extract` (parasitic capacitance, the kit cell from its own layout); the kit-only equivalent is `xt A0_T A1_T S VGND VNB VPB VPWR X_T sky130_fd_sc_hd__mux2_1; xf A0_F A1_F S VGND VNB VPB VPWR X_F sky130_fd_sc_hd__mux2_1`. Each arc starts from its slowest side state; energy is the internal energy of avlatch/characterize/figures.py (supply energy over the edge, less leakage, less the load's C vdd^2 on a rise).
 
 Area: av_drmux2_1 20.0192 um2, kit-only 22.5216 um2.
 
@@ -234,7 +234,7 @@ Area: av_drmux2_1 20.0192 um2, kit-only 22.5216 um2.
 
 ## av_sbtbuf_2 beside sky130_fd_sc_hd__ebufn_2 with sky130_fd_sc_hd__inv_1 on TE
 
-Run: `avlatch compare av_c2_1 av_c2r_1 av_cfglat_1 av_drmux2_1 av_sbtbuf_2` at commit 157e05a, 2026-12-20. Both extracted with `signoff extract` (parasitic capacitance, the kit cell from its own layout); the kit-only equivalent is `xinv TE VGND VNB VPB VPWR te_b sky130_fd_sc_hd__inv_1; xbuf A te_b VGND VNB VPB VPWR Z sky130_fd_sc_hd__ebufn_2`. Each arc starts from its slowest side state; energy is the internal energy of avlatch/characterize/figures.py (supply energy over the edge, less leakage, less the load's C vdd^2 on a rise).
+Run: `avlatch compare av_c2_1 av_c2r_1 av_cfglat_1 av_drmux2_1 av_sbtbuf_2` at commit 40ca326, 2026-12-20. Both extracted with `signoff extract` (parasitic capacitance, the kit cell from its own layout); the kit-only equivalent is `xinv TE VGND VNB VPB VPWR te_b sky130_fd_sc_hd__inv_1; xbuf A te_b VGND VNB VPB VPWR Z sky130_fd_sc_hd__ebufn_2`. Each arc starts from its slowest side state; energy is the internal energy of avlatch/characterize/figures.py (supply energy over the edge, less leakage, less the load's C vdd^2 on a rise).
 
 Area: av_sbtbuf_2 15.0144 um2, kit-only 15.0144 um2.
 
