@@ -142,7 +142,7 @@ leave the output close enough to its rail that logic and every delay bench pass 
 draws tens of uA. The bench is the signoff bench ``static_CELL`` of every cell, one ngspice run
 per corner on the extracted cell. The stimulus is an Euler circuit over the cell's legal input
 vectors, so every ordered pair (from, to) is applied exactly once, and a state-holding cell
-reaches each held state from both sides. For av_drmux2_1 that is 306 steps. VPWR has its own
+reaches each held state from both sides. For av_drmux2_1 that is 306 pairs. VPWR has its own
 source (VPB another), each output carries 5 fF per unit of drive, and in each step we read the
 minimum and maximum of the VPWR current and of every output over a 1 ns window that opens 5 ns
 after the input edge.

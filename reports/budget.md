@@ -25,6 +25,11 @@ bench of av_c2_1 at tt with the continuous models alone took 7.8 s on one core h
 same bench with the kit's whole model section took 5.8 s at b02651d. The 2-core total is close
 to the 45 minutes at which the stages must be made faster (issue 18).
 
+The commit after it, 44907a9 (the three benches share their ngspice run, options and input
+waves; the study reports), ran the same way: 21 min 29 s on 6 cores (models 410 s, pytest
+401 s, signoff 274 s) and 40 min 2 s on 2 (models 1048 s, pytest 645 s, signoff 447 s), both
+SIGNOFF OPEN with only the spec rows of cells not drawn yet open.
+
 ## av_sbtbuf_2, three-state characterisation (issue 16), commit 264ee6e
 
 Runs: `env HOME=$(mktemp -d) CI=true bash .ci/run` in fresh clones at 264ee6e, each with a
