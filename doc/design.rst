@@ -152,9 +152,10 @@ lies more than 10% of vdd from the rail that the cell's function gives. A three-
 not read while its enable is off. ``pairs_missed`` counts the ordered pairs that the inputs read
 back from the run did not apply, and ``largest_fight_ua`` names the worst draw. The slowest
 settling in the library, av_sbtbuf_2 at ss, falls under 1 uA within 0.9 ns of its edge
-(``tests/test_static.py``), and the clean cells draw at most a few nA in the read window. The
-two planted fights (``sbtbuf_pullup_fight`` and ``drmux2_pullup_fight``) draw about 44 and 35 uA
-at tt.
+(``tests/test_static.py``). In signoff's spec runs of the clean-clone CI at 44907a9 the clean
+cells drew at most 22 nA in the read window (av_c2r_1 at ss), 45 times under the limit. In the faults check of the same run the two planted fights drew 43.7 uA
+(``sbtbuf_pullup_fight``) and 34.9 uA (``drmux2_pullup_fight``) at tt, and 26.1 and 18.5 uA at
+ss.
 
 Routed block
 ------------
