@@ -19,7 +19,7 @@ ORFS      := TMPDIR=/tmp $(MAKE) --no-print-directory -f $(FLOW_HOME)/Makefile \
              DESIGN_CONFIG=$(CURDIR)/flow/config.mk WORK_HOME=$(CURDIR)/$(BLOCK) NUM_CORES=$(JOBS)
 RUN_OF     = $(BLOCK)/results/sky130hd/ncl_pipeline/$(1) $(BLOCK)/logs/sky130hd/ncl_pipeline/$(1)
 
-.PHONY: all venv drawn views routeraccess extract models install block test pytest signoff study study-tree clean
+.PHONY: all venv drawn views routeraccess extract models install block test pytest signoff study study-tree topologies clean
 
 all: views routeraccess models install block
 
@@ -91,6 +91,21 @@ study: study-tree venv
 	$(MAKE) --no-print-directory block-av block-kit
 	$(PY) -m avlatch blockreport --av $(call RUN_OF,av) --kit $(call RUN_OF,kit) --out reports/block.md \
 	  --commit $(STUDY_COMMIT)
+
+# topology trials (reports/topologies.md): the chosen cells and each patch of reports/topologies/
+# (CELL-TRIAL.patch) on a copy of the committed tree, compared with the kit before layout
+TRIALS := $(basename $(notdir $(wildcard reports/topologies/*.patch)))
+topologies: study-tree venv
+	rm -rf build/topologies && mkdir -p build/topologies
+	$(PY) -m avlatch compare --schematic av_cd2_1 av_th23_1 --out build/topologies/chosen \
+	  --jobs $(JOBS) --commit $(STUDY_COMMIT) --report build/topologies/chosen.md
+	@for t in $(TRIALS); do \
+	  mkdir -p build/topologies/$$t/tree && git archive HEAD | tar -x -C build/topologies/$$t/tree && \
+	  patch -s -p1 -d build/topologies/$$t/tree < reports/topologies/$$t.patch && \
+	  (cd build/topologies/$$t/tree && PYTHONPATH=. $(CURDIR)/$(VENV)/bin/python -m avlatch compare \
+	    --schematic $${t%%-*} --out ../compare --jobs $(JOBS) --commit "$(STUDY_COMMIT) with $$t.patch" \
+	    --report ../$$t.md) || exit 1; \
+	done
 
 # the tests in parallel, one worker per core (a layout draw or an ngspice run each)
 pytest: venv

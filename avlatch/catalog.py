@@ -133,6 +133,40 @@ def _sbtbuf_stages(drive):
     )
 
 
+def _cd2_stages(drive):
+    # A NOR2 per pair, then a C-element on the two NOR outputs, m = !maj(a_n, b_n, k) with
+    # k = !m fed back, and the output inverter X = !k. The C-element's pfets stay at 0.42 um. A
+    # NOR output falls faster than the other rises, so where one pair arrives while the other
+    # leaves, a_n and b_n are both low for a moment. With 0.84 um pfets driving X directly, X
+    # rose 0.30 V in that moment (extracted, tt), past the hold bench's 10%.
+    maj = ("P", ("S", "a_n", "b_n"), ("S", "k", ("P", "a_n", "b_n")))
+    out_w = {1: (0.65, 1.0)}[drive]
+    return (
+        Stage(out="a_n", nfets=("P", "A_T", "A_F"), pfets=("S", "A_T", "A_F"), wn=0.42, wp=0.64),
+        Stage(out="b_n", nfets=("P", "B_T", "B_F"), pfets=("S", "B_T", "B_F"), wn=0.42, wp=0.64),
+        Stage(out="m", nfets=maj, pfets=maj, wn=0.42, wp=0.42),
+        Stage(out="k", nfets="m", pfets="m", wn=0.42, wp=0.42),
+        Stage(out="X", nfets="k", pfets="k", wn=out_w[0], wp=out_w[1]),
+    )
+
+
+def _th23_stages(drive):
+    # C2(maj, or): m_n = !maj(A, B, C) and o_n = !(A | B | C), then y = !(o_n | k & m_n) with
+    # k = !y fed back, and the output inverter X = !k. o_n = 1 only where m_n = 1, so y sets on
+    # m_n, resets on o_n and otherwise holds. The inner stages are 0.42 um: wider ones did not
+    # route, and driving X from y itself left the ss set arc past 20 ns at the largest load.
+    maj = ("P", ("S", "A", "B"), ("S", "C", ("P", "A", "B")))
+    out_w = {1: (0.65, 1.0)}[drive]
+    return (
+        Stage(out="m_n", nfets=maj, pfets=maj, wn=0.42, wp=0.42),
+        Stage(out="o_n", nfets=("P", "A", "B", "C"), pfets=("S", "A", "B", "C"), wn=0.42, wp=0.42),
+        Stage(out="y", nfets=("P", "o_n", ("S", "k", "m_n")), pfets=("S", "o_n", ("P", "k", "m_n")),
+              wn=0.42, wp=0.42),
+        Stage(out="k", nfets="y", pfets="y", wn=0.42, wp=0.42),
+        Stage(out="X", nfets="k", pfets="k", wn=out_w[0], wp=out_w[1]),
+    )
+
+
 CELL_TYPES = {
     "av_c2": CellType(
         name="av_c2",
@@ -171,6 +205,52 @@ CELL_TYPES = {
         kit_cells=("sky130_fd_sc_hd__maj3_1", "sky130_fd_sc_hd__and2_1"),
         kit_wrapper=("xmaj A B fb VGND VNB VPB VPWR X sky130_fd_sc_hd__maj3_1",
                      "xand X RESET_B VGND VNB VPB VPWR fb sky130_fd_sc_hd__and2_1"),
+    ),
+    "av_cd2": CellType(
+        name="av_cd2",
+        inputs=("A_T", "A_F", "B_T", "B_F"),
+        outputs=("X",),
+        function="completion of two dual-rail bits: X rises when both pairs are DATA, falls when "
+                 "both are NULL, else holds",
+        set_when="(A_T | A_F) & (B_T | B_F)",
+        reset_when="!A_T & !A_F & !B_T & !B_F",
+        legal="!(A_T&A_F) & !(B_T&B_F)",
+        stages={1: _cd2_stages(1)},
+        layout_path={1: "fallback"},
+        layout_groups={1: (("a_n",), ("m", "k", "X"), ("b_n",))},
+        layout_order={1: ("A_F A_T m b_n a_n k a_n b_n k B_T B_F", 16)},
+        state_node="m",
+        state_inverts=False,
+        storage_nodes=(("m", False), ("k", True)),
+        kit_equivalent="two sky130_fd_sc_hd__or2_1 and sky130_fd_sc_hd__maj3_1 with X fed back to C",
+        kit_axes="sky130_fd_sc_hd__maj3_1",
+        kit_cells=("sky130_fd_sc_hd__or2_1", "sky130_fd_sc_hd__maj3_1"),
+        kit_wrapper=("xa A_T A_F VGND VNB VPB VPWR a sky130_fd_sc_hd__or2_1",
+                     "xb B_T B_F VGND VNB VPB VPWR b sky130_fd_sc_hd__or2_1",
+                     "xmaj a b X VGND VNB VPB VPWR X sky130_fd_sc_hd__maj3_1"),
+    ),
+    "av_th23": CellType(
+        name="av_th23",
+        inputs=("A", "B", "C"),
+        outputs=("X",),
+        function="TH23 with hysteresis: X rises when at least two inputs are 1, falls when all "
+                 "three are 0, else holds",
+        set_when="(A & B) | (A & C) | (B & C)",
+        reset_when="!A & !B & !C",
+        stages={1: _th23_stages(1)},
+        layout_path={1: "fallback"},
+        layout_groups={1: (("m_n",), ("o_n",), ("y", "k", "X"))},
+        layout_order={1: ("B A C A B C B A -/o_n y/- o_n/y k m_n k", 18)},
+        state_node="y",
+        state_inverts=False,
+        storage_nodes=(("y", False), ("k", True)),
+        kit_equivalent="sky130_fd_sc_hd__maj3_1, sky130_fd_sc_hd__or3_1 and sky130_fd_sc_hd__a21o_1 "
+                       "with X fed back (X = maj(A, B, C) | X & (A | B | C))",
+        kit_axes="sky130_fd_sc_hd__maj3_1",
+        kit_cells=("sky130_fd_sc_hd__maj3_1", "sky130_fd_sc_hd__or3_1", "sky130_fd_sc_hd__a21o_1"),
+        kit_wrapper=("xmaj A B C VGND VNB VPB VPWR m sky130_fd_sc_hd__maj3_1",
+                     "xor A B C VGND VNB VPB VPWR o sky130_fd_sc_hd__or3_1",
+                     "xao X o m VGND VNB VPB VPWR X sky130_fd_sc_hd__a21o_1"),
     ),
     "av_cfglat": CellType(
         name="av_cfglat",

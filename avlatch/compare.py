@@ -1,4 +1,6 @@
 """Each av cell beside its kit-only equivalent, both extracted, at one slew and load per corner.
+With --schematic both are the schematic netlists (the av cell's CDL from the catalog, the kit
+cells' own), which is how a topology is judged before it is drawn.
 
     avlatch compare av_c2_1 [--out build/compare] [--report reports/kit-comparison.md]
 """
@@ -9,7 +11,7 @@ import subprocess
 import sys
 from pathlib import Path
 
-from . import function
+from . import function, netlist
 from .catalog import lookup
 from .characterize import decks, figures, runner
 from .characterize.corners import kit_axes, pdk_root, spec_corners
@@ -17,6 +19,7 @@ from .characterize.run import CharError, disable_cases, leakage_states, macro_ar
 
 SLEW_I, LOAD_J = 2, 2     # grid point of the comparison: the Verilog specify's (avlatch/verilog.py)
 KIT_LEF = "sky130A/libs.ref/sky130_fd_sc_hd/lef/sky130_fd_sc_hd.lef"
+KIT_SPICE = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 
 
 class CompareError(Exception):
@@ -47,10 +50,24 @@ def extract(cell, kit_cells, out):
     return net
 
 
-def kit_twin(ct, cell, net):
-    """A netlist of the kit-only equivalent under the av cell's name and ports."""
+def schematics(cell, out):
+    """The av cell's CDL, written from the catalog, and the kit's schematic netlist file."""
+    net = Path(out) / "net"
+    net.mkdir(parents=True, exist_ok=True)
+    (net / f"{cell}.spice").write_text(netlist.cdl(cell))
+    kit = pdk_root() / KIT_SPICE
+    if not kit.is_file():
+        raise CompareError(f"no kit schematic netlist {kit}")
+    return net, [kit]
+
+
+def kit_twin(ct, cell, net, includes=None):
+    """A netlist of the kit-only equivalent under the av cell's name and ports; the kit cells
+    come from their extracted netlists in net, or from `includes`."""
     parts = [f"* {cell}'s kit-only equivalent: {ct.kit_equivalent} (written by avlatch.compare)"]
-    parts += [f".include {(net / f'{k}.spice').resolve()}" for k in ct.kit_cells]
+    if includes is None:
+        includes = [net / f"{k}.spice" for k in ct.kit_cells]
+    parts += [f".include {Path(path).resolve()}" for path in includes]
     parts += [f".subckt {cell} {' '.join(ct.ports)}", *ct.kit_wrapper, f".ends {cell}", ""]
     path = net / f"{cell}__kit.spice"
     path.write_text("\n".join(parts))
@@ -163,15 +180,18 @@ def figures_of(trans, leak, lvals, vdd, leak_where):
     return arcs, leaks
 
 
-def compare(cell, out, cores):
+def compare(cell, out, cores, schematic=False):
     ct, _ = lookup(cell)
     if not ct.kit_cells:
         raise CompareError(f"{cell}: the catalog names no kit-only equivalent")
     out = Path(out)
-    net = extract(cell, ct.kit_cells, out)
-    versions = {"av": net / f"{cell}.spice", "kit": kit_twin(ct, cell, net)}
+    if schematic:
+        net, includes = schematics(cell, out)
+    else:
+        net, includes = extract(cell, ct.kit_cells, out), None
+    versions = {"av": net / f"{cell}.spice", "kit": kit_twin(ct, cell, net, includes)}
     lef = (pdk_root() / KIT_LEF).read_text()
-    areas = {"av": lef_area(Path(f"views/lef/{cell}.lef").read_text(), cell),
+    areas = {"av": None if schematic else lef_area(Path(f"views/lef/{cell}.lef").read_text(), cell),
              "kit": kit_area(ct, lef)}
     results = {}
     for c in spec_corners():
@@ -195,14 +215,19 @@ def compare(cell, out, cores):
     return ct, areas, results
 
 
-def report(cell, ct, areas, results, run_line):
+def report(cell, ct, areas, results, run_line, schematic=False):
+    how = ("Both are schematic netlists (the av cell's CDL from the catalog, the kit cells' "
+           "own, no wiring)" if schematic else "Both extracted with `signoff extract` (parasitic "
+           "capacitance, the kit cell from its own layout)")
     lines = [f"## {cell} beside {ct.kit_equivalent}", "",
-             f"Run: {run_line}. Both extracted with `signoff extract` (parasitic capacitance, "
-             f"the kit cell from its own layout); the kit-only equivalent is "
+             f"Run: {run_line}. {how}; the kit-only equivalent is "
              f"`{'; '.join(ct.kit_wrapper)}`. Each arc starts from its slowest side state; "
              f"energy is the internal energy of avlatch/characterize/figures.py (supply energy "
              f"over the edge, less leakage, less the load's C vdd^2 on a rise).", ""]
-    lines += [f"Area: {cell} {areas['av']:.4f} um2, kit-only {areas['kit']:.4f} um2.", ""]
+    if areas["av"] is None:
+        lines += [f"Area: {cell} not drawn, kit-only {areas['kit']:.4f} um2.", ""]
+    else:
+        lines += [f"Area: {cell} {areas['av']:.4f} um2, kit-only {areas['kit']:.4f} um2.", ""]
     for corner_name in sorted({k[0] for k in results}, reverse=True):
         slew, load, vdd = results[(corner_name, "point")]
         av_arcs, av_leak, off, av_dis = results[(corner_name, "av")]
@@ -243,20 +268,23 @@ def main(argv=None):
     ap.add_argument("--out", default="build/compare")
     ap.add_argument("--report", default=None, help="write the markdown here (default: stdout)")
     ap.add_argument("--jobs", type=int, default=4)
+    ap.add_argument("--schematic", action="store_true",
+                    help="compare the schematic netlists, before layout")
     ap.add_argument("--commit", default=None,
                     help="the commit the study started from (default: git describe --dirty now)")
     args = ap.parse_args(argv)
     head = args.commit or subprocess.run(["git", "describe", "--always", "--dirty"],
                                          capture_output=True, text=True).stdout.strip() or "unknown"
-    run_line = (f"`avlatch compare {' '.join(args.cells)}` at commit {head}, "
+    flag = " --schematic" if args.schematic else ""
+    run_line = (f"`avlatch compare{flag} {' '.join(args.cells)}` at commit {head}, "
                 f"{datetime.date.today().isoformat()}")
     parts = ["# av cells beside their kit-only equivalents", "",
              "Written by avlatch.compare (`make study`); the figures are those of the run named "
              "in each section. Do not edit by hand.", ""]
     try:
         for cell in args.cells:
-            ct, areas, results = compare(cell, Path(args.out) / cell, args.jobs)
-            parts.append(report(cell, ct, areas, results, run_line))
+            ct, areas, results = compare(cell, Path(args.out) / cell, args.jobs, args.schematic)
+            parts.append(report(cell, ct, areas, results, run_line, args.schematic))
     except (CompareError, runner.RunError, figures.FigureError) as err:
         print(f"avlatch compare: error: {err}", file=sys.stderr)
         return 1

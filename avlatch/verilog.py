@@ -1,7 +1,9 @@
 """Verilog view of a cell: the kit's port style, UDPs, and specify delays from the Liberty."""
+import itertools
 from pathlib import Path
 
 from .catalog import lookup
+from .function import StateFunction
 from .characterize.libparse import LibertyError, parse, table
 
 SPECIFY_SLEW = 2      # index_1[2]: 0.0531 ns input transition on the tt axes of maj3_1
@@ -105,6 +107,79 @@ endprimitive
 """
 
 
+SETS = {"0": {0}, "1": {1}, "x": {"x"}, "b": {0, 1}, "?": {0, 1, "x"}}
+SYMBOL = {frozenset(v): k for k, v in SETS.items()}
+
+
+def _merged(rows):
+    """Rows {columns: output} as few rows with b and ?: every cube of rows with one output that
+    a UDP can write, then the largest cubes first until each row is covered."""
+    points = {tuple(frozenset(SETS[c]) for c in cols): out for cols, out in rows.items()}
+    cubes = set(points.items())
+    level = set(cubes)
+    while level:
+        grown = set()
+        for a, out in level:
+            for b, other in cubes:
+                if out != other:
+                    continue
+                diff = [i for i in range(len(a)) if a[i] != b[i]]
+                if len(diff) != 1 or a[diff[0]] & b[diff[0]]:
+                    continue
+                union = a[diff[0]] | b[diff[0]]
+                if union in SYMBOL:
+                    grown.add((a[:diff[0]] + (union,) + a[diff[0] + 1:], out))
+        level = grown - cubes
+        cubes |= level
+
+    def covers(cube, point):
+        return all(p <= c for p, c in zip(point, cube))
+
+    todo = set(points)
+    chosen = {}
+    ranked = sorted(cubes, key=lambda c: (-_size(c[0]), [sorted(map(str, v)) for v in c[0]]))
+    while todo:
+        cube, out = max(ranked, key=lambda c: sum(covers(c[0], p) for p in todo))
+        chosen[tuple(SYMBOL[v] for v in cube)] = out
+        todo = {p for p in todo if not covers(cube, p)}
+    return chosen
+
+
+def _size(cube):
+    size = 1
+    for values in cube:
+        size *= len(values)
+    return size
+
+
+def udp_of_function(udp_name, fn):
+    """A sequential UDP of a set/reset/hold function: every row whose output is known for every
+    reading of its x inputs and state, over every input vector (legal or not, as the Liberty's
+    statetable), with rows joined into b and ? where the output allows."""
+    n = len(fn.inputs)
+    rows = {}
+    for cols in itertools.product("01x", repeat=n + 1):
+        readings = [(0, 1) if c == "x" else (int(c),) for c in cols]
+        outs = set()
+        for bits in itertools.product(*readings):
+            vec = dict(zip(fn.inputs, bits[:n]))
+            outs.add(1 if fn.set_when(vec) else 0 if fn.reset_when(vec) else bits[n])
+        if len(outs) == 1:
+            rows[cols] = str(outs.pop())
+    rows = _merged(rows)
+    width = max(len(p) for p in fn.inputs)
+    head = "  ".join(p.ljust(width) for p in fn.inputs)
+    lines = [f"`ifndef AVLATCH_UDP_{udp_name.upper()}", f"`define AVLATCH_UDP_{udp_name.upper()}",
+             f"primitive avlatch_udp_{udp_name} (X, {', '.join(fn.inputs)});", "    output X;",
+             "    reg    X;", *[f"    input  {p};" for p in fn.inputs], "    table",
+             f"    //  {head}  :  X  :  X+"]
+    for cols in sorted(rows, key=lambda c: (c[:n].count("x"), rows[c], c)):
+        ins = "  ".join(c.ljust(width) for c in cols[:n])
+        lines.append(f"        {ins}  :  {cols[n]}  :  {rows[cols]} ;")
+    lines += ["    endtable", "endprimitive", "`endif", ""]
+    return "\n".join(lines)
+
+
 def _held(udp_name):
     """State held by the UDP, buffered onto the output as the cell's inverter does."""
     def body(ct):
@@ -129,6 +204,8 @@ MODELS = {"av_c2": (UDP_TH22, _held("avlatch_udp_th22")),
           "av_cfglat": (UDP_DLATCH, _held("avlatch_udp_dlatch")),
           "av_drmux2": (UDP_MUX2, _drmux2),
           "av_sbtbuf": ("", _sbtbuf)}
+# cell types whose UDP is written from the catalog's function
+HELD_UDPS = {"av_cd2": "cd2", "av_th23": "th23"}
 SPECIFY_CONSTRAINT = 1  # index [1] ([1][1]) of the 3-point constraint axes: the middle point
 
 
@@ -252,9 +329,14 @@ def _specify(rows, liberty_path, data=None, checks=()):
 def verilog(cell, liberty_path=None):
     """The Verilog text of a cell such as 'av_c2_1'; with a Liberty, its specify block."""
     ct, _ = lookup(cell)
-    if ct.name not in MODELS:
+    if ct.name in HELD_UDPS:
+        name = HELD_UDPS[ct.name]
+        udp = udp_of_function(name, StateFunction(ct.inputs, ct.set_when, ct.reset_when))
+        model = _held(f"avlatch_udp_{name}")
+    elif ct.name in MODELS:
+        udp, model = MODELS[ct.name]
+    else:
         raise KeyError(f"{cell}: no Verilog model is written for cell type {ct.name}")
-    udp, model = MODELS[ct.name]
     supplies = ("VPWR", "VGND", "VPB", "VNB")
     ports = ct.outputs + ct.inputs
     decl = [f"    output {p};" for p in ct.outputs] + [f"    input  {p};" for p in ct.inputs]

@@ -99,6 +99,37 @@ The characteriser, the hold bench and the Liberty's arcs follow the state graph 
 ``avlatch signoff-cells`` writes the same text into ``signoff/cells.toml``, so signoff's logic
 and arcs checks apply the same set.
 
+Threshold gates
+---------------
+
+av_cd2_1 tells a stage that both of its dual-rail pairs are DATA (X = 1) or both NULL (X = 0),
+and holds otherwise. av_th23_1 is the NCL full-adder carry: X rises when two or three inputs are
+1 and falls only when all three are 0. The kit equivalents are two or2_1 and maj3_1 fed back, and
+maj3_1, or3_1 and a21o_1 fed back.
+
+Both are drawn as front gates, a C-element on an inner node with its inverse fed back (k), and
+an output inverter X = !k sized as the kit's inv_1. av_cd2_1 is a NOR2 per pair and a mirror
+C-element on the two NOR outputs, 22 devices in 16 sites. av_th23_1 is an inverting majority
+(mirror) and a NOR3 in front of ``y = !(o_n | k & m_n)``, which sets on the majority and resets
+on the NOR3, because the NOR3 is high only where the majority is low. It has 26 devices in 18
+sites. A single complex gate and its output inverter would pass fewer stages, but the gate has
+four pfets in series in av_cd2_1's reset path, and the fallback drew none of av_th23_1's
+(``reports/topologies.md``).
+
+The inner stages are 0.42 um wide, except the NOR2 pfets of av_cd2_1 (0.64 um), for two
+reasons. With 0.84 um pfets in av_cd2_1's C-element, an edge where one pair arrives while the
+other leaves let the C-element's output rise 0.30 V (the NOR that falls is faster than the one
+that rises, so both NOR outputs are low for a moment), which fails the hold bench. And the
+searches for av_th23_1 at wider sizes routed none of the placements they tried. Without the
+output inverter, X rose through two 0.42 um pfets in series, and av_th23_1's set arc at ss and
+the largest load of the kit's axes (0.33 pF) had not reached its rail 40 ns after the edge. The
+kit comparison of both cells is in ``reports/kit-comparison.md``.
+
+The Verilog model of each is a UDP written from the function
+(``avlatch.verilog.udp_of_function``). A row is written wherever the output is known for every
+reading of the inputs and the state that are x, over every input vector as the Liberty's
+statetable does, and the rows are joined into b and ? where the output allows.
+
 INVALID bench
 -------------
 
@@ -127,9 +158,12 @@ from the catalog: every legal change of one or more inputs from every reachable 
 
 One ngspice run walks every edge. While the inputs disagree the output must stay within 10% of
 its rail, and once they agree it must reach the agreed rail within 3 ns. The stimulus is read
-back from the simulation to count the edges that were missed. Each labelled storage node (the
-catalog's ``hold_nodes``) is then started 0.5 V off its rail in each held state, one copy per
-state and node, and must be back within 10% after 2 ns. The bench prints ``violations``,
+back from the simulation to count the edges that were missed. A second, short run starts each
+labelled storage node (the catalog's ``hold_nodes``) 0.5 V off its rail in each held state, one
+copy per state and node, and the node must be back within 10% after 2 ns. The copies have a
+run of their own because av_cd2_1 has 16 of them, and simulated over its 1.36 us walk they made
+the bench about 17 times slower. A storage node that is a pin (X of av_cd2_1 and av_th23_1) is
+started on the copy's own net. The bench prints ``violations``,
 ``edges_missed`` and ``active_fails``, and exits non-zero only on an ngspice error or a missing
 line, so a node that never returns is a counted failure. The feedback faults in ``tests/faults/``
 must fail the active row.

@@ -32,11 +32,13 @@ def without_park(netlist):
     return copy
 
 
-@pytest.mark.parametrize("config, invert, enable", [
-    (bench.CONFIG, 0, 1), (bench.CONFIG_INVERT, 1, 1), (bench.CONFIG_PARK, 1, 0)])
-def test_generated_block_passes_every_token_in_order(netlist, tmp_path, config, invert, enable):
+@pytest.mark.parametrize("config, invert, enable, carry", [
+    (bench.CONFIG, 0, 1, 0), (bench.CONFIG_INVERT, 1, 1, 1), (bench.CONFIG_PARK, 1, 0, 1)])
+def test_generated_block_passes_every_token_in_order(netlist, tmp_path, config, invert, enable,
+                                                     carry):
     got, verdict, _ = bench.run(netlist, tmp_path / "run", config=config)
     assert verdict == "PASS" and got["invert"] == invert and got["enable"] == enable
+    assert got["carry"] == carry
     assert got["tokens_sent"] == got["tokens_received"] == bench.COUNT
     assert got["tokens_dropped"] == got["order_errors"] == got["invalid_pairs"] == 0
     assert got["xz_inputs"] == got["park_errors"] == 0
@@ -64,10 +66,12 @@ def test_a_block_without_park_drivers_floats_when_parked(netlist, tmp_path):
 def test_an_instance_input_on_the_floating_pair_is_seen_as_z(netlist, tmp_path):
     # the case: no park drivers, and stage 4's completion reads bit 1 at the ports
     case = without_park(netlist)
-    case.write_text(case.read_text().replace(".A(s4_t1), .B(s4_f1)", ".A(out_t[1]), .B(out_f[1])"))
+    text = case.read_text()
+    assert ".B_T(s4_t1), .B_F(s4_f1)" in text
+    case.write_text(text.replace(".B_T(s4_t1), .B_F(s4_f1)", ".B_T(out_t[1]), .B_F(out_f[1])"))
     got, verdict, out = bench.run(case, tmp_path / "run", config=bench.CONFIG_PARK)
     assert verdict == "FAIL" and got["xz_inputs"] > 0
-    assert "s4_done1.A = z" in out and "s4_done1.B = z" in out
+    assert "s4_done.B_T = z" in out and "s4_done.B_F = z" in out
 
 
 def test_an_output_driver_on_the_wrong_rail_fails(netlist, tmp_path):
@@ -77,10 +81,17 @@ def test_an_output_driver_on_the_wrong_rail_fails(netlist, tmp_path):
     assert verdict == "FAIL" and got["invalid_pairs"] > 0
 
 
+def bit_1_zero():
+    """Tokens of the bench's seeded file whose bit 1 is 0: where bit 0 leaves as the OR of the
+    two bits, a wrong bit 0 shows only in these."""
+    lines = bench.tokens(bench.COUNT, bench.SEED).splitlines()[1:]
+    return sum(1 for line in lines if line[0] == "0")
+
+
 def test_a_mux_wired_straight_fails_only_when_it_should_cross(netlist, tmp_path):
     case = altered(netlist, ".A1_T(s1_f0), .A1_F(s1_t0)", ".A1_T(s1_t0), .A1_F(s1_f0)")
     got, verdict, _ = bench.run(case, tmp_path / "invert", config=bench.CONFIG_INVERT)
-    assert verdict == "FAIL" and got["order_errors"] == bench.COUNT
+    assert verdict == "FAIL" and got["order_errors"] == bit_1_zero() > 0
     _got, verdict, _ = bench.run(case, tmp_path / "plain", config=bench.CONFIG)
     assert verdict == "PASS"
 
@@ -88,7 +99,41 @@ def test_a_mux_wired_straight_fails_only_when_it_should_cross(netlist, tmp_path)
 def test_a_select_tied_low_fails_when_it_should_cross(netlist, tmp_path):
     case = altered(netlist, ".S(cfg_l0)", ".S(1'b0)")
     got, verdict, _ = bench.run(case, tmp_path / "run", config=bench.CONFIG_INVERT)
-    assert verdict == "FAIL" and got["invert"] == 1 and got["order_errors"] == bench.COUNT
+    assert verdict == "FAIL" and got["invert"] == 1 and got["order_errors"] == bit_1_zero() > 0
+
+
+def test_a_carry_of_the_wrong_sense_fails_in_both_senses(netlist, tmp_path):
+    # the case: k's rails take latch 2 the wrong way round, so AND and OR trade places
+    case = altered(netlist, "s3_kgate_t (.A(cfg_l2)", "s3_kgate_t (.A(cfg_n2)")
+    case.write_text(case.read_text().replace("s3_kgate_f (.A(cfg_n2)", "s3_kgate_f (.A(cfg_l2)"))
+    for config in (bench.CONFIG, bench.CONFIG_INVERT):
+        got, verdict, _ = bench.run(case, tmp_path / config.stem, config=config)
+        assert verdict == "FAIL" and got["order_errors"] > 0
+
+
+def test_a_carry_rail_on_the_wrong_pair_fails(netlist, tmp_path):
+    # the case: the true rail's TH23 reads bit 0's false rail
+    case = altered(netlist, "s3_maj_t (.A(s2_t0)", "s3_maj_t (.A(s2_f0)")
+    got, verdict, _ = bench.run(case, tmp_path / "run", config=bench.CONFIG)
+    assert verdict == "FAIL" and got["order_errors"] + got["invalid_pairs"] > 0
+
+
+def test_a_completion_that_ignores_the_carry_fails(netlist, tmp_path):
+    # the case: stage 3's av_cd2_1 reads bit 1 twice, so it completes before the carry (bit 0)
+    # has reached the registers, and stage 4 takes NULL for it
+    case = altered(netlist, ".A_T(s3_t0), .A_F(s3_f0)", ".A_T(s3_t1), .A_F(s3_f1)")
+    got, verdict, _ = bench.run(case, tmp_path / "run", config=bench.CONFIG)
+    assert verdict == "FAIL" and got["tokens_dropped"] > 0
+
+
+@pytest.mark.xfail(strict=True, reason="listed miss test:blockbench_completion_ignores_bit1: the "
+                   "bench's delays (unit delays in the kit cells, the Liberty's in the av cells) "
+                   "never make bit 1 later than the carry on bit 0")
+def test_a_completion_that_ignores_bit_1_fails(netlist, tmp_path):
+    # the case: stage 3's av_cd2_1 reads bit 0 twice, so it completes without bit 1
+    case = altered(netlist, ".B_T(s3_t1), .B_F(s3_f1)", ".B_T(s3_t0), .B_F(s3_f0)")
+    _got, verdict, _ = bench.run(case, tmp_path / "run", config=bench.CONFIG)
+    assert verdict == "FAIL"
 
 
 def test_blockbench_runs_every_configuration(netlist, tmp_path):

@@ -99,12 +99,12 @@ def test_active_band_just_inside_passes_and_just_past_fails(j, value, fails):
 
 def names_of_deck():
     w = graph.walk(function.of_cell(latch()))
-    return bench.deck(CELL, w, VDD, "h.spice", "n.spice")[1]
+    return bench.deck(CELL, w, VDD, "h.spice", "n.spice")[1] + \
+        bench.active_deck(CELL, VDD, "h.spice", "n.spice")[1]
 
 
 def test_deck_measures_every_copy_on_its_own_node():
-    w = graph.walk(function.of_cell(latch()))
-    text, names = bench.deck(CELL, w, VDD, "h.spice", "n.spice")
+    text, names = bench.active_deck(CELL, VDD, "h.spice", "n.spice")
     assert [n for n in names if n.startswith("act_")] == [f"act_{j}" for j in range(8)]
     for j, node in enumerate(["st", "fb"] * 4):
         assert f".ic v(xh{j}.{node})=" in text

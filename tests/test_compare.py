@@ -92,3 +92,27 @@ def test_kit_area_counts_each_instance_of_the_wrapper():
     ct = catalog.CELL_TYPES["av_drmux2"]
     assert compare.kit_area(ct, lef) == pytest.approx(2 * 4.14 * 2.72)
     assert compare.kit_area(catalog.CELL_TYPES["av_c2r"], lef) == pytest.approx((3.68 + 2.30) * 2.72)
+
+
+def test_schematic_mode_takes_the_catalogs_cdl_and_the_kits_own_netlist(tmp_path):
+    ct = catalog.CELL_TYPES["av_cd2"]
+    net, includes = compare.schematics("av_cd2_1", tmp_path)
+    assert (net / "av_cd2_1.spice").read_text() == compare.netlist.cdl("av_cd2_1")
+    assert includes == [pdk_root() / compare.KIT_SPICE]
+    text = compare.kit_twin(ct, "av_cd2_1", net, includes).read_text()
+    assert f".include {(pdk_root() / compare.KIT_SPICE).resolve()}" in text
+    assert "sky130_fd_sc_hd__or2_1.spice" not in text
+    assert "xmaj a b X VGND VNB VPB VPWR X sky130_fd_sc_hd__maj3_1" in text
+
+
+def test_schematic_mode_without_the_kits_netlist_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(compare, "pdk_root", lambda: tmp_path / "nokit")
+    with pytest.raises(compare.CompareError, match="no kit schematic netlist"):
+        compare.schematics("av_cd2_1", tmp_path)
+
+
+def test_report_of_a_cell_not_drawn_says_so():
+    ct = catalog.CELL_TYPES["av_cd2"]
+    text = compare.report("av_cd2_1", ct, {"av": None, "kit": 20.0192}, {}, "a run", True)
+    assert "Area: av_cd2_1 not drawn, kit-only 20.0192 um2." in text
+    assert "Both are schematic netlists" in text

@@ -258,3 +258,16 @@ def test_layout_order_moves_its_placements_first_and_keeps_the_rest_in_order():
 def test_layout_order_that_names_no_placement_fails(first):
     with pytest.raises(fallback.FallbackError, match="layout_order"):
         next(iter(_c2r_candidates(first)))
+
+
+def test_a_recorded_order_beyond_the_first_three_of_its_group_is_found():
+    # av_cd2_1's C-element group routes in the order m b_n a_n k a_n b_n k (the mirror as
+    # av_c2_1 draws it), which is not among the orders the search alone takes
+    ct, drive = fallback.lookup("av_cd2_1")
+    groups, first = ct.layout_groups[drive], ct.layout_order[drive]
+    plain = {fallback.columns_of(p) for p in
+             fallback.candidates("av_cd2_1", RULES, devices("av_cd2_1"), ct.ports, None, groups)}
+    assert first[0] not in plain
+    hinted = fallback.candidates("av_cd2_1", RULES, devices("av_cd2_1"), ct.ports, first, groups)
+    p = next(iter(hinted))
+    assert fallback.columns_of(p) == first[0] and p.width == first[1] * 460

@@ -18,15 +18,18 @@ def count(text, cell):
 
 
 def test_av_block_has_a_register_per_rail_and_a_completion_per_stage():
-    # 4 stages x (4 rails: av_c2r_1; 2 bits: or2_1; one av_c2_1 join; one inv_1 ack) = 32,
-    # 4 configuration bits x (av_cfglat_1, buf_1) = 8, the inverting mux, and output bit 1's
-    # 4 av_sbtbuf_2 with their conb_1 and inv_1: 47
+    # 4 stages x (4 rails: av_c2r_1; one inv_1 ack) = 20; stage 1's completion of two or2_1 and
+    # av_c2_1 and stages 2 to 4's av_cd2_1 = 6; 4 configuration bits x (av_cfglat_1, buf_1) = 8;
+    # the inverting mux; the carry's two av_th23_1, two and2_1 and inv_1 = 5; output bit 1's
+    # 4 av_sbtbuf_2 with their conb_1 and inv_1 = 6: 46
     text = pipeline.pipeline()
-    assert len(instances(text)) == 47
+    assert len(instances(text)) == 46
     assert count(text, "av_drmux2_1") == 1 and count(text, "av_sbtbuf_2") == 4
     assert count(text, "av_cfglat_1") == 4 and count(text, "sky130_fd_sc_hd__buf_1") == 4
-    assert count(text, "av_c2r_1") == 16 and count(text, "av_c2_1") == 4
-    assert count(text, "sky130_fd_sc_hd__or2_1") == 8 and count(text, "sky130_fd_sc_hd__inv_1") == 5
+    assert count(text, "av_c2r_1") == 16 and count(text, "av_c2_1") == 1
+    assert count(text, "av_cd2_1") == 3 and count(text, "av_th23_1") == 2
+    assert count(text, "sky130_fd_sc_hd__or2_1") == 2 and count(text, "sky130_fd_sc_hd__inv_1") == 6
+    assert count(text, "sky130_fd_sc_hd__and2_1") == 2
     assert count(text, "sky130_fd_sc_hd__conb_1") == 1
     assert {c for c, _ in instances(text)} >= set(catalog.all_cells())
 
@@ -49,7 +52,8 @@ def test_bit_0_reaches_stage_2_through_the_mux_that_latch_0_selects():
 def test_output_bit_1_is_driven_while_latch_1_holds_1_and_parked_at_null_while_0():
     text = pipeline.pipeline()
     assert "av_c2r_1 s4_reg1t (.A(s3_t1), .B(out_ack), .RESET_B(RESET_B), .X(s4_t1));" in text
-    assert "sky130_fd_sc_hd__or2_1 s4_done1 (.A(s4_t1), .B(s4_f1), .X(s4_v1));" in text
+    assert ("av_cd2_1 s4_done (.A_T(out_t[0]), .A_F(out_f[0]), .B_T(s4_t1), .B_F(s4_f1), "
+            ".X(s4_c));") in text
     assert "av_sbtbuf_2 out_drive1t (.A(s4_t1), .TE(cfg_l1), .Z(out_t[1]));" in text
     assert "av_sbtbuf_2 out_drive1f (.A(s4_f1), .TE(cfg_l1), .Z(out_f[1]));" in text
     assert "av_sbtbuf_2 out_park1t (.A(out_null), .TE(cfg_n1), .Z(out_t[1]));" in text
@@ -61,24 +65,34 @@ def test_output_bit_1_is_driven_while_latch_1_holds_1_and_parked_at_null_while_0
 
 
 def test_kit_twin_replaces_each_av_cell_by_its_catalog_wrapper():
-    # av_c2r_1 -> maj3_1 + and2_1 (16 each); av_c2_1 -> maj3_1 fed back (4 more maj3_1)
+    # av_c2r_1 -> maj3_1 + and2_1 (16 each); av_c2_1 -> maj3_1 fed back; av_cd2_1 -> two
+    # or2_1 and maj3_1 fed back (3); av_th23_1 -> maj3_1, or3_1 and a21o_1 (2): 22 maj3_1,
+    # 18 and2_1 with the carry's two, 8 or2_1 with stage 1's two
     text = pipeline.pipeline(twin=True)
     assert count(text, "av_c2r_1") == 0 and count(text, "av_c2_1") == 0
+    assert count(text, "av_cd2_1") == 0 and count(text, "av_th23_1") == 0
     assert count(text, "av_cfglat_1") == 0 and count(text, "sky130_fd_sc_hd__dlxtp_1") == 4
     assert "sky130_fd_sc_hd__dlxtp_1 cfg2_lat (.D(cfg_d[2]), .GATE(cfg_we), .Q(cfg_l2));" in text
-    assert count(text, "sky130_fd_sc_hd__maj3_1") == 20
-    assert count(text, "sky130_fd_sc_hd__and2_1") == 16
+    assert count(text, "sky130_fd_sc_hd__maj3_1") == 22
+    assert count(text, "sky130_fd_sc_hd__and2_1") == 18
+    assert count(text, "sky130_fd_sc_hd__or2_1") == 8
+    assert count(text, "sky130_fd_sc_hd__or3_1") == count(text, "sky130_fd_sc_hd__a21o_1") == 2
     assert ("sky130_fd_sc_hd__maj3_1 s2_reg1f_maj (.A(s1_f1), .B(s3_ko), .C(s2_reg1f_fb), "
             ".X(s2_f1));") in text
     assert "sky130_fd_sc_hd__and2_1 s2_reg1f_and (.A(s2_f1), .B(RESET_B), .X(s2_reg1f_fb));" in text
-    assert "sky130_fd_sc_hd__maj3_1 s3_join_maj (.A(s3_v0), .B(s3_v1), .C(s3_c), .X(s3_c));" in text
+    assert "sky130_fd_sc_hd__maj3_1 s1_join_maj (.A(s1_v0), .B(s1_v1), .C(s1_c), .X(s1_c));" in text
+    assert ("sky130_fd_sc_hd__or2_1 s3_done_b (.A(s3_t1), .B(s3_f1), .X(s3_done_b));") in text
+    assert ("sky130_fd_sc_hd__maj3_1 s3_done_maj (.A(s3_done_a), .B(s3_done_b), .C(s3_c), "
+            ".X(s3_c));") in text
+    assert ("sky130_fd_sc_hd__a21o_1 s3_maj_t_ao (.A1(s3_carry_t), .A2(s3_maj_t_o), "
+            ".B1(s3_maj_t_m), .X(s3_carry_t));") in text
     # av_drmux2_1 -> two mux2_1 sharing S
     assert count(text, "av_drmux2_1") == 0 and count(text, "sky130_fd_sc_hd__mux2_1") == 2
     assert ("sky130_fd_sc_hd__mux2_1 s2_invert0_f (.A0(s1_f0), .A1(s1_t0), .S(cfg_l0), "
             ".X(s2_in_f0));") in text
     # av_sbtbuf_2 -> inv_1 on TE into ebufn_2's TE_B; inv_1: 4 acks, the park enable and 4 more
     assert count(text, "av_sbtbuf_2") == 0 and count(text, "sky130_fd_sc_hd__ebufn_2") == 4
-    assert count(text, "sky130_fd_sc_hd__inv_1") == 9
+    assert count(text, "sky130_fd_sc_hd__inv_1") == 10
     assert "sky130_fd_sc_hd__inv_1 out_park1f_inv (.A(cfg_n1), .Y(out_park1f_te_b));" in text
     assert ("sky130_fd_sc_hd__ebufn_2 out_park1f_buf (.A(out_null), .TE_B(out_park1f_te_b), "
             ".Z(out_f[1]));") in text
@@ -126,3 +140,18 @@ def test_floorplan_is_the_smallest_core_of_whole_rows_and_sites_at_70_percent():
 def test_floorplan_of_a_cell_without_a_size_fails():
     with pytest.raises(BlockError, match="no LEF size for av_c2r_1"):
         pipeline.floorplan("    av_c2r_1 i0 (.A(a));", {})
+
+
+def test_bit_0_enters_stage_3_as_the_carry_of_stage_2s_bits_and_latch_2():
+    # a TH23 per rail over stage 2's two bits and k, whose rails are latch 2 (or its inverse)
+    # gated by stage 2's completion; stage 2 to 4 complete with one av_cd2_1 each
+    text = pipeline.pipeline()
+    assert "av_th23_1 s3_maj_t (.A(s2_t0), .B(s2_t1), .C(s3_k_t), .X(s3_carry_t));" in text
+    assert "av_th23_1 s3_maj_f (.A(s2_f0), .B(s2_f1), .C(s3_k_f), .X(s3_carry_f));" in text
+    assert "sky130_fd_sc_hd__and2_1 s3_kgate_t (.A(cfg_l2), .B(s2_c), .X(s3_k_t));" in text
+    assert "sky130_fd_sc_hd__and2_1 s3_kgate_f (.A(cfg_n2), .B(s2_c), .X(s3_k_f));" in text
+    assert "sky130_fd_sc_hd__inv_1 s3_k_invert (.A(cfg_l2), .Y(cfg_n2));" in text
+    assert "av_c2r_1 s3_reg0t (.A(s3_carry_t), .B(s4_ko), .RESET_B(RESET_B), .X(s3_t0));" in text
+    assert "av_c2r_1 s3_reg1f (.A(s2_f1), .B(s4_ko), .RESET_B(RESET_B), .X(s3_f1));" in text
+    assert ("av_cd2_1 s2_done (.A_T(s2_t0), .A_F(s2_f0), .B_T(s2_t1), .B_F(s2_f1), .X(s2_c));"
+            in text)

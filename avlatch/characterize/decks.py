@@ -20,8 +20,10 @@ QUIET_NS = 1.0         # window before the edge whose mean supply current is the
 TRAN_STEP_NS = 0.02    # .tran print step; the time step is set by the error control (trtol)
 TRAN_MAX_NS = 0.5      # largest time step, ns
 # Simulator options: gear with reltol 1e-4 gave delays within 0.5 ps of a run with a 1 ps step
-# (26 to 1458 ps, av_c2_1 at tt; run of 2026-12-20 in reports/budget.md)
-TRAN_OPTIONS = "klu method=gear reltol=1e-4 trtol=1"
+# (26 to 1458 ps, av_c2_1 at tt; run of 2026-12-20 in reports/budget.md). trtol is 0.3, because
+# at 1 the fastest edges came out slow: av_cd2_1's X rise at ss into 0.5 fF was 46.8 ps against
+# 45.1 ps at trtol 0.15 and 44.8 ps in signoff's own run, and 45.4 ps at 0.3 (runs of 2026-12-21).
+TRAN_OPTIONS = "klu method=gear reltol=1e-4 trtol=0.3"
 # Leakage: gmin 1e-15 S so that the solver's conductances add no current (ngspice's 1e-12 S adds
 # pW, as much as the cell leaks), abstol 1e-16 A so that pA currents are solved to a few digits
 OP_OPTIONS = "klu gmin=1e-15 abstol=1e-16 itl1=500"
@@ -220,6 +222,8 @@ def leakage(name, title, cell, cell_ports, inputs, output, states, corner, netli
         if q is not None:       # a disabled three-state output floats where it settles
             lines.append(f".nodeset v({output.lower()}_{tag})={q * vdd}")
             for node, inverts in hold_nodes:
+                if node in (outputs or (output,)):
+                    continue        # the output pin, set on the copy's own net above
                 lines.append(f".nodeset v(x{tag}.{node})={(1 - q if inverts else q) * vdd}")
         ctl.append(f"let pwr_{tag} = -({' + '.join(terms)})")
         ctl.append(f"let vout_{tag} = v({output.lower()}_{tag})")

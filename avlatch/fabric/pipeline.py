@@ -32,6 +32,19 @@ INVERT_LATCH = 0
 SWITCH_BIT = 1
 SWITCH_LATCH = 1
 
+# Bit 0 enters stage 3 as the carry of stage 2's two bits and a third dual-rail bit, k, each
+# rail by its own av_th23_1, so the block passes maj(bit 0, bit 1, k): bit 0 AND bit 1 while
+# configuration latch 2 holds 0, OR while it holds 1. k is DATA (latch 2's value) only while
+# stage 2's completion says both bits are DATA and NULL once it says both are NULL, so the
+# carry waits for both bits and is input-complete. The carry goes on bit 0, the pair that the
+# receiver reads while bit 1 is parked: the slower path is the one it waits for.
+CARRY_STAGE = 3
+CARRY_BIT = 0
+CARRY_LATCH = 2
+
+# Stage 1 completes with an or2_1 per bit and av_c2_1; every later stage with one av_cd2_1.
+JOIN_STAGE = 1
+
 HEADER = """// {module}: a {bits}-bit dual-rail NCL pipeline of {stages} stages{twin}.
 // Written by avlatch.fabric.pipeline (`avlatch block{args}`); do not edit.
 """
@@ -116,8 +129,9 @@ def pipeline(stages=4, bits=2, twin=False, cdl_text=None):
         raise BlockError(f"{stages} stages of {bits} bits: the completion joins two bits or more")
     if bits != 2:
         raise BlockError("completion of more than two bits needs a tree; only 2 bits are built")
-    if stages < INVERT_STAGE:
-        raise BlockError(f"{stages} stages: the inverting mux sits ahead of stage {INVERT_STAGE}")
+    if stages < max(INVERT_STAGE, CARRY_STAGE):
+        raise BlockError(f"{stages} stages: the inverting mux sits ahead of stage {INVERT_STAGE} "
+                         f"and the carry ahead of stage {CARRY_STAGE}")
     w = Writer(twin, _kit_cdl() if cdl_text is None else cdl_text)
     rail = lambda s, b, r: f"in_{r}[{b}]" if s == 0 else f"s{s}_{r}{b}"
     ki = lambda s: "out_ack" if s == stages else f"s{s + 1}_ko"
@@ -130,11 +144,13 @@ def pipeline(stages=4, bits=2, twin=False, cdl_text=None):
     def into(s, b, r):
         if s == INVERT_STAGE and b == INVERT_BIT:
             return f"s{s}_in_{r}{b}"
+        if s == CARRY_STAGE and b == CARRY_BIT:
+            return f"s{s}_carry_{r}"
         return rail(s - 1, b, r)
 
     # Each stage is one av_c2r_1 per rail (B is the next stage's acknowledge, and RESET_B clears
-    # it to NULL), an or2_1 per bit for completion, av_c2_1 joining the bits and inv_1 giving
-    # the stage's acknowledge ko (1 asks for DATA, 0 for NULL).
+    # it to NULL), its completion (an or2_1 per bit and av_c2_1 joining them, or one av_cd2_1)
+    # and inv_1 giving the stage's acknowledge ko (1 asks for DATA, 0 for NULL).
     for s in range(1, stages + 1):
         if s == INVERT_STAGE:
             b = INVERT_BIT
@@ -145,18 +161,37 @@ def pipeline(stages=4, bits=2, twin=False, cdl_text=None):
             w.av("av_drmux2_1", f"s{s}_invert{b}",
                  {"A0_T": t, "A0_F": f, "A1_T": f, "A1_F": t, "S": latch,
                   "X_T": into(s, b, "t"), "X_F": into(s, b, "f")})
+        if s == CARRY_STAGE:
+            latch, latch_n = f"cfg_l{CARRY_LATCH}", f"cfg_n{CARRY_LATCH}"
+            done = f"s{s - 1}_c"
+            w.lines.append(f"    // bit {CARRY_BIT} into stage {s}: maj(bit 0, bit 1, k), k = {latch} "
+                           f"while {done} = 1, a TH23 per rail")
+            w.wire(latch_n, f"s{s}_k_t", f"s{s}_k_f", into(s, CARRY_BIT, "t"),
+                   into(s, CARRY_BIT, "f"))
+            w.kit("inv_1", f"s{s}_k_invert", {"A": latch, "Y": latch_n})
+            w.kit("and2_1", f"s{s}_kgate_t", {"A": latch, "B": done, "X": f"s{s}_k_t"})
+            w.kit("and2_1", f"s{s}_kgate_f", {"A": latch_n, "B": done, "X": f"s{s}_k_f"})
+            for r in ("t", "f"):
+                w.av("av_th23_1", f"s{s}_maj_{r}",
+                     {"A": rail(s - 1, 0, r), "B": rail(s - 1, 1, r), "C": f"s{s}_k_{r}",
+                      "X": into(s, CARRY_BIT, r)})
         w.lines.append(f"    // stage {s}: NCL register (one av_c2r_1 per rail), completion, ack")
         for b in range(bits):
             for r in ("t", "f"):
                 w.wire(held(s, b, r))
                 w.av("av_c2r_1", f"s{s}_reg{b}{r}",
                      {"A": into(s, b, r), "B": ki(s), "RESET_B": "RESET_B", "X": held(s, b, r)})
-        for b in range(bits):
-            w.wire(f"s{s}_v{b}")
-            w.kit("or2_1", f"s{s}_done{b}",
-                  {"A": held(s, b, "t"), "B": held(s, b, "f"), "X": f"s{s}_v{b}"})
         w.wire(f"s{s}_c")
-        w.av("av_c2_1", f"s{s}_join", {"A": f"s{s}_v0", "B": f"s{s}_v1", "X": f"s{s}_c"})
+        if s == JOIN_STAGE:
+            for b in range(bits):
+                w.wire(f"s{s}_v{b}")
+                w.kit("or2_1", f"s{s}_done{b}",
+                      {"A": held(s, b, "t"), "B": held(s, b, "f"), "X": f"s{s}_v{b}"})
+            w.av("av_c2_1", f"s{s}_join", {"A": f"s{s}_v0", "B": f"s{s}_v1", "X": f"s{s}_c"})
+        else:
+            w.av("av_cd2_1", f"s{s}_done",
+                 {"A_T": held(s, 0, "t"), "A_F": held(s, 0, "f"), "B_T": held(s, 1, "t"),
+                  "B_F": held(s, 1, "f"), "X": f"s{s}_c"})
         ko = "in_ack" if s == 1 else f"s{s}_ko"
         w.wire(ko)
         w.kit("inv_1", f"s{s}_ack", {"A": f"s{s}_c", "Y": ko})

@@ -1,4 +1,5 @@
-"""Hold bench of a state-holding cell: walk, coverage and active hold in one ngspice run."""
+"""Hold bench of a state-holding cell: walk and coverage in one ngspice run, active hold in
+a second."""
 import sys
 from pathlib import Path
 
@@ -66,20 +67,23 @@ def _nets(ct, tag, vdd_net):
     return nets
 
 
+def _head(cell, what, vdd, header, netlist):
+    return [f"* hold_{cell}: {what} of {cell} (written by avlatch.hold.bench)",
+            f".include {Path(header).resolve()}", f".include {Path(netlist).resolve()}",
+            f".option {OPTIONS}", f"vdd vdd 0 {vdd}", ""]
+
+
 def deck(cell, vectors, vdd, header, netlist):
-    """The bench deck: the walk copy over `vectors` (tuples of input bits), and one copy per
-    held state. Returns (text, measure names)."""
+    """The walk deck: one copy of the cell over `vectors` (tuples of input bits). Returns
+    (text, measure names)."""
     ct, _ = lookup(cell)
     fn = function.of_cell(ct)
     out = ct.outputs[0].lower()
-    lines = [f"* hold_{cell}: walk, coverage and active hold of {cell} "
-             f"(written by avlatch.hold.bench)",
-             f"* hold window {STEP_NS} ns (the whole step after a change that leaves the inputs "
-             f"disagreeing: ten settle windows, for a fight or a leak to show)",
-             f"* settle window {SETTLE_NS} ns (after the inputs agree: about 4 times the slowest "
-             f"delay at this load, 0.8 ns at ss); band {BAND:.0%} of vdd",
-             f".include {Path(header).resolve()}", f".include {Path(netlist).resolve()}",
-             f".option {OPTIONS}", f"vdd vdd 0 {vdd}", ""]
+    lines = _head(cell, "walk and coverage", vdd, header, netlist)
+    lines[1:1] = [f"* hold window {STEP_NS} ns (the whole step after a change that leaves the "
+                  f"inputs disagreeing: ten settle windows, for a fight or a leak to show)",
+                  f"* settle window {SETTLE_NS} ns (after the inputs agree: about 4 times the "
+                  f"slowest delay at this load, 0.8 ns at ss); band {BAND:.0%} of vdd"]
     names = []
     meas = []
     t_end = len(vectors) * STEP_NS
@@ -103,7 +107,20 @@ def deck(cell, vectors, vdd, header, netlist):
             meas.append(f".meas tran in_{p.lower()}_{k} find v({p.lower()}_w) "
                         f"at={t0 + STEP_NS / 2:.6g}n")
             names.append(f"in_{p.lower()}_{k}")
-    # active-hold copies: DC inputs at a held state, one hold node started off its rail
+    lines += ["", *meas, "",
+              f".tran 0.01n {t_end + 1:.6g}n 0 {MAX_STEP_NS}n", ".end", ""]
+    return "\n".join(lines), names
+
+
+def active_deck(cell, vdd, header, netlist):
+    """The active-hold deck: one copy per held state and hold node, DC inputs, the node started
+    off its rail. A deck of its own, because its copies need only RETURN_NS, and in the walk's
+    deck they made av_cd2_1's run about 17 times slower. Returns (text, measure names)."""
+    ct, _ = lookup(cell)
+    fn = function.of_cell(ct)
+    out = ct.outputs[0].lower()
+    lines = _head(cell, "active hold", vdd, header, netlist)
+    names, meas = [], []
     for i, (vec, q, node, rail_bit) in enumerate(hold_copies(ct, fn)):
         tag = f"h{i}"
         rail = rail_bit * vdd
@@ -114,11 +131,12 @@ def deck(cell, vectors, vdd, header, netlist):
             lines.append(f"v{p.lower()}_{tag} {p.lower()}_{tag} 0 {vec[p] * vdd}")
         lines.append(f"x{tag} {' '.join(_nets(ct, tag, 'vdd'))} {cell}")
         lines.append(f"c{tag} {out}_{tag} 0 {LOAD_PF}p")
-        lines.append(f".ic v(x{tag}.{node})={start:.6g}")
-        meas.append(f".meas tran act_{i} find v(x{tag}.{node}) at={RETURN_NS:.6g}n")
+        # a hold node that is a pin (the output of av_cd2 and av_th23) is the copy's own net
+        probe = f"{node.lower()}_{tag}" if node in ct.outputs else f"x{tag}.{node}"
+        lines.append(f".ic v({probe})={start:.6g}")
+        meas.append(f".meas tran act_{i} find v({probe}) at={RETURN_NS:.6g}n")
         names.append(f"act_{i}")
-    lines += ["", *meas, "",
-              f".tran 0.01n {t_end + 1:.6g}n 0 {MAX_STEP_NS}n", ".end", ""]
+    lines += ["", *meas, "", f".tran 0.01n {RETURN_NS + 1:.6g}n 0 {MAX_STEP_NS}n", ".end", ""]
     return "\n".join(lines), names
 
 
@@ -186,16 +204,22 @@ def run(cell, netlist, header, folder, vdd, vectors=None):
     for path, what in ((netlist, "netlist"), (header, "header")):
         if not Path(path).is_file():
             raise BenchError(f"no {what} {path}")
-    text, names = deck(cell, vectors, vdd, header, netlist)
+    values = {}
+    for name, (text, names) in ((f"hold_{cell}", deck(cell, vectors, vdd, header, netlist)),
+                                (f"hold_{cell}_active", active_deck(cell, vdd, header, netlist))):
+        try:
+            deck_path, log_path, log = runner.run_bench(text, name, folder)
+        except runner.RunError as err:
+            raise BenchError(str(err)) from None
+        try:
+            values.update(read_values(log, names))
+        except BenchError as err:
+            raise BenchError(f"{err} (deck {deck_path}, log {log_path})") from None
     try:
-        deck_path, log_path, log = runner.run_bench(text, f"hold_{cell}", folder)
-    except runner.RunError as err:
-        raise BenchError(str(err)) from None
-    try:
-        values = read_values(log, names)
         figures, rows, missed = judge(cell, vectors, values, vdd)
     except (BenchError, graph.WalkError) as err:
-        raise BenchError(f"{err} (deck {deck_path}, log {log_path})") from None
+        raise BenchError(f"{err} (decks hold_{cell}.sp and hold_{cell}_active.sp in "
+                         f"{folder})") from None
     with open(folder / f"hold_{cell}.tsv", "w") as f:
         f.write("# written by avlatch.hold.bench: kind step/state vector q window lo/value "
                 "hi/rail mid result\n")

@@ -316,22 +316,22 @@ def joined(parts):
 
 
 def group_orders(devices, per_group=3):
-    """A group's chains to try: the first per_group of `chains`, else of `alignments`, each also
-    mirrored."""
+    """A group's chains to try: the first per_group of `chains` (all with None), else of
+    `alignments`, each also mirrored."""
     try:
         found = chains(devices)[:per_group]
     except ChainError:
-        found = alignments(devices, keep=per_group)
+        found = alignments(devices, **({} if per_group is None else {"keep": per_group}))
     return [c for chain in found for c in (chain, chain.mirrored())]
 
 
 def grouped(groups, per_group=3, most=48):
     """Chains of a cell drawn as groups side by side (each a list of its devices), in a fixed
-    order: every choice of each group's orders, the first `most` of them."""
+    order: every choice of each group's orders, the first `most` of them (all with None)."""
     options = [group_orders(devices, per_group) for devices in groups]
     out = []
     for choice in itertools.product(*options):
         out.append(joined(choice))
-        if len(out) >= most:
+        if most is not None and len(out) >= most:
             break
     return out

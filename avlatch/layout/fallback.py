@@ -747,6 +747,11 @@ def candidates(cell, rules, devs, ports, first=None, groups=None):
     if first is not None:
         every = list(_search_order(cell, rules, devs, ports, groups))
         hit = [p for p in every if _is(p, first)]
+        if not hit and groups:
+            # a recorded order beyond the first few of each group: its chains only
+            wide = [c for c in _grouped_chains(cell, devs, groups, every_order=True)
+                    if _chain_label(c) == first[0]]
+            hit = [p for p in _ranked(cell, rules, devs, ports, wide) if _is(p, first)]
         if not hit:
             raise FallbackError(f"{cell}: the catalog's layout_order {first!r} is no placement of "
                                 f"the cell (columns and sites as the search writes them)")
@@ -763,6 +768,17 @@ def columns_of(p):
 def _is(p, first):
     cols, sites = first
     return columns_of(p) == cols and p.width == sites * nm(sky130a.TEMPLATE["site_width"])
+
+
+def _chain_label(chain):
+    """The gate columns of a chain as columns_of writes those of its placements."""
+    out = []
+    for n, p in chain.columns():
+        if n is not None and p is not None and n[0].g == p[0].g:
+            out.append(n[0].g)
+        else:
+            out.append(f"{n[0].g if n else '-'}/{p[0].g if p else '-'}")
+    return " ".join(out)
 
 
 def _search_order(cell, rules, devs, ports, groups=None):
@@ -783,8 +799,11 @@ def _search_order(cell, rules, devs, ports, groups=None):
     yield from _ranked(cell, rules, devs, ports, other)
 
 
-def _grouped_chains(cell, devs, groups):
-    """Chains of a cell drawn as groups of stages side by side (the catalog's layout_groups)."""
+def _grouped_chains(cell, devs, groups, every_order=False):
+    """Chains of a cell drawn as groups of stages side by side (the catalog's layout_groups). The
+    search takes the first few orders of each group; with every_order, as when the catalog
+    records a placement, it takes them all, so that a recorded order beyond the first few is
+    found."""
     stage = stages_of(cell)
     named = {out for group in groups for out in group}
     loose = sorted({stage[d.name] for d in devs} - named)
@@ -797,6 +816,8 @@ def _grouped_chains(cell, devs, groups):
             raise FallbackError(f"{cell}: layout group {' '.join(group)} holds no device")
         parts.append(members)
     try:
+        if every_order:
+            return grouped(parts, per_group=None, most=None)
         return grouped(parts)
     except ChainError as e:
         raise FallbackError(f"{cell}: {e}") from None

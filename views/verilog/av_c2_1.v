@@ -47,8 +47,8 @@ module av_c2_1 (
     // delays (rise, fall) in ns: cell_rise and cell_fall of avlatch__tt_025C_1v80.lib
     // at index_1[2] = 0.0531329 ns input transition and index_2[2] = 0.00338867 pF
     specify
-        (A => X) = (0.155, 0.335);
-        (B => X) = (0.156, 0.343);
+        (A => X) = (0.155, 0.336);
+        (B => X) = (0.155, 0.344);
     endspecify
 
 endmodule

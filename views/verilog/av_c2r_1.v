@@ -55,7 +55,7 @@ module av_c2r_1 (
     specify
         (A => X) = (0.202, 0.377);
         (B => X) = (0.201, 0.386);
-        (negedge RESET_B => (X +: RESET_B)) = (0.163);   // delay is tfall
+        (negedge RESET_B => (X +: RESET_B)) = (0.164);   // delay is tfall
     endspecify
 
 endmodule

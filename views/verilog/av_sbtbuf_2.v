@@ -26,7 +26,7 @@ module av_sbtbuf_2 (
     // at index_1[2] = 0.0531329 ns input transition and index_2[2] = 0.00590717 pF
     specify
         (A => Z) = (0.159, 0.181);
-        (TE => Z) = (0.159, 0.051, 0.011, 0.159, 0.139, 0.051);
+        (TE => Z) = (0.159, 0.051, 0.011, 0.159, 0.137, 0.051);
     endspecify
 
 endmodule

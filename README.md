@@ -33,14 +33,16 @@ here.
 |---|---|---|---|---|
 | av_c2_1 | TH22 C-element: X rises when A = B = 1, falls when A = B = 0, else holds | A B X | 3.68 x 2.72 | sky130_fd_sc_hd__maj3_1, X fed back |
 | av_c2r_1 | TH22 with RESET_B, reset to NULL (RESET_B low only while A is 0) | A B RESET_B X | 4.60 x 2.72 | maj3_1 fed back through and2_1 |
+| av_cd2_1 | completion of two dual-rail pairs: X rises when both are DATA, falls when both are NULL, else holds | A_T A_F B_T B_F X | 7.36 x 2.72 | two sky130_fd_sc_hd__or2_1 and maj3_1, X fed back |
 | av_cfglat_1 | configuration latch, transparent while WE = 1 | D WE Q | 5.06 x 2.72 | sky130_fd_sc_hd__dlxtp_1 |
 | av_drmux2_1 | dual-rail 2:1 mux: pair A1 while S = 1, else pair A0 | A0_T A0_F A1_T A1_F S X_T X_F | 7.36 x 2.72 | two sky130_fd_sc_hd__mux2_1 sharing S |
 | av_sbtbuf_2 | switch-box three-state buffer: Z = A while TE = 1, else high impedance | A TE Z | 5.52 x 2.72 | sky130_fd_sc_hd__ebufn_2 with inv_1 on TE |
+| av_th23_1 | TH23 with hysteresis: X rises when two or three inputs are 1, falls when all are 0, else holds | A B C X | 8.28 x 2.72 | sky130_fd_sc_hd__maj3_1, or3_1 and a21o_1, X fed back |
 
 av_drmux2_1's S may change only while both of its input pairs are NULL. Its select is
 make-before-break, so S toggled under DATA drives both output rails high for a moment (about
 225 ps at tt, `tests/test_drmux2_select.py`). In the array S is a configuration bit, written
-under reset while every pair is NULL.
+under reset while every pair is NULL. No pair into av_cd2_1 may be INVALID.
 
 Cells still to come are listed in `signoff/pending`. `reports/kit-comparison.md` gives each
 cell's area, delay, energy and leakage beside its kit equivalent.
@@ -55,6 +57,7 @@ cell's area, delay, energy and leakage beside its kit equivalent.
     make signoff ONLY=drc,lvs,lef         # some sign-off groups or checks
     make block                            # the routed block and its Icarus bench
     make study                            # every cell and the block beside their kit equivalents
+    make topologies                       # av_cd2_1's and av_th23_1's trial topologies, before layout
     signoff sim signoff/avlatch.toml hold_av_c2_1 --corner tt_025C_1v80
     signoff sim signoff/avlatch.toml static_av_sbtbuf_2 --corner ss_100C_1v60
 
@@ -72,4 +75,4 @@ static, compare, block and others).
 | signoff/ | signoff configuration, the locked specification, and `pending`, the list of what is not met yet |
 | tests/ | pytest; cases/ holds our own inputs, fixtures/ files from elsewhere, faults/ the planted bugs |
 | doc/ | `design.rst` (how the cells, benches and block work), `design_review.rst` (the review record) |
-| reports/ | short reports, each naming the run behind its figures |
+| reports/ | short reports, each naming the run behind its figures; topologies/ holds the patches of the topology trials |

@@ -11,6 +11,8 @@ gives the finding behind each record.
 | av_cfglat_1 | fallback | lclayout was not run on it; the record follows av_c2_1's and av_c2r_1's findings (lclayout 0.0.18 did not route either at the hd template). |
 | av_drmux2_1 | fallback | lclayout was not run on it, for the same reason as av_cfglat_1. |
 | av_sbtbuf_2 | fallback | lclayout was not run on it, for the same reason as av_cfglat_1. |
+| av_cd2_1 | fallback | lclayout was not run on it, for the same reason as av_cfglat_1. |
+| av_th23_1 | fallback | lclayout was not run on it, for the same reason as av_cfglat_1. |
 
 ## What the fallback path gives for av_c2_1
 

@@ -1,0 +1,57 @@
+# Topologies of av_cd2_1 and av_th23_1
+
+Both cells are drawn as front gates, a C-element on an inner node with its inverse fed back, and
+an output inverter (doc/design.rst, "Threshold gates"). This report gives what else was tried,
+before layout and in layout, and why the drawn versions were chosen. The drawn cells beside
+their kit equivalents, after extraction, are in reports/kit-comparison.md.
+
+## Before layout
+
+`make topologies` compares the chosen cells, and each trial of reports/topologies/ applied to a
+copy of the committed tree, with the kit-only equivalent, using the schematic netlists (the CDL
+that the catalog writes, the kit cells' own netlists, no wiring). The figures below are
+`avlatch compare --schematic` at the comparison point of reports/kit-comparison.md, from the
+slowest side state of each arc, and each is the slowest arc of its kind over the inputs.
+
+TABLE
+
+## In layout
+
+The fallback's own search (`make drawn`) takes the first three orders of each layout group. To
+find the placements below we ran a copy of that search outside the project, split over 3 to 8
+processes, with the routing stopped after 12 to 14 rounds a placement instead of 30 and, for
+some searches, only on the placements whose C-element is ordered as av_c2_1's mirror. The counts
+are from those runs of 2026-12-21, and no project command makes them again. The two recorded
+placements are routed by `make drawn`, with the full router, on every CI run.
+
+| cell and version | placements tried | routed |
+|---|---|---|
+| av_cd2_1, C-element driving X at 0.65/1.0 um | 81 of 13 to 15 sites | none |
+| av_cd2_1, C-element driving X at 0.42 um | 5 of 14 sites | 1 |
+| av_cd2_1, C-element driving X, pfets 0.84 um | 88 of 14 to 16 sites | 7, the first at 14 sites |
+| av_cd2_1, the same with NOR2 pfets of 1.0 um | 126 of 14 to 16 sites | none |
+| av_cd2_1, C-element on m and output inverter (drawn) | 150 of 15 and 16 sites | 1 at 16 sites (recorded) |
+| av_th23_1, output stage driving X at 0.65/1.0 um, NOR3 pfets 0.64 um | 310 of 16 to 18 sites, three groupings | none |
+| av_th23_1, the same with a six-device majority (no shared node) | 19 of 17 sites | none |
+| av_th23_1, one complex gate (0.42 um) and output inverter | about 280 of its 288, 13 to 15 sites | none |
+| av_th23_1, C-element on (m_n, o_n) | 72 of 17 and 18 sites | none |
+| av_th23_1, input inverters and one complex gate | 28 of 17 and 18 sites | none |
+| av_th23_1, output stage driving X, every device 0.42 um | 18 of 16 sites | 5 |
+| av_th23_1, output stage on y and output inverter (drawn) | 113 of 17 and 18 sites | 2 at 18 sites (one recorded) |
+
+## Why these
+
+Each of the versions that routed was extracted and run through the hold and static benches.
+
+- av_cd2_1 with 0.84 um pfets in the C-element that drives X: the hold bench counted 4
+  violations at tt. On the edges where one pair arrives while the other leaves, X rose to 0.30 V
+  (doc/design_review.rst, P5-1). With 0.42 um pfets it passes the hold rows at both corners.
+- av_th23_1 and av_cd2_1 with the 0.42 um stage driving X: both pass the hold and static rows,
+  but X rises through two 0.42 um pfets in series. In a `make models` run of that version
+  (uncommitted), av_th23_1's A -> X rise at
+  ss into 0.33 pF (the largest load of maj3_1's axes) had reached only 1.551 V of 1.6 V 40 ns
+  after the edge, and the characteriser stopped. A trial deck of av_cd2_1 at the same point
+  gave a delay of 20.7 ns. A drive-1 cell must drive the kit's load range, so both got the
+  output inverter of inv_1's size, at one more stage of delay.
+- The drawn versions pass the hold and static rows at tt and ss on the extracted cells, and
+  signoff's every check (reports/budget.md names the CI runs).
