@@ -122,8 +122,14 @@ other leaves let the C-element's output rise 0.30 V (the NOR that falls is faste
 that rises, so both NOR outputs are low for a moment), which fails the hold bench. And the
 searches for av_th23_1 at wider sizes routed none of the placements they tried. Without the
 output inverter, X rose through two 0.42 um pfets in series, and av_th23_1's set arc at ss and
-the largest load of the kit's axes (0.33 pF) had not reached its rail 40 ns after the edge. The
-kit comparison of both cells is in ``reports/kit-comparison.md``.
+the largest load of the kit's axes (0.33 pF) had not reached its rail 40 ns after the edge.
+
+The price is speed on the set edge. In the study run at 2955bd5 (``reports/kit-comparison.md``,
+tt, 53 ps input slew, 3.39 fF), av_cd2_1's set arcs take 436 to 450 ps against 280 to 286 ps for
+its kit-only equivalent, and its reset arcs 443 to 468 ps against 594 to 617 ps. av_th23_1's set
+arcs take 489 to 497 ps against 258 to 261 ps, and its reset arcs 546 to 585 ps against 545 to
+602 ps. Both cells are smaller than their kit-only equivalents (20.0 and 22.5 um2 against 22.5
+and 23.8 um2) and leak less, on the mean of their states, at both corners.
 
 The Verilog model of each is a UDP written from the function
 (``avlatch.verilog.udp_of_function``). A row is written wherever the output is known for every
