@@ -1,5 +1,32 @@
 # CI budget, measured
 
+## av_cd2_1 and av_th23_1 (issue 17), commit 2955bd5
+
+Runs: `env HOME=$(mktemp -d) CI=true bash .ci/run` in fresh clones at 2955bd5, each with a
+read-only copy of shared/ beside it, 2026-12-21, under `taskset -c 0,1` (2 cores) and
+`taskset -c 2-7` (6 cores), both at once. During the 2-core run's models stage, two trial
+ngspice decks of this session ran on core 1 for about 160 s, so that stage's figure is an upper
+one. After the 6-core run ended, `make study` and `make topologies` ran on cores 2 to 7. Seven
+cells, the block, 9 faults.
+
+| stage | 6 cores | 2 cores | what it runs |
+|---|---|---|---|
+| venv | 69 s | 70 s | |
+| drawn, 7 cells | 39 s | 72 s | av_cd2_1 and av_th23_1 from their recorded placements |
+| routeraccess | 20 s | 45 s | |
+| models | 837 s | 2051 s | per corner 115 runs and 3593 transients (av_cd2_1 665, av_th23_1 542), plus the latch's constraint search (90 runs); trtol 0.3 |
+| block | 115 s | 142 s | core 784.50 um2, 69.4% placed |
+| pytest | 332 s | 656 s | 621 passed, 4 xfailed |
+| signoff run, faults included | 269 s | 428 s | spec 51 s and 123 s; 9 faults 216 s and 298 s |
+| whole .ci/run | 28 min 1 s | 57 min 44 s | |
+
+Both ended SIGNOFF OPEN, with only the spec rows of the four drives not drawn yet open. The
+2-core run fits in 60 minutes with 2 min 16 s to spare, and it is past the 45 minutes at which
+the stages must be made faster (issue 18). Characterisation grew most: two more cells of 22 and
+26 devices add 1207 transients a corner (3593 in all), and the tighter time-step control (trtol 0.3
+for 1, P5-6 in doc/design_review.rst) costs about a fifth more ngspice time per deck. On 2 cores
+models is now 59% of the run.
+
 ## The static bench and two more faults (issue 23), commit 402b278
 
 Runs: `env HOME=$(mktemp -d) CI=true bash .ci/run` in fresh clones at 402b278, each with a

@@ -13,7 +13,31 @@ that the catalog writes, the kit cells' own netlists, no wiring). The figures be
 `avlatch compare --schematic` at the comparison point of reports/kit-comparison.md, from the
 slowest side state of each arc, and each is the slowest arc of its kind over the inputs.
 
-TABLE
+Run: `make topologies` at commit f25b093, 2026-12-21 (`avlatch compare --schematic`, the trials from reports/topologies/ at that commit). Set is the slowest rising arc to X over the inputs and reset the slowest falling one, at 53.1 ps input slew and 3.39 fF (tt) or 79.4 ps and 4.36 fF (ss); the kit columns are the kit-only equivalent's at the same point. The per-trial reports are build/topologies/*/*.md of that run.
+
+| cell | version | corner | set (ps) | reset (ps) | kit set (ps) | kit reset (ps) |
+|---|---|---|---|---|---|---|
+| av_cd2_1 | drawn: C-element on an inner node, output inverter | tt_025C_1v80 | 277 | 284 | 198 | 424 |
+| av_cd2_1 | C-element (0.42 um) driving X | tt_025C_1v80 | 307 | 197 | 198 | 424 |
+| av_cd2_1 | C-element with 0.84 um pfets driving X | tt_025C_1v80 | 188 | 245 | 198 | 424 |
+| av_cd2_1 | one complex gate and output inverter | tt_025C_1v80 | 165 | 317 | 198 | 424 |
+| av_cd2_1 | drawn: C-element on an inner node, output inverter | ss_100C_1v60 | 477 | 472 | 332 | 732 |
+| av_cd2_1 | C-element (0.42 um) driving X | ss_100C_1v60 | 570 | 337 | 332 | 732 |
+| av_cd2_1 | C-element with 0.84 um pfets driving X | ss_100C_1v60 | 311 | 416 | 332 | 732 |
+| av_cd2_1 | one complex gate and output inverter | ss_100C_1v60 | 292 | 498 | 332 | 732 |
+| av_th23_1 | drawn: set/reset/hold stage on an inner node, output inverter | tt_025C_1v80 | 271 | 324 | 189 | 416 |
+| av_th23_1 | set/reset/hold stage (0.42 um) driving X | tt_025C_1v80 | 298 | 236 | 189 | 416 |
+| av_th23_1 | set/reset/hold stage (0.65/1.0 um) driving X, NOR3 pfets 0.64 um | tt_025C_1v80 | 190 | 225 | 189 | 416 |
+| av_th23_1 | one complex gate and output inverter | tt_025C_1v80 | 133 | 379 | 189 | 416 |
+| av_th23_1 | drawn: set/reset/hold stage on an inner node, output inverter | ss_100C_1v60 | 468 | 565 | 311 | 696 |
+| av_th23_1 | set/reset/hold stage (0.42 um) driving X | ss_100C_1v60 | 556 | 426 | 311 | 696 |
+| av_th23_1 | set/reset/hold stage (0.65/1.0 um) driving X, NOR3 pfets 0.64 um | ss_100C_1v60 | 319 | 362 | 311 | 696 |
+| av_th23_1 | one complex gate and output inverter | ss_100C_1v60 | 231 | 668 | 311 | 696 |
+
+Before layout the single complex gate sets fastest and resets slowest, as its four (av_cd2_1) or
+three (av_th23_1) series pfets predict, and the wide versions that drive X directly are the
+fastest overall. The drawn versions pay an inverter's delay on both edges for their output
+stage, and their inner stages are 0.42 um for the reasons below.
 
 ## In layout
 
