@@ -288,8 +288,9 @@ judged here from the failing case, and the row says "judged".
      - Rows hold_av_cd2_1 at tt and ss on the extracted cell; the hold bench's walk covers
        every such edge. Done.
    * - P5-2
-     - A hold node that is a pin (X of av_cd2_1) was started with ``.ic v(xh0.x)``, a name
-       inside the instance that ngspice ignores with a warning ("IC on non-existent node"), and
+     - A hold node that is a pin (X of av_cd2_1 as first drawn) was started with
+       ``.ic v(xh0.x)``, a name inside the instance that ngspice ignores with a warning ("IC on
+       non-existent node"), and
        the characteriser's leakage deck set ``.nodeset`` on the same kind of name. An .ic on a
        renamed inner node was ignored the same way, and the run went on from an operating point
        the bench never asked for.

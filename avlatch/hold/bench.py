@@ -131,7 +131,7 @@ def active_deck(cell, vdd, header, netlist):
             lines.append(f"v{p.lower()}_{tag} {p.lower()}_{tag} 0 {vec[p] * vdd}")
         lines.append(f"x{tag} {' '.join(_nets(ct, tag, 'vdd'))} {cell}")
         lines.append(f"c{tag} {out}_{tag} 0 {LOAD_PF}p")
-        # a hold node that is a pin (the output of av_cd2 and av_th23) is the copy's own net
+        # a hold node that is a pin is the copy's own net
         probe = f"{node.lower()}_{tag}" if node in ct.outputs else f"x{tag}.{node}"
         lines.append(f".ic v({probe})={start:.6g}")
         meas.append(f".meas tran act_{i} find v({probe}) at={RETURN_NS:.6g}n")
