@@ -117,8 +117,8 @@ four pfets in series in av_cd2_1's reset path, and the fallback drew none of av_
 (``reports/topologies.md``).
 
 The inner stages are 0.42 um wide, except the NOR2 pfets of av_cd2_1 (0.64 um), for two
-reasons. With 0.84 um pfets in av_cd2_1's C-element, an edge where one pair arrives while the
-other leaves let the C-element's output rise 0.30 V (the NOR that falls is faster than the one
+reasons. With 0.84 um pfets in av_cd2_1's C-element, when it still drove X, an edge where one
+pair arrives while the other leaves let X rise 0.30 V (the NOR that falls is faster than the one
 that rises, so both NOR outputs are low for a moment), which fails the hold bench. And the
 searches for av_th23_1 at wider sizes routed none of the placements they tried. Without the
 output inverter, X rose through two 0.42 um pfets in series, and av_th23_1's set arc at ss and

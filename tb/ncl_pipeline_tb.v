@@ -128,7 +128,7 @@ module ncl_pipeline_tb;
 
     // receiver
     // Acknowledging on bit 0 alone while bit 1 is parked relies on stage 4's bit 1 registers
-    // changing no later than bit 0's, which holds because bit 0 also passes the mux.
+    // changing no later than bit 0's, which holds because bit 0 also passes the mux and the carry.
     initial begin : receiver
         reg [3:0] want;
         reg       bit0;

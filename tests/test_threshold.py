@@ -76,7 +76,8 @@ def test_av_cd2_1_arcs_as_worked_out():
     # resets X only from A = TRUE, B NULL, X = 1. Every arc is positive unate.
     fn = cd2()
     rises = fn.arcs("A_T", "rise")
-    assert [(e, v["B_T"], v["B_F"], q) for e, v, q in rises] == [("rise", 0, 1, 0), ("rise", 1, 0, 0)]
+    assert [(e, v["B_T"], v["B_F"], q) for e, v, q in rises] == [("rise", 0, 1, 0),
+                                                                  ("rise", 1, 0, 0)]
     assert fn.arcs("A_T", "fall") == [("fall", {"A_T": 1, "A_F": 0, "B_T": 0, "B_F": 0}, 1)]
     for pin in ("A_T", "A_F", "B_T", "B_F"):
         assert fn.sense(pin) == "positive_unate"
@@ -174,7 +175,8 @@ def test_udp_test_sees_a_th23_that_does_not_hold(tmp_path):
     """A TH23 UDP whose hold-at-1 rows are gone returns x or 0 where it should hold 1."""
     fn = th23()
     text = verilog.verilog("av_th23_1")
-    cut = "\n".join(line for line in text.splitlines() if not line.rstrip().endswith(":  1  :  1 ;"))
+    cut = "\n".join(line for line in text.splitlines()
+                    if not line.rstrip().endswith(":  1  :  1 ;"))
     assert cut != text
     bench_text, expect = bench("av_th23_1", fn, graph.edges(fn))
     assert run_icarus(tmp_path, cut + "\n", bench_text) != expect
@@ -270,3 +272,17 @@ def test_a_hold_node_missing_from_the_netlist_stops_the_bench(tmp_path):
     assert " k " not in text and " k2 " in text
     run = run_hold(tmp_path, "av_cd2_1", text)
     assert run.returncode != 0 and "non-existent node" in run.stderr
+
+
+def test_the_leakage_deck_sets_an_output_hold_node_on_the_copys_own_net():
+    # a hold node that is the output gets no .nodeset inside the instance, where ngspice would
+    # not find it; the copy's output net carries the stored value instead
+    from avlatch.characterize import decks
+    from avlatch.characterize.corners import corner
+    fn = cd2()
+    held = [(v, q) for v, q in fn.states() if fn.holds(v) and q == 1][:1]
+    deck = decks.leakage("leak", "t", "av_cd2_1", catalog.CELL_TYPES["av_cd2"].ports,
+                         fn.inputs, "X", held, corner("tt_025C_1v80"), "n.spice",
+                         (("X", False), ("k", True)), outputs=("X",))
+    assert ".nodeset v(x_s0)=1.8" in deck.text and ".nodeset v(xs0.k)=0" in deck.text
+    assert "xs0.X" not in deck.text and "xs0.x" not in deck.text

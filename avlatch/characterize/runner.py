@@ -17,9 +17,8 @@ set ng_nomodcheck
 set ngbehavior=hsa
 """
 VALUE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(?=\s|$)")
-# ngspice only warns where it cannot set an option or the temperature, and then runs anyway
-# an .ic or .nodeset on a node the netlist lacks is only a warning in ngspice, and the run goes
-# on from an operating point the bench never asked for
+# ngspice only warns where it cannot set an option or the temperature, or where an .ic or
+# .nodeset names a node the netlist lacks, and then runs anyway from a state nobody asked for
 ERROR = re.compile(r"(^|\s)(error|fatal|timestep too small|singular matrix|"
                    r"could not find a valid modelname|could not set|failed!|no convergence|"
                    r"on non-existent node)", re.I)

@@ -164,8 +164,8 @@ def pipeline(stages=4, bits=2, twin=False, cdl_text=None):
         if s == CARRY_STAGE:
             latch, latch_n = f"cfg_l{CARRY_LATCH}", f"cfg_n{CARRY_LATCH}"
             done = f"s{s - 1}_c"
-            w.lines.append(f"    // bit {CARRY_BIT} into stage {s}: maj(bit 0, bit 1, k), k = {latch} "
-                           f"while {done} = 1, a TH23 per rail")
+            w.lines.append(f"    // bit {CARRY_BIT} into stage {s}: maj(bit 0, bit 1, k), "
+                           f"k = {latch} while {done} = 1, a TH23 per rail")
             w.wire(latch_n, f"s{s}_k_t", f"s{s}_k_f", into(s, CARRY_BIT, "t"),
                    into(s, CARRY_BIT, "f"))
             w.kit("inv_1", f"s{s}_k_invert", {"A": latch, "Y": latch_n})
