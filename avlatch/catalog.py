@@ -1,5 +1,5 @@
 """Cell types of the library."""
-from dataclasses import dataclass, field
+from dataclasses import dataclass, field, replace
 
 SUPPLIES = ("VGND", "VNB", "VPB", "VPWR")   # hd order
 NFET = "sky130_fd_pr__nfet_01v8"
@@ -33,7 +33,8 @@ class CellType:
     stages: object                # drive -> tuple of Stage
     layout_path: dict             # drive -> "lclayout" or "fallback"
     layout_order: dict = field(default_factory=dict)
-                                  # drive -> (gate columns, sites), tried first by the fallback
+                                  # drive -> (gate columns, sites[, rank]), tried first by the
+                                  # fallback
     layout_groups: dict = field(default_factory=dict)
                                   # drive -> groups of stage outputs, drawn side by side
     state_node: str = ""          # labelled in the layout
@@ -44,6 +45,8 @@ class CellType:
     kit_axes: str = ""            # kit cell whose slew and load axes the tables take
     kit_cells: tuple = ()
     kit_wrapper: tuple = ()       # instance lines of the kit-only equivalent
+    kit_drives: dict = field(default_factory=dict)
+                                  # drive -> kit_* fields of that drive, where they differ
     legal: str = "1"              # input vectors the cell may see
     logic: dict = field(default_factory=dict)
                                   # output -> expression, for combinational outputs
@@ -68,13 +71,21 @@ class CellType:
         return self.inputs + SUPPLIES + self.outputs
 
 
+def _fingers(gate, count):
+    """count parallel devices on one gate: an output stage drawn as fingers of inv_1's size"""
+    return gate if count == 1 else ("P",) + (gate,) * count
+
+
 def _c2_stages(drive):
-    # mirror majority gate maj(A, B, X) on st, then the output inverter
+    # mirror majority gate maj(A, B, X) on st, then the output inverter. Drives 2 and 4 take the
+    # kit's maj3_2 widths for the majority: with maj3_4's (0.65/1.0 um) none of the 784 distinct
+    # placements of 10 to 14 sites routed, most for want of two met1 crossings on a pin.
     maj = ("P", ("S", "A", "B"), ("S", "X", ("P", "A", "B")))
-    out_w = {1: (0.65, 1.0), 2: (1.3, 2.0), 4: (2.6, 4.0)}[drive]   # inv_1 widths, scaled
+    wn, wp = {1: (0.42, 0.42), 2: (0.42, 0.64), 4: (0.42, 0.64)}[drive]
     return (
-        Stage(out="st", nfets=maj, pfets=maj, wn=0.42, wp=0.42),
-        Stage(out="X", nfets="st", pfets="st", wn=out_w[0], wp=out_w[1]),
+        Stage(out="st", nfets=maj, pfets=maj, wn=wn, wp=wp),
+        Stage(out="X", nfets=_fingers("st", drive), pfets=_fingers("st", drive), wn=0.65,
+              wp=1.0),
     )
 
 
@@ -106,15 +117,16 @@ def _cfglat_stages(drive):
 
 
 def _drmux2_stages(drive):
-    # per rail an AOI22 of (S, A1) and (S_N, A0), then the output inverter; one S inverter
-    out_w = {1: (0.65, 1.0)}[drive]
-    stages = [Stage(out="S_N", nfets="S", pfets="S", wn=0.42, wp=0.42)]
+    # per rail an AOI22 of (S, A1) and (S_N, A0), then the output inverter; one S inverter.
+    # Drive 2 widens the AOI's pull-up as the kit's mux2_2 widens its own.
+    wp = {1: 0.42, 2: 0.64}[drive]
+    stages = [Stage(out="S_N", nfets="S", pfets="S", wn=0.42, wp=wp)]
     for rail in ("T", "F"):
         pull_down = ("P", ("S", "S", f"A1_{rail}"), ("S", "S_N", f"A0_{rail}"))
         pull_up = ("S", ("P", "S", f"A1_{rail}"), ("P", "S_N", f"A0_{rail}"))
-        stages.append(Stage(out=f"m_{rail}", nfets=pull_down, pfets=pull_up, wn=0.42, wp=0.42))
-        stages.append(Stage(out=f"X_{rail}", nfets=f"m_{rail}", pfets=f"m_{rail}",
-                            wn=out_w[0], wp=out_w[1]))
+        stages.append(Stage(out=f"m_{rail}", nfets=pull_down, pfets=pull_up, wn=0.42, wp=wp))
+        stages.append(Stage(out=f"X_{rail}", nfets=_fingers(f"m_{rail}", drive),
+                            pfets=_fingers(f"m_{rail}", drive), wn=0.65, wp=1.0))
     return tuple(stages)
 
 
@@ -124,7 +136,9 @@ def _sbtbuf_stages(drive):
     # enable device needs a wire. The enable columns are split (TE below, TE_N above), and their
     # side pads keep poly.4 from the pfets beside them only up to 0.7 um, so the pull-up is
     # three stacks of 0.7 um where the kit's ebufn_2 has two of 1.0 and 0.94 um.
-    stacks_n, stacks_p = {2: (2, 3)}[drive]
+    # Drive 4 has four stacks each way: its pull-up is 2.8 um where the kit's ebufn_4 has 4 um,
+    # because six pull-up stacks routed in none of the placements tried up to 21 sites.
+    stacks_n, stacks_p = {2: (2, 3), 4: (4, 4)}[drive]
     return (
         Stage(out="A_N", nfets="A", pfets="A", wn=0.42, wp=0.64),
         Stage(out="TE_N", nfets="TE", pfets="TE", wn=0.42, wp=0.64),
@@ -175,14 +189,25 @@ CELL_TYPES = {
         function="TH22 Muller C-element: X rises when A = B = 1, falls when A = B = 0, else holds",
         set_when="A & B",
         reset_when="!A & !B",
-        stages={1: _c2_stages(1)},
-        layout_path={1: "fallback"},
+        stages={d: _c2_stages(d) for d in (1, 2, 4)},
+        layout_path={1: "fallback", 2: "fallback", 4: "fallback"},
+        # drive 2's fingers are drawn X st VGND st X after a break: with X between the two st
+        # pads, X cannot cross the pad row in li1. The 24 placements of those columns ahead of
+        # the one recorded (by rank) do not route.
+        layout_order={1: ("st B A X A B", 8), 2: ("A B B A X st st", 10, 24),
+                      4: ("B A X A B st st st st", 13)},
+        layout_groups={2: (("st",), ("X",)), 4: (("st",), ("X",))},
         state_node="st",
         state_inverts=True,
         kit_equivalent="sky130_fd_sc_hd__maj3_1 with X fed back to C",
         kit_axes="sky130_fd_sc_hd__maj3_1",
         kit_cells=("sky130_fd_sc_hd__maj3_1",),
         kit_wrapper=("xmaj A B X VGND VNB VPB VPWR X sky130_fd_sc_hd__maj3_1",),
+        kit_drives={d: {"kit_equivalent": f"sky130_fd_sc_hd__maj3_{d} with X fed back to C",
+                        "kit_axes": f"sky130_fd_sc_hd__maj3_{d}",
+                        "kit_cells": (f"sky130_fd_sc_hd__maj3_{d}",),
+                        "kit_wrapper": (f"xmaj A B X VGND VNB VPB VPWR X sky130_fd_sc_hd__maj3_{d}",)}
+                    for d in (2, 4)},
     ),
     "av_c2r": CellType(
         name="av_c2r",
@@ -262,6 +287,7 @@ CELL_TYPES = {
         reset_when="WE & !D",
         stages={1: _cfglat_stages(1)},
         layout_path={1: "fallback"},
+        layout_order={1: ("st WE WE -/fb D fb/- WE_N st", 11)},
         state_node="st",
         state_inverts=True,
         storage_nodes=(("st", True), ("fb", False)),
@@ -280,16 +306,24 @@ CELL_TYPES = {
         reset_when="",
         logic={"X_T": "(S&A1_T) | (!S&A0_T)", "X_F": "(S&A1_F) | (!S&A0_F)"},
         legal="!(A0_T&A0_F) & !(A1_T&A1_F)",
-        stages={1: _drmux2_stages(1)},
-        layout_path={1: "fallback"},
-        layout_groups={1: (("m_T", "X_T"), ("S_N",), ("m_F", "X_F"))},
+        stages={d: _drmux2_stages(d) for d in (1, 2)},
+        layout_path={1: "fallback", 2: "fallback"},
+        layout_groups={1: (("m_T", "X_T"), ("S_N",), ("m_F", "X_F")),
+                       2: (("X_T",), ("m_T",), ("S_N",), ("m_F",), ("X_F",))},
         # the first placement that routes leaves A1_T without router access
-        layout_order={1: ("m_T A0_T S_N/- S A1_T -/S_N S A0_F/- S_N S A1_F -/A0_F m_F", 16)},
+        layout_order={1: ("m_T A0_T S_N/- S A1_T -/S_N S A0_F/- S_N S A1_F -/A0_F m_F", 16),
+                      2: ("m_T m_T A0_T S_N S A1_T S A0_F S_N S A1_F m_F m_F", 19)},
         kit_equivalent="two sky130_fd_sc_hd__mux2_1 sharing S",
         kit_axes="sky130_fd_sc_hd__mux2_1",
         kit_cells=("sky130_fd_sc_hd__mux2_1",),
         kit_wrapper=("xt A0_T A1_T S VGND VNB VPB VPWR X_T sky130_fd_sc_hd__mux2_1",
                      "xf A0_F A1_F S VGND VNB VPB VPWR X_F sky130_fd_sc_hd__mux2_1"),
+        kit_drives={2: {"kit_equivalent": "two sky130_fd_sc_hd__mux2_2 sharing S",
+                        "kit_axes": "sky130_fd_sc_hd__mux2_2",
+                        "kit_cells": ("sky130_fd_sc_hd__mux2_2",),
+                        "kit_wrapper": (
+                            "xt A0_T A1_T S VGND VNB VPB VPWR X_T sky130_fd_sc_hd__mux2_2",
+                            "xf A0_F A1_F S VGND VNB VPB VPWR X_F sky130_fd_sc_hd__mux2_2")}},
     ),
     "av_sbtbuf": CellType(
         name="av_sbtbuf",
@@ -299,15 +333,26 @@ CELL_TYPES = {
         set_when="",
         reset_when="",
         three_state={"Z": ("A", "!TE")},
-        stages={2: _sbtbuf_stages(2)},
-        layout_path={2: "fallback"},
-        layout_groups={2: (("A_N", "TE_N"), ("Z",))},
-        layout_order={2: ("TE A TE/TE_N A_N A_N TE/TE_N -/TE_N -/A_N", 12)},
+        stages={d: _sbtbuf_stages(d) for d in (2, 4)},
+        layout_path={2: "fallback", 4: "fallback"},
+        # drive 4 draws A's inverter at the far end: in the 16-site placements that routed, A
+        # had no access point for OpenROAD. The six placements of its columns ranked ahead of
+        # the recorded one do not route.
+        layout_groups={2: (("A_N", "TE_N"), ("Z",)), 4: (("TE_N",), ("Z",), ("A_N",))},
+        layout_order={2: ("TE A TE/TE_N A_N A_N TE/TE_N -/TE_N -/A_N", 12),
+                      4: ("TE TE/TE_N A_N A_N TE/TE_N TE/TE_N A_N A_N TE/TE_N A", 17, 6)},
         kit_equivalent="sky130_fd_sc_hd__ebufn_2 with sky130_fd_sc_hd__inv_1 on TE",
         kit_axes="sky130_fd_sc_hd__ebufn_2",
         kit_cells=("sky130_fd_sc_hd__ebufn_2", "sky130_fd_sc_hd__inv_1"),
         kit_wrapper=("xinv TE VGND VNB VPB VPWR te_b sky130_fd_sc_hd__inv_1",
                      "xbuf A te_b VGND VNB VPB VPWR Z sky130_fd_sc_hd__ebufn_2"),
+        kit_drives={4: {"kit_equivalent": "sky130_fd_sc_hd__ebufn_4 with sky130_fd_sc_hd__inv_1 "
+                                          "on TE",
+                        "kit_axes": "sky130_fd_sc_hd__ebufn_4",
+                        "kit_cells": ("sky130_fd_sc_hd__ebufn_4", "sky130_fd_sc_hd__inv_1"),
+                        "kit_wrapper": (
+                            "xinv TE VGND VNB VPB VPWR te_b sky130_fd_sc_hd__inv_1",
+                            "xbuf A te_b VGND VNB VPB VPWR Z sky130_fd_sc_hd__ebufn_4")}},
     ),
 }
 
@@ -336,6 +381,8 @@ def lookup(cell_or_type, drive=None):
     if drive not in ct.stages:
         have = ", ".join(str(d) for d in sorted(ct.stages))
         raise CatalogError(f"{ct.name} has no drive {drive} (drives: {have})")
+    if drive in ct.kit_drives:
+        ct = replace(ct, **ct.kit_drives[drive])
     return ct, drive
 
 

@@ -151,8 +151,8 @@ def seed_kit_leakage(cell, ct, fn, leak, c, netlist, folder):
     seed = decks.leakage("kit_seed", f"{cell} (kit) node voltages at forcing vectors", cell,
                          ct.ports, ct.inputs, ct.outputs[0], seed_states, c, netlist,
                          whole_models=True, outputs=ct.outputs)
-    seed.text = seed.text.replace(".endc", "print all\n.endc")
-    seed.measures = []              # read below from the log, node by node
+    seed.parts[0].text = seed.text.replace(".endc", "print all\n.endc")
+    seed.parts[0].measures = []     # read below from the log, node by node
     runner.run_deck(seed, Path(folder) / "kit_seed")
     log = (Path(folder) / "kit_seed" / "kit_seed.log").read_text()
     sets = []
@@ -163,7 +163,7 @@ def seed_kit_leakage(cell, ct, fn, leak, c, netlist, folder):
             sets.append(f".nodeset v({node})={float(value):.6g}")
     if any(fn.holds(vec) for vec, _ in states) and not sets:
         raise CompareError(f"{cell}: the seed run printed no node of the kit twin")
-    leak.text = leak.text.replace(".control", "\n".join(sets) + "\n.control", 1)
+    leak.parts[0].text = leak.text.replace(".control", "\n".join(sets) + "\n.control", 1)
 
 
 def figures_of(trans, leak, lvals, vdd, leak_where):

@@ -4,8 +4,10 @@ Signal pins are the merged li1 shapes their labels sit on, with every li1 and me
 to them through mcon (the pin's whole net, so a router sees the net's own met1 as the pin, not as
 an obstruction in the way of it); VGND/VPWR the met1 rails carrying their labels (SHAPE
 ABUTMENT); VPB the nwell, VNB the pwell under their labels, as the kit's LEF has them. OBS holds
-every other li1 and met1 shape. Rects are maximal horizontal strips,
-sorted, printed %.3f, so a rebuilt LEF equals the committed one.
+every other li1 and met1 shape, and every mcon: a router that drops its own li1-met1 via onto a
+pin must keep it a cut spacing from the cell's cuts (av_sbtbuf_4's TE took a via half over the
+cell's own mcon in the routed block, a merged cut 0.30 um long, where ct.1 allows 0.17). Rects
+are maximal horizontal strips, sorted, printed %.3f, so a rebuilt LEF equals the committed one.
 """
 import os
 
@@ -201,6 +203,10 @@ def macro_text(gds_path, cell, ports, source=None):
         if rects:
             obs += [f"      LAYER {layer} ;"]
             obs += [f"        RECT {' '.join(_um(v) for v in r)} ;" for r in rects]
+    cuts = _rects(list(_region(layout, top, [MCON]).each()), f"{cell} OBS mcon")
+    if cuts:
+        obs += ["      LAYER mcon ;"]
+        obs += [f"        RECT {' '.join(_um(v) for v in r)} ;" for r in cuts]
     if obs:
         lines += ["  OBS"] + obs + ["  END"]
     lines += [f"END {cell}", "END LIBRARY", ""]

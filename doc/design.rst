@@ -64,9 +64,19 @@ layouts just drawn, with the continuous models of the kit's
 thresholds (50% delay, 20-80% slew) are read from the kit's Liberty for the kit cell that the
 catalog names (``kit_axes``).
 
-One deck holds all 49 copies of the cell for one arc and edge, each with its own supply, and the
-decks run in parallel with one ngspice thread each. Each arc starts from the slowest side state
-that the function allows, found at the middle grid point. Pin capacitance, leakage by state and
+A deck covers one arc and edge, 49 copies of the cell on the grid. Each ngspice run writes one
+copy's netlist and simulates up to 16 copies one after another in a control loop, which alters
+the input sources and the load between transients, so that each copy gets a time step of its own
+and the models are read once a run. The runs go in parallel with one ngspice thread each. We
+first had all 49 copies in one matrix, where every copy took the steps of the fastest one. For
+av_cd2_1's A_F fall table at tt that took 27.3 s, one process per copy 12.5 s and the loop 7.1 s
+(runs of 2026-12-21). Note that the loop sets the simulator options again with ``option``,
+because with the deck's ``.option`` line alone its transients took steps of 146 ps over a 69 ps
+edge. Each entry of an arc's tables is that of the slowest side state the function allows.
+The states are compared at nine grid points (the first, middle and last slew and load), and
+every state that is the slowest at one of them is swept over the whole grid. av_drmux2_2's S ->
+X_T fall at ss needed this, because its slowest state at the middle point was 6% faster than
+another at the largest slew. Pin capacitance, leakage by state and
 internal energy per pin are written as ``avlatch/characterize/figures.py`` defines them. A failed
 run names its deck and log and leaves no Liberty.
 
@@ -201,16 +211,23 @@ Routed block
 ------------
 
 ``avlatch/fabric/pipeline.py`` writes a 2-bit dual-rail NCL pipeline of 4 stages. Each stage is
-an NCL register of av_c2r_1 (one per rail, with A on the rail and B on the next stage's
-acknowledge), the completion of each bit by the kit's or2_1 joined by av_c2_1, and the kit's
-inv_1 on the acknowledge. A configuration register of four av_cfglat_1 is written through cfg_d
-and cfg_we and read back on cfg_q. Ahead of stage 2, bit 0 passes through an av_drmux2_1 whose
-A1 pair is the same pair with its rails crossed, selected by configuration latch 0, so the block
-can pass that bit inverted. Bit 1 leaves the block as it leaves a tile of the array: two
-av_sbtbuf_2 drive out_t[1] and out_f[1] while configuration latch 1 holds 1, and two more,
-whose inputs come from the kit's conb_1 (NULL) and whose enable comes through the kit's inv_1,
-park the pair while it holds 0, so each output net has exactly one enabled driver. Every row
-cell of the library has a place in the block, and the generator fails otherwise.
+an NCL register of av_c2r_1 (one per rail, with A on the rail and B on the stage's ki), its
+completion, and the kit's inv_1 giving the stage's acknowledge ko. Stages 1 and 2 complete each
+bit with the kit's or2_1 and join the two with av_c2_1 and av_c2_2 (stage 2's completion also
+gates the carry's k); stages 3 and 4 complete with one av_cd2_1. ki is TH22 of the next stage's
+ko and the stage's own, from an av_c2_4 that drives the four registers, so no register is asked
+for NULL before the stage's own completion has seen DATA, as in a tile of the array.
+
+A configuration register of four av_cfglat_1 is written through cfg_d and cfg_we and read back
+on cfg_q. Ahead of stage 2, bit 0 passes an av_drmux2_1 whose A1 pair is the same pair with its
+rails crossed, selected by latch 0. Ahead of stage 3, bit 1 passes an av_drmux2_2 selected by
+latch 3, whose rails drive the stage's registers and the carry. Bit 0 enters stage 3 as the
+carry maj(bit 0, bit 1, k), one av_th23_1 per rail, where k is latch 2 gated by stage 2's
+completion. Bit 1 leaves the block as it leaves the array: two av_sbtbuf_4 drive out_t[1] and
+out_f[1] while latch 1 holds 1, and two av_sbtbuf_2, whose inputs come from the kit's conb_1
+(NULL) and whose enable comes through the kit's inv_1, park the pair while it holds 0, so each
+output net has exactly one enabled driver. Every row cell of the library has a place in the
+block, and the generator fails otherwise.
 
 ``make block`` takes it through OpenROAD-flow-scripts (``flow/config.mk``: sky130hd with our LEF,
 tt Liberty and GDS, the generator's netlist taken as synthesised, every instance dont_touch, our
@@ -222,21 +239,33 @@ netlist with the cells' Verilog and the kit's models, once per configuration fil
    :header-rows: 1
 
    * - file
-     - latch 0 (invert bit 0)
+     - latch 0 (cross bit 0)
      - latch 1 (drive bit 1)
+     - latch 2 (carry k)
+     - latch 3 (cross bit 1)
+     - output bit 0
    * - ``tb/config.mem``
      - 0
      - 1
+     - 0
+     - 1
+     - bit 0 AND crossed bit 1
    * - ``tb/config_invert.mem``
      - 1
      - 1
+     - 1
+     - 0
+     - crossed bit 0 OR bit 1
    * - ``tb/config_park.mem``
      - 1
      - 0
+     - 1
+     - 0
+     - crossed bit 0 OR bit 1
 
 Each configuration is written and read back under reset, RESET_B is released, and 64 random
-tokens (seed 1) are pushed through and drained. The testbench reads both latches back on cfg_q
-before the release, expects bit 0 crossed when latch 0 is 1, and while bit 1 is parked it
+tokens (seed 1) are pushed through and drained. The testbench reads the latches back on cfg_q
+before the release, computes each expected token from them, and while bit 1 is parked it
 handshakes on bit 0 alone and counts every value of the parked pair other than NULL as an
 error. The bench counts tokens dropped or out of order, INVALID pairs, instance
 inputs at x or z after the release, and read-back errors. signoff's routed check takes the routed

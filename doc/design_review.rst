@@ -333,3 +333,58 @@ judged here from the failing case, and the row says "judged".
      - medium
      - trtol 0.3 in every characterisation deck, at about a fifth more ngspice time.
      - signoff's arcs check on every cell at both corners. Done.
+   * - P6-1
+     - A characterisation deck simulated its 49 copies in one matrix, so every copy took the
+       time steps of the fastest one: av_cd2_1's A_F fall table at tt took 27.3 s, against
+       12.5 s with one process per copy. With the four new drives the 2-core CI was heading
+       past 60 minutes (3593 transients a corner before them).
+     - medium
+     - Each ngspice run writes one copy's netlist and runs up to 16 copies in a control loop
+       that alters the PWL sources and the load between transients (7.1 s for that table);
+       the settle window after the ramp is 20 ns, where it was 40.
+     - ``tests/test_char_limits.py`` (runs, parts, alters), ``tests/test_char_runs.py::
+       test_copies_run_in_one_loop_give_the_delays_of_plain_decks_in_either_order``, and
+       signoff's arcs check on every cell at both corners. Done.
+   * - P6-2
+     - In the control loop, ngspice's ``tran`` command did not take the deck's ``.option``
+       line: over a 69 ps edge it took steps of 146 ps, and av_cd2_1's X fall transition at
+       tt, 0.5 fF came out 183 ps where a batch deck gives 69 ps.
+     - high
+     - The loop sets the options again with ``option`` before the first transient; trtol is
+       0.15, signoff's own value, which costs no more time than 0.3 in the loop.
+     - ``tests/test_char_runs.py::test_copies_run_in_one_loop_give_the_delays_of_plain_decks_in_either_order``
+       (1% on delay, 2% on slew against a plain batch deck). Done.
+   * - P6-3
+     - The kit's widths for the inner stages of the drive 2 and 4 cells left placements that
+       do not route. av_c2_1's own placement no longer routed with 0.64 um pfets in its
+       majority, and with maj3_4's 0.65/1.0 um devices none of av_c2_4's 784 distinct
+       placements of 10 to 14 sites routed (most had no two free met1 crossings on a pin,
+       because every column's contacts reach into the rows the pins need). Six pull-up stacks of
+       av_sbtbuf_4 routed in none of the placements tried up to 21 sites, and the 16-site
+       placements with four that routed left A without an OpenROAD access point.
+     - medium
+     - av_c2_4's majority takes maj3_2's widths (0.42/0.64 um), and av_sbtbuf_4 has four
+       pull-up stacks (2.8 um where ebufn_4 has 4 um) with A's inverter at the far end. The
+       kit comparison gives what this costs in delay.
+     - ``signoff run`` (drc, lvs, lef, abutment, pex, arcs) and ``make routeraccess`` on the
+       four cells; reports/kit-comparison.md. Done.
+   * - P6-4
+     - Faulted builds searched for a placement: av_c2_1 without its X-gated feedback nfet took
+       186 s, poly2_cut's av_c2_1 78 s, and av_c2_2's own recorded order was the 80th
+       placement of its columns, most of them repeats that draw the same shapes.
+     - low
+     - av_c2_1 and av_cfglat_1 record their placements; each fault patch that changes a
+       cell's devices records the placement the search found for the faulted cell; the
+       search drops placements that draw alike; a recorded order may rank one placement of
+       its columns first.
+     - ``tests/test_fallback.py`` (repeats, ranks), ``tests/test_fallback_split.py``, and
+       signoff's faults check. Done.
+   * - P6-5
+     - With the av_c2_4 ki joins, av_c2_2 in stage 2's completion and the av_drmux2_2 on bit 1
+       ahead of stage 3, stage 3's av_cd2_1 wired to read bit 1 twice passes the block's
+       Icarus bench with every configuration tried. The block of 8809fb2 lost 61 of 64 tokens
+       with tb/config.mem.
+     - medium
+     - None yet. As for P5-5, the bench needs random delays on the cells or their inputs.
+     - ``tests/test_blockbench.py::test_a_completion_that_ignores_the_carry_fails``, a listed
+       miss (``test:blockbench_completion_ignores_carry``). Open.

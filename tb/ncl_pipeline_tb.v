@@ -1,10 +1,11 @@
 // Four-phase testbench of the NCL pipeline block. We write the configuration steps of +config
 // under reset, read each write back on cfg_q and then release RESET_B. The tokens of +tokens are
 // sent one at a time, and the receiver acknowledges each after a random delay. It expects them
-// in order, with bit 0's rails crossed when cfg_q[INVERT_CFG] read 1 at the release. When
+// in order, with bit 0's rails crossed when cfg_q[INVERT_CFG] read 1 at the release and bit 1's
+// when cfg_q[INVERT1_CFG] did. When
 // cfg_q[ENABLE_CFG] read 0 there, output bit 1 is parked: the receiver works on bit 0 alone and
-// the parked pair must stay NULL. Output bit 0 is the majority of bit 0 (as the block passes it),
-// bit 1 and cfg_q[CARRY_CFG] at the release: bit 0 AND bit 1 for 0, OR for 1.
+// the parked pair must stay NULL. Output bit 0 is the majority of bits 0 and 1 (as the block
+// passes them) and cfg_q[CARRY_CFG] at the release: bit 0 AND bit 1 for 0, OR for 1.
 `timescale 1ns / 1ps
 module ncl_pipeline_tb;
     localparam MAX_TOKENS = 1024;
@@ -16,6 +17,7 @@ module ncl_pipeline_tb;
     localparam INVERT_CFG = 0;       // cfg_q bit whose 1 crosses data bit 0's rails
     localparam ENABLE_CFG = 1;       // cfg_q bit whose 0 parks output bit 1 at NULL
     localparam CARRY_CFG  = 2;       // cfg_q bit, the third input of bit 0's majority
+    localparam INVERT1_CFG = 3;      // cfg_q bit whose 1 crosses data bit 1's rails
 
     reg  [1:0] in_t, in_f;
     reg        out_ack, RESET_B;
@@ -35,6 +37,7 @@ module ncl_pipeline_tb;
     integer   invert;                // cfg_q[INVERT_CFG] at the release, -1 if x or z
     integer   enable;                // cfg_q[ENABLE_CFG] at the release, -1 if x or z
     integer   carry;                 // cfg_q[CARRY_CFG] at the release, -1 if x or z
+    integer   invert1;               // cfg_q[INVERT1_CFG] at the release, -1 if x or z
     reg [1:0] pairs;                 // output bits the receiver waits for
     reg [3:0] rails;                 // token rails it checks, as {t1, t0, f1, f0}
     integer   park_errors;
@@ -53,6 +56,7 @@ module ncl_pipeline_tb;
             invert = (cfg_q[INVERT_CFG] === 1'b1) ? 1 : (cfg_q[INVERT_CFG] === 1'b0) ? 0 : -1;
             enable = (cfg_q[ENABLE_CFG] === 1'b1) ? 1 : (cfg_q[ENABLE_CFG] === 1'b0) ? 0 : -1;
             carry = (cfg_q[CARRY_CFG] === 1'b1) ? 1 : (cfg_q[CARRY_CFG] === 1'b0) ? 0 : -1;
+            invert1 = (cfg_q[INVERT1_CFG] === 1'b1) ? 1 : (cfg_q[INVERT1_CFG] === 1'b0) ? 0 : -1;
             pairs = (enable == 0) ? 2'b01 : 2'b11;
             rails = (enable == 0) ? 4'b0101 : 4'b1111;
             RESET_B = 1'b1;
@@ -77,7 +81,7 @@ module ncl_pipeline_tb;
     initial begin
         in_t = 2'b00; in_f = 2'b00; out_ack = 1'b1; RESET_B = 1'b0; released = 1'b0;
         cfg_d = 4'b0000; cfg_we = 1'b0; config_writes = 0; config_errors = 0; invert = -1;
-        enable = -1; carry = -1; pairs = 2'b11; rails = 4'b1111; park_errors = 0;
+        enable = -1; carry = -1; invert1 = -1; pairs = 2'b11; rails = 4'b1111; park_errors = 0;
         sent = 0; received = 0; order_errors = 0; invalid = 0; xz_inputs = 0;
         for (k = 0; k < MAX_TOKENS; k = k + 1) tokens[k] = 4'bxxxx;
         if (!$value$plusargs("tokens=%s", file)) begin
@@ -137,6 +141,7 @@ module ncl_pipeline_tb;
             wait (((out_t ^ out_f) & pairs) === pairs);
             want = tokens[received];
             if (invert == 1) want = {want[3], want[0], want[1], want[2]};
+            if (invert1 == 1) want = {want[1], want[2], want[3], want[0]};
             bit0 = (carry == 1) ? (want[2] | want[3]) : (want[2] & want[3]);
             want = {want[3], bit0, want[1], ~bit0};
             if (received >= count || ({out_t, out_f} & rails) !== (want & rails)) begin
@@ -171,10 +176,11 @@ module ncl_pipeline_tb;
         $display("invert = %0d", invert);
         $display("enable = %0d", enable);
         $display("carry = %0d", carry);
+        $display("invert1 = %0d", invert1);
         $display("park_errors = %0d", park_errors);
         if (count > 0 && received == count && order_errors == 0 && invalid == 0 && xz_inputs == 0
             && config_writes > 0 && config_errors == 0 && invert >= 0 && enable >= 0 && carry >= 0
-            && park_errors == 0)
+            && invert1 >= 0 && park_errors == 0)
             $display("RESULT PASS");
         else
             $display("RESULT FAIL");

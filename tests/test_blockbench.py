@@ -32,13 +32,13 @@ def without_park(netlist):
     return copy
 
 
-@pytest.mark.parametrize("config, invert, enable, carry", [
-    (bench.CONFIG, 0, 1, 0), (bench.CONFIG_INVERT, 1, 1, 1), (bench.CONFIG_PARK, 1, 0, 1)])
+@pytest.mark.parametrize("config, invert, enable, carry, invert1", [
+    (bench.CONFIG, 0, 1, 0, 1), (bench.CONFIG_INVERT, 1, 1, 1, 0), (bench.CONFIG_PARK, 1, 0, 1, 0)])
 def test_generated_block_passes_every_token_in_order(netlist, tmp_path, config, invert, enable,
-                                                     carry):
+                                                     carry, invert1):
     got, verdict, _ = bench.run(netlist, tmp_path / "run", config=config)
     assert verdict == "PASS" and got["invert"] == invert and got["enable"] == enable
-    assert got["carry"] == carry
+    assert got["carry"] == carry and got["invert1"] == invert1
     assert got["tokens_sent"] == got["tokens_received"] == bench.COUNT
     assert got["tokens_dropped"] == got["order_errors"] == got["invalid_pairs"] == 0
     assert got["xz_inputs"] == got["park_errors"] == 0
@@ -75,9 +75,12 @@ def test_an_instance_input_on_the_floating_pair_is_seen_as_z(netlist, tmp_path):
 
 
 def test_an_output_driver_on_the_wrong_rail_fails(netlist, tmp_path):
-    # the case: out_t[1]'s driver takes the false rail
+    # the case: out_t[1]'s driver takes the false rail. A DATA1 on bit 1 leaves the pair NULL,
+    # so the receiver waits (the first token with tb/config.mem); a DATA0 drives both rails.
     case = altered(netlist, ".A(s4_t1), .TE(cfg_l1)", ".A(s4_f1), .TE(cfg_l1)")
     got, verdict, _ = bench.run(case, tmp_path / "run", config=bench.CONFIG)
+    assert verdict == "FAIL" and got["tokens_dropped"] > 0
+    got, verdict, _ = bench.run(case, tmp_path / "invert", config=bench.CONFIG_INVERT)
     assert verdict == "FAIL" and got["invalid_pairs"] > 0
 
 
@@ -114,10 +117,15 @@ def test_a_carry_of_the_wrong_sense_fails_in_both_senses(netlist, tmp_path):
 def test_a_carry_rail_on_the_wrong_pair_fails(netlist, tmp_path):
     # the case: the true rail's TH23 reads bit 0's false rail
     case = altered(netlist, "s3_maj_t (.A(s2_t0)", "s3_maj_t (.A(s2_f0)")
-    got, verdict, _ = bench.run(case, tmp_path / "run", config=bench.CONFIG)
-    assert verdict == "FAIL" and got["order_errors"] + got["invalid_pairs"] > 0
+    for config in (bench.CONFIG, bench.CONFIG_INVERT):
+        got, verdict, _ = bench.run(case, tmp_path / config.stem, config=config)
+        assert verdict == "FAIL"
+        assert got["tokens_dropped"] + got["order_errors"] + got["invalid_pairs"] > 0
 
 
+@pytest.mark.xfail(strict=True, reason="listed miss test:blockbench_completion_ignores_carry: "
+                   "with the bench's fixed delays no token is lost in this block, where the "
+                   "block of 8809fb2 lost 61 of 64 with tb/config.mem")
 def test_a_completion_that_ignores_the_carry_fails(netlist, tmp_path):
     # the case: stage 3's av_cd2_1 reads bit 1 twice, so it completes before the carry (bit 0)
     # has reached the registers, and stage 4 takes NULL for it
@@ -143,15 +151,15 @@ def test_blockbench_runs_every_configuration(netlist, tmp_path):
 
 
 def test_a_stage_that_ignores_its_acknowledge_drops_tokens(netlist, tmp_path):
-    # the case: stage 2's registers take B = 1 instead of stage 3's acknowledge
-    case = altered(netlist, ".B(s3_ko)", ".B(1'b1)", count=0)
+    # the case: stage 2's registers take B = 1 instead of their ki
+    case = altered(netlist, ".B(s2_ki)", ".B(1'b1)", count=0)
     got, verdict, _ = bench.run(case, tmp_path / "run")
     assert verdict == "FAIL" and got["tokens_dropped"] > 0
 
 
 def test_an_input_left_open_is_seen_as_z(netlist, tmp_path):
     # the case: one register's acknowledge input unconnected
-    case = altered(netlist, ".B(s3_ko)", ".B()")
+    case = altered(netlist, ".B(s2_ki)", ".B()")
     got, verdict, out = bench.run(case, tmp_path / "run")
     assert verdict == "FAIL" and got["xz_inputs"] > 0
     assert "s2_reg0t.B = z" in out

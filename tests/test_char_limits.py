@@ -1,9 +1,11 @@
 """The characteriser's limits, pickers and readers, without ngspice: a case just past each limit
 and just inside it, unequal values in both orders where a worst or greatest is picked, and
 missing or garbled input, which must fail."""
+import os
+
 import pytest
 
-from avlatch.characterize import corners, figures, liberty, libparse, runner
+from avlatch.characterize import corners, decks, figures, liberty, libparse, runner
 from avlatch.characterize.decks import Copy
 from avlatch.characterize.figures import FigureError
 
@@ -123,6 +125,77 @@ def test_missing_doubled_garbled_or_erroring_logs_fail(log, what):
     with pytest.raises(runner.RunError, match=what) as err:
         runner.read_values(log, ["dly_a", "ven_a"], "d.sp", "d.log")
     assert "d.log" in str(err.value) and "d.sp" in str(err.value)
+
+
+def fake_ngspice(tmp_path, monkeypatch):
+    """An ngspice on PATH that prints the deck's `* print NAME = VALUE` lines."""
+    exe = tmp_path / "bin" / "ngspice"
+    exe.parent.mkdir()
+    exe.write_text("#!/bin/sh\nsed -n 's/^\\* print //p' \"$2\"\n")
+    exe.chmod(0o755)
+    monkeypatch.setenv("PATH", f"{exe.parent}:{os.environ['PATH']}")
+
+
+def parted(*parts):
+    return decks.Deck("arc", [decks.Part(tag, "* title\n" + "".join(f"* print {line}\n"
+                                                                      for line in lines), names)
+                              for tag, lines, names in parts], [])
+
+
+def test_a_deck_run_per_copy_gives_each_copys_values_from_its_own_folder(tmp_path, monkeypatch):
+    fake_ngspice(tmp_path, monkeypatch)
+    deck = parted(("g00", ["dly_g00 = 1e-10"], ["dly_g00"]), ("g01", ["dly_g01 = 2e-10"], ["dly_g01"]))
+    (values,), _s = runner.run_all([(deck, tmp_path / "arc")], 2)
+    assert values == {"dly_g00": 1e-10, "dly_g01": 2e-10}
+    assert (tmp_path / "arc" / "g01" / "arc.log").read_text() == "dly_g01 = 2e-10\n"
+
+
+def test_a_name_printed_by_two_parts_fails(tmp_path, monkeypatch):
+    fake_ngspice(tmp_path, monkeypatch)
+    deck = parted(("g00", ["dly_g00 = 1e-10"], ["dly_g00"]), ("g01", ["dly_g00 = 2e-10"], ["dly_g00"]))
+    with pytest.raises(runner.RunError, match="printed by two of its parts"):
+        runner.run_all([(deck, tmp_path / "arc")], 2)
+
+
+def test_one_failing_part_fails_its_deck_and_names_that_parts_log(tmp_path, monkeypatch):
+    fake_ngspice(tmp_path, monkeypatch)
+    deck = parted(("g00", ["dly_g00 = 1e-10"], ["dly_g00"]), ("g01", ["dly_g01 = x"], ["dly_g01"]))
+    with pytest.raises(runner.RunError, match="missing") as err:
+        runner.run_all([(deck, tmp_path / "arc")], 2)
+    assert str(tmp_path / "arc" / "g01" / "arc.log") in str(err.value)
+
+
+def loop_blocks(count, fixed=lambda k: "x_c a_c y_c cell"):
+    return [(f"g{k}", [f"* copy g{k}", f"va_c a_c 0 pwl(0n 0 10n 0 {10 + k}n 1.8)",
+                       fixed(k), f"cl_c y_c 0 {k + 1}p"],
+             [f".meas tran dly_g{k} find v(y_c) at=20n"], [f"dly_g{k}"],
+             f".tran 0.02n {30 + k}n 0 0.5n") for k in range(count)]
+
+
+@pytest.mark.parametrize("count, sizes", [(decks.COPIES_PER_RUN, [decks.COPIES_PER_RUN]),
+                                          (decks.COPIES_PER_RUN + 1, [9, 8]), (1, [1])])
+def test_copies_share_a_run_up_to_the_limit_split_evenly(count, sizes):
+    parts = decks.runs("* title", loop_blocks(count))
+    assert [len(part.measures) for part in parts] == sizes
+    assert [n for part in parts for n in part.measures] == [f"dly_g{k}" for k in range(count)]
+
+
+def test_a_run_alters_each_copys_sources_and_load_before_its_own_transient():
+    (part,) = decks.runs("* title", loop_blocks(2))
+    control = part.text.split(".control\n")[1].splitlines()
+    assert control[0] == f"option {decks.TRAN_OPTIONS}"
+    assert control[1:8] == ["* copy g0", "alter @va_c[pwl] = [ 0e-9 0 10e-9 0 10e-9 1.8 ]",
+                            "alter cl_c = 1e-12", "tran 0.02n 30n 0 0.5n",
+                            "meas tran dly_g0 find v(y_c) at=20n", "destroy all", "* copy g1"]
+    assert "alter @va_c[pwl] = [ 0e-9 0 10e-9 0 11e-9 1.8 ]" in control
+    assert "alter cl_c = 2e-12" in control and "tran 0.02n 31n 0 0.5n" in control
+    assert part.text.count("x_c a_c y_c cell") == 1          # one copy's netlist
+
+
+def test_copies_whose_netlists_differ_elsewhere_run_apart():
+    blocks = loop_blocks(3, fixed=lambda k: ".ic v(y_c)=1.8" if k == 1 else "x_c a_c y_c cell")
+    parts = decks.runs("* title", blocks)
+    assert sorted(part.measures for part in parts) == [["dly_g0", "dly_g2"], ["dly_g1"]]
 
 
 # --- the Liberty reader and the kit's axes ----------------------------------------------------

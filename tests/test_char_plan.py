@@ -51,23 +51,67 @@ def fake_values(deck, delays_ns):
     return vals
 
 
+def side_values(deck, delay_of):
+    """Values of a side deck whose copy delays are delay_of(candidate, point index)."""
+    return fake_values(deck, [delay_of(c.extra["candidate"], c.extra["point"])
+                              for c in deck.copies])
+
+
 @pytest.mark.parametrize("delays, slow", [([0.2, 0.3], 1), ([0.3, 0.2], 0)])
 def test_side_search_keeps_the_slowest_state_in_either_order(th23_job, delays, slow):
     searches = {(info[1], info[3]): (deck, info) for deck, info in th23_job.side_decks()}
     deck, info = searches[("A", "rise")]
-    assert len(deck.copies) == 2
-    mid = (th23_job.axes.slews_ns[run.MID], th23_job.axes.loads_pf[run.MID])
-    assert all((c.slew_ns, c.load_pf) == mid for c in deck.copies)      # one grid point
-    th23_job.take_side(deck, info, fake_values(deck, delays))
-    _, vec, q, n, found = th23_job.side[("A", "X", "rise")]
-    assert n == 2 and found == pytest.approx(delays)
-    assert vec == deck.copies[slow].extra["vec"]
+    assert len(deck.copies) == 2 * len(run.SIDE_POINTS)
+    points = {(c.slew_ns, c.load_pf) for c in deck.copies}
+    assert points == {(th23_job.axes.slews_ns[i], th23_job.axes.loads_pf[j])
+                      for i, j in run.SIDE_POINTS}
+    th23_job.take_side(deck, info, side_values(deck, lambda c, k: delays[c]))
+    _, vec, q, n, found, states = th23_job.side[("A", "X", "rise")]
+    assert n == 2 and found == pytest.approx(delays) and len(states) == 1
+    assert vec == deck.copies[slow * len(run.SIDE_POINTS)].extra["vec"]
     # only the kept state is swept over the grid
     for key, (d, i) in searches.items():
         if key != ("A", "rise"):
             th23_job.take_side(d, i, fake_values(d, [0.2] * len(d.copies)))
-    arc = dict((d.name, d) for d, _ in th23_job.table_decks())["arc_A_rise"]
-    assert all(c.path[-1] == vec for c in arc.copies)
+    arcs = [d for d, _ in th23_job.table_decks() if d.name.startswith("arc_A_rise")]
+    assert [d.name for d in arcs] == ["arc_A_rise"]
+    assert all(c.path[-1] == vec for c in arcs[0].copies)
+
+
+@pytest.mark.parametrize("first", [0, 1])
+def test_a_state_slowest_at_another_point_gets_its_own_table_and_wins_there(th23_job, first):
+    # candidate `first` is the slowest at the middle point, the other at the largest slew
+    searches = {(info[1], info[3]): (deck, info) for deck, info in th23_job.side_decks()}
+    for key, (deck, info) in searches.items():
+        big = run.SIDE_POINTS.index((6, run.MID))
+        slow = (lambda c, k: 0.3 if (c == first) != (k == big) else 0.2) if key == ("A", "rise") \
+            else (lambda c, k: 0.2)
+        th23_job.take_side(deck, info, side_values(deck, slow))
+    _, vec, _q, _n, found, states = th23_job.side[("A", "X", "rise")]
+    assert len(states) == 2 and found[first] > found[1 - first]
+    planned = th23_job.table_decks()
+    arcs = [(d, i) for d, i in planned if d.name.startswith("arc_A_rise")]
+    assert [d.name for d, _ in arcs] == ["arc_A_rise", "arc_A_rise_s1"]
+    assert arcs[0][0].copies[0].extra["vec"] == vec
+    # in the tables, the second state is faster everywhere but at slew 6, load 0
+    results = {}
+    for deck, info in planned:
+        if deck.kind != "tran":
+            results[deck.name] = {f"pwr_{c.tag}": 1e-12 for c in deck.copies} | {
+                f"vout_{c.tag}": 1.8 * (c.q_before or 0) for c in deck.copies}
+            continue
+        late = deck.name == "arc_A_rise_s1"
+        results[deck.name] = fake_values(deck, [
+            (0.9 if (c.extra.get("i"), c.extra.get("j")) == (6, 0) else 0.1) if late else 0.5
+            for c in deck.copies])
+        for c in deck.copies:
+            results[deck.name][f"vbe_{c.tag}"] = 1.8 * c.q_before
+            results[deck.name][f"ven_{c.tag}"] = 1.8 * c.q_after
+            results[deck.name][f"qin_{c.tag}"] = -3e-15 if c.in_edge == "rise" else 3e-15
+    out = th23_job.assemble(planned, results, 22.5)
+    arc = [a for a in out["arcs"] if (a["pin"], a["out_edge"]) == ("A", "rise")][0]
+    assert arc["tabulated_states"] == 2
+    assert arc["delay_ns"][6][0] == pytest.approx(0.9) and arc["delay_ns"][3][3] == pytest.approx(0.5)
 
 
 def test_side_search_with_a_figure_past_its_limit_fails(th23_job):
@@ -92,7 +136,9 @@ def test_two_output_cell_has_an_arc_for_each_input_that_moves_each_output(mux_jo
                                  ("A0_F", "X_F"), ("A1_F", "X_F"), ("S", "X_F")}
     # A0_T -> X_T rise may start with the other pair at NULL, DATA0 or DATA1
     deck = dict((d.name, d) for d, _i in mux_job.side_decks())["side_A0_T_X_T_rise"]
-    assert len(deck.copies) == 3 and all(c.q_before == 0 and c.q_after == 1 for c in deck.copies)
+    assert len({c.extra["candidate"] for c in deck.copies}) == 3
+    assert len(deck.copies) == 3 * len(run.SIDE_POINTS)
+    assert all(c.q_before == 0 and c.q_after == 1 for c in deck.copies)
 
 
 def settled_values(deck):
@@ -153,6 +199,8 @@ def test_enable_arc_starts_at_the_other_rail_by_an_initial_condition(buffer_job)
     buffer_job.side_decks()
     deck = dict((d.name, d) for d, _i in buffer_job.table_decks())["arc_TE_fall"]
     assert all(c.path == [{"A": 0, "TE": 0}] and c.extra["held"] for c in deck.copies)
-    assert deck.text.count(".ic v(z_") == 49 and ".ic v(z_g00)=1.8" in deck.text
+    assert [len(part.measures) // 7 for part in deck.parts] == [13, 12, 12, 12]
+    assert all(part.text.count(".ic v(z_c)=1.8") == 1 for part in deck.parts)
     driven = dict((d.name, d) for d, _i in buffer_job.table_decks())["arc_A_rise"]
-    assert ".ic" not in driven.text and not any(c.extra["held"] for c in driven.copies)
+    assert not any(".ic" in part.text for part in driven.parts)
+    assert not any(c.extra["held"] for c in driven.copies)

@@ -9,7 +9,7 @@ from pathlib import Path
 
 import pytest
 
-from avlatch.characterize import decks, libparse
+from avlatch.characterize import decks, libparse, runner
 from avlatch.characterize.corners import corner, kit_axes, pdk_root
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -93,6 +93,52 @@ def test_model_subset_gives_the_whole_sections_delay(tmp_path, extracted):
     whole = run_ngspice(tmp_path / "whole", "\n".join(lines))
     assert subset["dly_g"] == pytest.approx(whole["dly_g"], rel=1e-3)
     assert subset["trn_g"] == pytest.approx(whole["trn_g"], rel=1e-3)
+
+
+LOOP_PLAIN = """* second simulation: av_c2_1, A rise at 10 ns after B, one copy, a plain batch deck
+.lib {lib} tt
+.include {net}
+.temp 25
+.option method=gear reltol=1e-4 trtol=0.15
+vdd vdd 0 1.8
+vb b 0 pwl(0 0 5n 0 5.0833n 1.8)
+va a 0 pwl(0 0 10n 0 {tr}n 1.8)
+x1 a b 0 0 vdd vdd x av_c2_1
+cl x 0 {load}p
+.meas tran d trig v(a) val=0.9 rise=1 td=10n targ v(x) val=0.9 rise=1 td=10n
+.meas tran t trig v(x) val=0.36 rise=1 td=10n targ v(x) val=1.44 rise=1 td=10n
+.tran 10p 40n 0 0.5n
+.end
+"""
+
+
+def test_copies_run_in_one_loop_give_the_delays_of_plain_decks_in_either_order(tmp_path,
+                                                                             extracted):
+    """Two copies of unequal slew and load in one run, where the control loop alters the
+    sources and the load between transients: each delay and slew is that copy's own, from a
+    plain deck of it alone, whichever copy runs first (a load or ramp left from the copy
+    before would move them by far more than 1%)."""
+    tt = corner("tt_025C_1v80")
+    th = kit_axes(tt.name, "sky130_fd_sc_hd__maj3_1").thresholds
+    points = [(0.01, 0.0005), (1.5, 0.155)]
+    copies = [decks.Copy(f"g{k}", [{"A": 0, "B": 0}, {"A": 0, "B": 1}], 0, "A", "rise", 1, s, c)
+              for k, (s, c) in enumerate(points)]
+    plain = {}
+    for copy in copies:
+        vals = run_ngspice(tmp_path / f"plain_{copy.tag}", LOOP_PLAIN.format(
+            lib=pdk_root() / "sky130A/libs.tech/combined/sky130.lib.spice", net=extracted,
+            tr=10 + copy.slew_ns / 0.6, load=copy.load_pf))
+        plain[copy.tag] = (vals["d"], vals["t"])
+    assert plain["g1"][0] > 2 * plain["g0"][0]
+    for order in (copies, copies[::-1]):
+        deck = decks.transient("loop", "three copies", "av_c2_1", ("A", "B", "VGND", "VNB",
+                                                                   "VPB", "VPWR", "X"),
+                               ("A", "B"), "X", order, tt, extracted, th)
+        assert len(deck.parts) == 1
+        values, _s = runner.run_deck(deck, tmp_path / f"loop_{order[0].tag}")
+        for tag, (delay, slew) in plain.items():
+            assert values[f"dly_{tag}"] == pytest.approx(delay, rel=0.01)
+            assert values[f"trn_{tag}"] == pytest.approx(slew, rel=0.02)
 
 
 def liberty_cell():

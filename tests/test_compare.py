@@ -26,13 +26,13 @@ def test_kit_twin_has_the_av_cells_ports_and_the_kit_instance(tmp_path):
 def fake(delays):
     copies = [Copy(f"c{i}", [{"A": 0, "B": 1}], 0, "A", "rise", 1, 0.05, 0.003,
                    {"pin": "A", "output": "X", "edge": "rise"}) for i in range(len(delays))]
-    tran = Deck("t", "", copies, [], 10.0, 60.0)
+    tran = Deck("t", [], copies, 10.0, 60.0)
     vals = {}
     for c, d in zip(copies, delays):
         vals.update({f"vbe_{c.tag}": 0.0, f"ven_{c.tag}": 1.8, f"eng_{c.tag}": -1e-14,
                      f"lkg_{c.tag}": 0.0, f"qin_{c.tag}": -3e-15, f"dly_{c.tag}": d,
                      f"trn_{c.tag}": 1e-10})
-    leak = Deck("l", "", [Copy("s0", [{"A": 0, "B": 0}], 0, "", "", 0, 0, 0)], [])
+    leak = Deck("l", [], [Copy("s0", [{"A": 0, "B": 0}], 0, "", "", 0, 0, 0)])
     return tran, vals, leak, {"pwr_s0": 2e-12, "vout_s0": 0.0}
 
 

@@ -271,3 +271,56 @@ def test_a_recorded_order_beyond_the_first_three_of_its_group_is_found():
     hinted = fallback.candidates("av_cd2_1", RULES, devices("av_cd2_1"), ct.ports, first, groups)
     p = next(iter(hinted))
     assert fallback.columns_of(p) == first[0] and p.width == first[1] * 460
+
+
+@pytest.mark.parametrize("dtype", ["int8", "float64"])
+def test_summed_area_table_sums_every_rectangle_exactly(dtype):
+    # a 0/1 raster (the int32 path) and a history of fractional costs (the float path)
+    import numpy as np
+    from avlatch.layout.route import _sat
+    rng = np.random.default_rng(7)
+    m = (rng.random((23, 17)) * (2 if dtype == "int8" else 5)).astype(dtype)
+    s = _sat(m)
+    assert s.shape == (24, 18) and s.dtype == np.float64 and not s[0].any() and not s[:, 0].any()
+    for x0, y0, x1, y1 in [(0, 0, 23, 17), (3, 4, 9, 16), (22, 0, 23, 1), (5, 5, 5, 9)]:
+        want = m[x0:x1, y0:y1].sum()
+        assert s[x1, y1] - s[x0, y1] - s[x1, y0] + s[x0, y0] == pytest.approx(want, abs=1e-9)
+
+
+def _drawing(p):
+    return p.width, sorted((net, layer, sorted(rects)) for net, by in p.shapes.items()
+                           for layer, rects in by.items())
+
+
+def _c2_2_candidates(first):
+    ct, drive = fallback.lookup("av_c2_2")
+    return fallback.candidates("av_c2_2", RULES, devices("av_c2_2"), ct.ports, first,
+                               ct.layout_groups[drive])
+
+
+def test_placements_that_draw_alike_are_tried_once():
+    # av_c2_2's two output fingers and like pads give placements that draw alike
+    ct, drive = fallback.lookup("av_c2_2")
+    every = list(fallback._search_order("av_c2_2", RULES, devices("av_c2_2"), ct.ports,
+                                        ct.layout_groups[drive]))
+    kept = list(fallback._distinct(every))
+    drawings = [_drawing(p) for p in kept]
+    assert len(kept) < len(every)
+    assert all(drawings.count(d) == 1 for d in drawings)
+    assert {repr(_drawing(p)) for p in every} == {repr(d) for d in drawings}
+
+
+def test_a_recorded_rank_puts_that_placement_of_its_columns_first():
+    first = fallback.lookup("av_c2_2")[0].layout_order[2][:2]
+    plain = list(_c2_2_candidates(first))
+    ranked = list(_c2_2_candidates(first + (2,)))
+    assert _drawing(ranked[0]) == _drawing(plain[2])
+    assert [_drawing(p) for p in ranked[1:]] == [_drawing(p) for k, p in enumerate(plain)
+                                                if k != 2]
+
+
+def test_a_rank_past_the_placements_of_its_columns_fails():
+    first = fallback.lookup("av_c2_2")[0].layout_order[2][:2]
+    count = sum(1 for p in _c2_2_candidates(first) if fallback._is(p, first))
+    with pytest.raises(fallback.FallbackError, match="ranks a placement past"):
+        next(iter(_c2_2_candidates(first + (count,))))

@@ -5,7 +5,7 @@ transition), and the enable's minimum high pulse width on its 3-point axis.
 
 Each figure is the boundary between capture and no capture, found by bisection: every probe of
 one corner is a copy in one ngspice deck per step, each at its own offset, so a corner takes
-1 + STEPS runs, one after the other.
+1 + STEPS steps, one after the other.
 
 - setup: the data moves to its new value SETUP before the enable's 50% fall (data 50% to enable
   50%); it passes when Q ends at the new value. The least passing offset is the setup time.
@@ -117,29 +117,26 @@ def deck(name, title, cell, ct, points, corner, netlist, th):
     """One deck: a copy per (probe, offset) in points; measures q_TAG at each copy's t_stop."""
     data, enable = ct.latch
     vdd = corner.vdd
-    lines = [decks.header(title, corner, netlist, decks.TRAN_OPTIONS)]
-    meas, names, t_end = [], [], 0.0
+    head = decks.header(title, corner, netlist, decks.TRAN_OPTIONS)
+    blocks = []
+    net = decks.NET
     for k, (p, offset) in enumerate(points):
         tag = f"{p.tag()}_{k}"
         d, en, t_stop, want = _waves(p, offset, vdd, th)
-        lines.append(f"* copy {tag}: {p.kind}, data {p.d_edge}, enable slew {p.en_slew_ns} ns, "
-                     f"data slew {p.d_slew_ns} ns, offset {offset:.6g} ns, Q should end at {want}")
-        lines.append(f"vdd_{tag} vdd_{tag} 0 {vdd}")
-        lines.append(f"v{data.lower()}_{tag} {data.lower()}_{tag} 0 {decks._pwl(d)}")
-        lines.append(f"v{enable.lower()}_{tag} {enable.lower()}_{tag} 0 {decks._pwl(en)}")
-        nets = decks._instance(ct.ports, tag, ct.inputs, ct.outputs)
-        lines.append(f"x{tag} {' '.join(nets)} {cell}")
-        out = f"{ct.outputs[0].lower()}_{tag}"
-        lines.append(f"cl_{tag} {out} 0 0.0017p")
-        meas.append(f".meas tran q_{tag} find v({out}) at={t_stop:.6g}n")
-        meas.append(f".meas tran qmax_{tag} max v({out}) from={PRE_NS:.6g}n to={t_stop:.6g}n")
-        meas.append(f".meas tran qmin_{tag} min v({out}) from={PRE_NS:.6g}n to={t_stop:.6g}n")
-        names += [f"q_{tag}", f"qmax_{tag}", f"qmin_{tag}"]
-        t_end = max(t_end, t_stop)
-    lines += ["", *meas, "",
-              f".tran {decks.TRAN_STEP_NS}n {t_end + 0.5:.6g}n 0 {decks.TRAN_MAX_NS / 5}n",
-              ".end", ""]
-    return decks.Deck(name, "\n".join(lines), [p for p, _ in points], names, kind="tran")
+        lines = [f"* copy {tag}: {p.kind}, data {p.d_edge}, enable slew {p.en_slew_ns} ns, "
+                 f"data slew {p.d_slew_ns} ns, offset {offset:.6g} ns, Q should end at {want}",
+                 f"vdd_{net} vdd_{net} 0 {vdd}",
+                 f"v{data.lower()}_{net} {data.lower()}_{net} 0 {decks._pwl(d)}",
+                 f"v{enable.lower()}_{net} {enable.lower()}_{net} 0 {decks._pwl(en)}",
+                 f"x{net} {' '.join(decks._instance(ct.ports, net, ct.inputs, ct.outputs))} {cell}"]
+        out = f"{ct.outputs[0].lower()}_{net}"
+        lines.append(f"cl_{net} {out} 0 0.0017p")
+        meas = [f".meas tran q_{tag} find v({out}) at={t_stop:.6g}n",
+                f".meas tran qmax_{tag} max v({out}) from={PRE_NS:.6g}n to={t_stop:.6g}n",
+                f".meas tran qmin_{tag} min v({out}) from={PRE_NS:.6g}n to={t_stop:.6g}n"]
+        tran = f".tran {decks.TRAN_STEP_NS}n {t_stop + 0.5:.6g}n 0 {decks.TRAN_MAX_NS / 5}n"
+        blocks.append((tag, lines, meas, [f"q_{tag}", f"qmax_{tag}", f"qmin_{tag}"], tran))
+    return decks.Deck(name, decks.runs(head, blocks), [p for p, _ in points], kind="tran")
 
 
 def passed(kind, end, qmax, qmin, want, vdd):

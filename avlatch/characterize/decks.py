@@ -1,6 +1,9 @@
-"""ngspice decks of the characteriser. Each deck holds many copies of one cell (one per grid point
-or state), each copy with its own supply source, so that one process (and one load of the
-models, about 6.5 s) serves a whole table.
+"""ngspice decks of the characteriser. A deck covers one table: a copy of the cell per grid point
+or state. The copies of a transient deck run one after another, each with a time step of its
+own: a run writes one copy's netlist, and a control loop alters its PWL sources and load for
+each copy, runs the transient and measures it. In one matrix, as before, every copy took the
+steps of the fastest, and av_cd2_1's A_F fall table at tt took 27.3 s; one process per copy took
+12.5 s, and the loop 7.1 s (runs of 2026-12-21). Operating-point decks run whole.
 
 Stimulus: every copy starts from an input vector that forces its output (solved at t = 0), then
 walks one input change per PRE_STEP_NS to the state the measured edge starts from (its path in
@@ -15,15 +18,19 @@ from .corners import MODELS, pdk_root
 
 PRE_STEP_NS = 5.0      # time per preamble vector: the output settles at ss with 0.33 pF (the kit's ss axis)
 PRE_SLEW_NS = 0.05     # 20-80% slew of preamble edges, ns
-SETTLE_NS = 40.0       # after the slowest ramp ends: room for the ss corner's 5 ns slew into 0.33 pF
+# After the slowest ramp ends. A copy whose output has not settled by then fails its figures
+# (figures.edge_figures reads the output at the window's end).
+SETTLE_NS = 20.0
 QUIET_NS = 1.0         # window before the edge whose mean supply current is the leakage subtracted
 TRAN_STEP_NS = 0.02    # .tran print step; the time step is set by the error control (trtol)
 TRAN_MAX_NS = 0.5      # largest time step, ns
 # Simulator options: gear with reltol 1e-4 gave delays within 0.5 ps of a run with a 1 ps step
-# (26 to 1458 ps, av_c2_1 at tt; run of 2026-12-20 in reports/budget.md). trtol is 0.3, because
+# (26 to 1458 ps, av_c2_1 at tt; run of 2026-12-20 in reports/budget.md). trtol is 0.15, because
 # at 1 the fastest edges came out slow: av_cd2_1's X rise at ss into 0.5 fF was 46.8 ps against
-# 45.1 ps at trtol 0.15 and 44.8 ps in signoff's own run, and 45.4 ps at 0.3 (runs of 2026-12-21).
-TRAN_OPTIONS = "klu method=gear reltol=1e-4 trtol=0.3"
+# 45.1 ps at trtol 0.15 and 44.8 ps in signoff's own run (runs of 2026-12-21). The control loop
+# sets them again with `option`: with the deck's .option line alone, its transients took steps
+# of 146 ps over a 69 ps edge.
+TRAN_OPTIONS = "klu method=gear reltol=1e-4 trtol=0.15"
 # Leakage: gmin 1e-15 S so that the solver's conductances add no current (ngspice's 1e-12 S adds
 # pW, as much as the cell leaks), abstol 1e-16 A so that pA currents are solved to a few digits
 OP_OPTIONS = "klu gmin=1e-15 abstol=1e-16 itl1=500"
@@ -71,14 +78,90 @@ class Copy:
 
 
 @dataclass
+class Part:
+    """One ngspice run of a deck: its text and the names that must appear in its log, each
+    with a number. tag is the copy's, or empty where the deck runs whole."""
+    tag: str
+    text: str
+    measures: list
+
+
+@dataclass
 class Deck:
     name: str
-    text: str
+    parts: list
     copies: list
-    measures: list            # names that must appear in the log, each with a number
     t_edge_ns: float = 0.0
     t_stop_ns: float = 0.0
     kind: str = "tran"
+
+    @property
+    def measures(self):
+        return [n for part in self.parts for n in part.measures]
+
+    @property
+    def text(self):
+        """The text of a deck that runs whole."""
+        if len(self.parts) != 1:
+            raise ValueError(f"deck {self.name} runs as {len(self.parts)} parts")
+        return self.parts[0].text
+
+
+def whole(name, text, copies, measures, kind):
+    """A deck that runs as one ngspice process."""
+    return Deck(name, [Part("", text, measures)], copies, kind=kind)
+
+
+COPIES_PER_RUN = 16    # most copies of one ngspice run
+NET = "c"              # suffix of the nets and sources of a run's one copy
+_PWL = re.compile(r"^(v\S+) \S+ \S+ pwl\((.*)\)$")
+_CAP = re.compile(r"^(c\S+) \S+ \S+ (\S+)$")
+_SCALE = {"f": "e-15", "p": "e-12", "n": "e-9", "u": "e-6", "m": "e-3"}
+
+
+def _number(token):
+    """'10.5n' -> '10.5e-9', as the control language's vectors take a number"""
+    if token and token[-1] in _SCALE:
+        return token[:-1] + _SCALE[token[-1]]
+    return token
+
+
+def _alters(lines):
+    out = []
+    for line in lines:
+        pwl, cap = _PWL.match(line), _CAP.match(line)
+        if pwl:
+            values = " ".join(_number(t) for t in pwl.group(2).split())
+            out.append(f"alter @{pwl.group(1)}[pwl] = [ {values} ]")
+        elif cap:
+            out.append(f"alter {cap.group(1)} = {_number(cap.group(2))}")
+    return out
+
+
+def runs(head, blocks):
+    """Parts of a transient deck. blocks are (tag, netlist lines, measure lines, names, .tran
+    line) of each copy, its nets and sources named with NET. Copies whose netlists differ only
+    in PWL sources and load capacitors share a run, at most COPIES_PER_RUN, split evenly."""
+    groups = {}
+    for block in blocks:
+        fixed = tuple(line for line in block[1] if not line.startswith("*")
+                      and not _PWL.match(line) and not _CAP.match(line))
+        groups.setdefault(fixed, []).append(block)
+    parts = []
+    for members in groups.values():
+        count = -(-len(members) // COPIES_PER_RUN)
+        sizes = [len(members) // count + (k < len(members) % count) for k in range(count)]
+        for k, size in enumerate(sizes):
+            chunk = members[sum(sizes[:k]):sum(sizes[:k + 1])]
+            netlist = [line for line in chunk[0][1] if not line.startswith("*")]
+            control = [".control", f"option {TRAN_OPTIONS}"]
+            for tag, lines, meas, _names, tran in chunk:
+                control += [line for line in lines if line.startswith("*")]
+                control += _alters(lines)
+                control += [tran.lstrip("."), *(m.lstrip(".") for m in meas), "destroy all"]
+            text = "\n".join([head, *netlist, "", *control, ".endc", ".end", ""])
+            parts.append(Part(chunk[0][0], text, [n for block in chunk for n in block[3]]))
+    return parts
 
 
 def _ramp_ns(slew_ns, th, edge="rise"):
@@ -150,31 +233,32 @@ def transient(name, title, cell, cell_ports, inputs, output, copies, corner, net
     steps = max(len(c.path) for c in copies)
     t_edge = steps * PRE_STEP_NS
     t_stop = t_edge + max(_ramp_ns(c.slew_ns, th, c.in_edge) for c in copies) + SETTLE_NS
-    lines = [header(title, corner, netlist, TRAN_OPTIONS, whole_models)]
-    meas = []
-    names = []
+    head = header(title, corner, netlist, TRAN_OPTIONS, whole_models)
+    tran = f".tran {TRAN_STEP_NS}n {t_stop + 1:.6g}n 0 {TRAN_MAX_NS}n"
+    blocks = []
     td = f"td={t_edge:.6g}n"
     for c in copies:
         tag = c.tag
+        lines, meas, names = [], [], []
         lines.append(f"* copy {tag}: {c.pin} {c.in_edge} from {c.path[-1]} with output "
                      f"{c.q_before}, slew {c.slew_ns} ns, load {c.load_pf} pF")
-        lines.append(f"vdd_{tag} vdd_{tag} 0 {vdd}")
+        lines.append(f"vdd_{NET} vdd_{NET} 0 {vdd}")
         for p in inputs:
-            lines.append(f"v{p.lower()}_{tag} {p.lower()}_{tag} 0 "
+            lines.append(f"v{p.lower()}_{NET} {p.lower()}_{NET} 0 "
                          + _pwl(_input_wave(c, p, vdd, t_edge, th)))
-        nets = _instance(cell_ports, tag, inputs, outputs or (output,))
-        lines.append(f"x{tag} {' '.join(nets)} {cell}")
-        out = f"{output.lower()}_{tag}"
-        lines.append(f"cl_{tag} {out} 0 {c.load_pf:.6g}p")
+        nets = _instance(cell_ports, NET, inputs, outputs or (output,))
+        lines.append(f"x{NET} {' '.join(nets)} {cell}")
+        out = f"{output.lower()}_{NET}"
+        lines.append(f"cl_{NET} {out} 0 {c.load_pf:.6g}p")
         if c.extra.get("held") and c.q_before is not None:
             lines.append(f".ic v({out})={c.q_before * vdd}")
-        src = f"v{c.pin.lower()}_{tag}"
-        pin_net = f"{c.pin.lower()}_{tag}"
+        src = f"v{c.pin.lower()}_{NET}"
+        pin_net = f"{c.pin.lower()}_{NET}"
         meas += [
             f".meas tran vbe_{tag} find v({out}) at={t_edge:.6g}n",
             f".meas tran ven_{tag} find v({out}) at={t_stop:.6g}n",
-            f".meas tran eng_{tag} integ i(vdd_{tag}) from={t_edge:.6g}n to={t_stop:.6g}n",
-            f".meas tran lkg_{tag} avg i(vdd_{tag}) from={t_edge - QUIET_NS:.6g}n to={t_edge:.6g}n",
+            f".meas tran eng_{tag} integ i(vdd_{NET}) from={t_edge:.6g}n to={t_stop:.6g}n",
+            f".meas tran lkg_{tag} avg i(vdd_{NET}) from={t_edge - QUIET_NS:.6g}n to={t_edge:.6g}n",
             f".meas tran qin_{tag} integ i({src}) from={t_edge:.6g}n to={t_stop:.6g}n",
         ]
         names += [f"vbe_{tag}", f"ven_{tag}", f"eng_{tag}", f"lkg_{tag}", f"qin_{tag}"]
@@ -193,9 +277,8 @@ def transient(name, title, cell, cell_ports, inputs, output, copies, corner, net
                 f"targ v({out}) val={last:.6g} {oe}=1 {td}",
             ]
             names += [f"dly_{tag}", f"trn_{tag}"]
-    lines += ["", *meas, "",
-              f".tran {TRAN_STEP_NS}n {t_stop + 1:.6g}n 0 {TRAN_MAX_NS}n", ".end", ""]
-    return Deck(name, "\n".join(lines), copies, names, t_edge, t_stop, "tran")
+        blocks.append((tag, lines, meas, names, tran))
+    return Deck(name, runs(head, blocks), copies, t_edge, t_stop, "tran")
 
 
 def leakage(name, title, cell, cell_ports, inputs, output, states, corner, netlist,
@@ -231,7 +314,7 @@ def leakage(name, title, cell, cell_ports, inputs, output, states, corner, netli
         names += [f"pwr_{tag}", f"vout_{tag}"]
         copies.append(Copy(tag, [vec], q, "", "", q, 0.0, 0.0, {"vec": vec, "q": q}))
     lines += ["", *ctl, ".endc", ".end", ""]
-    return Deck(name, "\n".join(lines), copies, names, kind="op")
+    return whole(name, "\n".join(lines), copies, names, "op")
 
 
 # three-state outputs
@@ -259,7 +342,7 @@ def clamp_op(name, title, cell, cell_ports, inputs, output, cases, corner, netli
         names.append(f"iref_{tag}")
         copies.append(Copy(tag, [vec], q, "", "", q, 0.0, 0.0, {"vec": vec, "q": q}))
     lines += ["", *ctl, ".endc", ".end", ""]
-    return Deck(name, "\n".join(lines), copies, names, kind="op")
+    return whole(name, "\n".join(lines), copies, names, "op")
 
 
 def disable(name, title, cell, cell_ports, inputs, output, copies, irefs, corner, netlist, th,
@@ -272,31 +355,31 @@ def disable(name, title, cell, cell_ports, inputs, output, copies, irefs, corner
     steps = max(len(c.path) for c in copies)
     t_edge = steps * PRE_STEP_NS
     t_stop = t_edge + max(_ramp_ns(c.slew_ns, th, c.in_edge) for c in copies) + SETTLE_NS
-    lines = [header(title, corner, netlist, TRAN_OPTIONS, whole_models)]
-    meas, names = [], []
+    head = header(title, corner, netlist, TRAN_OPTIONS, whole_models)
+    tran = f".tran {TRAN_STEP_NS}n {t_stop + 1:.6g}n 0 {TRAN_MAX_NS}n"
+    blocks = []
     td = f"td={t_edge:.6g}n"
     for c, iref in zip(copies, irefs):
         tag = c.tag
+        lines = []
         lines.append(f"* copy {tag}: {c.pin} {c.in_edge} from {c.path[-1]}, output {c.q_before} "
                      f"held at vdd/2, slew {c.slew_ns} ns")
-        lines.append(f"vdd_{tag} vdd_{tag} 0 {vdd}")
+        lines.append(f"vdd_{NET} vdd_{NET} 0 {vdd}")
         for p in inputs:
-            lines.append(f"v{p.lower()}_{tag} {p.lower()}_{tag} 0 "
+            lines.append(f"v{p.lower()}_{NET} {p.lower()}_{NET} 0 "
                          + _pwl(_input_wave(c, p, vdd, t_edge, th)))
-        lines.append(f"x{tag} {' '.join(_instance(cell_ports, tag, inputs, outputs or (output,)))} {cell}")
-        lines.append(f"vc_{tag} {output.lower()}_{tag} 0 {vdd / 2}")
+        lines.append(f"x{NET} {' '.join(_instance(cell_ports, NET, inputs, outputs or (output,)))} {cell}")
+        lines.append(f"vc_{NET} {output.lower()}_{NET} 0 {vdd / 2}")
         ie = c.in_edge
         vin = th[f"input_threshold_pct_{ie}"] / 100 * vdd
         limit = DISABLE_FRACTION * iref
         direction = "fall" if iref > 0 else "rise"
-        meas += [f".meas tran dis_{tag} trig v({c.pin.lower()}_{tag}) val={vin:.6g} {ie}=1 {td} "
-                 f"targ i(vc_{tag}) val={limit:.6g} {direction}=1 {td}",
-                 f".meas tran ion_{tag} find i(vc_{tag}) at={t_edge:.6g}n",
-                 f".meas tran ioff_{tag} find i(vc_{tag}) at={t_stop:.6g}n"]
-        names += [f"dis_{tag}", f"ion_{tag}", f"ioff_{tag}"]
-    lines += ["", *meas, "",
-              f".tran {TRAN_STEP_NS}n {t_stop + 1:.6g}n 0 {TRAN_MAX_NS}n", ".end", ""]
-    return Deck(name, "\n".join(lines), copies, names, t_edge, t_stop, "tran")
+        meas = [f".meas tran dis_{tag} trig v({c.pin.lower()}_{NET}) val={vin:.6g} {ie}=1 {td} "
+                f"targ i(vc_{NET}) val={limit:.6g} {direction}=1 {td}",
+                f".meas tran ion_{tag} find i(vc_{NET}) at={t_edge:.6g}n",
+                f".meas tran ioff_{tag} find i(vc_{NET}) at={t_stop:.6g}n"]
+        blocks.append((tag, lines, meas, [f"dis_{tag}", f"ion_{tag}", f"ioff_{tag}"], tran))
+    return Deck(name, runs(head, blocks), copies, t_edge, t_stop, "tran")
 
 
 def output_capacitance(name, title, cell, cell_ports, inputs, output, cases, corner, netlist, th,
@@ -306,22 +389,21 @@ def output_capacitance(name, title, cell, cell_ports, inputs, output, cases, cor
     vdd = corner.vdd
     t_edge = PRE_STEP_NS
     t_stop = t_edge + max(_ramp_ns(slew_ns, th, edge) for _v, edge in cases) + SETTLE_NS
-    lines = [header(title, corner, netlist, TRAN_OPTIONS)]
-    meas, names, copies = [], [], []
+    head = header(title, corner, netlist, TRAN_OPTIONS)
+    tran = f".tran {TRAN_STEP_NS}n {t_stop + 1:.6g}n 0 {TRAN_MAX_NS}n"
+    blocks, copies = [], []
     for i, (vec, edge) in enumerate(cases):
         tag = f"o{i}"
         start, end = (0.0, vdd) if edge == "rise" else (vdd, 0.0)
         ramp = _ramp_ns(slew_ns, th, edge)
-        lines.append(f"* copy {tag}: inputs {vec}, {output} driven {edge}")
-        lines.append(f"vdd_{tag} vdd_{tag} 0 {vdd}")
+        lines = [f"* copy {tag}: inputs {vec}, {output} driven {edge}"]
+        lines.append(f"vdd_{NET} vdd_{NET} 0 {vdd}")
         for p in inputs:
-            lines.append(f"v{p.lower()}_{tag} {p.lower()}_{tag} 0 {vec[p] * vdd}")
-        lines.append(f"x{tag} {' '.join(_instance(cell_ports, tag, inputs, outputs or (output,)))} {cell}")
-        lines.append(f"vo_{tag} {output.lower()}_{tag} 0 "
+            lines.append(f"v{p.lower()}_{NET} {p.lower()}_{NET} 0 {_pwl([(0.0, vec[p] * vdd)])}")
+        lines.append(f"x{NET} {' '.join(_instance(cell_ports, NET, inputs, outputs or (output,)))} {cell}")
+        lines.append(f"vo_{NET} {output.lower()}_{NET} 0 "
                      + _pwl([(0.0, start), (t_edge, start), (t_edge + ramp, end)]))
-        meas.append(f".meas tran qout_{tag} integ i(vo_{tag}) from={t_edge:.6g}n to={t_stop:.6g}n")
-        names.append(f"qout_{tag}")
+        blocks.append((tag, lines, [f".meas tran qout_{tag} integ i(vo_{NET}) from={t_edge:.6g}n "
+                                    f"to={t_stop:.6g}n"], [f"qout_{tag}"], tran))
         copies.append(Copy(tag, [vec], 0, output, edge, 0, slew_ns, 0.0, {"vec": vec}))
-    lines += ["", *meas, "",
-              f".tran {TRAN_STEP_NS}n {t_stop + 1:.6g}n 0 {TRAN_MAX_NS}n", ".end", ""]
-    return Deck(name, "\n".join(lines), copies, names, t_edge, t_stop, "tran")
+    return Deck(name, runs(head, blocks), copies, t_edge, t_stop, "tran")

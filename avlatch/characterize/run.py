@@ -10,7 +10,12 @@ from ..catalog import lookup
 from . import constraints, decks, figures, runner
 from .corners import CornerError, kit_axes, kit_constraint_axes, spec_corners
 
-MID = 3                  # middle index of the 7-point axes: where side states are compared
+MID = 3                  # middle index of the 7-point axes
+# Grid points (slew, load index) where side states are compared. A state that is the slowest at
+# any of them gets a table of its own, and each entry of the arc is the slowest state's there:
+# av_drmux2_2's S -> X_T fall at ss had its slowest state at the middle point 6% faster than
+# another at the largest slew.
+SIDE_POINTS = tuple((i, j) for i in (0, MID, 6) for j in (0, MID, 6))
 
 
 class CharError(Exception):
@@ -107,7 +112,8 @@ class CellJob:
                                              self.con_axes.width_ns, self.axes.thresholds)
 
     def _where(self, deck):
-        return f"{self.folder / deck.name / deck.name}.sp"
+        """The deck's run folder; a deck of several runs has a folder for each in it."""
+        return str(self.folder / deck.name)
 
     def _tran(self, name, title, copies, output=None):
         return decks.transient(name, f"{self.cell} {title}", self.cell, self.ct.ports,
@@ -151,11 +157,12 @@ class CellJob:
                     if not cands:
                         continue
                     if len(cands) == 1:
-                        self.side[(pin, output, out_edge)] = (*cands[0], 1, None)
+                        self.side[(pin, output, out_edge)] = (*cands[0], 1, None, [cands[0]])
                         continue
-                    copies = [self._copy(f"c{i}", pin, ie, vec, q, self.axes.slews_ns[MID],
-                                         self.axes.loads_pf[MID], output)
-                              for i, (ie, vec, q) in enumerate(cands)]
+                    copies = [self._copy(f"c{i}p{k}", pin, ie, vec, q, self.axes.slews_ns[si],
+                                         self.axes.loads_pf[lj], output, candidate=i, point=k)
+                              for i, (ie, vec, q) in enumerate(cands)
+                              for k, (si, lj) in enumerate(SIDE_POINTS)]
                     out.append((self._tran(self._name("side", pin, output, out_edge),
                                            f"side states of {pin} -> {output} {out_edge}",
                                            copies, output),
@@ -175,13 +182,21 @@ class CellJob:
                 self.disable[key] = (*cases[key], values[f"iref_{copy.tag}"])
             return
         _, pin, output, out_edge, cands = info
-        found = []
+        delays = {}
         for copy in deck.copies:
             fig = figures.edge_figures(values, copy, self.corner.vdd, deck.t_edge_ns,
                                        deck.t_stop_ns, self._where(deck))
-            found.append((fig["delay_ns"],))
-        best = figures.slowest(found)
-        self.side[(pin, output, out_edge)] = (*cands[best], len(cands), [f[0] for f in found])
+            delays[(copy.extra["candidate"], copy.extra["point"])] = fig["delay_ns"]
+        winners = []
+        for k in range(len(SIDE_POINTS)):
+            best = figures.slowest([(delays[(i, k)],) for i in range(len(cands))])
+            if best not in winners:
+                winners.append(best)
+        mid = SIDE_POINTS.index((MID, MID))
+        at_mid = [delays[(i, mid)] for i in range(len(cands))]
+        first = figures.slowest([(d,) for d in at_mid])
+        states = [cands[first]] + [cands[w] for w in winners if w != first]
+        self.side[(pin, output, out_edge)] = (*cands[first], len(cands), at_mid, states)
 
     # phase 1b: constraints of a latch, step by step
     def constraint_decks(self, step):
@@ -210,12 +225,15 @@ class CellJob:
     def table_decks(self):
         out = []
         slews, loads = self.axes.slews_ns, self.axes.loads_pf
-        for (pin, output, out_edge), (in_edge, vec, q, _n, _d) in sorted(self.side.items()):
-            copies = [self._copy(f"g{i}{j}", pin, in_edge, vec, q, s, c, output, i=i, j=j)
-                      for i, s in enumerate(slews) for j, c in enumerate(loads)]
-            out.append((self._tran(self._name("arc", pin, output, out_edge),
-                                   f"{pin} -> {output} {out_edge}, 7 x 7 grid", copies, output),
-                        ("arc", pin, output, out_edge)))
+        for (pin, output, out_edge), (*_first, states) in sorted(self.side.items()):
+            for k, (in_edge, vec, q) in enumerate(states):
+                copies = [self._copy(f"g{i}{j}", pin, in_edge, vec, q, s, c, output, i=i, j=j)
+                          for i, s in enumerate(slews) for j, c in enumerate(loads)]
+                name = self._name("arc", pin, output, out_edge) + (f"_s{k}" if k else "")
+                title = f"{pin} -> {output} {out_edge}, 7 x 7 grid" + (
+                    f", side state {k + 1} of {len(states)}" if len(states) > 1 else "")
+                out.append((self._tran(name, title, copies, output),
+                            ("arc", pin, output, out_edge, k)))
         for pin in self.ct.inputs:
             for in_edge in ("rise", "fall"):
                 before = 0 if in_edge == "rise" else 1
@@ -259,28 +277,18 @@ class CellJob:
     def assemble(self, planned, results, area):
         vdd = self.corner.vdd
         arcs, pins, leak, disables, outputs = [], {}, [], [], {}
+        grids = {}          # (pin, output, out_edge) -> {(i, j): figures of the slowest state}
         for deck, info in planned:
             values = results[deck.name]
             where = self._where(deck)
             if info[0] == "arc":
-                _, pin, output, out_edge = info
-                n = len(self.axes.slews_ns)
-                delay = [[None] * n for _ in range(n)]
-                trans = [[None] * n for _ in range(n)]
-                energy = [[None] * n for _ in range(n)]
+                grid = grids.setdefault(info[1:4], {})
                 for copy in deck.copies:
                     fig = figures.edge_figures(values, copy, vdd, deck.t_edge_ns, deck.t_stop_ns,
                                                where)
-                    i, j = copy.extra["i"], copy.extra["j"]
-                    delay[i][j] = fig["delay_ns"]
-                    trans[i][j] = fig["transition_ns"]
-                    energy[i][j] = fig["energy_pj"]
-                in_edge, vec, q, ncand, cand_delays = self.side[(pin, output, out_edge)]
-                arcs.append({"pin": pin, "output": output, "out_edge": out_edge,
-                             "in_edge": in_edge,
-                             "side": {"inputs": vec, "q": q}, "candidates": ncand,
-                             "candidate_delays_ns": cand_delays,
-                             "delay_ns": delay, "transition_ns": trans, "energy_pj": energy})
+                    point = (copy.extra["i"], copy.extra["j"])
+                    if point not in grid or fig["delay_ns"] > grid[point]["delay_ns"]:
+                        grid[point] = fig
             elif info[0] == "pin":
                 _, pin, in_edge = info
                 caps, quiet = [], {}
@@ -316,6 +324,15 @@ class CellJob:
                 for copy in deck.copies:
                     leak.append({"inputs": copy.extra["vec"], "q": copy.extra["q"],
                                  "nw": figures.leakage_figure(values, copy, vdd, where)})
+        n = len(self.axes.slews_ns)
+        for (pin, output, out_edge), grid in sorted(grids.items()):
+            table = {name: [[grid[(i, j)][name] for j in range(n)] for i in range(n)]
+                     for name in ("delay_ns", "transition_ns", "energy_pj")}
+            in_edge, vec, q, ncand, cand_delays, states = self.side[(pin, output, out_edge)]
+            arcs.append({"pin": pin, "output": output, "out_edge": out_edge,
+                         "in_edge": in_edge, "side": {"inputs": vec, "q": q},
+                         "candidates": ncand, "candidate_delays_ns": cand_delays,
+                         "tabulated_states": len(states), **table})
         for pin in pins.values():
             pin["capacitance_pf"] = figures.pin_capacitance(
                 [pin[k] for k in ("rise_capacitance_pf", "fall_capacitance_pf") if k in pin])
@@ -339,7 +356,8 @@ class CellJob:
             "loads_pf": list(self.axes.loads_pf), "thresholds": self.axes.thresholds,
             "arcs": arcs, "pins": pins, "leakage": leak, "disable": disables,
             "output_pins": outputs,
-            "counts": {"decks": len(planned), "transients": transients},
+            "counts": {"decks": len(planned), "runs": sum(len(d.parts) for d, _ in planned),
+                       "transients": transients},
         }
 
 
@@ -364,7 +382,7 @@ def characterise(cells, corners, netlists, lefs, out, cores, log=print):
         for (job, deck, pts), values, s in zip(batch, res, secs):
             job.take_constraints(step, deck, pts, values)
             busy[job.corner.name] += s
-        con_runs += len(batch)
+        con_runs += sum(len(deck.parts) for _, deck, _ in batch)
         con_copies += sum(len(pts) for _, _, pts in batch)
     if latches:
         log(f"characterise: constraints of {len(latches)} latch/corner jobs: {con_runs} ngspice "
@@ -385,9 +403,12 @@ def characterise(cells, corners, netlists, lefs, out, cores, log=print):
     for corner_name, cell_results in results.items():
         side_here = [d for job, d, _ in side if job.corner.name == corner_name]
         n_decks = sum(r["counts"]["decks"] for r in cell_results) + len(side_here)
+        n_runs = (sum(r["counts"]["runs"] for r in cell_results)
+                  + sum(len(d.parts) for d in side_here))
         n_tran = (sum(r["counts"]["transients"] for r in cell_results)
                   + sum(len(d.copies) for d in side_here if d.kind == "tran"))
-        log(f"characterise: {corner_name}: {len(cell_results)} cells, {n_decks} ngspice runs, "
+        log(f"characterise: {corner_name}: {len(cell_results)} cells, {n_decks} decks in {n_runs} "
+            f"ngspice runs, "
             f"{n_tran} transients (cell copies), {busy[corner_name]:.0f} s of ngspice processes")
     log(f"characterise: {time.time() - t0:.0f} s on {cores} cores, all corners")
     return results

@@ -1,6 +1,7 @@
-"""Runs ngspice decks in parallel: one process per deck, one thread per process, each in its own
-run folder (deck, .spiceinit, log), up to the cores given. A deck passes only when ngspice exits
-0, its log has no error line, and every measure the deck names is printed with a number."""
+"""Runs ngspice decks in parallel: one process per part of a deck (a deck that runs whole has one
+part, a transient deck one per copy), one thread per process, each in its own run folder (deck,
+.spiceinit, log), up to the cores given. A part passes only when ngspice exits 0, its log has no
+error line, and every measure the part names is printed with a number."""
 import argparse
 import os
 import re
@@ -48,15 +49,20 @@ def read_values(log_text, names, deck_path, log_path):
     return found
 
 
-def run_deck(deck, folder):
-    """Write the deck into its own folder, run ngspice there; return (values, seconds)."""
+def _part_folder(deck, part, folder):
+    return Path(folder) / part.tag if len(deck.parts) > 1 else Path(folder)
+
+
+def run_part(name, part, folder):
+    """Write one part as NAME.sp into its own folder, run ngspice there; return (values,
+    seconds)."""
     folder = Path(folder)
     if folder.exists():
         shutil.rmtree(folder)
     folder.mkdir(parents=True)
-    deck_path = folder / f"{deck.name}.sp"
-    log_path = folder / f"{deck.name}.log"
-    deck_path.write_text(deck.text)
+    deck_path = folder / f"{name}.sp"
+    log_path = folder / f"{name}.log"
+    deck_path.write_text(part.text)
     (folder / ".spiceinit").write_text(SPICEINIT)
     exe = shutil.which("ngspice")
     if exe is None:
@@ -70,26 +76,46 @@ def run_deck(deck, folder):
     text = log_path.read_text(errors="replace")
     if proc.returncode != 0:
         raise RunError(f"ngspice exited {proc.returncode} on {deck_path} (log {log_path})")
-    return read_values(text, deck.measures, deck_path, log_path), seconds
+    return read_values(text, part.measures, deck_path, log_path), seconds
+
+
+def _merge(deck, found):
+    """One deck's values from its parts' [(values, seconds)]; a name printed by two parts
+    fails."""
+    values, seconds = {}, 0.0
+    for part_values, secs in found:
+        twice = sorted(set(values) & set(part_values))
+        if twice:
+            raise RunError(f"deck {deck.name}: {twice[0]} is printed by two of its parts")
+        values.update(part_values)
+        seconds += secs
+    return values, seconds
+
+
+def run_deck(deck, folder):
+    """Run every part of a deck, one after the other; return (values, seconds)."""
+    return _merge(deck, [run_part(deck.name, part, _part_folder(deck, part, folder))
+                         for part in deck.parts])
 
 
 def run_all(jobs, cores):
-    """jobs: list of (deck, folder). Returns the values of each and the seconds each ngspice
-    process took, in the jobs' order, or raises the first RunError (in that order) after every
-    run has ended."""
+    """jobs: list of (deck, folder). Returns the values of each deck and the seconds its
+    ngspice processes took, in the jobs' order, or raises the first RunError (in that order)
+    after every run has ended. The parts of every deck share the pool."""
     cores = max(1, int(cores))
     with ThreadPoolExecutor(max_workers=cores) as pool:
-        futures = [(deck, pool.submit(run_deck, deck, folder)) for deck, folder in jobs]
+        futures = [[pool.submit(run_part, deck.name, part, _part_folder(deck, part, folder))
+                    for part in deck.parts] for deck, folder in jobs]
     results, seconds, errors = [], [], []
-    for deck, fut in futures:
+    for (deck, _folder), parts in zip(jobs, futures):
         try:
-            values, secs = fut.result()
+            values, secs = _merge(deck, [fut.result() for fut in parts])
             results.append(values)
             seconds.append(secs)
         except RunError as err:
             errors.append(err)
     if errors:
-        more = f" ({len(errors) - 1} more failed runs)" if len(errors) > 1 else ""
+        more = f" ({len(errors) - 1} more failed decks)" if len(errors) > 1 else ""
         raise RunError(f"{errors[0]}{more}")
     return results, seconds
 

@@ -16,11 +16,11 @@ ROOT = Path(__file__).resolve().parents[2]
 TB = ROOT / "tb" / "ncl_pipeline_tb.v"
 KIT_VERILOG = "sky130A/libs.ref/sky130_fd_sc_hd/verilog"
 FIGURES = ("tokens_sent", "tokens_received", "tokens_dropped", "order_errors", "invalid_pairs",
-           "xz_inputs", "config_writes", "config_errors", "invert", "enable", "carry",
+           "xz_inputs", "config_writes", "config_errors", "invert", "enable", "carry", "invert1",
            "park_errors")
 
-# configuration steps: output bit 1 driven, data bit 0 as it is and then the AND of the two
-# bits; then bit 0's rails crossed and the OR; then output bit 1 parked
+# configuration steps: output bit 1 driven, data bit 1 crossed and the AND of the two bits; then
+# bit 0's rails crossed and the OR; then output bit 1 parked
 CONFIG = ROOT / "tb" / "config.mem"
 CONFIG_INVERT = ROOT / "tb" / "config_invert.mem"
 CONFIG_PARK = ROOT / "tb" / "config_park.mem"

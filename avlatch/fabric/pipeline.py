@@ -42,8 +42,24 @@ CARRY_STAGE = 3
 CARRY_BIT = 0
 CARRY_LATCH = 2
 
-# Stage 1 completes with an or2_1 per bit and av_c2_1; every later stage with one av_cd2_1.
-JOIN_STAGE = 1
+# Bit 1 enters stage 3 through an av_drmux2_2, which crosses its rails while configuration
+# latch 3 holds 1. Its rails drive the stage's registers and the carry's TH23s.
+INVERT1_STAGE = 3
+INVERT1_BIT = 1
+INVERT1_LATCH = 3
+
+# Stages 1 and 2 complete with an or2_1 per bit and a C-element joining them: av_c2_1 in stage
+# 1, av_c2_2 in stage 2, whose completion also gates the carry's k. Stages 3 and 4 complete with
+# one av_cd2_1.
+JOINS = {1: "av_c2_1", 2: "av_c2_2"}
+
+# Each stage's registers take ki = TH22(next stage's ko, own ko) from an av_c2_4 that drives
+# all four, so no register is asked for NULL before the stage's own completion has seen DATA.
+KI_JOIN = "av_c2_4"
+
+# Output bit 1's drivers, which leave the block, and the park drivers behind them
+OUT_DRIVER = "av_sbtbuf_4"
+PARK_DRIVER = "av_sbtbuf_2"
 
 HEADER = """// {module}: a {bits}-bit dual-rail NCL pipeline of {stages} stages{twin}.
 // Written by avlatch.fabric.pipeline (`avlatch block{args}`); do not edit.
@@ -129,12 +145,14 @@ def pipeline(stages=4, bits=2, twin=False, cdl_text=None):
         raise BlockError(f"{stages} stages of {bits} bits: the completion joins two bits or more")
     if bits != 2:
         raise BlockError("completion of more than two bits needs a tree; only 2 bits are built")
-    if stages < max(INVERT_STAGE, CARRY_STAGE):
-        raise BlockError(f"{stages} stages: the inverting mux sits ahead of stage {INVERT_STAGE} "
-                         f"and the carry ahead of stage {CARRY_STAGE}")
+    if stages < max(INVERT_STAGE, CARRY_STAGE, INVERT1_STAGE):
+        raise BlockError(f"{stages} stages: the inverting muxes sit ahead of stages "
+                         f"{INVERT_STAGE} and {INVERT1_STAGE} and the carry ahead of stage "
+                         f"{CARRY_STAGE}")
     w = Writer(twin, _kit_cdl() if cdl_text is None else cdl_text)
     rail = lambda s, b, r: f"in_{r}[{b}]" if s == 0 else f"s{s}_{r}{b}"
-    ki = lambda s: "out_ack" if s == stages else f"s{s + 1}_ko"
+    ko = lambda s: "in_ack" if s == 1 else f"s{s}_ko"
+    next_ko = lambda s: "out_ack" if s == stages else ko(s + 1)
 
     def held(s, b, r):
         if s == stages and b != SWITCH_BIT:
@@ -142,24 +160,25 @@ def pipeline(stages=4, bits=2, twin=False, cdl_text=None):
         return rail(s, b, r)
 
     def into(s, b, r):
-        if s == INVERT_STAGE and b == INVERT_BIT:
+        if (s, b) in ((INVERT_STAGE, INVERT_BIT), (INVERT1_STAGE, INVERT1_BIT)):
             return f"s{s}_in_{r}{b}"
         if s == CARRY_STAGE and b == CARRY_BIT:
             return f"s{s}_carry_{r}"
         return rail(s - 1, b, r)
 
-    # Each stage is one av_c2r_1 per rail (B is the next stage's acknowledge, and RESET_B clears
-    # it to NULL), its completion (an or2_1 per bit and av_c2_1 joining them, or one av_cd2_1)
-    # and inv_1 giving the stage's acknowledge ko (1 asks for DATA, 0 for NULL).
+    # Each stage is one av_c2r_1 per rail (B is the stage's ki, and RESET_B clears it to NULL),
+    # its completion c, inv_1 giving the stage's acknowledge ko (1 asks for DATA, 0 for NULL)
+    # and the ki join.
     for s in range(1, stages + 1):
-        if s == INVERT_STAGE:
-            b = INVERT_BIT
+        for stage, b, latch, cell in ((INVERT_STAGE, INVERT_BIT, INVERT_LATCH, "av_drmux2_1"),
+                                      (INVERT1_STAGE, INVERT1_BIT, INVERT1_LATCH, "av_drmux2_2")):
+            if s != stage:
+                continue
             t, f = rail(s - 1, b, "t"), rail(s - 1, b, "f")
-            latch = f"cfg_l{INVERT_LATCH}"
-            w.lines.append(f"    // bit {b} into stage {s}, rails crossed while {latch} = 1")
+            w.lines.append(f"    // bit {b} into stage {s}, rails crossed while cfg_l{latch} = 1")
             w.wire(into(s, b, "t"), into(s, b, "f"))
-            w.av("av_drmux2_1", f"s{s}_invert{b}",
-                 {"A0_T": t, "A0_F": f, "A1_T": f, "A1_F": t, "S": latch,
+            w.av(cell, f"s{s}_invert{b}",
+                 {"A0_T": t, "A0_F": f, "A1_T": f, "A1_F": t, "S": f"cfg_l{latch}",
                   "X_T": into(s, b, "t"), "X_F": into(s, b, "f")})
         if s == CARRY_STAGE:
             latch, latch_n = f"cfg_l{CARRY_LATCH}", f"cfg_n{CARRY_LATCH}"
@@ -171,30 +190,34 @@ def pipeline(stages=4, bits=2, twin=False, cdl_text=None):
             w.kit("inv_1", f"s{s}_k_invert", {"A": latch, "Y": latch_n})
             w.kit("and2_1", f"s{s}_kgate_t", {"A": latch, "B": done, "X": f"s{s}_k_t"})
             w.kit("and2_1", f"s{s}_kgate_f", {"A": latch_n, "B": done, "X": f"s{s}_k_f"})
-            for r in ("t", "f"):
+            # bit 1 as it enters the stage, crossed or not
+            one = into(s, 1, "t") if s == INVERT1_STAGE else rail(s - 1, 1, "t")
+            one_f = into(s, 1, "f") if s == INVERT1_STAGE else rail(s - 1, 1, "f")
+            for r, b1 in (("t", one), ("f", one_f)):
                 w.av("av_th23_1", f"s{s}_maj_{r}",
-                     {"A": rail(s - 1, 0, r), "B": rail(s - 1, 1, r), "C": f"s{s}_k_{r}",
+                     {"A": rail(s - 1, 0, r), "B": b1, "C": f"s{s}_k_{r}",
                       "X": into(s, CARRY_BIT, r)})
         w.lines.append(f"    // stage {s}: NCL register (one av_c2r_1 per rail), completion, ack")
+        ki = f"s{s}_ki"
         for b in range(bits):
             for r in ("t", "f"):
                 w.wire(held(s, b, r))
                 w.av("av_c2r_1", f"s{s}_reg{b}{r}",
-                     {"A": into(s, b, r), "B": ki(s), "RESET_B": "RESET_B", "X": held(s, b, r)})
+                     {"A": into(s, b, r), "B": ki, "RESET_B": "RESET_B", "X": held(s, b, r)})
         w.wire(f"s{s}_c")
-        if s == JOIN_STAGE:
+        if s in JOINS:
             for b in range(bits):
                 w.wire(f"s{s}_v{b}")
                 w.kit("or2_1", f"s{s}_done{b}",
                       {"A": held(s, b, "t"), "B": held(s, b, "f"), "X": f"s{s}_v{b}"})
-            w.av("av_c2_1", f"s{s}_join", {"A": f"s{s}_v0", "B": f"s{s}_v1", "X": f"s{s}_c"})
+            w.av(JOINS[s], f"s{s}_join", {"A": f"s{s}_v0", "B": f"s{s}_v1", "X": f"s{s}_c"})
         else:
             w.av("av_cd2_1", f"s{s}_done",
                  {"A_T": held(s, 0, "t"), "A_F": held(s, 0, "f"), "B_T": held(s, 1, "t"),
                   "B_F": held(s, 1, "f"), "X": f"s{s}_c"})
-        ko = "in_ack" if s == 1 else f"s{s}_ko"
-        w.wire(ko)
-        w.kit("inv_1", f"s{s}_ack", {"A": f"s{s}_c", "Y": ko})
+        w.wire(ko(s), ki)
+        w.kit("inv_1", f"s{s}_ack", {"A": f"s{s}_c", "Y": ko(s)})
+        w.av(KI_JOIN, f"s{s}_kijoin", {"A": next_ko(s), "B": ko(s), "X": ki})
 
     # The last stage's completion reads bit 1 at its registers, ahead of the drivers, because
     # the parked port pair never carries DATA.
@@ -205,9 +228,9 @@ def pipeline(stages=4, bits=2, twin=False, cdl_text=None):
     w.kit("conb_1", "out_tie", {"HI": "", "LO": "out_null"})
     w.kit("inv_1", f"out_park{b}_enable", {"A": enable, "Y": park})
     for r in ("t", "f"):
-        w.av("av_sbtbuf_2", f"out_drive{b}{r}",
+        w.av(OUT_DRIVER, f"out_drive{b}{r}",
              {"A": rail(stages, b, r), "TE": enable, "Z": f"out_{r}[{b}]"})
-        w.av("av_sbtbuf_2", f"out_park{b}{r}",
+        w.av(PARK_DRIVER, f"out_park{b}{r}",
              {"A": "out_null", "TE": park, "Z": f"out_{r}[{b}]"})
 
     # The latches have no reset. They are written while RESET_B = 0 and RESET_B is released

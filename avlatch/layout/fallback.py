@@ -743,7 +743,8 @@ def candidates(cell, rules, devs, ports, first=None, groups=None):
     """Every placement to try, in order (a generator): first those whose rows share one gate
     sequence (full columns only), then those with split and one-row columns (R3-1); each group
     narrowest first. With `first` = (gate columns, sites), the catalog's layout_order, the
-    placements with those columns and that width come before all others, in the same order."""
+    placements with those columns and that width come before all others, in the same order; a
+    third entry, a rank among those, puts that one first."""
     if first is not None:
         every = list(_search_order(cell, rules, devs, ports, groups))
         hit = [p for p in every if _is(p, first)]
@@ -752,12 +753,33 @@ def candidates(cell, rules, devs, ports, first=None, groups=None):
             wide = [c for c in _grouped_chains(cell, devs, groups, every_order=True)
                     if _chain_label(c) == first[0]]
             hit = [p for p in _ranked(cell, rules, devs, ports, wide) if _is(p, first)]
+        hit = list(_distinct(hit))
         if not hit:
             raise FallbackError(f"{cell}: the catalog's layout_order {first!r} is no placement of "
                                 f"the cell (columns and sites as the search writes them)")
-        yield from hit + [p for p in every if not _is(p, first)]
+        if len(first) > 2:
+            if first[2] >= len(hit):
+                raise FallbackError(f"{cell}: the catalog's layout_order {first!r} ranks a "
+                                    f"placement past the {len(hit)} of those columns and sites")
+            hit = [hit[first[2]]] + hit[:first[2]] + hit[first[2] + 1:]
+        yield from _distinct(hit + [p for p in every if not _is(p, first)])
         return
-    yield from _search_order(cell, rules, devs, ports, groups)
+    yield from _distinct(_search_order(cell, rules, devs, ports, groups))
+
+
+def _distinct(placements):
+    """Placements whose drawing differs from every one before. Placements that differ only in
+    which finger or which of two like pads is which draw the same shapes, and the router,
+    which sees shapes alone, routes them alike; av_c2_2's recorded order was the 80th
+    placement of its label, most of them such repeats."""
+    seen = set()
+    for p in placements:
+        key = (p.width, tuple(sorted((net, layer, tuple(sorted(rects)))
+                                     for net, by in p.shapes.items()
+                                     for layer, rects in by.items())))
+        if key not in seen:
+            seen.add(key)
+            yield p
 
 
 def columns_of(p):
@@ -766,7 +788,7 @@ def columns_of(p):
 
 
 def _is(p, first):
-    cols, sites = first
+    cols, sites = first[:2]
     return columns_of(p) == cols and p.width == sites * nm(sky130a.TEMPLATE["site_width"])
 
 

@@ -45,11 +45,11 @@ module av_cfglat_1 (
     // at index_1[2] = 0.0531329 ns input transition and index_2[2] = 0.00342157 pF
     specify
         (D => Q) = (0.164, 0.385);
-        (posedge WE => (Q +: D)) = (0.160, 0.463);
+        (posedge WE => (Q +: D)) = (0.160, 0.462);
         // setup and hold at index [1][1] of the constraint tables, width at [1]
-        $setuphold (negedge WE, posedge D, 0.292, -0.266);
-        $setuphold (negedge WE, negedge D, 0.295, -0.260);
-        $width (posedge WE, 0.250);
+        $setuphold (negedge WE, posedge D, 0.292, -0.265);
+        $setuphold (negedge WE, negedge D, 0.295, -0.261);
+        $width (posedge WE, 0.251);
     endspecify
 
 endmodule

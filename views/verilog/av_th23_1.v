@@ -54,7 +54,7 @@ module av_th23_1 (
     specify
         (A => X) = (0.496, 0.545);
         (B => X) = (0.497, 0.581);
-        (C => X) = (0.489, 0.585);
+        (C => X) = (0.489, 0.586);
     endspecify
 
 endmodule

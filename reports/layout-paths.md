@@ -13,6 +13,7 @@ gives the finding behind each record.
 | av_sbtbuf_2 | fallback | lclayout was not run on it, for the same reason as av_cfglat_1. |
 | av_cd2_1 | fallback | lclayout was not run on it, for the same reason as av_cfglat_1. |
 | av_th23_1 | fallback | lclayout was not run on it, for the same reason as av_cfglat_1. |
+| av_c2_2, av_c2_4, av_drmux2_2, av_sbtbuf_4 | fallback | lclayout was not run on them, for the same reason as av_cfglat_1. Each records its placement; the searches behind them are below. |
 
 ## What the fallback path gives for av_c2_1
 
@@ -149,3 +150,23 @@ enable devices are gated by TE below and TE_N above, so their columns are split.
   (5.52 x 2.72 um, 15.01 um2, the width of the kit's ebufn_2 with inv_1), in 37 s. The catalog
   records it (`layout_order`), so the build takes about 4 s. `signoff run --only
   drc,lvs,lef,abutment,original,pex` passes, and pin access gives A 2, TE 4 and Z 4 crossings.
+
+## The drive 2 and 4 cells (issue 18, 2026-12-21)
+
+Each new drive draws its output stage as fingers of inv_1's size, because the fallback draws no
+folded device. The searches were run outside the project, with strided copies of
+`fallback.candidates`, and no project command makes their counts again. Each recorded placement
+was then built with `make views` and checked with `signoff run` (drc, lvs, lef, abutment, pex)
+and `avlatch routeraccess`.
+
+| cell | recorded placement | sites | what the searches found |
+|---|---|---|---|
+| av_c2_2 | `A B B A X st st`, rank 24, groups st and X | 10 | 496 placements of the ungrouped search (8 to 12 sites) failed. With groups st and X in every order, 10 placements of 10 and 11 sites routed, all with the fingers drawn X st VGND st X after a break; all 24 at 9 sites failed. |
+| av_c2_4 | `B A X A B st st st st`, groups st and X | 13 | With maj3_4's 0.65/1.0 um majority none of 784 distinct placements of 10 to 14 sites routed, most for want of two met1 crossings on a pin. With maj3_2's 0.42/0.64 um the grouped search routed the first placement of 13 sites. |
+| av_drmux2_2 | `m_T m_T A0_T S_N S A1_T S A0_F S_N S A1_F m_F m_F`, groups X_T, m_T, S_N, m_F, X_F | 19 | Many placements of 19 sites routed; the recorded one gives every pin OpenROAD access. |
+| av_sbtbuf_4 | `TE TE/TE_N A_N A_N TE/TE_N TE/TE_N A_N A_N TE/TE_N A`, rank 6, groups TE_N, Z, A_N | 17 | Six pull-up stacks of 0.7 um routed in none of the placements tried up to 21 sites. With four, placements of 16 sites routed with A's inverter beside TE's, and in each OpenROAD found no access point on A; with A's inverter at the far end the first that routed at 17 sites gives every pin access. |
+
+The fallback now drops placements that draw the same shapes as one before (placements that differ
+only in which finger or which of two like pads is which), and a recorded order may rank one
+placement of its columns first: av_c2_2's recorded placement was the 80th of its columns
+before, 25th after the repeats were dropped, and is now built first (137 s to 15 s).
