@@ -206,7 +206,8 @@ CELL_TYPES = {
         kit_drives={d: {"kit_equivalent": f"sky130_fd_sc_hd__maj3_{d} with X fed back to C",
                         "kit_axes": f"sky130_fd_sc_hd__maj3_{d}",
                         "kit_cells": (f"sky130_fd_sc_hd__maj3_{d}",),
-                        "kit_wrapper": (f"xmaj A B X VGND VNB VPB VPWR X sky130_fd_sc_hd__maj3_{d}",)}
+                        "kit_wrapper": (
+                            f"xmaj A B X VGND VNB VPB VPWR X sky130_fd_sc_hd__maj3_{d}",)}
                     for d in (2, 4)},
     ),
     "av_c2r": CellType(
@@ -310,7 +311,7 @@ CELL_TYPES = {
         layout_path={1: "fallback", 2: "fallback"},
         layout_groups={1: (("m_T", "X_T"), ("S_N",), ("m_F", "X_F")),
                        2: (("X_T",), ("m_T",), ("S_N",), ("m_F",), ("X_F",))},
-        # the first placement that routes leaves A1_T without router access
+        # drive 1's first placement that routes leaves A1_T without router access
         layout_order={1: ("m_T A0_T S_N/- S A1_T -/S_N S A0_F/- S_N S A1_F -/A0_F m_F", 16),
                       2: ("m_T m_T A0_T S_N S A1_T S A0_F S_N S A1_F m_F m_F", 19)},
         kit_equivalent="two sky130_fd_sc_hd__mux2_1 sharing S",

@@ -134,10 +134,10 @@ searches for av_th23_1 at wider sizes routed none of the placements they tried. 
 output inverter, X rose through two 0.42 um pfets in series, and av_th23_1's set arc at ss and
 the largest load of the kit's axes (0.33 pF) had not reached its rail 40 ns after the edge.
 
-The price is speed on the set edge. In the study run at 2955bd5 (``reports/kit-comparison.md``,
-tt, 53 ps input slew, 3.39 fF), av_cd2_1's set arcs take 436 to 450 ps against 280 to 286 ps for
-its kit-only equivalent, and its reset arcs 443 to 468 ps against 594 to 617 ps. av_th23_1's set
-arcs take 489 to 497 ps against 258 to 261 ps, and its reset arcs 546 to 585 ps against 545 to
+The price is speed on the set edge. In the study run at ec3c8cf (``reports/kit-comparison.md``,
+tt, 53 ps input slew, 3.39 fF), av_cd2_1's set arcs take 436 to 450 ps against 279 to 285 ps for
+its kit-only equivalent, and its reset arcs 443 to 469 ps against 594 to 616 ps. av_th23_1's set
+arcs take 489 to 497 ps against 258 to 261 ps, and its reset arcs 545 to 586 ps against 545 to
 602 ps. Both cells are smaller than their kit-only equivalents (20.0 and 22.5 um2 against 22.5
 and 23.8 um2) and leak less, on the mean of their states, at both corners.
 
@@ -145,6 +145,30 @@ The Verilog model of each is a UDP written from the function
 (``avlatch.verilog.udp_of_function``). A row is written wherever the output is known for every
 reading of the inputs and the state that are x, over every input vector as the Liberty's
 statetable does, and the rows are joined into b and ? where the output allows.
+
+Drives
+------
+
+av_c2_2 and av_c2_4 give the array's completions and acknowledges their drive, av_drmux2_2
+drives a LUT input (two minterms and a carry gate) and av_sbtbuf_4 the tracks that leave the
+array. Each output stage is made of fingers of inv_1's size (0.65/1.0 um), two or four, because
+the fallback draws no folded device.
+
+The inner stages follow the kit's cell of the same drive where the layout lets them.
+av_c2_2 and av_drmux2_2 widen the pfets of their inner gate to 0.64 um, as maj3_2 and mux2_2 do.
+av_c2_4 keeps maj3_2's widths for its majority, because with maj3_4's 0.65/1.0 um devices no
+placement of 10 to 14 sites routed. av_sbtbuf_4 has four pull-down and four pull-up stacks, 2.8
+um of pull-up where ebufn_4 has 4 um, because six stacks routed in no placement up to 21 sites.
+Its A inverter is drawn at the far end of the cell, where OpenROAD finds an access point on A
+(``reports/layout-paths.md`` has the searches).
+
+In the study run at ec3c8cf (``reports/kit-comparison.md``, tt, 53 ps input slew and the kit's
+middle load), av_c2_2 is as fast as maj3_2 fed back (its fall arcs 318 to 326 ps against 318 to
+324 ps) and av_drmux2_2 is within 0.96 to 1.20 of two mux2_2. av_c2_4 is 1.18 to 1.31 times
+slower than maj3_4 fed back, because its 0.42 um majority drives four fingers, and av_sbtbuf_4's
+A -> Z arcs are 1.27 to 1.41 times slower than ebufn_4's, the rise most, because of its smaller
+pull-up. All four are larger than their kit-only equivalents, by 1.06 to 1.18 times in area
+(av_c2_4 16.3 um2 against 13.8 um2), and leak less on the mean of their states at tt.
 
 INVALID bench
 -------------

@@ -1,5 +1,41 @@
 # CI budget, measured
 
+## The whole core: eleven cells (issue 18), commit ec3c8cf
+
+Runs: `env HOME=$(mktemp -d) CI=true bash .ci/run` in fresh clones at ec3c8cf, each with a
+read-only copy of shared/ beside it, 2026-12-21, under `taskset -c 0,1` (2 cores) and
+`taskset -c 2-7` (6 cores), both at once. Nothing else of this session ran during them. Eleven
+cells, the block, 9 faults.
+
+| stage | 6 cores | 2 cores | what it runs |
+|---|---|---|---|
+| venv | 70 s | 68 s | |
+| drawn, 11 cells | 50 s | 76 s | every cell from its recorded placement |
+| routeraccess | 28 s | 59 s | |
+| models | 400 s | 782 s | per corner 200 decks in 603 ngspice runs, 7308 transients (side states at nine grid points), plus the latch's constraint search (154 runs); ngspice processes 735 s (tt) and 741 s (ss) on 2 cores |
+| block | 184 s | 329 s | 53 instances, core 943.40 um2, 69.5% placed |
+| pytest | 551 s | 442 s | 674 passed, 5 xfailed |
+| signoff run, faults included | 165 s | 321 s | spec 78 s and 187 s; 9 faults 83 s and 119 s |
+| whole .ci/run | 24 min 8 s | 34 min 37 s | |
+
+Both ended SIGNOFF PASS. The 2-core run of 2955bd5 took 57 min 44 s with seven cells; with
+eleven it takes 34 min 37 s. Three changes made the room:
+
+- Characterisation runs each deck's copies one after another in control loops of up to 16
+  copies a run, where all 49 had shared one matrix and every copy took the time steps of the
+  fastest (P6-1 in doc/design_review.rst). models took 2051 s on 2 cores for 3593 transients a
+  corner, and takes 782 s for 7308.
+- The fallback builds faster: the cells and the fault patches record their placements, repeats
+  that draw the same shapes are tried once, and the router's 0/1 area sums run in int32 (P6-4).
+  In trial pytest runs of this session, the faulted av_c2_1 builds took 188 s (the X-gated
+  feedback nfet removed) and 108 s (poly2_cut) before these changes, and 93 s and 22 s after.
+- The longest test is the listed miss test:lclayout_av_c2_1, which runs lclayout until its
+  router gives up (241 to 360 s in trial runs); it stays as it is.
+
+The pytest stage took longer on 6 cores than on 2 in this pair of runs, although the tests ran
+in 406 s and 440 s respectively; the 6-core run's stage includes 145 s outside the tests that
+this run does not explain.
+
 ## av_cd2_1 and av_th23_1 (issue 17), commit 2955bd5
 
 Runs: `env HOME=$(mktemp -d) CI=true bash .ci/run` in fresh clones at 2955bd5, each with a
