@@ -5,7 +5,7 @@ to them through mcon (the pin's whole net, so a router sees the net's own met1 a
 an obstruction in the way of it); VGND/VPWR the met1 rails carrying their labels (SHAPE
 ABUTMENT); VPB the nwell, VNB the pwell under their labels, as the kit's LEF has them. OBS holds
 every other li1 and met1 shape, and every mcon: a router that drops its own li1-met1 via onto a
-pin must keep it a cut spacing from the cell's cuts (av_sbtbuf_4's TE took a via half over the
+pin must keep it a cut spacing from the cell's cuts (av_sbtbuf_4's TE took a via overlapping the
 cell's own mcon in the routed block, a merged cut 0.30 um long, where ct.1 allows 0.17). Rects
 are maximal horizontal strips, sorted, printed %.3f, so a rebuilt LEF equals the committed one.
 """

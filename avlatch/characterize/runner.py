@@ -1,7 +1,7 @@
 """Runs ngspice decks in parallel: one process per part of a deck (a deck that runs whole has one
-part, a transient deck one per copy), one thread per process, each in its own run folder (deck,
-.spiceinit, log), up to the cores given. A part passes only when ngspice exits 0, its log has no
-error line, and every measure the part names is printed with a number."""
+part, a transient deck one per run of up to 16 copies), one thread per process, each in its own
+run folder (deck, .spiceinit, log), up to the cores given. A part passes only when ngspice exits
+0, its log has no error line, and every measure the part names is printed with a number."""
 import argparse
 import os
 import re
