@@ -4,8 +4,9 @@
 
 Runs: `env HOME=$(mktemp -d) CI=true bash .ci/run` in fresh clones at ec3c8cf, each with a
 read-only copy of shared/ beside it, 2026-12-21, under `taskset -c 0,1` (2 cores) and
-`taskset -c 2-7` (6 cores), both at once. Nothing else of this session ran during them. Eleven
-cells, the block, 9 faults.
+`taskset -c 2-7` (6 cores), both at once. After the 6-core run ended, `make study` ran on cores
+2 to 7 during the last 7 minutes of the 2-core run (the end of its pytest stage and its signoff
+stage). Nothing else of this session ran during them. Eleven cells, the block, 9 faults.
 
 | stage | 6 cores | 2 cores | what it runs |
 |---|---|---|---|
