@@ -142,7 +142,7 @@ def parted(*parts):
                               for tag, lines, names in parts], [])
 
 
-def test_a_deck_run_per_copy_gives_each_copys_values_from_its_own_folder(tmp_path, monkeypatch):
+def test_each_run_of_a_deck_gives_its_values_from_its_own_folder(tmp_path, monkeypatch):
     fake_ngspice(tmp_path, monkeypatch)
     deck = parted(("g00", ["dly_g00 = 1e-10"], ["dly_g00"]), ("g01", ["dly_g01 = 2e-10"], ["dly_g01"]))
     (values,), _s = runner.run_all([(deck, tmp_path / "arc")], 2)

@@ -131,7 +131,7 @@ def test_copies_run_in_one_loop_give_the_delays_of_plain_decks_in_either_order(t
         plain[copy.tag] = (vals["d"], vals["t"])
     assert plain["g1"][0] > 2 * plain["g0"][0]
     for order in (copies, copies[::-1]):
-        deck = decks.transient("loop", "three copies", "av_c2_1", ("A", "B", "VGND", "VNB",
+        deck = decks.transient("loop", "two copies", "av_c2_1", ("A", "B", "VGND", "VNB",
                                                                    "VPB", "VPWR", "X"),
                                ("A", "B"), "X", order, tt, extracted, th)
         assert len(deck.parts) == 1
