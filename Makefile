@@ -71,11 +71,17 @@ block-%: venv
 	$(ORFS) FLOW_VARIANT=$*
 	$(PY) -m avlatch blocksummary $(call RUN_OF,$*)
 
-# the routed block of av cells (signoff's [routed]) and its Icarus four-phase bench
+# the routed block of av cells (signoff's [routed]) and its Icarus four-phase bench on the
+# generator's and the routed netlist, each configuration with the Liberty's delays alone and with
+# the pin delay draw of every seed of tb/delay_seeds; both netlists must draw every pin alike
+ROUTED    := $(BLOCK)/results/sky130hd/ncl_pipeline/av/6_final.v
+TB_CONFIG := --config tb/config.mem --config tb/config_invert.mem --config tb/config_park.mem
 block: block-av
 	rm -rf $(BLOCK)/tb
-	$(PY) -m avlatch blockbench $(BLOCK)/results/sky130hd/ncl_pipeline/av/6_final.v --dir $(BLOCK)/tb \
-	  --config tb/config.mem --config tb/config_invert.mem --config tb/config_park.mem
+	$(PY) -m avlatch delays $(ROUTED) --seed 1 --same-as $(BLOCK)/ncl_pipeline_av.v
+	$(PY) -m avlatch blockbench $(BLOCK)/ncl_pipeline_av.v --dir $(BLOCK)/tb/structural \
+	  --jobs $(JOBS) $(TB_CONFIG)
+	$(PY) -m avlatch blockbench $(ROUTED) --dir $(BLOCK)/tb/routed --jobs $(JOBS) $(TB_CONFIG)
 
 # the study, not in CI: run when its figures change. The reports name the commit it started
 # from, so a tree with uncommitted changes to tracked files is refused.

@@ -14,6 +14,7 @@ OWN_OPTIONS = {
     "blocksummary": ("avlatch.fabric.summary", "main_summary"),
     "blockreport": ("avlatch.fabric.summary", "main_report"),
     "tbchecks": ("avlatch.fabric.checks", "main"),
+    "delays": ("avlatch.fabric.delays", "main"),
     "hold": ("avlatch.hold.bench", "main"),
     "routeraccess": ("avlatch.routeraccess", "main"),
     "invalid": ("avlatch.invalid.bench", "main"),
@@ -77,6 +78,9 @@ def main(argv=None):
     sub.add_parser("tbchecks", add_help=False,
                    help="the block bench's x/z and INVALID checks from a netlist "
                         "(avlatch tbchecks --help)")
+    sub.add_parser("delays", add_help=False,
+                   help="a netlist with a seeded delay on every instance input pin "
+                        "(avlatch delays --help)")
     sub.add_parser("routeraccess", add_help=False,
                    help="OpenROAD's pin access on every signal pin of the LEFs "
                         "(avlatch routeraccess --help)")

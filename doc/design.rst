@@ -295,6 +295,68 @@ error. The bench counts tokens dropped or out of order, INVALID pairs, instance
 inputs at x or z after the release, and read-back errors. signoff's routed check takes the routed
 odb and GDS.
 
+Pin delay draws
+---------------
+
+With the cells' own delays alone, every run of the bench sees the same order of arrivals inside
+the block, and a completion that ignores one of its pairs passes as long as that pair is never
+the late one. The Verilog models give the av cells their Liberty delays and the kit's
+combinational cells none. So the bench also runs with a delay on every input pin of every
+instance, drawn by ``avlatch/fabric/delays.py``. Each pin reads its net through its own
+transport delay element (``tb/pin_delay.v``), so the branches of a fork arrive at different
+times and no edge is swallowed, as it would be by an inertial delay.
+
+A pin's delay is log-uniform from 1 ps to 2 ns, so the median is 45 ps and a few pins are as
+long as four to twelve av cell delays (0.16 to 0.47 ns at tt). We first drew uniformly from 0 to
+2 ns. That lengthens every loop of the handshake together with the branch that it skews, and in
+a trial run over seeds 1 to 64 with the three configurations it caught the completion that ignores
+the carry (below) in 1 of 192 runs, where the log-uniform draw caught it in 10. The draw for a
+pin is seeded by the seed, the instance's name and the pin's name, so it does not depend on the
+order of the netlist. The routed netlist that OpenROAD writes keeps the generator's instance
+names, and ``make block`` checks with ``avlatch delays --same-as`` that both netlists draw
+every pin alike before it runs the bench on each.
+
+``make block`` runs every configuration on the generator's netlist and on the routed one, once
+with the cells' delays alone and once for each seed of ``tb/delay_seeds`` (seeds 1 to 16), 102
+runs in all. The configuration writes and the first token wait out the longest delay of the
+draw, because configuration and reset are static while tokens flow and are not part of the
+handshake. The bench prints the seed, and a failing run names the largest pin delays within
+six cells of the output pairs of the first wave that failed.
+
+Two kinds of fault show what the draws reach:
+
+.. list-table::
+   :header-rows: 1
+
+   * - case
+     - Liberty delays alone
+     - fixed draws
+   * - stage 3's av_cd2_1 reads bit 1 twice, so it acknowledges before the carry is in
+     - passes
+     - fails with seeds 4, 10 and 14 (tb/config.mem) and seed 5 (the other two)
+   * - stage 3's av_cd2_1 reads bit 0 twice, so it acknowledges without bit 1
+     - passes
+     - passes every draw (listed miss)
+
+The first fails where k reaches the carry's av_th23_1 late: stage 3 acknowledges on bit 1 alone,
+stage 2 goes NULL, and the carry never sets. The second cannot be caught in this block. Stage 4's
+completion reads bit 1, so the early acknowledge only lets stage 2 go NULL sooner, and that NULL
+reaches stage 3's bit 1 registers through the same pins as the DATA before it.
+
+Isochronic forks
+~~~~~~~~~~~~~~~~
+
+The loads of a fork named as isochronic share one delay, drawn for the fork's driver. The
+pipeline names one fork, ki from each stage's av_c2_4 join to the stage's four registers
+(``ISOCHRONIC`` in ``avlatch/fabric/pipeline.py``). A register whose rail stays NULL in a wave
+never acknowledges its ki. With seed 18 and ``tb/config_invert.mem`` and the branches drawn
+apart, s3_reg1f's ki is 1.863 ns late. In a wave that leaves bit 1's false rail NULL,
+s3_reg1f still sees the previous wave's ki = 1 when the next DATA0 arrives, so it sets while stage
+4 still holds DATA1, and output bit 1 goes INVALID
+(``tests/test_blockbench.py::test_the_ki_fork_must_be_isochronic``). The array's tiles use the same draw: its generator names its own forks in the same form, and its
+bench calls the same ``annotate``, so the draw and the structural and routed netlists are
+handled the same way.
+
 Study
 -----
 

@@ -321,10 +321,11 @@ judged here from the failing case, and the row says "judged".
        bit 1, passes the block's Icarus bench. Wired to read bit 1 twice it fails, because the
        carry is the later of the two pairs.
      - medium
-     - None yet. A bench with random delays on the cells or their inputs is needed.
+     - The pin delay draws of P7-1. They catch the completion that ignores the carry. The
+       one that ignores bit 1 passes every draw, because stage 4's completion reads bit 1.
      - ``tests/test_blockbench.py::test_a_completion_that_ignores_bit_1_fails``, a listed miss
        (``test:blockbench_completion_ignores_bit1``), and
-       ``::test_a_completion_that_ignores_the_carry_fails``. Open.
+       ``::test_a_completion_that_ignores_the_carry_fails_under_the_draws``. Open for bit 1.
    * - P5-6
      - signoff's arcs check failed av_cd2_1's X rise transition at ss, 0.5 fF and 79 ps input
        slew: 47.07 ps in the table, 44.81 ps in signoff's run (5.0%, 2.24 ps allowed). The
@@ -385,6 +386,23 @@ judged here from the failing case, and the row says "judged".
        Icarus bench with every configuration tried. The block of 8809fb2 lost 61 of 64 tokens
        with tb/config.mem.
      - medium
-     - None yet. As for P5-5, the bench needs random delays on the cells or their inputs.
-     - ``tests/test_blockbench.py::test_a_completion_that_ignores_the_carry_fails``, a listed
-       miss (``test:blockbench_completion_ignores_carry``). Open.
+     - The pin delay draws of P7-1.
+     - ``tests/test_blockbench.py::test_a_completion_that_ignores_the_carry_fails_under_the_draws``:
+       the fixed draws of seeds 4, 10 and 14 fail it with tb/config.mem. Done.
+   * - P7-1
+     - The block bench gives the av cells their Liberty delays and the kit's combinational
+       models none, so the order of arrivals inside the block never changes. Stage 3's
+       av_cd2_1 wired to read one pair twice passes (P5-5, P6-5), and a tile of the array
+       whose av_cd2 read one pair twice would pass the array's bench for the same reason.
+     - high
+     - Every input pin of every instance reads its net through a transport delay drawn
+       log-uniform from 1 ps to 2 ns, seeded by the seed, the instance and the pin, so the
+       routed netlist draws as the generator's (``avlatch/fabric/delays.py``,
+       ``tb/pin_delay.v``). ``make block`` runs 16 fixed seeds with each configuration on
+       both netlists. The ki fork to a stage's registers is isochronic, its loads share one
+       delay, and seed 18 drawn without that shows why.
+     - ``tests/test_delays.py`` (seeds, range limits, forks, the hand check of one pin's
+       delay within 1 ps), ``tests/test_blockbench.py::test_the_ki_fork_must_be_isochronic``
+       and ``::test_a_completion_that_ignores_the_carry_fails_under_the_draws``; the 102
+       runs of ``make block`` in CI. Done for the pipeline. The array's bench takes the same
+       draw (step 9).

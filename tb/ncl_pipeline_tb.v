@@ -1,5 +1,6 @@
 // Four-phase testbench of the NCL pipeline block. We write the configuration steps of +config
-// under reset, read each write back on cfg_q and then release RESET_B. The tokens of +tokens are
+// under reset, read each write back on cfg_q and then release RESET_B. With a pin delay draw
+// (+delay_seed, +skew_ns) the writes and the first token wait out the draw's longest delay. The tokens of +tokens are
 // sent one at a time, and the receiver acknowledges each after a random delay. It expects them
 // in order, with bit 0's rails crossed when cfg_q[INVERT_CFG] read 1 at the release and bit 1's
 // when cfg_q[INVERT1_CFG] did. When
@@ -46,6 +47,19 @@ module ncl_pipeline_tb;
     reg [3:0] tokens [0:MAX_TOKENS - 1];
     integer   count, sent, received, order_errors, invalid, xz_inputs, seed, k;
     reg [8*1024-1:0] file;
+    integer   delay_seed;            // of the pin delay draw, -1 for none
+    real      skew;                  // its longest pin delay, ns
+    integer   failed_wave;           // the first wave that failed, -1 for none
+    reg [1:0] failed_pairs;          // and its output pairs
+    reg       draining;              // the receiver waits for NULL
+
+    // the first failure names its wave and pairs; a pair read as x or z is named too
+    task failed(input [1:0] which);
+        if (failed_wave < 0) begin
+            failed_wave = received;
+            failed_pairs = {which[1] !== 1'b0, which[0] !== 1'b0};
+        end
+    endtask
 
     // instance checks, written from the netlist under test
     `include "checks.vh"
@@ -68,6 +82,7 @@ module ncl_pipeline_tb;
     always @(out_t or out_f)
         if (released && (|(out_t & out_f) === 1'b1)) begin
             invalid = invalid + 1;
+            failed(out_t & out_f);
             $display("INVALID at %0t ns: out_t %b out_f %b", $time, out_t, out_f);
         end
 
@@ -75,6 +90,7 @@ module ncl_pipeline_tb;
     always @(out_t[1] or out_f[1] or released)
         if (released && enable == 0 && {out_t[1], out_f[1]} !== 2'b00) begin
             park_errors = park_errors + 1;
+            failed(2'b10);
             $display("PARK at %0t ns: out_t[1] %b out_f[1] %b", $time, out_t[1], out_f[1]);
         end
 
@@ -83,6 +99,9 @@ module ncl_pipeline_tb;
         cfg_d = 4'b0000; cfg_we = 1'b0; config_writes = 0; config_errors = 0; invert = -1;
         enable = -1; carry = -1; invert1 = -1; pairs = 2'b11; rails = 4'b1111; park_errors = 0;
         sent = 0; received = 0; order_errors = 0; invalid = 0; xz_inputs = 0;
+        failed_wave = -1; failed_pairs = 2'b00; draining = 1'b0;
+        if (!$value$plusargs("delay_seed=%d", delay_seed)) delay_seed = -1;
+        if (!$value$plusargs("skew_ns=%f", skew)) skew = 0.0;
         for (k = 0; k < MAX_TOKENS; k = k + 1) tokens[k] = 4'bxxxx;
         if (!$value$plusargs("tokens=%s", file)) begin
             $display("ERROR: no +tokens=FILE");
@@ -105,9 +124,9 @@ module ncl_pipeline_tb;
                 release_reset;
             end else begin
                 cfg_d = steps[n][3:0];
-                #(1) cfg_we = 1'b1;
-                #(WE_NS) cfg_we = 1'b0;
-                #(2);
+                #(1 + skew) cfg_we = 1'b1;
+                #(WE_NS + skew) cfg_we = 1'b0;
+                #(2 + skew);
                 config_writes = config_writes + 1;
                 if (cfg_q !== steps[n][3:0]) begin
                     config_errors = config_errors + 1;
@@ -121,6 +140,7 @@ module ncl_pipeline_tb;
     // sender
     initial begin
         wait (released);
+        #(skew);
         for (k = 0; k < count; k = k + 1) begin
             wait (in_ack === 1'b1);
             #(SEND_NS) {in_t, in_f} = tokens[k];
@@ -146,12 +166,16 @@ module ncl_pipeline_tb;
             want = {want[3], bit0, want[1], ~bit0};
             if (received >= count || ({out_t, out_f} & rails) !== (want & rails)) begin
                 order_errors = order_errors + 1;
+                failed({|({out_t[1], out_f[1]} ^ {want[3], want[1]}),
+                        |({out_t[0], out_f[0]} ^ {want[2], want[0]})} & pairs);
                 $display("ORDER at %0t ns: token %0d is %b%b, expected %b", $time, received,
                          out_t, out_f, want);
             end
             received = received + 1;
             #($unsigned($random(seed)) % 4) out_ack = 1'b0;
+            draining = 1'b1;
             wait (((out_t | out_f) & pairs) === 2'b00);
+            draining = 1'b0;
             #($unsigned($random(seed)) % 4) out_ack = 1'b1;
         end
     end
@@ -165,6 +189,12 @@ module ncl_pipeline_tb;
             #(TIMEOUT_NS);
         join_any
         #(10);
+        if (received < count)   // the pairs the receiver still waits for
+            failed(draining ? ((out_t | out_f) & pairs) : (~(out_t ^ out_f) & pairs));
+        if (xz_inputs > 0 || config_errors > 0) failed(pairs);
+        $display("delay_seed = %0d", delay_seed);
+        $display("failed_wave = %0d", failed_wave);
+        $display("failed_pairs = %0d", failed_pairs);
         $display("tokens_sent = %0d", sent);
         $display("tokens_received = %0d", received);
         $display("tokens_dropped = %0d", count - received);

@@ -1,7 +1,7 @@
 """The block's Icarus bench: the generator's netlist passes, and each fault it checks fails it."""
 import pytest
 
-from avlatch.fabric import bench, pipeline
+from avlatch.fabric import bench, delays, pipeline
 from avlatch.fabric.bench import BenchError
 
 CASES = "tests/cases/tb"
@@ -123,25 +123,55 @@ def test_a_carry_rail_on_the_wrong_pair_fails(netlist, tmp_path):
         assert got["tokens_dropped"] + got["order_errors"] + got["invalid_pairs"] > 0
 
 
-@pytest.mark.xfail(strict=True, reason="listed miss test:blockbench_completion_ignores_carry: "
-                   "with the bench's fixed delays no token is lost in this block, where the "
-                   "block of 8809fb2 lost 61 of 64 with tb/config.mem")
-def test_a_completion_that_ignores_the_carry_fails(netlist, tmp_path):
-    # the case: stage 3's av_cd2_1 reads bit 1 twice, so it completes before the carry (bit 0)
-    # has reached the registers, and stage 4 takes NULL for it
+def under_draws(case, folder, config, forks=pipeline.ISOCHRONIC):
+    """(seed, figures, output) of each failing run of the fixed seed list."""
+    failed = []
+    for seed in delays.read_seeds():
+        got, verdict, out = bench.run(case, folder / f"seed{seed}", config=config,
+                                      delay_seed=seed, forks=forks)
+        if verdict == "FAIL":
+            failed.append((seed, got, out))
+    return failed
+
+
+def test_a_completion_that_ignores_the_carry_fails_under_the_draws(netlist, tmp_path):
+    # the case: stage 3's av_cd2_1 reads bit 1 twice, so it acknowledges before the carry (bit
+    # 0) is in. It passes with the Liberty's delays alone; a draw whose k arrives late at the
+    # carry's TH23 lets stage 2 go NULL before the carry has set, and the wave is lost.
     case = altered(netlist, ".A_T(s3_t0), .A_F(s3_f0)", ".A_T(s3_t1), .A_F(s3_f1)")
-    got, verdict, _ = bench.run(case, tmp_path / "run", config=bench.CONFIG)
-    assert verdict == "FAIL" and got["tokens_dropped"] > 0
+    _got, verdict, _ = bench.run(case, tmp_path / "plain", config=bench.CONFIG)
+    assert verdict == "PASS"
+    failed = under_draws(case, tmp_path, bench.CONFIG)
+    assert failed
+    seed, got, out = failed[0]
+    assert got["tokens_dropped"] > 0 and got["delay_seed"] == seed
+    assert f"slowest pins into out_t[0] out_f[0] (wave {got['failed_wave']}, delay seed {seed})" \
+        in out
 
 
-@pytest.mark.xfail(strict=True, reason="listed miss test:blockbench_completion_ignores_bit1: the "
-                   "bench's delays (unit delays in the kit cells, the Liberty's in the av cells) "
-                   "never make bit 1 later than the carry on bit 0")
+@pytest.mark.xfail(strict=True, reason="listed miss test:blockbench_completion_ignores_bit1: no "
+                   "draw of the fixed list fails it, because stage 4's completion reads bit 1")
 def test_a_completion_that_ignores_bit_1_fails(netlist, tmp_path):
     # the case: stage 3's av_cd2_1 reads bit 0 twice, so it completes without bit 1
     case = altered(netlist, ".B_T(s3_t1), .B_F(s3_f1)", ".B_T(s3_t0), .B_F(s3_f0)")
-    _got, verdict, _ = bench.run(case, tmp_path / "run", config=bench.CONFIG)
-    assert verdict == "FAIL"
+    failed = []
+    for config in bench.CONFIGS:
+        failed += under_draws(case, tmp_path / config.stem, config)
+    assert failed
+
+
+def test_the_ki_fork_must_be_isochronic(netlist, tmp_path):
+    # the case that names the fork: with its branches drawn apart, seed 18 gives s3_reg1f's ki
+    # 1.863 ns where the other three get less. A wave that leaves bit 1's false rail NULL never
+    # acknowledges that branch, so s3_reg1f still sees the last wave's ki = 1 when the next
+    # DATA0 arrives, and sets while stage 4 still holds DATA1 on bit 1.
+    _got, verdict, _ = bench.run(netlist, tmp_path / "shared", config=bench.CONFIG_INVERT,
+                                 delay_seed=18)
+    assert verdict == "PASS"
+    got, verdict, out = bench.run(netlist, tmp_path / "apart", config=bench.CONFIG_INVERT,
+                                  delay_seed=18, forks=())
+    assert verdict == "FAIL" and got["invalid_pairs"] > 0 and got["failed_pairs"] == 0b10
+    assert "s3_reg1f.B = 1.863 ns" in out
 
 
 def test_blockbench_runs_every_configuration(netlist, tmp_path):
@@ -197,11 +227,14 @@ GOOD = "\n".join(f"{f} = 0" for f in bench.FIGURES) + "\nRESULT PASS\n"
 def test_figures_are_read_back():
     got, verdict = bench.read_figures(GOOD)
     assert verdict == "PASS" and set(got) == set(bench.FIGURES)
+    got, _ = bench.read_figures(GOOD.replace("failed_wave = 0", "failed_wave = -1"))
+    assert got["failed_wave"] == -1
 
 
 @pytest.mark.parametrize("text", [
     GOOD.replace("xz_inputs = 0\n", ""),                 # a figure missing
     GOOD.replace("park_errors = 0\n", ""),
+    GOOD.replace("delay_seed = 0\n", ""),
     GOOD.replace("RESULT PASS\n", ""),                    # no verdict
     GOOD.replace("order_errors = 0", "order_errors = x"),  # garbled value
     GOOD.replace("RESULT PASS", "RESULT MAYBE"),          # garbled verdict

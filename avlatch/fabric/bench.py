@@ -1,4 +1,5 @@
-"""The block's Icarus four-phase bench (tb/ncl_pipeline_tb.v), run on a netlist."""
+"""The block's Icarus four-phase bench (tb/ncl_pipeline_tb.v), run on a netlist, with the cells'
+Liberty delays alone or with a pin delay draw of each seed of tb/delay_seeds."""
 import argparse
 import os
 import random
@@ -6,16 +7,19 @@ import re
 import shutil
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from ..catalog import all_cells
+from . import delays
 from .checks import CheckError, checks
-from .pipeline import KIT_CDL
+from .delays import DelayError
+from .pipeline import ISOCHRONIC, KIT_CDL
 
 ROOT = Path(__file__).resolve().parents[2]
 TB = ROOT / "tb" / "ncl_pipeline_tb.v"
 KIT_VERILOG = "sky130A/libs.ref/sky130_fd_sc_hd/verilog"
-FIGURES = ("tokens_sent", "tokens_received", "tokens_dropped", "order_errors", "invalid_pairs",
+FIGURES = ("delay_seed", "failed_wave", "failed_pairs", "tokens_sent", "tokens_received", "tokens_dropped", "order_errors", "invalid_pairs",
            "xz_inputs", "config_writes", "config_errors", "invert", "enable", "carry", "invert1",
            "park_errors")
 
@@ -67,9 +71,13 @@ def read_figures(text):
     return got, verdict
 
 
-def run(netlist, folder, token_file=None, count=COUNT, seed=SEED, config=CONFIG):
-    """Compile and run the bench with one configuration; returns ({figure: value}, verdict,
-    output)."""
+def run(netlist, folder, token_file=None, count=COUNT, seed=SEED, config=CONFIG, delay_seed=None,
+        low=delays.LOW_NS, high=delays.HIGH_NS, forks=ISOCHRONIC, probes=""):
+    """Compile and run the bench with one configuration, and with the pin delays of `delay_seed`
+    where one is given, the loads of each isochronic fork of `forks` sharing one delay; `probes`
+    are Verilog lines added to the bench. Returns ({figure: value},
+    verdict, output); a failing run with a draw also names the slowest pins on the failing
+    pairs' paths in its output."""
     for tool in ("iverilog", "vvp"):
         if shutil.which(tool) is None:
             raise BenchError(f"{tool} is not on PATH")
@@ -88,40 +96,74 @@ def run(netlist, folder, token_file=None, count=COUNT, seed=SEED, config=CONFIG)
     except OSError as err:
         raise BenchError(str(err)) from None
     try:
-        (folder / "checks.vh").write_text(checks(net_text, netlist.name, cdl))
+        (folder / "checks.vh").write_text(checks(net_text, netlist.name, cdl) + probes)
     except CheckError as err:
         raise BenchError(f"{netlist}: {err}") from None
+    sources, skew, drawn = [netlist], 0.0, {}
+    if delay_seed is not None:
+        try:
+            text, drawn = delays.annotate(net_text, cdl, delay_seed, low, high, forks)
+        except DelayError as err:
+            raise BenchError(f"{netlist}: {err}") from None
+        sources = [folder / "annotated.v", delays.ELEMENT]
+        sources[0].write_text(text)
+        skew = high
     if token_file is None:
         token_file = folder / "tokens.mem"
         token_file.write_text(tokens(count, seed))
     kit = Path(root) / KIT_VERILOG
     cells = [ROOT / "views" / "verilog" / f"{c}.v" for c in all_cells()]
     cmd = ["iverilog", "-g2012", "-gspecify", "-DFUNCTIONAL", "-DUNIT_DELAY=#1",
-           f"-I{folder}", "-o", str(folder / "sim"), str(TB), str(netlist),
+           f"-I{folder}", "-o", str(folder / "sim"), str(TB), *map(str, sources),
            *map(str, cells), str(kit / "primitives.v"), str(kit / "sky130_fd_sc_hd.v")]
     comp = subprocess.run(cmd, capture_output=True, text=True)
     if comp.returncode != 0:
         raise BenchError(f"iverilog failed: {comp.stderr.strip()[-500:]}")
     sim = subprocess.run(["vvp", "-n", str(folder / "sim"), f"+tokens={Path(token_file).resolve()}",
-                          f"+config={Path(config).resolve()}", f"+seed={seed}"],
+                          f"+config={Path(config).resolve()}", f"+seed={seed}",
+                          f"+skew_ns={skew}",
+                          f"+delay_seed={-1 if delay_seed is None else delay_seed}"],
                          capture_output=True, text=True)
     (folder / "bench.out").write_text(sim.stdout + sim.stderr)
     if sim.returncode != 0:
         raise BenchError(f"vvp exited {sim.returncode}: {sim.stderr.strip()[-300:]}")
     got, verdict = read_figures(sim.stdout)
-    return got, verdict, sim.stdout
+    out = sim.stdout
+    if verdict == "FAIL" and drawn:
+        out += slowest_report(net_text, cdl, drawn, got)
+        (folder / "bench.out").write_text(out + sim.stderr)
+    return got, verdict, out
+
+
+def slowest_report(net_text, cdl, drawn, got):
+    """Lines naming the largest pin delays on the paths into the failing wave's output pairs."""
+    mask = got["failed_pairs"] or 0b11
+    nets = [f"out_{r}[{b}]" for b in range(2) if mask >> b & 1 for r in ("t", "f")]
+    try:
+        found = delays.slowest(delays.instances(net_text, cdl), drawn, nets)
+    except DelayError as err:
+        raise BenchError(str(err)) from None
+    lines = [f"slowest pins into {' '.join(nets)} (wave {got['failed_wave']}, delay seed "
+             f"{got['delay_seed']}):"]
+    lines += [f"    {pin} = {ns:.3f} ns, {back} cells back" for pin, ns, back in found]
+    return "\n".join(lines) + "\n"
 
 
 def main(argv=None):
     ap = argparse.ArgumentParser(prog="avlatch blockbench", description=__doc__)
     ap.add_argument("netlist")
-    ap.add_argument("--dir", default="build/block/tb", help="one run folder per configuration here")
+    ap.add_argument("--dir", default="build/block/tb",
+                    help="one run folder per configuration and draw here")
     ap.add_argument("--tokens", help="a token file instead of the seeded random ones")
     ap.add_argument("--count", type=int, default=COUNT)
     ap.add_argument("--seed", type=int, default=SEED)
     ap.add_argument("--config", action="append",
                     help="configuration steps, once per run (default: tb/config.mem, "
                          "tb/config_invert.mem and tb/config_park.mem)")
+    ap.add_argument("--seeds", default=str(delays.SEEDS),
+                    help="the pin delay draws' seed list; each configuration also runs without "
+                         "a draw")
+    ap.add_argument("--jobs", type=int, default=os.cpu_count() or 1)
     args = ap.parse_args(argv)
     configs = [Path(c) for c in args.config] if args.config else list(CONFIGS)
     names = [c.stem for c in configs]
@@ -129,20 +171,40 @@ def main(argv=None):
         print(f"avlatch blockbench: error: two configurations named alike: {names}",
               file=sys.stderr)
         return 2
+    try:
+        seeds = delays.read_seeds(args.seeds)
+    except DelayError as err:
+        print(f"avlatch blockbench: error: {err}", file=sys.stderr)
+        return 2
+    runs = [(config, name, draw) for config, name in zip(configs, names)
+            for draw in [None] + seeds]
+
+    def one(job):
+        config, name, draw = job
+        folder = Path(args.dir) / (name if draw is None else f"{name}_seed{draw}")
+        try:
+            return run(args.netlist, folder, args.tokens, args.count, args.seed, config, draw)
+        except BenchError as err:
+            return err
 
     # Exit 0 only when every run passes. A run that cannot compile, or whose output lacks or
     # garbles a line, is an error (2), and a checked failure is 1.
-    verdicts = []
-    for config, name in zip(configs, names):
-        try:
-            got, verdict, _ = run(args.netlist, Path(args.dir) / name, args.tokens, args.count,
-                                  args.seed, config)
-        except BenchError as err:
-            print(f"avlatch blockbench: error: {name}: {err}", file=sys.stderr)
-            return 2
-        print(f"config = {config}")
-        for figure in FIGURES:
-            print(f"{figure} = {got[figure]}")
-        print(f"avlatch blockbench: {args.netlist} with {config}: RESULT {verdict}")
-        verdicts.append(verdict)
-    return 0 if all(v == "PASS" for v in verdicts) else 1
+    with ThreadPoolExecutor(max_workers=max(1, args.jobs)) as pool:
+        results = list(pool.map(one, runs))
+    status = 0
+    for (config, name, draw), result in zip(runs, results):
+        label = "no draw" if draw is None else f"delay seed {draw}"
+        if isinstance(result, BenchError):
+            print(f"avlatch blockbench: error: {name}, {label}: {result}", file=sys.stderr)
+            status = 2
+            continue
+        got, verdict, out = result
+        if verdict == "FAIL":     # the figures of a failing run, and its slowest pins
+            print(f"config = {config}")
+            for figure in FIGURES:
+                print(f"{figure} = {got[figure]}")
+            print(out[out.find("slowest pins"):] if "slowest pins" in out else "", end="")
+        print(f"avlatch blockbench: {args.netlist} with {config}, {label}: RESULT {verdict}")
+        if verdict != "PASS" and status == 0:
+            status = 1
+    return status

@@ -57,6 +57,11 @@ JOINS = {1: "av_c2_1", 2: "av_c2_2"}
 # all four, so no register is asked for NULL before the stage's own completion has seen DATA.
 KI_JOIN = "av_c2_4"
 
+# ki reaches every register of the stage, and a register whose rail stays NULL in a wave never
+# acknowledges it, so a slow branch there can show a register the last wave's ki. The branches
+# share one delay in the benches' draws (doc/design.rst, isochronic forks).
+ISOCHRONIC = (("s*_kijoin", "X"),)
+
 # Output bit 1's drivers, which leave the block, and the park drivers behind them
 OUT_DRIVER = "av_sbtbuf_4"
 PARK_DRIVER = "av_sbtbuf_2"
