@@ -1,5 +1,27 @@
 # CI budget, measured
 
+## Pin delay draws in the block bench (issue 28), commit 0978a8c
+
+Runs: `env HOME=$(mktemp -d) CI=true bash .ci/run` in fresh clones at 0978a8c, each with a
+read-only copy of shared/ beside it, 2026-12-21, under `taskset -c 0,1` (2 cores) and
+`taskset -c 2-7` (6 cores), both at once. This session's work on the array (Icarus runs of up to
+8 jobs, pytest of the new tests) ran beside both runs for most of their length, so each figure is
+an upper one. Eleven cells, the block with 102 bench runs (3 configurations, the Liberty's delays
+alone and 16 draws, on the generator's and the routed netlist), 9 faults.
+
+| stage | 6 cores | 2 cores | what it runs |
+|---|---|---|---|
+| venv | 74 s | 74 s | |
+| drawn, 11 cells | 46 s | 77 s | |
+| routeraccess | 31 s | 64 s | |
+| models | 277 s | 858 s | per corner 200 decks in 603 ngspice runs, 7308 transients |
+| block | 170 s | 268 s | route, then 102 Icarus runs |
+| pytest | 377 s | 591 s | 702 passed, 4 xfailed |
+| signoff run, faults included | 191 s | 362 s | |
+| whole .ci/run | 19 min 26 s | 38 min 14 s | |
+
+Both ended SIGNOFF PASS.
+
 ## The whole core: eleven cells (issue 18), commit ec3c8cf
 
 Runs: `env HOME=$(mktemp -d) CI=true bash .ci/run` in fresh clones at ec3c8cf, each with a
