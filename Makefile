@@ -19,9 +19,9 @@ ORFS      := TMPDIR=/tmp $(MAKE) --no-print-directory -f $(FLOW_HOME)/Makefile \
              DESIGN_CONFIG=$(CURDIR)/flow/config.mk WORK_HOME=$(CURDIR)/$(BLOCK) NUM_CORES=$(JOBS)
 RUN_OF     = $(BLOCK)/results/sky130hd/ncl_pipeline/$(1) $(BLOCK)/logs/sky130hd/ncl_pipeline/$(1)
 
-.PHONY: all venv drawn views routeraccess extract models install block test pytest signoff study study-tree topologies clean
+.PHONY: all venv drawn views routeraccess extract models install block array test pytest signoff study study-tree topologies clean
 
-all: views routeraccess models install block
+all: views routeraccess models install block array
 
 venv: $(VENV)/.installed
 $(VENV)/.installed: pyproject.toml
@@ -83,6 +83,14 @@ block: block-av
 	  --jobs $(JOBS) $(TB_CONFIG)
 	$(PY) -m avlatch blockbench $(ROUTED) --dir $(BLOCK)/tb/routed --jobs $(JOBS) $(TB_CONFIG)
 
+# the 2 by 2 array's structural netlist and its Icarus bench: the five configurations of
+# tb/array, each with the Liberty's delays alone and with every pin delay draw of tb/delay_seeds
+ARRAY := build/array
+array: venv
+	rm -rf $(ARRAY) && mkdir -p $(ARRAY)
+	$(PY) -m avlatch array --out $(ARRAY)/ncl_array.v
+	$(PY) -m avlatch arraybench $(ARRAY)/ncl_array.v --dir $(ARRAY)/tb --jobs $(JOBS)
+
 # the study, not in CI: run when its figures change. The reports name the commit it started
 # from, so a tree with uncommitted changes to tracked files is refused.
 STUDY_COMMIT := $(shell git describe --always --dirty 2>/dev/null)
@@ -125,6 +133,7 @@ test: venv
 	@tools/timed routeraccess $(MAKE) --no-print-directory routeraccess
 	@tools/timed models $(MAKE) --no-print-directory models
 	@tools/timed block $(MAKE) --no-print-directory block
+	@tools/timed array $(MAKE) --no-print-directory array
 	@tools/timed pytest $(MAKE) --no-print-directory pytest
 	@tools/timed signoff signoff run $(CONFIG)
 

@@ -11,6 +11,9 @@ OWN_OPTIONS = {
     "signoff-cells": ("avlatch.signoff_cells", "main"),
     "block": ("avlatch.fabric.pipeline", "main"),
     "blockbench": ("avlatch.fabric.bench", "main"),
+    "array": ("avlatch.fabric.array", "main"),
+    "config": ("avlatch.fabric.config", "main"),
+    "arraybench": ("avlatch.fabric.arraybench", "main"),
     "blocksummary": ("avlatch.fabric.summary", "main_summary"),
     "blockreport": ("avlatch.fabric.summary", "main_report"),
     "tbchecks": ("avlatch.fabric.checks", "main"),
@@ -68,6 +71,14 @@ def main(argv=None):
                         "(avlatch signoff-cells --help)")
     sub.add_parser("block", add_help=False,
                    help="the NCL pipeline block's structural Verilog (avlatch block --help)")
+    sub.add_parser("array", add_help=False,
+                   help="the 2 by 2 array's structural Verilog (avlatch array --help)")
+    sub.add_parser("config", add_help=False,
+                   help="the array's configuration bits and live pairs from a routing "
+                        "description (avlatch config --help)")
+    sub.add_parser("arraybench", add_help=False,
+                   help="the array's Icarus four-phase bench on a netlist (avlatch arraybench "
+                        "--help)")
     sub.add_parser("blockbench", add_help=False,
                    help="the block's Icarus four-phase bench on a netlist (avlatch blockbench --help)")
     sub.add_parser("blocksummary", add_help=False,

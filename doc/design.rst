@@ -357,6 +357,202 @@ s3_reg1f still sees the previous wave's ki = 1 when the next DATA0 arrives, so i
 bench calls the same ``annotate``, so the draw and the structural and routed netlists are
 handled the same way.
 
+Array
+-----
+
+``avlatch/fabric/array.py`` writes the 2 by 2 array of tiles, T(r, c) with row r and column c,
+as structural Verilog of library and kit cells, or its kit-only twin with each av cell replaced
+by the catalog's ``kit_wrapper``. Each tile computes a LUT2 f(a, b) of two dual-rail inputs and
+the NCL full-adder carry maj(a, b, ci), holds both in an NCL register, and sends f east and
+south through its switch box. The carry goes straight down to the tile below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - part
+     - cells
+     - operation
+   * - input select
+     - 2 av_drmux2_2
+     - a = sel_a ? north : west, b = sel_b ? west : north
+   * - carry select
+     - av_drmux2_1
+     - ci_sel = cuse ? ci : a, so an unused carry still completes
+   * - minterms
+     - 4 av_c2_1
+     - m_ij = TH22(a_i, b_j), one per pair of rails
+   * - truth table
+     - 4 av_drmux2_1, conb_1
+     - each minterm steered to f_t where its bit is 1 and to f_f where it is 0
+   * - output OR
+     - 2 or4_1
+     - f_t and f_f
+   * - carry
+     - 2 av_th23_1
+     - co_t = TH23(a_t, b_t, ci_sel_t), co_f likewise
+   * - register
+     - 4 av_c2r_1
+     - f and co, each rail a TH22 with ki, reset to NULL
+   * - completion
+     - av_cd2_1, or2_1, av_c2_2, inv_1
+     - ko = !TH22(CD2(f_reg, co_reg), ci_sel_t + ci_sel_f)
+   * - acknowledge join
+     - 2 mux2_1, av_c2_1, av_c2_4
+     - k_e = use_e ? ko_east : ko_south, k_s = use_s ? ko_south : ko_east,
+       ki = TH22(TH22(k_e, k_s), ko)
+   * - switch box
+     - 4 av_sbtbuf_2 (av_sbtbuf_4 on a track that leaves the array), 4 av_sbtbuf_2 parks,
+       2 inv_1
+     - f_reg onto each enabled track, the park driver (NULL) onto each other
+   * - configuration
+     - 11 av_cfglat_1
+     - the bits below, written through cfg_d[10:0] with the tile's cfg_we
+
+ki waits for the tile's own ko as well as for its receivers, so no register rail is asked for
+NULL before the tile's completion has seen it DATA. A tile has 49 instances, and the array 202
+with the six buf_1 that copy the tiles' ko onto the input acknowledge ports, one port each.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cfg_d bit
+     - name
+     - meaning when 1
+   * - 0 to 3
+     - truth table
+     - f(a, b) = 1 for a b = 00, 01, 10, 11
+   * - 4
+     - sel_a
+     - a takes the north track
+   * - 5
+     - sel_b
+     - b takes the west track
+   * - 6
+     - cuse
+     - the carry in is used
+   * - 7, 8
+     - en_e, en_s
+     - f_reg drives the east, south track
+   * - 9, 10
+     - use_e, use_s
+     - the join waits for the east, south receiver
+
+.. list-table::
+   :header-rows: 1
+
+   * - port
+     - direction
+     - connection
+   * - x_t[r], x_f[r], x_ack[r]
+     - in, in, out
+     - T(r,0)'s west track, and its ko
+   * - y_t[c], y_f[c], y_ack[c]
+     - in, in, out
+     - T(0,c)'s north track, and its ko
+   * - ci_t[c], ci_f[c], ci_ack[c]
+     - in, in, out
+     - T(0,c)'s carry in, and its ko
+   * - z_t[r], z_f[r], z_ack[r]
+     - out, out, in
+     - T(r,1)'s east track, and its ko_east
+   * - zs_t[c], zs_f[c], co_t[c], co_f[c], s_ack[c]
+     - out, in
+     - T(1,c)'s south track and carry out, and its ko_south over the live ones of the two
+   * - cfg_d[10:0], cfg_we[3:0], RESET_B
+     - in
+     - the configuration (tile 2r + c on cfg_we), and reset
+
+Configuration
+~~~~~~~~~~~~~
+
+``avlatch config`` reads a routing description, a TOML file with a table for each used tile
+(``T00`` to ``T11``). It gives the LUT function ``f`` as an expression in a, b, 0, 1, ``~``,
+``&``, ``|`` and ``^``, the track of each input (``a`` and ``b``, west or north), ``carry``, and
+what the tile drives (``drive``, from e_0, e_1, s_0, s_1 between the tiles, z_0, z_1, zs_0, zs_1
+at the edges, and co_0, co_1 for a bottom tile's carry out). The writer works out the eleven bits
+of each tile, with use_e and use_s set where the east or south receiver takes what the tile
+sends. An unused tile keeps every bit at 0. It lists the live pairs, and it computes the
+reference value of each live output from the live inputs. It refuses a description that gives a
+track two drivers, names a track a tile cannot reach, leaves a used input without a source,
+drives a track into a tile that is not used (which would take it as its input with no
+acknowledge that the driver's join waits for), or uses a tile that nothing reads.
+
+The five configurations are in ``tb/array``:
+
+.. list-table::
+   :header-rows: 1
+
+   * - file
+     - live inputs
+     - live outputs
+     - what it shows
+   * - ``xor.toml``
+     - x_0 y_0
+     - z_0
+     - z_0 = x_0 XOR y_0 through T(0,1)
+   * - ``fanout.toml``
+     - x_0 y_0
+     - z_0 z_1
+     - T(0,0)'s join waits for T(0,1) and T(1,0)
+   * - ``late_carry.toml``
+     - x_0 x_1 y_0 ci_0
+     - z_0 z_1 co_0
+     - co_0 = maj(x_1, x_0 XOR y_0, maj(x_0, y_0, ci_0)) with ci_0 late
+   * - ``south.toml``
+     - x_0 x_1 y_1 ci_1
+     - zs_0 zs_1 co_1
+     - the south tracks, ci_1, T(0,1)'s carry into T(1,1) and a south-only join
+   * - ``carry_unused.toml``
+     - x_0 y_0 ci_0
+     - z_0
+     - a used carry that nothing reads, with ci_0 late
+
+Array bench
+~~~~~~~~~~~
+
+``tb/ncl_array_tb.v`` writes each tile's word under reset and releases RESET_B after the last
+write. Every live input pair is a channel of its own that waits for its acknowledge, sends the
+next wave after a random 0 to 3 ns, and a carry input 20 ns later than that. The waves take
+every combination of the live inputs' values, each round in a seeded order, for at least 32
+waves. Each acknowledge group of live outputs (z_0, z_1, zs_0 with co_0, zs_1 with co_1) checks
+every wave against the reference that ``avlatch config`` computed from the description, and the
+bench counts lost and extra waves (200 ns after the last one), wrong values, INVALID output and
+register pairs, and instance inputs at x or z after the release. ``avlatch arraybench`` runs it,
+and ``make array`` runs each configuration with the cells' delays alone and with each draw of
+``tb/delay_seeds``, 85 runs. The draw and its failure report are the pipeline's
+(``avlatch/fabric/delays.py``), and the array names its ki forks the same way.
+
+The planted faults of ``tests/faults/fabric_*.patch`` are applied to a copy of the project by
+``tests/test_arraybench.py``, which runs the fixed list of draws on the configuration named:
+
+.. list-table::
+   :header-rows: 1
+
+   * - patch
+     - fault
+     - caught by
+   * - ``fabric_ki_without_ko``
+     - ki from the join alone (R4-1, R4-2)
+     - carry_unused
+   * - ``fabric_join_ignores_use_s``
+     - k_s always ko_east
+     - fanout
+   * - ``fabric_ko_without_carry``
+     - ko = !done (second review, case 2)
+     - late_carry
+   * - ``fabric_carry_rails_crossed``
+     - T(0,1)'s carry rails crossed into T(1,1) (R4-3)
+     - south
+   * - ``fabric_reset_before_config``
+     - RESET_B released before the writes (R3-4)
+     - the x/z check
+   * - ``fabric_completion_ignores_f``
+     - av_cd2_1 reads co_reg twice (P7-1)
+     - xor
+   * - ``fabric_completion_ignores_carry``
+     - av_cd2_1 reads f_reg twice (P7-1)
+     - late_carry, in 4 of its 17 runs
+
 Study
 -----
 

@@ -105,14 +105,17 @@ judged here from the failing case, and the row says "judged".
        that leaves it out loses data when it is fed.
      - high (judged)
      - Each receiver's acknowledge goes through a configured gate.
-     - Icarus bench with xor and fanout. Later (step 8, ``fabric:ack_joins``,
-       ``fabric:icarus_xor``).
+     - The array's bench with xor and fanout in ``make array`` (17 runs each);
+       ``tests/test_arraybench.py::test_a_join_that_ignores_use_s_fails_fanout``. Done on the
+       structural netlist, routed later (step 10, ``fabric:tile``).
    * - R2-2
      - A = B = 0 with carry in still NULL completes the tile, and the late carry joins the next
        wave.
      - high (judged)
      - The acknowledge also waits for the OR of carry in's rails.
-     - late_carry configuration in Icarus. Later (step 8, ``fabric:late_carry``).
+     - late_carry in ``make array``;
+       ``tests/test_arraybench.py::test_ko_without_the_carry_fails_late_carry``. Done on the
+       structural netlist.
    * - R2-3
      - A latch without one feedback device passes LVS and every delay run, then flips after
        milliseconds.
@@ -149,8 +152,9 @@ judged here from the failing case, and the row says "judged".
        enable and a floating pair becomes a token.
      - high (judged)
      - Configuration written while RESET_B = 0, released after the last write.
-     - ``tests/test_blockbench.py::test_releasing_reset_before_configuring_is_seen``. Done for
-       the pipeline, array later (step 8).
+     - ``tests/test_blockbench.py::test_releasing_reset_before_configuring_is_seen`` and
+       ``tests/test_arraybench.py::test_releasing_reset_before_the_configuration_fails_the_xz_check``.
+       Done for the pipeline and the structural array.
    * - B-1
      - The LEF listed a pin's own met1 as OBS. av_c2r_1's B was boxed in and ORFS left 42 to
        96 met1 shorts, while pinaccess still counted 2.
@@ -219,25 +223,27 @@ judged here from the failing case, and the row says "judged".
        together, s_0_ack never falls. If T(1,0) ignores it, a late carry is never captured.
      - high
      - ki = TH22(join, ko). The environment acknowledges exactly the live pairs.
-     - fanout and late_carry in Icarus before and after routing, a patch without ko in ki fails
-       late_carry. Later (step 8, ``fabric:tile``).
+     - fanout and late_carry in ``make array``; the patch without ko in ki fails carry_unused
+       (``tests/test_arraybench.py::test_ki_without_the_tiles_own_ko_fails_carry_unused``).
+       Done on the structural netlist, after routing later (step 10, ``fabric:tile``).
    * - R4-2
      - xor with cuse on T(0,0) and ci_0 late: ki00 falls before co_reg00 captures and the
        inputs are never acknowledged.
      - medium
      - The same ki = TH22(join, ko).
-     - carry_unused in Icarus. Later (step 8, ``fabric:tile``).
+     - carry_unused in ``make array``, and the same patch. Done on the structural netlist.
    * - R4-3
      - No configuration drives s_out, ci_1 or T(0,1)'s carry, so crossed rails there pass.
      - medium
      - A fourth configuration, south.
-     - south in Icarus, a patch crossing T(0,1)'s carry rails fails it. Later (step 8,
-       ``fabric:tile``).
+     - south in ``make array``; ``tests/test_arraybench.py::
+       test_crossed_carry_rails_into_t11_fail_south``. Done on the structural netlist.
    * - R4-4
      - The tile listed 4 latches for 11 bits, 28 latches short over the array.
      - low
      - 11 av_cfglat_1 per tile.
-     - The flow prints the array's instance count per cell. Later (step 9, ``fabric:tile``).
+     - ``tests/test_array.py::test_each_tile_has_the_parts_of_its_table`` (44 av_cfglat_1).
+       The flow's count per cell later (step 10, ``fabric:tile``).
    * - R4-5
      - 6 min of characterisation on 8 cores is up to 24 on 2.
      - low

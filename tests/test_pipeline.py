@@ -88,18 +88,18 @@ def test_kit_twin_replaces_each_av_cell_by_its_catalog_wrapper():
     assert count(text, "sky130_fd_sc_hd__and2_1") == 18
     assert count(text, "sky130_fd_sc_hd__or2_1") == 8
     assert count(text, "sky130_fd_sc_hd__or3_1") == count(text, "sky130_fd_sc_hd__a21o_1") == 2
-    assert ("sky130_fd_sc_hd__maj3_1 s2_reg1f_maj (.A(s1_f1), .B(s2_ki), .C(s2_reg1f_fb), "
+    assert ("sky130_fd_sc_hd__maj3_1 s2_reg1f_maj (.A(s1_f1), .B(s2_ki), .C(s2_reg1f_fb_net), "
             ".X(s2_f1));") in text
     assert ("sky130_fd_sc_hd__maj3_4 s2_kijoin_maj (.A(s3_ko), .B(s2_ko), .C(s2_ki), "
             ".X(s2_ki));") in text
     assert "sky130_fd_sc_hd__maj3_2 s2_join_maj (.A(s2_v0), .B(s2_v1), .C(s2_c), .X(s2_c));" in text
-    assert "sky130_fd_sc_hd__and2_1 s2_reg1f_and (.A(s2_f1), .B(RESET_B), .X(s2_reg1f_fb));" in text
+    assert "sky130_fd_sc_hd__and2_1 s2_reg1f_and (.A(s2_f1), .B(RESET_B), .X(s2_reg1f_fb_net));" in text
     assert "sky130_fd_sc_hd__maj3_1 s1_join_maj (.A(s1_v0), .B(s1_v1), .C(s1_c), .X(s1_c));" in text
-    assert ("sky130_fd_sc_hd__or2_1 s3_done_b (.A(s3_t1), .B(s3_f1), .X(s3_done_b));") in text
-    assert ("sky130_fd_sc_hd__maj3_1 s3_done_maj (.A(s3_done_a), .B(s3_done_b), .C(s3_c), "
+    assert ("sky130_fd_sc_hd__or2_1 s3_done_b (.A(s3_t1), .B(s3_f1), .X(s3_done_b_net));") in text
+    assert ("sky130_fd_sc_hd__maj3_1 s3_done_maj (.A(s3_done_a_net), .B(s3_done_b_net), .C(s3_c), "
             ".X(s3_c));") in text
-    assert ("sky130_fd_sc_hd__a21o_1 s3_maj_t_ao (.A1(s3_carry_t), .A2(s3_maj_t_o), "
-            ".B1(s3_maj_t_m), .X(s3_carry_t));") in text
+    assert ("sky130_fd_sc_hd__a21o_1 s3_maj_t_ao (.A1(s3_carry_t), .A2(s3_maj_t_o_net), "
+            ".B1(s3_maj_t_m_net), .X(s3_carry_t));") in text
     # av_drmux2_1 and av_drmux2_2 -> two mux2_1 or two mux2_2 sharing S
     assert count(text, "sky130_fd_sc_hd__mux2_1") == count(text, "sky130_fd_sc_hd__mux2_2") == 2
     assert ("sky130_fd_sc_hd__mux2_1 s2_invert0_f (.A0(s1_f0), .A1(s1_t0), .S(cfg_l0), "
@@ -110,8 +110,8 @@ def test_kit_twin_replaces_each_av_cell_by_its_catalog_wrapper():
     # acks, the park enable, k's inverse and 4 more
     assert count(text, "sky130_fd_sc_hd__ebufn_2") == count(text, "sky130_fd_sc_hd__ebufn_4") == 2
     assert count(text, "sky130_fd_sc_hd__inv_1") == 10
-    assert "sky130_fd_sc_hd__inv_1 out_park1f_inv (.A(cfg_n1), .Y(out_park1f_te_b));" in text
-    assert ("sky130_fd_sc_hd__ebufn_2 out_park1f_buf (.A(out_null), .TE_B(out_park1f_te_b), "
+    assert "sky130_fd_sc_hd__inv_1 out_park1f_inv (.A(cfg_n1), .Y(out_park1f_te_b_net));" in text
+    assert ("sky130_fd_sc_hd__ebufn_2 out_park1f_buf (.A(out_null), .TE_B(out_park1f_te_b_net), "
             ".Z(out_f[1]));") in text
 
 

@@ -24,8 +24,9 @@ class CheckError(Exception):
     """A netlist the checks cannot be written from: unknown cells, no instances, a missing pair."""
 
 
-def kit_inputs(cdl_text):
-    """{kit cell: its input pins}, from the *.PININFO lines of the kit's CDL."""
+def kit_pins(cdl_text, kind="I"):
+    """{kit cell: its signal pins of one kind (I or O)}, from the *.PININFO lines of the kit's
+    CDL."""
     out, cell = {}, None
     for line in cdl_text.splitlines():
         m = re.match(r"\.SUBCKT\s+(\S+)", line, re.I)
@@ -33,8 +34,13 @@ def kit_inputs(cdl_text):
             cell = m.group(1)
         elif line.startswith("*.PININFO") and cell:
             out[cell] = [t.split(":")[0] for t in line.split()[1:]
-                         if t.endswith(":I") and t.split(":")[0] not in SUPPLY_PINS]
+                         if t.endswith(f":{kind}") and t.split(":")[0] not in SUPPLY_PINS]
     return out
+
+
+def kit_inputs(cdl_text):
+    """{kit cell: its input pins}."""
+    return kit_pins(cdl_text, "I")
 
 
 def instances(text):
@@ -60,7 +66,14 @@ def _ref(name, pin):
     return f"dut.{inst}.{pin}"
 
 
-def checks(netlist_text, netlist_name, cdl_text, stages=4, bits=2):
+def pipeline_pairs(stages=4, bits=2):
+    """(true, false) register instances of each pair of the pipeline."""
+    return [(f"s{s}_reg{b}t", f"s{s}_reg{b}f") for s in range(1, stages + 1) for b in range(bits)]
+
+
+def checks(netlist_text, netlist_name, cdl_text, stages=4, bits=2, pairs=None):
+    """The checks' Verilog: x/z on every instance input, and INVALID on each register pair of
+    `pairs` (by default the pipeline's of `stages` and `bits`)."""
     kit = kit_inputs(cdl_text)
     lines = [HEADER.format(netlist=netlist_name)]
     insts = instances(netlist_text)
@@ -83,15 +96,13 @@ def checks(netlist_text, netlist_name, cdl_text, stages=4, bits=2):
                          f"begin xz_inputs = xz_inputs + 1; "
                          f"$display(\"XZ at %0t ns: {name}.{pin} = %b\", $time, {ref}); end")
             n += 1
-    for s in range(1, stages + 1):
-        for b in range(bits):
-            t, f = f"s{s}_reg{b}t", f"s{s}_reg{b}f"
-            if t not in by_name or f not in by_name:
-                raise CheckError(f"register pair {t}/{f} is not in the netlist")
-            rt, rf = _ref(t, "X"), _ref(f, "X")
-            lines.append(f"always @({rt} or {rf}) if (released && (({rt} & {rf}) === 1'b1)) "
-                         f"begin invalid = invalid + 1; "
-                         f"$display(\"INVALID at %0t ns: {t}/{f}\", $time); end")
+    for t, f in pipeline_pairs(stages, bits) if pairs is None else pairs:
+        if t not in by_name or f not in by_name:
+            raise CheckError(f"register pair {t}/{f} is not in the netlist")
+        rt, rf = _ref(t, "X"), _ref(f, "X")
+        lines.append(f"always @({rt} or {rf}) if (released && (({rt} & {rf}) === 1'b1)) "
+                     f"begin invalid = invalid + 1; "
+                     f"$display(\"INVALID at %0t ns: {t}/{f}\", $time); end")
     if n == 0:
         raise CheckError("no instance input to check")
     return "\n".join(lines) + "\n"

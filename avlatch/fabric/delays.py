@@ -8,15 +8,14 @@ named isochronic fork share the delay drawn for its driver.
 import argparse
 import fnmatch
 import math
-import os
 import random
 import re
 import sys
 from pathlib import Path
 
 from ..catalog import CatalogError, lookup
-from .checks import kit_inputs
-from .pipeline import KIT, KIT_CDL, SUPPLY_PINS
+from . import checks
+from .pipeline import KIT, SUPPLY_PINS, BlockError, _kit_cdl
 
 ROOT = Path(__file__).resolve().parents[2]
 ELEMENT = ROOT / "tb" / "pin_delay.v"
@@ -107,18 +106,9 @@ def _cell_pins(cell, kit, name):
 
 
 def kit_pins(cdl_text):
-    """{kit cell: (inputs, outputs)} from the *.PININFO lines of the kit's CDL."""
-    ins = kit_inputs(cdl_text)
-    out, cell = {}, None
-    for line in cdl_text.splitlines():
-        m = re.match(r"\.SUBCKT\s+(\S+)", line, re.I)
-        if m:
-            cell = m.group(1)
-        elif line.startswith("*.PININFO") and cell:
-            outs = [t.split(":")[0] for t in line.split()[1:]
-                    if t.endswith(":O") and t.split(":")[0] not in SUPPLY_PINS]
-            out[cell] = (ins.get(cell, []), outs)
-    return out
+    """{kit cell: (inputs, outputs)} from the kit's CDL."""
+    ins, outs = checks.kit_pins(cdl_text, "I"), checks.kit_pins(cdl_text, "O")
+    return {cell: (ins[cell], outs[cell]) for cell in ins}
 
 
 def _body(text):
@@ -249,13 +239,10 @@ def same_draw(text, other_text, cdl_text, seed, forks=()):
 
 
 def kit_cdl():
-    root = os.environ.get("PDK_ROOT")
-    if not root:
-        raise DelayError("PDK_ROOT is not set (the kit's CDL gives the kit cells' pins)")
     try:
-        return (Path(root) / KIT_CDL).read_text()
-    except OSError as err:
-        raise DelayError(f"cannot read the kit's CDL: {err}") from None
+        return _kit_cdl()
+    except BlockError as err:
+        raise DelayError(str(err)) from None
 
 
 def main(argv=None):

@@ -136,8 +136,9 @@ class Writer:
             for port, net in zip(ports, nets):
                 if port in SUPPLY_PINS:
                     continue
-                # a port net of the av cell is the instance's net; any other is local to it
-                local = pins.get(net, f"{name}_{net}")
+                # a port net of the av cell is the instance's net; any other is local to it,
+                # named apart from the wrapper's instances, which share Verilog's name space
+                local = pins.get(net, f"{name}_{net}_net")
                 if net not in pins:
                     self.wire(local)
                 conns.append(f".{port}({local})")
