@@ -105,15 +105,16 @@ judged here from the failing case, and the row says "judged".
        that leaves it out loses data when it is fed.
      - high (judged)
      - Each receiver's acknowledge goes through a configured gate.
-     - The array's bench with xor and fanout in ``make array`` (17 runs each);
-       ``tests/test_arraybench.py::test_a_join_that_ignores_use_s_fails_fanout``. Done on the
-       structural netlist, routed later (step 10, ``fabric:tile``).
+     - The array's bench with xor and fanout, 17 runs each, in ``make array`` (the clean-clone
+       CI runs of b9aee32); ``tests/test_arraybench.py::
+       test_a_join_that_ignores_use_s_fails_fanout``. Done on the structural netlist, routed
+       later (step 10, ``fabric:tile``).
    * - R2-2
      - A = B = 0 with carry in still NULL completes the tile, and the late carry joins the next
        wave.
      - high (judged)
      - The acknowledge also waits for the OR of carry in's rails.
-     - late_carry in ``make array``;
+     - late_carry in ``make array`` (the clean-clone CI runs of b9aee32);
        ``tests/test_arraybench.py::test_ko_without_the_carry_fails_late_carry``. Done on the
        structural netlist.
    * - R2-3
@@ -153,8 +154,9 @@ judged here from the failing case, and the row says "judged".
      - high (judged)
      - Configuration written while RESET_B = 0, released after the last write.
      - ``tests/test_blockbench.py::test_releasing_reset_before_configuring_is_seen`` and
-       ``tests/test_arraybench.py::test_releasing_reset_before_the_configuration_fails_the_xz_check``.
-       Done for the pipeline and the structural array.
+       ``tests/test_arraybench.py::test_releasing_reset_before_the_configuration_fails_the_xz_check``,
+       in the pytest stage of the clean-clone CI runs of b9aee32. Done for the pipeline and the
+       structural array.
    * - B-1
      - The LEF listed a pin's own met1 as OBS. av_c2r_1's B was boxed in and ORFS left 42 to
        96 met1 shorts, while pinaccess still counted 2.
@@ -223,21 +225,24 @@ judged here from the failing case, and the row says "judged".
        together, s_0_ack never falls. If T(1,0) ignores it, a late carry is never captured.
      - high
      - ki = TH22(join, ko). The environment acknowledges exactly the live pairs.
-     - fanout and late_carry in ``make array``; the patch without ko in ki fails carry_unused
-       (``tests/test_arraybench.py::test_ki_without_the_tiles_own_ko_fails_carry_unused``).
-       Done on the structural netlist, after routing later (step 10, ``fabric:tile``).
+     - fanout and late_carry in ``make array`` (the clean-clone CI runs of b9aee32); the patch
+       without ko in ki fails carry_unused (``tests/test_arraybench.py::
+       test_ki_without_the_tiles_own_ko_fails_carry_unused``). Done on the structural netlist,
+       after routing later (step 10, ``fabric:tile``).
    * - R4-2
      - xor with cuse on T(0,0) and ci_0 late: ki00 falls before co_reg00 captures and the
        inputs are never acknowledged.
      - medium
      - The same ki = TH22(join, ko).
-     - carry_unused in ``make array``, and the same patch. Done on the structural netlist.
+     - carry_unused in ``make array`` (the clean-clone CI runs of b9aee32), and the same patch.
+       Done on the structural netlist.
    * - R4-3
      - No configuration drives s_out, ci_1 or T(0,1)'s carry, so crossed rails there pass.
      - medium
      - A fourth configuration, south.
-     - south in ``make array``; ``tests/test_arraybench.py::
-       test_crossed_carry_rails_into_t11_fail_south``. Done on the structural netlist.
+     - south in ``make array`` (the clean-clone CI runs of b9aee32);
+       ``tests/test_arraybench.py::test_crossed_carry_rails_into_t11_fail_south``. Done on the
+       structural netlist.
    * - R4-4
      - The tile listed 4 latches for 11 bits, 28 latches short over the array.
      - low

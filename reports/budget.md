@@ -1,5 +1,28 @@
 # CI budget, measured
 
+## The array in simulation (issue 19), commit b9aee32
+
+Runs: `env HOME=$(mktemp -d) CI=true bash .ci/run` in fresh clones at b9aee32, each with a
+read-only copy of shared/ beside it, 2026-12-21, under `taskset -c 0,1` (2 cores) and
+`taskset -c 2-7` (6 cores), both at once. Beside them ran this session's first route of the array
+(ORFS with 2 threads, about 5 minutes, during the 6-core run's block stage and the 2-core run's
+models stage), one Magic extraction and one ngspice run of the routed array (one thread, from the
+2-core run's block stage to its end), so each figure is an upper one.
+
+| stage | 6 cores | 2 cores | what it runs |
+|---|---|---|---|
+| venv | 61 s | 56 s | |
+| drawn, 11 cells | 39 s | 66 s | |
+| routeraccess | 26 s | 58 s | |
+| models | 293 s | 754 s | per corner 200 decks in 603 ngspice runs, 7308 transients |
+| block | 145 s | 234 s | the pipeline routed, then 102 Icarus runs |
+| array | 24 s | 37 s | the array's 85 Icarus runs (five configurations, 16 draws) |
+| pytest | 392 s | 634 s | 764 passed, 4 xfailed |
+| signoff run, faults included | 178 s | 386 s | |
+| whole .ci/run | 19 min 19 s | 37 min 7 s | |
+
+Both ended SIGNOFF PASS.
+
 ## Pin delay draws in the block bench (issue 28), commit 0978a8c
 
 Runs: `env HOME=$(mktemp -d) CI=true bash .ci/run` in fresh clones at 0978a8c, each with a
