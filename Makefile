@@ -19,7 +19,7 @@ ORFS      := TMPDIR=/tmp $(MAKE) --no-print-directory -f $(FLOW_HOME)/Makefile \
              DESIGN_CONFIG=$(CURDIR)/flow/config.mk WORK_HOME=$(CURDIR)/$(BLOCK) NUM_CORES=$(JOBS)
 RUN_OF     = $(BLOCK)/results/sky130hd/ncl_pipeline/$(1) $(BLOCK)/logs/sky130hd/ncl_pipeline/$(1)
 
-.PHONY: all venv drawn views routeraccess extract models install block array test pytest signoff study study-tree topologies clean
+.PHONY: all venv drawn views generator routeraccess extract models install block array test pytest signoff study study-tree topologies clean
 
 all: views routeraccess models install block array
 
@@ -41,6 +41,11 @@ views: drawn
 	  mkdir -p views/$$v; cp build/$$v/$$c.$$v views/$$v/; \
 	done; done
 	cp build/cells.toml signoff/cells.toml
+
+# every cell drawn by the search without its recorded placement, into reports/generator.md
+generator: venv
+	$(PY) -m avlatch generator $(CELLS) --out reports/generator.md --commit $$(git rev-parse --short HEAD) \
+	  --jobs $(JOBS)
 
 # OpenROAD's pin access on every pin of the cells just drawn
 routeraccess: venv

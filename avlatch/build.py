@@ -34,14 +34,16 @@ def _preflight(cell):
         raise BuildError(f"{cell}: the Python module klayout is missing") from None
 
 
-def _draw(path, cell, out_gds):
-    """The cell's GDS from the layout path the catalog records for it (DR-2)."""
+def _draw(path, cell, out_gds, search=False, limit=None):
+    """The cell's GDS from the layout path the catalog records for it (DR-2); returns the
+    placements tried, where the path counts them."""
     if path == "fallback":
         from .layout import fallback
-        fallback.build(cell, out_gds)
+        return fallback.build(cell, out_gds, search=search, limit=limit).tried
     else:
         from .layout import lclayout_run
         lclayout_run.run(cell, gds_dir=Path(out_gds).parent)
+        return None
 
 
 def _ports(ct):
@@ -57,8 +59,9 @@ def _ports(ct):
     return rows
 
 
-def build_cell(cell_type, drive, build=BUILD):
-    """Write every drawn view of one cell under build/; return the cell name."""
+def build_cell(cell_type, drive, build=BUILD, search=False, limit=None):
+    """Write every drawn view of one cell under build/; return the cell name and the placements
+    tried. search draws it without its recorded placement, limit caps the placements tried."""
     try:
         ct, drive = lookup(cell_type, drive)
     except CatalogError as err:
@@ -68,13 +71,16 @@ def build_cell(cell_type, drive, build=BUILD):
     path = ct.layout_path.get(drive)
     if path not in LAYOUT_PATHS:
         raise BuildError(f"{cell}: the catalog records no known layout path ({path!r})")
+    if search and path != "fallback":
+        raise BuildError(f"{cell}: only the fallback layout path has a search; the catalog "
+                         f"records {path}")
     build = Path(build)
     build.mkdir(parents=True, exist_ok=True)
     with tempfile.TemporaryDirectory(prefix=f".{cell}_", dir=build) as tmp:
         out = {view: Path(tmp) / f"{cell}{ext}" for view, ext in VIEWS.items()}
         out["cdl"].write_text(netlist.cdl(cell))
         try:
-            _draw(path, cell, out["gds"])
+            tried = _draw(path, cell, out["gds"], search, limit)
             from .magic import gds_to_mag
             gds_to_mag(cell, out["gds"], out["mag"])
             from .lef import write_lef
@@ -90,20 +96,31 @@ def build_cell(cell_type, drive, build=BUILD):
             dest = build / view / src.name
             dest.parent.mkdir(parents=True, exist_ok=True)
             os.replace(src, dest)
-    return cell
+    return cell, tried
 
 
 def main(argv=None):
     import argparse
+    import time
     ap = argparse.ArgumentParser(prog="avlatch build", description=__doc__)
     ap.add_argument("cell_type")
     ap.add_argument("--drive", type=int, required=True)
     ap.add_argument("--build", default=str(BUILD))
+    ap.add_argument("--search", action="store_true",
+                    help="draw the cell without its recorded placement, and print the "
+                         "placements tried and the time taken")
+    ap.add_argument("--limit", type=int, help="placements to try at most")
     args = ap.parse_args(argv)
+    start = time.monotonic()
     try:
-        cell = build_cell(args.cell_type, args.drive, args.build)
+        cell, tried = build_cell(args.cell_type, args.drive, args.build, args.search, args.limit)
     except BuildError as err:
         print(f"avlatch build: {err}", file=sys.stderr)
+        if args.search:
+            print(f"seconds = {time.monotonic() - start:.1f}")
         return 1
     print(f"avlatch build: {cell}: views written under {args.build}/")
+    if args.search:
+        print(f"placements_tried = {tried}")
+        print(f"seconds = {time.monotonic() - start:.1f}")
     return 0

@@ -22,6 +22,7 @@ OWN_OPTIONS = {
     "routeraccess": ("avlatch.routeraccess", "main"),
     "invalid": ("avlatch.invalid.bench", "main"),
     "static": ("avlatch.static.bench", "main"),
+    "generator": ("avlatch.layout.benchmark", "main"),
 }
 
 
@@ -37,7 +38,9 @@ def _pinaccess(args):
 
 def _build(args):
     from avlatch import build
-    return build.main([args.cell_type, "--drive", str(args.drive), "--build", args.build])
+    return build.main([args.cell_type, "--drive", str(args.drive), "--build", args.build,
+                       *(["--search"] if args.search else []),
+                       *(["--limit", str(args.limit)] if args.limit is not None else [])])
 
 
 def main(argv=None):
@@ -51,6 +54,9 @@ def main(argv=None):
     bld.add_argument("cell_type")
     bld.add_argument("--drive", type=int, required=True)
     bld.add_argument("--build", default="build")
+    bld.add_argument("--search", action="store_true",
+                     help="draw without the recorded placement; print placements tried and time")
+    bld.add_argument("--limit", type=int, help="placements to try at most")
     bld.set_defaults(func=_build)
     sub.add_parser("characterize", add_help=False,
                    help="ngspice tables of cells at the specification's corners, and their Liberty "
@@ -95,6 +101,9 @@ def main(argv=None):
     sub.add_parser("routeraccess", add_help=False,
                    help="OpenROAD's pin access on every signal pin of the LEFs "
                         "(avlatch routeraccess --help)")
+    sub.add_parser("generator", add_help=False,
+                   help="every cell drawn by the search without its recorded placement, for "
+                        "reports/generator.md (avlatch generator --help)")
     sub.add_parser("verilog", add_help=False,
                    help="Verilog views with specify delays from a Liberty (avlatch verilog --help)")
     pin = sub.add_parser("pinaccess", help="count met1 track crossings on each signal pin's li1")

@@ -32,6 +32,18 @@ av_drmux2_1 is drawn as its true rail, the S inverter and its false rail. The pa
 over all 22 of its devices at once had not finished after 13 minutes, while the grouped search
 routes in about 10 s.
 
+``avlatch build TYPE --drive N --search`` draws a cell as if the catalog recorded no placement,
+and prints the placements it routed (``placements_tried``) and the wall time (``seconds``). It
+places every candidate first, which takes a few seconds, and then routes them least crowded
+first. The crowding of a placement is the number of signal nets that have contacts on both
+sides of a gap between neighbouring gate columns, summed over the gaps, less the cell's width
+in sites. For example, av_c2_1's first placement by width (``st A B B A X``, 7 sites) crosses 18
+nets over its gaps and costs 11, while the 11-site placement the search now routes first costs
+1. Placements of equal crowding keep the order in which they were enumerated, which puts rows
+sharing one gate sequence and the fewest diffusion breaks first, and narrow before wide. The
+search gives up after 200 placements (``--limit`` changes that), naming the last failure. Without
+``--search`` the build is unchanged, so every committed view still rebuilds byte for byte.
+
 Pin access
 ----------
 

@@ -1,6 +1,6 @@
 """Fallback layout generator: draws a row cell from its transistor netlist and the rule table.
 
-    python -m avlatch.layout.fallback CELL -o build/gds/CELL.gds [-v]
+    python -m avlatch.layout.fallback CELL -o build/gds/CELL.gds [-v] [--search] [--limit N]
 
 No per-cell coordinates: the nfets and pfets are ordered into diffusion chains
 (avlatch.layout.chain) and paired in columns, the columns are spaced by the rules (series gates
@@ -21,8 +21,10 @@ Placements are tried in a fixed order and the first that routes is kept, so a ru
 deterministic: first every chain whose rows share one gate sequence (full columns only), then,
 when none of those exists or routes, the pairings with split and one-row columns and strip
 counts that differ between the rows; each group narrowest first (chain, poly contact places,
-extra sites spread into the contact gaps). The GDS is written with zero timestamps to a
-temporary name and renamed, so a failed run leaves no file.
+extra sites spread into the contact gaps). A search (`avlatch build --search`) leaves out the
+catalog's recorded placement, routes the same placements least crowded first (cost()) and stops
+after a count of them. The GDS is written with zero timestamps to a temporary name and renamed,
+so a failed run leaves no file.
 """
 import argparse
 import itertools
@@ -144,6 +146,7 @@ class Placement:
     routed: dict = field(default_factory=dict)   # net -> layer -> rects of li1/met1/mcon
     signal_pins: tuple = ()
     probe_nodes: tuple = ()       # inner nets labelled on li1 (the catalog's hold nodes)
+    tried: int = 0                # placements routed to find this one
 
 
 def _contacted(net, row_devices, ports, gate_nets, strips_nodes):
@@ -845,22 +848,79 @@ def _grouped_chains(cell, devs, groups, every_order=False):
         raise FallbackError(f"{cell}: {e}") from None
 
 
-def generate(cell, rules=None, log=None):
-    """The narrowest placement of cell that routes; raises FallbackError naming the cell and
-    the cause. log(str) hears each attempt."""
+# placements a search routes at most before it gives up (a count, so a run ends alike anywhere)
+SEARCH_LIMIT = 200
+
+
+def crossings(p):
+    """Per gap between neighbouring columns, the signal nets with contacts (diffusion or poly)
+    on both sides of it: the wires that must pass that gap."""
+    spans = []
+    for net, by in p.shapes.items():
+        if net.startswith("_") or net in SUPPLY.values():
+            continue
+        xs = [(r[0] + r[2]) // 2 for r in by.get("licon1", ())]
+        if xs:
+            spans.append((min(xs), max(xs)))
+    gaps = [(a.x + b.x) // 2 for a, b in zip(p.columns, p.columns[1:])]
+    return [sum(1 for lo, hi in spans if lo < x < hi) for x in gaps]
+
+
+def cost(p):
+    """How crowded a placement is, before any routing: the crossings summed over every gap,
+    less the width in sites, because each site gives the wires about one more place to pass.
+
+    The search routes the least crowded placements first. Ties keep the enumeration order,
+    which already puts rows with one shared gate sequence and the fewest diffusion breaks
+    first, narrowest first. We tried breaks and split or one-row columns as further keys, and
+    in the searches of av_drmux2_1 and av_th23_1 they put the placements that routed later,
+    not earlier (reports/layout-paths.md)."""
+    return sum(crossings(p)) - p.width // nm(sky130a.TEMPLATE["site_width"])
+
+
+def ranked(placements):
+    """Placements least crowded first by cost(); equal costs keep the order given."""
+    return [p for _, _, p in sorted((cost(p), k, p) for k, p in enumerate(placements))]
+
+
+def search_order(cell, rules, devs, ports, groups=None):
+    """Every distinct placement of the cell, least crowded first, without the catalog's recorded
+    placement (the order `avlatch build --search` routes them in)."""
+    return ranked(list(candidates(cell, rules, devs, ports, None, groups)))
+
+
+def generate(cell, rules=None, log=None, search=False, limit=None):
+    """The first placement of cell that routes; raises FallbackError naming the cell and the
+    cause. log(str) hears each attempt. Without search the catalog's recorded placement is
+    tried first and the rest follow narrowest first, as the committed views were drawn. With
+    search the recorded placement is left out and the placements are routed least crowded first
+    (cost()), at most limit of them (SEARCH_LIMIT unless given). The count of placements routed
+    is p.tried on the placement returned."""
     rules = sky130a.RULES if rules is None else rules
     try:
         ct, drive = lookup(cell)
         devs = netlist_devices(cell)
     except CatalogError as e:
         raise FallbackError(f"{cell}: {e}") from None
+    except (ValueError, TypeError) as e:
+        raise FallbackError(f"{cell}: the catalog's networks are garbled: {e}") from None
     kinds = sorted({dv.kind for dv in devs} - {"n", "p"})
     if kinds:
         raise FallbackError(f"{cell}: device kind {', '.join(map(repr, kinds))} is neither n nor p")
     signal_pins = list(ct.inputs + ct.outputs)
     reasons = []
-    for p in candidates(cell, rules, devs, ct.ports, ct.layout_order.get(drive),
-                        ct.layout_groups.get(drive)):
+    groups = ct.layout_groups.get(drive)
+    if search:
+        placements = search_order(cell, rules, devs, ct.ports, groups)
+        limit = SEARCH_LIMIT if limit is None else limit
+    else:
+        placements = candidates(cell, rules, devs, ct.ports, ct.layout_order.get(drive), groups)
+    if limit is not None and limit < 1:
+        raise FallbackError(f"{cell}: the limit must be at least one placement, not {limit}")
+    for p in placements:
+        if limit is not None and len(reasons) >= limit:
+            raise FallbackError(f"{cell}: no placement routes within {limit} tried (last: "
+                                f"{reasons[-1]})")
         nets = sorted({net for net in p.shapes if not net.startswith("_")})
         order = _order(nets, p)
         what = f"gates {columns_of(p)}, width {p.width / 1000:.2f} um"
@@ -875,6 +935,7 @@ def generate(cell, rules=None, log=None):
             log(f"{cell}: {what}: routed")
         p.signal_pins = signal_pins
         p.probe_nodes = tuple(node for node, _inverts in ct.hold_nodes)
+        p.tried = len(reasons) + 1
         return p
     last = reasons[-1] if reasons else "no placement"
     raise FallbackError(f"{cell}: no placement routes ({len(reasons)} tried; last: {last})")
@@ -958,9 +1019,9 @@ def write(ly, path):
             os.remove(tmp)
 
 
-def build(cell, out, rules=None, log=None):
+def build(cell, out, rules=None, log=None, search=False, limit=None):
     """Generate cell and write its GDS to out; returns the placement."""
-    p = generate(cell, rules, log)
+    p = generate(cell, rules, log, search, limit)
     write(draw(p, rules), out)
     return p
 
@@ -970,14 +1031,17 @@ def main(argv=None):
     ap.add_argument("cell")
     ap.add_argument("-o", "--out", required=True)
     ap.add_argument("-v", "--verbose", action="store_true", help="print each placement tried")
+    ap.add_argument("--search", action="store_true", help="leave out the recorded placement")
+    ap.add_argument("--limit", type=int, help="placements to route at most")
     a = ap.parse_args(argv)
     try:
-        p = build(a.cell, a.out, log=(lambda s: print(s, file=sys.stderr)) if a.verbose else None)
+        p = build(a.cell, a.out, log=(lambda s: print(s, file=sys.stderr)) if a.verbose else None,
+                  search=a.search, limit=a.limit)
     except FallbackError as e:
         print(f"fallback: {e}", file=sys.stderr)
         return 1
     print(f"fallback: {a.cell} -> {a.out}: {p.width // nm(sky130a.TEMPLATE['site_width'])} sites, "
-          f"gates {' '.join(c.label for c in p.columns)}")
+          f"gates {' '.join(c.label for c in p.columns)}, {p.tried} placements tried")
     return 0
 
 

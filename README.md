@@ -66,6 +66,9 @@ cell's area, delay, energy and leakage beside its kit equivalent.
     avlatch config tb/array/xor.toml      # an array configuration's bits and live pairs
     make study                            # every cell and the block beside their kit equivalents
     make topologies                       # av_cd2_1's and av_th23_1's trial topologies, before layout
+    avlatch build av_cd2 --drive 1 --search   # drawn without its recorded placement: placements
+                                          # tried and seconds
+    make generator CELLS="av_c2_1 av_th23_1"   # that search per cell, into reports/generator.md
     signoff sim signoff/avlatch.toml hold_av_c2_1 --corner tt_025C_1v80
     signoff sim signoff/avlatch.toml static_av_sbtbuf_2 --corner ss_100C_1v60
 

@@ -170,3 +170,34 @@ The fallback now drops placements that draw the same shapes as one before (place
 only in which finger or which of two like pads is which), and a recorded order may rank one
 placement of its columns first: av_c2_2's recorded placement was the 80th of its columns
 before, 25th after the repeats were dropped, and is now built first (137 s to 15 s).
+
+## Drawing without the recorded placement (issue 29)
+
+`avlatch build TYPE --drive N --search` leaves out the catalog's `layout_order` and routes the
+placements of the cell least crowded first, as doc/design.rst describes, up to 200 of them. We
+ran it on five cells before and after the ranking, each cell in a process of its own with one
+thread (`OMP_NUM_THREADS=1`), one process per core and two at a time, `--limit 200`, on
+2026-12-21. Before is the search as it stood at 8e1a6df with the `--search` flag added, which
+routes the placements narrowest first. After is the commit that adds the ranking.
+
+| cell | before: tried | before: seconds | before: sites | after: tried | after: seconds | after: sites |
+|---|---|---|---|---|---|---|
+| av_c2_1 | 2 | 6 | 8 | 1 | 6 | 11 |
+| av_c2_2 | 48 | 162 | 12 | 14 | 91 | 12 |
+| av_drmux2_1 | 8 | 7 | 16 | 3 | 60 | 17 |
+| av_cd2_1 | 144 | 1061 | 17 | 27 | 340 | 18 |
+| av_th23_1 | 114 | 990 | 20 | 4 | 81 | 20 |
+
+Four of the five draw within 2 minutes, and every one within 30 placements, so av_cd2_1 is the
+one that misses the aim. The search now finds wider cells than the recorded ones (av_c2_1 at 11
+sites against 8), because a site less of width counts as much as one crossing more. It can also
+take longer while routing fewer placements. The narrow placements of av_drmux2_1 fail in well
+under a second, for want of two met1 crossings on a pin, and the wide ones it now tries first
+take 5 to 20 s each to fail in the router. A placement that routed took 3 to 9 router rounds in
+these runs, and one that failed took 7 to 20.
+
+We also tried the diffusion breaks and the split and one-row columns as keys after the
+crowding. With them, the search of av_drmux2_1 routed its 13th placement (159 s) instead of its
+3rd, and av_th23_1's order routed its 14th instead of its 4th (a scratch run that routed that
+order one placement after another, outside the build). The enumeration already puts rows sharing a gate sequence and the fewest breaks
+first, so the ranking keeps that order among placements of equal crowding.
