@@ -145,6 +145,14 @@ def test_a_network_that_cannot_be_drawn_ends_at_the_limit(monkeypatch):
         fallback.generate(CELL, search=True, limit=4)
 
 
+@pytest.mark.xfail(strict=True, raises=fallback.FallbackError,
+                   reason="each of its 64 placements fails the reservation of a pin's two met1 "
+                          "crossings; the placement the build routes lies in group orders the "
+                          "search does not take")
+def test_the_search_draws_av_drmux2_2():
+    assert fallback.generate("av_drmux2_2", search=True).tried <= fallback.SEARCH_LIMIT
+
+
 @pytest.mark.parametrize("limit", [0, -1])
 def test_a_limit_below_one_is_refused(limit):
     with pytest.raises(fallback.FallbackError, match="at least one placement"):

@@ -178,7 +178,7 @@ placements of the cell least crowded first, as doc/design.rst describes, up to 2
 ran it on five cells before and after the ranking, each cell in a process of its own with one
 thread (`OMP_NUM_THREADS=1`), one process per core and two at a time, `--limit 200`, on
 2026-12-21. Before is the search as it stood at 8e1a6df with the `--search` flag added, which
-routes the placements narrowest first. After is the commit that adds the ranking.
+routes the placements narrowest first. After is 09f318b, which adds the ranking.
 
 | cell | before: tried | before: seconds | before: sites | after: tried | after: seconds | after: sites |
 |---|---|---|---|---|---|---|
@@ -188,16 +188,35 @@ routes the placements narrowest first. After is the commit that adds the ranking
 | av_cd2_1 | 144 | 1061 | 17 | 27 | 340 | 18 |
 | av_th23_1 | 114 | 990 | 20 | 4 | 81 | 20 |
 
-Four of the five draw within 2 minutes, and every one within 30 placements, so av_cd2_1 is the
-one that misses the aim. The search now finds wider cells than the recorded ones (av_c2_1 at 11
-sites against 8), because a site less of width counts as much as one crossing more. It can also
-take longer while routing fewer placements. The narrow placements of av_drmux2_1 fail in well
-under a second, for want of two met1 crossings on a pin, and the wide ones it now tries first
-take 5 to 20 s each to fail in the router. A placement that routed took 3 to 9 router rounds in
-these runs, and one that failed took 7 to 20.
+The placements tried are the same in every run of a commit, but the seconds are not, because
+other jobs share the machine. `make generator` at 09f318b (reports/generator.md, all eleven
+cells, two at a time) took 245 s for av_cd2_1, 44 s for av_th23_1 and 47 s for av_c2_2. There,
+ten of the eleven cells were drawn, eight of them within 200 placements and 2 minutes. av_c2r_1
+took 67 placements (177 s) and av_cd2_1 27 (245 s), and av_drmux2_2 was not drawn
+(`test_the_search_draws_av_drmux2_2`, signoff/pending). The earlier baseline of the search on
+four cores side by side had drawn av_c2_4 after 55 placements, av_c2r_1 after 25, av_sbtbuf_2
+after 7 and av_sbtbuf_4 after 155. The ranking draws them after 1, 67, 6 and 9.
 
-We also tried the diffusion breaks and the split and one-row columns as keys after the
-crowding. With them, the search of av_drmux2_1 routed its 13th placement (159 s) instead of its
-3rd, and av_th23_1's order routed its 14th instead of its 4th (a scratch run that routed that
-order one placement after another, outside the build). The enumeration already puts rows sharing a gate sequence and the fewest breaks
-first, so the ranking keeps that order among placements of equal crowding.
+The search now finds wider cells than the recorded ones (av_c2_1 at 11 sites against 8),
+because one more site offsets one more crossing. It can also take longer while routing fewer
+placements. The narrow placements of av_drmux2_1 fail in well under a second, for want of two
+met1 crossings on a pin, and the wide ones it now tries first take 5 to 20 s each to fail in
+the router. A placement that routed took 3 to 9 router rounds in these runs, and one that
+failed took 7 to 21. In a profile of one route of av_cd2_1 (9.8 s), 6.0 s went into the
+router's summed-area tables, which it builds over the whole cell for every net in every round.
+
+We also tried these orders, on the placements whose outcome the runs above had already shown:
+
+- The diffusion breaks and the split and one-row columns as keys after the crowding. The search
+  of av_drmux2_1 routed its 13th placement (159 s) instead of its 3rd, and av_th23_1's order
+  reached a placement that routes at its 14th instead of its 4th (a scratch run that routed
+  that order one placement after another, outside the build).
+- A penalty of a quarter crossing for each placement of the same gate columns routed before.
+  av_cd2_1 would route at its 11th placement and av_c2_2 at its 9th, but av_th23_1 at its 10th,
+  whose placements take about 20 s each.
+- The chains of a cell's layout groups taken with their orders spread over every group, instead
+  of the first 48 of their product. av_th23_1 had routed nothing after 13 minutes, and
+  av_drmux2_2 failed in its 56 new placements as in the others.
+
+The enumeration already puts rows sharing a gate sequence and the fewest breaks first, so the
+ranking keeps that order among placements of equal crowding.
