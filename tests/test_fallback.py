@@ -281,7 +281,8 @@ def test_summed_area_table_sums_every_rectangle_exactly(dtype):
     rng = np.random.default_rng(7)
     m = (rng.random((23, 17)) * (2 if dtype == "int8" else 5)).astype(dtype)
     s = _sat(m)
-    assert s.shape == (24, 18) and s.dtype == np.float64 and not s[0].any() and not s[:, 0].any()
+    want_dtype = np.int32 if dtype == "int8" else np.float64
+    assert s.shape == (24, 18) and s.dtype == want_dtype and not s[0].any() and not s[:, 0].any()
     for x0, y0, x1, y1 in [(0, 0, 23, 17), (3, 4, 9, 16), (22, 0, 23, 1), (5, 5, 5, 9)]:
         want = m[x0:x1, y0:y1].sum()
         assert s[x1, y1] - s[x0, y1] - s[x1, y0] + s[x0, y0] == pytest.approx(want, abs=1e-9)

@@ -63,11 +63,12 @@ def _sat(m):
         s[1:, 1:] = m.cumsum(0).cumsum(1)
         return s
     # 0/1 rasters sum in place in int32, rows first: three times as fast as numpy's default
-    # int64 accumulator, and the sums are exact either way
+    # int64 accumulator, and the sums are exact either way. They stay int32, because their
+    # sums are only compared with zero.
     s = np.zeros((m.shape[0] + 1, m.shape[1] + 1), dtype=np.int32)
     np.cumsum(m, 1, dtype=np.int32, out=s[1:, 1:])
     np.cumsum(s[1:, 1:], 0, out=s[1:, 1:])
-    return s.astype(np.float64)
+    return s
 
 
 class Router:

@@ -204,6 +204,10 @@ met1 crossings on a pin, and the wide ones it now tries first take 5 to 20 s eac
 the router. A placement that routed took 3 to 9 router rounds in these runs, and one that
 failed took 7 to 21. In a profile of one route of av_cd2_1 (9.8 s), 6.0 s went into the
 router's summed-area tables, which it builds over the whole cell for every net in every round.
+Those of the 0/1 rasters now stay in int32 instead of being copied to float64, which took that
+route to 8.8 s and leaves every committed view the same byte for byte (`make drawn`, then
+`cmp` of build/ against views/ for every cdl, mag and lef). The figures above were measured
+before that change.
 
 We also tried these orders, on the placements whose outcome the runs above had already shown:
 
