@@ -63,6 +63,37 @@ placements are routed by `make drawn`, with the full router, on every CI run.
 | av_th23_1, output stage driving X, every device 0.42 um | 18 of 16 sites | 5 |
 | av_th23_1, output stage on y and output inverter (drawn) | 113 of 17 and 18 sites | 2 at 18 sites (one recorded) |
 
+### av_th23_1 as one 2-of-4 stage
+
+TH23 with hysteresis is the 2-of-4 threshold function of A, B, C and X, so one stage can drive
+y = !X directly: the pull-down (A + B)(C + X) + AB + CX (8 nfets), its dual as the pull-up
+(8 pfets, up to four in series), and the output inverter, 18 devices in all. Both rows share a
+gate sequence only for some series orders inside the stacks. Of the 192 series orders of the two
+networks, 16 share one (`avlatch.layout.chain.chains` over the first 3000 trails of each row).
+With the pull-down as written, two pull-ups do (written from y to
+VPWR): (BA + XC)(A + B)(C + X) and (C + X)(A + B)(AB + CX). The dual in the order
+(AB + CX)(C + X)(A + B) shares none. We took the first, whose first shared sequence is
+B A A C X B C X y.
+
+We added that variant as a catalog cell in a scratch copy of the tree, not in the project, and
+drew it with `python -m avlatch.layout.fallback av_th23x_1 --search` at 09f318b (one thread a
+process, 2026-12-21). The runs with up to 7 extra sites changed `MAX_EXTRA_SITES` in that copy. The networks were checked by evaluating them over all 16 vectors of A, B,
+C and X (exactly one network conducts, and y is low where two or more are 1), and nothing was
+simulated.
+
+| version | placements tried | sites | routed |
+|---|---|---|---|
+| one network, up to 3 extra sites | 272, every one the search has | 11 to 14 | none |
+| one network, up to 7 extra sites | 200 (the limit) | 11 to 18 | none |
+| layout groups y and X, up to 3 extra sites | 96, every one | 11 to 14 | none |
+| layout groups y and X, up to 7 extra sites | 192, every one | 11 to 17 | none |
+
+Of the 760 failures, 742 left nets too close after the router's rounds, y among them every
+time and the inner nodes n1, p1 and p4 in 706, 591 and 609 of them. The other 18 found no path
+to a terminal of X or B, or no two crossings for X. The inner nodes each join four devices, so a
+diffusion trail passes each of them twice and the two places must be joined by a wire, which
+the stages of the drawn version do not need.
+
 ## Why these
 
 Each of the versions that routed was extracted and run through the hold and static benches.
