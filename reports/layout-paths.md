@@ -189,10 +189,11 @@ routes the placements narrowest first. After is 09f318b, which adds the ranking.
 | av_th23_1 | 114 | 990 | 20 | 4 | 81 | 20 |
 
 The placements tried are the same in every run of a commit, but the seconds are not, because
-other jobs share the machine. `make generator` at 09f318b (reports/generator.md, all eleven
-cells, two at a time) took 245 s for av_cd2_1, 44 s for av_th23_1 and 47 s for av_c2_2. There,
-ten of the eleven cells were drawn, eight of them within 200 placements and 2 minutes. av_c2r_1
-took 67 placements (177 s) and av_cd2_1 27 (245 s), and av_drmux2_2 was not drawn
+other jobs share the machine. `make generator` (reports/generator.md, all eleven cells, two at a
+time) took 245 s for av_cd2_1, 44 s for av_th23_1 and 47 s for av_c2_2 at 09f318b, and 195 s,
+39 s and 40 s at e344491, after the router change below, with the same placements tried. In both
+runs ten of the eleven cells were drawn, eight of them within 200 placements and 2 minutes.
+av_c2r_1 took 67 placements (149 s at e344491) and av_cd2_1 27, and av_drmux2_2 was not drawn
 (`test_the_search_draws_av_drmux2_2`, signoff/pending). The earlier baseline of the search on
 four cores side by side had drawn av_c2_4 after 55 placements, av_c2r_1 after 25, av_sbtbuf_2
 after 7 and av_sbtbuf_4 after 155. The ranking draws them after 1, 67, 6 and 9.
