@@ -1,4 +1,4 @@
-# avlatch: the cells, their views and characterisation, the routed block and sign-off
+# avlatch: the cells, their views and characterisation, the routed array and sign-off
 
 PYTHON    ?= python3
 VENV      := .venv
@@ -12,12 +12,13 @@ JOBS      ?= $(shell nproc)
 DRAWN     := cdl mag lef
 # the Liberty whose tables give the Verilog's specify delays (avlatch/verilog.py)
 TYPICAL   := build/lib/avlatch__tt_025C_1v80.lib
-# the routed block: OpenROAD-flow-scripts (FLOW_HOME) with flow/config.mk, one folder per version
+# the routed block, the array: OpenROAD-flow-scripts (FLOW_HOME) with flow/config.mk, one folder
+# per version under build/array
 FLOW_HOME ?= /opt/orfs/flow
-BLOCK     := build/block
+ARRAY     := build/array
 ORFS      := TMPDIR=/tmp $(MAKE) --no-print-directory -f $(FLOW_HOME)/Makefile \
-             DESIGN_CONFIG=$(CURDIR)/flow/config.mk WORK_HOME=$(CURDIR)/$(BLOCK) NUM_CORES=$(JOBS)
-RUN_OF     = $(BLOCK)/results/sky130hd/ncl_pipeline/$(1) $(BLOCK)/logs/sky130hd/ncl_pipeline/$(1)
+             DESIGN_CONFIG=$(CURDIR)/flow/config.mk WORK_HOME=$(CURDIR)/$(ARRAY) NUM_CORES=$(JOBS)
+RUN_OF     = $(ARRAY)/results/sky130hd/ncl_array/$(1) $(ARRAY)/logs/sky130hd/ncl_array/$(1)
 
 .PHONY: all venv drawn views routeraccess extract models install block array test pytest signoff study study-tree topologies clean
 
@@ -62,34 +63,34 @@ install: models
 	cp build/lib/*.lib views/lib/
 	for c in $(ALL_CELLS); do cp build/verilog/$$c.v views/verilog/; done
 
-# one version of the block (av, or kit: the kit-only twin), from a clean folder: generator ->
+# one version of the array (av, or kit: the kit-only twin), from a clean folder: generator ->
 # OpenROAD-flow-scripts -> routed odb, gds and netlist; then its figures
 block-%: venv
-	$(PY) -m avlatch block $(if $(filter kit,$*),--kit) --out $(BLOCK)/ncl_pipeline_$*.v \
-	  --floorplan $(BLOCK)/floorplan_$*.mk --lef build/lef
-	rm -rf $(foreach d,results logs reports objects,$(BLOCK)/$(d)/sky130hd/ncl_pipeline/$*)
+	$(PY) -m avlatch array $(if $(filter kit,$*),--kit) --out $(ARRAY)/ncl_array_$*.v \
+	  --floorplan $(ARRAY)/floorplan_$*.mk --lef build/lef
+	rm -rf $(foreach d,results logs reports objects,$(ARRAY)/$(d)/sky130hd/ncl_array/$*)
 	$(ORFS) FLOW_VARIANT=$*
 	$(PY) -m avlatch blocksummary $(call RUN_OF,$*)
 
-# the routed block of av cells (signoff's [routed]) and its Icarus four-phase bench on the
-# generator's and the routed netlist, each configuration with the Liberty's delays alone and with
-# the pin delay draw of every seed of tb/delay_seeds; both netlists must draw every pin alike
-ROUTED    := $(BLOCK)/results/sky130hd/ncl_pipeline/av/6_final.v
-TB_CONFIG := --config tb/config.mem --config tb/config_invert.mem --config tb/config_park.mem
+# the routed array of av cells (signoff's [routed]) and its Icarus bench on the routed netlist:
+# the five configurations of tb/array, each with the Liberty's delays alone and with the pin delay
+# draw of every seed of tb/delay_seeds; the routed netlist must draw every pin as the generator's
+ROUTED := $(ARRAY)/results/sky130hd/ncl_array/av/6_final.v
 block: block-av
-	rm -rf $(BLOCK)/tb
-	$(PY) -m avlatch delays $(ROUTED) --seed 1 --same-as $(BLOCK)/ncl_pipeline_av.v
-	$(PY) -m avlatch blockbench $(BLOCK)/ncl_pipeline_av.v --dir $(BLOCK)/tb/structural \
-	  --jobs $(JOBS) $(TB_CONFIG)
-	$(PY) -m avlatch blockbench $(ROUTED) --dir $(BLOCK)/tb/routed --jobs $(JOBS) $(TB_CONFIG)
+	rm -rf $(ARRAY)/tb/routed
+	$(PY) -m avlatch delays $(ROUTED) --seed 1 --same-as $(ARRAY)/ncl_array_av.v --forks array
+	$(PY) -m avlatch arraybench $(ROUTED) --dir $(ARRAY)/tb/routed --jobs $(JOBS)
 
-# the 2 by 2 array's structural netlist and its Icarus bench: the five configurations of
-# tb/array, each with the Liberty's delays alone and with every pin delay draw of tb/delay_seeds
-ARRAY := build/array
+# the array's generator netlist and the same bench on it; the pipeline's netlist and its bench,
+# its three configurations with the same draws
+TB_CONFIG := --config tb/config.mem --config tb/config_invert.mem --config tb/config_park.mem
 array: venv
-	rm -rf $(ARRAY) && mkdir -p $(ARRAY)
+	rm -rf $(ARRAY)/tb/structural build/pipeline && mkdir -p $(ARRAY) build/pipeline
 	$(PY) -m avlatch array --out $(ARRAY)/ncl_array.v
-	$(PY) -m avlatch arraybench $(ARRAY)/ncl_array.v --dir $(ARRAY)/tb --jobs $(JOBS)
+	$(PY) -m avlatch arraybench $(ARRAY)/ncl_array.v --dir $(ARRAY)/tb/structural --jobs $(JOBS)
+	$(PY) -m avlatch block --out build/pipeline/ncl_pipeline.v
+	$(PY) -m avlatch blockbench build/pipeline/ncl_pipeline.v --dir build/pipeline/tb \
+	  --jobs $(JOBS) $(TB_CONFIG)
 
 # the study, not in CI: run when its figures change. The reports name the commit it started
 # from, so a tree with uncommitted changes to tracked files is refused.
@@ -99,12 +100,32 @@ study-tree:
 	  "changes to tracked files ($(or $(STUDY_COMMIT),no git commit)); commit them first, so that the" \
 	  "reports name a run that can be made again" >&2; exit 1;; esac
 
+STUDY := $(ARRAY)/study
+KIT_TT := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
+GDS_OF = $(ARRAY)/results/sky130hd/ncl_array/$(1)/6_final.gds
 study: study-tree venv
 	$(PY) -m avlatch compare $(ALL_CELLS) --out build/compare --jobs $(JOBS) \
 	  --report reports/kit-comparison.md --commit $(STUDY_COMMIT)
 	$(MAKE) --no-print-directory block-av block-kit
-	$(PY) -m avlatch blockreport --av $(call RUN_OF,av) --kit $(call RUN_OF,kit) --out reports/block.md \
-	  --commit $(STUDY_COMMIT)
+	rm -rf $(STUDY) && mkdir -p $(STUDY)
+	$(MAKE) --no-print-directory -j4 study-utilisation-av study-utilisation-kit study-null-av \
+	  study-null-kit
+	$(PY) -m avlatch arraysta $(ARRAY)/results/sky130hd/ncl_array/av > $(STUDY)/sta_av.txt
+	$(PY) -m avlatch arraysta $(ARRAY)/results/sky130hd/ncl_array/kit --lib $(KIT_TT) \
+	  > $(STUDY)/sta_kit.txt
+	$(PY) -m avlatch arrayreport --av $(call RUN_OF,av) --kit $(call RUN_OF,kit) --study $(STUDY) \
+	  --out reports/array.md --commit $(STUDY_COMMIT)
+
+# the utilisation searches share the cores; each NULL transient is one ngspice thread
+study-utilisation-%: venv
+	$(PY) -m avlatch utilisation $* --jobs $$(( ($(JOBS) + 1) / 2 )) > $(STUDY)/utilisation_$*.txt \
+	  || { cat $(STUDY)/utilisation_$*.txt; exit 1; }
+	cat $(STUDY)/utilisation_$*.txt
+
+study-null-%: venv
+	$(PY) -m avlatch nullstudy --gds $(call GDS_OF,$*) --out $(STUDY)/null_$* > $(STUDY)/null_$*.txt \
+	  || { cat $(STUDY)/null_$*.txt; exit 1; }
+	cat $(STUDY)/null_$*.txt
 
 # topology trials (reports/topologies.md): the chosen cells and each patch of reports/topologies/
 # (CELL-TRIAL.patch) on a copy of the committed tree, compared with the kit before layout

@@ -14,8 +14,11 @@ OWN_OPTIONS = {
     "array": ("avlatch.fabric.array", "main"),
     "config": ("avlatch.fabric.config", "main"),
     "arraybench": ("avlatch.fabric.arraybench", "main"),
+    "utilisation": ("avlatch.fabric.utilisation", "main"),
     "blocksummary": ("avlatch.fabric.summary", "main_summary"),
-    "blockreport": ("avlatch.fabric.summary", "main_report"),
+    "arrayreport": ("avlatch.fabric.arrayreport", "main"),
+    "nullstudy": ("avlatch.fabric.nullstudy", "main"),
+    "arraysta": ("avlatch.fabric.arraysta", "main"),
     "tbchecks": ("avlatch.fabric.checks", "main"),
     "delays": ("avlatch.fabric.delays", "main"),
     "hold": ("avlatch.hold.bench", "main"),
@@ -79,13 +82,23 @@ def main(argv=None):
     sub.add_parser("arraybench", add_help=False,
                    help="the array's Icarus four-phase bench on a netlist (avlatch arraybench "
                         "--help)")
+    sub.add_parser("utilisation", add_help=False,
+                   help="the highest utilisation at which a version of the array routes clean "
+                        "(avlatch utilisation --help)")
     sub.add_parser("blockbench", add_help=False,
                    help="the block's Icarus four-phase bench on a netlist (avlatch blockbench --help)")
     sub.add_parser("blocksummary", add_help=False,
                    help="area, instances and utilisation of a routed block "
                         "(avlatch blocksummary --help)")
-    sub.add_parser("blockreport", add_help=False,
-                   help="the block beside its kit-only twin (avlatch blockreport --help)")
+    sub.add_parser("arrayreport", add_help=False,
+                   help="the routed array beside its kit-only twin, from the study's outputs "
+                        "(avlatch arrayreport --help)")
+    sub.add_parser("nullstudy", add_help=False,
+                   help="NULL leakage and cycle time of a routed array by transient "
+                        "(avlatch nullstudy --help)")
+    sub.add_parser("arraysta", add_help=False,
+                   help="the NULL study's latency and cycle by OpenSTA on a routed array "
+                        "(avlatch arraysta --help)")
     sub.add_parser("tbchecks", add_help=False,
                    help="the block bench's x/z and INVALID checks from a netlist "
                         "(avlatch tbchecks --help)")

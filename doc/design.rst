@@ -231,8 +231,8 @@ cells drew at most 22 nA in the read window (av_c2r_1 at ss), 45 times under the
 (``sbtbuf_pullup_fight``) and 34.9 uA (``drmux2_pullup_fight``) at tt, and 26.1 and 18.5 uA at
 ss.
 
-Routed block
-------------
+Pipeline block
+--------------
 
 ``avlatch/fabric/pipeline.py`` writes a 2-bit dual-rail NCL pipeline of 4 stages. Each stage is
 an NCL register of av_c2r_1 (one per rail, with A on the rail and B on the stage's ki), its
@@ -253,11 +253,11 @@ out_f[1] while latch 1 holds 1, and two av_sbtbuf_2, whose inputs come from the 
 output net has exactly one enabled driver. Every row cell of the library has a place in the
 block, and the generator fails otherwise.
 
-``make block`` takes it through OpenROAD-flow-scripts (``flow/config.mk``: sky130hd with our LEF,
-tt Liberty and GDS, the generator's netlist taken as synthesised, every instance dont_touch, our
-own power grid, a core sized so that the cells and taps fill 70% of it). The netlist skips
-Yosys because its ``check -assert`` refuses a net with two three-state drivers. It then runs ``tb/ncl_pipeline_tb.v`` in Icarus on the routed
-netlist with the cells' Verilog and the kit's models, once per configuration file:
+The pipeline was the first routed block. The array has taken its place in the flow, and the
+pipeline is kept for its bench, which tests what the array's does not: the configuration read
+back on cfg_q, the faults of ``tests/test_blockbench.py`` and the isochronic ki fork below.
+``make array`` runs ``tb/ncl_pipeline_tb.v`` in Icarus on the generator's netlist with the
+cells' Verilog and the kit's models, once per configuration file:
 
 .. list-table::
    :header-rows: 1
@@ -292,8 +292,7 @@ tokens (seed 1) are pushed through and drained. The testbench reads the latches 
 before the release, computes each expected token from them, and while bit 1 is parked it
 handshakes on bit 0 alone and counts every value of the parked pair other than NULL as an
 error. The bench counts tokens dropped or out of order, INVALID pairs, instance
-inputs at x or z after the release, and read-back errors. signoff's routed check takes the routed
-odb and GDS.
+inputs at x or z after the release, and read-back errors.
 
 Pin delay draws
 ---------------
@@ -314,11 +313,10 @@ the carry (below) in 1 of 192 runs, where the log-uniform draw caught it in 10. 
 pin is seeded by the seed, the instance's name and the pin's name, so it does not depend on the
 order of the netlist. The routed netlist that OpenROAD writes keeps the generator's instance
 names, and ``make block`` checks with ``avlatch delays --same-as`` that both netlists draw
-every pin alike before it runs the bench on each.
+every pin alike before it runs the bench on the routed one.
 
-``make block`` runs every configuration on the generator's netlist and on the routed one, once
-with the cells' delays alone and once for each seed of ``tb/delay_seeds`` (seeds 1 to 16), 102
-runs in all. The configuration writes and the first token wait out the longest delay of the
+Each configuration runs once with the cells' delays alone and once for each seed of
+``tb/delay_seeds`` (seeds 1 to 16). The configuration writes and the first token wait out the longest delay of the
 draw, because configuration and reset are static while tokens flow and are not part of the
 handshake. The bench prints the seed, and a failing run names the largest pin delays within
 six cells of the output pairs of the first wave that failed.
@@ -553,10 +551,75 @@ The planted faults of ``tests/faults/fabric_*.patch`` are applied to a copy of t
      - av_cd2_1 reads f_reg twice (P7-1)
      - late_carry, in 4 of its 17 runs
 
+Routed array
+------------
+
+``make block`` takes the array through OpenROAD-flow-scripts (``flow/config.mk``: sky130hd with
+our LEF, tt Liberty and GDS, the generator's netlist taken as synthesised, every instance
+dont_touch, our own power grid, a core sized so that the cells and taps fill 70% of it). The
+netlist skips Yosys because its ``check -assert`` refuses a net with two three-state drivers.
+signoff's routed check takes the routed odb and GDS. ``avlatch delays --same-as`` checks that the
+routed netlist draws every pin as the generator's, and the array's bench then runs on the routed
+netlist as it does on the generator's, 85 runs.
+
 Study
 -----
 
 ``make study`` is not part of CI. ``avlatch compare`` extracts each cell and its kit-only
 equivalent (the catalog's ``kit_wrapper``) with ``signoff extract``, simulates both with the
 characteriser's decks at one slew and load per corner, and writes ``reports/kit-comparison.md``.
-The block's kit-only twin is routed beside the av block for ``reports/block.md``.
+The array and its kit-only twin are routed through the same flow, and ``reports/array.md`` sets
+them side by side.
+
+The utilisation figure is the highest placement utilisation at which a version routes with no
+DRC violation. ``avlatch utilisation`` bisects over 0.50 to 0.95 in steps of 0.01. Each point
+is a flow variant of its own (``av_u72`` and so on) taken through placement and global routing
+with the placer's target density 0.05 above the point, and it passes when both end without an
+error, because the global router stops with an error on congestion that it cannot remove. From
+the highest passing point down, at most three full routes follow, and the first that the
+detailed router ends with no violation gives the figure.
+
+The NULL leakage comes from one transient per version on the routed layout. Magic extracts the
+routed GDS once and writes two netlists from it (``avlatch/magic/extract_block.tcl``): a flat one
+with the parasitic capacitance, which is simulated, and one of the cell instances and their
+ports, which the Liberty sum reads. A hierarchical netlist with capacitance corrects each cell's
+coupling to the wiring above it with negative capacitors, 548 of them in the array and one of
+-0.22 pF between the supplies, and the flat one has none.
+
+``avlatch nullstudy`` writes the deck. It holds RESET_B low while it writes each tile's xor word,
+releases it, and passes one wave with x_0 = 1 and y_0 = 0 from an environment that answers
+every acknowledge at once. Each live input is a behavioural source that is DATA while its
+acknowledge asks for DATA and a switch latch is still closed. The first acknowledge opens the
+latch, so the input stays NULL from then on, and z_0's acknowledge is the NOR of its rails. The
+supply current is averaged from 50 to 100 us after the wave, the array idle in NULL with every
+track driven by its driver or its park. The Liberty sum reads every instance pin's voltage at
+the end of the same transient, takes each instance's first leakage state whose ``when`` holds,
+in our Liberty or the kit's at tt_025C_1v80, and adds them up. The two figures must agree within
+a factor of 1.5.
+
+The window is late because the nodes inside each transistor stack that the NULL wave turned off
+settle by leakage alone, and until they have settled the supply current carries their charge as
+well. In a trial run of the av array the current fell from 17.9 nA at 50 to 100 ns after the
+wave to 1.06 nA at 5 to 10 us, 0.77 nA at 20 to 50 us and 0.72 nA at 50 to 100 us. The deck
+also sets gmin to 1e-15 S, as the cells' leakage runs do, because ngspice's own 1e-12 S adds a
+few pA at each of the array's 2,900 devices. With ngspice's gmin and a window at 50 to 100 ns,
+the first trial read 36.6 nW for the av array and 16.1 nW for the twin, against Liberty sums of
+1.08 and 1.48 nW. The initial operating point, with RESET_B low and no word written yet, draws
+591 uA in the av array and about 1 nA in the twin. We take it to be an av_cfglat_1 at its
+metastable point, because a trial run with KLU stopped at a node of one, but that was not
+traced further. The writes that follow set every latch.
+
+The same transient gives the cycle time, from the wave's DATA on x_t[0] to x_ack[0] asking for
+the next DATA, which is the period of a free-running environment with no delay of its own, and
+the latency from x_t[0] to z_t[0]. ``avlatch arraysta`` finds both again with OpenSTA on the
+routed netlist, its parasitics and the Liberty: the slowest x_t[0] rise to z_t[0] rise, and the
+slowest x_t[0] rise to x_ack[0] fall plus x_t[0] fall to x_ack[0] rise. OpenSTA takes the
+slowest path over every configuration and has no environment, and in the trial runs its figures
+came out 7 to 26% below the transient's. The two must agree within a factor of 1.5, which the av array's latency taken
+on the NULL edge (4.50 ns, against 2.58 ns on the DATA edge) would fail.
+
+Our first extraction turned capacitance extraction on by hand after ``extract no all``, and it
+gave the av_cfglat_1 in the array 6.4 fF between D and its feedback node, where ``signoff
+extract`` finds 0.18 fF. With those values the latches did not write in a 5 ns pulse, and the
+array drew 181 uA in NULL. The script now keeps Magic's own extraction settings, as signoff
+does.

@@ -1,6 +1,6 @@
-# flow/pdn.tcl: power grid of the NCL pipeline block. met1 rails on every row (the cells' VPWR and
-# VGND), met4 and met5 straps 10 um apart (the platform's 27 um pitch leaves no strap in a core
-# about 20 um wide: PDN-0185), each layer joined to the one above.
+# flow/pdn.tcl: power grid of the array. met1 rails on every row (the cells' VPWR and VGND), met4
+# and met5 straps 10 um apart, each layer joined to the one above. The platform's 27 um pitch left
+# no strap in the 27 um wide core of the first block we routed (PDN-0185).
 add_global_connection -net {VDD} -inst_pattern {.*} -pin_pattern {^(VPWR|VPB)$} -power
 add_global_connection -net {VSS} -inst_pattern {.*} -pin_pattern {^(VGND|VNB)$} -ground
 global_connect

@@ -18,7 +18,9 @@ def test_mini_def_as_worked_by_hand():
     # av_c2_1 and or2_1 are logic (one of them av), one tap, fill_2 and decap_3 are fill
     got = summary.def_figures(MINI)
     assert got == {"core_area_um2": 25.024, "die_area_um2": 100.0, "instances": 2,
-                   "av_instances": 1, "tap_cells": 1, "fill_cells": 2}
+                   "av_instances": 1, "tap_cells": 1, "fill_cells": 2,
+                   "cells": {"av_c2_1": 1, "sky130_fd_sc_hd__or2_1": 1}}
+    assert summary.cell_counts(got["cells"]) == "av_c2_1:1 sky130_fd_sc_hd__or2_1:1"
 
 
 @pytest.mark.parametrize("lines, want", [

@@ -10,7 +10,7 @@ import argparse
 import sys
 from pathlib import Path
 
-from .pipeline import BlockError, Writer, _kit_cdl
+from .pipeline import UTILISATION, BlockError, Writer, _kit_cdl, floorplan_file
 from ..catalog import all_cells
 
 MODULE = "ncl_array"
@@ -205,13 +205,22 @@ def main(argv=None):
                                  formatter_class=argparse.RawDescriptionHelpFormatter)
     ap.add_argument("--out", required=True)
     ap.add_argument("--kit", action="store_true", help="the kit-only twin")
+    ap.add_argument("--floorplan", help="write CORE_AREA and DIE_AREA for the flow here")
+    ap.add_argument("--utilisation", type=float, default=UTILISATION,
+                    help="cells and taps over the core's area (default %(default)s)")
+    ap.add_argument("--lef", default="build/lef", help="the av cells' LEF folder (for sizes)")
     args = ap.parse_args(argv)
     try:
         text = array(args.kit)
-    except BlockError as err:
+        if args.floorplan:
+            plan = floorplan_file(text, args.lef, args.utilisation, args.floorplan)
+    except (BlockError, OSError) as err:
         print(f"avlatch array: error: {err}", file=sys.stderr)
         return 1
     Path(args.out).parent.mkdir(parents=True, exist_ok=True)
     Path(args.out).write_text(text)
     print(f"avlatch array: wrote {args.out}")
+    if args.floorplan:
+        Path(args.floorplan).write_text(plan)
+        print(f"avlatch array: wrote {args.floorplan}: {plan.splitlines()[0].split(': ', 1)[1]}")
     return 0

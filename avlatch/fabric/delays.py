@@ -255,11 +255,11 @@ def main(argv=None):
     ap.add_argument("--out", help="the annotated netlist")
     ap.add_argument("--same-as", metavar="NETLIST",
                     help="fail unless this netlist draws every pin as NETLIST does")
-    ap.add_argument("--forks", choices=("pipeline", "none"), default="pipeline",
+    ap.add_argument("--forks", choices=("array", "pipeline", "none"), default="array",
                     help="the block whose isochronic forks share a delay")
     args = ap.parse_args(argv)
-    from .pipeline import ISOCHRONIC
-    forks = ISOCHRONIC if args.forks == "pipeline" else ()
+    from . import array, pipeline
+    forks = {"array": array.ISOCHRONIC, "pipeline": pipeline.ISOCHRONIC, "none": ()}[args.forks]
     try:
         cdl = kit_cdl()
         text = Path(args.netlist).read_text()

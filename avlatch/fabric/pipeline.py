@@ -322,12 +322,7 @@ def main(argv=None):
     try:
         text = pipeline(args.stages, args.bits, args.kit)
         if args.floorplan:
-            root = os.environ.get("PDK_ROOT")
-            if not root:
-                raise BlockError("PDK_ROOT is not set (the kit's LEF gives the kit cells' sizes)")
-            lefs = [p.read_text() for p in sorted(Path(args.lef).glob("*.lef"))]
-            sizes = cell_sizes(lefs + [(Path(root) / KIT_LEF).read_text()])
-            core, die, placed, core_um2 = floorplan(text, sizes)
+            plan = floorplan_file(text, args.lef, UTILISATION, args.floorplan)
     except (BlockError, OSError) as err:
         print(f"avlatch block: error: {err}", file=sys.stderr)
         return 1
@@ -335,11 +330,20 @@ def main(argv=None):
     Path(args.out).write_text(text)
     print(f"avlatch block: wrote {args.out}")
     if args.floorplan:
-        Path(args.floorplan).write_text(
-            f"# {args.floorplan}: the block's floorplan, written by avlatch.fabric.pipeline; "
-            f"cells and taps {placed:.2f} um2 in a core of {core_um2:.2f} um2 "
-            f"({100 * placed / core_um2:.1f}%)\n"
-            f"export CORE_AREA = {core}\nexport DIE_AREA = {die}\n")
-        print(f"avlatch block: wrote {args.floorplan}: core {core} um, {placed:.2f} of "
-              f"{core_um2:.2f} um2 ({100 * placed / core_um2:.1f}%)")
+        Path(args.floorplan).write_text(plan)
+        print(f"avlatch block: wrote {args.floorplan}: {plan.splitlines()[0].split(': ', 1)[1]}")
     return 0
+
+
+def floorplan_file(text, lef_folder, utilisation, name):
+    """The flow's floorplan include for a block's Verilog: CORE_AREA and DIE_AREA, sized from the
+    av cells' LEFs in lef_folder and the kit's LEF."""
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise BlockError("PDK_ROOT is not set (the kit's LEF gives the kit cells' sizes)")
+    lefs = [p.read_text() for p in sorted(Path(lef_folder).glob("*.lef"))]
+    sizes = cell_sizes(lefs + [(Path(root) / KIT_LEF).read_text()])
+    core, die, placed, core_um2 = floorplan(text, sizes, utilisation)
+    return (f"# {name}: core {core} um, cells and taps {placed:.2f} of {core_um2:.2f} um2 "
+            f"({100 * placed / core_um2:.1f}%), written by avlatch.fabric\n"
+            f"export CORE_AREA = {core}\nexport DIE_AREA = {die}\n")

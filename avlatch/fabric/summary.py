@@ -1,10 +1,9 @@
 """Figures of a routed block from what OpenROAD-flow-scripts wrote: core and die area (the DEF's
 ROW and DIEAREA statements), instances by kind (its COMPONENTS: av cells, other logic, tap cells,
-fill and decap cells), and the utilisation that OpenROAD's report_design_area printed last in
+fill and decap cells) and logic instances per cell, and the utilisation that OpenROAD's report_design_area printed last in
 the final report's log ("Design area 310 um^2 81% utilization.").
 
     avlatch blocksummary RESULTS_DIR LOG_DIR       prints name = value lines
-    avlatch blockreport --av R L --kit R L --out reports/block.md
 """
 import argparse
 import re
@@ -51,7 +50,10 @@ def def_figures(text):
     if len(masters) != int(comp.group(1)):
         raise SummaryError(f"COMPONENTS says {comp.group(1)}, {len(masters)} were read")
     kinds = {"av": 0, "logic": 0, "tap": 0, "fill": 0}
+    cells = {}
     for _name, master in masters:
+        if not master.startswith((*TAP, *FILL)):
+            cells[master] = cells.get(master, 0) + 1
         if master.startswith("av_"):
             kinds["av"] += 1
         elif master.startswith(TAP):
@@ -63,7 +65,7 @@ def def_figures(text):
     return {"core_area_um2": round(core, 3),
             "die_area_um2": round((x1 - x0) * (y1 - y0) / per_um ** 2, 3),
             "instances": kinds["av"] + kinds["logic"], "av_instances": kinds["av"],
-            "tap_cells": kinds["tap"], "fill_cells": kinds["fill"]}
+            "tap_cells": kinds["tap"], "fill_cells": kinds["fill"], "cells": cells}
 
 
 def utilisation(log_text):
@@ -96,32 +98,13 @@ def summary(results, logs):
     return figs
 
 
+def cell_counts(cells):
+    """Logic instances per cell as one line: av_c2_1:16 sky130_fd_sc_hd__or2_1:8 ..."""
+    return " ".join(f"{master}:{count}" for master, count in sorted(cells.items()))
+
+
 ORDER = ("core_area_um2", "die_area_um2", "design_area_um2", "utilisation_pct", "instances",
          "av_instances", "tap_cells", "fill_cells", "route_violations")
-
-
-def report(av, kit, run_line):
-    lines = ["# The NCL pipeline block, routed: av cells beside the kit-only twin", "",
-             "Written by avlatch.fabric.summary (`make study`) from the DEF and the final report "
-             "of each OpenROAD-flow-scripts run (flow/config.mk, sky130hd, every instance "
-             "dont_touch, each version's core sized by `avlatch block --floorplan` for 70% of "
-             "cells and estimated taps); do not edit.", "",
-             f"Run: {run_line}.", "",
-             "The utilisation reached differs from 70% where the platform placed fewer tap cells "
-             "than the floorplan counted. signoff's routed check (DRC, LVS) judges the av block "
-             "only; of the twin, only the detailed router's own count is given.", "",
-             "| figure | av cells | kit-only twin | av / kit |", "|---|---|---|---|"]
-    names = {"core_area_um2": "core area (um2)", "die_area_um2": "die area (um2)",
-             "design_area_um2": "placed cell area, taps included (um2)",
-             "utilisation_pct": "utilisation reached (%)",
-             "instances": "logic instances", "av_instances": "of them av cells",
-             "tap_cells": "tap cells", "fill_cells": "fill and decap cells",
-             "route_violations": "violations left by the detailed router"}
-    for key in ORDER:
-        a, k = av[key], kit[key]
-        ratio = f"{a / k:.2f}" if k else "-"
-        lines.append(f"| {names[key]} | {a:g} | {k:g} | {ratio} |")
-    return "\n".join(lines) + "\n"
 
 
 def main_summary(argv=None):
@@ -137,28 +120,5 @@ def main_summary(argv=None):
         return 1
     for key in ORDER:
         print(f"{key} = {figs[key]:g}")
-    return 0
-
-
-def main_report(argv=None):
-    ap = argparse.ArgumentParser(prog="avlatch blockreport", description=__doc__,
-                                 formatter_class=argparse.RawDescriptionHelpFormatter)
-    ap.add_argument("--av", nargs=2, required=True, metavar=("RESULTS", "LOGS"))
-    ap.add_argument("--kit", nargs=2, required=True, metavar=("RESULTS", "LOGS"))
-    ap.add_argument("--out", required=True)
-    ap.add_argument("--commit", default=None,
-                    help="the commit the study started from (default: git describe --dirty now)")
-    args = ap.parse_args(argv)
-    try:
-        av, kit = summary(*args.av), summary(*args.kit)
-    except SummaryError as err:
-        print(f"avlatch blockreport: error: {err}", file=sys.stderr)
-        return 1
-    head = args.commit or subprocess.run(["git", "describe", "--always", "--dirty"],
-                                         capture_output=True, text=True).stdout.strip() or "unknown"
-    import datetime
-    run_line = (f"`make study` at commit {head}, {datetime.date.today().isoformat()}: both "
-                f"versions through flow/config.mk (FLOW_VARIANT av and kit)")
-    Path(args.out).write_text(report(av, kit, run_line))
-    print(f"avlatch blockreport: wrote {args.out}")
+    print(f"cells = {cell_counts(figs['cells'])}")
     return 0

@@ -14,10 +14,10 @@ On a machine with Magic, KLayout, Netgen, ngspice, Icarus Verilog, Yosys, OpenRO
 (`FLOW_HOME`, default /opt/orfs/flow) and the sky130A kit (`PDK_ROOT`, default /opt/pdk), from
 the repository's root:
 
-    make         # draw and characterise every cell, install the views under views/, route the block,
-                 # run the array's bench
-    make test    # rebuild everything under build/, route the block and run its bench, run the array's
-                 # bench, pytest, sign-off
+    make         # draw and characterise every cell, install the views under views/, route the
+                 # array, run the benches
+    make test    # rebuild everything under build/, route the array, run the benches, pytest,
+                 # sign-off
 
 Both create `.venv` and install what `pyproject.toml` names. `.ci/run` is what CI runs: it
 installs the Debian packages it needs, prints `signoff/pending`, then runs `make test` and
@@ -61,16 +61,17 @@ cell's area, delay, energy and leakage beside its kit equivalent.
     make install                          # models, then copied into views/
     make pytest                           # the unit tests
     make signoff ONLY=drc,lvs,lef         # some sign-off groups or checks
-    make block                            # the routed block and its Icarus bench
-    make array                            # the 2 by 2 array and its bench, five configurations
+    make block                            # the routed array and its Icarus bench on the routed netlist
+    make array                            # the array's and the pipeline's benches on their generators' netlists
     avlatch config tb/array/xor.toml      # an array configuration's bits and live pairs
-    make study                            # every cell and the block beside their kit equivalents
+    make study                            # every cell and the array beside their kit equivalents
     make topologies                       # av_cd2_1's and av_th23_1's trial topologies, before layout
     signoff sim signoff/avlatch.toml hold_av_c2_1 --corner tt_025C_1v80
     signoff sim signoff/avlatch.toml static_av_sbtbuf_2 --corner ss_100C_1v60
 
 `avlatch --help` lists the package's commands (build, characterize, verilog, pinaccess, hold,
-static, compare, block, array, config, arraybench, delays and others).
+static, compare, block, array, config, arraybench, delays, utilisation, nullstudy, arraysta and
+others).
 
 ## Where things are
 
@@ -78,9 +79,9 @@ static, compare, block, array, config, arraybench, delays and others).
 |---|---|
 | avlatch/ | the package: catalog, netlists, layout paths, LEF, pin access, characteriser, Verilog, hold, INVALID and static benches, fabric |
 | views/ | committed views (cdl, mag, lef, lib, verilog), each naming its generator |
-| flow/ | OpenROAD-flow-scripts configuration of the routed block |
-| tb/ | the Icarus four-phase testbenches of the block and the array, the array's configurations (tb/array) and the pin delay draws' seeds |
+| flow/ | OpenROAD-flow-scripts configuration of the routed array |
+| tb/ | the Icarus four-phase testbenches of the pipeline and the array, the array's configurations (tb/array) and the pin delay draws' seeds |
 | signoff/ | signoff configuration, the locked specification, and `pending`, the list of what is not met yet |
 | tests/ | pytest; cases/ holds our own inputs, fixtures/ files from elsewhere, faults/ the planted bugs |
-| doc/ | `design.rst` (how the cells, benches and block work), `design_review.rst` (the review record) |
+| doc/ | `design.rst` (how the cells, benches, pipeline and array work), `design_review.rst` (the review record) |
 | reports/ | short reports, each naming the run behind its figures; topologies/ holds the patches of the topology trials |
