@@ -66,3 +66,9 @@ def test_zero_routes_are_refused():
 
 def test_variant_names():
     assert utilisation.variant("av", 0.7) == "av_u70" and utilisation.variant("kit", 0.85) == "kit_u85"
+
+
+def test_an_orfs_run_does_not_join_the_parent_makes_jobserver():
+    env = utilisation.flow_env({"MAKEFLAGS": " -j4 --jobserver-auth=fifo:/tmp/GMfifo1", "MFLAGS": "-j4",
+                                "MAKELEVEL": "1", "PATH": "/usr/bin", "PDK_ROOT": "/opt/pdk"})
+    assert env == {"PATH": "/usr/bin", "PDK_ROOT": "/opt/pdk", "TMPDIR": "/tmp"}

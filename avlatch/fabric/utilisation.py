@@ -80,6 +80,16 @@ def full_routes(points, start, violations, routes=3):
     return done
 
 
+def flow_env(environ=None):
+    """The environment of an ORFS run. Under `make study` the parent make's MAKEFLAGS would hand
+    the run its jobserver, and ORFS's floorplan rules then failed on a missing
+    2_1_floorplan.sdc at every point."""
+    env = {k: v for k, v in (os.environ if environ is None else environ).items()
+           if k not in ("MAKEFLAGS", "MFLAGS", "MAKELEVEL", "MAKEOVERRIDES")}
+    env["TMPDIR"] = "/tmp"
+    return env
+
+
 def variant(version, point):
     return f"{version}_u{round(point * 100):02d}"
 
@@ -108,8 +118,7 @@ class Flow:
                                   f"WORK_HOME={ARRAY}", f"NUM_CORES={self.jobs}",
                                   f"FLOW_VARIANT={name}", f"ARRAY_VERSION={self.version}",
                                   f"PLACE_DENSITY={min(0.99, point + 0.05):.2f}", target],
-                                 stdout=out, stderr=subprocess.STDOUT, cwd=ROOT,
-                                 env=dict(os.environ, TMPDIR="/tmp"))
+                                 stdout=out, stderr=subprocess.STDOUT, cwd=ROOT, env=flow_env())
         return ran.returncode, name
 
     def passes(self, point):
