@@ -1,5 +1,6 @@
 """The NULL study's Liberty sum, netlist reader and deck, on a hand-written netlist."""
 import os
+import re
 from pathlib import Path
 
 import pytest
@@ -114,3 +115,15 @@ def test_the_ports_of_a_subcircuit_are_read_across_continuation_lines():
     assert nullstudy.subckt_ports(text, "ncl_array") == ["a", "b", "c", "VDD"]
     with pytest.raises(StudyError, match="no subcircuit"):
         nullstudy.subckt_ports(text, "other")
+
+
+def test_the_states_are_read_inside_the_run_and_its_idle_window():
+    cfg = read(ROOT / "tb" / "array" / "xor.toml")
+    ports = ["x_t[0]", "x_f[0]", "x_ack[0]", "y_t[0]", "y_f[0]", "y_ack[0]", "z_t[0]", "z_f[0]",
+             "z_ack[0]", "z_ack[1]", "s_ack[0]", "s_ack[1]", "RESET_B", "VDD", "VSS"] + \
+        [f"cfg_d[{b}]" for b in range(11)] + [f"cfg_we[{t}]" for t in range(4)]
+    text, _node = nullstudy.deck("n.spice", "ncl_array", ports, cfg, ["z_t[0]"], "t")
+    stop = float(re.search(r"^\.tran 20p ([\d.]+)n", text, re.M).group(1))
+    at = float(re.search(r"^\.meas tran v0 FIND v\(\S+\) AT=([\d.]+)n", text, re.M).group(1))
+    idle = float(re.search(r"^\.meas tran i_idle AVG i\(Vpwr\) FROM=([\d.]+)n", text, re.M).group(1))
+    assert idle < at < stop

@@ -39,6 +39,7 @@ RELEASE_GAP_NS = 5.0                  # last write to RESET_B rise, and RESET_B 
 IDLE_NS = (50000.0, 100000.0)
 EDGE_NS = 0.05
 MAX_STEP_NS = 100.0                   # the transient's largest time step
+READ_BEFORE_END_NS = 1.0
 # gmin 1e-15 S as in the cells' leakage runs, because ngspice's own 1e-12 S adds a few pA at each
 # of the array's 2,900 devices. ngspice's own sparse solver, not KLU: with KLU the av array's
 # initial operating point stopped at an av_cfglat_1 node (default gmin), or had not ended when
@@ -210,9 +211,11 @@ def deck(netlist, top, top_ports, cfg, nets, title):
               f".meas tran t_out WHEN v({node['z_t[0]']})=0.9 RISE=1",
               f".meas tran t_ready WHEN v({node['x_ack[0]']})=0.9 RISE=1 TD={start + 0.2:.1f}n",
               f".meas tran i_idle AVG i(Vpwr) FROM={start + IDLE_NS[0]:.1f}n TO={stop:.1f}n"]
+    # the states are read just before the end: AT the end itself fell outside the run's last
+    # time point by rounding, and every FIND failed
     for k, net in enumerate(nets):
         probe = net if net in ("VDD", "VSS") else node[net] if net in node else f"xarray.{net}"
-        lines.append(f".meas tran v{k} FIND v({probe}) AT={stop:.1f}n")
+        lines.append(f".meas tran v{k} FIND v({probe}) AT={stop - READ_BEFORE_END_NS:.1f}n")
     lines += [".end", ""]
     return "\n".join(lines), node
 
