@@ -46,15 +46,16 @@ judged here from the failing case, and the row says "judged".
      - medium (judged)
      - Transient leakage after reset, configuration and one wave. Liberty states from a
        nodeset checked at its rail.
-     - ``tests/test_char_runs.py::test_leakage_by_state_agrees_with_a_long_transient``. Array
-       study later (step 9, ``study:null_leakage``).
+     - ``tests/test_char_runs.py::test_leakage_by_state_agrees_with_a_long_transient``. The
+       array's transient against its Liberty sum, both versions, within 1.5, in
+       ``reports/array.md`` (``make study`` at 993296a). Done.
    * - DR-6
      - av_cd2 came after the fabric and av_th23 had no job, so the routed check (every row
        cell) fails at every landing.
      - high (judged)
      - Cells built before the fabric, every cell given a job, av instances dont_touch.
-     - Routed check on the pipeline block; ``tests/test_pipeline.py``. Done for the pipeline,
-       array later (step 9, ``fabric:tile``).
+     - signoff's routed check on the array, which holds every row cell, in every CI run
+       (the clean-clone CI runs of 1c6f003). Done.
    * - DR-7
      - Magic regrows hvtp and implants when reading GDS, so the .mag fails hvtp.2 against a
        flipped kit row, and each save changes the timestamp.
@@ -84,7 +85,8 @@ judged here from the failing case, and the row says "judged".
      - medium (judged)
      - ``make study``, outside CI. Bisection with placement and global route, at most three
        full routes.
-     - Later (step 9, ``study:utilisation``).
+     - ``avlatch utilisation`` in ``make study``; ``reports/array.md`` names the run and the
+       points tried (``make study`` at 993296a). Done.
    * - DR-12
      - One iteration of ``make test`` took about an hour.
      - low (judged)
@@ -107,8 +109,8 @@ judged here from the failing case, and the row says "judged".
      - Each receiver's acknowledge goes through a configured gate.
      - The array's bench with xor and fanout, 17 runs each, in ``make array`` (the clean-clone
        CI runs of b9aee32); ``tests/test_arraybench.py::
-       test_a_join_that_ignores_use_s_fails_fanout``. Done on the structural netlist, routed
-       later (step 10, ``fabric:tile``).
+       test_a_join_that_ignores_use_s_fails_fanout``. On the routed netlist too in ``make block``
+       (the clean-clone CI runs of 1c6f003). Done.
    * - R2-2
      - A = B = 0 with carry in still NULL completes the tile, and the late carry joins the next
        wave.
@@ -227,8 +229,8 @@ judged here from the failing case, and the row says "judged".
      - ki = TH22(join, ko). The environment acknowledges exactly the live pairs.
      - fanout and late_carry in ``make array`` (the clean-clone CI runs of b9aee32); the patch
        without ko in ki fails carry_unused (``tests/test_arraybench.py::
-       test_ki_without_the_tiles_own_ko_fails_carry_unused``). Done on the structural netlist,
-       after routing later (step 10, ``fabric:tile``).
+       test_ki_without_the_tiles_own_ko_fails_carry_unused``). On the routed netlist too in
+       ``make block`` (the clean-clone CI runs of 1c6f003). Done.
    * - R4-2
      - xor with cuse on T(0,0) and ci_0 late: ki00 falls before co_reg00 captures and the
        inputs are never acknowledged.
@@ -248,7 +250,8 @@ judged here from the failing case, and the row says "judged".
      - low
      - 11 av_cfglat_1 per tile.
      - ``tests/test_array.py::test_each_tile_has_the_parts_of_its_table`` (44 av_cfglat_1).
-       The flow's count per cell later (step 10, ``fabric:tile``).
+       The routed array's count per cell, printed by ``avlatch blocksummary`` in ``make block``
+       and listed in ``reports/array.md`` (``make study`` at 993296a). Done.
    * - R4-5
      - 6 min of characterisation on 8 cores is up to 24 on 2.
      - low

@@ -4,7 +4,7 @@ Written by avlatch.compare (`make study`); the figures are those of the run name
 
 ## av_c2_1 beside sky130_fd_sc_hd__maj3_1 with X fed back to C
 
-Run: `avlatch compare av_c2_1 av_c2_2 av_c2_4 av_c2r_1 av_cd2_1 av_cfglat_1 av_drmux2_1 av_drmux2_2 av_sbtbuf_2 av_sbtbuf_4 av_th23_1` at commit ec3c8cf, 2026-12-21. Both extracted with `signoff extract` (parasitic capacitance, the kit cell from its own layout); the kit-only equivalent is `xmaj A B X VGND VNB VPB VPWR X sky130_fd_sc_hd__maj3_1`. Each arc starts from its slowest side state; energy is the internal energy of avlatch/characterize/figures.py (supply energy over the edge, less leakage, less the load's C vdd^2 on a rise).
+Run: `avlatch compare av_c2_1 av_c2_2 av_c2_4 av_c2r_1 av_cd2_1 av_cfglat_1 av_drmux2_1 av_drmux2_2 av_sbtbuf_2 av_sbtbuf_4 av_th23_1` at commit 993296a, 2026-12-21. Both extracted with `signoff extract` (parasitic capacitance, the kit cell from its own layout); the kit-only equivalent is `xmaj A B X VGND VNB VPB VPWR X sky130_fd_sc_hd__maj3_1`. Each arc starts from its slowest side state; energy is the internal energy of avlatch/characterize/figures.py (supply energy over the edge, less leakage, less the load's C vdd^2 on a rise).
 
 Area: av_c2_1 10.0096 um2, kit-only 10.0096 um2.
 
@@ -48,7 +48,7 @@ Area: av_c2_1 10.0096 um2, kit-only 10.0096 um2.
 
 ## av_c2_2 beside sky130_fd_sc_hd__maj3_2 with X fed back to C
 
-Run: `avlatch compare av_c2_1 av_c2_2 av_c2_4 av_c2r_1 av_cd2_1 av_cfglat_1 av_drmux2_1 av_drmux2_2 av_sbtbuf_2 av_sbtbuf_4 av_th23_1` at commit ec3c8cf, 2026-12-21. Both extracted with `signoff extract` (parasitic capacitance, the kit cell from its own layout); the kit-only equivalent is `xmaj A B X VGND VNB VPB VPWR X sky130_fd_sc_hd__maj3_2`. Each arc starts from its slowest side state; energy is the internal energy of avlatch/characterize/figures.py (supply energy over the edge, less leakage, less the load's C vdd^2 on a rise).
+Run: `avlatch compare av_c2_1 av_c2_2 av_c2_4 av_c2r_1 av_cd2_1 av_cfglat_1 av_drmux2_1 av_drmux2_2 av_sbtbuf_2 av_sbtbuf_4 av_th23_1` at commit 993296a, 2026-12-21. Both extracted with `signoff extract` (parasitic capacitance, the kit cell from its own layout); the kit-only equivalent is `xmaj A B X VGND VNB VPB VPWR X sky130_fd_sc_hd__maj3_2`. Each arc starts from its slowest side state; energy is the internal energy of avlatch/characterize/figures.py (supply energy over the edge, less leakage, less the load's C vdd^2 on a rise).
 
 Area: av_c2_2 12.5120 um2, kit-only 11.2608 um2.
 
@@ -92,7 +92,7 @@ Area: av_c2_2 12.5120 um2, kit-only 11.2608 um2.
 
 ## av_c2_4 beside sky130_fd_sc_hd__maj3_4 with X fed back to C
 
-Run: `avlatch compare av_c2_1 av_c2_2 av_c2_4 av_c2r_1 av_cd2_1 av_cfglat_1 av_drmux2_1 av_drmux2_2 av_sbtbuf_2 av_sbtbuf_4 av_th23_1` at commit ec3c8cf, 2026-12-21. Both extracted with `signoff extract` (parasitic capacitance, the kit cell from its own layout); the kit-only equivalent is `xmaj A B X VGND VNB VPB VPWR X sky130_fd_sc_hd__maj3_4`. Each arc starts from its slowest side state; energy is the internal energy of avlatch/characterize/figures.py (supply energy over the edge, less leakage, less the load's C vdd^2 on a rise).
+Run: `avlatch compare av_c2_1 av_c2_2 av_c2_4 av_c2r_1 av_cd2_1 av_cfglat_1 av_drmux2_1 av_drmux2_2 av_sbtbuf_2 av_sbtbuf_4 av_th23_1` at commit 993296a, 2026-12-21. Both extracted with `signoff extract` (parasitic capacitance, the kit cell from its own layout); the kit-only equivalent is `xmaj A B X VGND VNB VPB VPWR X sky130_fd_sc_hd__maj3_4`. Each arc starts from its slowest side state; energy is the internal energy of avlatch/characterize/figures.py (supply energy over the edge, less leakage, less the load's C vdd^2 on a rise).
 
 Area: av_c2_4 16.2656 um2, kit-only 13.7632 um2.
 
@@ -136,7 +136,7 @@ Area: av_c2_4 16.2656 um2, kit-only 13.7632 um2.
 
 ## av_c2r_1 beside sky130_fd_sc_hd__maj3_1 with X fed back to C through sky130_fd_sc_hd__and2_1 with RESET_B
 
-Run: `avlatch compare av_c2_1 av_c2_2 av_c2_4 av_c2r_1 av_cd2_1 av_cfglat_1 av_drmux2_1 av_drmux2_2 av_sbtbuf_2 av_sbtbuf_4 av_th23_1` at commit ec3c8cf, 2026-12-21. Both extracted with `signoff extract` (parasitic capacitance, the kit cell from its own layout); the kit-only equivalent is `xmaj A B fb VGND VNB VPB VPWR X sky130_fd_sc_hd__maj3_1; xand X RESET_B VGND VNB VPB VPWR fb sky130_fd_sc_hd__and2_1`. Each arc starts from its slowest side state; energy is the internal energy of avlatch/characterize/figures.py (supply energy over the edge, less leakage, less the load's C vdd^2 on a rise).
+Run: `avlatch compare av_c2_1 av_c2_2 av_c2_4 av_c2r_1 av_cd2_1 av_cfglat_1 av_drmux2_1 av_drmux2_2 av_sbtbuf_2 av_sbtbuf_4 av_th23_1` at commit 993296a, 2026-12-21. Both extracted with `signoff extract` (parasitic capacitance, the kit cell from its own layout); the kit-only equivalent is `xmaj A B fb VGND VNB VPB VPWR X sky130_fd_sc_hd__maj3_1; xand X RESET_B VGND VNB VPB VPWR fb sky130_fd_sc_hd__and2_1`. Each arc starts from its slowest side state; energy is the internal energy of avlatch/characterize/figures.py (supply energy over the edge, less leakage, less the load's C vdd^2 on a rise).
 
 Area: av_c2r_1 12.5120 um2, kit-only 16.2656 um2.
 
@@ -186,7 +186,7 @@ Area: av_c2r_1 12.5120 um2, kit-only 16.2656 um2.
 
 ## av_cd2_1 beside two sky130_fd_sc_hd__or2_1 and sky130_fd_sc_hd__maj3_1 with X fed back to C
 
-Run: `avlatch compare av_c2_1 av_c2_2 av_c2_4 av_c2r_1 av_cd2_1 av_cfglat_1 av_drmux2_1 av_drmux2_2 av_sbtbuf_2 av_sbtbuf_4 av_th23_1` at commit ec3c8cf, 2026-12-21. Both extracted with `signoff extract` (parasitic capacitance, the kit cell from its own layout); the kit-only equivalent is `xa A_T A_F VGND VNB VPB VPWR a sky130_fd_sc_hd__or2_1; xb B_T B_F VGND VNB VPB VPWR b sky130_fd_sc_hd__or2_1; xmaj a b X VGND VNB VPB VPWR X sky130_fd_sc_hd__maj3_1`. Each arc starts from its slowest side state; energy is the internal energy of avlatch/characterize/figures.py (supply energy over the edge, less leakage, less the load's C vdd^2 on a rise).
+Run: `avlatch compare av_c2_1 av_c2_2 av_c2_4 av_c2r_1 av_cd2_1 av_cfglat_1 av_drmux2_1 av_drmux2_2 av_sbtbuf_2 av_sbtbuf_4 av_th23_1` at commit 993296a, 2026-12-21. Both extracted with `signoff extract` (parasitic capacitance, the kit cell from its own layout); the kit-only equivalent is `xa A_T A_F VGND VNB VPB VPWR a sky130_fd_sc_hd__or2_1; xb B_T B_F VGND VNB VPB VPWR b sky130_fd_sc_hd__or2_1; xmaj a b X VGND VNB VPB VPWR X sky130_fd_sc_hd__maj3_1`. Each arc starts from its slowest side state; energy is the internal energy of avlatch/characterize/figures.py (supply energy over the edge, less leakage, less the load's C vdd^2 on a rise).
 
 Area: av_cd2_1 20.0192 um2, kit-only 22.5216 um2.
 
@@ -254,7 +254,7 @@ Area: av_cd2_1 20.0192 um2, kit-only 22.5216 um2.
 
 ## av_cfglat_1 beside sky130_fd_sc_hd__dlxtp_1
 
-Run: `avlatch compare av_c2_1 av_c2_2 av_c2_4 av_c2r_1 av_cd2_1 av_cfglat_1 av_drmux2_1 av_drmux2_2 av_sbtbuf_2 av_sbtbuf_4 av_th23_1` at commit ec3c8cf, 2026-12-21. Both extracted with `signoff extract` (parasitic capacitance, the kit cell from its own layout); the kit-only equivalent is `xlat D WE VGND VNB VPB VPWR Q sky130_fd_sc_hd__dlxtp_1`. Each arc starts from its slowest side state; energy is the internal energy of avlatch/characterize/figures.py (supply energy over the edge, less leakage, less the load's C vdd^2 on a rise).
+Run: `avlatch compare av_c2_1 av_c2_2 av_c2_4 av_c2r_1 av_cd2_1 av_cfglat_1 av_drmux2_1 av_drmux2_2 av_sbtbuf_2 av_sbtbuf_4 av_th23_1` at commit 993296a, 2026-12-21. Both extracted with `signoff extract` (parasitic capacitance, the kit cell from its own layout); the kit-only equivalent is `xlat D WE VGND VNB VPB VPWR Q sky130_fd_sc_hd__dlxtp_1`. Each arc starts from its slowest side state; energy is the internal energy of avlatch/characterize/figures.py (supply energy over the edge, less leakage, less the load's C vdd^2 on a rise).
 
 Area: av_cfglat_1 13.7632 um2, kit-only 15.0144 um2.
 
@@ -298,7 +298,7 @@ Area: av_cfglat_1 13.7632 um2, kit-only 15.0144 um2.
 
 ## av_drmux2_1 beside two sky130_fd_sc_hd__mux2_1 sharing S
 
-Run: `avlatch compare av_c2_1 av_c2_2 av_c2_4 av_c2r_1 av_cd2_1 av_cfglat_1 av_drmux2_1 av_drmux2_2 av_sbtbuf_2 av_sbtbuf_4 av_th23_1` at commit ec3c8cf, 2026-12-21. Both extracted with `signoff extract` (parasitic capacitance, the kit cell from its own layout); the kit-only equivalent is `xt A0_T A1_T S VGND VNB VPB VPWR X_T sky130_fd_sc_hd__mux2_1; xf A0_F A1_F S VGND VNB VPB VPWR X_F sky130_fd_sc_hd__mux2_1`. Each arc starts from its slowest side state; energy is the internal energy of avlatch/characterize/figures.py (supply energy over the edge, less leakage, less the load's C vdd^2 on a rise).
+Run: `avlatch compare av_c2_1 av_c2_2 av_c2_4 av_c2r_1 av_cd2_1 av_cfglat_1 av_drmux2_1 av_drmux2_2 av_sbtbuf_2 av_sbtbuf_4 av_th23_1` at commit 993296a, 2026-12-21. Both extracted with `signoff extract` (parasitic capacitance, the kit cell from its own layout); the kit-only equivalent is `xt A0_T A1_T S VGND VNB VPB VPWR X_T sky130_fd_sc_hd__mux2_1; xf A0_F A1_F S VGND VNB VPB VPWR X_F sky130_fd_sc_hd__mux2_1`. Each arc starts from its slowest side state; energy is the internal energy of avlatch/characterize/figures.py (supply energy over the edge, less leakage, less the load's C vdd^2 on a rise).
 
 Area: av_drmux2_1 20.0192 um2, kit-only 22.5216 um2.
 
@@ -390,7 +390,7 @@ Area: av_drmux2_1 20.0192 um2, kit-only 22.5216 um2.
 
 ## av_drmux2_2 beside two sky130_fd_sc_hd__mux2_2 sharing S
 
-Run: `avlatch compare av_c2_1 av_c2_2 av_c2_4 av_c2r_1 av_cd2_1 av_cfglat_1 av_drmux2_1 av_drmux2_2 av_sbtbuf_2 av_sbtbuf_4 av_th23_1` at commit ec3c8cf, 2026-12-21. Both extracted with `signoff extract` (parasitic capacitance, the kit cell from its own layout); the kit-only equivalent is `xt A0_T A1_T S VGND VNB VPB VPWR X_T sky130_fd_sc_hd__mux2_2; xf A0_F A1_F S VGND VNB VPB VPWR X_F sky130_fd_sc_hd__mux2_2`. Each arc starts from its slowest side state; energy is the internal energy of avlatch/characterize/figures.py (supply energy over the edge, less leakage, less the load's C vdd^2 on a rise).
+Run: `avlatch compare av_c2_1 av_c2_2 av_c2_4 av_c2r_1 av_cd2_1 av_cfglat_1 av_drmux2_1 av_drmux2_2 av_sbtbuf_2 av_sbtbuf_4 av_th23_1` at commit 993296a, 2026-12-21. Both extracted with `signoff extract` (parasitic capacitance, the kit cell from its own layout); the kit-only equivalent is `xt A0_T A1_T S VGND VNB VPB VPWR X_T sky130_fd_sc_hd__mux2_2; xf A0_F A1_F S VGND VNB VPB VPWR X_F sky130_fd_sc_hd__mux2_2`. Each arc starts from its slowest side state; energy is the internal energy of avlatch/characterize/figures.py (supply energy over the edge, less leakage, less the load's C vdd^2 on a rise).
 
 Area: av_drmux2_2 23.7728 um2, kit-only 22.5216 um2.
 
@@ -482,7 +482,7 @@ Area: av_drmux2_2 23.7728 um2, kit-only 22.5216 um2.
 
 ## av_sbtbuf_2 beside sky130_fd_sc_hd__ebufn_2 with sky130_fd_sc_hd__inv_1 on TE
 
-Run: `avlatch compare av_c2_1 av_c2_2 av_c2_4 av_c2r_1 av_cd2_1 av_cfglat_1 av_drmux2_1 av_drmux2_2 av_sbtbuf_2 av_sbtbuf_4 av_th23_1` at commit ec3c8cf, 2026-12-21. Both extracted with `signoff extract` (parasitic capacitance, the kit cell from its own layout); the kit-only equivalent is `xinv TE VGND VNB VPB VPWR te_b sky130_fd_sc_hd__inv_1; xbuf A te_b VGND VNB VPB VPWR Z sky130_fd_sc_hd__ebufn_2`. Each arc starts from its slowest side state; energy is the internal energy of avlatch/characterize/figures.py (supply energy over the edge, less leakage, less the load's C vdd^2 on a rise).
+Run: `avlatch compare av_c2_1 av_c2_2 av_c2_4 av_c2r_1 av_cd2_1 av_cfglat_1 av_drmux2_1 av_drmux2_2 av_sbtbuf_2 av_sbtbuf_4 av_th23_1` at commit 993296a, 2026-12-21. Both extracted with `signoff extract` (parasitic capacitance, the kit cell from its own layout); the kit-only equivalent is `xinv TE VGND VNB VPB VPWR te_b sky130_fd_sc_hd__inv_1; xbuf A te_b VGND VNB VPB VPWR Z sky130_fd_sc_hd__ebufn_2`. Each arc starts from its slowest side state; energy is the internal energy of avlatch/characterize/figures.py (supply energy over the edge, less leakage, less the load's C vdd^2 on a rise).
 
 Area: av_sbtbuf_2 15.0144 um2, kit-only 15.0144 um2.
 
@@ -534,7 +534,7 @@ Area: av_sbtbuf_2 15.0144 um2, kit-only 15.0144 um2.
 
 ## av_sbtbuf_4 beside sky130_fd_sc_hd__ebufn_4 with sky130_fd_sc_hd__inv_1 on TE
 
-Run: `avlatch compare av_c2_1 av_c2_2 av_c2_4 av_c2r_1 av_cd2_1 av_cfglat_1 av_drmux2_1 av_drmux2_2 av_sbtbuf_2 av_sbtbuf_4 av_th23_1` at commit ec3c8cf, 2026-12-21. Both extracted with `signoff extract` (parasitic capacitance, the kit cell from its own layout); the kit-only equivalent is `xinv TE VGND VNB VPB VPWR te_b sky130_fd_sc_hd__inv_1; xbuf A te_b VGND VNB VPB VPWR Z sky130_fd_sc_hd__ebufn_4`. Each arc starts from its slowest side state; energy is the internal energy of avlatch/characterize/figures.py (supply energy over the edge, less leakage, less the load's C vdd^2 on a rise).
+Run: `avlatch compare av_c2_1 av_c2_2 av_c2_4 av_c2r_1 av_cd2_1 av_cfglat_1 av_drmux2_1 av_drmux2_2 av_sbtbuf_2 av_sbtbuf_4 av_th23_1` at commit 993296a, 2026-12-21. Both extracted with `signoff extract` (parasitic capacitance, the kit cell from its own layout); the kit-only equivalent is `xinv TE VGND VNB VPB VPWR te_b sky130_fd_sc_hd__inv_1; xbuf A te_b VGND VNB VPB VPWR Z sky130_fd_sc_hd__ebufn_4`. Each arc starts from its slowest side state; energy is the internal energy of avlatch/characterize/figures.py (supply energy over the edge, less leakage, less the load's C vdd^2 on a rise).
 
 Area: av_sbtbuf_4 21.2704 um2, kit-only 20.0192 um2.
 
@@ -586,7 +586,7 @@ Area: av_sbtbuf_4 21.2704 um2, kit-only 20.0192 um2.
 
 ## av_th23_1 beside sky130_fd_sc_hd__maj3_1, sky130_fd_sc_hd__or3_1 and sky130_fd_sc_hd__a21o_1 with X fed back (X = maj(A, B, C) | X & (A | B | C))
 
-Run: `avlatch compare av_c2_1 av_c2_2 av_c2_4 av_c2r_1 av_cd2_1 av_cfglat_1 av_drmux2_1 av_drmux2_2 av_sbtbuf_2 av_sbtbuf_4 av_th23_1` at commit ec3c8cf, 2026-12-21. Both extracted with `signoff extract` (parasitic capacitance, the kit cell from its own layout); the kit-only equivalent is `xmaj A B C VGND VNB VPB VPWR m sky130_fd_sc_hd__maj3_1; xor A B C VGND VNB VPB VPWR o sky130_fd_sc_hd__or3_1; xao X o m VGND VNB VPB VPWR X sky130_fd_sc_hd__a21o_1`. Each arc starts from its slowest side state; energy is the internal energy of avlatch/characterize/figures.py (supply energy over the edge, less leakage, less the load's C vdd^2 on a rise).
+Run: `avlatch compare av_c2_1 av_c2_2 av_c2_4 av_c2r_1 av_cd2_1 av_cfglat_1 av_drmux2_1 av_drmux2_2 av_sbtbuf_2 av_sbtbuf_4 av_th23_1` at commit 993296a, 2026-12-21. Both extracted with `signoff extract` (parasitic capacitance, the kit cell from its own layout); the kit-only equivalent is `xmaj A B C VGND VNB VPB VPWR m sky130_fd_sc_hd__maj3_1; xor A B C VGND VNB VPB VPWR o sky130_fd_sc_hd__or3_1; xao X o m VGND VNB VPB VPWR X sky130_fd_sc_hd__a21o_1`. Each arc starts from its slowest side state; energy is the internal energy of avlatch/characterize/figures.py (supply energy over the edge, less leakage, less the load's C vdd^2 on a rise).
 
 Area: av_th23_1 22.5216 um2, kit-only 23.7728 um2.
 
