@@ -1,5 +1,34 @@
 # CI budget, measured
 
+## The routed array and its study (issue 20), with the placement search (issue 29, part), commit 1c6f003
+
+Runs: `env HOME=$(mktemp -d) CI=true bash .ci/run` in fresh clones at 1c6f003, each with a
+read-only copy of shared/ beside it, 2026-12-21, under `taskset -c 0,1` (2 cores) and
+`taskset -c 2-7` (6 cores), both at once. `make study` at 993296a ran beside them for their
+first 11 minutes (its utilisation searches and NULL transients, up to 10 threads on all cores), so
+each figure is an upper one. Eleven cells, the array routed as signoff's block with 85 Icarus
+runs on its routed netlist (five configurations, the Liberty's delays alone and 16 draws), 85 on
+the generator's netlist and 51 on the pipeline's, 9 faults.
+
+| stage | 6 cores | 2 cores | what it runs |
+|---|---|---|---|
+| venv | 42 s | 41 s | |
+| drawn, 11 cells | 29 s | 47 s | |
+| routeraccess | 20 s | 49 s | |
+| models | 244 s | 468 s | per corner 200 decks in 603 ngspice runs, 7308 transients |
+| block | 196 s | 152 s | the array routed, then 85 Icarus runs on the routed netlist |
+| array | 18 s | 31 s | 85 Icarus runs on the array's generator netlist, 51 on the pipeline's |
+| pytest | 151 s | 280 s | 857 passed, 5 xfailed |
+| signoff run, faults included | 87 s | 152 s | |
+| whole .ci/run | 13 min 5 s | 20 min 18 s | |
+
+Both ended SIGNOFF PASS. The block stage took longer on 6 cores than on 2. Both went through the
+same 41 inflation reverts of ORFS's routability-driven global placement, and the 6-core one ran
+while the study's utilisation searches were routing on the same cores, which we take to be the
+cause. A run at 4bd9c1c (the array without the search) on 2 cores took 26 min 19 s, beside
+`make study` on the other 6 cores and, for its first 8 minutes, a placement search on the same
+2 cores.
+
 ## The array in simulation (issue 19), commit b9aee32
 
 Runs: `env HOME=$(mktemp -d) CI=true bash .ci/run` in fresh clones at b9aee32, each with a
