@@ -611,11 +611,12 @@ a factor of 1.5.
 
 The window is late because the nodes inside each transistor stack that the NULL wave turned off
 settle by leakage alone, and until they have settled the supply current carries their charge as
-well. In a trial run of the av array the current fell from 17.9 nA at 50 to 100 ns after the
+well. In a trial run of the av array (2026-12-21, on the array of 8cfb6ff before it was
+committed, not kept) the current fell from 17.9 nA at 50 to 100 ns after the
 wave to 1.06 nA at 5 to 10 us, 0.77 nA at 20 to 50 us and 0.72 nA at 50 to 100 us. The deck
 also sets gmin to 1e-15 S, as the cells' leakage runs do, because ngspice's own 1e-12 S adds a
 few pA at each of the array's 2,900 devices. With ngspice's gmin and a window at 50 to 100 ns,
-the first trial read 36.6 nW for the av array and 16.1 nW for the twin, against Liberty sums of
+the first trial of the same day read 36.6 nW for the av array and 16.1 nW for the twin, against Liberty sums of
 1.08 and 1.48 nW. The initial operating point, with RESET_B low and no word written yet, draws
 591 uA in the av array and about 1 nA in the twin. We take it to be an av_cfglat_1 at its
 metastable point, because a trial run with KLU stopped at a node of one, but that was not
@@ -626,9 +627,10 @@ the next DATA, which is the period of a free-running environment with no delay o
 the latency from x_t[0] to z_t[0]. ``avlatch arraysta`` finds both again with OpenSTA on the
 routed netlist, its parasitics and the Liberty: the slowest x_t[0] rise to z_t[0] rise, and the
 slowest x_t[0] rise to x_ack[0] fall plus x_t[0] fall to x_ack[0] rise. OpenSTA takes the
-slowest path over every configuration and has no environment, and in the trial runs its figures
-came out 7 to 26% below the transient's. The two must agree within a factor of 1.5, which the av array's latency taken
-on the NULL edge (4.50 ns, against 2.58 ns on the DATA edge) would fail.
+slowest path over every configuration and has no environment, and in ``make study`` at 993296a
+its figures came out 6 to 21% below the transient's. The two must agree within a factor of 1.5,
+which the av array's latency taken on the NULL edge (4.50 ns, against 2.58 ns on the DATA edge)
+would fail.
 
 Our first extraction turned capacitance extraction on by hand after ``extract no all``, and it
 gave the av_cfglat_1 in the array 6.4 fF between D and its feedback node, where ``signoff
