@@ -29,6 +29,23 @@ cause. A run at 4bd9c1c (the array without the search) on 2 cores took 26 min 19
 `make study` on the other 6 cores and, for its first 8 minutes, a placement search on the same
 2 cores.
 
+The same pair of runs at 556c26d, whose tree differs from 1c6f003 only in reports and the review
+record, ran with nothing else of this session beside them but edits to doc/design.rst:
+
+| stage | 6 cores | 2 cores |
+|---|---|---|
+| venv | 46 s | 44 s |
+| drawn, 11 cells | 24 s | 42 s |
+| routeraccess | 16 s | 38 s |
+| models | 166 s | 386 s |
+| block | 123 s | 138 s |
+| array | 20 s | 30 s |
+| pytest (857 passed, 5 xfailed) | 142 s | 262 s |
+| signoff run, faults included | 84 s | 165 s |
+| whole .ci/run | 10 min 21 s | 18 min 26 s |
+
+Both ended SIGNOFF PASS.
+
 ## The array in simulation (issue 19), commit b9aee32
 
 Runs: `env HOME=$(mktemp -d) CI=true bash .ci/run` in fresh clones at b9aee32, each with a
