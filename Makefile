@@ -18,7 +18,8 @@ FLOW_HOME ?= /opt/orfs/flow
 ARRAY     := build/array
 ORFS      := TMPDIR=/tmp $(MAKE) --no-print-directory -f $(FLOW_HOME)/Makefile \
              DESIGN_CONFIG=$(CURDIR)/flow/config.mk WORK_HOME=$(CURDIR)/$(ARRAY) NUM_CORES=$(JOBS)
-RUN_OF     = $(ARRAY)/results/sky130hd/ncl_array/$(1) $(ARRAY)/logs/sky130hd/ncl_array/$(1)
+RESULTS_OF = $(ARRAY)/results/sky130hd/ncl_array/$(1)
+RUN_OF     = $(call RESULTS_OF,$(1)) $(ARRAY)/logs/sky130hd/ncl_array/$(1)
 
 .PHONY: all venv drawn views generator routeraccess extract models install block array test pytest signoff study study-tree topologies clean
 
@@ -80,7 +81,7 @@ block-%: venv
 # the routed array of av cells (signoff's [routed]) and its Icarus bench on the routed netlist:
 # the five configurations of tb/array, each with the Liberty's delays alone and with the pin delay
 # draw of every seed of tb/delay_seeds; the routed netlist must draw every pin as the generator's
-ROUTED := $(ARRAY)/results/sky130hd/ncl_array/av/6_final.v
+ROUTED := $(call RESULTS_OF,av)/6_final.v
 block: block-av
 	rm -rf $(ARRAY)/tb/routed
 	$(PY) -m avlatch delays $(ROUTED) --seed 1 --same-as $(ARRAY)/ncl_array_av.v --forks array
@@ -107,7 +108,6 @@ study-tree:
 
 STUDY := $(ARRAY)/study
 KIT_TT := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
-GDS_OF = $(ARRAY)/results/sky130hd/ncl_array/$(1)/6_final.gds
 study: study-tree venv
 	$(PY) -m avlatch compare $(ALL_CELLS) --out build/compare --jobs $(JOBS) \
 	  --report reports/kit-comparison.md --commit $(STUDY_COMMIT)
@@ -115,9 +115,8 @@ study: study-tree venv
 	rm -rf $(STUDY) && mkdir -p $(STUDY)
 	$(MAKE) --no-print-directory -j4 study-utilisation-av study-utilisation-kit study-null-av \
 	  study-null-kit
-	$(PY) -m avlatch arraysta $(ARRAY)/results/sky130hd/ncl_array/av > $(STUDY)/sta_av.txt
-	$(PY) -m avlatch arraysta $(ARRAY)/results/sky130hd/ncl_array/kit --lib $(KIT_TT) \
-	  > $(STUDY)/sta_kit.txt
+	$(PY) -m avlatch arraysta $(call RESULTS_OF,av) > $(STUDY)/sta_av.txt
+	$(PY) -m avlatch arraysta $(call RESULTS_OF,kit) --lib $(KIT_TT) > $(STUDY)/sta_kit.txt
 	$(PY) -m avlatch arrayreport --av $(call RUN_OF,av) --kit $(call RUN_OF,kit) --study $(STUDY) \
 	  --out reports/array.md --commit $(STUDY_COMMIT)
 
@@ -128,7 +127,7 @@ study-utilisation-%: venv
 	cat $(STUDY)/utilisation_$*.txt
 
 study-null-%: venv
-	$(PY) -m avlatch nullstudy --gds $(call GDS_OF,$*) --out $(STUDY)/null_$* > $(STUDY)/null_$*.txt \
+	$(PY) -m avlatch nullstudy --gds $(call RESULTS_OF,$*)/6_final.gds --out $(STUDY)/null_$* > $(STUDY)/null_$*.txt \
 	  || { cat $(STUDY)/null_$*.txt; exit 1; }
 	cat $(STUDY)/null_$*.txt
 

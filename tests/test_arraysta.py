@@ -1,4 +1,6 @@
 """OpenSTA's latency and cycle of a routed array: the output's reader, and a missing input."""
+import subprocess
+
 import pytest
 
 from avlatch.fabric import arraysta
@@ -26,3 +28,15 @@ def test_a_missing_or_garbled_output_fails(text, match):
 def test_a_missing_run_fails(tmp_path):
     with pytest.raises(StaError, match="missing"):
         arraysta.run(tmp_path, [tmp_path / "none.lib"])
+
+
+def test_a_run_that_does_not_end_fails(tmp_path, monkeypatch):
+    for name in ("6_final.odb", "6_final.spef", "6_final.sdc", "own.lib"):
+        (tmp_path / name).write_text("")
+
+    def hang(*args, **kwargs):
+        raise subprocess.TimeoutExpired(args[0], kwargs.get("timeout"))
+    monkeypatch.setattr(arraysta.shutil, "which", lambda name: "/bin/" + name)
+    monkeypatch.setattr(arraysta.subprocess, "run", hang)
+    with pytest.raises(StaError, match="did not end"):
+        arraysta.run(tmp_path, [tmp_path / "own.lib"])

@@ -127,3 +127,13 @@ def test_the_states_are_read_inside_the_run_and_its_idle_window():
     at = float(re.search(r"^\.meas tran v0 FIND v\(\S+\) AT=([\d.]+)n", text, re.M).group(1))
     idle = float(re.search(r"^\.meas tran i_idle AVG i\(Vpwr\) FROM=([\d.]+)n", text, re.M).group(1))
     assert idle < at < stop
+
+
+def test_an_extraction_that_does_not_end_fails(tmp_path, monkeypatch):
+    def hang(*args, **kwargs):
+        raise nullstudy.subprocess.TimeoutExpired(args[0], kwargs.get("timeout"))
+    monkeypatch.setattr(nullstudy.shutil, "which", lambda name: "/bin/" + name)
+    monkeypatch.setattr(nullstudy.subprocess, "run", hang)
+    monkeypatch.setenv("PDK_ROOT", "/opt/pdk")
+    with pytest.raises(StudyError, match="within 1800 s"):
+        nullstudy.extract(tmp_path / "a.gds", "top", tmp_path / "a.spice", tmp_path / "c.spice")

@@ -15,9 +15,11 @@ import sys
 import tempfile
 from pathlib import Path
 
+from .nullstudy import KIT_LIB
+
 ROOT = Path(__file__).resolve().parents[2]
 TCL = ROOT / "avlatch" / "fabric" / "sta_paths.tcl"
-KIT_LIB = "sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib"
+# the Liberty the flow read, not the installed copy in views/
 OWN_LIB = ROOT / "build" / "lib" / "avlatch__tt_025C_1v80.lib"
 PATHS = ("data_to_output", "data_to_ack", "null_to_ack")
 
@@ -59,8 +61,11 @@ def run(results, libs, top="6_final"):
         out = Path(folder) / "paths.txt"
         env = dict(os.environ, LIBS=" ".join(str(Path(p).resolve()) for p in libs), OUT=str(out),
                    **{k: str(v.resolve()) for k, v in files.items()})
-        ran = subprocess.run(["openroad", "-exit", "-no_init", "-threads", "1", str(TCL)],
-                             env=env, cwd=folder, capture_output=True, text=True, timeout=600)
+        try:
+            ran = subprocess.run(["openroad", "-exit", "-no_init", "-threads", "1", str(TCL)],
+                                 env=env, cwd=folder, capture_output=True, text=True, timeout=600)
+        except subprocess.TimeoutExpired:
+            raise StaError("openroad did not end within 600 s") from None
         if ran.returncode != 0 or not out.is_file():
             raise StaError(f"openroad (exit {ran.returncode}): "
                            f"{(ran.stderr or ran.stdout).strip()[-400:]}")

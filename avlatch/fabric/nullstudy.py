@@ -66,9 +66,12 @@ def extract(gds, top, out, cells):
     folder.mkdir(parents=True, exist_ok=True)
     env = dict(os.environ, GDS=str(Path(gds).resolve()), TOP=top, OUT=str(Path(out).resolve()),
                OUT_CELLS=str(Path(cells).resolve()))
-    run = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile",
-                          f"{root}/sky130A/libs.tech/magic/sky130A.magicrc", str(TCL)],
-                         env=env, cwd=folder, capture_output=True, text=True, timeout=1800)
+    try:
+        run = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile",
+                              f"{root}/sky130A/libs.tech/magic/sky130A.magicrc", str(TCL)],
+                             env=env, cwd=folder, capture_output=True, text=True, timeout=1800)
+    except subprocess.TimeoutExpired:
+        raise StudyError(f"Magic did not extract {gds} within 1800 s") from None
     if run.returncode != 0 or not Path(out).is_file() or not Path(cells).is_file():
         raise StudyError(f"Magic did not extract {gds} (exit {run.returncode}): "
                          f"{(run.stderr or run.stdout).strip()[-400:]}")
@@ -338,8 +341,11 @@ def run(gds, folder, top="ncl_array", libs=(), description=XOR):
     (folder / "null.sp").write_text(text)
     if shutil.which("ngspice") is None:
         raise StudyError("ngspice is not on PATH")
-    sim = subprocess.run(["ngspice", "-b", "null.sp"], cwd=folder, capture_output=True,
-                         text=True, env=dict(os.environ, OMP_NUM_THREADS="1"), timeout=7200)
+    try:
+        sim = subprocess.run(["ngspice", "-b", "null.sp"], cwd=folder, capture_output=True,
+                             text=True, env=dict(os.environ, OMP_NUM_THREADS="1"), timeout=7200)
+    except subprocess.TimeoutExpired:
+        raise StudyError(f"ngspice did not end within 7200 s; see {folder / 'null.sp'}") from None
     (folder / "null.log").write_text(sim.stdout + sim.stderr)
     got = measures(sim.stdout)
     wanted = ["t_data", "t_out", "t_ready", "i_idle"] + [f"v{k}" for k in range(len(nets))]

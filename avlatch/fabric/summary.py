@@ -1,13 +1,12 @@
 """Figures of a routed block from what OpenROAD-flow-scripts wrote: core and die area (the DEF's
-ROW and DIEAREA statements), instances by kind (its COMPONENTS: av cells, other logic, tap cells,
-fill and decap cells) and logic instances per cell, and the utilisation that OpenROAD's report_design_area printed last in
-the final report's log ("Design area 310 um^2 81% utilization.").
+ROW and DIEAREA statements), instances by kind and per cell (its COMPONENTS: av cells, other
+logic, tap cells, fill and decap cells), and the utilisation that OpenROAD's report_design_area
+printed last in the final report's log ("Design area 310 um^2 81% utilization.").
 
     avlatch blocksummary RESULTS_DIR LOG_DIR       prints name = value lines
 """
 import argparse
 import re
-import subprocess
 import sys
 from pathlib import Path
 
