@@ -46,6 +46,10 @@ record, ran with nothing else of this session beside them but edits to doc/desig
 
 Both ended SIGNOFF PASS.
 
+A third pair at 452bcbd (the second read of the change: error paths for runs that do not end,
+one results-folder macro, 2 more tests), alone on the machine, took 9 min 27 s on 6 cores and
+17 min 16 s on 2, both SIGNOFF PASS with 859 passed and 5 xfailed.
+
 ## The array in simulation (issue 19), commit b9aee32
 
 Runs: `env HOME=$(mktemp -d) CI=true bash .ci/run` in fresh clones at b9aee32, each with a
