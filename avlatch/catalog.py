@@ -37,6 +37,9 @@ class CellType:
                                   # fallback
     layout_groups: dict = field(default_factory=dict)
                                   # drive -> groups of stage outputs, drawn side by side
+    layout_extra_sites: dict = field(default_factory=dict)
+                                  # drive -> most sites the fallback spreads into the contact
+                                  # gaps, where more than its MAX_EXTRA_SITES
     state_node: str = ""          # labelled in the layout
     state_inverts: object = None
     storage_nodes: tuple = ()     # (node, inverts) where there are several
@@ -148,36 +151,34 @@ def _sbtbuf_stages(drive):
 
 
 def _cd2_stages(drive):
-    # A NOR2 per pair, then a C-element on the two NOR outputs, m = !maj(a_n, b_n, k) with
-    # k = !m fed back, and the output inverter X = !k. The C-element's pfets stay at 0.42 um. A
-    # NOR output falls faster than the other rises, so where one pair arrives while the other
-    # leaves, a_n and b_n are both low for a moment. With 0.84 um pfets driving X directly, X
-    # rose 0.30 V in that moment (extracted, tt), past the hold bench's 10%.
-    maj = ("P", ("S", "a_n", "b_n"), ("S", "k", ("P", "a_n", "b_n")))
+    # One complex gate st = !maj(a, b, X) with a = A_T | A_F and b = B_T | B_F, written
+    # a (b + X) + b X, and the output inverter X = !st. The pull-up is the same form with each
+    # pair in series, so both rows share one gate sequence. The four pfets in series reset X;
+    # they are 0.84 um, and the nfets 0.55 um for the set arc at ss (reports/topologies.md).
+    a_n, b_n = ("P", "A_T", "A_F"), ("P", "B_T", "B_F")
+    pull_down = ("P", ("S", a_n, ("P", b_n, "X")), ("S", b_n, "X"))
+    pull_up = ("P", ("S", ("S", "A_T", "A_F"), ("P", ("S", "B_F", "B_T"), "X")),
+               ("S", "X", ("S", "B_T", "B_F")))
     out_w = {1: (0.65, 1.0)}[drive]
     return (
-        Stage(out="a_n", nfets=("P", "A_T", "A_F"), pfets=("S", "A_T", "A_F"), wn=0.42, wp=0.64),
-        Stage(out="b_n", nfets=("P", "B_T", "B_F"), pfets=("S", "B_T", "B_F"), wn=0.42, wp=0.64),
-        Stage(out="m", nfets=maj, pfets=maj, wn=0.42, wp=0.42),
-        Stage(out="k", nfets="m", pfets="m", wn=0.42, wp=0.42),
-        Stage(out="X", nfets="k", pfets="k", wn=out_w[0], wp=out_w[1]),
+        Stage(out="st", nfets=pull_down, pfets=pull_up, wn=0.55, wp=0.84),
+        Stage(out="X", nfets="st", pfets="st", wn=out_w[0], wp=out_w[1]),
     )
 
 
 def _th23_stages(drive):
-    # C2(maj, or): m_n = !maj(A, B, C) and o_n = !(A | B | C), then y = !(o_n | k & m_n) with
-    # k = !y fed back, and the output inverter X = !k. o_n = 1 only where m_n = 1, so y sets on
-    # m_n, resets on o_n and otherwise holds. The inner stages are 0.42 um: wider ones did not
-    # route, and driving X from y itself left the ss set arc past 20 ns at the largest load.
-    maj = ("P", ("S", "A", "B"), ("S", "C", ("P", "A", "B")))
+    # TH23 with hysteresis is the 2-of-4 threshold function of A, B, C and X, so one complex
+    # gate st = !((A + B)(C + X) + AB + CX) and the output inverter X = !st. The gate reads the
+    # state from k = !st, an inverter of its own, so that X drives the load alone. The series
+    # order of each network lets both rows share one gate sequence; resetting X takes four pfets
+    # in series, 0.84 um wide.
+    pull_down = ("P", ("S", ("P", "A", "B"), ("P", "C", "k")), ("S", "A", "B"), ("S", "C", "k"))
+    pull_up = ("S", ("P", "C", "k"), ("P", ("S", "A", "B"), ("S", "k", "C")), ("P", "A", "B"))
     out_w = {1: (0.65, 1.0)}[drive]
     return (
-        Stage(out="m_n", nfets=maj, pfets=maj, wn=0.42, wp=0.42),
-        Stage(out="o_n", nfets=("P", "A", "B", "C"), pfets=("S", "A", "B", "C"), wn=0.42, wp=0.42),
-        Stage(out="y", nfets=("P", "o_n", ("S", "k", "m_n")), pfets=("S", "o_n", ("P", "k", "m_n")),
-              wn=0.42, wp=0.42),
-        Stage(out="k", nfets="y", pfets="y", wn=0.42, wp=0.42),
-        Stage(out="X", nfets="k", pfets="k", wn=out_w[0], wp=out_w[1]),
+        Stage(out="st", nfets=pull_down, pfets=pull_up, wn=0.55, wp=0.84),
+        Stage(out="k", nfets="st", pfets="st", wn=0.42, wp=0.42),
+        Stage(out="X", nfets="st", pfets="st", wn=out_w[0], wp=out_w[1]),
     )
 
 
@@ -243,11 +244,11 @@ CELL_TYPES = {
         legal="!(A_T&A_F) & !(B_T&B_F)",
         stages={1: _cd2_stages(1)},
         layout_path={1: "fallback"},
-        layout_groups={1: (("a_n",), ("m", "k", "X"), ("b_n",))},
-        layout_order={1: ("A_F A_T m b_n a_n k a_n b_n k B_T B_F", 16)},
-        state_node="m",
-        state_inverts=False,
-        storage_nodes=(("m", False), ("k", True)),
+        layout_groups={1: (("st",), ("X",))},
+        layout_order={1: ("B_T B_F X B_F B_T X A_T A_F st", 17, 5)},
+        layout_extra_sites={1: 7},
+        state_node="st",
+        state_inverts=True,
         kit_equivalent="two sky130_fd_sc_hd__or2_1 and sky130_fd_sc_hd__maj3_1 with X fed back "
                        "to C",
         kit_axes="sky130_fd_sc_hd__maj3_1",
@@ -266,11 +267,12 @@ CELL_TYPES = {
         reset_when="!A & !B & !C",
         stages={1: _th23_stages(1)},
         layout_path={1: "fallback"},
-        layout_groups={1: (("m_n",), ("o_n",), ("y", "k", "X"))},
-        layout_order={1: ("B A C A B C B A -/o_n y/- o_n/y k m_n k", 18)},
-        state_node="y",
-        state_inverts=False,
-        storage_nodes=(("y", False), ("k", True)),
+        layout_groups={1: (("st",), ("k", "X"))},
+        layout_order={1: ("B A B A C k k C st st", 19, 1)},
+        layout_extra_sites={1: 7},
+        state_node="st",
+        state_inverts=True,
+        storage_nodes=(("st", True), ("k", False)),
         kit_equivalent="sky130_fd_sc_hd__maj3_1, sky130_fd_sc_hd__or3_1 and "
                        "sky130_fd_sc_hd__a21o_1 with X fed back (X = maj(A, B, C) | X & (A | B | C))",
         kit_axes="sky130_fd_sc_hd__maj3_1",

@@ -137,6 +137,13 @@ def disable_times(cell, ct, netlist, version, c, axes, folder, cores):
             for key, copy, iref in zip(keys, copies, irefs)}
 
 
+def seeds_kit(ct):
+    """Whether the kit twin's held states are seeded: every cell with a state, because the
+    twin holds it in a loop of kit cells whatever the av cell stores it in. av_th23_1, drawn
+    with one state node, left the twin's X at the wrong rail in a bare operating point."""
+    return bool(ct.set_when or ct.reset_when)
+
+
 def seed_kit_leakage(cell, ct, fn, leak, c, netlist, folder):
     """Nodesets for the kit twin's held states, whose storage nodes have no names we know: an
     operating point of each copy at a vector that forces the same output (a latch: WE = 1, D =
@@ -197,7 +204,7 @@ def compare(cell, out, cores, schematic=False):
     for c in spec_corners():
         axes = kit_axes(c.name, ct.kit_axes)
         jobs = {v: plan(cell, n, v, c, axes, out) for v, n in versions.items()}
-        if ct.storage_nodes:
+        if seeds_kit(ct):
             seed_kit_leakage(cell, ct, function.of_cell(ct), jobs["kit"][-1][0], c,
                              versions["kit"], Path(out) / c.name)
         flat = [j for v in versions for j in jobs[v]]

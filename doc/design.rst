@@ -213,8 +213,8 @@ its rail, and once they agree it must reach the agreed rail within 3 ns. The sti
 back from the simulation to count the edges that were missed. A second, short run starts each
 labelled storage node (the catalog's ``hold_nodes``) 0.5 V off its rail in each held state, one
 copy per state and node, and the node must be back within 10% after 2 ns. The copies have a
-run of their own because av_cd2_1 has 16 of them, and simulated over its 1.36 us walk they made
-the bench about 17 times slower. A storage node that is a pin is started on the copy's own
+run of their own because av_th23_1 has 12 of them (six held states, two storage nodes). Run
+over the walk, the 16 copies of av_cd2_1 as first drawn made its bench about 17 times slower. A storage node that is a pin is started on the copy's own
 net. The bench prints ``violations``,
 ``edges_missed`` and ``active_fails``, and exits non-zero only on an ngspice error or a missing
 line, so a node that never returns is a counted failure. The feedback faults in ``tests/faults/``

@@ -71,6 +71,14 @@ def test_kit_latch_held_states_are_found_at_their_rails_once_seeded(tmp_path):
         assert abs(values[f"vout_{copy.tag}"] - copy.q_before * c.vdd) < 0.1 * c.vdd
 
 
+@pytest.mark.parametrize("cell, seeded", [("av_th23", True), ("av_cd2", True), ("av_c2", True),
+                                          ("av_cfglat", True), ("av_drmux2", False),
+                                          ("av_sbtbuf", False)])
+def test_every_cell_with_a_state_seeds_its_kit_twin(cell, seeded):
+    # whether the av cell names storage nodes does not matter: the twin's loop is the kit's
+    assert compare.seeds_kit(catalog.CELL_TYPES[cell]) is seeded
+
+
 def test_two_output_cell_gets_a_transient_deck_per_output(tmp_path):
     from avlatch.characterize.corners import corner, kit_axes
     ct, _ = catalog.lookup("av_drmux2_1")

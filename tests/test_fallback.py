@@ -254,6 +254,22 @@ def test_layout_order_moves_its_placements_first_and_keeps_the_rest_in_order():
     assert plain[0][1] < 4600          # without it the search starts at narrower placements
 
 
+def test_a_cell_may_spread_more_extra_sites_than_the_default(monkeypatch):
+    # av_cd2_1's recorded placement is four sites wider than its narrowest
+    from avlatch import catalog
+    ct, drive = fallback.lookup("av_c2r_1")
+    chain = chains(devices("av_c2r_1"))[:1]
+    widths = lambda: {p.width for p in fallback._ranked("av_c2r_1", RULES, devices("av_c2r_1"),
+                                                         ct.ports, chain)}
+    default = widths()
+    monkeypatch.setitem(catalog.CELL_TYPES, "av_c2r", dataclasses.replace(
+        ct, layout_extra_sites={drive: fallback.MAX_EXTRA_SITES + 2}))
+    wider = widths()
+    assert default < wider and max(wider) > max(default)
+    assert fallback._extra_sites("av_cd2_1") == 7
+    assert fallback._extra_sites("av_nocell_1") == fallback.MAX_EXTRA_SITES
+
+
 @pytest.mark.parametrize("first", [("st B A X A B RESET_B", 9), ("st A B X", 10)])
 def test_layout_order_that_names_no_placement_fails(first):
     with pytest.raises(fallback.FallbackError, match="layout_order"):
@@ -261,14 +277,13 @@ def test_layout_order_that_names_no_placement_fails(first):
 
 
 def test_a_recorded_order_beyond_the_first_three_of_its_group_is_found():
-    # av_cd2_1's C-element group routes in the order m b_n a_n k a_n b_n k (the mirror as
-    # av_c2_1 draws it), which is not among the orders the search alone takes
-    ct, drive = fallback.lookup("av_cd2_1")
+    # av_c2_2's recorded order is not among the orders the search alone takes
+    ct, drive = fallback.lookup("av_c2_2")
     groups, first = ct.layout_groups[drive], ct.layout_order[drive]
     plain = {fallback.columns_of(p) for p in
-             fallback.candidates("av_cd2_1", RULES, devices("av_cd2_1"), ct.ports, None, groups)}
+             fallback.candidates("av_c2_2", RULES, devices("av_c2_2"), ct.ports, None, groups)}
     assert first[0] not in plain
-    hinted = fallback.candidates("av_cd2_1", RULES, devices("av_cd2_1"), ct.ports, first, groups)
+    hinted = fallback.candidates("av_c2_2", RULES, devices("av_c2_2"), ct.ports, first, groups)
     p = next(iter(hinted))
     assert fallback.columns_of(p) == first[0] and p.width == first[1] * 460
 
@@ -325,3 +340,59 @@ def test_a_rank_past_the_placements_of_its_columns_fails():
     count = sum(1 for p in _c2_2_candidates(first) if fallback._is(p, first))
     with pytest.raises(fallback.FallbackError, match="ranks a placement past"):
         next(iter(_c2_2_candidates(first + (count,))))
+
+
+# --- crossings taken again where a terminal is walled in
+
+def test_pairs_of_crossings_least_rank_sum_first():
+    cands = [(230, 850), (690, 510), (230, 1190), (690, 850), (230, 510)]
+    assert fallback._pairs(cands) == [((230, 850), (230, 1190)), ((230, 510), (230, 850)),
+                                      ((690, 510), (690, 850))]
+    assert fallback._pairs([(230, 850), (690, 850)]) == []
+
+
+@pytest.mark.parametrize("order", [("A", "B"), ("B", "A")])
+def test_the_pin_nearest_the_walled_terminal_takes_its_next_pair(order):
+    crossings = {"A": ((230, 850), (230, 1190)), "B": ((2990, 1870), (2990, 2210))}
+    reserved = {pin: crossings[pin] for pin in order}
+    assert fallback._nearest_pin(reserved, (2900, 1870)) == "B"
+    assert fallback._nearest_pin(reserved, (300, 510)) == "A"
+
+
+def test_a_tie_between_pins_goes_to_the_first():
+    reserved = {"A": ((230, 850),), "B": ((690, 850),)}
+    assert fallback._nearest_pin(reserved, (460, 850)) == "A"
+
+
+def _walled(monkeypatch, fails, at=(2900, 1870)):
+    seen = []
+
+    def once(p, rules, pins, order, skip):
+        seen.append(dict(skip))
+        if len(seen) <= fails:
+            e = RouteError("net X: no path to its terminal", at=at)
+            e.reserved = {"A": ((230, 850), (230, 1190)), "X": ((2990, 1870), (2990, 2210))}
+            raise e
+        return 0
+    monkeypatch.setattr(fallback, "_route_once", once)
+    return seen
+
+
+def test_a_walled_terminal_is_routed_again_with_the_next_pair(monkeypatch):
+    seen = _walled(monkeypatch, 2)
+    assert fallback._route(None, RULES, ["A", "X"], []) == 0
+    assert seen == [{}, {"X": 1}, {"X": 2}]
+
+
+def test_the_retries_end_at_their_count(monkeypatch):
+    seen = _walled(monkeypatch, fallback.RESERVE_RETRIES + 1)
+    with pytest.raises(RouteError, match="no path"):
+        fallback._route(None, RULES, ["A", "X"], [])
+    assert len(seen) == fallback.RESERVE_RETRIES + 1
+
+
+def test_an_error_without_a_walled_terminal_is_not_retried(monkeypatch):
+    seen = _walled(monkeypatch, 1, at=None)
+    with pytest.raises(RouteError):
+        fallback._route(None, RULES, ["A", "X"], [])
+    assert len(seen) == 1

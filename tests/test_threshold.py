@@ -254,10 +254,11 @@ def test_schematic_passes_the_hold_bench(tmp_path, cell):
     assert figures_of(run.stdout) == {"violations": 0, "edges_missed": 0, "active_fails": 0}
 
 
-@pytest.mark.parametrize("cell,device", [("av_cd2_1", "XMP6 m k"), ("av_th23_1", "XMN9 y k")])
+@pytest.mark.parametrize("cell,device", [("av_cd2_1", "XMP5 st X"), ("av_th23_1", "XMN3 n1 k")])
 def test_schematic_without_a_keeper_device_fails_active_hold(tmp_path, cell, device):
-    # without the k-gated device of the hold branch, the state node (m or y) floats in the held
-    # states on that side: the pfet side of av_cd2_1, the nfet side of av_th23_1
+    # without a device of the hold branch that the fed-back state gates (X in av_cd2_1, k in
+    # av_th23_1), st floats in the held states on that side: the pfet side of av_cd2_1, the
+    # nfet side of av_th23_1
     lines = netlist.cdl(cell).splitlines()
     kept = [line for line in lines if not line.startswith(device)]
     assert len(kept) == len(lines) - 1
@@ -267,10 +268,10 @@ def test_schematic_without_a_keeper_device_fails_active_hold(tmp_path, cell, dev
 
 
 def test_a_hold_node_missing_from_the_netlist_stops_the_bench(tmp_path):
-    # k renamed in the netlist: ngspice only warns about the .ic, so the bench must refuse
-    text = netlist.cdl("av_cd2_1").replace(" k ", " k2 ")
-    assert " k " not in text and " k2 " in text
-    run = run_hold(tmp_path, "av_cd2_1", text)
+    # fb renamed in the netlist: ngspice only warns about the .ic, so the bench must refuse
+    text = netlist.cdl("av_cfglat_1").replace(" fb ", " fb2 ")
+    assert " fb " not in text and " fb2 " in text
+    run = run_hold(tmp_path, "av_cfglat_1", text)
     assert run.returncode != 0 and "non-existent node" in run.stderr
 
 
@@ -283,6 +284,6 @@ def test_the_leakage_deck_sets_an_output_hold_node_on_the_copys_own_net():
     held = [(v, q) for v, q in fn.states() if fn.holds(v) and q == 1][:1]
     deck = decks.leakage("leak", "t", "av_cd2_1", catalog.CELL_TYPES["av_cd2"].ports,
                          fn.inputs, "X", held, corner("tt_025C_1v80"), "n.spice",
-                         (("X", False), ("k", True)), outputs=("X",))
-    assert ".nodeset v(x_s0)=1.8" in deck.text and ".nodeset v(xs0.k)=0" in deck.text
+                         (("X", False), ("st", True)), outputs=("X",))
+    assert ".nodeset v(x_s0)=1.8" in deck.text and ".nodeset v(xs0.st)=0" in deck.text
     assert "xs0.X" not in deck.text and "xs0.x" not in deck.text

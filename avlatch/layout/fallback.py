@@ -21,7 +21,9 @@ Placements are tried in a fixed order and the first that routes is kept, so a ru
 deterministic: first every chain whose rows share one gate sequence (full columns only), then,
 when none of those exists or routes, the pairings with split and one-row columns and strip
 counts that differ between the rows; each group narrowest first (chain, poly contact places,
-extra sites spread into the contact gaps). A search (`avlatch build --search`) leaves out the
+extra sites spread into the contact gaps, up to MAX_EXTRA_SITES or the catalog's
+layout_extra_sites). A placement whose terminal is walled in by a pin's reserved crossings is
+routed again with that pin's next pair of crossings. A search (`avlatch build --search`) leaves out the
 catalog's recorded placement, routes the same placements least crowded first (cost()) and stops
 after a count of them. The GDS is written with zero timestamps to a temporary name and renamed,
 so a failed run leaves no file.
@@ -655,24 +657,55 @@ def _near(a, b, s):
     return a[0] < b[2] + s and b[0] < a[2] + s and a[1] < b[3] + s and b[1] < a[3] + s
 
 
+# times a placement is routed again with another pair of crossings for the pin whose crossings
+# lie nearest a terminal that no path reaches
+RESERVE_RETRIES = 3
+
+
 def _route(p, rules, signal_pins, order):
     """Route every net of a placement with two met1 crossings reserved per signal pin (each an
     li1 square the pin must reach and a met1 landing no net may come near); sets p.routed and
-    returns the met1 area of the signal nets (nm^2), or raises RouteError."""
+    returns the met1 area of the signal nets (nm^2), or raises RouteError.
+
+    Where a terminal has no path, the crossings nearest it can be what walls it in (a pin's
+    landings beside its own pad at the cell's side, say). The pin that holds them takes its next
+    pair and the placement is routed again, at most RESERVE_RETRIES times."""
+    skip = {}
+    for attempt in range(RESERVE_RETRIES + 1):
+        try:
+            return _route_once(p, rules, signal_pins, order, skip)
+        except RouteError as e:
+            if e.at is None or attempt == RESERVE_RETRIES:
+                raise
+            pin = _nearest_pin(e.reserved, e.at)
+            skip[pin] = skip.get(pin, 0) + 1
+
+
+def _nearest_pin(reserved, at):
+    """The pin whose reserved crossing lies nearest the point at (ties: the first pin)."""
+    return min(reserved, key=lambda pin: min(abs(x - at[0]) + abs(y - at[1])
+                                             for x, y in reserved[pin]))
+
+
+def _route_once(p, rules, signal_pins, order, skip):
+    """One routing of the placement; skip: per pin, how many of its best pairs of crossings
+    to pass over."""
     router = _router(p, rules)
     hc, (lx, ly) = Rules(rules).ct // 2, LANDING
     r = Rules(rules)
     # landings of different pins stay a met1 wire and two spacings apart, so met1 can pass
     lane = r.m1_w + 2 * r.m1_s
-    taken = []
+    taken, reserved = [], {}
     for k, net in enumerate(signal_pins):
         cands = [c for c in _crossings(router, net, rules)
                  if all(not _near((c[0] - lx, c[1] - ly, c[0] + lx, c[1] + ly),
                                   (t[0] - lx, t[1] - ly, t[0] + lx, t[1] + ly), lane)
                         for t in taken)]
-        pick = _two(cands)
-        if pick is None:
+        pairs = _pairs(cands)
+        if len(pairs) <= skip.get(net, 0):
             raise RouteError(f"pin {net}: fewer than two free met1 crossings")
+        pick = pairs[skip.get(net, 0)]
+        reserved[net] = pick
         # room for a via1 on each, so the router can leave it upwards
         vx, vy = via1_pad(rules)
         for (x, y) in pick:
@@ -681,7 +714,11 @@ def _route(p, rules, signal_pins, order):
             taken.append((x, y))
     router._hard_cache = {}
     terms = {net: _terminals(router, net) for net in order}
-    router.route_all(terms, order)
+    try:
+        router.route_all(terms, order)
+    except RouteError as e:
+        e.reserved = reserved
+        raise
     router.prefer_li1(terms, order)
     shapes = {n: by for n, by in router.shapes().items() if not n.startswith("_")}
     _check_mcon_spacing(shapes, r)
@@ -708,21 +745,32 @@ def _check_mcon_spacing(shapes, r):
                 raise RouteError(f"mcons at ({a[0]}, {a[1]}) and ({b[0]}, {b[1]}) nm closer than ct.2")
 
 
-def _two(cands):
-    """Two crossings from a ranked list, one above the other on one met1 track x (so that their
-    landings fence off as little met1 as they can): the pair of least rank sum, or None."""
+def _pairs(cands):
+    """Pairs of crossings from a ranked list, each one above the other on one met1 track x (so
+    that their landings fence off as little met1 as they can), least rank sum first."""
     rank = {c: k for k, c in enumerate(cands)}
     pairs = sorted((rank[a] + rank[b], a, b) for a in cands for b in cands
                    if a[0] == b[0] and 0 < b[1] - a[1] <= nm(0.34))
-    return (pairs[0][1], pairs[0][2]) if pairs else None
+    return [(a, b) for _, a, b in pairs]
 
 
 MAX_EXTRA_SITES = 3     # sites spread into the contact gaps when a placement does not route
 
 
+def _extra_sites(cell):
+    """The most sites spread into the contact gaps: the catalog's layout_extra_sites for the
+    cell, else MAX_EXTRA_SITES."""
+    try:
+        ct, drive = lookup(cell)
+    except CatalogError:
+        return MAX_EXTRA_SITES
+    return ct.layout_extra_sites.get(drive, MAX_EXTRA_SITES)
+
+
 def _ranked(cell, rules, devs, ports, chain_list):
     """Every placement of the chains (poly contact choice, extra sites), narrowest first; ties
     keep the enumeration order. Placements that are Unfit are left out."""
+    most = _extra_sites(cell)
     out = []
     for ci, chain in enumerate(chain_list):
         try:
@@ -732,7 +780,7 @@ def _ranked(cell, rules, devs, ports, chain_list):
         groups = _poly_groups(probe.columns, probe.nodes)
         for pi, choice in enumerate(itertools.product(*_pad_choices(groups, probe.columns))):
             pads = [pad for option in choice for pad in option]
-            for extra in range(MAX_EXTRA_SITES + 1):
+            for extra in range(most + 1):
                 try:
                     p = place(cell, chain, pads, rules, devs, ports, extra_sites=extra)
                 except Unfit:

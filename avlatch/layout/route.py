@@ -33,7 +33,12 @@ def _snap(v):
 
 
 class RouteError(Exception):
-    """A net could not be connected."""
+    """A net could not be connected; at is the (x, y) nm of the terminal it could not reach,
+    where there is one."""
+
+    def __init__(self, message, at=None):
+        super().__init__(message)
+        self.at = at
 
 
 class Rules:
@@ -277,7 +282,7 @@ class Router:
             if best is None:
                 i, j = divmod(min(left[0]), ny)
                 raise RouteError(f"net {net}: no path to its terminal at ({xs[i] / 1000:.3f}, "
-                                 f"{ys[j] / 1000:.3f}) um")
+                                 f"{ys[j] / 1000:.3f}) um", at=(int(xs[i]), int(ys[j])))
             total += best[0]
             path = [best[1]]
             while path[-1] not in tree:

@@ -3,292 +3,250 @@ tech sky130A
 magscale 1 2
 timestamp 1
 << checkpaint >>
-rect -1298 -1308 2770 1852
+rect -1298 -1308 2862 1852
 << nwell >>
-rect -38 261 1510 582
+rect -38 261 1602 582
 << pwell >>
-rect 977 157 1257 203
-rect 21 21 1451 157
+rect 1375 183 1563 203
+rect 1 21 1563 183
 rect 29 -17 63 21
 << scnmos >>
-rect 100 47 130 131
-rect 196 47 226 131
-rect 386 47 416 131
-rect 482 47 512 131
-rect 578 47 608 131
-rect 674 47 704 131
-rect 770 47 800 131
-rect 866 47 896 131
-rect 1056 47 1086 177
-rect 1246 47 1276 131
-rect 1342 47 1372 131
+rect 80 47 110 157
+rect 240 47 270 157
+rect 400 47 430 157
+rect 560 47 590 157
+rect 720 47 750 157
+rect 880 47 910 157
+rect 1040 47 1070 157
+rect 1200 47 1230 157
+rect 1454 47 1484 177
 << scpmoshvt >>
-rect 100 369 130 497
-rect 196 369 226 497
-rect 386 413 416 497
-rect 482 413 512 497
-rect 578 413 608 497
-rect 674 413 704 497
-rect 770 413 800 497
-rect 866 413 896 497
-rect 1056 297 1086 497
-rect 1246 369 1276 497
-rect 1342 369 1372 497
+rect 80 329 110 497
+rect 240 329 270 497
+rect 400 329 430 497
+rect 560 329 590 497
+rect 720 329 750 497
+rect 880 329 910 497
+rect 1040 329 1070 497
+rect 1200 329 1230 497
+rect 1454 297 1484 497
 << ndiff >>
-rect 1003 133 1056 177
-rect 47 93 100 131
-rect 47 59 55 93
-rect 89 59 100 93
-rect 47 47 100 59
-rect 130 110 196 131
-rect 130 76 146 110
-rect 180 76 196 110
-rect 130 47 196 76
-rect 226 93 279 131
-rect 226 59 237 93
-rect 271 59 279 93
-rect 226 47 279 59
-rect 333 110 386 131
-rect 333 76 341 110
-rect 375 76 386 110
-rect 333 47 386 76
-rect 416 93 482 131
-rect 416 59 432 93
-rect 466 59 482 93
-rect 416 47 482 59
-rect 512 47 578 131
-rect 608 110 674 131
-rect 608 76 624 110
-rect 658 76 674 110
-rect 608 47 674 76
-rect 704 110 770 131
-rect 704 76 720 110
-rect 754 76 770 110
-rect 704 47 770 76
-rect 800 93 866 131
-rect 800 59 816 93
-rect 850 59 866 93
-rect 800 47 866 59
-rect 896 110 949 131
-rect 896 76 907 110
-rect 941 76 949 110
-rect 896 47 949 76
-rect 1003 99 1011 133
-rect 1045 99 1056 133
-rect 1003 47 1056 99
-rect 1086 131 1231 177
-rect 1086 93 1246 131
-rect 1086 59 1149 93
-rect 1183 59 1246 93
-rect 1086 47 1246 59
-rect 1276 110 1342 131
-rect 1276 76 1292 110
-rect 1326 76 1342 110
-rect 1276 47 1342 76
-rect 1372 93 1425 131
-rect 1372 59 1383 93
-rect 1417 59 1425 93
-rect 1372 47 1425 59
+rect 27 123 80 157
+rect 27 89 35 123
+rect 69 89 80 123
+rect 27 47 80 89
+rect 110 123 240 157
+rect 110 89 158 123
+rect 192 89 240 123
+rect 110 47 240 89
+rect 270 123 400 157
+rect 270 89 318 123
+rect 352 89 400 123
+rect 270 47 400 89
+rect 430 93 560 157
+rect 430 59 478 93
+rect 512 59 560 93
+rect 430 47 560 59
+rect 590 123 720 157
+rect 590 89 638 123
+rect 672 89 720 123
+rect 590 47 720 89
+rect 750 93 880 157
+rect 750 59 798 93
+rect 832 59 880 93
+rect 750 47 880 59
+rect 910 123 1040 157
+rect 910 89 958 123
+rect 992 89 1040 123
+rect 910 47 1040 89
+rect 1070 123 1200 157
+rect 1070 89 1118 123
+rect 1152 89 1200 123
+rect 1070 47 1200 89
+rect 1230 123 1283 157
+rect 1230 89 1241 123
+rect 1275 89 1283 123
+rect 1230 47 1283 89
+rect 1401 133 1454 177
+rect 1401 99 1409 133
+rect 1443 99 1454 133
+rect 1401 47 1454 99
+rect 1484 161 1537 177
+rect 1484 127 1495 161
+rect 1529 127 1537 161
+rect 1484 93 1537 127
+rect 1484 59 1495 93
+rect 1529 59 1537 93
+rect 1484 47 1537 59
 << pdiff >>
-rect 47 485 100 497
-rect 47 451 55 485
-rect 89 451 100 485
-rect 47 417 100 451
-rect 47 383 55 417
-rect 89 383 100 417
-rect 47 369 100 383
-rect 130 369 196 497
-rect 226 446 279 497
-rect 226 412 237 446
-rect 271 412 279 446
-rect 333 468 386 497
-rect 333 434 341 468
-rect 375 434 386 468
-rect 333 413 386 434
-rect 416 485 482 497
-rect 416 451 432 485
-rect 466 451 482 485
-rect 416 413 482 451
-rect 512 413 578 497
-rect 608 468 674 497
-rect 608 434 624 468
-rect 658 434 674 468
-rect 608 413 674 434
-rect 704 468 770 497
-rect 704 434 720 468
-rect 754 434 770 468
-rect 704 413 770 434
-rect 800 485 866 497
-rect 800 451 816 485
-rect 850 451 866 485
-rect 800 413 866 451
-rect 896 468 949 497
-rect 896 434 907 468
-rect 941 434 949 468
-rect 896 413 949 434
-rect 1003 444 1056 497
-rect 226 369 279 412
-rect 1003 410 1011 444
-rect 1045 410 1056 444
-rect 1003 376 1056 410
-rect 1003 342 1011 376
-rect 1045 342 1056 376
-rect 1003 297 1056 342
-rect 1086 485 1139 497
-rect 1086 451 1097 485
-rect 1131 451 1139 485
-rect 1086 417 1139 451
-rect 1086 383 1097 417
-rect 1131 383 1139 417
-rect 1086 349 1139 383
-rect 1193 446 1246 497
-rect 1193 412 1201 446
-rect 1235 412 1246 446
-rect 1193 369 1246 412
-rect 1276 369 1342 497
-rect 1372 485 1425 497
-rect 1372 451 1383 485
-rect 1417 451 1425 485
-rect 1372 417 1425 451
-rect 1372 383 1383 417
-rect 1417 383 1425 417
-rect 1372 369 1425 383
-rect 1086 315 1097 349
-rect 1131 315 1139 349
-rect 1086 297 1139 315
+rect 27 485 80 497
+rect 27 451 35 485
+rect 69 451 80 485
+rect 27 417 80 451
+rect 27 383 35 417
+rect 69 383 80 417
+rect 27 329 80 383
+rect 110 329 240 497
+rect 270 460 400 497
+rect 270 426 318 460
+rect 352 426 400 460
+rect 270 392 400 426
+rect 270 358 318 392
+rect 352 358 400 392
+rect 270 329 400 358
+rect 430 485 560 497
+rect 430 451 478 485
+rect 512 451 560 485
+rect 430 417 560 451
+rect 430 383 478 417
+rect 512 383 560 417
+rect 430 329 560 383
+rect 590 329 720 497
+rect 750 329 880 497
+rect 910 460 1040 497
+rect 910 426 958 460
+rect 992 426 1040 460
+rect 910 392 1040 426
+rect 910 358 958 392
+rect 992 358 1040 392
+rect 910 329 1040 358
+rect 1070 329 1200 497
+rect 1230 460 1283 497
+rect 1230 426 1241 460
+rect 1275 426 1283 460
+rect 1230 392 1283 426
+rect 1230 358 1241 392
+rect 1275 358 1283 392
+rect 1230 329 1283 358
+rect 1401 444 1454 497
+rect 1401 410 1409 444
+rect 1443 410 1454 444
+rect 1401 376 1454 410
+rect 1401 342 1409 376
+rect 1443 342 1454 376
+rect 1401 297 1454 342
+rect 1484 485 1537 497
+rect 1484 451 1495 485
+rect 1529 451 1537 485
+rect 1484 417 1537 451
+rect 1484 383 1495 417
+rect 1529 383 1537 417
+rect 1484 349 1537 383
+rect 1484 315 1495 349
+rect 1529 315 1537 349
+rect 1484 297 1537 315
 << ndiffc >>
-rect 55 59 89 93
-rect 146 76 180 110
-rect 237 59 271 93
-rect 341 76 375 110
-rect 432 59 466 93
-rect 624 76 658 110
-rect 720 76 754 110
-rect 816 59 850 93
-rect 907 76 941 110
-rect 1011 99 1045 133
-rect 1149 59 1183 93
-rect 1292 76 1326 110
-rect 1383 59 1417 93
+rect 35 89 69 123
+rect 158 89 192 123
+rect 318 89 352 123
+rect 478 59 512 93
+rect 638 89 672 123
+rect 798 59 832 93
+rect 958 89 992 123
+rect 1118 89 1152 123
+rect 1241 89 1275 123
+rect 1409 99 1443 133
+rect 1495 127 1529 161
+rect 1495 59 1529 93
 << pdiffc >>
-rect 55 451 89 485
-rect 55 383 89 417
-rect 237 412 271 446
-rect 341 434 375 468
-rect 432 451 466 485
-rect 624 434 658 468
-rect 720 434 754 468
-rect 816 451 850 485
-rect 907 434 941 468
-rect 1011 410 1045 444
-rect 1011 342 1045 376
-rect 1097 451 1131 485
-rect 1097 383 1131 417
-rect 1201 412 1235 446
-rect 1383 451 1417 485
-rect 1383 383 1417 417
-rect 1097 315 1131 349
+rect 35 451 69 485
+rect 35 383 69 417
+rect 318 426 352 460
+rect 318 358 352 392
+rect 478 451 512 485
+rect 478 383 512 417
+rect 958 426 992 460
+rect 958 358 992 392
+rect 1241 426 1275 460
+rect 1241 358 1275 392
+rect 1409 410 1443 444
+rect 1409 342 1443 376
+rect 1495 451 1529 485
+rect 1495 383 1529 417
+rect 1495 315 1529 349
 << poly >>
-rect 100 497 130 523
-rect 196 497 226 523
-rect 386 497 416 523
-rect 482 497 512 523
-rect 578 497 608 523
-rect 674 497 704 523
-rect 770 497 800 523
-rect 866 497 896 523
-rect 1056 497 1086 523
-rect 1246 497 1276 523
-rect 1342 497 1372 523
-rect 100 265 130 369
-rect 196 265 226 369
-rect 386 265 416 413
-rect 482 265 512 413
-rect 578 265 608 413
-rect 674 265 704 413
-rect 770 265 800 413
-rect 866 265 896 413
-rect 1056 265 1086 297
-rect 1246 265 1276 369
-rect 1342 265 1372 369
-rect 88 249 142 265
-rect 88 215 98 249
-rect 132 215 142 249
-rect 88 199 142 215
-rect 184 249 238 265
-rect 184 215 194 249
+rect 80 497 110 523
+rect 240 497 270 523
+rect 400 497 430 523
+rect 560 497 590 523
+rect 720 497 750 523
+rect 880 497 910 523
+rect 1040 497 1070 523
+rect 1200 497 1230 523
+rect 1454 497 1484 523
+rect 80 265 110 329
+rect 240 265 270 329
+rect 400 265 430 329
+rect 560 265 590 329
+rect 720 265 750 329
+rect 880 265 910 329
+rect 1040 265 1070 329
+rect 1200 265 1230 329
+rect 1454 265 1484 297
+rect 68 249 122 265
+rect 68 215 78 249
+rect 112 215 122 249
+rect 68 199 122 215
+rect 228 249 282 265
 rect 228 215 238 249
-rect 184 199 238 215
-rect 374 249 428 265
-rect 374 215 384 249
-rect 418 215 428 249
-rect 374 199 428 215
-rect 470 249 524 265
-rect 470 215 480 249
-rect 514 215 524 249
-rect 470 199 524 215
-rect 566 249 620 265
-rect 566 215 576 249
-rect 610 215 620 249
-rect 566 199 620 215
-rect 662 249 716 265
-rect 662 215 672 249
-rect 706 215 716 249
-rect 662 199 716 215
-rect 758 249 812 265
-rect 758 215 768 249
-rect 802 215 812 249
-rect 758 199 812 215
-rect 854 249 908 265
-rect 854 215 864 249
-rect 898 215 908 249
-rect 854 199 908 215
-rect 1044 249 1098 265
-rect 1044 215 1054 249
-rect 1088 215 1098 249
-rect 1044 199 1098 215
-rect 1234 249 1288 265
-rect 1234 215 1244 249
-rect 1278 215 1288 249
-rect 1234 199 1288 215
-rect 1330 249 1384 265
-rect 1330 215 1340 249
-rect 1374 215 1384 249
-rect 1330 199 1384 215
-rect 100 131 130 199
-rect 196 131 226 199
-rect 386 131 416 199
-rect 482 131 512 199
-rect 578 131 608 199
-rect 674 131 704 199
-rect 770 131 800 199
-rect 866 131 896 199
-rect 1056 177 1086 199
-rect 1246 131 1276 199
-rect 1342 131 1372 199
-rect 100 21 130 47
-rect 196 21 226 47
-rect 386 21 416 47
-rect 482 21 512 47
-rect 578 21 608 47
-rect 674 21 704 47
-rect 770 21 800 47
-rect 866 21 896 47
-rect 1056 21 1086 47
-rect 1246 21 1276 47
-rect 1342 21 1372 47
+rect 272 215 282 249
+rect 228 199 282 215
+rect 388 249 442 265
+rect 388 215 398 249
+rect 432 215 442 249
+rect 388 199 442 215
+rect 548 249 602 265
+rect 548 215 558 249
+rect 592 215 602 249
+rect 548 199 602 215
+rect 708 249 762 265
+rect 708 215 718 249
+rect 752 215 762 249
+rect 708 199 762 215
+rect 868 249 922 265
+rect 868 215 878 249
+rect 912 215 922 249
+rect 868 199 922 215
+rect 1028 249 1082 265
+rect 1028 215 1038 249
+rect 1072 215 1082 249
+rect 1028 199 1082 215
+rect 1188 249 1242 265
+rect 1188 215 1198 249
+rect 1232 215 1242 249
+rect 1188 199 1242 215
+rect 1442 249 1496 265
+rect 1442 215 1452 249
+rect 1486 215 1496 249
+rect 1442 199 1496 215
+rect 80 157 110 199
+rect 240 157 270 199
+rect 400 157 430 199
+rect 560 157 590 199
+rect 720 157 750 199
+rect 880 157 910 199
+rect 1040 157 1070 199
+rect 1200 157 1230 199
+rect 1454 177 1484 199
+rect 80 21 110 47
+rect 240 21 270 47
+rect 400 21 430 47
+rect 560 21 590 47
+rect 720 21 750 47
+rect 880 21 910 47
+rect 1040 21 1070 47
+rect 1200 21 1230 47
+rect 1454 21 1484 47
 << polycont >>
-rect 98 215 132 249
-rect 194 215 228 249
-rect 384 215 418 249
-rect 480 215 514 249
-rect 576 215 610 249
-rect 672 215 706 249
-rect 768 215 802 249
-rect 864 215 898 249
-rect 1054 215 1088 249
-rect 1244 215 1278 249
-rect 1340 215 1374 249
+rect 78 215 112 249
+rect 238 215 272 249
+rect 398 215 432 249
+rect 558 215 592 249
+rect 718 215 752 249
+rect 878 215 912 249
+rect 1038 215 1072 249
+rect 1198 215 1232 249
+rect 1452 215 1486 249
 << locali >>
 rect 0 527 29 561
 rect 63 527 121 561
@@ -306,163 +264,154 @@ rect 1075 527 1133 561
 rect 1167 527 1225 561
 rect 1259 527 1317 561
 rect 1351 527 1409 561
-rect 1443 527 1472 561
-rect 55 485 89 527
-rect 432 485 466 527
-rect 816 485 850 527
-rect 1097 485 1131 527
-rect 1383 485 1417 527
-rect 39 451 55 485
-rect 89 451 105 485
-rect 341 468 375 484
-rect 39 417 105 451
-rect 237 446 271 462
-rect 39 383 55 417
-rect 89 383 105 417
-rect 153 412 237 417
-rect 153 391 271 412
-rect 145 383 271 391
-rect 316 434 341 446
-rect 416 451 432 485
-rect 466 451 482 485
-rect 624 468 658 484
-rect 316 412 375 434
-rect 581 434 624 459
-rect 581 418 658 434
-rect 720 468 754 484
-rect 800 451 816 485
-rect 850 451 866 485
-rect 907 468 941 484
-rect 754 434 766 446
-rect 581 417 615 418
-rect 145 357 187 383
-rect 145 333 179 357
-rect 160 299 179 333
-rect 213 265 247 323
-rect 98 255 132 265
-rect 29 249 132 255
-rect 29 221 98 249
-rect 29 153 63 221
-rect 98 199 132 215
-rect 194 249 247 265
-rect 228 221 247 249
-rect 194 199 228 215
-rect 160 131 237 165
-rect 316 161 350 412
-rect 412 383 615 417
-rect 720 417 766 434
-rect 900 434 907 451
-rect 900 417 941 434
-rect 1011 444 1045 460
-rect 720 412 934 417
-rect 732 383 934 412
-rect 412 265 446 383
-rect 1011 376 1045 410
-rect 489 289 508 323
-rect 604 299 774 333
-rect 870 315 898 349
-rect 1011 333 1045 342
-rect 986 323 1045 333
-rect 489 265 523 289
-rect 604 281 638 299
-rect 384 249 446 265
-rect 418 215 446 249
-rect 384 199 446 215
-rect 480 249 523 265
-rect 514 221 523 249
-rect 576 249 604 281
-rect 740 292 774 299
-rect 672 249 706 265
-rect 740 258 802 292
-rect 480 199 514 215
-rect 576 199 610 215
-rect 412 161 446 199
-rect 672 194 706 215
-rect 768 249 802 258
-rect 768 199 802 215
-rect 864 249 898 315
-rect 949 299 1045 323
-rect 1081 451 1097 485
-rect 1131 451 1147 485
-rect 1081 417 1147 451
-rect 1201 446 1235 462
-rect 1367 451 1383 485
-rect 1417 451 1433 485
-rect 1081 383 1097 417
-rect 1131 383 1147 417
-rect 1235 412 1333 446
-rect 1201 396 1235 412
-rect 1081 349 1147 383
-rect 1081 315 1097 349
-rect 1131 315 1147 349
-rect 1299 349 1333 412
-rect 1367 417 1433 451
-rect 1367 383 1383 417
-rect 1417 383 1433 417
-rect 1299 333 1346 349
-rect 949 289 1020 299
-rect 949 249 983 289
-rect 1225 265 1259 323
-rect 1299 315 1312 333
-rect 1054 249 1088 265
-rect 1225 249 1278 265
-rect 949 215 1009 249
-rect 864 199 898 215
-rect 145 110 180 131
-rect 316 127 355 161
-rect 412 127 550 161
-rect 686 160 706 194
-rect 975 161 1009 215
-rect 1088 215 1113 249
-rect 1225 221 1244 249
-rect 1054 199 1113 215
-rect 1244 199 1278 215
-rect 1340 255 1374 265
-rect 1340 249 1443 255
-rect 1374 221 1443 249
-rect 1340 199 1374 215
-rect 1079 187 1113 199
-rect 975 133 1045 161
-rect 975 127 1011 133
-rect 39 59 55 93
-rect 89 59 105 93
-rect 145 85 146 110
-rect 321 126 355 127
-rect 321 119 375 126
-rect 146 60 180 76
-rect 221 59 237 93
-rect 271 59 287 93
-rect 321 85 341 119
-rect 516 110 550 127
-rect 624 110 658 126
-rect 341 60 375 76
-rect 416 59 432 93
-rect 466 59 482 93
-rect 516 76 624 110
-rect 624 60 658 76
-rect 720 119 754 126
-rect 907 119 941 126
-rect 720 110 732 119
-rect 934 110 941 119
-rect 720 60 754 76
-rect 800 59 816 93
-rect 850 59 866 93
-rect 1011 83 1045 99
-rect 1292 131 1312 165
-rect 1409 153 1443 221
-rect 1292 110 1326 131
-rect 907 60 941 76
-rect 1133 59 1149 93
-rect 1183 59 1199 93
-rect 1292 60 1326 76
-rect 1367 59 1383 93
-rect 1417 59 1433 93
-rect 55 17 89 59
-rect 237 17 271 59
-rect 432 17 466 59
-rect 816 17 850 59
-rect 1133 17 1167 59
-rect 1383 17 1417 59
+rect 1443 527 1501 561
+rect 1535 527 1564 561
+rect 29 485 63 527
+rect 465 485 499 527
+rect 19 451 35 485
+rect 69 451 85 485
+rect 19 417 85 451
+rect 19 383 35 417
+rect 69 383 85 417
+rect 318 460 352 476
+rect 352 426 394 459
+rect 318 425 394 426
+rect 462 451 478 485
+rect 512 451 528 485
+rect 570 471 924 493
+rect 318 392 352 425
+rect 170 357 250 391
+rect 462 417 528 451
+rect 562 459 924 471
+rect 596 437 604 459
+rect 958 460 992 476
+rect 1050 471 1275 493
+rect 1495 485 1529 527
+rect 462 383 478 417
+rect 512 383 528 417
+rect 683 376 689 410
+rect 958 392 992 426
+rect 1026 460 1275 471
+rect 1026 459 1241 460
+rect 1060 437 1084 459
+rect 170 333 204 357
+rect 318 342 352 358
+rect 655 349 689 376
+rect 890 358 958 391
+rect 1133 391 1173 417
+rect 992 383 1173 391
+rect 1241 392 1275 426
+rect 992 358 1167 383
+rect 890 357 1167 358
+rect 121 299 204 333
+rect 121 265 155 299
+rect 250 292 305 308
+rect 78 249 155 265
+rect 112 221 155 249
+rect 238 274 305 292
+rect 238 258 284 274
+rect 238 249 272 258
+rect 398 255 432 265
+rect 78 199 112 215
+rect 238 199 272 215
+rect 397 249 432 255
+rect 397 215 398 249
+rect 523 265 541 281
+rect 581 265 615 323
+rect 655 315 752 349
+rect 890 342 992 357
+rect 890 333 924 342
+rect 523 249 615 265
+rect 523 247 558 249
+rect 507 221 558 247
+rect 397 187 432 215
+rect 592 221 615 249
+rect 718 249 752 315
+rect 786 323 924 333
+rect 820 299 924 323
+rect 1041 299 1143 357
+rect 1241 342 1275 358
+rect 1409 444 1443 460
+rect 1409 376 1443 410
+rect 1391 342 1409 349
+rect 1391 333 1443 342
+rect 1343 299 1409 333
+rect 1479 451 1495 485
+rect 1529 451 1545 485
+rect 1479 417 1545 451
+rect 1479 383 1495 417
+rect 1529 383 1545 417
+rect 1479 349 1545 383
+rect 1479 315 1495 349
+rect 1529 315 1545 349
+rect 878 255 912 265
+rect 958 255 992 274
+rect 1109 281 1143 299
+rect 878 249 992 255
+rect 558 199 592 215
+rect 798 229 878 249
+rect 718 199 752 215
+rect 820 215 878 229
+rect 912 221 992 249
+rect 1038 255 1072 265
+rect 1038 249 1075 255
+rect 820 195 832 215
+rect 878 199 912 215
+rect 1072 215 1075 249
+rect 1109 247 1152 281
+rect 1477 265 1495 281
+rect 1038 199 1075 215
+rect 35 131 90 165
+rect 397 165 524 187
+rect 340 153 352 161
+rect 397 153 596 165
+rect 35 123 69 131
+rect 35 73 69 89
+rect 158 123 192 139
+rect 306 127 352 153
+rect 490 131 596 153
+rect 655 139 992 161
+rect 1041 153 1075 199
+rect 318 123 352 127
+rect 158 85 170 89
+rect 562 119 596 131
+rect 638 127 992 139
+rect 638 123 689 127
+rect 158 73 192 85
+rect 318 73 352 89
+rect 462 59 478 93
+rect 512 59 528 93
+rect 562 85 570 119
+rect 672 99 689 123
+rect 958 123 992 127
+rect 638 73 672 89
+rect 782 59 798 93
+rect 832 59 848 93
+rect 958 73 992 89
+rect 1118 123 1152 247
+rect 1198 255 1232 265
+rect 1198 249 1351 255
+rect 1232 221 1351 249
+rect 1198 199 1232 215
+rect 1317 153 1351 221
+rect 1452 249 1495 265
+rect 1486 247 1495 249
+rect 1486 221 1511 247
+rect 1452 199 1486 215
+rect 1241 123 1275 139
+rect 1118 73 1152 89
+rect 1220 89 1241 119
+rect 1220 85 1275 89
+rect 1241 73 1275 85
+rect 1409 83 1443 99
+rect 1479 127 1495 161
+rect 1529 127 1545 161
+rect 1479 93 1545 127
+rect 1479 59 1495 93
+rect 1529 59 1545 93
+rect 465 17 499 59
+rect 786 17 820 59
+rect 1495 17 1529 59
 rect 0 -17 29 17
 rect 63 -17 121 17
 rect 155 -17 213 17
@@ -479,7 +428,8 @@ rect 1075 -17 1133 17
 rect 1167 -17 1225 17
 rect 1259 -17 1317 17
 rect 1351 -17 1409 17
-rect 1443 -17 1472 17
+rect 1443 -17 1501 17
+rect 1535 -17 1564 17
 << viali >>
 rect 29 527 63 561
 rect 121 527 155 561
@@ -497,28 +447,32 @@ rect 1133 527 1167 561
 rect 1225 527 1259 561
 rect 1317 527 1351 561
 rect 1409 527 1443 561
-rect 126 299 160 333
-rect 126 131 160 165
-rect 237 131 271 165
-rect 508 289 542 323
-rect 836 315 870 349
-rect 604 249 638 281
-rect 604 247 610 249
-rect 610 247 638 249
-rect 1181 412 1201 446
-rect 1201 412 1215 446
-rect 1312 299 1346 333
-rect 652 160 686 194
-rect 1079 153 1113 187
-rect 341 110 375 119
-rect 341 85 375 110
-rect 732 110 766 119
-rect 732 85 754 110
-rect 754 85 766 110
-rect 900 110 934 119
-rect 900 85 907 110
-rect 907 85 934 110
-rect 1312 131 1346 165
+rect 1501 527 1535 561
+rect 394 425 428 459
+rect 250 357 284 391
+rect 562 425 596 459
+rect 890 425 924 459
+rect 649 376 683 410
+rect 1026 425 1060 459
+rect 1173 383 1207 417
+rect 305 274 339 308
+rect 489 247 523 281
+rect 786 289 820 323
+rect 958 274 992 308
+rect 1309 299 1343 333
+rect 1409 299 1443 333
+rect 786 195 820 229
+rect 90 131 124 165
+rect 306 153 340 187
+rect 170 89 192 119
+rect 192 89 204 119
+rect 170 85 204 89
+rect 570 85 604 119
+rect 958 89 992 123
+rect 1495 247 1529 281
+rect 1186 85 1220 119
+rect 1409 133 1443 165
+rect 1409 131 1443 133
 rect 29 -17 63 17
 rect 121 -17 155 17
 rect 213 -17 247 17
@@ -535,8 +489,9 @@ rect 1133 -17 1167 17
 rect 1225 -17 1259 17
 rect 1317 -17 1351 17
 rect 1409 -17 1443 17
+rect 1501 -17 1535 17
 << metal1 >>
-rect 0 561 1472 592
+rect 0 561 1564 592
 rect 0 527 29 561
 rect 63 527 121 561
 rect 155 527 213 561
@@ -553,91 +508,147 @@ rect 1075 527 1133 561
 rect 1167 527 1225 561
 rect 1259 527 1317 561
 rect 1351 527 1409 561
-rect 1443 527 1472 561
-rect 0 496 1472 527
-rect 519 443 799 448
-rect 1169 446 1227 452
-rect 1169 443 1181 446
-rect 519 420 1181 443
-rect 120 333 166 345
-rect 120 299 126 333
-rect 160 299 166 333
-rect 519 329 547 420
-rect 771 415 1181 420
-rect 771 355 799 415
-rect 1169 412 1181 415
-rect 1215 412 1227 446
-rect 1169 406 1227 412
-rect 771 349 882 355
-rect 120 287 166 299
-rect 496 323 554 329
-rect 496 289 508 323
-rect 542 289 554 323
-rect 771 318 836 349
-rect 824 315 836 318
-rect 870 315 882 349
-rect 824 309 882 315
-rect 1306 333 1352 345
-rect 129 171 157 287
-rect 496 283 554 289
-rect 1306 299 1312 333
-rect 1346 299 1352 333
-rect 1306 287 1352 299
-rect 592 281 650 287
-rect 592 278 604 281
-rect 584 247 604 278
-rect 638 247 650 281
-rect 584 241 650 247
-rect 584 214 612 241
-rect 351 186 612 214
-rect 640 194 698 200
-rect 351 184 379 186
-rect 240 171 379 184
-rect 114 165 172 171
-rect 114 131 126 165
-rect 160 131 172 165
-rect 114 125 172 131
-rect 225 165 379 171
-rect 225 131 237 165
-rect 271 156 379 165
-rect 640 160 652 194
-rect 686 184 698 194
-rect 1067 187 1125 193
-rect 1067 184 1079 187
-rect 686 160 1079 184
-rect 640 156 1079 160
-rect 271 131 283 156
-rect 225 125 283 131
-rect 640 154 698 156
-rect 640 134 683 154
-rect 1067 153 1079 156
-rect 1113 153 1125 187
-rect 1315 171 1343 287
-rect 1067 147 1125 153
-rect 1300 165 1358 171
-rect 640 130 675 134
-rect 329 119 387 125
-rect 329 85 341 119
-rect 375 107 387 119
-rect 584 107 675 130
-rect 1300 131 1312 165
-rect 1346 131 1358 165
-rect 1300 125 1358 131
-rect 375 102 675 107
-rect 720 119 778 125
-rect 375 85 612 102
-rect 329 79 612 85
-rect 720 85 732 119
-rect 766 116 778 119
-rect 888 119 946 125
-rect 888 116 900 119
-rect 766 88 900 116
-rect 766 85 778 88
-rect 720 79 778 85
-rect 888 85 900 88
-rect 934 85 946 119
-rect 888 79 946 85
-rect 0 17 1472 48
+rect 1443 527 1501 561
+rect 1535 527 1564 561
+rect 0 496 1564 527
+rect 382 459 440 465
+rect 382 425 394 459
+rect 428 456 440 459
+rect 550 459 608 465
+rect 550 456 562 459
+rect 428 428 562 456
+rect 428 425 440 428
+rect 382 419 440 425
+rect 550 425 562 428
+rect 596 425 608 459
+rect 550 419 608 425
+rect 878 459 936 465
+rect 878 425 890 459
+rect 924 456 936 459
+rect 1014 459 1072 465
+rect 1014 456 1026 459
+rect 924 428 1026 456
+rect 924 425 936 428
+rect 878 419 936 425
+rect 1014 425 1026 428
+rect 1060 425 1072 459
+rect 1014 419 1072 425
+rect 1167 417 1213 429
+rect 637 410 695 416
+rect 238 391 296 397
+rect 238 357 250 391
+rect 284 388 296 391
+rect 637 388 649 410
+rect 284 376 649 388
+rect 683 376 695 410
+rect 284 370 695 376
+rect 1167 383 1173 417
+rect 1207 414 1213 417
+rect 1207 407 1442 414
+rect 1207 386 1526 407
+rect 1207 383 1213 386
+rect 1167 371 1213 383
+rect 1414 379 1526 386
+rect 284 360 680 370
+rect 284 357 296 360
+rect 238 351 296 357
+rect 1297 333 1355 339
+rect 1297 330 1309 333
+rect 774 323 832 329
+rect 774 320 786 323
+rect 326 314 502 320
+rect 293 308 502 314
+rect 293 274 305 308
+rect 339 292 502 308
+rect 721 305 786 320
+rect 339 277 354 292
+rect 474 289 502 292
+rect 717 289 786 305
+rect 820 289 832 323
+rect 1252 320 1309 330
+rect 474 287 520 289
+rect 474 281 535 287
+rect 339 274 351 277
+rect 293 268 351 274
+rect 474 261 489 281
+rect 477 247 489 261
+rect 523 247 535 281
+rect 717 283 832 289
+rect 952 308 1146 320
+rect 717 278 749 283
+rect 477 241 535 247
+rect 709 277 749 278
+rect 709 250 745 277
+rect 952 274 958 308
+rect 992 292 1146 308
+rect 992 274 998 292
+rect 952 262 998 274
+rect 294 187 352 193
+rect 294 184 306 187
+rect 93 177 306 184
+rect 84 165 306 177
+rect 84 131 90 165
+rect 124 156 306 165
+rect 124 131 130 156
+rect 294 153 306 156
+rect 340 153 352 187
+rect 709 184 737 250
+rect 774 229 832 235
+rect 774 204 786 229
+rect 294 147 352 153
+rect 493 156 737 184
+rect 768 195 786 204
+rect 820 195 832 229
+rect 768 189 832 195
+rect 1118 204 1146 292
+rect 1246 299 1309 320
+rect 1343 299 1355 333
+rect 1246 293 1355 299
+rect 1397 333 1455 339
+rect 1397 299 1409 333
+rect 1443 299 1455 333
+rect 1397 293 1455 299
+rect 1246 292 1280 293
+rect 1246 204 1274 292
+rect 768 176 817 189
+rect 1118 176 1274 204
+rect 84 119 130 131
+rect 158 119 216 125
+rect 158 85 170 119
+rect 204 104 216 119
+rect 493 104 521 156
+rect 204 85 521 104
+rect 158 79 521 85
+rect 558 119 616 125
+rect 558 85 570 119
+rect 604 104 616 119
+rect 768 104 796 176
+rect 1412 171 1440 293
+rect 1498 287 1526 379
+rect 1483 281 1541 287
+rect 1483 247 1495 281
+rect 1529 247 1541 281
+rect 1483 241 1541 247
+rect 1397 165 1455 171
+rect 604 85 796 104
+rect 558 79 796 85
+rect 173 76 521 79
+rect 573 76 796 79
+rect 952 123 998 135
+rect 1397 131 1409 165
+rect 1443 131 1455 165
+rect 1397 125 1455 131
+rect 952 89 958 123
+rect 992 116 998 123
+rect 1174 119 1232 125
+rect 1174 116 1186 119
+rect 992 89 1186 116
+rect 952 88 1186 89
+rect 952 77 998 88
+rect 1174 85 1186 88
+rect 1220 85 1232 119
+rect 1174 79 1232 85
+rect 0 17 1564 48
 rect 0 -17 29 17
 rect 63 -17 121 17
 rect 155 -17 213 17
@@ -654,8 +665,9 @@ rect 1075 -17 1133 17
 rect 1167 -17 1225 17
 rect 1259 -17 1317 17
 rect 1351 -17 1409 17
-rect 1443 -17 1472 17
-rect 0 -48 1472 -17
+rect 1443 -17 1501 17
+rect 1535 -17 1564 17
+rect 0 -48 1564 -17
 << labels >>
 rlabel metal1 s 29 -17 63 17 4 VGND
 port 2 nsew
@@ -665,33 +677,32 @@ rlabel pwell s 29 -17 63 17 4 VNB
 port 4 nsew
 rlabel nwell s 29 527 63 561 4 VPB
 port 5 nsew
-rlabel locali s 213 221 247 255 4 A_T
+rlabel locali s 1041 153 1075 187 4 A_T
 port 7 nsew
-rlabel locali s 213 289 247 323 4 A_T
+rlabel locali s 1041 221 1075 255 4 A_T
 port 7 nsew
-rlabel locali s 29 153 63 187 4 A_F
+rlabel locali s 1317 153 1351 187 4 A_F
 port 8 nsew
-rlabel locali s 29 221 63 255 4 A_F
+rlabel locali s 1317 221 1351 255 4 A_F
 port 8 nsew
-rlabel locali s 1225 221 1259 255 4 B_T
+rlabel locali s 121 221 155 255 4 B_T
 port 9 nsew
-rlabel locali s 1225 289 1259 323 4 B_T
+rlabel locali s 121 289 155 323 4 B_T
 port 9 nsew
-rlabel locali s 1409 153 1443 187 4 B_F
+rlabel locali s 581 221 615 255 4 B_F
 port 10 nsew
-rlabel locali s 1409 221 1443 255 4 B_F
+rlabel locali s 581 289 615 323 4 B_F
 port 10 nsew
-rlabel locali s 949 221 983 255 4 X
+rlabel locali s 397 153 431 187 4 X
 port 11 nsew
-rlabel locali s 949 289 983 323 4 X
+rlabel locali s 397 221 431 255 4 X
 port 11 nsew
-rlabel locali s 401 232 401 232 4 m
-rlabel locali s 333 146 333 146 4 k
+rlabel locali s 175 106 175 106 4 st
 << properties >>
-string FIXED_BBOX 0 0 1472 544
+string FIXED_BBOX 0 0 1564 544
 string GENERATOR avlatch/magic/gds2mag.tcl from av_cd2_1.gds; do not edit
-string MASKHINTS_HVTP 0 533 1472 544 0 333 64 533 262 377 350 533 932 377 1020 533 262 333 1020 377 0 261 1020 333 1122 333 1210 533 1408 333 1472 533 1122 261 1472 333 0 250 1472 261
-string MASKHINTS_NPC 0 195 78 269 248 195 364 269 918 195 1034 269 1108 195 1224 269 1394 195 1472 269
-string MASKHINTS_NSDM 0 202 1472 203 0 156 978 202 1256 156 1472 202 0 22 22 156 1450 22 1472 156 0 -38 1472 22
-string MASKHINTS_PSDM 0 522 1472 582 0 344 22 522 304 344 978 388 1450 344 1472 522 0 272 978 344 1164 272 1472 344 0 271 1472 272
+string MASKHINTS_HVTP 0 533 1564 544 0 293 44 533 1266 293 1418 533 0 261 1418 293 1520 261 1564 533 0 250 1564 261
+string MASKHINTS_NPC 0 195 58 269 132 195 218 269 292 195 378 269 452 195 538 269 612 195 698 269 772 195 858 269 932 195 1018 269 1092 195 1178 269 1252 195 1432 269 1506 195 1564 269
+string MASKHINTS_NSDM 0 202 1564 203 0 182 1376 202 0 22 2 182 1562 22 1564 202 0 -38 1564 22
+string MASKHINTS_PSDM 0 522 1564 582 0 304 2 522 0 272 1376 304 1562 272 1564 522 0 271 1564 272
 << end >>

@@ -3,316 +3,266 @@ tech sky130A
 magscale 1 2
 timestamp 1
 << checkpaint >>
-rect -1298 -1308 2954 1852
+rect -1298 -1308 3046 1852
 << nwell >>
-rect -38 261 1694 582
+rect -38 261 1786 582
 << pwell >>
-rect 1455 157 1641 203
-rect 15 21 1641 157
-rect 29 -17 63 21
+rect 1366 183 1609 203
+rect 40 157 1609 183
+rect 40 21 1707 157
+rect 40 17 63 21
+rect 29 -17 63 17
 << scnmos >>
-rect 94 47 124 131
-rect 190 47 220 131
-rect 286 47 316 131
-rect 382 47 412 131
-rect 478 47 508 131
-rect 574 47 604 131
-rect 670 47 700 131
-rect 766 47 796 131
-rect 1052 47 1082 131
-rect 1148 47 1178 131
-rect 1340 47 1370 131
-rect 1436 47 1466 131
-rect 1532 47 1562 177
+rect 119 47 149 157
+rect 273 47 303 157
+rect 427 47 457 157
+rect 581 47 611 157
+rect 735 47 765 157
+rect 889 47 919 157
+rect 1043 47 1073 157
+rect 1197 47 1227 157
+rect 1445 47 1475 177
+rect 1598 47 1628 131
 << scpmoshvt >>
-rect 94 413 124 497
-rect 190 413 220 497
-rect 286 413 316 497
-rect 382 413 412 497
-rect 478 413 508 497
-rect 574 413 604 497
-rect 670 413 700 497
-rect 766 413 796 497
-rect 956 413 986 497
-rect 1148 413 1178 497
-rect 1340 413 1370 497
-rect 1436 413 1466 497
-rect 1532 297 1562 497
+rect 119 329 149 497
+rect 273 329 303 497
+rect 427 329 457 497
+rect 581 329 611 497
+rect 735 329 765 497
+rect 889 329 919 497
+rect 1043 329 1073 497
+rect 1197 329 1227 497
+rect 1445 297 1475 497
+rect 1598 413 1628 497
 << ndiff >>
-rect 1481 131 1532 177
-rect 41 110 94 131
-rect 41 76 49 110
-rect 83 76 94 110
-rect 41 47 94 76
-rect 124 93 190 131
-rect 124 59 140 93
-rect 174 59 190 93
-rect 124 47 190 59
-rect 220 110 286 131
-rect 220 76 236 110
-rect 270 76 286 110
-rect 220 47 286 76
-rect 316 110 382 131
-rect 316 76 332 110
-rect 366 76 382 110
-rect 316 47 382 76
-rect 412 47 478 131
-rect 508 93 574 131
-rect 508 59 524 93
-rect 558 59 574 93
-rect 508 47 574 59
-rect 604 110 670 131
-rect 604 76 620 110
-rect 654 76 670 110
-rect 604 47 670 76
-rect 700 93 766 131
-rect 700 59 716 93
-rect 750 59 766 93
-rect 700 47 766 59
-rect 796 110 849 131
-rect 796 76 807 110
-rect 841 76 849 110
-rect 796 47 849 76
-rect 999 110 1052 131
-rect 999 76 1007 110
-rect 1041 76 1052 110
-rect 999 47 1052 76
-rect 1082 93 1148 131
-rect 1082 59 1098 93
-rect 1132 59 1148 93
-rect 1082 47 1148 59
-rect 1178 110 1340 131
-rect 1178 76 1242 110
-rect 1276 76 1340 110
-rect 1178 47 1340 76
-rect 1370 47 1436 131
-rect 1466 93 1532 131
-rect 1466 59 1482 93
-rect 1516 59 1532 93
-rect 1466 47 1532 59
-rect 1562 133 1615 177
-rect 1562 99 1573 133
-rect 1607 99 1615 133
-rect 1562 47 1615 99
+rect 66 93 119 157
+rect 66 59 74 93
+rect 108 59 119 93
+rect 66 47 119 59
+rect 149 47 273 157
+rect 303 123 427 157
+rect 303 89 348 123
+rect 382 89 427 123
+rect 303 47 427 89
+rect 457 123 581 157
+rect 457 89 502 123
+rect 536 89 581 123
+rect 457 47 581 89
+rect 611 123 735 157
+rect 611 89 656 123
+rect 690 89 735 123
+rect 611 47 735 89
+rect 765 47 889 157
+rect 919 93 1043 157
+rect 919 59 964 93
+rect 998 59 1043 93
+rect 919 47 1043 59
+rect 1073 123 1197 157
+rect 1073 89 1118 123
+rect 1152 89 1197 123
+rect 1073 47 1197 89
+rect 1227 93 1280 157
+rect 1227 59 1238 93
+rect 1272 59 1280 93
+rect 1227 47 1280 59
+rect 1392 133 1445 177
+rect 1392 99 1400 133
+rect 1434 99 1445 133
+rect 1392 47 1445 99
+rect 1475 131 1583 177
+rect 1475 93 1598 131
+rect 1475 59 1519 93
+rect 1553 59 1598 93
+rect 1475 47 1598 59
+rect 1628 110 1681 131
+rect 1628 76 1639 110
+rect 1673 76 1681 110
+rect 1628 47 1681 76
 << pdiff >>
-rect 41 468 94 497
-rect 41 434 49 468
-rect 83 434 94 468
-rect 41 413 94 434
-rect 124 485 190 497
-rect 124 451 140 485
-rect 174 451 190 485
-rect 124 413 190 451
-rect 220 468 286 497
-rect 220 434 236 468
-rect 270 434 286 468
-rect 220 413 286 434
-rect 316 468 382 497
-rect 316 434 332 468
-rect 366 434 382 468
-rect 316 413 382 434
-rect 412 413 478 497
-rect 508 485 574 497
-rect 508 451 524 485
-rect 558 451 574 485
-rect 508 413 574 451
-rect 604 413 670 497
-rect 700 413 766 497
-rect 796 468 849 497
-rect 796 434 807 468
-rect 841 434 849 468
-rect 796 413 849 434
-rect 903 468 956 497
-rect 903 434 911 468
-rect 945 434 956 468
-rect 903 413 956 434
-rect 986 468 1039 497
-rect 986 434 997 468
-rect 1031 434 1039 468
-rect 986 413 1039 434
-rect 1095 468 1148 497
-rect 1095 434 1103 468
-rect 1137 434 1148 468
-rect 1095 413 1148 434
-rect 1178 485 1340 497
-rect 1178 451 1242 485
-rect 1276 451 1340 485
-rect 1178 413 1340 451
-rect 1370 468 1436 497
-rect 1370 434 1386 468
-rect 1420 434 1436 468
-rect 1370 413 1436 434
-rect 1466 485 1532 497
-rect 1466 451 1482 485
-rect 1516 451 1532 485
-rect 1466 413 1532 451
-rect 1481 297 1532 413
-rect 1562 444 1615 497
-rect 1562 410 1573 444
-rect 1607 410 1615 444
-rect 1562 376 1615 410
-rect 1562 342 1573 376
-rect 1607 342 1615 376
-rect 1562 297 1615 342
+rect 66 460 119 497
+rect 66 426 74 460
+rect 108 426 119 460
+rect 66 392 119 426
+rect 66 358 74 392
+rect 108 358 119 392
+rect 66 329 119 358
+rect 149 485 273 497
+rect 149 451 194 485
+rect 228 451 273 485
+rect 149 417 273 451
+rect 149 383 194 417
+rect 228 383 273 417
+rect 149 329 273 383
+rect 303 460 427 497
+rect 303 426 348 460
+rect 382 426 427 460
+rect 303 392 427 426
+rect 303 358 348 392
+rect 382 358 427 392
+rect 303 329 427 358
+rect 457 329 581 497
+rect 611 460 735 497
+rect 611 426 656 460
+rect 690 426 735 460
+rect 611 392 735 426
+rect 611 358 656 392
+rect 690 358 735 392
+rect 611 329 735 358
+rect 765 460 889 497
+rect 765 426 810 460
+rect 844 426 889 460
+rect 765 392 889 426
+rect 765 358 810 392
+rect 844 358 889 392
+rect 765 329 889 358
+rect 919 460 1043 497
+rect 919 426 964 460
+rect 998 426 1043 460
+rect 919 392 1043 426
+rect 919 358 964 392
+rect 998 358 1043 392
+rect 919 329 1043 358
+rect 1073 329 1197 497
+rect 1227 460 1280 497
+rect 1227 426 1238 460
+rect 1272 426 1280 460
+rect 1227 392 1280 426
+rect 1227 358 1238 392
+rect 1272 358 1280 392
+rect 1227 329 1280 358
+rect 1392 444 1445 497
+rect 1392 410 1400 444
+rect 1434 410 1445 444
+rect 1392 376 1445 410
+rect 1392 342 1400 376
+rect 1434 342 1445 376
+rect 1392 297 1445 342
+rect 1475 485 1598 497
+rect 1475 451 1519 485
+rect 1553 451 1598 485
+rect 1475 413 1598 451
+rect 1628 468 1681 497
+rect 1628 434 1639 468
+rect 1673 434 1681 468
+rect 1628 413 1681 434
+rect 1475 297 1583 413
 << ndiffc >>
-rect 49 76 83 110
-rect 140 59 174 93
-rect 236 76 270 110
-rect 332 76 366 110
-rect 524 59 558 93
-rect 620 76 654 110
-rect 716 59 750 93
-rect 807 76 841 110
-rect 1007 76 1041 110
-rect 1098 59 1132 93
-rect 1242 76 1276 110
-rect 1482 59 1516 93
-rect 1573 99 1607 133
+rect 74 59 108 93
+rect 348 89 382 123
+rect 502 89 536 123
+rect 656 89 690 123
+rect 964 59 998 93
+rect 1118 89 1152 123
+rect 1238 59 1272 93
+rect 1400 99 1434 133
+rect 1519 59 1553 93
+rect 1639 76 1673 110
 << pdiffc >>
-rect 49 434 83 468
-rect 140 451 174 485
-rect 236 434 270 468
-rect 332 434 366 468
-rect 524 451 558 485
-rect 807 434 841 468
-rect 911 434 945 468
-rect 997 434 1031 468
-rect 1103 434 1137 468
-rect 1242 451 1276 485
-rect 1386 434 1420 468
-rect 1482 451 1516 485
-rect 1573 410 1607 444
-rect 1573 342 1607 376
+rect 74 426 108 460
+rect 74 358 108 392
+rect 194 451 228 485
+rect 194 383 228 417
+rect 348 426 382 460
+rect 348 358 382 392
+rect 656 426 690 460
+rect 656 358 690 392
+rect 810 426 844 460
+rect 810 358 844 392
+rect 964 426 998 460
+rect 964 358 998 392
+rect 1238 426 1272 460
+rect 1238 358 1272 392
+rect 1400 410 1434 444
+rect 1400 342 1434 376
+rect 1519 451 1553 485
+rect 1639 434 1673 468
 << poly >>
-rect 94 497 124 523
-rect 190 497 220 523
-rect 286 497 316 523
-rect 382 497 412 523
-rect 478 497 508 523
-rect 574 497 604 523
-rect 670 497 700 523
-rect 766 497 796 523
-rect 956 497 986 523
-rect 1148 497 1178 523
-rect 1340 497 1370 523
-rect 1436 497 1466 523
-rect 1532 497 1562 523
-rect 94 265 124 413
-rect 190 265 220 413
-rect 286 265 316 413
-rect 382 265 412 413
-rect 478 265 508 413
-rect 574 265 604 413
-rect 670 265 700 413
-rect 766 265 796 413
-rect 956 265 986 413
-rect 1148 337 1178 413
-rect 1148 307 1286 337
-rect 82 249 136 265
-rect 82 215 92 249
-rect 126 215 136 249
-rect 82 199 136 215
-rect 178 249 232 265
-rect 178 215 188 249
-rect 222 215 232 249
-rect 178 199 232 215
-rect 274 249 328 265
-rect 274 215 284 249
-rect 318 215 328 249
-rect 274 199 328 215
-rect 370 249 424 265
-rect 370 215 380 249
-rect 414 215 424 249
-rect 370 199 424 215
-rect 466 249 520 265
-rect 466 215 476 249
-rect 510 215 520 249
-rect 466 199 520 215
-rect 562 249 616 265
-rect 562 215 572 249
-rect 606 215 616 249
-rect 562 199 616 215
-rect 658 249 712 265
-rect 658 215 668 249
-rect 702 215 712 249
-rect 658 199 712 215
-rect 754 249 808 265
-rect 754 215 764 249
-rect 798 215 808 249
-rect 754 199 808 215
-rect 944 249 998 265
-rect 944 215 954 249
-rect 988 215 998 249
-rect 944 199 998 215
-rect 1040 249 1094 265
-rect 1040 215 1050 249
-rect 1084 215 1094 249
-rect 1040 199 1094 215
-rect 1136 249 1190 265
-rect 1136 215 1146 249
-rect 1180 215 1190 249
-rect 1136 199 1190 215
-rect 1232 249 1286 307
-rect 1340 265 1370 413
-rect 1436 265 1466 413
-rect 1532 265 1562 297
-rect 1232 215 1242 249
-rect 1276 215 1286 249
-rect 1232 199 1286 215
-rect 1328 249 1382 265
-rect 1328 215 1338 249
-rect 1372 215 1382 249
-rect 1328 199 1382 215
-rect 1424 249 1478 265
-rect 1424 215 1434 249
-rect 1468 215 1478 249
-rect 1424 199 1478 215
-rect 1520 249 1574 265
-rect 1520 215 1530 249
-rect 1564 215 1574 249
-rect 1520 199 1574 215
-rect 94 131 124 199
-rect 190 131 220 199
-rect 286 131 316 199
-rect 382 131 412 199
-rect 478 131 508 199
-rect 574 131 604 199
-rect 670 131 700 199
-rect 766 131 796 199
-rect 1052 131 1082 199
-rect 1148 131 1178 199
-rect 1340 131 1370 199
-rect 1436 131 1466 199
-rect 1532 177 1562 199
-rect 94 21 124 47
-rect 190 21 220 47
-rect 286 21 316 47
-rect 382 21 412 47
-rect 478 21 508 47
-rect 574 21 604 47
-rect 670 21 700 47
-rect 766 21 796 47
-rect 1052 21 1082 47
-rect 1148 21 1178 47
-rect 1340 21 1370 47
-rect 1436 21 1466 47
-rect 1532 21 1562 47
+rect 119 497 149 523
+rect 273 497 303 523
+rect 427 497 457 523
+rect 581 497 611 523
+rect 735 497 765 523
+rect 889 497 919 523
+rect 1043 497 1073 523
+rect 1197 497 1227 523
+rect 1445 497 1475 523
+rect 1598 497 1628 523
+rect 119 265 149 329
+rect 273 265 303 329
+rect 427 265 457 329
+rect 581 265 611 329
+rect 735 265 765 329
+rect 889 265 919 329
+rect 1043 265 1073 329
+rect 1197 265 1227 329
+rect 1445 265 1475 297
+rect 1598 265 1628 413
+rect 107 249 161 265
+rect 107 215 117 249
+rect 151 215 161 249
+rect 107 199 161 215
+rect 261 249 315 265
+rect 261 215 271 249
+rect 305 215 315 249
+rect 261 199 315 215
+rect 415 249 469 265
+rect 415 215 425 249
+rect 459 215 469 249
+rect 415 199 469 215
+rect 569 249 623 265
+rect 569 215 579 249
+rect 613 215 623 249
+rect 569 199 623 215
+rect 723 249 777 265
+rect 723 215 733 249
+rect 767 215 777 249
+rect 723 199 777 215
+rect 877 249 931 265
+rect 877 215 887 249
+rect 921 215 931 249
+rect 877 199 931 215
+rect 1031 249 1085 265
+rect 1031 215 1041 249
+rect 1075 215 1085 249
+rect 1031 199 1085 215
+rect 1185 249 1239 265
+rect 1185 215 1195 249
+rect 1229 215 1239 249
+rect 1185 199 1239 215
+rect 1433 249 1628 265
+rect 1433 215 1443 249
+rect 1477 215 1628 249
+rect 1433 199 1628 215
+rect 119 157 149 199
+rect 273 157 303 199
+rect 427 157 457 199
+rect 581 157 611 199
+rect 735 157 765 199
+rect 889 157 919 199
+rect 1043 157 1073 199
+rect 1197 157 1227 199
+rect 1445 177 1475 199
+rect 1598 131 1628 199
+rect 119 21 149 47
+rect 273 21 303 47
+rect 427 21 457 47
+rect 581 21 611 47
+rect 735 21 765 47
+rect 889 21 919 47
+rect 1043 21 1073 47
+rect 1197 21 1227 47
+rect 1445 21 1475 47
+rect 1598 21 1628 47
 << polycont >>
-rect 92 215 126 249
-rect 188 215 222 249
-rect 284 215 318 249
-rect 380 215 414 249
-rect 476 215 510 249
-rect 572 215 606 249
-rect 668 215 702 249
-rect 764 215 798 249
-rect 954 215 988 249
-rect 1050 215 1084 249
-rect 1146 215 1180 249
-rect 1242 215 1276 249
-rect 1338 215 1372 249
-rect 1434 215 1468 249
-rect 1530 215 1564 249
+rect 117 215 151 249
+rect 271 215 305 249
+rect 425 215 459 249
+rect 579 215 613 249
+rect 733 215 767 249
+rect 887 215 921 249
+rect 1041 215 1075 249
+rect 1195 215 1229 249
+rect 1443 215 1477 249
 << locali >>
 rect 0 527 29 561
 rect 63 527 121 561
@@ -332,176 +282,142 @@ rect 1259 527 1317 561
 rect 1351 527 1409 561
 rect 1443 527 1501 561
 rect 1535 527 1593 561
-rect 1627 527 1656 561
-rect 140 485 174 527
-rect 524 485 558 527
-rect 1242 485 1276 527
-rect 1482 485 1516 527
-rect 49 468 83 484
-rect 83 434 90 459
-rect 124 451 140 485
-rect 174 451 190 485
-rect 236 468 270 484
-rect 49 418 90 434
-rect 56 417 90 418
-rect 332 468 366 484
-rect 236 417 270 434
-rect 366 434 474 468
-rect 508 451 524 485
-rect 558 451 574 485
-rect 807 468 841 484
-rect 608 459 773 468
-rect 338 425 366 434
-rect 332 418 366 425
-rect 56 383 270 417
-rect 440 417 474 434
-rect 608 434 739 459
-rect 608 417 642 434
-rect 440 383 642 417
-rect 807 417 841 434
-rect 911 468 945 484
-rect 807 410 866 417
-rect 807 383 867 410
-rect 832 376 867 383
-rect 312 323 591 333
-rect 216 265 250 299
-rect 305 299 591 323
-rect 702 299 799 333
-rect 305 289 346 299
-rect 305 265 339 289
-rect 557 265 591 299
-rect 92 249 126 265
-rect 188 249 250 265
-rect 222 221 250 249
-rect 284 249 339 265
-rect 92 199 126 215
-rect 188 199 222 215
-rect 318 221 339 249
-rect 380 255 414 265
-rect 476 255 510 265
-rect 380 249 397 255
-rect 476 249 523 255
-rect 284 199 318 215
-rect 380 199 414 215
-rect 510 215 523 249
-rect 557 249 606 265
-rect 557 221 572 249
-rect 476 187 523 215
-rect 572 199 606 215
-rect 668 249 702 265
-rect 668 199 702 215
-rect 764 249 799 299
-rect 798 221 799 249
-rect 833 255 867 376
-rect 911 384 945 434
-rect 997 468 1031 484
-rect 1103 468 1137 484
-rect 1031 434 1048 459
-rect 997 418 1048 434
-rect 1137 434 1158 459
-rect 1103 425 1158 434
-rect 1226 451 1242 485
-rect 1276 451 1292 485
-rect 1386 468 1420 484
-rect 1466 451 1482 485
-rect 1516 451 1532 485
-rect 1573 459 1607 460
-rect 1103 418 1137 425
-rect 1014 384 1048 418
-rect 1386 391 1420 434
-rect 1573 444 1627 459
-rect 911 350 939 384
-rect 1014 350 1084 384
-rect 1050 333 1084 350
-rect 1366 357 1420 391
-rect 1488 391 1535 417
-rect 1607 410 1627 444
-rect 1573 391 1627 410
-rect 1488 383 1536 391
-rect 1501 357 1536 383
-rect 1366 333 1400 357
-rect 1050 299 1400 333
-rect 833 221 873 255
-rect 764 199 798 215
-rect 448 161 523 187
-rect 839 194 873 221
-rect 954 249 988 265
-rect 1050 255 1084 265
-rect 1056 249 1084 255
-rect 954 194 988 215
-rect 1146 249 1180 265
-rect 1242 255 1276 265
-rect 1050 199 1084 215
-rect 1118 215 1146 217
-rect 1248 249 1276 255
-rect 839 187 988 194
-rect 839 161 929 187
-rect 56 127 270 161
-rect 56 126 90 127
-rect 49 110 90 126
-rect 83 85 90 110
-rect 236 110 270 127
-rect 440 153 523 161
-rect 632 160 929 161
-rect 440 127 482 153
-rect 632 127 877 160
-rect 963 160 988 187
-rect 1118 187 1180 215
-rect 1152 183 1180 187
-rect 332 119 366 126
-rect 440 119 474 127
-rect 632 126 666 127
-rect 49 60 83 76
-rect 124 59 140 93
-rect 174 59 190 93
-rect 338 110 366 119
-rect 236 60 270 76
-rect 434 85 474 119
-rect 620 110 666 126
-rect 400 76 474 85
-rect 332 60 366 76
-rect 508 59 524 93
-rect 558 59 574 93
-rect 654 85 666 110
-rect 807 110 841 127
-rect 620 60 654 76
-rect 700 59 716 93
-rect 750 59 766 93
-rect 807 60 841 76
-rect 1007 119 1041 126
-rect 1007 110 1014 119
-rect 1242 110 1276 215
-rect 1338 249 1372 265
-rect 1338 194 1372 215
-rect 1434 249 1468 289
-rect 1502 265 1536 357
-rect 1573 376 1632 391
-rect 1607 342 1632 376
-rect 1573 326 1632 342
-rect 1502 249 1564 265
-rect 1502 215 1530 249
-rect 1434 199 1468 215
-rect 1505 199 1564 215
-rect 1318 165 1372 194
-rect 1505 165 1539 199
-rect 1318 131 1539 165
-rect 1598 161 1632 326
-rect 1573 133 1632 161
-rect 1318 119 1352 131
-rect 1007 60 1041 76
-rect 1082 59 1098 93
-rect 1132 59 1148 93
-rect 1344 85 1352 119
-rect 1607 127 1632 133
-rect 1242 60 1276 76
-rect 1466 59 1482 93
-rect 1516 59 1532 93
-rect 1573 83 1607 99
-rect 140 17 174 59
-rect 524 17 558 59
-rect 716 17 750 59
-rect 1098 17 1132 59
-rect 1482 17 1516 59
+rect 1627 527 1685 561
+rect 1719 527 1748 561
+rect 185 485 219 527
+rect 1511 485 1545 527
+rect 74 460 108 476
+rect 74 392 108 426
+rect 178 451 194 485
+rect 228 451 244 485
+rect 178 417 244 451
+rect 178 383 194 417
+rect 228 383 244 417
+rect 348 468 615 485
+rect 348 460 622 468
+rect 382 459 622 460
+rect 382 451 588 459
+rect 581 434 588 451
+rect 348 392 382 426
+rect 656 460 690 476
+rect 74 349 108 358
+rect 280 358 348 384
+rect 280 349 382 358
+rect 656 392 690 426
+rect 450 384 541 391
+rect 450 383 613 384
+rect 416 357 613 383
+rect 507 350 613 357
+rect 74 342 382 349
+rect 74 315 314 342
+rect 348 274 357 292
+rect 117 255 151 265
+rect 271 255 305 265
+rect 117 249 155 255
+rect 151 215 155 249
+rect 117 199 155 215
+rect 271 199 305 215
+rect 348 258 391 274
+rect 121 187 155 199
+rect 121 165 237 187
+rect 121 153 280 165
+rect 203 131 280 153
+rect 348 123 382 258
+rect 425 249 459 265
+rect 425 194 459 215
+rect 579 255 613 350
+rect 810 460 844 476
+rect 810 392 844 426
+rect 690 358 776 384
+rect 656 350 776 358
+rect 656 342 690 350
+rect 742 349 776 350
+rect 579 249 615 255
+rect 613 215 615 249
+rect 579 199 615 215
+rect 416 187 459 194
+rect 450 160 459 187
+rect 527 131 536 165
+rect 581 153 615 199
+rect 665 165 699 274
+rect 733 255 767 265
+rect 733 249 742 255
+rect 733 199 767 215
+rect 810 165 844 358
+rect 964 460 998 476
+rect 1238 460 1272 476
+rect 964 392 998 426
+rect 1066 426 1238 459
+rect 1066 425 1272 426
+rect 964 349 998 358
+rect 912 315 998 349
+rect 1238 392 1272 425
+rect 1400 459 1434 460
+rect 1400 444 1443 459
+rect 1503 451 1519 485
+rect 1553 451 1569 485
+rect 1639 468 1673 484
+rect 1434 410 1443 444
+rect 1238 342 1272 358
+rect 1050 289 1127 308
+rect 1306 308 1340 357
+rect 1400 376 1443 410
+rect 1434 357 1443 376
+rect 1603 434 1639 459
+rect 1603 418 1673 434
+rect 1400 333 1434 342
+rect 1050 274 1161 289
+rect 1225 274 1340 308
+rect 1375 299 1434 333
+rect 1603 323 1637 418
+rect 1050 265 1084 274
+rect 1225 265 1259 274
+rect 887 249 921 265
+rect 1041 249 1084 265
+rect 921 215 1041 249
+rect 1075 221 1084 249
+rect 1195 249 1259 265
+rect 887 199 921 215
+rect 1041 199 1075 215
+rect 1229 215 1259 249
+rect 1195 199 1259 215
+rect 665 161 1084 165
+rect 58 59 74 93
+rect 108 59 124 93
+rect 348 73 382 89
+rect 502 123 536 131
+rect 502 73 536 89
+rect 656 131 1084 161
+rect 656 127 699 131
+rect 656 123 690 127
+rect 1050 119 1084 131
+rect 656 73 690 89
+rect 948 59 964 93
+rect 998 59 1014 93
+rect 1118 123 1152 160
+rect 1225 153 1259 199
+rect 1375 161 1409 299
+rect 1545 289 1637 323
+rect 1443 249 1477 265
+rect 1477 215 1502 249
+rect 1443 199 1502 215
+rect 1468 161 1502 199
+rect 1375 133 1434 161
+rect 1375 127 1400 133
+rect 1118 73 1152 89
+rect 1222 59 1238 93
+rect 1272 59 1288 93
+rect 1400 83 1434 99
+rect 1603 126 1637 289
+rect 1603 110 1673 126
+rect 1503 59 1519 93
+rect 1553 59 1569 93
+rect 1603 89 1639 110
+rect 1639 60 1673 76
+rect 74 17 108 59
+rect 949 17 983 59
+rect 1225 17 1259 59
+rect 1511 17 1545 59
 rect 0 -17 29 17
 rect 63 -17 121 17
 rect 155 -17 213 17
@@ -520,7 +436,8 @@ rect 1259 -17 1317 17
 rect 1351 -17 1409 17
 rect 1443 -17 1501 17
 rect 1535 -17 1593 17
-rect 1627 -17 1656 17
+rect 1627 -17 1685 17
+rect 1719 -17 1748 17
 << viali >>
 rect 29 527 63 561
 rect 121 527 155 561
@@ -540,38 +457,28 @@ rect 1317 527 1351 561
 rect 1409 527 1443 561
 rect 1501 527 1535 561
 rect 1593 527 1627 561
-rect 304 434 332 459
-rect 332 434 338 459
-rect 304 425 338 434
-rect 739 425 773 459
-rect 216 299 250 333
-rect 668 299 702 333
-rect 120 215 126 249
-rect 126 215 154 249
-rect 397 249 431 255
-rect 397 221 414 249
-rect 414 221 431 249
-rect 668 215 702 249
-rect 1158 425 1192 459
-rect 939 350 973 384
-rect 1454 383 1488 417
-rect 1434 289 1468 323
-rect 1022 249 1056 255
-rect 1022 221 1050 249
-rect 1050 221 1056 249
-rect 1214 249 1248 255
-rect 1214 221 1242 249
-rect 1242 221 1248 249
-rect 929 153 963 187
-rect 1118 153 1152 187
-rect 304 110 338 119
-rect 304 85 332 110
-rect 332 85 338 110
-rect 400 85 434 119
-rect 1014 110 1048 119
-rect 1014 85 1041 110
-rect 1041 85 1048 110
-rect 1310 85 1344 119
+rect 1685 527 1719 561
+rect 588 425 622 459
+rect 416 383 450 417
+rect 357 274 391 308
+rect 271 249 305 255
+rect 271 221 305 249
+rect 280 131 314 165
+rect 742 315 776 349
+rect 665 274 699 308
+rect 416 153 450 187
+rect 493 131 527 165
+rect 742 249 776 255
+rect 742 221 767 249
+rect 767 221 776 249
+rect 1032 425 1066 459
+rect 878 315 912 349
+rect 1306 357 1340 391
+rect 1127 289 1161 323
+rect 1050 85 1084 119
+rect 1118 160 1152 194
+rect 1511 289 1545 323
+rect 1468 127 1502 161
 rect 29 -17 63 17
 rect 121 -17 155 17
 rect 213 -17 247 17
@@ -590,8 +497,9 @@ rect 1317 -17 1351 17
 rect 1409 -17 1443 17
 rect 1501 -17 1535 17
 rect 1593 -17 1627 17
+rect 1685 -17 1719 17
 << metal1 >>
-rect 0 561 1656 592
+rect 0 561 1748 592
 rect 0 527 29 561
 rect 63 527 121 561
 rect 155 527 213 561
@@ -610,143 +518,129 @@ rect 1259 527 1317 561
 rect 1351 527 1409 561
 rect 1443 527 1501 561
 rect 1535 527 1593 561
-rect 1627 527 1656 561
-rect 0 496 1656 527
-rect 292 459 350 465
-rect 292 456 304 459
-rect 120 428 304 456
-rect 120 381 148 428
-rect 292 425 304 428
-rect 338 425 350 459
-rect 292 419 350 425
-rect 727 459 785 465
-rect 727 425 739 459
-rect 773 456 785 459
-rect 1146 459 1204 465
-rect 773 428 1072 456
-rect 773 425 785 428
-rect 727 419 785 425
-rect 1044 407 1072 428
-rect 1146 425 1158 459
-rect 1192 425 1204 459
-rect 1146 419 1204 425
-rect 1161 414 1204 419
-rect 1442 417 1500 423
-rect 1442 414 1454 417
-rect 382 388 651 407
-rect 52 353 148 381
-rect 234 381 651 388
-rect 933 384 979 396
-rect 234 379 699 381
-rect 234 360 410 379
-rect 52 176 80 353
-rect 234 339 262 360
-rect 204 333 262 339
-rect 204 299 216 333
-rect 250 299 262 333
-rect 204 293 262 299
-rect 382 261 410 360
-rect 623 353 699 379
-rect 656 339 699 353
-rect 933 350 939 384
-rect 973 350 979 384
-rect 1044 388 1081 407
-rect 1044 379 1109 388
-rect 1161 386 1454 414
-rect 1053 360 1109 379
-rect 1442 383 1454 386
-rect 1488 383 1500 417
-rect 1442 377 1500 383
-rect 656 333 714 339
-rect 933 338 979 350
-rect 656 299 668 333
-rect 702 299 714 333
-rect 942 330 979 338
-rect 1081 330 1109 360
-rect 942 302 1053 330
-rect 1081 329 1440 330
-rect 1081 323 1480 329
-rect 1081 302 1434 323
-rect 656 293 714 299
-rect 1025 261 1053 302
-rect 1412 292 1434 302
-rect 1422 289 1434 292
-rect 1468 289 1480 323
-rect 1422 283 1480 289
-rect 382 255 443 261
-rect 1010 255 1068 261
-rect 108 249 166 255
-rect 108 215 120 249
-rect 154 246 166 249
-rect 154 218 262 246
-rect 382 224 397 255
-rect 154 215 166 218
-rect 108 209 166 215
-rect 234 184 262 218
-rect 385 221 397 224
-rect 431 221 443 255
-rect 385 215 443 221
-rect 656 249 714 255
-rect 656 215 668 249
-rect 702 215 714 249
-rect 1010 221 1022 255
-rect 1056 252 1068 255
-rect 1202 255 1260 261
-rect 1202 252 1214 255
-rect 1056 224 1214 252
-rect 1056 221 1068 224
-rect 1010 215 1068 221
-rect 1202 221 1214 224
-rect 1248 221 1260 255
-rect 1202 215 1260 221
-rect 656 214 714 215
-rect 643 209 714 214
-rect 643 186 699 209
-rect 923 187 969 199
-rect 52 158 152 176
-rect 52 148 199 158
-rect 234 156 410 184
-rect 643 162 671 186
-rect 124 130 199 148
-rect 171 116 199 130
-rect 382 125 410 156
-rect 566 134 671 162
-rect 923 153 929 187
-rect 963 184 969 187
-rect 1106 187 1164 193
-rect 1106 184 1118 187
-rect 963 156 1118 184
-rect 963 153 969 156
-rect 923 141 969 153
-rect 1106 153 1118 156
-rect 1152 153 1164 187
-rect 1106 147 1164 153
-rect 292 119 350 125
-rect 292 116 304 119
-rect 171 88 304 116
-rect 292 85 304 88
-rect 338 85 350 119
-rect 292 79 350 85
-rect 382 119 446 125
-rect 382 85 400 119
-rect 434 107 446 119
-rect 566 116 594 134
-rect 479 107 594 116
-rect 434 88 594 107
-rect 1002 119 1060 125
-rect 434 85 507 88
-rect 382 79 507 85
-rect 1002 85 1014 119
-rect 1048 116 1060 119
-rect 1298 119 1356 125
-rect 1298 116 1310 119
-rect 1048 88 1310 116
-rect 1048 85 1060 88
-rect 1002 79 1060 85
-rect 1298 85 1310 88
-rect 1344 85 1356 119
-rect 1298 79 1356 85
-rect 0 17 1656 48
+rect 1627 527 1685 561
+rect 1719 527 1748 561
+rect 0 496 1748 527
+rect 576 459 634 465
+rect 576 425 588 459
+rect 622 456 634 459
+rect 1020 459 1078 465
+rect 1020 456 1032 459
+rect 622 428 1032 456
+rect 622 425 634 428
+rect 283 417 462 423
+rect 576 419 634 425
+rect 1020 425 1032 428
+rect 1066 425 1078 459
+rect 1020 419 1078 425
+rect 283 395 416 417
+rect 283 261 311 395
+rect 404 383 416 395
+rect 450 383 462 417
+rect 1294 391 1352 397
+rect 1294 388 1306 391
+rect 404 377 462 383
+rect 492 353 696 381
+rect 492 346 520 353
+rect 437 318 520 346
+rect 668 320 696 353
+rect 736 349 782 361
+rect 1053 360 1306 388
+rect 345 308 403 314
+rect 345 274 357 308
+rect 391 305 403 308
+rect 437 305 465 318
+rect 391 277 465 305
+rect 659 308 705 320
+rect 391 274 403 277
+rect 345 268 403 274
+rect 659 274 665 308
+rect 699 274 705 308
+rect 736 315 742 349
+rect 776 346 782 349
+rect 866 349 924 355
+rect 866 346 878 349
+rect 776 318 878 346
+rect 776 315 782 318
+rect 736 303 782 315
+rect 866 315 878 318
+rect 912 315 924 349
+rect 866 309 924 315
+rect 1053 305 1081 360
+rect 1294 357 1306 360
+rect 1340 357 1352 391
+rect 1294 351 1352 357
+rect 659 262 705 274
+rect 952 277 1081 305
+rect 1115 323 1173 329
+rect 1115 289 1127 323
+rect 1161 320 1173 323
+rect 1499 323 1557 329
+rect 1499 320 1511 323
+rect 1161 292 1511 320
+rect 1161 289 1173 292
+rect 1115 283 1173 289
+rect 1499 289 1511 292
+rect 1545 289 1557 323
+rect 1499 283 1557 289
+rect 259 255 317 261
+rect 259 221 271 255
+rect 305 221 317 255
+rect 259 215 317 221
+rect 736 255 782 267
+rect 736 221 742 255
+rect 776 252 782 255
+rect 952 252 980 277
+rect 776 224 980 252
+rect 776 221 782 224
+rect 736 209 782 221
+rect 410 187 456 199
+rect 1106 194 1164 200
+rect 1106 191 1118 194
+rect 410 184 416 187
+rect 351 171 416 184
+rect 268 165 416 171
+rect 268 131 280 165
+rect 314 156 416 165
+rect 314 134 379 156
+rect 410 153 416 156
+rect 450 153 456 187
+rect 1051 184 1118 191
+rect 410 141 456 153
+rect 487 165 533 177
+rect 314 131 326 134
+rect 268 125 326 131
+rect 487 131 493 165
+rect 527 158 533 165
+rect 976 162 1118 184
+rect 883 160 1118 162
+rect 1152 160 1164 194
+rect 883 158 1164 160
+rect 527 131 538 158
+rect 487 119 538 131
+rect 510 116 538 119
+rect 658 156 1164 158
+rect 658 134 1004 156
+rect 1106 154 1164 156
+rect 1456 161 1514 167
+rect 658 130 911 134
+rect 1456 130 1468 161
+rect 658 116 686 130
+rect 1446 127 1468 130
+rect 1502 127 1514 161
+rect 510 88 686 116
+rect 1038 119 1096 125
+rect 1446 121 1514 127
+rect 1446 120 1499 121
+rect 1038 85 1050 119
+rect 1084 116 1096 119
+rect 1338 116 1499 120
+rect 1084 102 1499 116
+rect 1084 92 1474 102
+rect 1084 88 1366 92
+rect 1084 85 1096 88
+rect 1038 79 1096 85
+rect 0 17 1748 48
 rect 0 -17 29 17
 rect 63 -17 121 17
 rect 155 -17 213 17
@@ -765,8 +659,9 @@ rect 1259 -17 1317 17
 rect 1351 -17 1409 17
 rect 1443 -17 1501 17
 rect 1535 -17 1593 17
-rect 1627 -17 1656 17
-rect 0 -48 1656 -17
+rect 1627 -17 1685 17
+rect 1719 -17 1748 17
+rect 0 -48 1748 -17
 << labels >>
 rlabel metal1 s 29 -17 63 17 4 VGND
 port 2 nsew
@@ -776,29 +671,29 @@ rlabel pwell s 29 -17 63 17 4 VNB
 port 4 nsew
 rlabel nwell s 29 527 63 561 4 VPB
 port 5 nsew
-rlabel locali s 765 221 799 255 4 A
+rlabel locali s 581 153 615 187 4 A
 port 7 nsew
-rlabel locali s 765 289 799 323 4 A
+rlabel locali s 581 221 615 255 4 A
 port 7 nsew
-rlabel locali s 489 153 523 187 4 B
+rlabel locali s 121 153 155 187 4 B
 port 8 nsew
-rlabel locali s 489 221 523 255 4 B
+rlabel locali s 121 221 155 255 4 B
 port 8 nsew
-rlabel locali s 305 221 339 255 4 C
+rlabel locali s 1225 153 1259 187 4 C
 port 9 nsew
-rlabel locali s 305 289 339 323 4 C
+rlabel locali s 1225 221 1259 255 4 C
 port 9 nsew
-rlabel locali s 1593 357 1627 391 4 X
+rlabel locali s 1409 357 1443 391 4 X
 port 10 nsew
-rlabel locali s 1593 425 1627 459 4 X
+rlabel locali s 1409 425 1443 459 4 X
 port 10 nsew
-rlabel locali s 928 370 928 370 4 y
-rlabel locali s 1024 93 1024 93 4 k
+rlabel locali s 365 106 365 106 4 st
+rlabel locali s 904 232 904 232 4 k
 << properties >>
-string FIXED_BBOX 0 0 1656 544
+string FIXED_BBOX 0 0 1748 544
 string GENERATOR avlatch/magic/gds2mag.tcl from av_th23_1.gds; do not edit
-string MASKHINTS_HVTP 0 533 1656 544 0 377 58 533 832 377 920 533 1022 377 1112 533 1214 377 1304 533 0 261 1496 377 1598 261 1656 533 0 250 1656 261
-string MASKHINTS_NPC 0 195 72 269 818 195 934 269 1584 195 1656 269
-string MASKHINTS_NSDM 0 202 1656 203 0 156 1456 202 0 22 16 156 874 22 974 156 1640 22 1656 202 0 -38 1656 22
-string MASKHINTS_PSDM 0 522 1656 582 0 388 16 522 0 272 1456 388 1640 272 1656 522 0 271 1656 272
+string MASKHINTS_HVTP 0 533 1748 544 0 293 83 533 1263 293 1409 533 1664 377 1748 533 0 261 1409 293 1511 261 1748 377 0 250 1748 261
+string MASKHINTS_NPC 0 195 97 269 171 195 251 269 325 195 405 269 479 195 559 269 633 195 713 269 787 195 867 269 941 195 1021 269 1095 195 1175 269 1249 195 1423 269 1497 195 1748 269
+string MASKHINTS_NSDM 0 202 1748 203 0 182 1367 202 0 22 41 182 1608 156 1748 202 1706 22 1748 156 0 -38 1748 22
+string MASKHINTS_PSDM 0 522 1748 582 0 304 41 522 1706 388 1748 522 0 272 1367 304 1608 272 1748 388 0 271 1748 272
 << end >>

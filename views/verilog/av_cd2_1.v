@@ -56,10 +56,10 @@ module av_cd2_1 (
     // delays (rise, fall) in ns: cell_rise and cell_fall of avlatch__tt_025C_1v80.lib
     // at index_1[2] = 0.0531329 ns input transition and index_2[2] = 0.00338867 pF
     specify
-        (A_T => X) = (0.436, 0.443);
-        (A_F => X) = (0.440, 0.460);
-        (B_T => X) = (0.446, 0.451);
-        (B_F => X) = (0.450, 0.468);
+        (A_T => X) = (0.233, 0.401);
+        (A_F => X) = (0.244, 0.468);
+        (B_T => X) = (0.240, 0.544);
+        (B_F => X) = (0.248, 0.524);
     endspecify
 
 endmodule

@@ -52,9 +52,9 @@ module av_th23_1 (
     // delays (rise, fall) in ns: cell_rise and cell_fall of avlatch__tt_025C_1v80.lib
     // at index_1[2] = 0.0531329 ns input transition and index_2[2] = 0.00338867 pF
     specify
-        (A => X) = (0.496, 0.545);
-        (B => X) = (0.497, 0.581);
-        (C => X) = (0.489, 0.586);
+        (A => X) = (0.234, 0.469);
+        (B => X) = (0.234, 0.466);
+        (C => X) = (0.220, 0.371);
     endspecify
 
 endmodule

@@ -37,13 +37,13 @@ here.
 | av_c2_2 | av_c2_1 at drive 2: an output stage of two inv_1 fingers | A B X | 4.60 x 2.72 | sky130_fd_sc_hd__maj3_2, X fed back |
 | av_c2_4 | av_c2_1 at drive 4: an output stage of four inv_1 fingers | A B X | 5.98 x 2.72 | sky130_fd_sc_hd__maj3_4, X fed back |
 | av_c2r_1 | TH22 with RESET_B, reset to NULL (RESET_B low only while A is 0) | A B RESET_B X | 4.60 x 2.72 | maj3_1 fed back through and2_1 |
-| av_cd2_1 | completion of two dual-rail pairs: X rises when both are DATA, falls when both are NULL, else holds | A_T A_F B_T B_F X | 7.36 x 2.72 | two sky130_fd_sc_hd__or2_1 and maj3_1, X fed back |
+| av_cd2_1 | completion of two dual-rail pairs: X rises when both are DATA, falls when both are NULL, else holds | A_T A_F B_T B_F X | 7.82 x 2.72 | two sky130_fd_sc_hd__or2_1 and maj3_1, X fed back |
 | av_cfglat_1 | configuration latch, transparent while WE = 1 | D WE Q | 5.06 x 2.72 | sky130_fd_sc_hd__dlxtp_1 |
 | av_drmux2_1 | dual-rail 2:1 mux: pair A1 while S = 1, else pair A0 | A0_T A0_F A1_T A1_F S X_T X_F | 7.36 x 2.72 | two sky130_fd_sc_hd__mux2_1 sharing S |
 | av_drmux2_2 | av_drmux2_1 at drive 2: each output of two inv_1 fingers | A0_T A0_F A1_T A1_F S X_T X_F | 8.74 x 2.72 | two sky130_fd_sc_hd__mux2_2 sharing S |
 | av_sbtbuf_2 | switch-box three-state buffer: Z = A while TE = 1, else high impedance | A TE Z | 5.52 x 2.72 | sky130_fd_sc_hd__ebufn_2 with inv_1 on TE |
 | av_sbtbuf_4 | av_sbtbuf_2 at drive 4: four pull-down and four pull-up stacks | A TE Z | 7.82 x 2.72 | sky130_fd_sc_hd__ebufn_4 with inv_1 on TE |
-| av_th23_1 | TH23 with hysteresis: X rises when two or three inputs are 1, falls when all are 0, else holds | A B C X | 8.28 x 2.72 | sky130_fd_sc_hd__maj3_1, or3_1 and a21o_1, X fed back |
+| av_th23_1 | TH23 with hysteresis: X rises when two or three inputs are 1, falls when all are 0, else holds | A B C X | 8.74 x 2.72 | sky130_fd_sc_hd__maj3_1, or3_1 and a21o_1, X fed back |
 
 av_drmux2_1's S may change only while both of its input pairs are NULL. Its select is
 make-before-break, so S toggled under DATA drives both output rails high for a moment (about

@@ -225,3 +225,46 @@ We also tried these orders, on the placements whose outcome the runs above had a
 
 The enumeration already puts rows sharing a gate sequence and the fewest breaks first, so the
 ranking keeps that order among placements of equal crowding.
+
+## One complex gate: av_cd2_1 and av_th23_1 (issue 29)
+
+Both cells are now drawn as one complex gate and an output inverter (doc/design.rst, "Threshold
+gates"). The fallback had drawn no such gate before: the catalog's networks, written as the
+function reads, share no gate sequence between the rows, so every placement had split and
+one-row columns, and none of the 760 placements of the earlier one-stage TH23 routed
+(reports/topologies.md). Three changes made them draw.
+
+- The networks' series orders. Whether a pull-down and a pull-up share a gate sequence depends
+  on the order of the parts of each series. We enumerated every series order of both networks
+  (and of three ways to write each function), kept the pairs whose fewest-break trails share a
+  sequence, and ranked all their placements by `cost()`. For av_cd2_1 written a (b + X) + b X,
+  64 of the order pairs share one. With at most three extra sites their best placement costs
+  14, against 22 for the mirror-shaped networks and 35 for the form first tried. For av_th23_1
+  as 2-of-4, 128 pairs share one.
+- Up to seven extra sites for a cell that asks for them in its catalog entry
+  (`layout_extra_sites`). Both placements that routed are four to six sites wider than the
+  narrowest of their columns, where the fallback had stopped at three.
+- Crossings taken again. Where a terminal has no path, the crossings reserved nearest it can be
+  what walls it in. In a first 2-of-4 search, 24 of 91 placements failed so: the output pin's two
+  landings sat beside its own pfet pad at the cell's side, and the pad's only way out was met1.
+  The fallback now routes such a placement again with that pin's next pair, at most
+  `RESERVE_RETRIES` (3) times.
+
+The searches ran outside the project, in a copy of the tree with the router's patience raised
+from 5 rounds to 25 or 40 and one process per core, 2026-12-21. Each routed placement was then
+recorded in the catalog and drawn by `make views` with the project's router as it stands, which
+routes the recorded column order and width at the rank the catalog gives.
+
+| cell and networks | placements tried | routed | drawn |
+|---|---|---|---|
+| av_cd2_1, a (b + X) + b X, nfets 0.42 um | 192 of 12 to 17 sites (patience 5) | none | |
+| the same, the 96 of 15 to 17 sites (patience 40) | 96 | 1, at 17 sites | `B_T B_F X B_F B_T X A_T A_F st`, 17 sites |
+| av_th23_1, 2-of-4 reading X, nfets 0.42 um | 199 of 12 to 17 sites (patience 25, crossings taken again) | 1, at 17 sites | a trial (reports/topologies/av_th23_1-x_feedback.patch) |
+| av_th23_1, majority and X (A + B + C), nfets 0.55 um | 74 of 17 to 19 sites (patience 25) | none | |
+| av_th23_1, 2-of-4 reading k = !st, nfets 0.42 um | 250 of 13 to 19 sites (patience 25, crossings taken again) | 1, at 19 sites | `B A B A C k k C st st`, 19 sites |
+
+With 0.55 um nfets both recorded placements route again, av_cd2_1's at the sixth placement of
+its columns and width and av_th23_1's at the second (the ranks in `layout_order`). `signoff run
+--only drc,lvs,lef,original,pex,abutment` passes on both. With 0.65 um nfets, or 0.94 or 1.0 um
+pfets in av_th23_1 reading X, the recorded placement did not route, and a search of the 192
+placements of the 0.94 um version routed none.
