@@ -129,29 +129,46 @@ and holds otherwise. av_th23_1 is the NCL full-adder carry: X rises when two or 
 1 and falls only when all three are 0. The kit equivalents are two or2_1 and maj3_1 fed back, and
 maj3_1, or3_1 and a21o_1 fed back.
 
-Both are drawn as front gates, a C-element on an inner node with its inverse fed back (k), and
-an output inverter X = !k sized as the kit's inv_1. av_cd2_1 is a NOR2 per pair and a mirror
-C-element on the two NOR outputs, 22 devices in 16 sites. av_th23_1 is an inverting majority
-(mirror) and a NOR3 in front of ``y = !(o_n | k & m_n)``, which sets on the majority and resets
-on the NOR3, because the NOR3 is high only where the majority is low. It has 26 devices in 18
-sites. A single complex gate and its output inverter would pass fewer stages, but the gate has
-four pfets in series in av_cd2_1's reset path, and the fallback drew none of av_th23_1's
-(``reports/topologies.md``).
+A threshold gate with hysteresis is a threshold function of its inputs and its own state, so
+each cell is drawn as one complex gate on st and an output inverter X = !st sized as the kit's
+inv_1. av_cd2_1's gate is st = !maj(a, b, X) with a = A_T | A_F and b = B_T | B_F, written
+a (b + X) + b X so that the A pair appears once. Its pull-up has the same form with each pair's
+rails in series. av_th23_1 is the 2-of-4 function of A, B, C and its state: the pull-down is
+(A + B)(C + k) + AB + Ck, and the pull-up is its dual, (A B + C k) with (A + B) and (C + k) in
+series. av_th23_1 reads its state from k = !st, an inverter of its own, so that X drives only
+the load. Each gate has 16 devices. av_cd2_1 has 18 in 17 sites and av_th23_1 20 in 19.
 
-The inner stages are 0.42 um wide, except the NOR2 pfets of av_cd2_1 (0.64 um), for two
-reasons. With 0.84 um pfets in av_cd2_1's C-element, when it still drove X, an edge where one
-pair arrives while the other leaves let X rise 0.30 V (the NOR that falls is faster than the one
-that rises, so both NOR outputs are low for a moment), which fails the hold bench. And the
-searches for av_th23_1 at wider sizes routed none of the placements they tried. Without the
-output inverter, X rose through two 0.42 um pfets in series, and av_th23_1's set arc at ss and
-the largest load of the kit's axes (0.33 pF) had not reached its rail 40 ns after the edge.
+The fallback could draw these gates only once the pull-down and the pull-up shared one gate
+sequence, so that every column is one straight poly. That depends on the order of the parts of
+each series, so we enumerated the series orders of both networks, kept the pairs that share a
+sequence, and routed their placements least crowded first in scratch searches
+(``reports/layout-paths.md``). The catalog records the orders and the placement that routed.
 
-The price is speed on the set edge. In the study run at ec3c8cf (``reports/kit-comparison.md``,
-tt, 53 ps input slew, 3.39 fF), av_cd2_1's set arcs take 436 to 450 ps against 279 to 285 ps for
-its kit-only equivalent, and its reset arcs 443 to 469 ps against 594 to 616 ps. av_th23_1's set
-arcs take 489 to 497 ps against 258 to 261 ps, and its reset arcs 545 to 586 ps against 545 to
-602 ps. Both cells are smaller than their kit-only equivalents (20.0 and 22.5 um2 against 22.5
-and 23.8 um2) and leak less, on the mean of their states, at both corners.
+Resetting X takes four pfets in series in both gates, so they are 0.84 um. The nfets are
+0.55 um. At 0.42 um, av_cd2_1's B_F -> X rise at ss came out at 1.02 of its kit-only
+equivalent's delay, and av_th23_1's rise arcs at 0.97 to 1.15 (extracted, scratch runs of
+``avlatch compare``). av_th23_1 first read X itself, in 17 sites
+(``reports/topologies/av_th23_1-x_feedback.patch``). Its B and C reset arcs at tt came out at
+1.05 and 1.04, because X then also drives the four devices of the hold branch, 2.8 um of gate.
+The inverter k takes that load off X.
+
+The earlier versions put front gates and a C-element on an inner node ahead of two inverters,
+four stages on the set edge (``reports/topologies/*-four_stage.patch``). Their C-element's
+pfets stayed at 0.42 um because, when it drove X, 0.84 um pfets let X rise 0.30 V on an edge
+where one pair arrives while the other leaves (P5-1). The complex gate reads the rails
+directly, and the hold bench passes both cells at tt and ss on the extracted layouts.
+
+In the study run at 5d8d523 (``reports/kit-comparison.md``, tt, 53 ps input slew, 3.39 fF),
+av_cd2_1's set arcs take 233 to 248 ps against 279 to 285 ps for its kit-only equivalent, and
+its reset arcs 401 to 544 ps against 594 to 616 ps. av_th23_1's set arcs take 220 to 234 ps
+against 258 to 261 ps, and its reset arcs 371 to 469 ps against 545 to 602 ps. At ss every
+delay of both cells is between 0.61 and 0.95 of the kit-only equivalent's. av_cd2_1 is smaller
+than its kit-only equivalent (21.3 against 22.5 um2) and av_th23_1 the same size (23.8 um2),
+and both leak less on the mean of their states at both corners. The output transitions are
+slower than the kit-only equivalents', 1.20 to 1.31 times for av_cd2_1 and 1.77 times for
+av_th23_1's fall, because st moves through four pfets or two nfets in series and the output
+inverter is inv_1's. Some internal energies are above the kit's too, up to 1.02 for av_cd2_1 and
+1.11 for av_th23_1, for a reason not traced. Both stand in ``signoff/pending``.
 
 The Verilog model of each is a UDP written from the function
 (``avlatch.verilog.udp_of_function``). A row is written wherever the output is known for every

@@ -420,3 +420,25 @@ judged here from the failing case, and the row says "judged".
        and ``::test_a_completion_that_ignores_the_carry_fails_under_the_draws``; the 102
        runs of ``make block`` in CI. Done for the pipeline. The array's bench takes the same
        draw (step 9).
+   * - P7-2
+     - The layout generator caps the library's speed. Ten of eleven cells lose a data arc to
+       their kit-only equivalent, av_th23_1 by 1.93 (A -> X rise) and av_cd2_1 by 1.61
+       (B_F -> X rise) at tt (``reports/kit-comparison.md`` at ec3c8cf), and av_cd2_1 is every
+       tile's completion, in the array's cycle.
+       Both set through four stages, and the fallback drew no one-stage complex gate: none of
+       760 placements of a one-stage TH23 routed.
+     - medium
+     - Both drawn as one complex gate on st and an output inverter of inv_1's size, av_cd2_1
+       in 17 sites and av_th23_1, reading its state from its own k = !st, in 19. The networks'
+       series orders are the ones under which both rows share one gate sequence (enumerated in
+       scratch searches). The fallback spreads up to the catalog's ``layout_extra_sites`` and
+       routes a placement again with a pin's next pair of crossings where its first walls a
+       terminal in. The other losing cells are step 11's next resizing.
+     - ``make study`` at 5d8d523: every data arc of av_cd2_1 at or under 0.89 of its kit-only
+       equivalent's delay and of av_th23_1 at or under 0.95, at tt and ss
+       (``reports/kit-comparison.md``); ``make generator`` at 5d8d523 draws both without their
+       recorded placement (``reports/generator.md``); signoff's checks in CI;
+       ``tests/test_fallback.py`` (extra sites, crossings taken again),
+       ``tests/test_threshold.py`` (hold bench on the schematics). Done for these two cells;
+       their output transitions (up to 1.78) and some internal energies stand in
+       ``signoff/pending``, with the other cells (``char:resizing``).

@@ -342,6 +342,16 @@ def test_a_rank_past_the_placements_of_its_columns_fails():
         next(iter(_c2_2_candidates(first + (count,))))
 
 
+@pytest.mark.parametrize("most", [-1, 2.5, "7", True])
+def test_a_garbled_count_of_extra_sites_fails_naming_the_cell(monkeypatch, most):
+    from avlatch import catalog
+    ct, drive = fallback.lookup("av_c2r_1")
+    monkeypatch.setitem(catalog.CELL_TYPES, "av_c2r", dataclasses.replace(
+        ct, layout_extra_sites={drive: most}))
+    with pytest.raises(fallback.FallbackError, match="av_c2r_1: .*layout_extra_sites"):
+        fallback.generate("av_c2r_1")
+
+
 # --- crossings taken again where a terminal is walled in
 
 def test_pairs_of_crossings_least_rank_sum_first():

@@ -764,7 +764,11 @@ def _extra_sites(cell):
         ct, drive = lookup(cell)
     except CatalogError:
         return MAX_EXTRA_SITES
-    return ct.layout_extra_sites.get(drive, MAX_EXTRA_SITES)
+    most = ct.layout_extra_sites.get(drive, MAX_EXTRA_SITES)
+    if not isinstance(most, int) or isinstance(most, bool) or most < 0:
+        raise FallbackError(f"{cell}: the catalog's layout_extra_sites {most!r} is not a count of "
+                            f"sites")
+    return most
 
 
 def _ranked(cell, rules, devs, ports, chain_list):

@@ -4,7 +4,7 @@ Written by avlatch.compare (`make study`); the figures are those of the run name
 
 ## av_c2_1 beside sky130_fd_sc_hd__maj3_1 with X fed back to C
 
-Run: `avlatch compare av_c2_1 av_c2_2 av_c2_4 av_c2r_1 av_cd2_1 av_cfglat_1 av_drmux2_1 av_drmux2_2 av_sbtbuf_2 av_sbtbuf_4 av_th23_1` at commit 993296a, 2026-12-21. Both extracted with `signoff extract` (parasitic capacitance, the kit cell from its own layout); the kit-only equivalent is `xmaj A B X VGND VNB VPB VPWR X sky130_fd_sc_hd__maj3_1`. Each arc starts from its slowest side state; energy is the internal energy of avlatch/characterize/figures.py (supply energy over the edge, less leakage, less the load's C vdd^2 on a rise).
+Run: `avlatch compare av_c2_1 av_c2_2 av_c2_4 av_c2r_1 av_cd2_1 av_cfglat_1 av_drmux2_1 av_drmux2_2 av_sbtbuf_2 av_sbtbuf_4 av_th23_1` at commit 5d8d523, 2026-12-21. Both extracted with `signoff extract` (parasitic capacitance, the kit cell from its own layout); the kit-only equivalent is `xmaj A B X VGND VNB VPB VPWR X sky130_fd_sc_hd__maj3_1`. Each arc starts from its slowest side state; energy is the internal energy of avlatch/characterize/figures.py (supply energy over the edge, less leakage, less the load's C vdd^2 on a rise).
 
 Area: av_c2_1 10.0096 um2, kit-only 10.0096 um2.
 
@@ -48,7 +48,7 @@ Area: av_c2_1 10.0096 um2, kit-only 10.0096 um2.
 
 ## av_c2_2 beside sky130_fd_sc_hd__maj3_2 with X fed back to C
 
-Run: `avlatch compare av_c2_1 av_c2_2 av_c2_4 av_c2r_1 av_cd2_1 av_cfglat_1 av_drmux2_1 av_drmux2_2 av_sbtbuf_2 av_sbtbuf_4 av_th23_1` at commit 993296a, 2026-12-21. Both extracted with `signoff extract` (parasitic capacitance, the kit cell from its own layout); the kit-only equivalent is `xmaj A B X VGND VNB VPB VPWR X sky130_fd_sc_hd__maj3_2`. Each arc starts from its slowest side state; energy is the internal energy of avlatch/characterize/figures.py (supply energy over the edge, less leakage, less the load's C vdd^2 on a rise).
+Run: `avlatch compare av_c2_1 av_c2_2 av_c2_4 av_c2r_1 av_cd2_1 av_cfglat_1 av_drmux2_1 av_drmux2_2 av_sbtbuf_2 av_sbtbuf_4 av_th23_1` at commit 5d8d523, 2026-12-21. Both extracted with `signoff extract` (parasitic capacitance, the kit cell from its own layout); the kit-only equivalent is `xmaj A B X VGND VNB VPB VPWR X sky130_fd_sc_hd__maj3_2`. Each arc starts from its slowest side state; energy is the internal energy of avlatch/characterize/figures.py (supply energy over the edge, less leakage, less the load's C vdd^2 on a rise).
 
 Area: av_c2_2 12.5120 um2, kit-only 11.2608 um2.
 
@@ -92,7 +92,7 @@ Area: av_c2_2 12.5120 um2, kit-only 11.2608 um2.
 
 ## av_c2_4 beside sky130_fd_sc_hd__maj3_4 with X fed back to C
 
-Run: `avlatch compare av_c2_1 av_c2_2 av_c2_4 av_c2r_1 av_cd2_1 av_cfglat_1 av_drmux2_1 av_drmux2_2 av_sbtbuf_2 av_sbtbuf_4 av_th23_1` at commit 993296a, 2026-12-21. Both extracted with `signoff extract` (parasitic capacitance, the kit cell from its own layout); the kit-only equivalent is `xmaj A B X VGND VNB VPB VPWR X sky130_fd_sc_hd__maj3_4`. Each arc starts from its slowest side state; energy is the internal energy of avlatch/characterize/figures.py (supply energy over the edge, less leakage, less the load's C vdd^2 on a rise).
+Run: `avlatch compare av_c2_1 av_c2_2 av_c2_4 av_c2r_1 av_cd2_1 av_cfglat_1 av_drmux2_1 av_drmux2_2 av_sbtbuf_2 av_sbtbuf_4 av_th23_1` at commit 5d8d523, 2026-12-21. Both extracted with `signoff extract` (parasitic capacitance, the kit cell from its own layout); the kit-only equivalent is `xmaj A B X VGND VNB VPB VPWR X sky130_fd_sc_hd__maj3_4`. Each arc starts from its slowest side state; energy is the internal energy of avlatch/characterize/figures.py (supply energy over the edge, less leakage, less the load's C vdd^2 on a rise).
 
 Area: av_c2_4 16.2656 um2, kit-only 13.7632 um2.
 
@@ -136,7 +136,7 @@ Area: av_c2_4 16.2656 um2, kit-only 13.7632 um2.
 
 ## av_c2r_1 beside sky130_fd_sc_hd__maj3_1 with X fed back to C through sky130_fd_sc_hd__and2_1 with RESET_B
 
-Run: `avlatch compare av_c2_1 av_c2_2 av_c2_4 av_c2r_1 av_cd2_1 av_cfglat_1 av_drmux2_1 av_drmux2_2 av_sbtbuf_2 av_sbtbuf_4 av_th23_1` at commit 993296a, 2026-12-21. Both extracted with `signoff extract` (parasitic capacitance, the kit cell from its own layout); the kit-only equivalent is `xmaj A B fb VGND VNB VPB VPWR X sky130_fd_sc_hd__maj3_1; xand X RESET_B VGND VNB VPB VPWR fb sky130_fd_sc_hd__and2_1`. Each arc starts from its slowest side state; energy is the internal energy of avlatch/characterize/figures.py (supply energy over the edge, less leakage, less the load's C vdd^2 on a rise).
+Run: `avlatch compare av_c2_1 av_c2_2 av_c2_4 av_c2r_1 av_cd2_1 av_cfglat_1 av_drmux2_1 av_drmux2_2 av_sbtbuf_2 av_sbtbuf_4 av_th23_1` at commit 5d8d523, 2026-12-21. Both extracted with `signoff extract` (parasitic capacitance, the kit cell from its own layout); the kit-only equivalent is `xmaj A B fb VGND VNB VPB VPWR X sky130_fd_sc_hd__maj3_1; xand X RESET_B VGND VNB VPB VPWR fb sky130_fd_sc_hd__and2_1`. Each arc starts from its slowest side state; energy is the internal energy of avlatch/characterize/figures.py (supply energy over the edge, less leakage, less the load's C vdd^2 on a rise).
 
 Area: av_c2r_1 12.5120 um2, kit-only 16.2656 um2.
 
@@ -186,75 +186,75 @@ Area: av_c2r_1 12.5120 um2, kit-only 16.2656 um2.
 
 ## av_cd2_1 beside two sky130_fd_sc_hd__or2_1 and sky130_fd_sc_hd__maj3_1 with X fed back to C
 
-Run: `avlatch compare av_c2_1 av_c2_2 av_c2_4 av_c2r_1 av_cd2_1 av_cfglat_1 av_drmux2_1 av_drmux2_2 av_sbtbuf_2 av_sbtbuf_4 av_th23_1` at commit 993296a, 2026-12-21. Both extracted with `signoff extract` (parasitic capacitance, the kit cell from its own layout); the kit-only equivalent is `xa A_T A_F VGND VNB VPB VPWR a sky130_fd_sc_hd__or2_1; xb B_T B_F VGND VNB VPB VPWR b sky130_fd_sc_hd__or2_1; xmaj a b X VGND VNB VPB VPWR X sky130_fd_sc_hd__maj3_1`. Each arc starts from its slowest side state; energy is the internal energy of avlatch/characterize/figures.py (supply energy over the edge, less leakage, less the load's C vdd^2 on a rise).
+Run: `avlatch compare av_c2_1 av_c2_2 av_c2_4 av_c2r_1 av_cd2_1 av_cfglat_1 av_drmux2_1 av_drmux2_2 av_sbtbuf_2 av_sbtbuf_4 av_th23_1` at commit 5d8d523, 2026-12-21. Both extracted with `signoff extract` (parasitic capacitance, the kit cell from its own layout); the kit-only equivalent is `xa A_T A_F VGND VNB VPB VPWR a sky130_fd_sc_hd__or2_1; xb B_T B_F VGND VNB VPB VPWR b sky130_fd_sc_hd__or2_1; xmaj a b X VGND VNB VPB VPWR X sky130_fd_sc_hd__maj3_1`. Each arc starts from its slowest side state; energy is the internal energy of avlatch/characterize/figures.py (supply energy over the edge, less leakage, less the load's C vdd^2 on a rise).
 
-Area: av_cd2_1 20.0192 um2, kit-only 22.5216 um2.
+Area: av_cd2_1 21.2704 um2, kit-only 22.5216 um2.
 
 ### tt_025C_1v80: input slew 53.1 ps, load 3.39 fF
 
 | figure | av_cd2_1 | kit-only | av / kit |
 |---|---|---|---|
-| A_F -> X fall: delay (ps) | 459.5 | 597.5 | 0.77 |
-| A_F -> X fall: transition (ps) | 46.0 | 94.4 | 0.49 |
-| A_F -> X fall: internal energy (fJ) | 34.5 | 36.6 | 0.94 |
-| A_F -> X rise: delay (ps) | 440.2 | 281.5 | 1.56 |
-| A_F -> X rise: transition (ps) | 56.4 | 93.3 | 0.60 |
-| A_F -> X rise: internal energy (fJ) | 26.7 | 32.5 | 0.82 |
-| A_T -> X fall: delay (ps) | 443.1 | 616.4 | 0.72 |
-| A_T -> X fall: transition (ps) | 46.0 | 94.4 | 0.49 |
-| A_T -> X fall: internal energy (fJ) | 33.2 | 37.7 | 0.88 |
-| A_T -> X rise: delay (ps) | 436.2 | 285.4 | 1.53 |
-| A_T -> X rise: transition (ps) | 56.3 | 93.4 | 0.60 |
-| A_T -> X rise: internal energy (fJ) | 25.7 | 33.1 | 0.78 |
-| B_F -> X fall: delay (ps) | 468.5 | 593.9 | 0.79 |
-| B_F -> X fall: transition (ps) | 46.1 | 93.2 | 0.49 |
-| B_F -> X fall: internal energy (fJ) | 34.2 | 35.7 | 0.96 |
-| B_F -> X rise: delay (ps) | 450.0 | 279.3 | 1.61 |
-| B_F -> X rise: transition (ps) | 56.4 | 93.3 | 0.60 |
-| B_F -> X rise: internal energy (fJ) | 27.5 | 31.6 | 0.87 |
-| B_T -> X fall: delay (ps) | 451.4 | 612.8 | 0.74 |
-| B_T -> X fall: transition (ps) | 46.1 | 93.2 | 0.49 |
-| B_T -> X fall: internal energy (fJ) | 32.8 | 36.8 | 0.89 |
-| B_T -> X rise: delay (ps) | 445.6 | 283.2 | 1.57 |
-| B_T -> X rise: transition (ps) | 56.4 | 93.2 | 0.61 |
-| B_T -> X rise: internal energy (fJ) | 26.6 | 32.1 | 0.83 |
-| leakage, mean of states (pW) | 8.02 | 12.51 | 0.64 |
-| leakage, largest state (pW) | 13.58 | 20.89 | 0.65 |
+| A_F -> X fall: delay (ps) | 468.1 | 597.5 | 0.78 |
+| A_F -> X fall: transition (ps) | 122.4 | 94.4 | 1.30 |
+| A_F -> X fall: internal energy (fJ) | 31.4 | 36.6 | 0.86 |
+| A_F -> X rise: delay (ps) | 244.1 | 281.5 | 0.87 |
+| A_F -> X rise: transition (ps) | 115.0 | 93.3 | 1.23 |
+| A_F -> X rise: internal energy (fJ) | 26.3 | 32.5 | 0.81 |
+| A_T -> X fall: delay (ps) | 401.2 | 616.4 | 0.65 |
+| A_T -> X fall: transition (ps) | 122.4 | 94.4 | 1.30 |
+| A_T -> X fall: internal energy (fJ) | 29.4 | 37.7 | 0.78 |
+| A_T -> X rise: delay (ps) | 232.6 | 285.4 | 0.82 |
+| A_T -> X rise: transition (ps) | 114.4 | 93.4 | 1.23 |
+| A_T -> X rise: internal energy (fJ) | 24.8 | 33.1 | 0.75 |
+| B_F -> X fall: delay (ps) | 523.7 | 593.9 | 0.88 |
+| B_F -> X fall: transition (ps) | 122.4 | 93.2 | 1.31 |
+| B_F -> X fall: internal energy (fJ) | 35.6 | 35.7 | 1.00 |
+| B_F -> X rise: delay (ps) | 248.1 | 279.3 | 0.89 |
+| B_F -> X rise: transition (ps) | 114.9 | 93.3 | 1.23 |
+| B_F -> X rise: internal energy (fJ) | 22.5 | 31.6 | 0.71 |
+| B_T -> X fall: delay (ps) | 544.4 | 612.8 | 0.89 |
+| B_T -> X fall: transition (ps) | 122.4 | 93.2 | 1.31 |
+| B_T -> X fall: internal energy (fJ) | 37.4 | 36.8 | 1.02 |
+| B_T -> X rise: delay (ps) | 240.5 | 283.2 | 0.85 |
+| B_T -> X rise: transition (ps) | 114.1 | 93.2 | 1.22 |
+| B_T -> X rise: internal energy (fJ) | 20.5 | 32.1 | 0.64 |
+| leakage, mean of states (pW) | 3.59 | 12.51 | 0.29 |
+| leakage, largest state (pW) | 5.51 | 20.89 | 0.26 |
 
 ### ss_100C_1v60: input slew 79.4 ps, load 4.36 fF
 
 | figure | av_cd2_1 | kit-only | av / kit |
 |---|---|---|---|
-| A_F -> X fall: delay (ps) | 777.5 | 1049.2 | 0.74 |
-| A_F -> X fall: transition (ps) | 78.7 | 158.6 | 0.50 |
-| A_F -> X fall: internal energy (fJ) | 27.3 | 28.9 | 0.95 |
-| A_F -> X rise: delay (ps) | 772.4 | 475.6 | 1.62 |
-| A_F -> X rise: transition (ps) | 94.5 | 148.9 | 0.63 |
-| A_F -> X rise: internal energy (fJ) | 21.5 | 25.6 | 0.84 |
-| A_T -> X fall: delay (ps) | 751.1 | 1082.0 | 0.69 |
-| A_T -> X fall: transition (ps) | 78.6 | 158.7 | 0.50 |
-| A_T -> X fall: internal energy (fJ) | 26.3 | 29.7 | 0.89 |
-| A_T -> X rise: delay (ps) | 764.9 | 481.9 | 1.59 |
-| A_T -> X rise: transition (ps) | 94.5 | 148.9 | 0.63 |
-| A_T -> X rise: internal energy (fJ) | 20.5 | 26.2 | 0.78 |
-| B_F -> X fall: delay (ps) | 794.8 | 1042.6 | 0.76 |
-| B_F -> X fall: transition (ps) | 78.7 | 156.4 | 0.50 |
-| B_F -> X fall: internal energy (fJ) | 27.0 | 28.3 | 0.95 |
-| B_F -> X rise: delay (ps) | 789.5 | 469.8 | 1.68 |
-| B_F -> X rise: transition (ps) | 94.5 | 148.8 | 0.63 |
-| B_F -> X rise: internal energy (fJ) | 22.0 | 25.0 | 0.88 |
-| B_T -> X fall: delay (ps) | 767.6 | 1075.5 | 0.71 |
-| B_T -> X fall: transition (ps) | 78.8 | 156.4 | 0.50 |
-| B_T -> X fall: internal energy (fJ) | 26.0 | 29.1 | 0.89 |
-| B_T -> X rise: delay (ps) | 782.0 | 476.1 | 1.64 |
-| B_T -> X rise: transition (ps) | 94.5 | 148.8 | 0.64 |
-| B_T -> X rise: internal energy (fJ) | 21.1 | 25.5 | 0.83 |
-| leakage, mean of states (pW) | 16.01 | 26.44 | 0.61 |
-| leakage, largest state (pW) | 18.59 | 31.43 | 0.59 |
+| A_F -> X fall: delay (ps) | 770.0 | 1049.2 | 0.73 |
+| A_F -> X fall: transition (ps) | 192.5 | 158.6 | 1.21 |
+| A_F -> X fall: internal energy (fJ) | 25.2 | 28.9 | 0.87 |
+| A_F -> X rise: delay (ps) | 410.2 | 475.6 | 0.86 |
+| A_F -> X rise: transition (ps) | 180.3 | 148.9 | 1.21 |
+| A_F -> X rise: internal energy (fJ) | 21.1 | 25.6 | 0.82 |
+| A_T -> X fall: delay (ps) | 664.7 | 1082.0 | 0.61 |
+| A_T -> X fall: transition (ps) | 192.7 | 158.7 | 1.21 |
+| A_T -> X fall: internal energy (fJ) | 23.7 | 29.7 | 0.80 |
+| A_T -> X rise: delay (ps) | 390.4 | 481.9 | 0.81 |
+| A_T -> X rise: transition (ps) | 179.3 | 148.9 | 1.20 |
+| A_T -> X rise: internal energy (fJ) | 19.8 | 26.2 | 0.75 |
+| B_F -> X fall: delay (ps) | 847.2 | 1042.6 | 0.81 |
+| B_F -> X fall: transition (ps) | 192.6 | 156.4 | 1.23 |
+| B_F -> X fall: internal energy (fJ) | 28.0 | 28.3 | 0.99 |
+| B_F -> X rise: delay (ps) | 417.0 | 469.8 | 0.89 |
+| B_F -> X rise: transition (ps) | 180.0 | 148.8 | 1.21 |
+| B_F -> X rise: internal energy (fJ) | 18.0 | 25.0 | 0.72 |
+| B_T -> X fall: delay (ps) | 876.9 | 1075.5 | 0.82 |
+| B_T -> X fall: transition (ps) | 192.6 | 156.4 | 1.23 |
+| B_T -> X fall: internal energy (fJ) | 29.2 | 29.1 | 1.00 |
+| B_T -> X rise: delay (ps) | 403.5 | 476.1 | 0.85 |
+| B_T -> X rise: transition (ps) | 179.1 | 148.8 | 1.20 |
+| B_T -> X rise: internal energy (fJ) | 16.4 | 25.5 | 0.64 |
+| leakage, mean of states (pW) | 18.82 | 26.44 | 0.71 |
+| leakage, largest state (pW) | 30.79 | 31.43 | 0.98 |
 
 ## av_cfglat_1 beside sky130_fd_sc_hd__dlxtp_1
 
-Run: `avlatch compare av_c2_1 av_c2_2 av_c2_4 av_c2r_1 av_cd2_1 av_cfglat_1 av_drmux2_1 av_drmux2_2 av_sbtbuf_2 av_sbtbuf_4 av_th23_1` at commit 993296a, 2026-12-21. Both extracted with `signoff extract` (parasitic capacitance, the kit cell from its own layout); the kit-only equivalent is `xlat D WE VGND VNB VPB VPWR Q sky130_fd_sc_hd__dlxtp_1`. Each arc starts from its slowest side state; energy is the internal energy of avlatch/characterize/figures.py (supply energy over the edge, less leakage, less the load's C vdd^2 on a rise).
+Run: `avlatch compare av_c2_1 av_c2_2 av_c2_4 av_c2r_1 av_cd2_1 av_cfglat_1 av_drmux2_1 av_drmux2_2 av_sbtbuf_2 av_sbtbuf_4 av_th23_1` at commit 5d8d523, 2026-12-21. Both extracted with `signoff extract` (parasitic capacitance, the kit cell from its own layout); the kit-only equivalent is `xlat D WE VGND VNB VPB VPWR Q sky130_fd_sc_hd__dlxtp_1`. Each arc starts from its slowest side state; energy is the internal energy of avlatch/characterize/figures.py (supply energy over the edge, less leakage, less the load's C vdd^2 on a rise).
 
 Area: av_cfglat_1 13.7632 um2, kit-only 15.0144 um2.
 
@@ -298,7 +298,7 @@ Area: av_cfglat_1 13.7632 um2, kit-only 15.0144 um2.
 
 ## av_drmux2_1 beside two sky130_fd_sc_hd__mux2_1 sharing S
 
-Run: `avlatch compare av_c2_1 av_c2_2 av_c2_4 av_c2r_1 av_cd2_1 av_cfglat_1 av_drmux2_1 av_drmux2_2 av_sbtbuf_2 av_sbtbuf_4 av_th23_1` at commit 993296a, 2026-12-21. Both extracted with `signoff extract` (parasitic capacitance, the kit cell from its own layout); the kit-only equivalent is `xt A0_T A1_T S VGND VNB VPB VPWR X_T sky130_fd_sc_hd__mux2_1; xf A0_F A1_F S VGND VNB VPB VPWR X_F sky130_fd_sc_hd__mux2_1`. Each arc starts from its slowest side state; energy is the internal energy of avlatch/characterize/figures.py (supply energy over the edge, less leakage, less the load's C vdd^2 on a rise).
+Run: `avlatch compare av_c2_1 av_c2_2 av_c2_4 av_c2r_1 av_cd2_1 av_cfglat_1 av_drmux2_1 av_drmux2_2 av_sbtbuf_2 av_sbtbuf_4 av_th23_1` at commit 5d8d523, 2026-12-21. Both extracted with `signoff extract` (parasitic capacitance, the kit cell from its own layout); the kit-only equivalent is `xt A0_T A1_T S VGND VNB VPB VPWR X_T sky130_fd_sc_hd__mux2_1; xf A0_F A1_F S VGND VNB VPB VPWR X_F sky130_fd_sc_hd__mux2_1`. Each arc starts from its slowest side state; energy is the internal energy of avlatch/characterize/figures.py (supply energy over the edge, less leakage, less the load's C vdd^2 on a rise).
 
 Area: av_drmux2_1 20.0192 um2, kit-only 22.5216 um2.
 
@@ -390,7 +390,7 @@ Area: av_drmux2_1 20.0192 um2, kit-only 22.5216 um2.
 
 ## av_drmux2_2 beside two sky130_fd_sc_hd__mux2_2 sharing S
 
-Run: `avlatch compare av_c2_1 av_c2_2 av_c2_4 av_c2r_1 av_cd2_1 av_cfglat_1 av_drmux2_1 av_drmux2_2 av_sbtbuf_2 av_sbtbuf_4 av_th23_1` at commit 993296a, 2026-12-21. Both extracted with `signoff extract` (parasitic capacitance, the kit cell from its own layout); the kit-only equivalent is `xt A0_T A1_T S VGND VNB VPB VPWR X_T sky130_fd_sc_hd__mux2_2; xf A0_F A1_F S VGND VNB VPB VPWR X_F sky130_fd_sc_hd__mux2_2`. Each arc starts from its slowest side state; energy is the internal energy of avlatch/characterize/figures.py (supply energy over the edge, less leakage, less the load's C vdd^2 on a rise).
+Run: `avlatch compare av_c2_1 av_c2_2 av_c2_4 av_c2r_1 av_cd2_1 av_cfglat_1 av_drmux2_1 av_drmux2_2 av_sbtbuf_2 av_sbtbuf_4 av_th23_1` at commit 5d8d523, 2026-12-21. Both extracted with `signoff extract` (parasitic capacitance, the kit cell from its own layout); the kit-only equivalent is `xt A0_T A1_T S VGND VNB VPB VPWR X_T sky130_fd_sc_hd__mux2_2; xf A0_F A1_F S VGND VNB VPB VPWR X_F sky130_fd_sc_hd__mux2_2`. Each arc starts from its slowest side state; energy is the internal energy of avlatch/characterize/figures.py (supply energy over the edge, less leakage, less the load's C vdd^2 on a rise).
 
 Area: av_drmux2_2 23.7728 um2, kit-only 22.5216 um2.
 
@@ -482,7 +482,7 @@ Area: av_drmux2_2 23.7728 um2, kit-only 22.5216 um2.
 
 ## av_sbtbuf_2 beside sky130_fd_sc_hd__ebufn_2 with sky130_fd_sc_hd__inv_1 on TE
 
-Run: `avlatch compare av_c2_1 av_c2_2 av_c2_4 av_c2r_1 av_cd2_1 av_cfglat_1 av_drmux2_1 av_drmux2_2 av_sbtbuf_2 av_sbtbuf_4 av_th23_1` at commit 993296a, 2026-12-21. Both extracted with `signoff extract` (parasitic capacitance, the kit cell from its own layout); the kit-only equivalent is `xinv TE VGND VNB VPB VPWR te_b sky130_fd_sc_hd__inv_1; xbuf A te_b VGND VNB VPB VPWR Z sky130_fd_sc_hd__ebufn_2`. Each arc starts from its slowest side state; energy is the internal energy of avlatch/characterize/figures.py (supply energy over the edge, less leakage, less the load's C vdd^2 on a rise).
+Run: `avlatch compare av_c2_1 av_c2_2 av_c2_4 av_c2r_1 av_cd2_1 av_cfglat_1 av_drmux2_1 av_drmux2_2 av_sbtbuf_2 av_sbtbuf_4 av_th23_1` at commit 5d8d523, 2026-12-21. Both extracted with `signoff extract` (parasitic capacitance, the kit cell from its own layout); the kit-only equivalent is `xinv TE VGND VNB VPB VPWR te_b sky130_fd_sc_hd__inv_1; xbuf A te_b VGND VNB VPB VPWR Z sky130_fd_sc_hd__ebufn_2`. Each arc starts from its slowest side state; energy is the internal energy of avlatch/characterize/figures.py (supply energy over the edge, less leakage, less the load's C vdd^2 on a rise).
 
 Area: av_sbtbuf_2 15.0144 um2, kit-only 15.0144 um2.
 
@@ -534,7 +534,7 @@ Area: av_sbtbuf_2 15.0144 um2, kit-only 15.0144 um2.
 
 ## av_sbtbuf_4 beside sky130_fd_sc_hd__ebufn_4 with sky130_fd_sc_hd__inv_1 on TE
 
-Run: `avlatch compare av_c2_1 av_c2_2 av_c2_4 av_c2r_1 av_cd2_1 av_cfglat_1 av_drmux2_1 av_drmux2_2 av_sbtbuf_2 av_sbtbuf_4 av_th23_1` at commit 993296a, 2026-12-21. Both extracted with `signoff extract` (parasitic capacitance, the kit cell from its own layout); the kit-only equivalent is `xinv TE VGND VNB VPB VPWR te_b sky130_fd_sc_hd__inv_1; xbuf A te_b VGND VNB VPB VPWR Z sky130_fd_sc_hd__ebufn_4`. Each arc starts from its slowest side state; energy is the internal energy of avlatch/characterize/figures.py (supply energy over the edge, less leakage, less the load's C vdd^2 on a rise).
+Run: `avlatch compare av_c2_1 av_c2_2 av_c2_4 av_c2r_1 av_cd2_1 av_cfglat_1 av_drmux2_1 av_drmux2_2 av_sbtbuf_2 av_sbtbuf_4 av_th23_1` at commit 5d8d523, 2026-12-21. Both extracted with `signoff extract` (parasitic capacitance, the kit cell from its own layout); the kit-only equivalent is `xinv TE VGND VNB VPB VPWR te_b sky130_fd_sc_hd__inv_1; xbuf A te_b VGND VNB VPB VPWR Z sky130_fd_sc_hd__ebufn_4`. Each arc starts from its slowest side state; energy is the internal energy of avlatch/characterize/figures.py (supply energy over the edge, less leakage, less the load's C vdd^2 on a rise).
 
 Area: av_sbtbuf_4 21.2704 um2, kit-only 20.0192 um2.
 
@@ -586,56 +586,56 @@ Area: av_sbtbuf_4 21.2704 um2, kit-only 20.0192 um2.
 
 ## av_th23_1 beside sky130_fd_sc_hd__maj3_1, sky130_fd_sc_hd__or3_1 and sky130_fd_sc_hd__a21o_1 with X fed back (X = maj(A, B, C) | X & (A | B | C))
 
-Run: `avlatch compare av_c2_1 av_c2_2 av_c2_4 av_c2r_1 av_cd2_1 av_cfglat_1 av_drmux2_1 av_drmux2_2 av_sbtbuf_2 av_sbtbuf_4 av_th23_1` at commit 993296a, 2026-12-21. Both extracted with `signoff extract` (parasitic capacitance, the kit cell from its own layout); the kit-only equivalent is `xmaj A B C VGND VNB VPB VPWR m sky130_fd_sc_hd__maj3_1; xor A B C VGND VNB VPB VPWR o sky130_fd_sc_hd__or3_1; xao X o m VGND VNB VPB VPWR X sky130_fd_sc_hd__a21o_1`. Each arc starts from its slowest side state; energy is the internal energy of avlatch/characterize/figures.py (supply energy over the edge, less leakage, less the load's C vdd^2 on a rise).
+Run: `avlatch compare av_c2_1 av_c2_2 av_c2_4 av_c2r_1 av_cd2_1 av_cfglat_1 av_drmux2_1 av_drmux2_2 av_sbtbuf_2 av_sbtbuf_4 av_th23_1` at commit 5d8d523, 2026-12-21. Both extracted with `signoff extract` (parasitic capacitance, the kit cell from its own layout); the kit-only equivalent is `xmaj A B C VGND VNB VPB VPWR m sky130_fd_sc_hd__maj3_1; xor A B C VGND VNB VPB VPWR o sky130_fd_sc_hd__or3_1; xao X o m VGND VNB VPB VPWR X sky130_fd_sc_hd__a21o_1`. Each arc starts from its slowest side state; energy is the internal energy of avlatch/characterize/figures.py (supply energy over the edge, less leakage, less the load's C vdd^2 on a rise).
 
-Area: av_th23_1 22.5216 um2, kit-only 23.7728 um2.
+Area: av_th23_1 23.7728 um2, kit-only 23.7728 um2.
 
 ### tt_025C_1v80: input slew 53.1 ps, load 3.39 fF
 
 | figure | av_th23_1 | kit-only | av / kit |
 |---|---|---|---|
-| A -> X fall: delay (ps) | 545.4 | 601.5 | 0.91 |
-| A -> X fall: transition (ps) | 46.9 | 49.8 | 0.94 |
-| A -> X fall: internal energy (fJ) | 33.9 | 42.6 | 0.80 |
-| A -> X rise: delay (ps) | 496.3 | 257.7 | 1.93 |
-| A -> X rise: transition (ps) | 56.7 | 76.6 | 0.74 |
-| A -> X rise: internal energy (fJ) | 27.3 | 25.1 | 1.09 |
-| B -> X fall: delay (ps) | 581.2 | 580.0 | 1.00 |
-| B -> X fall: transition (ps) | 47.0 | 49.8 | 0.94 |
-| B -> X fall: internal energy (fJ) | 34.2 | 42.3 | 0.81 |
-| B -> X rise: delay (ps) | 497.4 | 258.7 | 1.92 |
-| B -> X rise: transition (ps) | 56.7 | 76.7 | 0.74 |
-| B -> X rise: internal energy (fJ) | 26.1 | 25.7 | 1.01 |
-| C -> X fall: delay (ps) | 585.7 | 544.6 | 1.08 |
-| C -> X fall: transition (ps) | 46.9 | 49.8 | 0.94 |
-| C -> X fall: internal energy (fJ) | 32.3 | 41.6 | 0.78 |
-| C -> X rise: delay (ps) | 489.1 | 260.6 | 1.88 |
-| C -> X rise: transition (ps) | 56.8 | 76.5 | 0.74 |
-| C -> X rise: internal energy (fJ) | 26.7 | 26.1 | 1.02 |
-| leakage, mean of states (pW) | 8.45 | 9.89 | 0.86 |
-| leakage, largest state (pW) | 16.50 | 19.55 | 0.84 |
+| A -> X fall: delay (ps) | 468.8 | 601.5 | 0.78 |
+| A -> X fall: transition (ps) | 88.7 | 49.8 | 1.78 |
+| A -> X fall: internal energy (fJ) | 39.8 | 42.6 | 0.94 |
+| A -> X rise: delay (ps) | 233.8 | 257.7 | 0.91 |
+| A -> X rise: transition (ps) | 75.6 | 76.6 | 0.99 |
+| A -> X rise: internal energy (fJ) | 27.7 | 25.1 | 1.10 |
+| B -> X fall: delay (ps) | 466.2 | 580.0 | 0.80 |
+| B -> X fall: transition (ps) | 88.7 | 49.8 | 1.78 |
+| B -> X fall: internal energy (fJ) | 38.9 | 42.3 | 0.92 |
+| B -> X rise: delay (ps) | 233.8 | 258.7 | 0.90 |
+| B -> X rise: transition (ps) | 75.7 | 76.7 | 0.99 |
+| B -> X rise: internal energy (fJ) | 27.6 | 25.7 | 1.07 |
+| C -> X fall: delay (ps) | 370.6 | 544.6 | 0.68 |
+| C -> X fall: transition (ps) | 88.6 | 49.8 | 1.78 |
+| C -> X fall: internal energy (fJ) | 38.8 | 41.6 | 0.93 |
+| C -> X rise: delay (ps) | 220.1 | 260.6 | 0.84 |
+| C -> X rise: transition (ps) | 72.1 | 76.5 | 0.94 |
+| C -> X rise: internal energy (fJ) | 23.4 | 26.1 | 0.90 |
+| leakage, mean of states (pW) | 5.47 | 9.89 | 0.55 |
+| leakage, largest state (pW) | 7.17 | 19.55 | 0.37 |
 
 ### ss_100C_1v60: input slew 79.4 ps, load 4.36 fF
 
 | figure | av_th23_1 | kit-only | av / kit |
 |---|---|---|---|
-| A -> X fall: delay (ps) | 990.0 | 1032.2 | 0.96 |
-| A -> X fall: transition (ps) | 79.6 | 81.1 | 0.98 |
-| A -> X fall: internal energy (fJ) | 26.9 | 33.5 | 0.80 |
-| A -> X rise: delay (ps) | 886.0 | 432.8 | 2.05 |
-| A -> X rise: transition (ps) | 95.6 | 120.0 | 0.80 |
-| A -> X rise: internal energy (fJ) | 19.7 | 20.3 | 0.97 |
-| B -> X fall: delay (ps) | 1050.5 | 995.3 | 1.06 |
-| B -> X fall: transition (ps) | 79.7 | 81.1 | 0.98 |
-| B -> X fall: internal energy (fJ) | 27.1 | 33.2 | 0.81 |
-| B -> X rise: delay (ps) | 889.5 | 431.7 | 2.06 |
-| B -> X rise: transition (ps) | 95.5 | 119.8 | 0.80 |
-| B -> X rise: internal energy (fJ) | 20.7 | 20.6 | 1.01 |
-| C -> X fall: delay (ps) | 1053.8 | 936.6 | 1.13 |
-| C -> X fall: transition (ps) | 79.7 | 81.1 | 0.98 |
-| C -> X fall: internal energy (fJ) | 25.4 | 32.8 | 0.77 |
-| C -> X rise: delay (ps) | 874.0 | 435.7 | 2.01 |
-| C -> X rise: transition (ps) | 95.6 | 120.1 | 0.80 |
-| C -> X rise: internal energy (fJ) | 21.3 | 20.9 | 1.02 |
-| leakage, mean of states (pW) | 18.15 | 31.44 | 0.58 |
-| leakage, largest state (pW) | 21.74 | 32.50 | 0.67 |
+| A -> X fall: delay (ps) | 762.7 | 1032.2 | 0.74 |
+| A -> X fall: transition (ps) | 143.7 | 81.1 | 1.77 |
+| A -> X fall: internal energy (fJ) | 31.5 | 33.5 | 0.94 |
+| A -> X rise: delay (ps) | 408.3 | 432.8 | 0.94 |
+| A -> X rise: transition (ps) | 129.6 | 120.0 | 1.08 |
+| A -> X rise: internal energy (fJ) | 22.5 | 20.3 | 1.11 |
+| B -> X fall: delay (ps) | 758.3 | 995.3 | 0.76 |
+| B -> X fall: transition (ps) | 143.7 | 81.1 | 1.77 |
+| B -> X fall: internal energy (fJ) | 30.5 | 33.2 | 0.92 |
+| B -> X rise: delay (ps) | 409.5 | 431.7 | 0.95 |
+| B -> X rise: transition (ps) | 129.7 | 119.8 | 1.08 |
+| B -> X rise: internal energy (fJ) | 22.4 | 20.6 | 1.09 |
+| C -> X fall: delay (ps) | 613.8 | 936.6 | 0.66 |
+| C -> X fall: transition (ps) | 143.5 | 81.1 | 1.77 |
+| C -> X fall: internal energy (fJ) | 30.9 | 32.8 | 0.94 |
+| C -> X rise: delay (ps) | 383.9 | 435.7 | 0.88 |
+| C -> X rise: transition (ps) | 119.9 | 120.1 | 1.00 |
+| C -> X rise: internal energy (fJ) | 20.2 | 20.9 | 0.96 |
+| leakage, mean of states (pW) | 19.65 | 31.44 | 0.62 |
+| leakage, largest state (pW) | 32.92 | 32.50 | 1.01 |
