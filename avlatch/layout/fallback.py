@@ -23,10 +23,10 @@ when none of those exists or routes, the pairings with split and one-row columns
 counts that differ between the rows; each group narrowest first (chain, poly contact places,
 extra sites spread into the contact gaps, up to MAX_EXTRA_SITES or the catalog's
 layout_extra_sites). A placement whose terminal is walled in by a pin's reserved crossings is
-routed again with that pin's next pair of crossings. A search (`avlatch build --search`) leaves out the
-catalog's recorded placement, routes the same placements least crowded first (cost()) and stops
-after a count of them. The GDS is written with zero timestamps to a temporary name and renamed,
-so a failed run leaves no file.
+routed again with that pin's next pair of crossings. A search (`avlatch build --search`) leaves
+out the catalog's recorded placement, routes the same placements least crowded first (cost())
+and stops after a count of them. The GDS is written with zero timestamps to a temporary name
+and renamed, so a failed run leaves no file.
 """
 import argparse
 import itertools
