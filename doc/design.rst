@@ -645,9 +645,9 @@ the latency from x_t[0] to z_t[0]. ``avlatch arraysta`` finds both again with Op
 routed netlist, its parasitics and the Liberty: the slowest x_t[0] rise to z_t[0] rise, and the
 slowest x_t[0] rise to x_ack[0] fall plus x_t[0] fall to x_ack[0] rise. OpenSTA takes the
 slowest path over every configuration and has no environment, and in ``make study`` at 993296a
-its figures came out 6 to 21% below the transient's. The two must agree within a factor of 1.5,
-which the av array's latency taken on the NULL edge (4.50 ns, against 2.58 ns on the DATA edge)
-would fail.
+and again at 5d8d523 its figures came out 6 to 21% below the transient's. The two must agree
+within a factor of 1.5, which the av array's latency taken on the NULL edge (4.50 ns at
+993296a, against 2.58 ns on the DATA edge) would fail.
 
 Our first extraction turned capacitance extraction on by hand after ``extract no all``, and it
 gave the av_cfglat_1 in the array 6.4 fF between D and its feedback node, where ``signoff

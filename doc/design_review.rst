@@ -48,7 +48,7 @@ judged here from the failing case, and the row says "judged".
        nodeset checked at its rail.
      - ``tests/test_char_runs.py::test_leakage_by_state_agrees_with_a_long_transient``. The
        array's transient against its Liberty sum, both versions, within 1.5, in
-       ``reports/array.md`` (``make study`` at 993296a). Done.
+       ``reports/array.md`` (``make study`` at 993296a and 5d8d523). Done.
    * - DR-6
      - av_cd2 came after the fabric and av_th23 had no job, so the routed check (every row
        cell) fails at every landing.
@@ -86,7 +86,7 @@ judged here from the failing case, and the row says "judged".
      - ``make study``, outside CI. Bisection with placement and global route, at most three
        full routes.
      - ``avlatch utilisation`` in ``make study``; ``reports/array.md`` names the run and the
-       points tried (``make study`` at 993296a). Done.
+       points tried (``make study`` at 993296a and 5d8d523). Done.
    * - DR-12
      - One iteration of ``make test`` took about an hour.
      - low (judged)
@@ -251,7 +251,7 @@ judged here from the failing case, and the row says "judged".
      - 11 av_cfglat_1 per tile.
      - ``tests/test_array.py::test_each_tile_has_the_parts_of_its_table`` (44 av_cfglat_1).
        The routed array's count per cell, printed by ``avlatch blocksummary`` in ``make block``
-       and listed in ``reports/array.md`` (``make study`` at 993296a). Done.
+       and listed in ``reports/array.md`` (``make study`` at 993296a and 5d8d523). Done.
    * - R4-5
      - 6 min of characterisation on 8 cores is up to 24 on 2.
      - low

@@ -2,24 +2,24 @@
 
 Written by avlatch.fabric.arrayreport (`make study`) from each version's OpenROAD-flow-scripts runs (flow/config.mk), its utilisation search (`avlatch utilisation`) and its NULL transient on the layout extracted by Magic (`avlatch nullstudy`); do not edit.
 
-Run: `make study` at commit 993296a, 2026-12-21.
+Run: `make study` at commit 5d8d523, 2026-12-21.
 
 | figure | av cells | kit-only twin | av / kit |
 |---|---|---|---|
-| core area at 70% (um2) | 4156.5 | 4374.2 | 0.95 |
-| placed cell area, taps included (um2) | 2835 | 2988 | 0.95 |
+| core area at 70% (um2) | 4169.0 | 4374.2 | 0.95 |
+| placed cell area, taps included (um2) | 2831 | 2988 | 0.95 |
 | logic instances | 202 | 302 | 0.67 |
 | of them av cells | 160 | 0 | - |
-| tap cells | 60 | 62 | 0.97 |
+| tap cells | 45 | 62 | 0.73 |
 | violations left by the detailed router at 70% | 0 | 0 | - |
-| highest utilisation routed with no violation | 0.92 | 0.95 or more (the grid's top) | - |
-| NULL leakage, transient (nW) | 1.294 | 1.458 | 0.89 |
-| NULL leakage, Liberty sum (nW) | 1.078 | 1.482 | 0.73 |
-| transient over Liberty sum | 1.20 | 0.98 | 1.22 |
-| xor DATA-to-DATA cycle (ns) | 6.18 | 6.05 | 1.02 |
-| xor input DATA to z_0 DATA (ns) | 2.74 | 2.66 | 1.03 |
-| cycle by OpenSTA, slowest paths (ns) | 5.12 | 4.78 | 1.07 |
-| input DATA to z_0 DATA by OpenSTA (ns) | 2.58 | 2.23 | 1.15 |
+| highest utilisation routed with no violation | 0.87 | 0.95 or more (the grid's top) | - |
+| NULL leakage, transient (nW) | 1.261 | 1.458 | 0.86 |
+| NULL leakage, Liberty sum (nW) | 1.043 | 1.482 | 0.70 |
+| transient over Liberty sum | 1.21 | 0.98 | 1.23 |
+| xor DATA-to-DATA cycle (ns) | 6.01 | 6.03 | 1.00 |
+| xor input DATA to z_0 DATA (ns) | 2.85 | 2.66 | 1.07 |
+| cycle by OpenSTA, slowest paths (ns) | 4.90 | 4.78 | 1.03 |
+| input DATA to z_0 DATA by OpenSTA (ns) | 2.69 | 2.23 | 1.20 |
 
 Logic instances per cell, taps and fill left out:
 
@@ -61,13 +61,13 @@ Logic instances per cell, taps and fill left out:
 
 The utilisation search bisects with placement and global routing, then routes in full from the highest point that passed, at most three times:
 
-- av: points 0.50:pass 0.72:pass 0.83:pass 0.89:pass 0.92:pass 0.93:fail 0.95:fail; full routes (utilisation:violations) 0.92:0
+- av: points 0.50:pass 0.72:pass 0.83:pass 0.86:pass 0.87:pass 0.88:fail 0.89:fail 0.95:fail; full routes (utilisation:violations) 0.87:0
 - kit: points 0.50:pass 0.95:pass; full routes (utilisation:violations) 0.95:0
 
 The NULL leakage is the supply current averaged over the transient's idle window, times 1.8 V, beside the sum of each instance's Liberty leakage (ours, the kit's tt_025C_1v80) in the state that the same transient recorded at its end. The two agree when their ratio lies within 1.5 either way.
-- av: ratio 1.20, within the bound
+- av: ratio 1.21, within the bound
 - kit: ratio 0.98, within the bound
 
 The cycle and the latency come from the same transient, whose environment answers every acknowledge at once. OpenSTA gives them again on the routed netlist with its parasitics and the Liberty (`avlatch arraysta`): the slowest x_t[0] rise to z_t[0] rise, and the slowest x_t[0] rise to x_ack[0] fall plus x_t[0] fall to x_ack[0] rise, over every configuration and with no environment. The two agree when each ratio lies within 1.5 either way.
-- av: cycle 1.21, latency 1.06, within the bound
-- kit: cycle 1.27, latency 1.19, within the bound
+- av: cycle 1.23, latency 1.06, within the bound
+- kit: cycle 1.26, latency 1.19, within the bound

@@ -236,17 +236,19 @@ one-row columns, and none of the 760 placements of the earlier one-stage TH23 ro
 
 - The networks' series orders. Whether a pull-down and a pull-up share a gate sequence depends
   on the order of the parts of each series. We enumerated every series order of both networks
-  (and of three ways to write each function), kept the pairs whose fewest-break trails share a
-  sequence, and ranked all their placements by `cost()`. For av_cd2_1 written a (b + X) + b X,
+  (for av_th23_1, of three ways to write its function), kept the pairs whose fewest-break trails
+  share a sequence, and ranked all their placements by `cost()`. For av_cd2_1 written a (b + X) + b X,
   64 of the order pairs share one. With at most three extra sites their best placement costs
   14, against 22 for the mirror-shaped networks and 35 for the form first tried. For av_th23_1
   as 2-of-4, 128 pairs share one.
 - Up to seven extra sites for a cell that asks for them in its catalog entry
-  (`layout_extra_sites`). Both placements that routed are four to six sites wider than the
-  narrowest of their columns, where the fallback had stopped at three.
+  (`layout_extra_sites`). The placements that routed are five (av_cd2_1) and six (av_th23_1)
+  sites wider than the narrowest placement of their networks, where the fallback had stopped
+  at three.
 - Crossings taken again. Where a terminal has no path, the crossings reserved nearest it can be
-  what walls it in. In a first 2-of-4 search, 24 of 91 placements failed so: the output pin's two
-  landings sat beside its own pfet pad at the cell's side, and the pad's only way out was met1.
+  what walls it in. In a first 2-of-4 search, 24 of 91 placements ended with no path to a
+  terminal of X. In the one we drew out, the output pin's two landings sat beside its own pfet
+  pad at the cell's side, and the pad's only way out was met1.
   The fallback now routes such a placement again with that pin's next pair, at most
   `RESERVE_RETRIES` (3) times.
 
