@@ -378,9 +378,10 @@ pipeline names one fork, ki from each stage's av_c2_4 join to the stage's four r
 (``ISOCHRONIC`` in ``avlatch/fabric/pipeline.py``). A register whose rail stays NULL in a wave
 never acknowledges its ki. With seed 18 and ``tb/config_invert.mem`` and the branches drawn
 apart, s3_reg1f's ki is 1.863 ns late. In a wave that leaves bit 1's false rail NULL,
-s3_reg1f still sees the previous wave's ki = 1 when the next DATA0 arrives, so it sets while stage
-4 still holds DATA1, and output bit 1 goes INVALID
-(``tests/test_blockbench.py::test_the_ki_fork_must_be_isochronic``). The array's tiles use the same draw: its generator names its own forks in the same form, and its
+s3_reg1f still sees the previous wave's ki = 1 when the next DATA0 arrives. With the cells of
+before 5d8d523 it set while stage 4 still held DATA1 and output bit 1 went INVALID. With the
+one-gate av_cd2_1 and av_th23_1 the pipeline stops at wave 3 on bit 1 instead, and 3 of the 64
+tokens arrive (``tests/test_blockbench.py::test_the_ki_fork_must_be_isochronic``). The array's tiles use the same draw: its generator names its own forks in the same form, and its
 bench calls the same ``annotate``, so the draw and the structural and routed netlists are
 handled the same way.
 

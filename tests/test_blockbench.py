@@ -164,13 +164,16 @@ def test_the_ki_fork_must_be_isochronic(netlist, tmp_path):
     # the case that names the fork: with its branches drawn apart, seed 18 gives s3_reg1f's ki
     # 1.863 ns where the other three get less. A wave that leaves bit 1's false rail NULL never
     # acknowledges that branch, so s3_reg1f still sees the last wave's ki = 1 when the next
-    # DATA0 arrives, and sets while stage 4 still holds DATA1 on bit 1.
+    # DATA0 arrives. With the cells drawn before 5d8d523 it set while stage 4 still held DATA1
+    # and bit 1 went INVALID; with the one-gate av_cd2_1 and av_th23_1 the pipeline stops at
+    # wave 3 on bit 1 instead, and 3 of the 64 tokens arrive.
     _got, verdict, _ = bench.run(netlist, tmp_path / "shared", config=bench.CONFIG_INVERT,
                                  delay_seed=18)
     assert verdict == "PASS"
     got, verdict, out = bench.run(netlist, tmp_path / "apart", config=bench.CONFIG_INVERT,
                                   delay_seed=18, forks=())
-    assert verdict == "FAIL" and got["invalid_pairs"] > 0 and got["failed_pairs"] == 0b10
+    assert verdict == "FAIL" and got["failed_pairs"] == 0b10
+    assert got["invalid_pairs"] > 0 or got["tokens_dropped"] > 0
     assert "s3_reg1f.B = 1.863 ns" in out
 
 
