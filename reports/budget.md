@@ -1,5 +1,31 @@
 # CI budget, measured
 
+## av_cd2_1 and av_th23_1 as one complex gate (issue 29), commit d94c024
+
+Runs: `env HOME=$(mktemp -d) CI=true bash .ci/run` in fresh clones at d94c024, each with a
+read-only copy of shared/ beside it, 2026-12-21, under `taskset -c 0,1` (2 cores) and
+`taskset -c 2-7` (6 cores), both started at 23:25 with nothing else of this session running.
+Eleven cells, av_cd2_1 and av_th23_1 now one complex gate each, the array routed as signoff's
+block with its Icarus runs, 9 faults.
+
+| stage | 6 cores | 2 cores |
+|---|---|---|
+| venv | 28 s | 27 s |
+| drawn, 11 cells | 18 s | 29 s |
+| routeraccess | 9 s | 23 s |
+| models | 110 s | 325 s |
+| block | 109 s | 139 s |
+| array | 21 s | 32 s |
+| pytest (877 passed, 5 xfailed) | 156 s | 267 s |
+| signoff run, faults included | 82 s | 159 s |
+| whole .ci/run | 8 min 53 s | 16 min 41 s |
+
+Both ended SIGNOFF PASS. The 2-core run had the machine's other six cores busy with the 6-core
+run for its first 8 min 53 s. An earlier pair did not finish. The 2-core run at e1df340, beside
+`make study` on the other six cores, failed in pytest on `test_the_ki_fork_must_be_isochronic`
+(fixed in d94c024), and the 6-core run at e3a4838 was stopped by hand in its array stage once
+that failure was known.
+
 ## The routed array and its study (issue 20), with the placement search (issue 29, part), commit 1c6f003
 
 Runs: `env HOME=$(mktemp -d) CI=true bash .ci/run` in fresh clones at 1c6f003, each with a
