@@ -173,7 +173,7 @@ def test_the_ki_fork_must_be_isochronic(netlist, tmp_path):
     got, verdict, out = bench.run(netlist, tmp_path / "apart", config=bench.CONFIG_INVERT,
                                   delay_seed=18, forks=())
     assert verdict == "FAIL" and got["failed_pairs"] == 0b10
-    assert got["invalid_pairs"] > 0 or got["tokens_dropped"] > 0
+    assert got["failed_wave"] == 3 and got["tokens_dropped"] > 0
     assert "s3_reg1f.B = 1.863 ns" in out
 
 

@@ -255,7 +255,7 @@ def test_layout_order_moves_its_placements_first_and_keeps_the_rest_in_order():
 
 
 def test_a_cell_may_spread_more_extra_sites_than_the_default(monkeypatch):
-    # av_cd2_1's recorded placement is four sites wider than its narrowest
+    # av_cd2_1's recorded placement is five sites wider than the narrowest of its networks
     from avlatch import catalog
     ct, drive = fallback.lookup("av_c2r_1")
     chain = chains(devices("av_c2r_1"))[:1]
@@ -399,6 +399,22 @@ def test_the_retries_end_at_their_count(monkeypatch):
     with pytest.raises(RouteError, match="no path"):
         fallback._route(None, RULES, ["A", "X"], [])
     assert len(seen) == fallback.RESERVE_RETRIES + 1
+
+
+def test_a_pin_without_a_further_pair_leaves_the_walled_terminal_as_the_error(monkeypatch):
+    seen = []
+
+    def once(p, rules, pins, order, skip):
+        seen.append(dict(skip))
+        if not skip:
+            e = RouteError("net X: no path to its terminal", at=(2900, 1870))
+            e.reserved = {"A": ((230, 850), (230, 1190)), "X": ((2990, 1870), (2990, 2210))}
+            raise e
+        raise RouteError("pin X: fewer than two free met1 crossings", pin="X")
+    monkeypatch.setattr(fallback, "_route_once", once)
+    with pytest.raises(RouteError, match="net X: no path"):
+        fallback._route(None, RULES, ["A", "X"], [])
+    assert seen == [{}, {"X": 1}]
 
 
 def test_an_error_without_a_walled_terminal_is_not_retried(monkeypatch):

@@ -669,14 +669,18 @@ def _route(p, rules, signal_pins, order):
 
     Where a terminal has no path, the crossings nearest it can be what walls it in (a pin's
     landings beside its own pad at the cell's side, say). The pin that holds them takes its next
-    pair and the placement is routed again, at most RESERVE_RETRIES times."""
-    skip = {}
+    pair and the placement is routed again, at most RESERVE_RETRIES times. Where that pin has no
+    further pair, the walled terminal is the error."""
+    skip, walled = {}, None
     for attempt in range(RESERVE_RETRIES + 1):
         try:
             return _route_once(p, rules, signal_pins, order, skip)
         except RouteError as e:
+            if walled is not None and e.at is None and e.pin in skip:
+                raise walled from None
             if e.at is None or attempt == RESERVE_RETRIES:
                 raise
+            walled = e
             pin = _nearest_pin(e.reserved, e.at)
             skip[pin] = skip.get(pin, 0) + 1
 
@@ -703,7 +707,7 @@ def _route_once(p, rules, signal_pins, order, skip):
                         for t in taken)]
         pairs = _pairs(cands)
         if len(pairs) <= skip.get(net, 0):
-            raise RouteError(f"pin {net}: fewer than two free met1 crossings")
+            raise RouteError(f"pin {net}: fewer than two free met1 crossings", pin=net)
         pick = pairs[skip.get(net, 0)]
         reserved[net] = pick
         # room for a via1 on each, so the router can leave it upwards

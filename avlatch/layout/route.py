@@ -34,11 +34,11 @@ def _snap(v):
 
 class RouteError(Exception):
     """A net could not be connected; at is the (x, y) nm of the terminal it could not reach,
-    where there is one."""
+    and pin the pin left without crossings, where there is one."""
 
-    def __init__(self, message, at=None):
+    def __init__(self, message, at=None, pin=None):
         super().__init__(message)
-        self.at = at
+        self.at, self.pin = at, pin
 
 
 class Rules:
