@@ -26,6 +26,11 @@ run for its first 8 min 53 s. An earlier pair did not finish. The 2-core run at 
 (fixed in d94c024), and the 6-core run at e3a4838 was stopped by hand in its array stage once
 that failure was known.
 
+A second pair at b3ee46d (the second read of the change: the routing error where a pin has no
+further pair of crossings, two tests), started together at 23:45 with nothing else running,
+took 8 min 3 s on 6 cores and 15 min 44 s on 2, both SIGNOFF PASS with 878 passed and 5
+xfailed.
+
 ## The routed array and its study (issue 20), with the placement search (issue 29, part), commit 1c6f003
 
 Runs: `env HOME=$(mktemp -d) CI=true bash .ci/run` in fresh clones at 1c6f003, each with a
